@@ -1,0 +1,40 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all venv test pytest signoff loop-tt plots results clean
+
+all: loop-tt results plots
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# TESTS
+test: pytest signoff
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	cat signoff/pending
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# MAIN JOB
+loop-tt: venv
+	signoff sim signoff/laitra.toml loop --corner tt
+
+results: venv
+	$(PY) scripts/results.py
+
+plots: venv
+	$(PY) scripts/plot_lock.py
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,214 @@
+"""Whole loop on transistors after a reference phase step, against the linear model fed by the same corner's blocks."""
+
+import argparse
+import csv
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from laitra import measure, model, ngspice, waves
+
+ROOT = ngspice.ROOT
+PERIOD = 8e-9
+N_DIVIDE = 32
+STEP_S = 0.5e-9
+RELEASE_CYCLE = 3            # reference edge that releases the divider and the PFD
+STEP_CYCLE = 48              # first reference edge moved by the step
+LAST_CYCLE = 160             # reference edges simulated in all
+TRIM = 8
+MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
+EDGE = 50e-12
+SOURCE_OHMS = 200            # clock and control drive impedance
+
+COIL = ROOT / "circuits/models/coil.sp"
+OSCILLATOR = ROOT / "circuits/qvco.sp"
+LOADS = ROOT / "benches/decks/serializer_load.sp"
+BEHAVIOURAL = ROOT / "benches/behavioural/blocks.sp"
+
+
+# STIMULUS
+
+def reference_edges(step_s=STEP_S):
+    """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads."""
+    cycles = np.arange(LAST_CYCLE + 1)
+    return 2e-9 + cycles * PERIOD - np.where(cycles >= STEP_CYCLE, step_s, 0.0)
+
+
+def clock_pwl(rising, vdd):
+    points = [(0.0, 0.0)]
+    for edge in rising:
+        fall = edge + PERIOD / 2
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def level_pwl(switch_time, start, end):
+    return f"pwl(0 {start:g} {switch_time - EDGE / 2:.6e} {start:g} {switch_time + EDGE / 2:.6e} {end:g})"
+
+
+def code_sources(prefix, value, bits, vdd):
+    return "\n".join(f"v{prefix}{bit} {prefix}{bit} vss {vdd if value >> bit & 1 else 0}" for bit in range(bits))
+
+
+# BLOCK MEASUREMENTS
+
+def tank_loads():
+    return "\n".join([
+        "xdiv ip in qp qn op on ibias_div vdd vss div2_cml",
+        "xbufi ip in iout ibout ibias_bufi vdd vss cml2cmos",
+        "xbufq qp qn qout qbout ibias_bufq vdd vss cml2cmos",
+        "xloadi iout vddl vss serializer_clock_load",
+        "xloadib ibout vddl vss serializer_clock_load",
+        "xloadq qout vddl vss serializer_clock_load",
+        "xloadqb qbout vddl vss serializer_clock_load",
+    ])
+
+
+def supplies(vdd):
+    return "\n".join([f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0", f"ven en vss {vdd}",
+                      "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias"])
+
+
+def kick():
+    return ".ic v(ip)=1.2 v(in)=0.6 v(qp)=0.9 v(qn)=0.9"
+
+
+def oscillator_frequency(band, vctrl_values, vdd, folder):
+    """Frequency of the loaded oscillator at a band code for each vctrl, from one ngspice run."""
+    body = "\n".join([supplies(vdd), tank_loads(), "xdivdummy op on fbd vss vdd vss restart_low div16_tspc_off",
+                      code_sources("band", band, 5, vdd),
+                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      "vctrl vctrl vss {vtune}", f".param vtune={vctrl_values[0]}", kick()])
+    body = body.replace("xdivdummy op on fbd vss vdd vss restart_low div16_tspc_off", "cwdivout op on 5f")
+    control = ["option method=trap"]
+    for index, value in enumerate(vctrl_values):
+        control += [f"alterparam vtune={value}", "reset", f"tran 5p 30n 0 {MAX_STEP:g}",
+                    f"wrdata osc_{index}.txt v(ip) v(in)"]
+    ngspice.run(f"kvco_band{band}", body, control, folder, includes=[COIL, OSCILLATOR, LOADS])
+    found = []
+    for index in range(len(vctrl_values)):
+        table = ngspice.read_wrdata(Path(folder) / f"osc_{index}.txt", ["ip", "in"])
+        t, v = _unique(table["time"], table["ip"] - table["in"])
+        found.append(waves.frequency(t, v, 0.0, start=15e-9))
+    return np.array(found)
+
+
+def _unique(time, *values):
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return (time[keep], *(value[keep] for value in values))
+
+
+def locking_band(vdd, folder):
+    """The band whose mid-rail frequency lies nearest 4.0 GHz, found by bisection of the code."""
+    low, high, seen = 0, 31, {}
+    mid_rail = vdd / 2
+    while high - low > 1:
+        code = (low + high) // 2
+        seen[code] = oscillator_frequency(code, [mid_rail], vdd, folder)[0]
+        if seen[code] > 4.0e9:
+            low = code
+        else:
+            high = code
+    for code in (low, high):
+        if code not in seen:
+            seen[code] = oscillator_frequency(code, [mid_rail], vdd, folder)[0]
+    return min((low, high), key=lambda code: abs(seen[code] - 4.0e9)), seen
+
+
+def kvco_at_lock(band, vdd, folder):
+    """Signed Kvco at the vctrl where the band runs at 4.0 GHz, and that vctrl."""
+    grid = np.array([0.4, vdd / 2, vdd - 0.4])
+    frequencies = oscillator_frequency(band, grid, vdd, folder)
+    order = np.argsort(frequencies)
+    v_lock = float(np.interp(4.0e9, frequencies[order], grid[order]))
+    pair = np.array([v_lock - 0.05, v_lock + 0.05])
+    near = oscillator_frequency(band, pair, vdd, folder)
+    return (near[1] - near[0]) / (pair[1] - pair[0]), v_lock, dict(zip(grid.tolist(), frequencies.tolist()))
+
+
+def pump_current(v_lock, vdd, folder):
+    """Pump current with up alone and dn alone into vctrl held at v_lock. Positive up current leaves vctrl."""
+    body = "\n".join([supplies(vdd), code_sources("trim", TRIM, 4, vdd),
+                      "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
+                      "vhold hold vss 0", "vpreset preset vss 0",
+                      f"vctrl vctrl vss {v_lock}",
+                      "vup up vss {upon * vdd}", "vupb upb vss {(1 - upon) * vdd}",
+                      "vdn dn vss {dnon * vdd}", "vdnb dnb vss {(1 - dnon) * vdd}",
+                      ".param upon=1 dnon=0"])
+    control = ["op", "let iup = i(vctrl)", "alterparam upon=0", "alterparam dnon=1", "reset", "op",
+               "let idn = i(vctrl)", "alterparam dnon=0", "reset", "op", "let ioff = i(vctrl)",
+               "print iup idn ioff"]
+    text = ngspice.run("pump_current", body, control, folder, includes=[])
+    values = ngspice.measures(text)
+    # The source reads current flowing into its + node, from vctrl through the pump.
+    i_up, i_dn, i_off = values["iup"], values["idn"], values["ioff"]
+    return i_up - i_off, i_dn - i_off
+
+
+def filter_values(v_lock, vdd, band, folder):
+    """R1, C1 and C2 of the filter with the pump and oscillator loads on vctrl, from the impedance at three frequencies."""
+    body = "\n".join([supplies(vdd), code_sources("trim", TRIM, 4, vdd), code_sources("band", band, 5, vdd),
+                      "xlpf vctrl vss lpf",
+                      "xcp vss vdd vss vdd trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
+                      f"vhold hold vss {vdd}", "vpreset preset vss 0",
+                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      f"vbias vbias vss {v_lock}", "rbias vbias vctrl 1e12",
+                      "iprobe vss vctrl dc 0 ac 1"])
+    control = ["ac lin 3 100k 1meg", "print vr(vctrl) vi(vctrl)", "ac lin 1 1g 1g", "print vi(vctrl)"]
+    frequencies = [1e5, 5.5e5, 1e6]
+    text = ngspice.run("filter", body, control, folder, includes=[COIL, OSCILLATOR])
+    return text, frequencies
+
+
+# WHOLE LOOP
+
+def loop_deck(band, v_lock, vdd, behavioural=False):
+    edges = reference_edges()
+    release = edges[RELEASE_CYCLE] + 0.3e-9
+    stimulus = [f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
+                f"vrestart restartsrc vss {level_pwl(release, vdd, 0)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                f"vclear clearsrc vss {level_pwl(release, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
+                "varm arm vss 0", "vpreset preset vss 0"]
+    if behavioural:
+        blocks = [f"vdd vdd 0 {vdd}", "vss vss 0 0",
+                  "xosc ip in qp qn vctrl vdd vss vco_behavioural f0=4.0e9 kvco=-110e6 v0={v_lock}".replace("{v_lock}", f"{v_lock}"),
+                  "xdiv ip in fb vdd vss divider_behavioural",
+                  "xpfd ref fb up dn vdd vss pfd_behavioural",
+                  "xcp up dn vctrl vdd vss cp_behavioural",
+                  "xlpf vctrl vss lpf"]
+        return "\n".join(stimulus + blocks + [f".ic v(vctrl)={v_lock}"])
+    blocks = [supplies(vdd), tank_loads(), code_sources("band", band, 5, vdd), code_sources("trim", TRIM, 4, vdd),
+              "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
+              "xdiv16 op on restart fb vdd vss div16_tspc",
+              "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
+              "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
+              "xlpf vctrl vss lpf",
+              kick() + f" v(vctrl)={v_lock}"]
+    return "\n".join(stimulus + blocks)
+
+
+def run_loop(band, v_lock, vdd, folder, behavioural=False):
+    stop = reference_edges()[-1] + PERIOD / 4
+    body = loop_deck(band, v_lock, vdd, behavioural)
+    control = ["option method=trap", f"tran 5p {stop:.6e} 0 {MAX_STEP:g}",
+               "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)", "rusage time"]
+    includes = [BEHAVIOURAL] if behavioural else [COIL, OSCILLATOR, LOADS]
+    started = time.process_time()
+    text = ngspice.run("loop", body, control, folder, includes=includes)
+    table = ngspice.read_wrdata(Path(folder) / "loop.txt", ["ref", "fb", "vctrl", "idd"])
+    return table, ngspice.cpu_seconds(text), time.process_time() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true", help="close the loop on the behavioural stand-ins")
+    args = parser.parse_args(argv)
+    corner, folder = ngspice.corner(), ngspice.workdir()
+    vdd = corner["vdd"]
+    raise SystemExit("not finished")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it at the worst corner and reported only faults that they could show. A second reading of the plan later added cases S1 to S3. Each case stays in this table with the run or test that covers it, or the part that it waits for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - high
+     - Tail inverters with a high rail below their DC-coupled input never switch, so every tail stays off and the core is dead at every corner. Split tails under separate sources cancel the coupling pairs.
+     - One common source node a tank for the switching and coupling pairs, two tails switched in antiphase, inverter inputs AC-coupled and biased below the trip point, inverter rail from a local x10 mirror decoupled by 3 pF or more.
+     - Bench ``osc``: ``startup_ns`` from rest with no kick and no initial condition, at every corner.
+   * - R2
+     - high
+     - Frequency falls as vctrl rises, so a pump whose ``up`` raises vctrl makes the loop positive.
+     - ``up`` sinks current from vctrl. Kvco carries its sign in every bench and in the model.
+     - Bench ``osc`` prints signed Kvco. Deck ``pump_direction`` (reference leading by 1 ns) shows vctrl falling. Row ``lock_tt``.
+   * - R3
+     - high
+     - Keeping a bit only when the count is above 256 leaves a one-sided residual beyond the varactor's pull at ss. Code 0 is never counted, and a dead oscillator hangs the sequencer.
+     - Counts stored, the nearer of c and c + 1 chosen, code 0 counted in a sixth window, ``cal_fail`` only from a measured count, a 3 us window time-out.
+     - Waits for the logic and its bench (pending).
+   * - R4
+     - high
+     - One inversion-mode varactor swings within 0.5 V, so Kvco varies about 5:1 over the control range.
+     - Varactor in slices with gate biases 0.25 V apart.
+     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread.
+   * - R5
+     - high
+     - With the logic clocked from the reference, a lost reference leaves ``lock`` set and the hold unreached.
+     - Missing-reference hold inside the PFD, a feedback-domain watchdog, void windows, asynchronous resets.
+     - PFD ``hold`` output is built. The watchdog and its cases wait for the logic (pending).
+   * - R6
+     - medium
+     - A hold after eight feedback edges lets dn move vctrl by about a band step.
+     - The PFD holds the pump when dn is still high at the next feedback edge.
+     - Waits for the pump bench with a stopped reference (pending).
+   * - R7
+     - medium
+     - Kit flip-flops give 0.3 to 1.2 ns of up/dn overlap, so a window built on up or dn flags every cycle.
+     - ``late`` from up XOR dn against a delay of the same cells, latched once a cycle. Overlap, spur and jitter budgets redone.
+     - Deck ``pfd_window`` (overlap and ``late`` at several errors). Spur waits for the pump bench (pending).
+   * - R8
+     - medium
+     - A 0.5 ns step trips a four-cycle loss-of-lock rule.
+     - Loss of lock is 16 consecutive late cycles.
+     - Waits for the logic bench (pending).
+   * - R9
+     - medium
+     - Bench ``loop`` with whole flip-flops as load passes 30 CPU-minutes a corner.
+     - The loop deck loads the buffers with the flip-flops' clock-path transistors only, and measures again only Kvco, Icp and the filter.
+     - Bench ``loop`` prints ``cpu_s``. The figure at tt is in the README.
+   * - S1
+     - high
+     - Both rotations of the coupled tanks satisfy the tank equations. If start-up picks Q leading I, every row can still pass while Q is 180 degrees wrong.
+     - See the oscillator notes below.
+     - Bench ``osc`` prints ``iq_lag_deg`` after a start from rest. The start in the unwanted mode waits for bench ``iq`` (pending).
+   * - S2
+     - medium
+     - After the search at ss and -40 C only about 7 MHz of pull is left for drift up to 125 C, while the varactor's transition moves with the PMOS threshold.
+     - See the oscillator notes below.
+     - Pending as a project row until drift at a fixed code is part of a bench.
+   * - S3
+     - medium
+     - The reference edge that releases the divider also sets ``up``, so the first comparison can read 7.2 ns in place of -0.8 ns and slip a cycle.
+     - The PFD has a ``clear`` input. The logic keeps it asserted and the pump held during the divider restart and releases both after the releasing reference edge.
+     - Bench ``loop`` releases ``clear`` and ``restart`` together after a reference edge. The logic sequence waits for the logic bench (pending).

@@ -1,0 +1,1 @@
+"""Laitra, a 4.0 GHz quadrature clock PLL on SKY130."""

@@ -1,0 +1,97 @@
+"""Write the README's table of results from the last signoff run's report and values."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+# Where each bench's figure comes from
+SOURCES = {
+    "osc": "schematic",
+    "loop": "schematic",
+    "iq": "schematic",
+    "pump": "schematic",
+    "model": "model",
+    "pn": "model estimate",
+    "logic": "RTL",
+    "flow": "flow",
+}
+MIXED = {"agree_settle": "model and schematic", "agree_peak": "model and schematic"}
+
+
+def limits(path):
+    rows = tomllib.loads(path.read_text())["spec"]
+    return {row["name"]: row for row in rows}
+
+
+def pending_keys(path):
+    keys = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, _, reason = line.partition(" ")
+            keys[key] = reason.strip()
+    return keys
+
+
+def table(report, values, rows, pending, run_name):
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    worst = {}
+    for row in values:
+        name = row["row"]
+        worst.setdefault(name, []).append((float(row["value"]), row["where"]))
+    lines = ["| Row | Limit | Figure | From | Run | Status |", "|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        bound = " ".join(part for part in (f"min {row['min']:g}" if "min" in row else "",
+                                           f"max {row['max']:g}" if "max" in row else "") if part)
+        unit = row.get("unit", "")
+        found = worst.get(name, [])
+        if found:
+            sign = 1 if "min" in row else -1
+            value, where = min(found, key=lambda pair: sign * pair[0])
+            figure = f"{value:.4g} {unit}".strip()
+            run = f"{run_name}, bench {row['figure'].split('.')[0]} at {where}"
+        else:
+            figure, run = "not measured", "none"
+        source = MIXED.get(name, SOURCES.get(row["figure"].split(".")[0], "unknown"))
+        if row.get("stretch"):
+            status = "stretch, " + ("met" if found and _within(row, value) else "not met")
+        else:
+            status = {"pass": "met"}.get(items.get(name, {}).get("status"), "pending")
+        lines.append(f"| {name} | {bound} {unit} | {figure} | {source} | {run} | {status} |")
+    return "\n".join(lines)
+
+
+def _within(row, value):
+    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--report", default=ROOT / "build/signoff/laitra/report.json", type=Path)
+    parser.add_argument("--values", default=ROOT / "build/signoff/laitra/spec/values.csv", type=Path)
+    parser.add_argument("--run", default="signoff run", help="how the run is named in the table")
+    parser.add_argument("--readme", default=ROOT / "README.md", type=Path)
+    args = parser.parse_args(argv)
+    for path in (args.report, args.values, args.readme):
+        if not path.is_file():
+            sys.exit(f"{path} is missing: run 'make signoff' first")
+    report = json.loads(args.report.read_text())
+    with open(args.values, newline="") as stream:
+        values = list(csv.DictReader(stream))
+    rows = limits(ROOT / "signoff/laitra.limits.toml")
+    text = table(report, values, rows, pending_keys(ROOT / "signoff/pending"), args.run)
+    readme = args.readme.read_text()
+    if BEGIN not in readme or END not in readme:
+        sys.exit(f"{args.readme} has no results markers")
+    block = f"{BEGIN}\n{text}\n\nVerdict of that run: {report['verdict']}.\n{END}"
+    args.readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S))
+
+
+if __name__ == "__main__":
+    main()
