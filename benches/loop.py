@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import time
 from pathlib import Path
@@ -21,6 +22,8 @@ TRIM = 8
 MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
 EDGE = 50e-12
 SOURCE_OHMS = 200            # clock and control drive impedance
+DIVIDER_LATENCY = 32 / 4e9   # restart falling to the first feedback edge
+BEHAVIOURAL_LATENCY = 16 / 4e9
 
 COIL = ROOT / "circuits/models/coil.sp"
 OSCILLATOR = ROOT / "circuits/qvco.sp"
@@ -142,13 +145,17 @@ def pump_current(v_lock, vdd, folder):
                "print iup idn ioff"]
     text = ngspice.run("pump_current", body, control, folder, includes=[])
     values = ngspice.measures(text)
-    # The source reads current flowing into its + node, from vctrl through the pump.
+    # ngspice gives the current into the source's + node, so a pump that sinks from vctrl reads negative.
     i_up, i_dn, i_off = values["iup"], values["idn"], values["ioff"]
-    return i_up - i_off, i_dn - i_off
+    return i_off - i_up, i_off - i_dn
 
 
 def filter_values(v_lock, vdd, band, folder):
-    """R1, C1 and C2 of the filter with the pump and oscillator loads on vctrl, from the impedance at three frequencies."""
+    """R1, C1 and C2 seen from vctrl, with the held pump and the oscillator's varactor wells on it.
+
+    The admittance is Y = s*C2 + s*C1 / (1 + s*R1*C1). Its imaginary part at low frequency gives C1 + C2,
+    and at high frequency, where R1 hides C1, its real part gives 1/R1 and its imaginary part C2.
+    """
     body = "\n".join([supplies(vdd), code_sources("trim", TRIM, 4, vdd), code_sources("band", band, 5, vdd),
                       "xlpf vctrl vss lpf",
                       "xcp vss vdd vss vdd trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
@@ -156,17 +163,35 @@ def filter_values(v_lock, vdd, band, folder):
                       "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
                       f"vbias vbias vss {v_lock}", "rbias vbias vctrl 1e12",
                       "iprobe vss vctrl dc 0 ac 1"])
-    control = ["ac lin 3 100k 1meg", "print vr(vctrl) vi(vctrl)", "ac lin 1 1g 1g", "print vi(vctrl)"]
-    frequencies = [1e5, 5.5e5, 1e6]
+    control = ["op", "ac lin 1 10k 10k", "print vr(vctrl) vi(vctrl)", "ac lin 1 100meg 100meg",
+               "print vr(vctrl) vi(vctrl)"]
     text = ngspice.run("filter", body, control, folder, includes=[COIL, OSCILLATOR])
-    return text, frequencies
+    found = [(float(real), float(imaginary)) for real, imaginary in
+             zip(_values(text, "vr(vctrl)"), _values(text, "vi(vctrl)"))]
+    if len(found) != 2:
+        raise ngspice.SimulationError("the filter run printed no impedance at both frequencies")
+    (low_real, low_imag), (high_real, high_imag) = found
+    low = 1 / complex(low_real, low_imag)
+    high = 1 / complex(high_real, high_imag)
+    total = low.imag / (2 * np.pi * 1e4)
+    r1 = 1 / high.real
+    c1_guess = total
+    c2 = high.imag / (2 * np.pi * 1e8) - c1_guess / (1 + (2 * np.pi * 1e8 * r1 * c1_guess) ** 2)
+    return r1, total - c2, c2
+
+
+def _values(text, name):
+    pattern = re.escape(name) + r"\s*=\s*([-+\d.eE]+)"
+    return re.findall(pattern, text)
 
 
 # WHOLE LOOP
 
 def loop_deck(band, v_lock, vdd, behavioural=False):
+    # The divider is released so that its first edge meets the next reference edge.
     edges = reference_edges()
-    release = edges[RELEASE_CYCLE] + 0.3e-9
+    latency = BEHAVIOURAL_LATENCY if behavioural else DIVIDER_LATENCY
+    release = edges[RELEASE_CYCLE + 1] - latency
     stimulus = [f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
                 f"vrestart restartsrc vss {level_pwl(release, vdd, 0)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
                 f"vclear clearsrc vss {level_pwl(release, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
@@ -174,8 +199,8 @@ def loop_deck(band, v_lock, vdd, behavioural=False):
     if behavioural:
         blocks = [f"vdd vdd 0 {vdd}", "vss vss 0 0",
                   "xosc ip in qp qn vctrl vdd vss vco_behavioural f0=4.0e9 kvco=-110e6 v0={v_lock}".replace("{v_lock}", f"{v_lock}"),
-                  "xdiv ip in fb vdd vss divider_behavioural",
-                  "xpfd ref fb up dn vdd vss pfd_behavioural",
+                  "xdiv ip in restart fb vdd vss divider_behavioural",
+                  "xpfd ref fb clear up dn vdd vss pfd_behavioural",
                   "xcp up dn vctrl vdd vss cp_behavioural",
                   "xlpf vctrl vss lpf"]
         return "\n".join(stimulus + blocks + [f".ic v(vctrl)={v_lock}"])
@@ -201,14 +226,82 @@ def run_loop(band, v_lock, vdd, folder, behavioural=False):
     return table, ngspice.cpu_seconds(text), time.process_time() - started
 
 
+def write_csv(path, header, rows):
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", action="store_true", help="close the loop on the behavioural stand-ins")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="close the loop on the behavioural stand-ins, with the plan's values in the model")
     args = parser.parse_args(argv)
     corner, folder = ngspice.corner(), ngspice.workdir()
     vdd = corner["vdd"]
-    raise SystemExit("not finished")
+    ngspice.netlist().read_text()
+
+    # BLOCKS AT THIS CORNER
+    if args.behavioural:
+        band, v_lock, kvco = -1, vdd / 2, -110e6
+        i_up, i_dn = 400e-6, -400e-6
+        r1, c1, c2 = 14e3, 16e-12, 1e-12
+    else:
+        band, _ = locking_band(vdd, folder)
+        kvco, v_lock, _ = kvco_at_lock(band, vdd, folder)
+        i_up, i_dn = pump_current(v_lock, vdd, folder)
+        r1, c1, c2 = filter_values(v_lock, vdd, band, folder)
+    if i_up <= 0 or i_dn >= 0:
+        raise ngspice.SimulationError(f"pump currents have the wrong sign: up {i_up:.4g} A, dn {i_dn:.4g} A")
+    icp = (i_up - i_dn) / 2
+
+    # WHOLE LOOP
+    table, cpu_loop, _ = run_loop(band, v_lock, vdd, folder, args.behavioural)
+    t, ref, fb, vctrl, idd = _unique(table["time"], table["ref"], table["fb"], table["vctrl"], table["idd"])
+    ref_edges, fb_edges = measure.edges(t, ref, vdd), measure.edges(t, fb, vdd)
+    t_ref, error = measure.phase_errors(ref_edges, fb_edges)
+    locked, _ = measure.lock_state(ref_edges, fb_edges)
+    step_time = reference_edges()[STEP_CYCLE]
+    settle = measure.settle_us(t_ref, error, step_time, STEP_S)
+    peak = measure.peak_ps(t_ref, error, step_time, sign=1)
+    # Behavioural blocks draw nothing from the supply.
+    power = None if args.behavioural else measure.mean_power(t, vdd, -idd, ref_edges[-33], PERIOD, 32)
+
+    # MODEL FROM THE SAME BLOCKS
+    params = model.LoopParameters(kvco_hz_v=kvco, icp_a=icp, r1_ohm=r1, c1_f=c1, c2_f=c2, v0=v_lock,
+                                  mismatch=-i_dn / i_up - 1)
+    response = model.step_response(params, STEP_S, cycles=LAST_CYCLE - STEP_CYCLE + 40, step_cycle=40)
+    if response.slipped:
+        raise ngspice.SimulationError("the model slipped a cycle after the step")
+    model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
+    model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
+    loop = model.closed_loop(params)
+
+    write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
+              [(index, f"{time_:.6e}", f"{value:.6e}") for index, (time_, value) in enumerate(zip(t_ref, error))])
+    thin = max(1, t.size // 4000)
+    write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v"],
+              [(f"{time_:.6e}", f"{value:.6f}") for time_, value in zip(t[::thin], vctrl[::thin])])
+
+    figures = {
+        "locked": int(locked), "settle_us": settle, "peak_ps": peak,
+        "model_settle_us": model_settle, "model_peak_ps": model_peak,
+        "settle_error_pct": measure.error_pct(model_settle, settle),
+        "peak_error_pct": measure.error_pct(model_peak, peak),
+        "band_code": band, "vctrl_lock_v": v_lock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6,
+        "pump_mismatch_pct": 100 * (-i_dn / i_up - 1), "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
+        "model_bandwidth_mhz": loop["bandwidth_mhz"], "model_phase_margin_deg": loop["phase_margin_deg"],
+        "cpu_s": cpu_loop,
+    }
+    if power is not None:
+        figures["power_mw"] = 1e3 * power
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (ngspice.SimulationError, ValueError) as error:
+        sys.exit(f"loop: {error}")

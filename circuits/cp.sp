@@ -1,7 +1,7 @@
 .subckt cp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref vctrl vdd vss
 
 * REFERENCE AND TRIM
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=41 ps=41 $ eight units of 6.25 uA
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=31 l=1 nf=8 ad=4.5 as=4.5 pd=40 ps=40 $ eight units, trimmed down 3 % to center 400 uA
 xdb dac vdd db vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the trim switches
 xdbs db iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ base, 25 uA
 xd0 dac trim0 d0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,7 +14,7 @@ xd3 dac trim3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xd3s d3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5
 xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.63 as=3.63 pd=26.2 ps=26.2 $ 50 uA at trim 8, one eighth of the source
 xpr nrep dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.63 as=3.63 pd=26.2 ps=26.2
-xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.5 ps=11.5 $ one eighth of the sink
+xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.25 l=1 nf=2 ad=1.49 as=1.49 pd=11.5 ps=11.5 $ one eighth of the sink, widened 2.5 % for the lower drain voltage of the diode
 
 * PUMP SOURCES
 xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=16 ad=29 as=29 pd=216 ps=216

@@ -69,22 +69,22 @@ xlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xlad1 tap2 vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 
 * VARACTORS TANK I
-xvip1 vctrl gip1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8 $ 40 fF swing a slice
-xvip2 vctrl gip2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvip3 vctrl gip3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvip4 vctrl gip4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvin1 vctrl gin1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvin2 vctrl gin2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvin3 vctrl gin3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvin4 vctrl gin4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xcvip1 ip gip1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 300 fF, five times the slice in inversion
-xcvip2 ip gip2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvip3 ip gip3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvip4 ip gip4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvin1 in gin1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvin2 in gin2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvin3 in gin3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvin4 in gin4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xvip1 vctrl gip1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4 $ 40 fF swing a slice
+xvip2 vctrl gip2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvip3 vctrl gip3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvip4 vctrl gip4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvin1 vctrl gin1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvin2 vctrl gin2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvin3 vctrl gin3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvin4 vctrl gin4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xcvip1 ip gip1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, five times the slice in inversion
+xcvip2 ip gip2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvip3 ip gip3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvip4 ip gip4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvin1 in gin1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvin2 in gin2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvin3 in gin3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvin4 in gin4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrvip1 gip1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm gate feeds
 xrvip2 gip2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvip3 gip3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
@@ -95,22 +95,22 @@ xrvin3 gin3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvin4 gin4 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * VARACTORS TANK Q
-xvqp1 vctrl gqp1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqp2 vctrl gqp2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqp3 vctrl gqp3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqp4 vctrl gqp4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqn1 vctrl gqn1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqn2 vctrl gqn2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqn3 vctrl gqn3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xvqn4 vctrl gqn4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=3 ad=1.74 as=1.74 pd=13.8 ps=13.8
-xcvqp1 qp gqp1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqp2 qp gqp2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqp3 qp gqp3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqp4 qp gqp4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqn1 qn gqn1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqn2 qn gqn2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqn3 qn gqn3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvqn4 qn gqn4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xvqp1 vctrl gqp1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqp2 vctrl gqp2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqp3 vctrl gqp3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqp4 vctrl gqp4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqn1 vctrl gqn1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqn2 vctrl gqn2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqn3 vctrl gqn3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xvqn4 vctrl gqn4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
+xcvqp1 qp gqp1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqp2 qp gqp2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqp3 qp gqp3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqp4 qp gqp4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqn1 qn gqn1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqn2 qn gqn2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqn3 qn gqn3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcvqn4 qn gqn4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xrvqp1 gqp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvqp2 gqp2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvqp3 gqp3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
@@ -147,58 +147,64 @@ xhu0 nb0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xhd0 h0 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * BANK TANK I
-xbci4a ip ai4 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 16 units of 33 fF
-xbci4b in bi4 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xbci4a ip ai4 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2 $ 16 units of 33 fF
+xbci4b in bi4 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 xsi4 ai4 band4 bi4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.3 as=9.3 pd=74 ps=74 $ switch Q near 30 at 5 um a unit
 xrai4 ai4 h4 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbi4 bi4 h4 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbci3a ip ai3 sky130_fd_pr__cap_mim_m3_1 w=14 l=7
-xbci3b in bi3 sky130_fd_pr__cap_mim_m3_1 w=14 l=7
+xbci3a ip ai3 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=7.1
+xbci3b in bi3 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=7.1
 xsi3 ai3 band3 bi3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.6 as=4.6 pd=37 ps=37
 xrai3 ai3 h3 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbi3 bi3 h3 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbci2a ip ai2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xbci2b in bi2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbci2a ip ai2 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+xbci2b in bi2 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 xsi2 ai2 band2 bi2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=2.3 pd=18.4 ps=18.4
 xrai2 ai2 h2 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbi2 bi2 h2 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbci1a ip ai1 sky130_fd_pr__cap_mim_m3_1 w=7 l=3.5
-xbci1b in bi1 sky130_fd_pr__cap_mim_m3_1 w=7 l=3.5
+xbci1a ip ai1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=3.55
+xbci1b in bi1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=3.55
 xsi1 ai1 band1 bi1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
 xrai1 ai1 h1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbi1 bi1 h1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbci0a ip ai0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xbci0b in bi0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xbci0a ip ai0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xbci0b in bi0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 xsi0 ai0 band0 bi0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xrai0 ai0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbi0 bi0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * BANK TANK Q
-xbcq4a qp aq4 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xbcq4b qn bq4 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xbcq4a qp aq4 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+xbcq4b qn bq4 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 xsq4 aq4 band4 bq4 vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.3 as=9.3 pd=74 ps=74
 xraq4 aq4 h4 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq4 bq4 h4 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbcq3a qp aq3 sky130_fd_pr__cap_mim_m3_1 w=14 l=7
-xbcq3b qn bq3 sky130_fd_pr__cap_mim_m3_1 w=14 l=7
+xbcq3a qp aq3 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=7.1
+xbcq3b qn bq3 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=7.1
 xsq3 aq3 band3 bq3 vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.6 as=4.6 pd=37 ps=37
 xraq3 aq3 h3 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq3 bq3 h3 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbcq2a qp aq2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xbcq2b qn bq2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xbcq2a qp aq2 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
+xbcq2b qn bq2 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=7.1
 xsq2 aq2 band2 bq2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.3 as=2.3 pd=18.4 ps=18.4
 xraq2 aq2 h2 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq2 bq2 h2 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbcq1a qp aq1 sky130_fd_pr__cap_mim_m3_1 w=7 l=3.5
-xbcq1b qn bq1 sky130_fd_pr__cap_mim_m3_1 w=7 l=3.5
+xbcq1a qp aq1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=3.55
+xbcq1b qn bq1 sky130_fd_pr__cap_mim_m3_1 w=7.1 l=3.55
 xsq1 aq1 band1 bq1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
 xraq1 aq1 h1 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq1 bq1 h1 vss sky130_fd_pr__res_high_po w=0.35 l=43
-xbcq0a qp aq0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
-xbcq0b qn bq0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xbcq0a qp aq0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xbcq0b qn bq0 sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 xsq0 aq0 band0 bq0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6 ps=8.6
 xraq0 aq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq0 bq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
+
+* FIXED LOAD
+xfip ip vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ centres the bank on 4.0 GHz with the 3 nH coil
+xfin in vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+xfqp qp vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+xfqn qn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
 
 * WIRE LOADS
 cwip ip vss 15f

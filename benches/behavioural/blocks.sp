@@ -17,22 +17,24 @@ bqn qn vss v = v(vdd) / 2 - {amp} * v(y)
 .ends
 
 * DIVIDER BY 32
-.subckt divider_behavioural ip in fb vdd vss
+.subckt divider_behavioural ip in restart fb vdd vss
 bclock clock vss v = v(ip) - v(in)
-aclock [clock] [dclock] to_digital
-x1 dclock d1 d1b tff_one
-x2 d1 d2 d2b tff_one
-x3 d2 d3 d3b tff_one
-x4 d3 d4 d4b tff_one
-x5 d4 d5 d5b tff_one
+brestart restarta vss v = v(restart) - v(vdd) / 2
+aclock [clock restarta] [dclock drestart] to_digital
+* Inverted outputs feed the next stage, so the chain counts up from the restart state.
+x1 dclock drestart d1 d1b tff_one
+x2 d1b drestart d2 d2b tff_one
+x3 d2b drestart d3 d3b tff_one
+x4 d3b drestart d4 d4b tff_one
+x5 d4b drestart d5 d5b tff_one
 afb [d5] [fb_ideal] to_analog
 bfb fb vss v = v(fb_ideal) * v(vdd)
 .model to_digital adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1e-12 fall_delay=1e-12)
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=30e-12 t_fall=30e-12)
 .ends
 
-.subckt tff_one clock out outb
-atoggle one clock NULL NULL out outb toggle
+.subckt tff_one clock reset out outb
+atoggle one clock NULL reset out outb toggle
 aone one high
 .model toggle d_tff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12)
 .model high d_pullup(load=0)
@@ -40,14 +42,16 @@ aone one high
 
 * PHASE-FREQUENCY DETECTOR
 * Tri-state, with 300 ps of reset delay.
-.subckt pfd_behavioural ref fb up dn vdd vss
+.subckt pfd_behavioural ref fb clear up dn vdd vss
 bref refd vss v = v(ref) - v(vdd) / 2
 bfb fbd vss v = v(fb) - v(vdd) / 2
-aref [refd fbd] [dref dfb] to_digital
+bclear cleara vss v = v(clear) - v(vdd) / 2
+aref [refd fbd cleara] [dref dfb dclear] to_digital
 aone one high
 aup one dref NULL reset dup dupb flipflop
 adn one dfb NULL reset ddn ddnb flipflop
-areset [dup ddn] reset gate
+aboth [dup ddn] both gate
+aclear [both dclear] reset either
 aout [dup ddn] [upn dnn] to_analog
 bup up vss v = v(upn) * v(vdd)
 bdn dn vss v = v(dnn) * v(vdd)
@@ -55,6 +59,7 @@ bdn dn vss v = v(dnn) * v(vdd)
 .model to_analog dac_bridge(out_low=0 out_high=1 t_rise=30e-12 t_fall=30e-12)
 .model flipflop d_dff(clk_delay=50e-12 set_delay=50e-12 reset_delay=50e-12)
 .model gate d_and(rise_delay=300e-12 fall_delay=50e-12)
+.model either d_or(rise_delay=1e-12 fall_delay=1e-12)
 .model high d_pullup(load=0)
 .ends
 

@@ -6,6 +6,7 @@
 .param vdd=1.8
 
 vdd vdd 0 {vdd}
+vpump vddp 0 {vdd}
 xbias vdd itail idiv ibufi ibufq iref vdd 0 bias
 rtail itail 0 10k
 rdiv idiv 0 10k
@@ -25,7 +26,7 @@ vhold hold 0 0
 vpre preset 0 0
 vc vctrl 0 {vdd/2}
 
-xpump up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref vctrl vdd 0 cp
+xpump up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref vctrl vddp 0 cp
 
 .option method=trap
 .control
@@ -38,7 +39,7 @@ set vtop = "$&top"
 
 * IDLE AT TRIM 8
 let leak = i(vc)
-let supply_current = -i(vdd)
+let supply_current = -i(vpump)
 set ioff = "$&leak"
 set idle = "$&supply_current"
 
@@ -121,9 +122,9 @@ let dn_high_pct = 100*$idnhigh/$idn8
 let off_na = 1e9*$ioff
 let hold_na = 1e9*$ihold
 let preset_ua = 1e6*$ipreset
-let idle_ua = 1e6*$idle
+let pump_supply_ua = 1e6*$idle
 print icp_ua mismatch_pct icp0_ua icp15_ua
 print up_low_pct up_high_pct dn_low_pct dn_high_pct
-print off_na hold_na preset_ua idle_ua
+print off_na hold_na preset_ua pump_supply_ua
 .endc
 .end
