@@ -23,7 +23,8 @@ MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
 EDGE = 50e-12
 SOURCE_OHMS = 200            # clock and control drive impedance
 DIVIDER_LATENCY = 32 / 4e9   # restart falling to the first feedback edge
-BEHAVIOURAL_LATENCY = 16 / 4e9
+BEHAVIOURAL_LATENCY = 9.0e-9
+CLEAR_DELAY = 0.5e-9         # after the releasing reference edge
 
 COIL = ROOT / "circuits/models/coil.sp"
 OSCILLATOR = ROOT / "circuits/qvco.sp"
@@ -188,13 +189,15 @@ def _values(text, name):
 # WHOLE LOOP
 
 def loop_deck(band, v_lock, vdd, behavioural=False):
-    # The divider is released so that its first edge meets the next reference edge.
+    # The divider is released so that its first edge meets the next reference edge. The PFD stays
+    # cleared until just after the releasing edge, which would otherwise set up for a whole period.
     edges = reference_edges()
     latency = BEHAVIOURAL_LATENCY if behavioural else DIVIDER_LATENCY
-    release = edges[RELEASE_CYCLE + 1] - latency
+    restart = edges[RELEASE_CYCLE + 1] - latency
+    clear = edges[RELEASE_CYCLE] + CLEAR_DELAY
     stimulus = [f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
-                f"vrestart restartsrc vss {level_pwl(release, vdd, 0)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
-                f"vclear clearsrc vss {level_pwl(release, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
+                f"vrestart restartsrc vss {level_pwl(restart, vdd, 0)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                f"vclear clearsrc vss {level_pwl(clear, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
                 "varm arm vss 0", "vpreset preset vss 0"]
     if behavioural:
         blocks = [f"vdd vdd 0 {vdd}", "vss vss 0 0",

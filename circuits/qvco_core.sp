@@ -69,22 +69,22 @@ xlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=27
 xlad1 tap2 vss vss sky130_fd_pr__res_high_po w=0.35 l=27
 
 * VARACTORS TANK I
-xvip1 vctrl gip1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4 $ 40 fF swing a slice
-xvip2 vctrl gip2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvip3 vctrl gip3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvip4 vctrl gip4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvin1 vctrl gin1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvin2 vctrl gin2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvin3 vctrl gin3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvin4 vctrl gin4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xcvip1 ip gip1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 300 fF, five times the slice in inversion
-xcvip2 ip gip2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvip3 ip gip3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvip4 ip gip4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvin1 in gin1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvin2 in gin2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvin3 in gin3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvin4 in gin4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xvip1 vctrl gip1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2 $ 20 fF swing a slice
+xvip2 vctrl gip2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvip3 vctrl gip3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvip4 vctrl gip4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvin1 vctrl gin1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvin2 vctrl gin2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvin3 vctrl gin3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvin4 vctrl gin4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xcvip1 ip gip1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 300 fF, five times the slice in inversion
+xcvip2 ip gip2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvip3 ip gip3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvip4 ip gip4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvin1 in gin1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvin2 in gin2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvin3 in gin3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvin4 in gin4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xrvip1 gip1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm gate feeds
 xrvip2 gip2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvip3 gip3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
@@ -95,22 +95,22 @@ xrvin3 gin3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvin4 gin4 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * VARACTORS TANK Q
-xvqp1 vctrl gqp1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqp2 vctrl gqp2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqp3 vctrl gqp3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqp4 vctrl gqp4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqn1 vctrl gqn1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqn2 vctrl gqn2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqn3 vctrl gqn3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xvqn4 vctrl gqn4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.4 ps=18.4
-xcvqp1 qp gqp1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqp2 qp gqp2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqp3 qp gqp3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqp4 qp gqp4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqn1 qn gqn1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqn2 qn gqn2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqn3 qn gqn3 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-xcvqn4 qn gqn4 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xvqp1 vctrl gqp1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqp2 vctrl gqp2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqp3 vctrl gqp3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqp4 vctrl gqp4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqn1 vctrl gqn1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqn2 vctrl gqn2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqn3 vctrl gqn3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xvqn4 vctrl gqn4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.2 ps=9.2
+xcvqp1 qp gqp1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqp2 qp gqp2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqp3 qp gqp3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqp4 qp gqp4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqn1 qn gqn1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqn2 qn gqn2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqn3 qn gqn3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcvqn4 qn gqn4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 xrvqp1 gqp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvqp2 gqp2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrvqp3 gqp3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
@@ -201,10 +201,10 @@ xraq0 aq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq0 bq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * FIXED LOAD
-xfip ip vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4 $ centres the bank on 4.0 GHz with the 3 nH coil
-xfin in vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xfqp qp vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
-xfqn qn vss sky130_fd_pr__cap_mim_m3_1 w=12.4 l=12.4
+xfip ip vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6 $ centres the bank on 4.0 GHz with the 3 nH coil
+xfin in vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xfqp qp vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
+xfqn qn vss sky130_fd_pr__cap_mim_m3_1 w=13.6 l=13.6
 
 * WIRE LOADS
 cwip ip vss 15f

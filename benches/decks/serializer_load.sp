@@ -33,9 +33,9 @@ xp20 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=8 ad=1.48 as
 
 * CLOCKED GATES
 xgbp vdd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 nf=16 ad=1.95 as=1.95 pd=20.3 ps=20.3
-xgbn vss clkb vss vss sky130_fd_pr__special_nfet_01v8 w=5.76 l=0.15 nf=16 ad=1.67 as=1.67 pd=17.4 ps=17.4
+xgbn vss clkb vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=16 ad=1.67 as=1.67 pd=17.4 ps=17.4
 xgdp vdd clkd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 nf=16 ad=1.95 as=1.95 pd=20.3 ps=20.3
-xgdn vss clkd vss vss sky130_fd_pr__special_nfet_01v8 w=5.76 l=0.15 nf=16 ad=1.67 as=1.67 pd=17.4 ps=17.4
+xgdn vss clkd vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=16 ad=1.67 as=1.67 pd=17.4 ps=17.4
 
 cwclk clk vss 30f
 .ends serializer_clock_load
