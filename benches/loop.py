@@ -21,8 +21,9 @@ LAST_CYCLE = 160             # reference edges simulated in all
 TRIM = 8
 MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
 EDGE = 50e-12
+ENABLE_AT = 1e-9
 SOURCE_OHMS = 200            # clock and control drive impedance
-DIVIDER_LATENCY = 32 / 4e9   # restart falling to the first feedback edge
+DIVIDER_LATENCY = 8.55e-9    # restart falling to the first feedback edge, typical
 BEHAVIOURAL_LATENCY = 9.0e-9
 CLEAR_DELAY = 0.5e-9         # after the releasing reference edge
 
@@ -70,13 +71,11 @@ def tank_loads():
     ])
 
 
-def supplies(vdd):
-    return "\n".join([f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0", f"ven en vss {vdd}",
+def supplies(vdd, enable=None):
+    enable = enable or f"{vdd}"
+    return "\n".join([f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0",
+                      f"venable enable vss {enable}", f"renable enable en {SOURCE_OHMS}",
                       "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias"])
-
-
-def kick():
-    return ".ic v(ip)=1.2 v(in)=0.6 v(qp)=0.9 v(qn)=0.9"
 
 
 def oscillator_frequency(band, vctrl_values, vdd, folder):
@@ -207,13 +206,15 @@ def loop_deck(band, v_lock, vdd, behavioural=False):
                   "xcp up dn vctrl vdd vss cp_behavioural",
                   "xlpf vctrl vss lpf"]
         return "\n".join(stimulus + blocks + [f".ic v(vctrl)={v_lock}"])
-    blocks = [supplies(vdd), tank_loads(), code_sources("band", band, 5, vdd), code_sources("trim", TRIM, 4, vdd),
+    # The oscillator starts from rest on the enable edge, well before the divider is released.
+    enable = level_pwl(ENABLE_AT, 0, vdd)
+    blocks = [supplies(vdd, enable), tank_loads(), code_sources("band", band, 5, vdd), code_sources("trim", TRIM, 4, vdd),
               "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
               "xdiv16 op on restart fb vdd vss div16_tspc",
               "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
               "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
               "xlpf vctrl vss lpf",
-              kick() + f" v(vctrl)={v_lock}"]
+              f".ic v(vctrl)={v_lock} v(xlpf.zero)={v_lock}"]
     return "\n".join(stimulus + blocks)
 
 

@@ -18,6 +18,7 @@ MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
 EDGE = 100e-12
 KICK_S = 0.2e-9
 DELTA_V = 0.05               # half the vctrl difference of a gain point
+MIN_AMPLITUDE = 0.2          # differential, V
 
 # Each table run holds vctrl at the low end, mid-rail and the high end; the first hold also covers the start.
 FIRST_HOLD = 10e-9
@@ -81,6 +82,15 @@ def deck(vdd, enable, vctrl, code):
     ])
 
 
+def sustained(time, value, start, stop, where):
+    """Refuse a window in which the oscillation is dying, so that no ringing tank is measured."""
+    centres, amplitudes = bands.cycle_amplitudes(time, value)
+    inside = amplitudes[(centres >= start) & (centres <= stop)]
+    if inside.size < 3 or inside.min() < MIN_AMPLITUDE:
+        raise ngspice.SimulationError(f"{where} does not hold its oscillation between {start * 1e9:.1f} and "
+                                      f"{stop * 1e9:.1f} ns")
+
+
 def _unique(time, *values):
     keep = np.concatenate([[True], np.diff(time) > 0])
     return (time[keep], *(value[keep] for value in values))
@@ -117,6 +127,7 @@ def band_table(vdd, folder):
         time, i_diff, q_diff = _read(folder / f"osc_table_{code}.txt")
         spans = windows(len(levels), FIRST_HOLD, HOLD)
         for index, (start, end) in enumerate(spans):
+            sustained(time, i_diff, start, end, f"code {code}")
             table[code, index] = waves.frequency(time, i_diff, 0.0, start=start, stop=end)
         lag = bands.iq_lag_deg(time, i_diff, q_diff, *spans[-1])
         if not 45 < lag < 135:
@@ -145,6 +156,8 @@ def startup_and_gain(vdd, code, folder):
     lag = bands.iq_lag_deg(time, i_diff, q_diff, settled, START_HOLD)
 
     spans = windows(len(levels), START_HOLD, HOLD)[1:]
+    for start, end in spans:
+        sustained(time, i_diff, start, end, f"code {code}")
     found = [waves.frequency(time, i_diff, 0.0, start=start, stop=end) for start, end in spans]
     gains = [bands.kvco(found[2 * index], found[2 * index + 1], 2 * DELTA_V) for index in range(len(points))]
     return {"startup": startup, "amplitude": amplitude, "lag": lag, "gains": gains}, ngspice.cpu_seconds(text)

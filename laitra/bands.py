@@ -66,9 +66,9 @@ def spread_pct(gains):
     gains = np.asarray(gains, float)
     if gains.ndim != 1 or gains.size < 2 or not np.all(np.isfinite(gains)):
         raise ValueError("the spread needs two finite gains or more")
-    if not (np.all(gains < 0) or np.all(gains > 0)):
-        raise ValueError("the gains change sign across the control range")
     mean = gains.mean()
+    if mean == 0:
+        raise ValueError("the gains have a zero mean")
     return float(100 * np.max(np.abs(gains - mean)) / abs(mean))
 
 

@@ -29,7 +29,7 @@ set num_threads=1
 tran 2p 8n
 
 * DUTY CYCLE AND DELAY
-let half = {vdd}/2
+let half = mean(v(vdd))/2
 let vin = v(inp)-v(inn)
 meas tran tin when vin=0 rise=1 td=5n
 meas tran tr1 when v(outp)=half rise=1 td=$&tin
@@ -44,6 +44,5 @@ let fout_ghz = 1e-9/period
 meas tran ibuf avg i(vbuf) from=5n to=7.5n
 let current_ma = 1e3*ibuf
 print fout_ghz duty_pct delay_ps skew_ps current_ma
-wrdata /tmp/buf.dat v(inp) v(inn) v(xbuf.ap) v(xbuf.sp) v(xbuf.bp) v(xbuf.cp) v(outp) v(outn)
 .endc
 .end

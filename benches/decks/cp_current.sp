@@ -112,15 +112,15 @@ let source = i(vc)
 set ipreset = "$&source"
 
 let icp_ua = 1e6*($iup8 + $idn8)/2
-let mismatch_pct = 100*($idn8 - $iup8)/(($iup8 + $idn8)/2)
+let mismatch_pct = 100*abs($idn8 - $iup8)/(($iup8 + $idn8)/2)
 let icp0_ua = 1e6*$idn0
 let icp15_ua = 1e6*$idn15
 let up_low_pct = 100*$iuplow/$iup8
 let up_high_pct = 100*$iuphigh/$iup8
 let dn_low_pct = 100*$idnlow/$idn8
 let dn_high_pct = 100*$idnhigh/$idn8
-let off_na = 1e9*$ioff
-let hold_na = 1e9*$ihold
+let off_na = 1e9*abs($ioff)
+let hold_na = 1e9*abs($ihold)
 let preset_ua = 1e6*$ipreset
 let pump_supply_ua = 1e6*$idle
 print icp_ua mismatch_pct icp0_ua icp15_ua

@@ -25,9 +25,8 @@ cwdnb dnb 0 10f
 .option method=trap
 .control
 set num_threads=1
-foreach s 0 150p -150p 400p -400p
-alterparam skew=$s
-reset
+
+* ZERO ERROR: OVERLAP, LATE AND SUPPLY
 tran 2p 42n
 meas tran uprise when v(up)=0.9 rise=4
 meas tran upfall when v(up)=0.9 fall=4
@@ -36,9 +35,39 @@ meas tran dnfall when v(dn)=0.9 fall=4
 meas tran latev find v(late) at=40n
 meas tran holdv max v(hold) from=3n to=42n
 meas tran isup avg i(vdd) from=10n to=42n
-let overlap = (min(upfall, dnfall) - max(uprise, dnrise))*1e12
-let lateb = latev > 0.9
-print overlap lateb holdv isup
-end
+let overlap_ps = (min(upfall, dnfall) - max(uprise, dnrise))*1e12
+let late_0 = latev gt 0.9
+let hold_0 = holdv gt 0.9
+let pfd_ua = -isup*1e6
+print overlap_ps late_0 hold_0 pfd_ua
+
+* LATE AGAINST THE WINDOW
+alterparam skew=150p
+reset
+tran 2p 42n
+meas tran latev find v(late) at=40n
+let late_p150 = latev gt 0.9
+print late_p150
+
+alterparam skew=-150p
+reset
+tran 2p 42n
+meas tran latev find v(late) at=40n
+let late_m150 = latev gt 0.9
+print late_m150
+
+alterparam skew=400p
+reset
+tran 2p 42n
+meas tran latev find v(late) at=40n
+let late_p400 = latev gt 0.9
+print late_p400
+
+alterparam skew=-400p
+reset
+tran 2p 42n
+meas tran latev find v(late) at=40n
+let late_m400 = latev gt 0.9
+print late_m400
 .endc
 .end

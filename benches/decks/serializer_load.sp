@@ -20,22 +20,24 @@ cq7 q7 vss 2f
 cwclk clk vss 30f
 .ends serializer_load
 
-* Eight sky130_fd_sc_hd__dfxtp_1 clock paths merged: the two clock inverters (kit devices
-* X18 X19 X16 X20) at eight times the width, and the gates they drive (X2 X3 X12 X17 on
-* the inverted clock, X0 X4 X13 X15 on the buffered clock) as devices with drain and source tied.
+* Eight sky130_fd_sc_hd__dfxtp_1 clock paths merged into one. The two clock inverters (kit
+* devices X18 X19 and X16 X20) are eight times as wide, and the clocked gates they drive
+* (X2 X3 X12 X17 on the inverted clock, X0 X4 X13 X15 on the buffered clock) are kept as
+* gate load only, with drain and source tied. The nmos gate load uses nfet_01v8 in two
+* fingers, because the kit's special_nfet_01v8 has no model bin at that width.
 .subckt serializer_clock_load clk vdd vss
 
 * CLOCK INVERTERS
-xn18 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.97 as=0.97 pd=10.2 ps=10.2
-xp19 clkb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=8 ad=1.48 as=1.48 pd=15.4 ps=15.4
-xn16 clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=8 ad=0.97 as=0.97 pd=10.2 ps=10.2
-xp20 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=8 ad=1.48 as=1.48 pd=15.4 ps=15.4
+xn18 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.49 as=0.97 pd=3.94 ps=7.9
+xp19 clkb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=2 ad=0.74 as=1.48 pd=5.7 ps=11.4
+xn16 clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=2 ad=0.49 as=0.97 pd=3.94 ps=7.9
+xp20 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=5.12 l=0.15 nf=2 ad=0.74 as=1.48 pd=5.7 ps=11.4
 
 * CLOCKED GATES
-xgbp vdd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 nf=16 ad=1.95 as=1.95 pd=20.3 ps=20.3
-xgbn vss clkb vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=16 ad=1.67 as=1.67 pd=17.4 ps=17.4
-xgdp vdd clkd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 nf=16 ad=1.95 as=1.95 pd=20.3 ps=20.3
-xgdn vss clkd vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=16 ad=1.67 as=1.67 pd=17.4 ps=17.4
+xgbp vdd clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6
+xgbn vss clkb vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=2 ad=0.84 as=1.67 pd=6.34 ps=12.7
+xgdp vdd clkd vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6.72 l=0.15 nf=2 ad=0.97 as=1.95 pd=7.3 ps=14.6
+xgdn vss clkd vss vss sky130_fd_pr__nfet_01v8 w=5.76 l=0.15 nf=2 ad=0.84 as=1.67 pd=6.34 ps=12.7
 
 cwclk clk vss 30f
 .ends serializer_clock_load
