@@ -33,8 +33,11 @@ loop-tt: venv
 results: venv
 	$(PY) scripts/results.py
 
+LOOP_TT := build/signoff/laitra.sim.loop/spec/loop/tt
+
 plots: venv
-	$(PY) scripts/plot_lock.py
+	$(PY) scripts/plot_lock.py $(LOOP_TT)/errors.csv $(LOOP_TT)/vctrl.csv doc/lock_tt.png \
+	    --title "Lock transient at tt, schematic, signoff sim loop --corner tt"
 
 clean:
 	rm -rf build $(VENV)

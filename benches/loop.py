@@ -8,18 +8,26 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import least_squares
 
-from laitra import measure, model, ngspice, waves
+from benches import osc
+from laitra import bands, measure, model, ngspice, waves
 
 ROOT = ngspice.ROOT
 PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
 RELEASE_CYCLE = 3            # reference edge that releases the divider and the PFD
-STEP_CYCLE = 48              # first reference edge moved by the step
-LAST_CYCLE = 160             # reference edges simulated in all
+STEP_CYCLE = 24              # first reference edge moved by the step
+LAST_CYCLE = 130             # reference edges simulated in all
 TRIM = 8
-MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
+TARGET = N_DIVIDE / PERIOD
+LOW_HZ = 10e3                # filter fit range
+HIGH_HZ = 100e6
+DELTA_V = 0.05               # half the vctrl difference of the gain measurement
+MAX_STEP = 8e-12             # 31 points a 4 GHz cycle, the measuring runs too
+# KLU and device bypass halve the CPU time of the whole loop, whose PFD, pump and divider idle most of the time.
+SOLVER = ["option method=trap", "option klu", "option bypass=1"]
 EDGE = 50e-12
 ENABLE_AT = 1e-9
 SOURCE_OHMS = 200            # clock and control drive impedance
@@ -78,24 +86,29 @@ def supplies(vdd, enable=None):
                       "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias"])
 
 
-def oscillator_frequency(band, vctrl_values, vdd, folder):
-    """Frequency of the loaded oscillator at a band code for each vctrl, from one ngspice run."""
-    body = "\n".join([supplies(vdd), tank_loads(), "xdivdummy op on fbd vss vdd vss restart_low div16_tspc_off",
-                      code_sources("band", band, 5, vdd),
+def oscillator_frequencies(band, levels, vdd, folder, name):
+    """Frequency of the loaded oscillator at each held vctrl level, for each band code, from one ngspice run."""
+    source, stop = osc.pwl(levels, osc.FIRST_HOLD, osc.HOLD)
+    quarter = 0.25 / TARGET
+    body = "\n".join([supplies(vdd), tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
                       "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      "vctrl vctrl vss {vtune}", f".param vtune={vctrl_values[0]}", kick()])
-    body = body.replace("xdivdummy op on fbd vss vdd vss restart_low div16_tspc_off", "cwdivout op on 5f")
-    control = ["option method=trap"]
-    for index, value in enumerate(vctrl_values):
-        control += [f"alterparam vtune={value}", "reset", f"tran 5p 30n 0 {MAX_STEP:g}",
-                    f"wrdata osc_{index}.txt v(ip) v(in)"]
-    ngspice.run(f"kvco_band{band}", body, control, folder, includes=[COIL, OSCILLATOR, LOADS])
-    found = []
-    for index in range(len(vctrl_values)):
-        table = ngspice.read_wrdata(Path(folder) / f"osc_{index}.txt", ["ip", "in"])
-        t, v = _unique(table["time"], table["ip"] - table["in"])
-        found.append(waves.frequency(t, v, 0.0, start=15e-9))
-    return np.array(found)
+                      f"vctrl vctrl vss {source}", code_sources("band", band[0], 5, vdd),
+                      # Current pulses seed I and, a quarter period later, Q, so the run starts in the wanted rotation.
+                      f"ikicki in ip pulse(0 2m {osc.KICK_S:g} 20p 20p 60p 1)",
+                      f"ikickq qn qp pulse(0 2m {osc.KICK_S + quarter:g} 20p 20p 60p 1)"])
+    control = list(SOLVER)
+    for index, code in enumerate(band):
+        control += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"tran 5p {stop:g} 0 {MAX_STEP:g}", f"wrdata {name}_{index}.txt v(ip,in) v(qp,qn)", "destroy all"]
+    ngspice.run(name, body, control, folder, includes=[COIL, OSCILLATOR, LOADS])
+    found = np.zeros((len(band), len(levels)))
+    for index, code in enumerate(band):
+        table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i", "q"])
+        time, i_diff = _unique(table["time"], table["i"])
+        for place, (start, end) in enumerate(osc.windows(len(levels), osc.FIRST_HOLD, osc.HOLD)):
+            osc.sustained(time, i_diff, start, end, f"code {code}")
+            found[index, place] = waves.frequency(time, i_diff, 0.0, start=start, stop=end)
+    return found
 
 
 def _unique(time, *values):
@@ -104,31 +117,27 @@ def _unique(time, *values):
 
 
 def locking_band(vdd, folder):
-    """The band whose mid-rail frequency lies nearest 4.0 GHz, found by bisection of the code."""
-    low, high, seen = 0, 31, {}
-    mid_rail = vdd / 2
-    while high - low > 1:
-        code = (low + high) // 2
-        seen[code] = oscillator_frequency(code, [mid_rail], vdd, folder)[0]
-        if seen[code] > 4.0e9:
-            low = code
-        else:
-            high = code
-    for code in (low, high):
-        if code not in seen:
-            seen[code] = oscillator_frequency(code, [mid_rail], vdd, folder)[0]
-    return min((low, high), key=lambda code: abs(seen[code] - 4.0e9)), seen
+    """The band whose mid-rail frequency lies nearest 4.0 GHz.
+
+    The bank's capacitance is linear in the code, so 1/f^2 from the two end codes gives a first guess,
+    which its neighbours then confirm.
+    """
+    ends = oscillator_frequencies([0, 31], [vdd / 2], vdd, folder, "band_ends")[:, 0]
+    guess = int(round(31 * (TARGET ** -2 - ends[0] ** -2) / (ends[1] ** -2 - ends[0] ** -2)))
+    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    near = oscillator_frequencies(codes, [vdd / 2], vdd, folder, "band_near")[:, 0]
+    return codes[int(np.argmin(np.abs(near - TARGET)))]
 
 
 def kvco_at_lock(band, vdd, folder):
     """Signed Kvco at the vctrl where the band runs at 4.0 GHz, and that vctrl."""
-    grid = np.array([0.4, vdd / 2, vdd - 0.4])
-    frequencies = oscillator_frequency(band, grid, vdd, folder)
+    grid = np.linspace(0.4, vdd - 0.4, 5)
+    frequencies = oscillator_frequencies([band], list(grid), vdd, folder, "band_curve")[0]
     order = np.argsort(frequencies)
-    v_lock = float(np.interp(4.0e9, frequencies[order], grid[order]))
-    pair = np.array([v_lock - 0.05, v_lock + 0.05])
-    near = oscillator_frequency(band, pair, vdd, folder)
-    return (near[1] - near[0]) / (pair[1] - pair[0]), v_lock, dict(zip(grid.tolist(), frequencies.tolist()))
+    v_lock = float(np.interp(TARGET, frequencies[order], grid[order]))
+    pair = [v_lock - DELTA_V, v_lock + DELTA_V]
+    near = oscillator_frequencies([band], pair, vdd, folder, "band_gain")[0]
+    return bands.kvco(near[0], near[1], 2 * DELTA_V), v_lock
 
 
 def pump_current(v_lock, vdd, folder):
@@ -140,9 +149,9 @@ def pump_current(v_lock, vdd, folder):
                       "vup up vss {upon * vdd}", "vupb upb vss {(1 - upon) * vdd}",
                       "vdn dn vss {dnon * vdd}", "vdnb dnb vss {(1 - dnon) * vdd}",
                       ".param upon=1 dnon=0"])
-    control = ["op", "let iup = i(vctrl)", "alterparam upon=0", "alterparam dnon=1", "reset", "op",
-               "let idn = i(vctrl)", "alterparam dnon=0", "reset", "op", "let ioff = i(vctrl)",
-               "print iup idn ioff"]
+    control = ["op", "let iup = i(vctrl)", "print iup",
+               "alterparam upon=0", "alterparam dnon=1", "reset", "op", "let idn = i(vctrl)", "print idn",
+               "alterparam dnon=0", "reset", "op", "let ioff = i(vctrl)", "print ioff"]
     text = ngspice.run("pump_current", body, control, folder, includes=[])
     values = ngspice.measures(text)
     # ngspice gives the current into the source's + node, so a pump that sinks from vctrl reads negative.
@@ -163,21 +172,41 @@ def filter_values(v_lock, vdd, band, folder):
                       "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
                       f"vbias vbias vss {v_lock}", "rbias vbias vctrl 1e12",
                       "iprobe vss vctrl dc 0 ac 1"])
-    control = ["op", "ac lin 1 10k 10k", "print vr(vctrl) vi(vctrl)", "ac lin 1 100meg 100meg",
-               "print vr(vctrl) vi(vctrl)"]
+    control = ["op", f"ac dec 2 {LOW_HZ:g} {HIGH_HZ:g}", "print frequency vr(vctrl) vi(vctrl)"]
     text = ngspice.run("filter", body, control, folder, includes=[COIL, OSCILLATOR])
-    found = [(float(real), float(imaginary)) for real, imaginary in
-             zip(_values(text, "vr(vctrl)"), _values(text, "vi(vctrl)"))]
-    if len(found) != 2:
-        raise ngspice.SimulationError("the filter run printed no impedance at both frequencies")
-    (low_real, low_imag), (high_real, high_imag) = found
-    low = 1 / complex(low_real, low_imag)
-    high = 1 / complex(high_real, high_imag)
-    total = low.imag / (2 * np.pi * 1e4)
-    r1 = 1 / high.real
-    c1_guess = total
-    c2 = high.imag / (2 * np.pi * 1e8) - c1_guess / (1 + (2 * np.pi * 1e8 * r1 * c1_guess) ** 2)
-    return r1, total - c2, c2
+    rows = re.findall(r"(?m)^\s*\d+\s+([-+\d.eE]+)\s+([-+\d.eE]+)\s+([-+\d.eE]+)\s*$", text)
+    if len(rows) < 5:
+        raise ngspice.SimulationError("the filter run printed too few impedance points")
+    frequency = np.array([float(row[0]) for row in rows])
+    impedance = np.array([complex(float(row[1]), float(row[2])) for row in rows])
+    return filter_fit(frequency, 1 / impedance)
+
+
+def filter_fit(frequency, admittance):
+    """R1, C1 and C2 of Y = s*C2 + s*C1 / (1 + s*R1*C1), fitted to the admittance by least squares."""
+    frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
+    if frequency.size < 3 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise ngspice.SimulationError("the filter fit needs three or more finite points")
+    s = 2j * np.pi * frequency
+    total = admittance[0].imag / (2 * np.pi * frequency[0])
+    if not total > 0:
+        raise ngspice.SimulationError("the filter shows no capacitance at low frequency")
+
+    def residual(logs):
+        r1, c1, c2 = np.exp(logs)
+        model_ = s * c2 + s * c1 / (1 + s * r1 * c1)
+        error = (model_ - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    best = None
+    for share in (0.95, 0.5, 0.05):
+        start = np.log([1 / (2 * np.pi * np.sqrt(frequency[0] * frequency[-1]) * total), share * total, (1 - share) * total])
+        found = least_squares(residual, start, method="lm")
+        if best is None or found.cost < best.cost:
+            best = found
+    if np.max(np.abs(residual(best.x))) > 0.05:
+        raise ngspice.SimulationError("the filter's admittance fits no R1, C1 and C2 within 5 %")
+    return tuple(float(value) for value in np.exp(best.x))
 
 
 def _values(text, name):
@@ -221,7 +250,7 @@ def loop_deck(band, v_lock, vdd, behavioural=False):
 def run_loop(band, v_lock, vdd, folder, behavioural=False):
     stop = reference_edges()[-1] + PERIOD / 4
     body = loop_deck(band, v_lock, vdd, behavioural)
-    control = ["option method=trap", f"tran 5p {stop:.6e} 0 {MAX_STEP:g}",
+    control = SOLVER + [f"tran 5p {stop:.6e} 0 {MAX_STEP:g}",
                "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)", "rusage time"]
     includes = [BEHAVIOURAL] if behavioural else [COIL, OSCILLATOR, LOADS]
     started = time.process_time()
@@ -252,8 +281,8 @@ def main(argv=None):
         i_up, i_dn = 400e-6, -400e-6
         r1, c1, c2 = 14e3, 16e-12, 1e-12
     else:
-        band, _ = locking_band(vdd, folder)
-        kvco, v_lock, _ = kvco_at_lock(band, vdd, folder)
+        band = locking_band(vdd, folder)
+        kvco, v_lock = kvco_at_lock(band, vdd, folder)
         i_up, i_dn = pump_current(v_lock, vdd, folder)
         r1, c1, c2 = filter_values(v_lock, vdd, band, folder)
     if i_up <= 0 or i_dn >= 0:

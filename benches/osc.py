@@ -14,24 +14,24 @@ BUFFER = ROOT / "circuits/cml2cmos.sp"
 
 CODES = 32
 TARGET = 4.0e9
-MAX_STEP = 5e-12             # 50 points a 4 GHz cycle
+MAX_STEP = 6.25e-12          # 40 points a 4 GHz cycle
 EDGE = 100e-12
 KICK_S = 0.2e-9
 DELTA_V = 0.05               # half the vctrl difference of a gain point
 MIN_AMPLITUDE = 0.2          # differential, V
 
 # Each table run holds vctrl at the low end, mid-rail and the high end; the first hold also covers the start.
-FIRST_HOLD = 10e-9
-HOLD = 5e-9
+FIRST_HOLD = 8e-9
+HOLD = 4e-9
 SETTLE = 1.5e-9
 
 # The start-up run holds mid-rail from the enable edge, then steps through the gain points.
 ENABLE_AT = 1e-9
-START_HOLD = 150e-9
+START_HOLD = 120e-9
 FINAL_WINDOW = 20e-9
 
-# The real divider and buffers go in by setting this to True; until then each input is a 30 fF stand-in.
-REAL_LOADS = False
+# The real divider and buffers load the tanks. False puts a 30 fF stand-in on each input instead.
+REAL_LOADS = True
 
 
 # DECK

@@ -1,0 +1,42 @@
+Design failures
+===============
+
+Each failure met while building the blocks and closing the loop, with its cause and its fix. Figures are from schematic runs unless a note says otherwise.
+
+Oscillator
+----------
+
+- **Model bins refused.** ngspice stopped on nfet w=4 l=1 nf=2 (negative Dsub), on an nfet finger of 1.6 um, and on pfet_01v8_lvt at l=0.15, for which the kit has no model. We use single-finger or 3.2 um fingers and l=0.35 for lvt PMOS.
+- **Oscillation died and restarted every 8 to 20 ns.** When the tails weakened, the tank's common mode rose, and the AC coupling passed that rise to the squaring inverters, which turned the tails further off. The inverter pull-downs now return to the tank's common-source node, so the inverter follows the tail's own source.
+- **Tank stalled after the kick at the real bias current.** A small rail diode put the inverter rail at 1.49 V. A wider diode holds it near 1.15 V.
+- **A dying ring was read as a frequency.** The band table once measured a decaying tank. The bench now refuses any window in which the differential amplitude falls below 0.2 V.
+- **The core could run in the wrong rotation.** Started with Q leading I at tt, it stayed there at -90 degrees (3.41 GHz), because both rotations satisfy the tank equations. A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable. From -140 degrees the core returns to +90 within 3 ns at tt.
+- **Kvco changed sign at the low end of vctrl.** With source, drain and body on vctrl, a varactor gate that swings above its well enters accumulation, and the capacitance rises again. Shorter slices, lower ladder taps and a smaller gate swing reduced it. At ff it is still +12.9 MHz/V at 0.4 V in the first cut.
+- **Squaring inverters did not square.** In the first cut the tail gates swung only between about 1.0 and 1.6 V at 4 GHz, so the tails were modulated rather than switched.
+
+Dividers and buffers
+--------------------
+
+- **div2_cml tails in triode.** The first diode (w=1, l=0.5) put ibias at 1.42 V, because the nfet needs about 0.85 V at 50 uA. A short-channel diode and tails fixed it.
+- **div2_cml did not toggle.** With w=2 pairs and 1 kOhm loads the latch swing was 0.1 V and the gain too low, so both outputs sat equal. lvt w=4 pairs with 1.2 kOhm loads toggle without an initial condition.
+- **lvt model bin at ff.** nfet_01v8_lvt w=4 nf=2 stops ngspice at ff and -40 C (negative Pclm). A single finger of w=4 works.
+- **First restart scheme.** Holding the clock low with the outputs low gave 17 edges and needed a kit flip-flop as a mask. Holding the clock high and pulling each stage's inner node low gives exactly 16 edges with an 18-transistor latch.
+- **Buffer without full swing.** The regular-threshold chain with 1.2 kOhm loads swung 0.24 to 1.74 V with 58 % duty at 4 GHz. 2 kOhm loads and lvt NMOS in the first two inverters give full swing and 49 % duty.
+- **Hand runs disagreed with signoff.** Without `set ngbehavior=hsa` the divider drew 1.54 mA by hand against 1.28 mA under signoff. Hand runs now use a .spiceinit with that line.
+- **Edge count ran to 47.** A failed measure kept its old value, and the count went on from it. Each measured vector is now preset to a value that stops the count.
+
+Detector, pump, filter and bias
+-------------------------------
+
+- **Bias devices too small.** With nfet 5/2 and pfet 40/2, vbn sat at 1.2 V and the PMOS needed 1.45 V of Vsg at 50 uA. The devices were resized to 10/1 and 80/2.
+- **Bias start-up stayed on.** The start-up's turn-off device (w=1, l=0.5) lost to its pull-up and left the block at 15 uA. A w=2, l=0.15 turn-off device fixed it.
+- **Fatal model check at ss.** A pfet of 0.42/20 fell in a bin with negative Pclm at ss and 125 C. l=8 works.
+- **Pump current low and mismatched.** The first cut gave 386 uA and -2.5 % mismatch at mid-rail, because each output device sat at another drain voltage than its diode. A smaller reference diode and a 2.5 % wider sink replica bring it to 394 uA and 0.04 %.
+- **Late window too short.** With three buffers `late` tripped below 170 ps. A fourth buffer puts the threshold near 250 ps.
+
+Loop
+----
+
+- **Behavioural loop pumped vctrl to -1.3 V after the divider release.** The divider was released four nanoseconds before a reference edge, which set `up` for a whole period before the first feedback edge. This is the case of the reference edge that releases the divider also setting `up`. The PFD now has a `clear` input, and the bench releases it just after the releasing reference edge and the divider so that its first edge meets the next one.
+- **Initial condition on the tank nodes stopped the run.** An .ic kick of 0.6 V across the coil gave a time step too small at 49 ps. The measurement runs seed the tanks with short current pulses, and the loop deck lets the oscillator start from rest on the enable edge.
+- **Pump currents read as zero.** ngspice drops a `let` vector when `reset` loads a new plot, so the currents are printed right after each operating point.
