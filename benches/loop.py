@@ -17,15 +17,15 @@ ROOT = ngspice.ROOT
 PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
-RELEASE_CYCLE = 3            # reference edge that releases the divider and the PFD
-STEP_CYCLE = 24              # first reference edge moved by the step
-LAST_CYCLE = 130             # reference edges simulated in all
+RELEASE_CYCLE = 9            # reference edge that releases the divider and the PFD, after the start-up
+STEP_CYCLE = 26              # first reference edge moved by the step
+LAST_CYCLE = 132             # reference edges simulated in all
 TRIM = 8
 TARGET = N_DIVIDE / PERIOD
 LOW_HZ = 10e3                # filter fit range
 HIGH_HZ = 100e6
 DELTA_V = 0.05               # half the vctrl difference of the gain measurement
-MAX_STEP = 8e-12             # 31 points a 4 GHz cycle, the measuring runs too
+MAX_STEP = 10e-12            # 25 points a 4 GHz cycle, the measuring runs too
 # KLU and device bypass halve the CPU time of the whole loop, whose PFD, pump and divider idle most of the time.
 SOLVER = ["option method=trap", "option klu", "option bypass=1"]
 EDGE = 50e-12
@@ -183,30 +183,42 @@ def filter_values(v_lock, vdd, band, folder):
 
 
 def filter_fit(frequency, admittance):
-    """R1, C1 and C2 of Y = s*C2 + s*C1 / (1 + s*R1*C1), fitted to the admittance by least squares."""
+    """R1, C1 and C2 seen by the pump, fitted to the admittance on vctrl by least squares.
+
+    Y = s*C2 + s*C1 / (1 + s*R1*C1) + s*C3 / (1 + s*R3*C3). The last branch is the varactors' feed
+    resistors in series with their capacitance, whose pole lies far above the loop's bandwidth, so C3
+    is returned as part of C2.
+    """
     frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
-    if frequency.size < 3 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
-        raise ngspice.SimulationError("the filter fit needs three or more finite points")
+    if frequency.size < 5 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
+        raise ngspice.SimulationError("the filter fit needs five or more finite points")
     s = 2j * np.pi * frequency
     total = admittance[0].imag / (2 * np.pi * frequency[0])
     if not total > 0:
         raise ngspice.SimulationError("the filter shows no capacitance at low frequency")
 
+    def shape(logs):
+        r1, c1, c2, r3, c3 = np.exp(logs)
+        return s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+
     def residual(logs):
-        r1, c1, c2 = np.exp(logs)
-        model_ = s * c2 + s * c1 / (1 + s * r1 * c1)
-        error = (model_ - admittance) / np.abs(admittance)
+        error = (shape(logs) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
+    middle = np.sqrt(frequency[0] * frequency[-1])
+    low = np.log([1.0, 1e-3 * total, 1e-4 * total, 1.0, 1e-6 * total])
+    high = np.log([1e9, 2 * total, 2 * total, 1e9, 2 * total])
     best = None
     for share in (0.95, 0.5, 0.05):
-        start = np.log([1 / (2 * np.pi * np.sqrt(frequency[0] * frequency[-1]) * total), share * total, (1 - share) * total])
-        found = least_squares(residual, start, method="lm")
+        start = np.log([1 / (2 * np.pi * middle * total), share * total, (1 - share) * total / 2, 1e3, (1 - share) * total / 2])
+        found = least_squares(residual, np.clip(start, low + 1e-9, high - 1e-9), bounds=(low, high), method="trf",
+                              x_scale="jac", max_nfev=5000)
         if best is None or found.cost < best.cost:
             best = found
     if np.max(np.abs(residual(best.x))) > 0.05:
         raise ngspice.SimulationError("the filter's admittance fits no R1, C1 and C2 within 5 %")
-    return tuple(float(value) for value in np.exp(best.x))
+    r1, c1, c2, _, c3 = (float(value) for value in np.exp(best.x))
+    return r1, c1, c2 + c3
 
 
 def _values(text, name):

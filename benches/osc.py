@@ -14,20 +14,22 @@ BUFFER = ROOT / "circuits/cml2cmos.sp"
 
 CODES = 32
 TARGET = 4.0e9
-MAX_STEP = 6.25e-12          # 40 points a 4 GHz cycle
+MAX_STEP = 7e-12             # 36 points a 4 GHz cycle
 EDGE = 100e-12
 KICK_S = 0.2e-9
 DELTA_V = 0.05               # half the vctrl difference of a gain point
 MIN_AMPLITUDE = 0.2          # differential, V
 
 # Each table run holds vctrl at the low end, mid-rail and the high end; the first hold also covers the start.
-FIRST_HOLD = 8e-9
-HOLD = 4e-9
+FIRST_HOLD = 6.5e-9
+HOLD = 3.5e-9
 SETTLE = 1.5e-9
 
-# The start-up run holds mid-rail from the enable edge, then steps through the gain points.
+# The start-up run holds mid-rail from the enable edge, then steps through the gain points. The varactor feeds
+# take about 10 ns to follow a vctrl step, so the lower level of each point is held three times and the upper
+# level twice, and each is measured in its last hold.
 ENABLE_AT = 1e-9
-START_HOLD = 120e-9
+START_HOLD = 110e-9
 FINAL_WINDOW = 20e-9
 
 # The real divider and buffers load the tanks. False puts a 30 fF stand-in on each input instead.
@@ -139,7 +141,7 @@ def startup_and_gain(vdd, code, folder):
     """Start-up from rest at CODE and mid-rail, then the gain points of that code, from one ngspice run."""
     mid = vdd / 2
     points = [0.4, mid, vdd - 0.4]
-    levels = [mid] + [value + sign * DELTA_V for value in points for sign in (-1, 1)]
+    levels = [mid] + [level for value in points for level in [value - DELTA_V] * 3 + [value + DELTA_V] * 2]
     source, stop = pwl(levels, START_HOLD, HOLD)
     enable = f"pulse(0 {vdd} {ENABLE_AT:g} {EDGE:g} {EDGE:g} 1 2)"
     body = deck(vdd, enable, source, code)
@@ -155,7 +157,8 @@ def startup_and_gain(vdd, code, folder):
         raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the end of its hold")
     lag = bands.iq_lag_deg(time, i_diff, q_diff, settled, START_HOLD)
 
-    spans = windows(len(levels), START_HOLD, HOLD)[1:]
+    holds = windows(len(levels), START_HOLD, HOLD)
+    spans = [holds[1 + 5 * index + last] for index in range(len(points)) for last in (2, 4)]
     for start, end in spans:
         sustained(time, i_diff, start, end, f"code {code}")
     found = [waves.frequency(time, i_diff, 0.0, start=start, stop=end) for start, end in spans]

@@ -26,111 +26,100 @@ xlin in cin vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 xlip ip cip vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 
 * SWITCHED TAILS
-xti1 si gi1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=14.3 ps=14.3 $ 1.5 mA each with the rail on the gate
-xti2 si gi2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=14.3 ps=14.3
-xtq1 sq gq1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=14.3 ps=14.3
-xtq2 sq gq2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=14.3 ps=14.3
+xti1 si gi1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ sized for 0.6 V single-ended swing with the rail on the gate
+xti2 si gi2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
+xtq1 sq gq1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
+xtq2 sq gq2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
 
 * SQUARING INVERTERS
-* The pull-downs return to the common source node, not to vss. A tail that weakens lets the tank common mode
-* and the common source rise together, and the tail gates then follow instead of latching the tails off.
-xiip1 gi1 xi1 rail rail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4 $ lvt, the rail is only about 1.15 V
-xiin1 gi1 xi1 si vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=0.87 pd=8.3 ps=8.3
-xiip2 gi2 xi2 rail rail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4
-xiin2 gi2 xi2 si vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=0.87 pd=8.3 ps=8.3
-xiqp1 gq1 xq1 rail rail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4
-xiqn1 gq1 xq1 sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=0.87 pd=8.3 ps=8.3
-xiqp2 gq2 xq2 rail rail sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4
-xiqn2 gq2 xq2 sq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=3 ad=0.87 as=0.87 pd=8.3 ps=8.3
+xiip1 gi1 xi1 rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=3.48 pd=28 ps=28 $ lvt, charges the tail gate to the 1.2 V rail each cycle
+xiin1 gi1 xi1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4 $ pulls the tail gate below 0.2 V every cycle
+xiip2 gi2 xi2 rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=3.48 pd=28 ps=28
+xiin2 gi2 xi2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4
+xiqp1 gq1 xq1 rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=3.48 pd=28 ps=28
+xiqn1 gq1 xq1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4
+xiqp2 gq2 xq2 rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=3.48 pd=28 ps=28
+xiqn2 gq2 xq2 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.4 ps=10.4
 
 * INVERTER INPUT COUPLING
-xkci1 ip xi1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, three times the inverter input
-xkci2 in xi2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xkcq1 qp xq1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xkcq2 qn xq2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xkri1 xi1 trip_i vss sky130_fd_pr__res_high_po w=0.35 l=4.3 $ 4 kohm, corner at 300 MHz keeps the tank common mode out
+xkci1 ip xi1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, about twice the inverter input
+xkci2 in xi2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkcq1 qp xq1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkcq2 qn xq2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkri1 xi1 trip_i vss sky130_fd_pr__res_high_po w=0.35 l=4.3 $ 4 kohm, corner near 140 MHz keeps the tank common mode out
 xkri2 xi2 trip_i vss sky130_fd_pr__res_high_po w=0.35 l=4.3
 xkrq1 xq1 trip_q vss sky130_fd_pr__res_high_po w=0.35 l=4.3
 xkrq2 xq2 trip_q vss sky130_fd_pr__res_high_po w=0.35 l=4.3
 
 * TRIP BIAS
-* The inverter inputs sit at 0.45 of the rail, below the trip point, so at rest the inverters draw little
-* crowbar current from the 500 uA rail and the tails are fully on.
-xtui rail trip_i vss sky130_fd_pr__res_high_po w=0.35 l=59.2 $ 55 kohm over 45 kohm
-xtdi trip_i vss vss sky130_fd_pr__res_high_po w=0.35 l=48.5
-xtuq rail trip_q vss sky130_fd_pr__res_high_po w=0.35 l=59.2
-xtdq trip_q vss vss sky130_fd_pr__res_high_po w=0.35 l=48.5
-xdtrip_i trip_i vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, settles within 10 ns of the rail
+* A shorted replica of the squaring inverters sits at their trip point at every corner. The inputs are biased
+* at 0.85 of it, so at rest the tails are on and the core starts as a fixed-bias oscillator.
+xrepp trep trep rail rail sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=3 ad=0.87 as=0.87 pd=8.3 ps=8.3 $ quarter of an inverter
+xrepn trep trep vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xtui trep trip_i vss sky130_fd_pr__res_high_po w=0.35 l=7 $ 6.5 kohm over 37 kohm
+xtdi trip_i vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xtuq trep trip_q vss sky130_fd_pr__res_high_po w=0.35 l=7
+xtdq trip_q vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+xdtrip_i trip_i vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
 xdtrip_q trip_q vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * RAIL BIAS
 xmb0 itail itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks the 50 uA of itail
 xmb1 pm itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.4 ps=10.4
-xmp1 rail pm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20 ad=11.6 as=11.6 pd=92 ps=92 $ ten times the reference, 500 uA
-xmrail rail rail vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.44 as=0.44 pd=4.2 ps=4.2 $ rail near 1.15 V at 500 uA
+xmp1 rail pm vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=46.4 pd=368 ps=368 $ 40 times the reference, 2 mA covers the inverters' switching current
+xmrail rail rail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2 $ rail near 1.2 V with what the inverters leave
 xdrail_i rail vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF a tank for the tail-gate charge
 xdrail_q rail vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
-* VARACTOR BIAS LADDER
-* The wells are on vctrl with the body, so a gate that swings above its well accumulates and the gain turns
-* positive at the low end of vctrl. Short slices (l = 0.25 um) barely accumulate, and the taps stay low.
-xlad4 vdd tap4 vss sky130_fd_pr__res_high_po w=0.35 l=162 $ taps at 0.6, 0.4 and 0.2 V at 1.8 V
-xlad3 tap4 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xlad2 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=27
-xlad1 tap2 vss vss sky130_fd_pr__res_high_po w=0.35 l=27
-
 * VARACTORS TANK I
-xvip1 vctrl gip1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6 $ short channel, hardly any accumulation, 30 fF swing a slice
-xvip2 vctrl gip2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvip3 vctrl gip3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvip4 vctrl gip4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvin1 vctrl gin1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvin2 vctrl gin2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvin3 vctrl gin3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvin4 vctrl gin4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xcvip1 ip gip1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 170 fF, three times the slice in inversion
-xcvip2 ip gip2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvip3 ip gip3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvip4 ip gip4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvin1 in gin1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvin2 in gin2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvin3 in gin3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvin4 in gin4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xrvip1 gip1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm gate feeds
-xrvip2 gip2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvip3 gip3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvip4 gip4 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvin1 gin1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvin2 gin2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvin3 gin3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvin4 gin4 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+* Each slice sits across the tank, its gate coupled to one node and its source and drain to the other, so it
+* sees the whole differential swing and its C-V step is spread over the whole control range. Gates are fed from
+* vss, sources and drains from vctrl, and wells are on vdd, so no slice ever accumulates.
+* At the low end of vctrl the slices are depleted and every feed sees nearly the full tank swing. The feeds are
+* therefore 20 kohm or more, because 5 kohm feeds stopped the oscillation at code 0 and vctrl = 0.4 V.
+xvi1 svi1 gvi1 svi1 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8 $ four slices a tank give about 115 MHz/V
+xvi2 svi2 gvi2 svi2 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xvi3 svi3 gvi3 svi3 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xvi4 svi4 gvi4 svi4 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xcgi1 ip gvi1 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35 $ 108 fF, about ten times the slice
+xcsi1 in svi1 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcgi2 ip gvi2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsi2 in svi2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcgi3 in gvi3 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsi3 ip svi3 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcgi4 in gvi4 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsi4 ip svi4 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xrgi1 gvi1 vss vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm
+xrsi1 svi1 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm, settles within 10 ns of a vctrl step
+xrgi2 gvi2 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsi2 svi2 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgi3 gvi3 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsi3 svi3 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgi4 gvi4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsi4 svi4 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * VARACTORS TANK Q
-xvqp1 vctrl gqp1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqp2 vctrl gqp2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqp3 vctrl gqp3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqp4 vctrl gqp4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqn1 vctrl gqn1 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqn2 vctrl gqn2 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqn3 vctrl gqn3 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xvqn4 vctrl gqn4 vctrl vctrl sky130_fd_pr__pfet_01v8 w=24 l=0.25 nf=6 ad=3.48 as=3.48 pd=27.6 ps=27.6
-xcvqp1 qp gqp1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqp2 qp gqp2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqp3 qp gqp3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqp4 qp gqp4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqn1 qn gqn1 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqn2 qn gqn2 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqn3 qn gqn3 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xcvqn4 qn gqn4 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xrvqp1 gqp1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqp2 gqp2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqp3 gqp3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqp4 gqp4 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqn1 gqn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqn2 gqn2 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqn3 gqn3 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
-xrvqn4 gqn4 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xvq1 svq1 gvq1 svq1 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xvq2 svq2 gvq2 svq2 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xvq3 svq3 gvq3 svq3 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xvq4 svq4 gvq4 svq4 vdd sky130_fd_pr__pfet_01v8 w=9 l=0.25 nf=2 ad=1.31 as=1.31 pd=10.8 ps=10.8
+xcgq1 qp gvq1 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsq1 qn svq1 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcgq2 qp gvq2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsq2 qn svq2 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcgq3 qn gvq3 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsq3 qp svq3 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcgq4 qn gvq4 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xcsq4 qp svq4 sky130_fd_pr__cap_mim_m3_1 w=7.35 l=7.35
+xrgq1 gvq1 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsq1 svq1 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgq2 gvq2 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsq2 svq2 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgq3 gvq3 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsq3 svq3 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgq4 gvq4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsq4 svq4 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * BAND BIT INVERTERS
 xbp4 nb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static control
@@ -213,10 +202,10 @@ xraq0 aq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq0 bq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * FIXED LOAD
-xfip ip vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ centres the bank on 4.0 GHz with the 3 nH coil
-xfin in vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xfqp qp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xfqn qn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xfip ip vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ puts code 16 at 4.0 GHz at tt with the 3 nH coil
+xfin in vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+xfqp qp vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
+xfqn qn vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
 
 * WIRE LOADS
 cwip ip vss 15f

@@ -60,13 +60,13 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - S1
      - high
      - Both rotations of the coupled tanks satisfy the tank equations. If start-up picks Q leading I, every row can still pass while Q is 180 degrees wrong.
-     - See the oscillator notes below.
-     - Bench ``osc`` prints ``iq_lag_deg`` after a start from rest. The start in the unwanted mode waits for bench ``iq`` (pending).
+     - A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable. Without it a start in the wrong rotation stayed at -90 degrees at tt. With it the core returned from -140 to +90 degrees within 3 ns at tt, and within about 9 ns at ss, in hand runs with an initial condition.
+     - Bench ``osc`` prints ``iq_lag_deg`` after a start from rest (+90 at tt, ss and ff). The start in the unwanted mode as a bench case waits for bench ``iq`` (pending).
    * - S2
      - medium
      - After the search at ss and -40 C only about 7 MHz of pull is left for drift up to 125 C, while the varactor's transition moves with the PMOS threshold.
-     - See the oscillator notes below.
-     - Pending as a project row until drift at a fixed code is part of a bench.
+     - Still open. A hand run at ss, 1.71 V, code 16 and vctrl 0.855 V gave 4.182 GHz at -40 C and 3.990 GHz at 125 C, a drift of -192 MHz, against 45 to 80 MHz of varactor pull over the control range. The drift is 2.4 to 4 times the pull, so a band chosen cold cannot be held to 125 C. A band move by the logic as temperature drifts, or a wider pull, is needed.
+     - Pending (``drift_row``).
    * - S3
      - medium
      - The reference edge that releases the divider also sets ``up``, so the first comparison can read 7.2 ns in place of -0.8 ns and slip a cycle.

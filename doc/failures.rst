@@ -40,3 +40,5 @@ Loop
 - **Behavioural loop pumped vctrl to -1.3 V after the divider release.** The divider was released four nanoseconds before a reference edge, which set `up` for a whole period before the first feedback edge. This is the case of the reference edge that releases the divider also setting `up`. The PFD now has a `clear` input, and the bench releases it just after the releasing reference edge and the divider so that its first edge meets the next one.
 - **Initial condition on the tank nodes stopped the run.** An .ic kick of 0.6 V across the coil gave a time step too small at 49 ps. The measurement runs seed the tanks with short current pulses, and the loop deck lets the oscillator start from rest on the enable edge.
 - **Pump currents read as zero.** ngspice drops a `let` vector when `reset` loads a new plot, so the currents are printed right after each operating point.
+- **First transistor loop did not lock at tt.** The divider was released at the third reference edge, while the oscillator was still growing (its start-up from rest takes about 50 ns at tt), so the first feedback edge came 2.2 ns late in place of on time. The pump pulled vctrl to 0.15 V within a few cycles, where the first-cut varactor gives almost no gain, and the error stayed near 2.5 ns to the end. The divider is now released at the ninth reference edge, after the start-up, and the varactor's low end is being reworked so that the gain keeps its sign over the whole control range.
+- **Whole loop over its CPU budget.** With 50 points a cycle the whole loop needed 103 s for each 30 ns, about 73 CPU-minutes a run. KLU, device bypass and a 10 ps largest step bring it under 30 minutes. The PFD, pump and divider hold two thirds of the devices but act a few times a cycle: without them the same deck ran four times faster.

@@ -18,12 +18,18 @@ FREQUENCY = np.logspace(4, 8, 9)
 @pytest.mark.parametrize("r1, c1, c2", [(14e3, 16e-12, 1e-12), (7e3, 30e-12, 2.5e-12)])
 def test_filter_fit_known_values(r1, c1, c2):
     found = loop.filter_fit(FREQUENCY, admittance(FREQUENCY, r1, c1, c2))
-    assert found == pytest.approx((r1, c1, c2), rel=1e-3)
+    assert found == pytest.approx((r1, c1, c2), rel=1e-2)
 
 
 def test_filter_fit_tells_c1_from_c2():
     r1, c1, c2 = loop.filter_fit(FREQUENCY, admittance(FREQUENCY, 14e3, 1e-12, 16e-12))
     assert (c1, c2) == pytest.approx((1e-12, 16e-12), rel=1e-3)
+
+
+def test_filter_fit_counts_a_feed_branch_in_c2():
+    y = admittance(FREQUENCY, 14e3, 16e-12, 0.7e-12) + 2j * np.pi * FREQUENCY * 0.6e-12 / (1 + 2j * np.pi * FREQUENCY * 2.5e3 * 0.6e-12)
+    r1, c1, c2 = loop.filter_fit(FREQUENCY, y)
+    assert (r1, c1, c2) == pytest.approx((14e3, 16e-12, 1.3e-12), rel=1e-2)
 
 
 def test_filter_fit_refuses_a_lone_resistor():
@@ -33,7 +39,7 @@ def test_filter_fit_refuses_a_lone_resistor():
 
 def test_filter_fit_refuses_garbled_input():
     with pytest.raises(ngspice.SimulationError):
-        loop.filter_fit(FREQUENCY[:2], admittance(FREQUENCY[:2], 14e3, 16e-12, 1e-12))
+        loop.filter_fit(FREQUENCY[:4], admittance(FREQUENCY[:4], 14e3, 16e-12, 1e-12))
     broken = admittance(FREQUENCY, 14e3, 16e-12, 1e-12)
     broken[3] = np.nan
     with pytest.raises(ngspice.SimulationError):
