@@ -33,11 +33,12 @@ loop-tt: venv
 results: venv
 	$(PY) scripts/results.py
 
-LOOP_TT := build/signoff/laitra.sim.loop/spec/loop/tt
+LOOP_TT ?= build/signoff/laitra.sim.loop/spec/loop/tt
+LOOP_RUN ?= signoff sim signoff/laitra.toml loop --corner tt
 
 plots: venv
 	$(PY) scripts/plot_lock.py $(LOOP_TT)/errors.csv $(LOOP_TT)/vctrl.csv doc/lock_tt.png \
-	    --title "Lock transient at tt, schematic, signoff sim loop --corner tt"
+	    --title "Whole loop on transistors at tt (schematic), $(LOOP_RUN)"
 
 clean:
 	rm -rf build $(VENV)

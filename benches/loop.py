@@ -18,12 +18,15 @@ PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
 RELEASE_CYCLE = 9            # reference edge that releases the divider and the PFD, after the start-up
-STEP_CYCLE = 26              # first reference edge moved by the step
-LAST_CYCLE = 132             # reference edges simulated in all
+STEP_CYCLE = 45              # first reference edge moved by the step
+LAST_CYCLE = 150             # reference edges simulated in all
 TRIM = 8
 TARGET = N_DIVIDE / PERIOD
 LOW_HZ = 10e3                # filter fit range
 HIGH_HZ = 100e6
+FIRST_HOLD = 40e-9           # oscillator measurements: kick to the first level's end
+LEVEL_HOLD = 15e-9           # each later vctrl level
+MEASURE_HOLD = 8e-9          # read at the end of each hold
 DELTA_V = 0.05               # half the vctrl difference of the gain measurement
 MAX_STEP = 10e-12            # 25 points a 4 GHz cycle, the measuring runs too
 # KLU and device bypass halve the CPU time of the whole loop, whose PFD, pump and divider idle most of the time.
@@ -87,8 +90,13 @@ def supplies(vdd, enable=None):
 
 
 def oscillator_frequencies(band, levels, vdd, folder, name):
-    """Frequency of the loaded oscillator at each held vctrl level, for each band code, from one ngspice run."""
-    source, stop = osc.pwl(levels, osc.FIRST_HOLD, osc.HOLD)
+    """Frequency of the loaded oscillator at each held vctrl level, for each band code, from one ngspice run.
+
+    The holds are long, and only their last MEASURE_HOLD is read, because the amplitude rings for tens of
+    nanoseconds after the kick and the varactor feeds take several nanoseconds to follow a vctrl step.
+    Both move the frequency by tens of MHz.
+    """
+    source, stop = osc.pwl(levels, FIRST_HOLD, LEVEL_HOLD)
     quarter = 0.25 / TARGET
     body = "\n".join([supplies(vdd), tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
                       "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
@@ -105,7 +113,8 @@ def oscillator_frequencies(band, levels, vdd, folder, name):
     for index, code in enumerate(band):
         table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i", "q"])
         time, i_diff = _unique(table["time"], table["i"])
-        for place, (start, end) in enumerate(osc.windows(len(levels), osc.FIRST_HOLD, osc.HOLD)):
+        for place, (_, end) in enumerate(osc.windows(len(levels), FIRST_HOLD, LEVEL_HOLD)):
+            start = end - MEASURE_HOLD
             osc.sustained(time, i_diff, start, end, f"code {code}")
             found[index, place] = waves.frequency(time, i_diff, 0.0, start=start, stop=end)
     return found

@@ -14,7 +14,7 @@ xd3 dac trim3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xd3s d3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ 25 uA, msb
 xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.63 as=3.63 pd=26.2 ps=26.2 $ 50 uA at trim 8, one eighth of the source
 xpr nrep dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.63 as=3.63 pd=26.2 ps=26.2 $ copy of the dac diode for the sink
-xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.25 l=1 nf=2 ad=1.49 as=1.49 pd=11.5 ps=11.5 $ one eighth of the sink, widened 2.5 % for the lower drain voltage of the diode
+xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.75 l=1 nf=2 ad=1.56 as=1.56 pd=12 ps=12 $ one eighth of the sink, widened 7.5 % for the lower drain voltage of the diode
 
 * PUMP SOURCES
 xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=16 ad=29 as=29 pd=216 ps=216 $ eight dac units, 400 uA at 0.3 V overdrive

@@ -15,7 +15,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - R1
      - high
      - Tail inverters with a high rail below their DC-coupled input never switch, so every tail stays off and the core is dead at every corner. Split tails under separate sources cancel the coupling pairs.
-     - One common source node a tank for the switching and coupling pairs, two tails switched in antiphase, inverter inputs AC-coupled and biased below the trip point, inverter rail from a local x10 mirror decoupled by 3 pF or more.
+     - One common source node a tank for the switching and coupling pairs, two tails switched in antiphase, inverter inputs AC-coupled and biased below the trip point by a replica of the inverter, inverter rail from a local mirror decoupled by 3 pF a tank. The mirror is x40 (about 2 mA), because x10 could not supply the gate charge and left the tails half on.
      - Bench ``osc``: ``startup_ns`` from rest with no kick and no initial condition, at every corner.
    * - R2
      - high
@@ -30,8 +30,8 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - R4
      - high
      - One inversion-mode varactor swings within 0.5 V, so Kvco varies about 5:1 over the control range.
-     - Varactor in slices with gate biases 0.25 V apart.
-     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread.
+     - Varactor in slices. Slices on a ladder of gate biases with their wells on vctrl accumulated at the low end and gave Kvco of the wrong sign there, so each slice is now differential across the tank with its well on vdd, its gate fed from vss and its source and drain from vctrl. Kvco keeps its sign over 0.4 V to vdd - 0.4 V at every corner, but its spread is 27 to 48 %, not within 20 %.
+     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread (``kvco_spread_pct``). The spread is still open.
    * - R5
      - high
      - With the logic clocked from the reference, a lost reference leaves ``lock`` set and the hold unreached.

@@ -12,7 +12,11 @@ Oscillator
 - **A dying ring was read as a frequency.** The band table once measured a decaying tank. The bench now refuses any window in which the differential amplitude falls below 0.2 V.
 - **The core could run in the wrong rotation.** Started with Q leading I at tt, it stayed there at -90 degrees (3.41 GHz), because both rotations satisfy the tank equations. A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable. From -140 degrees the core returns to +90 within 3 ns at tt.
 - **Kvco changed sign at the low end of vctrl.** With source, drain and body on vctrl, a varactor gate that swings above its well enters accumulation, and the capacitance rises again. Shorter slices, lower ladder taps and a smaller gate swing reduced it. At ff it is still +12.9 MHz/V at 0.4 V in the first cut.
-- **Squaring inverters did not square.** In the first cut the tail gates swung only between about 1.0 and 1.6 V at 4 GHz, so the tails were modulated rather than switched.
+- **Squaring inverters did not square.** In the first cut the tail gates swung only between about 1.0 and 1.6 V at 4 GHz, so the tails were modulated rather than switched. Two causes stacked up. The inverter pull-downs returned to the common-source node, which held every tail gate at 1.0 V or more, and the x10 rail (500 uA) could not supply the inverters' switching charge, so the core settled at 0.65 V of differential swing with half-on tails. The pull-downs now return to vss, the rail is a x40 mirror (about 2 mA) into a wider diode, and the inverters and their 200 fF input coupling are larger. The tail gates now swing from below 0.15 V to about 1.37 V at every corner, on for 55 to 66 % of the cycle.
+- **Core dead at rest.** A standard-threshold inverter biased at 0.45 of the rail had its input above its trip point, so the tail gates sat at 0.54 to 0.8 V and the core never started. The pull-ups are lvt devices, and the trip bias comes from a quarter-size shorted replica of the inverters, divided to 0.85 of its trip point, so it tracks the inverters over corners.
+- **Varactor gain of the wrong sign at the low end.** Slices whose gates sat on higher ladder taps accumulated at low vctrl, and the taps could not reach 0.4 V because the PMOS threshold is 0.6 to 0.9 V. Each slice is now differential, with its gate AC-coupled to one tank node and its source and drain to the other, gates fed from vss, sources and drains from vctrl and the wells on vdd. No slice can accumulate, and Kvco is negative at 0.4 V, mid-rail and vdd - 0.4 V at every corner. Its spread (27 to 48 %) still misses the +-20 % aim.
+- **Oscillation stopped at code 0 and vctrl 0.4 V.** Varactor feeds of 5 and 10 kOhm loaded the tank enough that a kicked start died. The feeds are now 20 kOhm (sources) and 40 kOhm (gates).
+- **Oscillator bench over its CPU limit.** With the real loads the bench took 402 s at tt. A 7 ps largest step and shorter holds bring it to about 290 s. With 7 ps steps the trapezoidal rule reads frequencies about 10 MHz low.
 
 Dividers and buffers
 --------------------
@@ -39,6 +43,7 @@ Loop
 
 - **Behavioural loop pumped vctrl to -1.3 V after the divider release.** The divider was released four nanoseconds before a reference edge, which set `up` for a whole period before the first feedback edge. This is the case of the reference edge that releases the divider also setting `up`. The PFD now has a `clear` input, and the bench releases it just after the releasing reference edge and the divider so that its first edge meets the next one.
 - **Initial condition on the tank nodes stopped the run.** An .ic kick of 0.6 V across the coil gave a time step too small at 49 ps. The measurement runs seed the tanks with short current pulses, and the loop deck lets the oscillator start from rest on the enable edge.
+- **Filter fit failed with the second-cut core.** The varactors' 20 kOhm feeds put a series RC on vctrl whose pole lies near 60 MHz, so the admittance no longer fitted R1, C1 and C2 within 5 %. The fit now has a fourth branch for the feeds, counted in C2, since its pole lies far above the loop's bandwidth.
 - **Pump currents read as zero.** ngspice drops a `let` vector when `reset` loads a new plot, so the currents are printed right after each operating point.
 - **First transistor loop did not lock at tt.** The divider was released at the third reference edge, while the oscillator was still growing (its start-up from rest takes about 50 ns at tt), so the first feedback edge came 2.2 ns late in place of on time. The pump pulled vctrl to 0.15 V within a few cycles, where the first-cut varactor gives almost no gain, and the error stayed near 2.5 ns to the end. The divider is now released at the ninth reference edge, after the start-up, and the varactor's low end is being reworked so that the gain keeps its sign over the whole control range.
 - **Whole loop over its CPU budget.** With 50 points a cycle the whole loop needed 103 s for each 30 ns, about 73 CPU-minutes a run. KLU, device bypass and a 10 ps largest step bring it under 30 minutes. The PFD, pump and divider hold two thirds of the devices but act a few times a cycle: without them the same deck ran four times faster.

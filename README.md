@@ -37,6 +37,13 @@ Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.
 No run has been recorded yet.
 <!-- results: end -->
 
+## Where the design departs from its plan
+
+- The varactor slices are differential across each tank, with their wells on vdd, gates fed from vss and sources and drains from vctrl. Slices with their wells on vctrl and gates on a bias ladder accumulated at the low end of vctrl and gave Kvco of the wrong sign there. The frequency still falls as vctrl rises.
+- The squaring inverters' rail is fed by a x40 mirror of `itail` (about 2 mA), not x10, because x10 could not supply the inverters' switching charge. The core stays within its 9 mA budget (6.5 mA at tt in a hand run).
+- The PFD has a `clear` input that holds both flip-flops in reset. The loop releases it just after the reference edge that releases the divider, so that edge cannot set `up` for a whole period.
+- The bias block has one output for each buffer (`ibias_bufi`, `ibias_bufq`), so that each receiver sinks its own current.
+
 ## Running it
 
 The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, GNU make, Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
