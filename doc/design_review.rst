@@ -56,7 +56,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - medium
      - Bench ``loop`` with whole flip-flops as load passes 30 CPU-minutes a corner.
      - The loop deck loads the buffers with the flip-flops' clock-path transistors only, and measures again only Kvco, Icp and the filter.
-     - Bench ``loop`` prints ``cpu_s``. The figure at tt is in the README.
+     - Bench ``loop`` prints ``cpu_s`` at every corner, and the README records it. The whole run at tt took 1295 CPU-seconds in the last CI run, with KLU, device bypass and a 10 ps largest step.
    * - S1
      - high
      - Both rotations of the coupled tanks satisfy the tank equations. If start-up picks Q leading I, every row can still pass while Q is 180 degrees wrong.
@@ -71,4 +71,4 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - medium
      - The reference edge that releases the divider also sets ``up``, so the first comparison can read 7.2 ns in place of -0.8 ns and slip a cycle.
      - The PFD has a ``clear`` input. The logic keeps it asserted and the pump held during the divider restart and releases both after the releasing reference edge.
-     - Bench ``loop`` releases ``clear`` and ``restart`` together after a reference edge. The logic sequence waits for the logic bench (pending).
+     - Bench ``loop`` keeps ``clear`` asserted until 0.5 ns after the releasing reference edge. Its behavioural version showed the case before the fix: released before that edge, the PFD held ``up`` for 5 ns and pulled vctrl to -1.3 V. The logic sequence waits for the logic bench (pending).

@@ -43,7 +43,8 @@ Loop
 
 - **Behavioural loop pumped vctrl to -1.3 V after the divider release.** The divider was released four nanoseconds before a reference edge, which set `up` for a whole period before the first feedback edge. This is the case of the reference edge that releases the divider also setting `up`. The PFD now has a `clear` input, and the bench releases it just after the releasing reference edge and the divider so that its first edge meets the next one.
 - **Initial condition on the tank nodes stopped the run.** An .ic kick of 0.6 V across the coil gave a time step too small at 49 ps. The measurement runs seed the tanks with short current pulses, and the loop deck lets the oscillator start from rest on the enable edge.
+- **Model and transistors disagreed by 49 % on settling at tt.** The loop bench read Kvco as -313 MHz/V, because it took the gain from 3.5 ns holds just after the kick, while the amplitude was still ringing and the varactor feeds were still following the vctrl step. The preset vctrl was wrong for the same reason, so the loop was still acquiring when the step came. The oscillator measurements now hold each level for 15 ns (40 ns for the first) and read only the last 8 ns. Kvco reads -112 MHz/V at tt, and settling agrees within 2 %.
 - **Filter fit failed with the second-cut core.** The varactors' 20 kOhm feeds put a series RC on vctrl whose pole lies near 60 MHz, so the admittance no longer fitted R1, C1 and C2 within 5 %. The fit now has a fourth branch for the feeds, counted in C2, since its pole lies far above the loop's bandwidth.
 - **Pump currents read as zero.** ngspice drops a `let` vector when `reset` loads a new plot, so the currents are printed right after each operating point.
 - **First transistor loop did not lock at tt.** The divider was released at the third reference edge, while the oscillator was still growing (its start-up from rest takes about 50 ns at tt), so the first feedback edge came 2.2 ns late in place of on time. The pump pulled vctrl to 0.15 V within a few cycles, where the first-cut varactor gives almost no gain, and the error stayed near 2.5 ns to the end. The divider is now released at the ninth reference edge, after the start-up, and the varactor's low end is being reworked so that the gain keeps its sign over the whole control range.
-- **Whole loop over its CPU budget.** With 50 points a cycle the whole loop needed 103 s for each 30 ns, about 73 CPU-minutes a run. KLU, device bypass and a 10 ps largest step bring it under 30 minutes. The PFD, pump and divider hold two thirds of the devices but act a few times a cycle: without them the same deck ran four times faster.
+- **Whole loop over its CPU budget.** With 50 points a cycle the whole loop needed 103 s for each 30 ns, about 73 CPU-minutes a run. KLU, device bypass and a 10 ps largest step (25 points a cycle) bring it to about 22 CPU-minutes at tt (1295 s in the last CI run). The oscillator measurements that set the preset vctrl and Kvco use the same step, so the trapezoidal rule's frequency error is common to both. The PFD, pump and divider hold two thirds of the devices but act a few times a cycle: without them the same deck ran four times faster.

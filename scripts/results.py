@@ -60,7 +60,7 @@ def table(report, values, rows, pending, run_name):
             figure, run = "not measured", "none"
         source = MIXED.get(name, SOURCES.get(row["figure"].split(".")[0], "unknown"))
         if row.get("stretch"):
-            status = "stretch, " + ("met" if found and _within(row, value) else "not met")
+            status = "stretch, " + ("not measured" if not found else "met" if _within(row, value) else "not met")
         else:
             status = {"pass": "met"}.get(items.get(name, {}).get("status"), "pending")
         lines.append(f"| {name} | {bound} {unit} | {figure} | {source} | {run} | {status} |")
@@ -89,7 +89,7 @@ def main(argv=None):
     readme = args.readme.read_text()
     if BEGIN not in readme or END not in readme:
         sys.exit(f"{args.readme} has no results markers")
-    block = f"{BEGIN}\n{text}\n\nVerdict of that run: {report['verdict']}.\n{END}"
+    block = f"{BEGIN}\n{text}\n\nVerdict of that run: SIGNOFF {report['verdict']}.\n{END}"
     args.readme.write_text(re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: block, readme, flags=re.S))
 
 

@@ -31,11 +31,60 @@ The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp
 
 ## Results
 
-Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` from the report of the last whole `signoff run signoff/laitra.toml`, and says only what that run showed. Rows not met are listed with their reasons in signoff/pending.
+Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree on 2026-12-21, and says only what that run showed. Every figure comes from schematic netlists (no layout is extracted yet) or, for the agreement rows, from the linear model against them. Rows not met are listed with their reasons in signoff/pending, together with the project's own rows on the block decks (all met but the pump's up/dn mismatch at ss, 2.02 % against 2 %).
 
 <!-- results: begin -->
-No run has been recorded yet.
+| Row | Limit | Figure | From | Run | Status |
+|---|---|---|---|---|---|
+| band_low | max 3.9 GHz | 3.774 GHz | schematic | CI signoff run, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.466 GHz | schematic | CI signoff run, bench osc at ss | met |
+| band_overlap | min 30 % | 205.9 % | schematic | CI signoff run, bench osc at ss | met |
+| lock_cold | max 20 us | not measured | model | none | pending |
+| lock_relock | max 2 us | not measured | model | none | pending |
+| jitter | max 1.5 ps | not measured | model | none | pending |
+| ref_spur | max -40 dBc | not measured | schematic | none | pending |
+| iq_error | max 4 deg | not measured | schematic | none | pending |
+| iq_error_corners | max 4 deg | not measured | schematic | none | pending |
+| power | max 45 mW | 21.7 mW | schematic | CI signoff run, bench loop at tt | met |
+| lock_tt | min 1  | 1 | schematic | CI signoff run, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | CI signoff run, bench loop at tt | met |
+| agree_settle | max 20 % | 8.928 % | model and schematic | CI signoff run, bench loop at ff | met |
+| agree_peak | max 20 % | 19.15 % | model and schematic | CI signoff run, bench loop at ff | met |
+| logic_bench | max 0  | not measured | RTL | none | pending |
+| logic_reset | max 0  | not measured | RTL | none | pending |
+| flow_routed | max 0  | not measured | flow | none | pending |
+| flow_setup | min 0 ns | not measured | flow | none | pending |
+| flow_hold | min 0 ns | not measured | flow | none | pending |
+| pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
+| phase_margin | min 55 deg | not measured | model | none | stretch, not measured |
+
+Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
+
+## Loop on transistors
+
+Bench `loop` builds the whole transistor deck at each corner: bias, the oscillator with its coils, both output buffers loaded by the serializer flip-flops' clock-path transistors, the divide-by-2 with its dummy, the divide-by-16, PFD, pump and filter. It first measures, on the same corner's netlist, the band nearest 4.0 GHz, the vctrl at which that band runs at 4.0 GHz, the signed Kvco there, the pump's up and dn currents at trim 8, and R1, C1 and C2 as the pump sees them (C2 includes the varactors on vctrl). It then presets the band, trim and vctrl, starts the oscillator from rest on the enable edge, releases the divider and the PFD's `clear` at the ninth reference edge, and moves the reference 0.5 ns earlier at the 45th. The linear model is fed by the measured values and run through the same step.
+
+Figures from the `signoff run signoff/laitra.toml` of the CI run described under Results, schematic netlists:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| settling, transistors / model (us) | 0.504 / 0.496 | 0.496 / 0.456 | 0.448 / 0.488 |
+| peak phase error, transistors / model (ps) | 126 / 113 | 157 / 134 | 110 / 131 |
+| band code, vctrl at lock (V) | 15, 0.846 | 9, 0.935 | 20, 1.037 |
+| Kvco (MHz/V) | -112 | -136 | -106 |
+| Icp (uA), pump mismatch (%) | 406, 1.0 | 407, 1.7 | 420, -0.4 |
+| R1 (kOhm), C1 (pF), C2 (pF) | 14.0, 16.1, 1.91 | 16.8, 18.1, 2.15 | 11.6, 14.3, 1.70 |
+| model bandwidth (MHz), phase margin (deg) | 2.72, 53.3 | 3.44, 46.5 | 2.39, 53.3 |
+| power (mW) | 21.7 | 19.4 | 24.8 |
+| CPU of the whole-loop transient (s) | 1295 | 1314 | 1402 |
+
+The whole transistor run at tt took 1295 CPU-seconds (about 22 minutes) in that run, within its 30-minute budget, and the whole `.ci/run` took about 36 minutes of wall time on 8 cores. The model's phase margin is a figure of the loop bench here. The specification's phase-margin row belongs to bench `model`, which is not built yet.
+
+![Lock transient at tt](doc/lock_tt.png)
+
+The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="signoff run signoff/laitra.toml, bench loop"` from the files of the run above, shows the phase error at each reference edge and vctrl. The error of about 120 ps after the release comes from the divider's latency in the loop, which differs from the 8.55 ns measured on its own bench. It has decayed to about -50 ps when the step arrives.
 
 ## Where the design departs from its plan
 
