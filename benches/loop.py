@@ -112,17 +112,12 @@ def oscillator_frequencies(band, levels, vdd, folder, name):
     found = np.zeros((len(band), len(levels)))
     for index, code in enumerate(band):
         table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i", "q"])
-        time, i_diff = _unique(table["time"], table["i"])
+        time, i_diff = waves.rising_samples(table["time"], table["i"])
         for place, (_, end) in enumerate(osc.windows(len(levels), FIRST_HOLD, LEVEL_HOLD)):
             start = end - MEASURE_HOLD
             osc.sustained(time, i_diff, start, end, f"code {code}")
             found[index, place] = waves.frequency(time, i_diff, 0.0, start=start, stop=end)
     return found
-
-
-def _unique(time, *values):
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return (time[keep], *(value[keep] for value in values))
 
 
 def locking_band(vdd, folder):
@@ -312,7 +307,7 @@ def main(argv=None):
 
     # WHOLE LOOP
     table, cpu_loop, _ = run_loop(band, v_lock, vdd, folder, args.behavioural)
-    t, ref, fb, vctrl, idd = _unique(table["time"], table["ref"], table["fb"], table["vctrl"], table["idd"])
+    t, ref, fb, vctrl, idd = waves.rising_samples(table["time"], table["ref"], table["fb"], table["vctrl"], table["idd"])
     ref_edges, fb_edges = measure.edges(t, ref, vdd), measure.edges(t, fb, vdd)
     t_ref, error = measure.phase_errors(ref_edges, fb_edges)
     locked, _ = measure.lock_state(ref_edges, fb_edges)

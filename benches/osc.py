@@ -93,14 +93,9 @@ def sustained(time, value, start, stop, where):
                                       f"{stop * 1e9:.1f} ns")
 
 
-def _unique(time, *values):
-    keep = np.concatenate([[True], np.diff(time) > 0])
-    return (time[keep], *(value[keep] for value in values))
-
-
 def _read(path):
     table = ngspice.read_wrdata(path, ["i", "q"])
-    return _unique(table["time"], table["i"], table["q"])
+    return waves.rising_samples(table["time"], table["i"], table["q"])
 
 
 # RUNS

@@ -33,3 +33,10 @@ def frequency(time, value, level, start=None, stop=None):
     if edges.size < 3:
         raise ValueError(f"only {edges.size} rising crossings of {level} in the window")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def rising_samples(time, *values):
+    """Drop the samples whose time does not rise, as ngspice repeats a time point at a breakpoint."""
+    time = np.asarray(time, float)
+    keep = np.concatenate([[True], np.diff(time) > 0])
+    return (time[keep], *(np.asarray(value)[keep] for value in values))

@@ -80,3 +80,11 @@ def test_frequency_needs_two_periods():
     time, value = sine(cycles=10)
     with pytest.raises(ValueError):
         waves.frequency(time, value, 0.9, start=0, stop=17e-9)
+
+
+# REPEATED TIME POINTS
+
+def test_rising_samples_drops_repeated_times():
+    time, value = waves.rising_samples([0, 1, 1, 2, 3], [5, 6, 7, 8, 9])
+    assert list(time) == [0, 1, 2, 3]
+    assert list(value) == [5, 6, 8, 9]

@@ -115,4 +115,6 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 | loop | command, every block | whole transistor loop after a 0.5 ns reference step: locked, settling, peak, power, and the same figures from the linear model fed by the corner's blocks |
 | loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the loop; no row uses it |
 
-The short block decks in benches/decks/ are run by hand with ngspice while designing.
+| bias, divider, restart, buffer, cp, pfd, pumpdir | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, and the pump's direction with the reference leading by 1 ns |
+
+Each block deck carries project rows in signoff/laitra.toml. The deck benches/decks/pfd_hold.sp (hold on a missing reference, and clear) has no row yet and was run by hand at tt only.
