@@ -40,5 +40,20 @@ plots: venv
 	$(PY) scripts/plot_lock.py $(LOOP_TT)/errors.csv $(LOOP_TT)/vctrl.csv doc/lock_tt.png \
 	    --title "Whole loop on transistors at tt (schematic), $(LOOP_RUN)"
 
+# LOGIC
+RTL = $(sort $(wildcard rtl/*.sv))
+
+.PHONY: rtl synth
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/laitra_logic.vvp -s laitra_logic $(RTL)
+	verilator --lint-only -Wall --top-module laitra_logic $(RTL)
+
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log scripts/synth.ys || (tail -n 20 build/synth/yosys.log; exit 1)
+	@awk '/ cells$$/ {print "laitra_logic cells: " $$1; exit}' build/synth/stat.txt
+
 clean:
 	rm -rf build $(VENV)

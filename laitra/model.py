@@ -1,30 +1,94 @@
+import bisect
+import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import control
 import numpy as np
 from scipy.optimize import brentq
 
 
+# OSCILLATOR CURVE
+
 @dataclass(frozen=True)
+class Curve:
+    """Oscillator frequency against vctrl, straight between the points and along the end segments beyond them."""
+
+    vctrl_v: tuple
+    freq_hz: tuple
+    slopes: tuple = field(init=False, repr=False, compare=False)
+
+    def __post_init__(self):
+        # Plain floats: the plant builds a curve every step of a temperature sweep
+        try:
+            vctrl = [float(value) for value in self.vctrl_v]
+            freq = [float(value) for value in self.freq_hz]
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"a curve needs one number a point: {error}") from None
+        if len(vctrl) != len(freq):
+            raise ValueError("a curve needs one frequency for each vctrl point")
+        if len(vctrl) < 2:
+            raise ValueError("a curve needs two points or more")
+        if not all(math.isfinite(value) for value in vctrl + freq):
+            raise ValueError("a curve holds a value that is not finite")
+        if any(later <= earlier for earlier, later in zip(vctrl, vctrl[1:])):
+            raise ValueError("the curve's vctrl points must rise strictly")
+        if min(freq) <= 0:
+            raise ValueError("the curve's frequencies must be positive")
+        slopes = [(f1 - f0) / (v1 - v0) for v0, v1, f0, f1 in zip(vctrl, vctrl[1:], freq, freq[1:])]
+        if not (all(slope < 0 for slope in slopes) or all(slope > 0 for slope in slopes)):
+            raise ValueError("the curve's frequency must move one way only with vctrl")
+        object.__setattr__(self, "vctrl_v", tuple(vctrl))
+        object.__setattr__(self, "freq_hz", tuple(freq))
+        object.__setattr__(self, "slopes", tuple(slopes))
+
+    def line(self, vctrl):
+        """(intercept, slope) of the segment that holds vctrl, so that f = intercept + slope * vctrl there."""
+        index = min(max(bisect.bisect_right(self.vctrl_v, vctrl) - 1, 0), len(self.slopes) - 1)
+        slope = self.slopes[index]
+        return self.freq_hz[index] - slope * self.vctrl_v[index], slope
+
+    def frequency(self, vctrl):
+        intercept, slope = self.line(vctrl)
+        return intercept + slope * vctrl
+
+    def voltage(self, frequency):
+        """The vctrl at which the curve runs at FREQUENCY, on the table or on an end segment's extension."""
+        freq = self.freq_hz if self.slopes[0] > 0 else self.freq_hz[::-1]
+        vctrl = self.vctrl_v if self.slopes[0] > 0 else self.vctrl_v[::-1]
+        index = min(max(bisect.bisect_right(freq, frequency) - 1, 0), len(freq) - 2)
+        slope = (vctrl[index + 1] - vctrl[index]) / (freq[index + 1] - freq[index])
+        return vctrl[index] + slope * (frequency - freq[index])
+
+
+# LOOP PARAMETERS
+
+@dataclass(frozen=True, kw_only=True)
 class LoopParameters:
-    kvco_hz_v: float  # signed, negative when frequency falls as vctrl rises
     icp_a: float  # up current, sunk from vctrl
     r1_ohm: float
     c1_f: float
     c2_f: float
+    kvco_hz_v: float | None = None  # signed, negative when frequency falls as vctrl rises
+    curve: Curve | None = None  # takes the place of kvco_hz_v and f_free_hz
     n: int = 32
     f_ref_hz: float = 125e6
     f_free_hz: float | None = None  # oscillator at v0, n * f_ref_hz when not given
-    v0: float = 0.9
+    v0: float = 0.9  # start of a run and operating point of the small-signal views
     overlap_s: float = 0.0  # up and dn both on after each comparison
     mismatch: float = 0.0  # dn current over up current, less one
     divider_delay_s: float = 0.0
 
     def __post_init__(self):
+        if self.curve is not None and not isinstance(self.curve, Curve):
+            object.__setattr__(self, "curve", Curve(*self.curve))
         for name, value in vars(self).items():
-            if value is not None and not math.isfinite(value):
+            if name != "curve" and value is not None and not math.isfinite(value):
                 raise ValueError(f"{name} must be finite")
+        if (self.kvco_hz_v is None) == (self.curve is None):
+            raise ValueError("give either kvco_hz_v or a curve")
+        if self.curve is not None and self.f_free_hz is not None:
+            raise ValueError("a curve sets the free-running frequency itself")
         for name in ("icp_a", "r1_ohm", "c1_f", "c2_f", "f_ref_hz"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
@@ -43,7 +107,19 @@ class LoopParameters:
 
     @property
     def free_hz(self):
+        if self.curve is not None:
+            return self.curve.frequency(self.v0)
         return self.n * self.f_ref_hz if self.f_free_hz is None else self.f_free_hz
+
+    @property
+    def gain_hz_v(self):
+        """Oscillator gain at v0."""
+        return self.curve.line(self.v0)[1] if self.curve is not None else self.kvco_hz_v
+
+    def frequency(self, vctrl):
+        if self.curve is not None:
+            return self.curve.frequency(vctrl)
+        return self.free_hz + self.kvco_hz_v * (vctrl - self.v0)
 
 
 # FILTER AND OSCILLATOR
@@ -55,39 +131,75 @@ class State:
     phase: float  # oscillator cycles since the last feedback target
 
 
-def advance(params, state, current, duration):
-    """State after DURATION with CURRENT flowing into vctrl, exact for a constant current.
+def pump(r1, c1, c2, vc1, vctrl, current, duration):
+    """(vc1, vctrl, integral of vctrl) after DURATION with CURRENT flowing into vctrl.
 
     The filter is C2 from vctrl to ground beside R1 in series with C1. The total charge rises with the
-    current, and the difference vctrl - vc1 relaxes with tau = R1 C1 C2 / (C1 + C2). The oscillator's
-    phase is the integral of f_free + kvco (vctrl - v0) over the same solution.
+    current, and the difference vctrl - vc1 relaxes with tau = R1 C1 C2 / (C1 + C2).
     """
-    c1, c2, ctotal = params.c1_f, params.c2_f, params.c1_f + params.c2_f
-    rate = ctotal / (params.r1_ohm * c1 * c2)
-    charge = c1 * state.vc1 + c2 * state.vctrl
-    difference = state.vctrl - state.vc1
+    ctotal = c1 + c2
+    rate = ctotal / (r1 * c1 * c2)
+    charge = c1 * vc1 + c2 * vctrl
+    difference = vctrl - vc1
     target = current / (c2 * rate)
     decay = -math.expm1(-rate * duration)  # 1 - exp(-rate t)
 
     difference_end = difference + (target - difference) * decay
     charge_end = charge + current * duration
-    vctrl = (charge_end + c1 * difference_end) / ctotal
-
-    # Integral of vctrl over the interval
+    vctrl_end = (charge_end + c1 * difference_end) / ctotal
     area = (charge * duration + current * duration ** 2 / 2
             + c1 * (target * duration + (difference - target) * decay / rate)) / ctotal
-    phase = state.phase + (params.free_hz - params.kvco_hz_v * params.v0) * duration + params.kvco_hz_v * area
-    return State(vctrl - difference_end, vctrl, phase)
+    return vctrl_end - difference_end, vctrl_end, area
+
+
+def advance(params, state, current, duration):
+    """State after DURATION with CURRENT flowing into vctrl, exact for a constant current.
+
+    The oscillator is linearised about the mean vctrl of the interval, so its phase is the frequency
+    there times the duration. That is exact on a straight piece of the curve, and across a knot or
+    on a bent curve the error is second order in vctrl's swing about its mean.
+    """
+    vc1, vctrl, area = pump(params.r1_ohm, params.c1_f, params.c2_f, state.vc1, state.vctrl, current, duration)
+    mean = area / duration if duration > 0 else state.vctrl
+    return State(vc1, vctrl, state.phase + params.frequency(mean) * duration)
+
+
+def reach(evolve, phase, frequency, target, horizon):
+    """Time within HORIZON at which the phase reaches TARGET, or None.
+
+    EVOLVE(t) gives (phase, frequency) t after the start, where they are PHASE and FREQUENCY. Newton
+    steps on the phase are kept inside the bracket by bisection. Over one interval the frequency
+    changes by well under a percent, so two or three steps land within a femtosecond.
+    """
+    if phase >= target:
+        return 0.0
+    if horizon <= 0 or evolve(horizon)[0] < target:
+        return None
+    low, high = 0.0, horizon
+    time = (target - phase) / frequency if frequency > 0 else horizon / 2
+    for _ in range(80):
+        if not low < time < high:
+            time = (low + high) / 2
+        phase, frequency = evolve(time)
+        if phase == target:
+            return time
+        if phase < target:
+            low = time
+        else:
+            high = time
+        following = time + (target - phase) / frequency if frequency > 0 else (low + high) / 2
+        if abs(following - time) < 1e-19:
+            return min(max(following, low), high)
+        time = following
+    raise ArithmeticError("the phase crossing did not converge")
 
 
 def _reach(params, state, current, target, horizon):
-    """Time within HORIZON at which the phase reaches TARGET under CURRENT, or None."""
-    if state.phase >= target:
-        return 0.0
-    if horizon <= 0 or advance(params, state, current, horizon).phase < target:
-        return None
-    return brentq(lambda time: advance(params, state, current, time).phase - target, 0.0, horizon,
-                  xtol=1e-18, rtol=4 * np.finfo(float).eps)
+    def evolve(time):
+        later = advance(params, state, current, time)
+        return later.phase, params.frequency(later.vctrl)
+
+    return reach(evolve, state.phase, params.frequency(state.vctrl), target, horizon)
 
 
 # SAMPLED LOOP
@@ -102,18 +214,29 @@ class StepResponse:
     slipped: bool  # the error left the detector's range and the run stopped
 
 
-def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16):
+def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_s=0.0, start_vctrl_v=None):
     """Per-cycle phase error and vctrl after the reference's edges move STEP_S earlier from STEP_CYCLE on.
 
-    The run starts with the feedback edge on the reference edge and vctrl at v0. A positive step makes
-    the reference lead, so the error jumps positive and `up` sinks icp from vctrl.
+    The run starts quiet, with the filter settled at START_VCTRL_V (v0 when not given) and the divider
+    placed so that the first feedback edge comes START_ERROR_S after the first reference edge. A
+    positive step makes the reference lead, so the error jumps positive and `up` sinks icp from vctrl.
     """
     period = params.period_s
     i_up = params.icp_a
     i_dn = params.icp_a * (1 + params.mismatch)
     delay = params.divider_delay_s
 
-    state = State(params.v0, params.v0, params.free_hz * delay)
+    vctrl = params.v0 if start_vctrl_v is None else start_vctrl_v
+    first_crossing = period + start_error_s - delay
+    if not (math.isfinite(vctrl) and abs(start_error_s) < period / 2 and first_crossing > 0):
+        raise ValueError("the start needs a finite vctrl and a first error within half a period")
+
+    # Phase that puts the first target crossing where the first error asks, with up on after the reference edge
+    state = State(vctrl, vctrl, 0.0)
+    run_up = advance(params, state, 0.0, min(first_crossing, period))
+    if first_crossing > period:
+        run_up = advance(params, run_up, -i_up, first_crossing - period)
+    state = State(vctrl, vctrl, params.n - run_up.phase)
     now = 0.0
     times, errors, vctrls = [], [], []
     slipped = False
@@ -161,6 +284,75 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16):
                         step_cycle * period - step_s, step_s, slipped)
 
 
+def _charges(params):
+    """Small-signal pump charge per second of error, as (current, delay after the feedback edge) pairs.
+
+    With overlap the loop settles at a static error of the mismatch's sign. When dn is the larger
+    current the error is positive, and a later feedback edge moves dn's charge with the edge and the
+    rest (up less dn) to the end of the overlap. When up is larger the error is negative and dn's
+    charge moves with the edge alone. With no static error the two currents share the gain.
+    """
+    i_up = params.icp_a
+    i_dn = params.icp_a * (1 + params.mismatch)
+    if params.overlap_s > 0 and params.mismatch > 0:
+        return [(i_dn, 0.0), (i_up - i_dn, params.overlap_s)]
+    if params.overlap_s > 0 and params.mismatch < 0:
+        return [(i_dn, 0.0)]
+    return [((i_up + i_dn) / 2, 0.0)]
+
+
+def _sampled_gain(params, z):
+    period = params.period_s
+    r1, c1, c2 = params.r1_ohm, params.c1_f, params.c2_f
+    ctotal = c1 + c2
+    tz = r1 * c1
+    tp = r1 * c1 * c2 / ctotal
+    offset = tz - tp
+    q = math.exp(-period / tp)
+
+    total = 0.0
+    for current, later in _charges(params):
+        delay = params.divider_delay_s + later
+        samples = (period * z / (z - 1) ** 2 + (offset - delay) / (z - 1)
+                   - offset * math.exp(delay / tp) * q / (z - q))
+        total += current * samples
+    return -params.gain_hz_v * period / (params.n * ctotal) * total
+
+
+def sampled_open_loop(params, omega):
+    """Open-loop gain of the sampled loop at angular frequency OMEGA, exact in z for small errors.
+
+    Each comparison is taken as a charge impulse at the feedback edge. The oscillator phase that it
+    leaves is the filter's impulse response integrated, (t + (tz - tp) (1 - exp(-t / tp))) / Ctotal,
+    and the detector reads it at the next oscillator targets, which come a divider delay before the
+    feedback edges. The sum of those samples is a modified z-transform with a closed form.
+    """
+    return _sampled_gain(params, cmath.exp(1j * omega * params.period_s))
+
+
+def sampled_margin(params):
+    """Open-loop gain crossover in MHz and phase margin in degrees of the sampled loop.
+
+    The gain is the exact z-domain one of sampled_open_loop, with the detector's sampling, the divider
+    delay and, when the currents differ, the overlap's share of the charge. The pump's charge comes at
+    the sampling instant rather than spread over the period, so sampling costs only its aliases, about
+    (omega_c T)^2 in radians, and not the omega_c T / 2 of a sample-and-hold. The divider delay costs
+    somewhat less than omega_c times itself.
+    """
+    nyquist = math.pi * params.f_ref_hz
+    grid = np.geomspace(nyquist * 1e-6, nyquist * 0.999, 400)
+    magnitude = np.array([abs(sampled_open_loop(params, omega)) for omega in grid])
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the sampled open-loop gain has no crossover below half the reference frequency")
+    index = below[0]
+    crossover = brentq(lambda omega: abs(sampled_open_loop(params, omega)) - 1, grid[index - 1], grid[index],
+                       xtol=1e-6, rtol=1e-12)
+    angle = math.degrees(cmath.phase(sampled_open_loop(params, crossover)))
+    margin = (180 + angle + 180) % 360 - 180
+    return {"bandwidth_mhz": crossover / (2 * math.pi * 1e6), "phase_margin_deg": margin}
+
+
 # CONTINUOUS-TIME VIEW
 
 def open_loop(params):
@@ -169,12 +361,12 @@ def open_loop(params):
     r1, c1, c2 = params.r1_ohm, params.c1_f, params.c2_f
     impedance = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
     detector = params.icp_a / (2 * math.pi)  # A/rad, `up` sinks it
-    oscillator = 2 * math.pi * params.kvco_hz_v / s
+    oscillator = 2 * math.pi * params.gain_hz_v / s
     return -detector * impedance * oscillator / params.n
 
 
 def closed_loop(params):
-    """Open-loop gain crossover in MHz and phase margin in degrees.
+    """Open-loop gain crossover in MHz and phase margin in degrees, continuous in time.
 
     A positive kvco turns the loop's sign, which python-control reports as a margin 180 deg lower.
     """

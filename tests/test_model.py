@@ -6,10 +6,21 @@ import pytest
 from scipy.linalg import expm
 
 from laitra import measure
-from laitra.model import LoopParameters, State, advance, closed_loop, step_response
+from laitra import model
+from laitra.model import (Curve, LoopParameters, State, advance, closed_loop, sampled_margin, sampled_open_loop,
+                          step_response)
 
 # Loop filter and gains of the architecture's loop design
 PLAN = LoopParameters(kvco_hz_v=-110e6, icp_a=400e-6, r1_ohm=14e3, c1_f=16e-12, c2_f=1e-12)
+GRID = np.linspace(0.2, 1.6, 8)
+
+
+def linear_curve(params, grid=GRID):
+    return Curve(grid, params.free_hz + params.kvco_hz_v * (grid - params.v0))
+
+
+def on_curve(params, curve):
+    return dataclasses.replace(params, kvco_hz_v=None, curve=curve)
 
 
 def figures(params, step_s=0.5e-9, cycles=600):
@@ -179,3 +190,197 @@ def test_model_run_reads_as_locked():
 def test_bad_parameters_raise(change):
     with pytest.raises(ValueError):
         dataclasses.replace(PLAN, **change)
+
+
+# OSCILLATOR CURVE
+
+def test_linear_curve_gives_the_scalar_response():
+    scalar = step_response(PLAN, cycles=300)
+    curved = step_response(on_curve(PLAN, linear_curve(PLAN)), cycles=300)
+    assert curved.error_s == pytest.approx(scalar.error_s, abs=1e-16)
+    assert curved.vctrl_v == pytest.approx(scalar.vctrl_v, abs=1e-12)
+
+
+def test_curve_accepts_a_pair_of_arrays():
+    params = dataclasses.replace(PLAN, kvco_hz_v=None, curve=(GRID, 4e9 - 110e6 * (GRID - 0.9)))
+    assert params.free_hz == pytest.approx(4e9)
+    assert params.gain_hz_v == pytest.approx(-110e6)
+
+
+def test_curve_segments_and_inverse():
+    curve = Curve([0.4, 0.9, 1.4], [4.1e9, 4.0e9, 3.95e9])
+    assert curve.line(0.5) == pytest.approx((4.18e9, -200e6))
+    assert curve.frequency(1.2) == pytest.approx(3.97e9)
+    assert curve.frequency(0.2) == pytest.approx(4.14e9)
+    assert curve.frequency(1.6) == pytest.approx(3.93e9)
+    assert curve.voltage(4.05e9) == pytest.approx(0.65)
+    assert curve.voltage(3.96e9) == pytest.approx(1.3)
+    assert curve.voltage(4.14e9) == pytest.approx(0.2)
+
+    rising = Curve([0.4, 0.9, 1.4], [3.95e9, 4.0e9, 4.1e9])
+    assert rising.voltage(4.05e9) == pytest.approx(1.15)
+
+
+def test_lock_lands_on_the_curve_where_it_meets_the_target():
+    # Gain doubles above 0.9 V, and the curve runs 22 MHz slow at v0, so lock lies 0.2 V lower
+    curve = Curve([0.4, 0.9, 1.4], [4.033e9, 3.978e9, 3.868e9])
+    params = on_curve(dataclasses.replace(PLAN, v0=0.9), curve)
+    run = step_response(params, step_s=0.0, cycles=600)
+    assert not run.slipped
+    assert run.vctrl_v[-1] == pytest.approx(0.9 - 22e6 / 110e6, abs=1e-4)
+    assert curve.voltage(4e9) == pytest.approx(0.7)
+
+
+def test_relinearisation_follows_the_local_gain():
+    # Gain of -110 MHz/V below v0 and -330 MHz/V above. A negative step lifts vctrl onto the steep
+    # segment for seven cycles, and then the ring swings it below v0.
+    curve = Curve([0.2, 0.9, 1.6], [4e9 + 0.7 * 110e6, 4e9, 4e9 - 0.7 * 330e6])
+    params = on_curve(PLAN, curve)
+    down = step_response(params, step_s=-0.02e-9, cycles=80).error_s
+    steep = step_response(dataclasses.replace(PLAN, kvco_hz_v=-330e6), step_s=-0.02e-9, cycles=80).error_s
+    assert down[:23] == pytest.approx(steep[:23], abs=1e-15)
+    assert np.abs(down[23:] - steep[23:]).max() > 0.5e-12
+
+    up = step_response(params, step_s=0.02e-9, cycles=40).error_s
+    shallow = step_response(PLAN, step_s=0.02e-9, cycles=40).error_s
+    assert up[:17] == pytest.approx(shallow[:17], abs=1e-15)
+
+
+@pytest.mark.parametrize("vctrl, freq", [([0.4], [4e9]), ([0.4, 0.9, 0.7], [4.1e9, 4e9, 3.9e9]),
+                                         ([0.4, 0.9, 1.4], [4.1e9, 4e9, 4.05e9]),
+                                         ([0.4, 0.9, 1.4], [4.1e9, math.nan, 3.9e9]),
+                                         ([0.4, 0.9, 1.4], [4.1e9, 4e9]), ([0.4, 0.9], [4e9, 4e9]),
+                                         ([0.4, 0.9], [4e9, -1.0]), ([[0.4, 0.9]], [[4e9, 3.9e9]])])
+def test_garbled_curve_raises(vctrl, freq):
+    with pytest.raises(ValueError):
+        Curve(vctrl, freq)
+
+
+def test_curve_and_scalar_gain_together_raise():
+    with pytest.raises(ValueError):
+        dataclasses.replace(PLAN, curve=linear_curve(PLAN))
+    with pytest.raises(ValueError):
+        dataclasses.replace(PLAN, kvco_hz_v=None)
+    with pytest.raises(ValueError):
+        on_curve(dataclasses.replace(PLAN, f_free_hz=4.01e9), linear_curve(PLAN))
+
+
+# START OF A RUN
+
+def test_run_starts_from_the_given_error():
+    for error in (0.3e-9, -0.3e-9):
+        run = step_response(PLAN, step_s=0.0, cycles=600, start_error_s=error)
+        assert run.error_s[0] == pytest.approx(error, abs=1e-15)
+        assert np.abs(run.error_s[-32:]).max() < 0.1e-12
+        assert np.sign(run.vctrl_v[0] - PLAN.v0) == -np.sign(error)
+
+
+def test_run_starts_from_the_given_vctrl():
+    run = step_response(PLAN, step_s=0.0, cycles=600, start_vctrl_v=1.0)
+    # 11 MHz slow, so the second edge comes 22 ps late
+    assert run.error_s[0] == pytest.approx(0.0, abs=1e-15)
+    assert run.error_s[1] == pytest.approx(8e-9 * 11e6 / 3.989e9, rel=1e-3)
+    assert run.vctrl_v[-1] == pytest.approx(PLAN.v0, abs=1e-4)
+
+
+def test_start_with_delay_and_overlap_lands_where_asked():
+    params = dataclasses.replace(PLAN, divider_delay_s=0.4e-9, overlap_s=0.6e-9, mismatch=0.02)
+    run = step_response(params, cycles=100, start_error_s=-0.2e-9)
+    assert run.error_s[0] == pytest.approx(-0.2e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("start", [{"start_error_s": 4e-9}, {"start_error_s": math.nan}, {"start_vctrl_v": math.inf}])
+def test_bad_start_raises(start):
+    with pytest.raises(ValueError):
+        step_response(PLAN, **start)
+
+
+# SAMPLED LOOP MARGIN
+
+def _impulse_samples(params, count):
+    """Feedback edge shift per second of error, m cycles after it, from the filter's step response."""
+    period = params.period_s
+    r1, c1, c2 = params.r1_ohm, params.c1_f, params.c2_f
+    tz, tp = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    late = np.arange(1, count + 1) * period - params.divider_delay_s
+    integral = (late + (tz - tp) * (1 - np.exp(-late / tp))) / (c1 + c2)
+    return -params.icp_a * params.gain_hz_v * period / params.n * integral
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.5e-9])
+def test_sampled_gain_predicts_the_sampled_run(delay):
+    # The time-domain run with a 10 fs step against e_k = s - sum g_m e_(k-m)
+    params = dataclasses.replace(PLAN, divider_delay_s=delay)
+    step = 1e-14
+    run = step_response(params, step_s=step, cycles=300, step_cycle=1)
+    gains = _impulse_samples(params, 300)
+    predicted = np.zeros(300)
+    for k in range(300):
+        predicted[k] = step - np.dot(gains[:k], predicted[k - 1::-1][:k]) if k else step
+    assert run.error_s == pytest.approx(predicted, abs=1e-6 * step)
+
+
+def test_sampled_gain_closed_form_matches_the_sum():
+    params = dataclasses.replace(PLAN, divider_delay_s=0.7e-9)
+    period = params.period_s
+    gains = _impulse_samples(params, 20000)
+    for omega in (2 * math.pi * 1e6, 2 * math.pi * 20e6):
+        # Slightly outside the unit circle, where the sum converges
+        z = 1.002 * np.exp(1j * omega * period)
+        total = np.sum(gains * z ** -np.arange(1, gains.size + 1))
+        assert model._sampled_gain(params, z) == pytest.approx(total, rel=1e-6)
+    assert sampled_open_loop(params, omega) == pytest.approx(model._sampled_gain(params, np.exp(1j * omega * period)))
+
+
+def test_sampling_cost_falls_as_the_square_of_the_period():
+    def cost(params):
+        return closed_loop(params)["phase_margin_deg"] - sampled_margin(params)["phase_margin_deg"]
+
+    # Same continuous loop at four times the reference frequency
+    fast = dataclasses.replace(PLAN, f_ref_hz=500e6, n=8, icp_a=PLAN.icp_a / 4)
+    assert closed_loop(fast)["phase_margin_deg"] == pytest.approx(closed_loop(PLAN)["phase_margin_deg"], abs=1e-6)
+    assert 0.1 < cost(PLAN) < 1.0
+    assert cost(fast) == pytest.approx(cost(PLAN) / 16, rel=0.02)
+
+
+def test_sampled_bandwidth_is_near_the_continuous_one():
+    continuous, sampled = closed_loop(PLAN), sampled_margin(PLAN)
+    assert sampled["bandwidth_mhz"] == pytest.approx(continuous["bandwidth_mhz"], rel=0.01)
+    assert sampled["phase_margin_deg"] < continuous["phase_margin_deg"]
+
+
+def test_divider_delay_costs_margin_like_a_delay():
+    plain = sampled_margin(PLAN)
+    delayed = sampled_margin(dataclasses.replace(PLAN, divider_delay_s=1.9e-9))
+    expected = math.degrees(2e6 * math.pi * plain["bandwidth_mhz"] * 1.9e-9)
+    assert 0.6 * expected < plain["phase_margin_deg"] - delayed["phase_margin_deg"] < expected
+
+
+def test_sampled_crossover_follows_pump_current():
+    nominal = sampled_margin(PLAN)["bandwidth_mhz"]
+    assert 1.6 < sampled_margin(dataclasses.replace(PLAN, icp_a=800e-6))["bandwidth_mhz"] / nominal < 2.0
+    assert 0.5 < sampled_margin(dataclasses.replace(PLAN, icp_a=200e-6))["bandwidth_mhz"] / nominal < 0.62
+
+
+def test_sampled_margin_sign_and_swapped_filter():
+    assert sampled_margin(dataclasses.replace(PLAN, kvco_hz_v=110e6))["phase_margin_deg"] < -90
+    swapped = dataclasses.replace(PLAN, c1_f=PLAN.c2_f, c2_f=PLAN.c1_f)
+    assert abs(sampled_margin(swapped)["phase_margin_deg"]) < 2
+
+
+def test_mismatch_with_overlap_takes_the_larger_side():
+    # With overlap the loop sits on one side of zero, so only one current sets the gain
+    up_larger = dataclasses.replace(PLAN, overlap_s=1e-9, mismatch=-0.2)
+    dn_larger = dataclasses.replace(PLAN, overlap_s=1e-9, mismatch=0.2)
+    base = sampled_margin(PLAN)["bandwidth_mhz"]
+    assert sampled_margin(up_larger)["bandwidth_mhz"] < 0.9 * base
+    assert sampled_margin(dn_larger)["bandwidth_mhz"] == pytest.approx(base, rel=0.01)
+
+
+def test_curve_sets_the_small_signal_gain_at_v0():
+    curve = Curve([0.2, 0.9, 1.6], [4e9 + 0.7 * 110e6, 4e9, 4e9 - 0.7 * 330e6])
+    at_v0 = on_curve(PLAN, curve)
+    steep = dataclasses.replace(PLAN, kvco_hz_v=-330e6)
+    assert sampled_margin(at_v0) == pytest.approx(sampled_margin(steep))
+    below = on_curve(dataclasses.replace(PLAN, v0=0.8), curve)
+    assert closed_loop(below)["bandwidth_mhz"] == pytest.approx(closed_loop(PLAN)["bandwidth_mhz"], rel=1e-6)

@@ -1,0 +1,542 @@
+import bisect
+import json
+import math
+from collections import deque
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from laitra import measure, model
+
+DIVIDE = 32
+TARGET_HZ = 4.0e9
+CODES = 32
+TRIMS = 16
+CACHE_SIZE = 4096
+
+
+# PARAMETERS
+
+def _number(data, key, low=-math.inf, strict=False):
+    if key not in data:
+        raise ValueError(f"corner parameters lack {key}")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"{key} must be a finite number, not {value!r}")
+    if value < low or (strict and value == low):
+        raise ValueError(f"{key} must be {'above' if strict else 'at least'} {low:g}, not {value:g}")
+    return float(value)
+
+
+def _code(text):
+    code = int(text)
+    if not 0 <= code < CODES:
+        raise ValueError(f"band code {text} lies outside 0 to {CODES - 1}")
+    return code
+
+
+def _currents(data, key):
+    if key not in data:
+        raise ValueError(f"corner parameters lack {key}")
+    values = np.asarray(data[key], float)
+    if values.shape != (TRIMS,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError(f"{key} needs {TRIMS} finite positive currents, one a trim code")
+    return tuple(values.tolist())
+
+
+@dataclass(frozen=True)
+class LinearOscillator:
+    """Oscillator with no measured curves: f = lock_hz - step_hz (code - lock_band) + kvco_hz_v (v - vdd/2),
+    scaled by 1 + drift_ppm_c 1e-6 (T - temp_c)."""
+
+    lock_hz: float
+    step_hz: float
+    kvco_hz_v: float
+    drift_ppm_c: float = 0.0
+
+
+@dataclass(frozen=True)
+class PlantParameters:
+    """One corner's block measurements, in SI units, as the characterisation bench writes them.
+
+    The oscillator comes from measured curves (`curves`, `mid_rail_hz`) or, for cases without them,
+    from `oscillator`, a LinearOscillator. A code without a curve takes the bank as linear in
+    capacitance, so 1/f^2 at mid-rail is linear in the code between the codes known at the corner
+    temperature, and it borrows the shape of the nearest measured code's curve, scaled to its own
+    mid-rail frequency, at every temperature. Temperatures between the measured ones are
+    interpolated linearly, and a temperature outside them raises.
+    """
+
+    corner: str
+    vdd: float
+    temp_c: float
+    lock_band: int
+    curves: dict  # temperature -> code -> model.Curve
+    mid_rail_hz: dict  # code -> frequency at vdd/2 and temp_c, measured codes included
+    oscillator: LinearOscillator | None
+    icp_up_a: tuple  # by trim, sunk from vctrl
+    icp_dn_a: tuple  # by trim, into vctrl
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+    overlap_s: float
+    late_window_s: float
+    hold_delay_s: float
+    divider_delay_s: float
+    restart_latency_s: float  # restart falling to the first feedback edge at TARGET_HZ
+    preset_v: float
+    preset_ohm: float
+    startup_s: float
+    source: str = ""
+
+    @classmethod
+    def from_json(cls, path):
+        with open(path) as stream:
+            return cls.from_dict(json.load(stream))
+
+    @classmethod
+    def from_dict(cls, data):
+        if not isinstance(data, dict):
+            raise ValueError("corner parameters must be a mapping")
+        vdd = _number(data, "vdd", 0.0, strict=True)
+        temp_c = _number(data, "temp_c")
+        if "lock_band" not in data:
+            raise ValueError("corner parameters lack lock_band")
+        lock_band = _code(data["lock_band"])
+
+        # Oscillator
+        curves, mid_rail, oscillator = {}, {}, None
+        if ("curves" in data) == ("oscillator" in data):
+            raise ValueError("give either measured curves or a linear oscillator")
+        if "oscillator" in data:
+            linear = data["oscillator"]
+            if not isinstance(linear, dict):
+                raise ValueError("oscillator must be a mapping")
+            oscillator = LinearOscillator(_number(linear, "lock_hz", 0.0, strict=True),
+                                          _number(linear, "step_hz", 0.0, strict=True),
+                                          _number(linear, "kvco_hz_v"),
+                                          _number(linear, "drift_ppm_c") if "drift_ppm_c" in linear else 0.0)
+            if oscillator.kvco_hz_v == 0:
+                raise ValueError("kvco_hz_v must not be zero")
+        else:
+            try:
+                for temperature, table in data["curves"].items():
+                    curves[float(temperature)] = {_code(code): model.Curve(curve["vctrl_v"], curve["freq_hz"])
+                                                  for code, curve in table.items()}
+            except (AttributeError, KeyError, TypeError) as error:
+                raise ValueError(f"curves must map temperature to code to vctrl_v and freq_hz: {error!r}") from None
+            if temp_c not in curves or not curves[temp_c]:
+                raise ValueError(f"no curves at the corner temperature {temp_c:g} C")
+            for temperature, table in curves.items():
+                if set(table) != set(curves[temp_c]):
+                    raise ValueError(f"curves at {temperature:g} C are for other codes than at {temp_c:g} C")
+            mids = {float(temperature): table for temperature, table in data.get("mid_rail_hz", {}).items()}
+            if temp_c not in mids:
+                raise ValueError(f"mid_rail_hz has no table at the corner temperature {temp_c:g} C")
+            for code in mids[temp_c]:
+                mid_rail[_code(code)] = _number(mids[temp_c], code, 0.0, strict=True)
+            for code, curve in curves[temp_c].items():
+                mid_rail[code] = curve.frequency(vdd / 2)
+            if 0 not in mid_rail or CODES - 1 not in mid_rail:
+                raise ValueError(f"mid_rail_hz needs codes 0 and {CODES - 1} for the codes between")
+            frequencies = [mid_rail[code] for code in sorted(mid_rail)]
+            if not all(later < earlier for earlier, later in zip(frequencies, frequencies[1:])):
+                raise ValueError("mid-rail frequency must fall at every known code step")
+
+        params = cls(
+            corner=str(data.get("corner", "")), vdd=vdd, temp_c=temp_c, lock_band=lock_band,
+            curves=curves, mid_rail_hz=mid_rail, oscillator=oscillator,
+            icp_up_a=_currents(data, "icp_up_a"), icp_dn_a=_currents(data, "icp_dn_a"),
+            r1_ohm=_number(data, "r1_ohm", 0.0, strict=True), c1_f=_number(data, "c1_f", 0.0, strict=True),
+            c2_f=_number(data, "c2_f", 0.0, strict=True), overlap_s=_number(data, "overlap_s", 0.0),
+            late_window_s=_number(data, "late_window_s", 0.0, strict=True),
+            hold_delay_s=_number(data, "hold_delay_s", 0.0, strict=True),
+            divider_delay_s=_number(data, "divider_delay_s", 0.0),
+            restart_latency_s=_number(data, "restart_latency_s", DIVIDE / TARGET_HZ),
+            preset_v=_number(data, "preset_v", 0.0), preset_ohm=_number(data, "preset_ohm", 0.0, strict=True),
+            startup_s=_number(data, "startup_s", 0.0), source=str(data.get("source", "")))
+        if params.preset_v > vdd:
+            raise ValueError("preset_v lies above vdd")
+        for band in (0, lock_band, CODES - 1):
+            params.curve(band)
+        return params
+
+    @property
+    def restart_extra_s(self):
+        """Restart falling to the first feedback edge, less the 32 oscillator cycles."""
+        return self.restart_latency_s - DIVIDE / TARGET_HZ
+
+    @property
+    def temperatures(self):
+        return sorted(self.curves) if self.curves else [self.temp_c]
+
+    def mid_rail(self, band):
+        """Mid-rail frequency of a code at the corner temperature."""
+        if self.oscillator is not None:
+            return self.oscillator.lock_hz - self.oscillator.step_hz * (band - self.lock_band)
+        if band in self.mid_rail_hz:
+            return self.mid_rail_hz[band]
+        known = sorted(self.mid_rail_hz)
+        above = known[bisect.bisect_left(known, band)]
+        below = known[bisect.bisect_left(known, band) - 1]
+        share = (band - below) / (above - below)
+        inverse_square = (1 - share) * self.mid_rail_hz[below] ** -2 + share * self.mid_rail_hz[above] ** -2
+        return inverse_square ** -0.5
+
+    def curve(self, band, temperature=None):
+        """Frequency against vctrl of a band code at a temperature, as a model.Curve."""
+        temperature = self.temp_c if temperature is None else float(temperature)
+        key = (band, temperature)
+        cache = self.__dict__.setdefault("_cache", {})
+        if key in cache:
+            return cache[key]
+        if not 0 <= band < CODES or int(band) != band:
+            raise ValueError(f"band code {band} lies outside 0 to {CODES - 1}")
+        if not math.isfinite(temperature):
+            raise ValueError("the temperature must be finite")
+
+        if self.oscillator is not None:
+            linear = self.oscillator
+            scale = 1 + 1e-6 * linear.drift_ppm_c * (temperature - self.temp_c)
+            ends = np.array([0.0, self.vdd])
+            found = model.Curve(ends, scale * (self.mid_rail(band) + linear.kvco_hz_v * (ends - self.vdd / 2)))
+        else:
+            temperatures = self.temperatures
+            if not temperatures[0] <= temperature <= temperatures[-1]:
+                raise ValueError(f"{temperature:g} C lies outside the measured {temperatures[0]:g} to {temperatures[-1]:g} C")
+            measured = sorted(self.curves[self.temp_c])
+            nearest = min(measured, key=lambda code: (abs(code - band), code))
+            ratio = self.mid_rail(band) / self.mid_rail_hz[nearest]
+            upper = min(bisect.bisect_left(temperatures, temperature), len(temperatures) - 1)
+            lower = max(upper - 1, 0) if temperatures[upper] != temperature else upper
+            low, high = (self.curves[temperatures[index]][nearest] for index in (lower, upper))
+            grid = low.vctrl_v if low.vctrl_v == high.vctrl_v else sorted(set(low.vctrl_v) | set(high.vctrl_v))
+            share = 0.0 if upper == lower else (temperature - temperatures[lower]) / (temperatures[upper] - temperatures[lower])
+            found = model.Curve(grid, [ratio * ((1 - share) * low.frequency(v) + share * high.frequency(v)) for v in grid])
+
+        if len(cache) >= CACHE_SIZE:
+            cache.clear()
+        cache[key] = found
+        return found
+
+    def loop_parameters(self, band, trim, temperature=None):
+        """model.LoopParameters of the loop locked on a band at a trim, with v0 where the band runs at TARGET_HZ."""
+        curve = self.curve(band, temperature)
+        v_lock = curve.voltage(TARGET_HZ)
+        if not 0 <= v_lock <= self.vdd:
+            raise ValueError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at {v_lock:.3g} V, off the rails")
+        up, dn = self.icp_up_a[trim], self.icp_dn_a[trim]
+        return model.LoopParameters(curve=curve, icp_a=up, mismatch=dn / up - 1, r1_ohm=self.r1_ohm,
+                                    c1_f=self.c1_f, c2_f=self.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
+                                    v0=v_lock, overlap_s=self.overlap_s, divider_delay_s=self.divider_delay_s)
+
+
+# CONTROLS
+
+@dataclass(frozen=True)
+class Controls:
+    """The logic's outputs to the analog loop, held over one step."""
+
+    band: int
+    trim: int
+    osc_en: int = 1
+    preset: int = 0
+    clear: int = 0
+    restart: int = 0
+    arm: int = 0
+
+    def __post_init__(self):
+        if not 0 <= self.band < CODES or not 0 <= self.trim < TRIMS:
+            raise ValueError(f"band {self.band} or trim {self.trim} out of range")
+        for item in fields(self)[2:]:
+            if getattr(self, item.name) not in (0, 1):
+                raise ValueError(f"{item.name} must be 0 or 1")
+
+    @classmethod
+    def of(cls, value):
+        return value if isinstance(value, cls) else cls(**value)
+
+
+OFF = dict(osc_en=0, preset=0, clear=1, restart=1, arm=0)
+
+
+@dataclass
+class StepResult:
+    fb_edges: list  # feedback rising edges in the step
+    late_changes: list  # (time, new value) of `late`
+
+
+# PLANT
+
+class Plant:
+    """Event model of the analog loop: oscillator, dividers, PFD with hold and lock window, pump and filter.
+
+    The plant starts off at TIME (oscillator stopped, divider in restart, PFD cleared) with the filter
+    settled at VCTRL (the preset voltage when not given). Each call of `step` carries it from the end of
+    the last step to T_STOP with the logic's controls held, and with the reference rising edges that fall
+    in (t_start, t_stop]. Controls act from t_start, so an edge at t_stop still sees them, as the PFD
+    sees a reference edge before the logic answers it.
+
+    Between events the pump current is constant and the filter's update is exact. The oscillator is
+    linearised about each interval's mean vctrl on the band's curve, and its crossing of the divider's
+    target is found by Newton steps on that piece. A feedback edge follows a crossing by the divider
+    delay, and the first edge after restart falls comes 32 oscillator cycles and restart_extra_s after it.
+
+    The PFD is tri-state: up is set by a reference edge, dn by a feedback edge, and both reset one
+    overlap after the later of the two. At that reset `late` takes |t_fb - t_ref| > late_window_s.
+    While armed, dn alone for hold_delay_s sets the hold, which stops the pump until the next
+    reference edge or until arm falls. Preset holds the pump and pulls vctrl through preset_ohm to
+    preset_v. Clear holds the PFD in reset and clears `late`. vctrl is clamped to the rails.
+    """
+
+    def __init__(self, params, vctrl=None, time=0.0):
+        self.params = params
+        self.time = float(time)
+        self.vctrl = params.preset_v if vctrl is None else float(vctrl)
+        if not 0 <= self.vctrl <= params.vdd:
+            raise ValueError("vctrl must lie between the rails")
+        self.vc1 = self.vctrl
+        self.controls = Controls(params.lock_band, 0, **OFF)
+        self.temperature = params.temp_c
+        self.curve = params.curve(params.lock_band)
+
+        self.running = False
+        self.start_at = None
+        self.phase = 0.0  # oscillator cycles counted by the divider
+        self.counting = False
+        self.first_edge = False
+        self.recount_at = None
+        self.pending = deque()  # feedback edges after a crossing, within the divider delay
+
+        self.up_at = None
+        self.dn_at = None
+        self.reset_at = None
+        self.hold_at = None
+        self.hold = False
+        self.late = False
+        self.comparisons = deque(maxlen=measure.LOCK_CYCLES + 1)  # (t_ref, t_fb)
+
+        self._preset_modes()
+
+    def _preset_modes(self):
+        """Spectral projectors and rates of the filter pulled to the preset voltage."""
+        p = self.params
+        a = 1 / (p.r1_ohm * p.c1_f)
+        b = 1 / (p.r1_ohm * p.c2_f)
+        c = 1 / (p.preset_ohm * p.c2_f)
+        matrix = np.array([[-a, a], [b, -b - c]])
+        rates, vectors = np.linalg.eig(matrix)
+        inverse = np.linalg.inv(vectors)
+        self.preset_modes = [(float(rates[k].real), (np.outer(vectors[:, k], inverse[k]).real).tolist())
+                             for k in range(2)]
+
+    # Filter and oscillator
+
+    def _filter(self, current, duration):
+        """(vc1, vctrl, integral of vctrl) after DURATION under the present drive."""
+        p = self.params
+        if not self.controls.preset:
+            return model.pump(p.r1_ohm, p.c1_f, p.c2_f, self.vc1, self.vctrl, current, duration)
+        start = (self.vc1 - p.preset_v, self.vctrl - p.preset_v)
+        vc1 = vctrl = p.preset_v
+        area = p.preset_v * duration
+        for rate, projector in self.preset_modes:
+            decay = math.exp(rate * duration)
+            share = math.expm1(rate * duration) / rate
+            first = projector[0][0] * start[0] + projector[0][1] * start[1]
+            second = projector[1][0] * start[0] + projector[1][1] * start[1]
+            vc1 += first * decay
+            vctrl += second * decay
+            area += second * share
+        return vc1, vctrl, area
+
+    def _evolve(self, current, duration):
+        """(vc1, vctrl, phase) after DURATION, with the oscillator linearised about the mean vctrl."""
+        vc1, vctrl, area = self._filter(current, duration)
+        phase = self.phase
+        if self.running and duration > 0:
+            phase += duration * self.curve.frequency(area / duration)
+        return vc1, vctrl, phase
+
+    def _settle(self, state, duration):
+        vdd = self.params.vdd
+        vc1, vctrl, phase = state
+        self.vc1 = min(max(vc1, 0.0), vdd)
+        self.vctrl = min(max(vctrl, 0.0), vdd)
+        self.phase = phase
+        self.time += duration
+
+    @property
+    def frequency(self):
+        """Oscillator frequency now, 0 while stopped."""
+        return self.curve.frequency(self.vctrl) if self.running else 0.0
+
+    def _current(self):
+        c = self.controls
+        if c.preset or c.clear or self.hold:
+            return 0.0
+        current = 0.0
+        if self.up_at is not None:
+            current -= self.params.icp_up_a[c.trim]
+        if self.dn_at is not None:
+            current += self.params.icp_dn_a[c.trim]
+        return current
+
+    # Controls
+
+    def _apply(self, controls, changes):
+        before = self.controls
+        self.controls = controls
+        now = self.time
+        if not controls.osc_en:
+            self.running, self.start_at = False, None
+        elif not before.osc_en:
+            self.start_at = now + self.params.startup_s
+        if controls.restart:
+            self.counting, self.recount_at = False, None
+            self.pending.clear()
+        elif before.restart:
+            self.counting, self.phase, self.first_edge = True, 0.0, True
+        if controls.clear:
+            self.up_at = self.dn_at = self.reset_at = self.hold_at = None
+            self.hold = False
+            if self.late:
+                self.late = False
+                changes.append((now, False))
+        if not controls.arm:
+            self.hold, self.hold_at = False, None
+
+    # Detector events
+
+    def _reference_edge(self, time):
+        self.hold, self.hold_at = False, None
+        if self.controls.clear or self.up_at is not None:
+            return
+        self.up_at = time
+        if self.dn_at is not None:
+            self.reset_at = time + self.params.overlap_s
+
+    def _feedback_edge(self, time):
+        if self.controls.clear or self.dn_at is not None:
+            return
+        self.dn_at = time
+        if self.up_at is not None:
+            self.reset_at = time + self.params.overlap_s
+        elif self.controls.arm:
+            self.hold_at = time + self.params.hold_delay_s
+
+    def _reset(self, changes):
+        self.comparisons.append((self.up_at, self.dn_at))
+        late = abs(self.dn_at - self.up_at) > self.params.late_window_s
+        self.up_at = self.dn_at = self.reset_at = None
+        if late != self.late:
+            self.late = late
+            changes.append((self.time, late))
+
+    # Step
+
+    def step(self, t_start, t_stop, controls, ref_edges=(), temperature=None):
+        """Advance to T_STOP with CONTROLS (a Controls or a mapping of its fields) held.
+
+        Returns the feedback rising edges and the changes of `late` within the step.
+        """
+        if abs(t_start - self.time) > 1e-15:
+            raise ValueError(f"step starts at {t_start:.6g} s, the plant is at {self.time:.6g} s")
+        if not t_stop > t_start:
+            raise ValueError("a step must move forward in time")
+        edges = sorted(float(edge) for edge in ref_edges)
+        if edges and not (t_start < edges[0] and edges[-1] <= t_stop):
+            raise ValueError("reference edges must lie within (t_start, t_stop]")
+        controls = Controls.of(controls)
+        self.temperature = self.params.temp_c if temperature is None else float(temperature)
+        self.curve = self.params.curve(controls.band, self.temperature)
+        self.time = t_start
+
+        fb_edges, changes = [], []
+        self._apply(controls, changes)
+        edges = deque(edges)
+        while True:
+            following = min(edges[0] if edges else math.inf,
+                            self.pending[0] if self.pending else math.inf,
+                            math.inf if self.reset_at is None else self.reset_at,
+                            math.inf if self.hold_at is None else self.hold_at,
+                            math.inf if self.start_at is None else self.start_at,
+                            math.inf if self.recount_at is None else self.recount_at,
+                            t_stop)
+            duration = max(following - self.time, 0.0)
+            current = self._current()
+            end = self._evolve(current, duration)
+
+            # Divider target within the interval
+            if self.counting and self.running and end[2] >= DIVIDE:
+                crossing = model.reach(lambda time: self._phase_at(current, time), self.phase,
+                                       self.curve.frequency(self.vctrl), DIVIDE, duration)
+                self._settle(self._evolve(current, crossing), crossing)
+                self.phase -= DIVIDE
+                if self.first_edge:
+                    self._first_edge()
+                else:
+                    self.pending.append(self.time + self.params.divider_delay_s)
+                continue
+            self._settle(end, duration)
+            self.time = following
+
+            # Events due now, oscillator start first and the detector's reset last
+            if self.start_at is not None and self.start_at <= following:
+                self.running, self.start_at = True, None
+            if self.recount_at is not None and self.recount_at <= following:
+                self.phase, self.recount_at = 0.0, None
+            while self.pending and self.pending[0] <= following:
+                edge = self.pending.popleft()
+                fb_edges.append(edge)
+                self._feedback_edge(edge)
+            while edges and edges[0] <= following:
+                self._reference_edge(edges.popleft())
+            if self.hold_at is not None and self.hold_at <= following:
+                self.hold, self.hold_at = self.dn_at is not None and self.up_at is None, None
+            if self.reset_at is not None and self.reset_at <= following:
+                self._reset(changes)
+            if following >= t_stop and not self._due(t_stop, edges):
+                break
+        return StepResult(fb_edges, changes)
+
+    def _first_edge(self):
+        """Schedule the first edge after restart, and restart the count a divider delay before it.
+
+        Later edges then come 32 cycles apart. A restart latency shorter than the divider delay puts
+        the count's start in the past, which is taken at the present frequency.
+        """
+        extra = self.params.restart_extra_s
+        lead = extra - self.params.divider_delay_s
+        self.first_edge = False
+        self.pending.append(self.time + extra)
+        if lead >= 0:
+            self.recount_at = self.time + lead
+        else:
+            self.phase -= self.curve.frequency(self.vctrl) * lead
+
+    def _phase_at(self, current, time):
+        _, vctrl, phase = self._evolve(current, time)
+        return phase, self.curve.frequency(vctrl)
+
+    def _due(self, time, edges):
+        times = [self.reset_at, self.hold_at, self.start_at, self.recount_at, self.pending[0] if self.pending else None,
+                 edges[0] if edges else None]
+        return any(value is not None and value <= time for value in times)
+
+    # Lock
+
+    @property
+    def errors(self):
+        """t_fb - t_ref of the latest comparisons, oldest first."""
+        return [t_fb - t_ref for t_ref, t_fb in self.comparisons]
+
+    def lock_state(self):
+        """(locked, figures) over the last 32 comparisons by the project's lock definition."""
+        if len(self.comparisons) < self.comparisons.maxlen:
+            return False, {"reason": f"{len(self.comparisons)} comparisons so far"}
+        reference, feedback = zip(*self.comparisons)
+        try:
+            return measure.lock_state(reference, feedback)
+        except ValueError as error:
+            return False, {"reason": str(error)}

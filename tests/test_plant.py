@@ -1,0 +1,298 @@
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.linalg import expm
+
+from laitra import measure, model
+from laitra.plant import DIVIDE, Controls, Plant, PlantParameters
+
+PERIOD = 8e-9
+PLAN_FILE = Path(__file__).parent / "cases" / "plan.json"
+PLAN_DATA = json.loads(PLAN_FILE.read_text())
+PLAN = PlantParameters.from_dict(PLAN_DATA)
+LOCKED = Controls(band=15, trim=8)
+
+
+def run(plant, controls, cycles, step_s=0.0, step_cycle=None, missing=()):
+    """Step the plant one reference period at a time on the grid, from its present time.
+
+    Reference edges from STEP_CYCLE on come STEP_S early, and the edges of cycles in MISSING are left
+    out. Returns the feedback edges and the changes of late.
+    """
+    start = round(plant.time / PERIOD)
+    cycles_ = np.arange(start, start + cycles + 2)
+    edges = cycles_ * PERIOD - np.where(cycles_ >= (step_cycle or math.inf), step_s, 0.0)
+    edges = edges[~np.isin(cycles_, list(missing))]
+    fb_edges, changes = [], []
+    for cycle in range(start, start + cycles):
+        stop = (cycle + 1) * PERIOD
+        inside = edges[(edges > plant.time) & (edges <= stop)]
+        found = plant.step(plant.time, stop, controls, inside.tolist())
+        fb_edges += found.fb_edges
+        changes += found.late_changes
+    return fb_edges, changes
+
+
+def released(params=PLAN, vctrl=0.9, controls=LOCKED):
+    """A plant with its oscillator running, released from restart and clear on the edge at 80 ns."""
+    plant = Plant(params, vctrl=vctrl)
+    run(plant, Controls(controls.band, controls.trim, clear=1, restart=1), 10)
+    return plant
+
+
+def locked(controls=LOCKED, cycles=600):
+    plant = released(controls=controls)
+    run(plant, controls, cycles)
+    assert plant.lock_state()[0]
+    return plant
+
+
+# LOCK AND STEP RESPONSE
+
+@pytest.mark.parametrize("arm", [0, 1])
+def test_plant_locks_at_the_plan(arm):
+    controls = Controls(15, 8, arm=arm)
+    plant = released(vctrl=0.7, controls=controls)
+    run(plant, controls, 1500)
+    is_locked, figures = plant.lock_state()
+    assert is_locked
+    assert abs(figures["worst_error_s"]) < 1e-15
+    assert plant.frequency == pytest.approx(4e9, rel=1e-9)
+    assert plant.vctrl == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("arm", [0, 1])
+def test_step_response_agrees_with_the_model(sign, arm):
+    controls = Controls(15, 8, arm=arm)
+    plant = locked(controls)
+    step_cycle = round(plant.time / PERIOD) + 20
+    fb_edges, _ = run(plant, controls, 200, step_s=sign * 0.5e-9, step_cycle=step_cycle)
+    ref_edges = np.arange(step_cycle - 20, step_cycle + 181)[1:] * PERIOD
+    ref_edges[ref_edges >= step_cycle * PERIOD - 1e-12] -= sign * 0.5e-9
+    times, errors = measure.phase_errors(ref_edges, fb_edges)
+
+    params = PLAN.loop_parameters(15, 8)
+    response = model.step_response(params, step_s=sign * 0.5e-9, cycles=200, step_cycle=20)
+    step_time = step_cycle * PERIOD - sign * 0.5e-9
+    plant_figures = (measure.settle_us(times, errors, step_time, sign * 0.5e-9),
+                     measure.peak_ps(times, errors, step_time))
+    model_figures = (measure.settle_us(response.time_s, response.error_s, response.step_time_s, sign * 0.5e-9),
+                     measure.peak_ps(response.time_s, response.error_s, response.step_time_s))
+    assert plant_figures == pytest.approx(model_figures, rel=0.03)
+    after = errors[times > step_time - PERIOD / 2][:150]
+    assert after == pytest.approx(response.error_s[response.time_s > response.step_time_s - PERIOD / 2][:150],
+                                  abs=0.1e-12)
+
+
+def test_first_error_after_release_matches_the_model_start():
+    plant = released(vctrl=0.95)
+    fb_edges, _ = run(plant, LOCKED, 300)
+    times, errors = measure.phase_errors((np.arange(11, 311)) * PERIOD, fb_edges)
+    # Restart falls on the reference edge, so the first error is the latency less a period at 4.0 GHz less 5.5 MHz
+    assert errors[0] == pytest.approx(32 / (4e9 - 5.5e6) + PLAN.restart_extra_s - PERIOD, abs=1e-15)
+
+    params = PLAN.loop_parameters(15, 8)
+    response = model.step_response(params, step_s=0.0, cycles=300, start_error_s=errors[0], start_vctrl_v=0.95)
+    assert errors == pytest.approx(response.error_s, abs=0.05e-12)
+
+
+# PRESET, RESTART, START-UP
+
+@pytest.mark.parametrize("band", [12, 19])
+def test_preset_holds_the_feedback_at_the_preset_frequency(band):
+    plant = Plant(PLAN, vctrl=0.3)
+    controls = Controls(band, 8, preset=1, clear=1)
+    fb_edges, _ = run(plant, controls, 600)
+    expected = PLAN.curve(band).frequency(PLAN.preset_v) / DIVIDE
+    assert plant.vctrl == pytest.approx(PLAN.preset_v, abs=1e-3)
+    assert (len(fb_edges[-101:]) - 1) / (fb_edges[-1] - fb_edges[-101]) == pytest.approx(expected, rel=1e-3)
+    assert PLAN.curve(12).frequency(0.9) - PLAN.curve(19).frequency(0.9) == pytest.approx(7 * 28e6)
+
+
+@pytest.mark.parametrize("cycles", [1, 60])
+def test_preset_pulls_vctrl_through_its_resistance(cycles):
+    plant = Plant(PLAN, vctrl=0.3)
+    run(plant, Controls(15, 8, preset=1, clear=1), cycles)
+
+    # C1 dv1/dt = (v2 - v1) / R1, C2 dv2/dt = (vp - v2) / Rp - (v2 - v1) / R1, with vp held as a state
+    a, b, c = 1 / (PLAN.r1_ohm * PLAN.c1_f), 1 / (PLAN.r1_ohm * PLAN.c2_f), 1 / (PLAN.preset_ohm * PLAN.c2_f)
+    matrix = np.array([[-a, a, 0], [b, -b - c, c], [0, 0, 0]])
+    expected = expm(matrix * cycles * PERIOD) @ np.array([0.3, 0.3, PLAN.preset_v])
+    assert (plant.vc1, plant.vctrl) == pytest.approx(tuple(expected[:2]), abs=1e-9)
+
+
+@pytest.mark.parametrize("band, vctrl", [(10, 0.9), (20, 0.5)])
+def test_restart_latency(band, vctrl):
+    plant = Plant(PLAN, vctrl=vctrl)
+    controls = Controls(band, 8, clear=1, restart=1)
+    run(plant, controls, 20)
+    release = plant.time + 2.3e-9
+    plant.step(plant.time, release, controls)
+    found = plant.step(release, release + 20e-9, Controls(band, 8, clear=1))
+    frequency = PLAN.curve(band).frequency(vctrl)
+    assert found.fb_edges[0] - release == pytest.approx(DIVIDE / frequency + PLAN.restart_extra_s, abs=1e-15)
+    assert found.fb_edges[1] - found.fb_edges[0] == pytest.approx(DIVIDE / frequency, abs=1e-15)
+
+
+def test_oscillator_starts_after_its_delay():
+    plant = Plant(PLAN, vctrl=0.9)
+    found = plant.step(0.0, 100e-9, Controls(15, 8, clear=1))
+    assert found.fb_edges[0] == pytest.approx(PLAN.startup_s + 8e-9 + PLAN.restart_extra_s, abs=1e-15)
+    stopped = plant.step(100e-9, 200e-9, Controls(15, 8, osc_en=0, clear=1))
+    assert stopped.fb_edges == [] and plant.frequency == 0.0
+
+
+# HOLD AND LATE
+
+@pytest.mark.parametrize("arm", [1, 0])
+def test_hold_stops_the_pump_after_dn_alone(arm):
+    controls = Controls(15, 8, arm=arm)
+    plant = locked(controls)
+    before = PLAN.c1_f * plant.vc1 + PLAN.c2_f * plant.vctrl
+    gap = round(plant.time / PERIOD) + 1
+    run(plant, controls, 3, missing=(gap, gap + 1, gap + 2))
+    pumped = (PLAN.c1_f * plant.vc1 + PLAN.c2_f * plant.vctrl - before) / PLAN.icp_dn_a[8]
+    if arm:
+        assert pumped == pytest.approx(PLAN.hold_delay_s, abs=0.02e-9)
+        assert plant.hold
+    else:
+        # dn runs vctrl into the rail
+        assert plant.vctrl == PLAN.vdd
+        assert not plant.hold
+
+
+def test_hold_clears_at_the_next_reference_edge():
+    plant = locked(Controls(15, 8, arm=1))
+    gap = round(plant.time / PERIOD) + 1
+    run(plant, Controls(15, 8, arm=1), 3, missing=(gap,))
+    assert not plant.hold
+    assert plant.late
+
+
+@pytest.mark.parametrize("step_s, late", [(0.4e-9, True), (-0.4e-9, True), (0.1e-9, False), (-0.1e-9, False)])
+def test_late_follows_the_window(step_s, late):
+    plant = locked()
+    step_cycle = round(plant.time / PERIOD) + 2
+    _, changes = run(plant, LOCKED, 3, step_s=step_s, step_cycle=step_cycle)
+    t_ref, t_fb = plant.comparisons[-1]
+    assert abs(t_fb - t_ref) == pytest.approx(abs(step_s), rel=0.05)
+    if late:
+        assert changes[0] == (max(t_ref, t_fb) + PLAN.overlap_s, True)
+    else:
+        assert changes == []
+
+
+def test_clear_drops_late_and_holds_the_detector():
+    plant = locked()
+    step_cycle = round(plant.time / PERIOD) + 1
+    run(plant, LOCKED, 1, step_s=0.4e-9, step_cycle=step_cycle)
+    run(plant, LOCKED, 1)
+    assert plant.late
+    start = plant.time
+    charge = PLAN.c1_f * plant.vc1 + PLAN.c2_f * plant.vctrl
+    comparisons = list(plant.comparisons)
+    _, changes = run(plant, Controls(15, 8, clear=1), 5, step_s=2e-9, step_cycle=step_cycle)
+    assert changes == [(start, False)]
+    assert list(plant.comparisons) == comparisons
+    assert PLAN.c1_f * plant.vc1 + PLAN.c2_f * plant.vctrl == pytest.approx(charge, rel=1e-12)
+
+
+# PARAMETERS
+
+def measured_data():
+    """A corner in the characterisation's format, with a bent gain and a drift of -1 MHz/C."""
+    grid = [0.4, 0.65, 0.9, 1.15, 1.4]
+    shape = np.array([70e6, 37e6, 0.0, -40e6, -90e6])
+    curves = {}
+    for temperature in (-40.0, 27.0, 125.0):
+        drift = -1e6 * (temperature - 27.0)
+        curves[f"{temperature:.1f}"] = {str(code): {"vctrl_v": grid, "freq_hz": list(4e9 + 28e6 * (15 - code) + drift + shape)}
+                                        for code in (14, 15, 16)}
+    data = copy.deepcopy(PLAN_DATA)
+    del data["oscillator"]
+    data["curves"] = curves
+    data["mid_rail_hz"] = {"27.0": {"0": 4.45e9, "31": 3.6e9}}
+    return data
+
+
+def test_measured_curves_and_the_codes_between():
+    params = PlantParameters.from_dict(measured_data())
+    assert params.curve(15).frequency(0.65) == pytest.approx(4.037e9)
+    assert params.curve(14, 125.0).frequency(1.4) == pytest.approx(4.028e9 - 98e6 - 90e6)
+    assert params.curve(16, 76.0).frequency(0.9) == pytest.approx(3.972e9 - 49e6)
+
+    # 1/f^2 linear in the code between 16 and 31, shape borrowed from 16
+    share = (20 - 16) / (31 - 16)
+    mid = ((1 - share) * 3.972e9 ** -2 + share * 3.6e9 ** -2) ** -0.5
+    assert params.curve(20).frequency(0.9) == pytest.approx(mid)
+    assert params.curve(20).frequency(0.4) == pytest.approx(mid * (3.972e9 + 70e6) / 3.972e9)
+    assert params.curve(3, -40.0).frequency(0.9) / params.curve(3).frequency(0.9) == pytest.approx(
+        (4.028e9 + 67e6) / 4.028e9)
+
+    loop = params.loop_parameters(15, 8)
+    assert loop.v0 == pytest.approx(0.9)
+    assert loop.gain_hz_v == pytest.approx(-160e6)
+
+
+def test_linear_oscillator_has_the_plan_step_and_gain():
+    assert PLAN.curve(15).frequency(0.9) == pytest.approx(4e9)
+    assert PLAN.curve(14).frequency(0.9) - PLAN.curve(15).frequency(0.9) == pytest.approx(28e6)
+    assert PLAN.curve(15).line(0.9)[1] == pytest.approx(-110e6)
+    assert PLAN.loop_parameters(15, 8).icp_a == pytest.approx(400e-6)
+
+
+def test_temperature_outside_the_curves_raises():
+    params = PlantParameters.from_dict(measured_data())
+    with pytest.raises(ValueError):
+        params.curve(15, 126.0)
+
+
+def _garbled(change):
+    data = measured_data()
+    change(data)
+    return data
+
+
+GARBLED = {
+    "no lock band": lambda data: data.pop("lock_band"),
+    "lock band 32": lambda data: data.update(lock_band=32),
+    "no code 31": lambda data: data["mid_rail_hz"]["27.0"].pop("31"),
+    "no corner table": lambda data: data["mid_rail_hz"].update({"28.0": data["mid_rail_hz"].pop("27.0")}),
+    "band missing when hot": lambda data: data["curves"]["125.0"].pop("16"),
+    "negative c1": lambda data: data.update(c1_f=-16e-12),
+    "nan r1": lambda data: data.update(r1_ohm=math.nan),
+    "short trim table": lambda data: data.update(icp_up_a=data["icp_up_a"][:15]),
+    "nan current": lambda data: data["icp_dn_a"].__setitem__(3, math.nan),
+    "bent curve": lambda data: data["curves"]["27.0"]["15"]["freq_hz"].__setitem__(4, 5e9),
+    "curve and line": lambda data: data.update(oscillator=PLAN_DATA["oscillator"]),
+    "latency under 32 cycles": lambda data: data.update(restart_latency_s=7.9e-9),
+    "missing window": lambda data: data.pop("late_window_s"),
+    "text for a number": lambda data: data.update(c2_f="1.9p"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(GARBLED))
+def test_garbled_parameters_raise(name):
+    data = _garbled(GARBLED[name])
+    with pytest.raises(ValueError):
+        PlantParameters.from_dict(data)
+
+
+@pytest.mark.parametrize("controls", [{"band": 32, "trim": 0}, {"band": 3, "trim": 16}, {"band": 3, "trim": 1, "arm": 2}])
+def test_bad_controls_raise(controls):
+    with pytest.raises(ValueError):
+        Controls.of(controls)
+
+
+def test_steps_must_follow_on():
+    plant = Plant(PLAN)
+    plant.step(0.0, 8e-9, LOCKED, [8e-9])
+    with pytest.raises(ValueError):
+        plant.step(9e-9, 16e-9, LOCKED, [16e-9])
+    with pytest.raises(ValueError):
+        plant.step(8e-9, 16e-9, LOCKED, [17e-9])
