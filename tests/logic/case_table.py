@@ -1,0 +1,58 @@
+from dataclasses import dataclass
+
+STOP_PHASES = {
+    "window1": "halfway through the first window (code 16)",
+    "window2": "halfway through the second window",
+    "window3": "halfway through the third window",
+    "window4": "halfway through the fourth window",
+    "window5": "halfway through the fifth window",
+    "between": "in the skip between the second and third windows, 3 reference cycles after the band change",
+    "acquire": "in acquisition after the search, 40 reference cycles after the release",
+    "lock": "in lock, 200 reference cycles after lock is declared",
+}
+STOP_NS = (100, 1000, 10000)
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    group: str  # cases of one group share a simulator run
+    about: str
+
+
+CASES = [
+    Case("reset", "a", "outputs after reset with both clocks stopped, either one stopped, both running, and reset while locked"),
+    Case("cold_lock_edge", "a", "cold lock at tt with 4.0 GHz midway between codes 15 and 16"),
+    Case("count_exact", "a", "code 15 counts exactly 256, so its bit is cleared and 15 is chosen as c + 1"),
+    Case("count_above", "b", "code 15 counts exactly 257, so its bit is kept"),
+    Case("tie_nearer_c", "b", "ss-like, c and c + 1 read 257 and 255 with the target nearer c"),
+    Case("tie_nearer_next", "b", "ss-like, c and c + 1 read 257 and 255 with the target nearer c + 1"),
+    Case("all_slow", "c", "every band too slow (code 0 at 3.95 GHz)"),
+    Case("slow_limit", "c", "code 0 counts exactly 255, the slowest that passes"),
+    Case("slow_over", "c", "code 0 counts exactly 254, one count too slow"),
+    Case("all_fast", "d", "every band too fast (code 31 at 4.05 GHz)"),
+    Case("fast_limit", "d", "code 31 counts exactly 257, the fastest that passes"),
+    Case("fast_over", "d", "code 31 counts exactly 258, one count too fast"),
+    Case("code0_lockable", "e", "4.0 GHz between codes 0 and 1, code 0 counted in a sixth window"),
+    Case("no_feedback", "e", "oscillator dead, the first window times out"),
+    Case("ref_step_lead", "e", "0.5 ns reference step in lock, reference leading"),
+    Case("ref_step_lag", "e", "0.5 ns reference step in lock, reference lagging"),
+    Case("lock_loss_relock", "f", "oscillator 3 band steps fast for 4 us in lock, relock with the code kept"),
+    Case("lock_loss_search", "f", "oscillator 6 band steps fast from lock on, relock fails and a new search follows"),
+    Case("en_drop", "g", "en low in the third window, then CONTROL.enable low in lock, each followed by a cold lock"),
+    Case("registers", "g", "writes and reads of every register, reserved addresses, trim by band[4:2], ref_lost clear"),
+    Case("register_mode", "g", "CONTROL.direct start with band, trim and DAC from registers, then band_override"),
+] + [
+    Case(f"ref_stop_{phase}_{stop}ns", f"stop_{phase}", f"reference stopped for {stop} ns {about}")
+    for phase, about in STOP_PHASES.items() for stop in STOP_NS
+]
+
+NAMES = [case.name for case in CASES]
+
+
+def groups():
+    """Case names by simulator run, in table order."""
+    found = {}
+    for case in CASES:
+        found.setdefault(case.group, []).append(case.name)
+    return found

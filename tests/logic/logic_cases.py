@@ -1,0 +1,590 @@
+from cocotb.clock import Clock
+from cocotb.triggers import Timer
+
+from case_table import STOP_NS, STOP_PHASES
+from harness import (ACQUIRE, BAND, BAND_NOW, COLD_LOCK_CYCLES, CONTROL, COUNT, COUNT_HI, COUNT_LO, DAC, DAC_NOW,
+                     DECIDE, DIRECT, FAIL, LOCKED, OFF, OFF_CYCLES, OFF_VALUES, OUTPUTS, PERIOD_PS, RELEASE,
+                     RELOCK_CYCLES, RESET_VALUES, SEARCH_CYCLES, SKIP, STATUS, TRIM0, TRIM_NOW, WAIT, case)
+
+LOCK_HOLD_CYCLES = 200   # in lock before a disturbance
+TIMEOUT_LOGIC_CYCLES = 188
+RELOCK_LOGIC_CYCLES = 313
+HOLD_LIMIT_V = 0.025
+LOSS_CYCLES = 100        # lock lost after an oscillator jump
+STOP_LOCK_NS = 100       # lock cleared after the last reference edge
+SEARCHING = (WAIT, SKIP, COUNT, DECIDE)
+
+
+# COMMON SEQUENCES
+
+async def search_and_lock(bench, label, expected=None, lock=True, from_ps=None):
+    """Wait for the search that is running to release, check it, then wait for lock."""
+    record = bench.record
+    start = bench.enabled_ps if from_ps is None else from_ps
+    await bench.until_state((ACQUIRE, LOCKED, FAIL), SEARCH_CYCLES + 100, f"{label} search ends")
+    released = bench.entered(RELEASE, start)
+    if released is None:
+        record.check(f"{label} released", False, "no release after the search")
+        return None
+    record.within(f"{label} search time", round((released - start) / PERIOD_PS), 0, SEARCH_CYCLES, " cycles")
+    code = bench.check_search(label, bench.searches[-1], expected)
+    if not lock:
+        return code
+    waited = await bench.until_lock(COLD_LOCK_CYCLES, f"{label} lock")
+    record.within(f"{label} lock time from enable", round((bench.now_ps() - start) / PERIOD_PS), 0,
+                  COLD_LOCK_CYCLES, " cycles")
+    record.equal(f"{label} arm in lock", bench.level("arm"), 1)
+    record.equal(f"{label} band kept in lock", bench.level("band"), code)
+    bench.record.figure(f"{label.replace(' ', '_')}_lock_cycles", waited)
+    return code
+
+
+async def lock_then_settle(bench, label, expected):
+    code = await search_and_lock(bench, label, expected)
+    await bench.periods(LOCK_HOLD_CYCLES)
+    bench.check_plant_lock(label)
+    return code
+
+
+def searches_between(bench, after_ps, before_ps=float("inf")):
+    return bench.visited(SEARCHING, after_ps, before_ps)
+
+
+# RESET
+
+def survey(bench, label, expected):
+    """Unknown bits of every output, and outputs against EXPECTED."""
+    dut = bench.dut
+    unknown, wrong = 0, {}
+    for name, width in OUTPUTS.items():
+        value = getattr(dut, name).value
+        text = str(value)
+        unknown += sum(bit not in "01" for bit in text)
+        if name in expected and (not value.is_resolvable or int(value) != expected[name]):
+            wrong[name] = text
+    bench.record.equal(f"{label}: unknown output bits", unknown, 0)
+    bench.record.equal(f"{label}: outputs off their reset values", wrong, {})
+    return unknown
+
+
+async def reset(bench):
+    dut, record = bench.dut, bench.record
+    bench.idle()
+    dut.ref_clk.value = 0
+    dut.fb_clk.value = 0
+    dut.late.value = 0
+    unknown = 0
+
+    def count(label, expected=RESET_VALUES):
+        nonlocal unknown
+        unknown += survey(bench, label, expected)
+        record.figure("unknown_bits", unknown)
+
+    await Timer(20, "ns")
+    count("both clocks stopped")
+
+    reference = Clock(dut.ref_clk, 8, unit="ns")
+    reference.start()
+    await Timer(200, "ns")
+    count("reference running, feedback stopped")
+
+    await Timer(3100, "ps")
+    feedback = Clock(dut.fb_clk, 8, unit="ns")
+    feedback.start()
+    await Timer(200, "ns")
+    count("both clocks running")
+
+    reference.stop()
+    dut.ref_clk.value = 0
+    await Timer(200, "ns")
+    count("reference stopped, feedback running")
+
+    # Released with no reference: the logic domain stays in reset and the watchdog flags the loss.
+    dut.rst_n.value = 1
+    await Timer(400, "ns")
+    count("released with the reference stopped", RESET_VALUES | {"ref_lost": 1})
+    dut.rst_n.value = 0
+    await Timer(20, "ns")
+    count("reset again, reference stopped")
+
+    feedback.stop()
+    dut.fb_clk.value = 0
+    await Timer(100, "ns")
+
+    # Reset in lock with the loop running, then both clocks stopped in reset. Register mode
+    # reaches lock without the search.
+    await bench.start("plan", enable=False)
+    await bench.write(BAND, 15)
+    await bench.write(CONTROL, 0x03)
+    await bench.enable()
+    await bench.until_lock(RELOCK_CYCLES, "lock in register mode before the reset")
+    await bench.periods(50)
+    dut.reg_addr.value = CONTROL
+    dut.rst_n.value = 0
+    await Timer(1, "ns")
+    count("reset in lock, clocks running")
+    bench.loop_task.cancel()
+    dut.ref_clk.value = 0
+    dut.fb_clk.value = 0
+    await Timer(200, "ns")
+    count("reset in lock, then both clocks stopped")
+
+
+# CALIBRATION
+
+async def cold_lock_edge(bench):
+    record = bench.record
+    await bench.start("band_edge", vctrl=0.0)
+    code = await lock_then_settle(bench, "cold lock", {15, 16})
+    record.equal("cal_fail after cold lock", bench.level("cal_fail"), 0)
+
+    # Release (S3): one logic cycle with the pump released and the divider and PFD held, then both released
+    released = bench.entered(RELEASE)
+    acquired = bench.entered(ACQUIRE, released or 0)
+    record.equal("release lasts one logic cycle", None if acquired is None else round((acquired - released) / PERIOD_PS), 2)
+
+    status = await bench.read(STATUS)
+    record.equal("STATUS in lock", status, 0x10 | LOCKED)
+    record.equal("BAND_NOW in lock", await bench.read(BAND_NOW), code)
+    last = bench.searches[-1][-1]
+    high = await bench.read(COUNT_HI)
+    count = await bench.read(COUNT_LO) | (high & 0x03) << 8
+    record.equal("COUNT_HI and COUNT_LO hold the last window", (count, high >> 7), (last["count"], last["void"]))
+    bench.check_known()
+
+
+def count_of(bench, code, search=-1):
+    return next((window["count"] for window in bench.searches[search] if window["band"] == code), None)
+
+
+async def count_exact(bench):
+    await bench.start("plan")
+    await lock_then_settle(bench, "search", {15})
+    bench.record.equal("code 15 counted", count_of(bench, 15), 256)
+    bench.check_known()
+
+
+async def count_above(bench):
+    await bench.start("count_above")
+    await lock_then_settle(bench, "search", {16})
+    bench.record.equal("code 15 counted", count_of(bench, 15), 257)
+    bench.record.equal("last trial code", bench.searches[-1][-1]["band"], 15)
+    bench.check_known()
+
+
+async def tie(bench, set_name):
+    record = bench.record
+    await bench.start(set_name)
+    code = await lock_then_settle(bench, "search", {10})
+    record.equal("counts of c and c + 1", (count_of(bench, 9), count_of(bench, 10)), (257, 255))
+    record.equal("c + 1 chosen on the tie", code, 10)
+    record.equal("cal_fail", bench.level("cal_fail"), 0)
+    bench.check_known()
+
+
+async def tie_nearer_c(bench):
+    await tie(bench, "tie_nearer_c")
+
+
+async def tie_nearer_next(bench):
+    await tie(bench, "tie_nearer_next")
+
+
+async def limit_case(bench, set_name, code, count, cal_fail):
+    record = bench.record
+    await bench.start(set_name)
+    found = await search_and_lock(bench, "search", {code}, lock=False)
+    windows = len(bench.searches[-1])
+    record.equal("windows", windows, 6 if code == 0 else 5)
+    if count is not None:
+        record.equal(f"code {code} counted", count_of(bench, code), count)
+    record.equal("cal_fail pin", bench.level("cal_fail"), cal_fail)
+    record.equal("STATUS cal_fail", (await bench.read(STATUS) >> 5) & 1, cal_fail)
+    record.check("released to acquire, not FAIL", FAIL not in bench.visited({FAIL}) and found == code,
+                 f"states {[state for _, state, _ in bench.states][-4:]}")
+    bench.check_known()
+
+
+async def all_slow(bench):
+    await limit_case(bench, "all_slow", 0, None, 1)
+
+
+async def slow_limit(bench):
+    await limit_case(bench, "slow_limit", 0, 255, 0)
+
+
+async def slow_over(bench):
+    await limit_case(bench, "slow_over", 0, 254, 1)
+
+
+async def all_fast(bench):
+    await limit_case(bench, "all_fast", 31, None, 1)
+
+
+async def fast_limit(bench):
+    await limit_case(bench, "fast_limit", 31, 257, 0)
+
+
+async def fast_over(bench):
+    await limit_case(bench, "fast_over", 31, 258, 1)
+
+
+async def code0_lockable(bench):
+    record = bench.record
+    await bench.start("code0")
+    code = await lock_then_settle(bench, "search", {0, 1})
+    record.equal("windows", len(bench.searches[-1]), 6)
+    record.equal("code 0 counted in the sixth window", bench.searches[-1][-1]["band"], 0)
+    record.equal("cal_fail", bench.level("cal_fail"), 0)
+    record.check("code", code in (0, 1), code)
+    bench.check_known()
+
+
+async def no_feedback(bench):
+    record = bench.record
+    await bench.start("dead")
+    await bench.until(lambda: bench.window_times, SEARCH_CYCLES, "first window")
+    await bench.until(lambda: bench.level("cal_fail") == 1, 2 * TIMEOUT_LOGIC_CYCLES + 10, "cal_fail")
+    waited = int(bench.now_ps() - bench.window_times[0][0]) // PERIOD_PS
+    record.figure("timeout_us", waited * PERIOD_PS * 1e-6)
+    record.within("cal_fail after the window start", waited, 2 * TIMEOUT_LOGIC_CYCLES - 1, 2 * TIMEOUT_LOGIC_CYCLES,
+                  " reference cycles")
+    await bench.periods(4)
+    record.equal("state", bench.state, FAIL)
+    fail_values = {"osc_en": 1, "preset": 1, "clear": 1, "restart": 1, "arm": 0, "lock": 0}
+    record.equal("outputs in FAIL", {name: bench.level(name) for name in fail_values}, fail_values)
+    await bench.periods(1000)
+    record.equal("still in FAIL", (bench.state, len(bench.window_times)), (FAIL, 1))
+
+    bench.dut.en.value = 0
+    await bench.periods(OFF_CYCLES)
+    record.equal("cal_fail held while off", bench.level("cal_fail"), 1)
+    await bench.enable()
+    await bench.until(lambda: bench.state == WAIT, OFF_CYCLES, "wait after enable")
+    await bench.periods(2)
+    record.equal("cal_fail cleared on leaving OFF", bench.level("cal_fail"), 0)
+    bench.check_known()
+
+
+# LOCK
+
+async def ref_step(bench, step_s):
+    record = bench.record
+    await bench.start("plan")
+    await lock_then_settle(bench, "cold lock", {15})
+    step_ps = bench.step_reference(step_s)
+    dropped = []
+    for _ in range(2000):
+        await bench.periods(1)
+        if bench.level("lock") != 1:
+            dropped.append(bench.now_ps())
+    record.equal("reference cycles without lock after the step", len(dropped), 0)
+    record.equal("sequencer actions after the step", bench.visited(set(range(10)) - {LOCKED}, step_ps), [])
+    bench.check_plant_lock("after the step")
+    bench.check_known()
+
+
+async def ref_step_lead(bench):
+    await ref_step(bench, 0.5e-9)
+
+
+async def ref_step_lag(bench):
+    await ref_step(bench, -0.5e-9)
+
+
+async def jump(bench, steps):
+    """Oscillator moved up by STEPS band steps through the drift of the parameter set."""
+    params = bench.params
+    scale = 1 + steps * params.oscillator.step_hz / params.oscillator.lock_hz
+    bench.temperature = params.temp_c + (scale - 1) / (1e-6 * params.oscillator.drift_ppm_c)
+    return bench.now_ps()
+
+
+async def lock_loss_relock(bench):
+    record = bench.record
+    await bench.start("drift")
+    code = await lock_then_settle(bench, "cold lock", {15})
+    locked_ps = bench.now_ps()
+
+    await jump(bench, 3)
+    lost = await bench.until(lambda: bench.level("lock") == 0, LOSS_CYCLES, "loss of lock after the jump")
+    await bench.until(lambda: bench.entered(RELEASE, locked_ps), 10, "release after the loss")
+    relocked = await bench.until_lock(2 * RELOCK_LOGIC_CYCLES, "relock during the jump")
+    record.figure("loss_cycles", lost)
+    record.within("relock during the jump", relocked, 0, 2 * RELOCK_LOGIC_CYCLES, " reference cycles")
+    await bench.periods(500)
+    bench.temperature = None
+    back_ps = bench.now_ps()
+    await bench.until(lambda: bench.entered(RELEASE, back_ps), LOSS_CYCLES, "release on the way back")
+    relocked = await bench.until_lock(2 * RELOCK_LOGIC_CYCLES, "relock after the jump")
+    record.within("relock after the jump", relocked, 0, 2 * RELOCK_LOGIC_CYCLES, " reference cycles")
+    await bench.periods(LOCK_HOLD_CYCLES)
+
+    record.equal("no new search", searches_between(bench, locked_ps), [])
+    record.equal("bands after the first lock", sorted({band for time, _, band in bench.states if time > locked_ps}),
+                 [code])
+    record.equal("band", bench.level("band"), code)
+    bench.check_plant_lock("after the jump")
+    bench.check_known()
+
+
+async def lock_loss_search(bench):
+    record = bench.record
+    await bench.start("drift")
+    code = await lock_then_settle(bench, "cold lock", {15})
+    locked_ps = bench.now_ps()
+
+    await jump(bench, 6)
+    await bench.until(lambda: bench.entered(ACQUIRE, locked_ps), LOSS_CYCLES, "relock after the loss")
+    relock_ps = bench.entered(ACQUIRE, locked_ps)
+    record.equal("code kept for the relock", bench.level("band"), code)
+    await bench.until(lambda: bench.entered(WAIT, relock_ps), 2 * RELOCK_LOGIC_CYCLES + 20, "new search")
+    waited = (bench.entered(WAIT, relock_ps) - relock_ps) / PERIOD_PS
+    record.within("relock time before the new search", round(waited), 2 * RELOCK_LOGIC_CYCLES - 2,
+                  2 * RELOCK_LOGIC_CYCLES + 2, " reference cycles")
+    record.equal("states of the failed relock", sorted(set(bench.visited(set(range(10)), relock_ps - 1,
+                                                                             bench.entered(WAIT, relock_ps)))),
+                 [ACQUIRE])
+    await search_and_lock(bench, "new search", {20, 21}, from_ps=bench.entered(WAIT, relock_ps))
+    await bench.periods(LOCK_HOLD_CYCLES)
+    bench.check_plant_lock("new search")
+    bench.check_known()
+
+
+# ENABLE
+
+async def expect_off(bench, label):
+    await bench.until(lambda: bench.state == OFF, OFF_CYCLES, f"{label}: OFF")
+    await bench.periods(2)
+    bench.record.equal(f"{label}: OFF outputs", {name: bench.level(name) for name in OFF_VALUES}, OFF_VALUES)
+
+
+async def en_drop(bench):
+    record = bench.record
+    await bench.start("plan")
+    await bench.until(lambda: len(bench.window_times) >= 3, SEARCH_CYCLES, "third window")
+    await bench.periods(100)
+    record.equal("state before en falls", bench.state, COUNT)
+    bench.dut.en.value = 0
+    await expect_off(bench, "en low")
+    await bench.periods(100)
+    await bench.enable()
+    first = len(bench.searches)
+    await lock_then_settle(bench, "after en", {15})
+    record.equal("a new search after en", len(bench.searches), first + 1)
+    record.equal("first trial of the new search", bench.searches[-1][0]["band"], 16)
+
+    await bench.write(CONTROL, 0x00)
+    await expect_off(bench, "CONTROL.enable low")
+    await bench.periods(100)
+    await bench.write(CONTROL, 0x01)
+    bench.enabled_ps = bench.now_ps()
+    await lock_then_settle(bench, "after CONTROL.enable", {15})
+    record.equal("a new search after CONTROL.enable", len(bench.searches), first + 2)
+    bench.check_known()
+
+
+# REGISTERS
+
+async def registers(bench):
+    record = bench.record
+    await bench.start("plan", enable=False)
+    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x20, 0x3: 0, TRIM0: 0x88, TRIM0 + 1: 0x88, TRIM0 + 2: 0x88,
+              TRIM0 + 3: 0x88, STATUS: 0x00, BAND_NOW: 16, TRIM_NOW: 8, DAC_NOW: 32, COUNT_LO: 0, COUNT_HI: 0,
+              0xE: 0, 0xF: 0}
+    found = {address: await bench.read(address) for address in resets}
+    record.equal("reads after reset", found, resets)
+
+    # Writable registers, with reserved bits
+    patterns = {CONTROL: [(0x07, 0x07), (0xFE, 0x06), (0x01, 0x01)], BAND: [(0x15, 0x15), (0xEA, 0x0A)],
+                DAC: [(0x2A, 0x2A), (0xD5, 0x15)], TRIM0: [(0x5A, 0x5A), (0xA5, 0xA5)],
+                TRIM0 + 1: [(0x3C, 0x3C)], TRIM0 + 2: [(0xC3, 0xC3)], TRIM0 + 3: [(0x96, 0x96)]}
+    for address, pairs in patterns.items():
+        for written, wanted in pairs:
+            await bench.write(address, written)
+            record.equal(f"register 0x{address:X} after writing 0x{written:02X}", await bench.read(address), wanted)
+    record.equal("dac and DAC_NOW follow DAC", (bench.level("dac"), await bench.read(DAC_NOW)), (0x15, 0x15))
+
+    # Reserved and read-only addresses ignore writes
+    before = {address: await bench.read(address) for address in range(16)}
+    for address in (0x3, 0x8, 0x9, 0xA, 0xB, 0xC, 0xD, 0xE, 0xF):
+        await bench.write(address, 0xFF)
+    after = {address: await bench.read(address) for address in range(16)}
+    record.equal("writes to reserved and read-only addresses", after, before)
+    record.equal("reserved addresses read 0", [after[address] for address in (0x3, 0xE, 0xF)], [0, 0, 0])
+
+    # Trim by band[4:2]
+    table = [0x3C, 0xA5, 0x71, 0xE6]
+    for index, value in enumerate(table):
+        await bench.write(TRIM0 + index, value)
+    wrong = []
+    for band in range(32):
+        await bench.write(BAND, band)
+        await bench.periods(4)
+        group = band >> 2
+        wanted = (table[group // 2] >> (4 * (group % 2))) & 0xF
+        found = (bench.level("band"), bench.level("trim"), await bench.read(TRIM_NOW), await bench.read(BAND_NOW))
+        if found != (band, wanted, wanted, band):
+            wrong.append((band, found, wanted))
+    record.equal("band, trim, TRIM_NOW and BAND_NOW by band code (off)", wrong, [])
+
+    # CONTROL[7] clears ref_lost. The watchdog needs the feedback clock, so the logic is enabled.
+    await bench.write(BAND, 16)
+    await bench.enable()
+    await bench.periods(200)
+    last_ps, back_ps = bench.stop_reference(1e-6)
+    await bench.periods(round((back_ps - bench.now_ps()) / PERIOD_PS) + 20)
+    record.equal("ref_lost after a 1 us stop", bench.level("ref_lost"), 1)
+    await bench.periods(200)
+    record.equal("ref_lost held", (bench.level("ref_lost"), (await bench.read(STATUS) >> 6) & 1), (1, 1))
+    await bench.write(CONTROL, 0x81)
+    await bench.periods(8)
+    record.equal("ref_lost after CONTROL[7]", (bench.level("ref_lost"), (await bench.read(STATUS) >> 6) & 1), (0, 0))
+    record.equal("CONTROL after CONTROL[7]", await bench.read(CONTROL), 0x01)
+    bench.check_known()
+
+
+async def register_mode(bench):
+    record = bench.record
+    await bench.start("plan", enable=False)
+    await bench.write(BAND, 15)
+    await bench.write(DAC, 0x2B)
+    await bench.write(TRIM0 + 1, 0xC5)   # group 3, band 15, is the high nibble
+    await bench.write(CONTROL, 0x03)
+    await bench.enable()
+    await bench.until(lambda: bench.state == DIRECT, OFF_CYCLES, "DIRECT")
+    await bench.periods(2)
+    wanted = {"band": 15, "trim": 0xC, "dac": 0x2B, "osc_en": 1, "arm": 1, "preset": 0, "restart": 1, "clear": 1}
+    record.equal("outputs in DIRECT", {name: bench.level(name) for name in wanted}, wanted)
+    direct_ps = bench.entered(DIRECT)
+    await bench.until(lambda: bench.state == ACQUIRE, 40, "ACQUIRE")
+    record.equal("DIRECT length in reference cycles", round((bench.entered(ACQUIRE) - direct_ps) / PERIOD_PS), 16)
+    await bench.periods(2)
+    wanted = {"arm": 1, "preset": 0, "restart": 0, "clear": 0}
+    record.equal("outputs in ACQUIRE", {name: bench.level(name) for name in wanted}, wanted)
+    await bench.until_lock(RELOCK_CYCLES, "lock in register mode")
+    await bench.periods(LOCK_HOLD_CYCLES)
+    record.equal("no search in register mode", searches_between(bench, 0), [])
+    record.equal("arm and band in lock", (bench.level("arm"), bench.level("band")), (1, 15))
+    bench.check_plant_lock("register mode")
+
+    # A reference loss in register mode relocks with the registers' code
+    mark = bench.now_ps()
+    last_ps, back_ps = bench.stop_reference(1e-6)
+    await bench.periods(round((back_ps - bench.now_ps()) / PERIOD_PS))
+    await bench.until_lock(RELOCK_CYCLES, "relock in register mode")
+    record.equal("no search after the loss", searches_between(bench, mark), [])
+    record.equal("band after the loss", bench.level("band"), 15)
+
+    # band_override: the wait, then a release on BAND with no search
+    bench.dut.en.value = 0
+    await expect_off(bench, "en low")
+    await bench.write(CONTROL, 0x05)
+    await bench.write(BAND, 14)
+    await bench.enable()
+    mark = bench.now_ps()
+    await bench.until(lambda: bench.entered(RELEASE, mark), 2 * 63 + 20, "release with band_override")
+    record.equal("states with band_override", bench.visited(set(range(10)), mark, bench.entered(RELEASE, mark)),
+                 [WAIT])
+    await bench.periods(2)
+    record.equal("band and arm with band_override", (bench.level("band"), bench.level("arm")), (14, 0))
+    await bench.until_lock(COLD_LOCK_CYCLES, "lock with band_override")
+    record.equal("band in lock with band_override", bench.level("band"), 14)
+    bench.check_known()
+
+
+# REFERENCE STOPS
+
+async def ref_stop(bench, phase, stop_ns):
+    record = bench.record
+    duration = stop_ns * 1e-9
+    await bench.start("plan")
+
+    if phase.startswith("window"):
+        number = int(phase[-1])
+        await bench.until(lambda: len(bench.window_times) >= number, SEARCH_CYCLES, f"window {number}")
+        await bench.periods(128)
+        record.equal("stopped in a window", (bench.state, bench.level("window")), (COUNT, 1))
+    elif phase == "between":
+        await bench.until(lambda: len(bench.searches) and len(bench.searches[0]) >= 2, SEARCH_CYCLES, "window 2")
+        await bench.periods(2)
+        record.equal("stopped between windows", bench.state, SKIP)
+    elif phase == "acquire":
+        await bench.until(lambda: bench.entered(ACQUIRE), SEARCH_CYCLES + 100, "acquisition")
+        await bench.periods(40)
+        record.equal("stopped in acquisition", (bench.state, bench.level("lock")), (ACQUIRE, 0))
+    else:
+        await search_and_lock(bench, "cold lock", {15})
+        await bench.periods(LOCK_HOLD_CYCLES)
+        record.equal("stopped in lock", (bench.state, bench.level("lock")), (LOCKED, 1))
+
+    searches = len(bench.searches)
+    windows = len(bench.searches[-1]) if bench.searches else 0
+    vctrl = bench.plant.vctrl
+    code = bench.level("band")
+    last_ps, back_ps = bench.stop_reference(duration)
+    lock_low = None
+    while bench.now_ps() < back_ps - PERIOD_PS:
+        await bench.periods(1)
+        if lock_low is None and bench.level("lock") != 1:
+            lock_low = bench.now_ps()
+    await bench.periods(round((back_ps - bench.now_ps()) / PERIOD_PS))
+    record.equal("ref_lost at the reference's return", bench.level("ref_lost"), 1)
+    record.figure("vctrl_shift_mv", 1e3 * (bench.plant.vctrl - vctrl))
+
+    if phase.startswith("window"):
+        await bench.until(lambda: len(bench.searches[0]) > windows, 2 * TIMEOUT_LOGIC_CYCLES, "window result")
+        record.equal("COUNT_HI void flag of the cut window", await bench.read(COUNT_HI) >> 7, 1)
+
+    if phase == "lock":
+        late = None if lock_low is None else (lock_low - last_ps) / 1000
+        record.check("lock cleared after the last reference edge", late is not None and late <= STOP_LOCK_NS,
+                     f"{late} ns, wanted {STOP_LOCK_NS} ns at most")
+        record.check("vctrl held by the PFD", abs(bench.plant.vctrl - vctrl) <= HOLD_LIMIT_V,
+                     f"moved {1e3 * (bench.plant.vctrl - vctrl):.1f} mV, wanted {1e3 * HOLD_LIMIT_V:g} mV at most")
+        waited = await bench.until_lock(RELOCK_CYCLES, "relock after the reference's return")
+        record.figure("relock_cycles", waited)
+        record.equal("no new search", searches_between(bench, last_ps), [])
+        record.equal("code kept", bench.level("band"), code)
+        record.check("relocked through RELEASE", bench.entered(RELEASE, last_ps) is not None, "")
+        await bench.periods(LOCK_HOLD_CYCLES)
+        bench.check_plant_lock("after the relock")
+    elif phase == "acquire":
+        await bench.until(lambda: bench.entered(WAIT, back_ps - PERIOD_PS), 10, "new search after the return")
+        await search_and_lock(bench, "new search", {15}, from_ps=back_ps)
+        record.equal("a new search after a loss before lock", len(bench.searches), searches + 1)
+    else:
+        await search_and_lock(bench, "search", {15}, from_ps=back_ps)
+        results = [window for window in bench.searches[0] if window["kind"] == "result"]
+        voids = [index + 1 for index, window in enumerate(results) if window["void"]]
+        if phase == "between":
+            record.equal("void windows", voids, [])
+        else:
+            record.equal("void windows", voids, [windows + 1])
+            restart = results[windows + 1]["band"] if len(results) > windows + 1 else None
+            record.equal("trial after the void window", restart, 16)
+        record.equal("one search", len(bench.searches), 1)
+        await bench.periods(LOCK_HOLD_CYCLES)
+        bench.check_plant_lock("after the search")
+    bench.check_known()
+
+
+# TESTS
+
+def _stop_case(phase, stop_ns):
+    async def run(bench):
+        await ref_stop(bench, phase, stop_ns)
+    return run
+
+
+CASE_FUNCTIONS = {name: function for name, function in list(globals().items())
+                  if name in {"reset", "cold_lock_edge", "count_exact", "count_above", "tie_nearer_c",
+                              "tie_nearer_next", "all_slow", "slow_limit", "slow_over", "all_fast", "fast_limit",
+                              "fast_over", "code0_lockable", "no_feedback", "ref_step_lead", "ref_step_lag",
+                              "lock_loss_relock", "lock_loss_search", "en_drop", "registers", "register_mode"}}
+for _phase in STOP_PHASES:
+    for _stop in STOP_NS:
+        CASE_FUNCTIONS[f"ref_stop_{_phase}_{_stop}ns"] = _stop_case(_phase, _stop)
+
+for _name, _function in CASE_FUNCTIONS.items():
+    globals()[f"case_{_name}"] = case(_function, _name)
