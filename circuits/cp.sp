@@ -1,9 +1,9 @@
 .subckt cp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref vctrl vdd vss
 
 * REFERENCE AND TRIM
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=31 l=1 nf=8 ad=4.5 as=4.5 pd=40 ps=40 $ eight units, trimmed down 3 % to center 400 uA
+xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ eight units
 xdb dac vdd db vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ always on, matches the trim switches
-xdbs db iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ base, 25 uA
+xdbs db iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=5 ad=2.9 as=2.9 pd=25 ps=25 $ base, ten units, 31.25 uA
 xd0 dac trim0 d0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ trim switch, small drop at 3 uA
 xd0s d0 iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lsb, 3.125 uA
 xd1 dac trim1 d1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xd0
@@ -12,13 +12,13 @@ xd2 dac trim2 d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xd2s d2 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ 12.5 uA
 xd3 dac trim3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xd0
 xd3s d3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ 25 uA, msb
-xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.63 as=3.63 pd=26.2 ps=26.2 $ 50 uA at trim 8, one eighth of the source
-xpr nrep dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=2 ad=3.63 as=3.63 pd=26.2 ps=26.2 $ copy of the dac diode for the sink
-xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.75 l=1 nf=2 ad=1.56 as=1.56 pd=12 ps=12 $ one eighth of the sink, widened 7.5 % for the lower drain voltage of the diode
+xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ 56 uA at trim 8, one eighth of the source
+xpr nrep dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ copy of the dac diode for the sink
+xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.05 l=1 ad=2.91 as=2.91 pd=20.7 ps=20.7 $ one eighth of the sink in one finger of the same width, which holds the ratio over corners
 
 * PUMP SOURCES
-xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=1 nf=16 ad=29 as=29 pd=216 ps=216 $ eight dac units, 400 uA at 0.3 V overdrive
-xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=11.6 pd=93 ps=93 $ eight replica units, 400 uA
+xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=58 as=58 pd=432 ps=432 $ eight dac units, 450 uA at trim 8, long for output resistance
+xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=11.6 pd=93 ps=93 $ eight replica units, 450 uA at trim 8
 
 * STEERING LOGIC
 xhor hold preset vss vss vdd vdd holdall sky130_fd_sc_hd__or2_1 $ hold or preset
@@ -29,10 +29,10 @@ xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_2 $ drives the sourc
 xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_2 $ drives the source switch to vctrl
 
 * STEERING SWITCHES
-xsu vctrl upon nsnk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.5 ps=11.5 $ about 50 mV drop at 575 uA
-xsud dump upoff nsnk vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.5 ps=11.5 $ as xsu
-xsd vctrl dnoffb psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23 $ about 50 mV drop at 575 uA
-xsdd dump dnon psrc vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23 $ as xsd
+xsu vctrl upon nsnk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23 $ about 0.1 V drop at 450 uA
+xsud dump upoff nsnk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23 $ as xsu
+xsd vctrl dnoffb psrc vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=56 ps=56 $ about 0.2 V drop at 450 uA, most of it threshold
+xsdd dump dnon psrc vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=56 ps=56 $ as xsd
 
 * REPLICA BUFFER
 * Two single-stage transconductors share the output so that the dump follows vctrl over the whole control range.
@@ -45,7 +45,7 @@ xpa1 pa vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.
 xpa2 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xpa1
 xpl1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xpl2 dump pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpl1
-xpt ptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=26.2 ps=26.2 $ 25 uA at trim 8
+xpt ptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=2 ad=3.63 as=3.63 pd=27 ps=27 $ 28 uA at trim 8
 xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the dump through switching
 
 * PRESET

@@ -27,7 +27,8 @@ xclb clear vss vss vdd vdd clearb sky130_fd_sc_hd__inv_1 $ minimum inverter
 xlate both errd clearb vss vss vdd vdd late sky130_fd_sc_hd__dfrtp_1 $ sampled by the second edge of each comparison
 
 * MISSING REFERENCE
-xarb arm vss vss vdd vdd armb sky130_fd_sc_hd__inv_1 $ minimum inverter
-xhrs upq armb vss vss vdd vdd holdrb sky130_fd_sc_hd__nor2_1 $ cleared by the next reference edge or by arm low
-xhold fb dnq holdrb vss vss vdd vdd hold sky130_fd_sc_hd__dfrtp_1 $ sets when dn is still high at a feedback edge
+* dn alone in lock lasts only the phase error, inside the lock window. The window's delayed error, taken further
+* through a delay gate, marks dn alone for longer than the hold delay, and the hold then lasts until upq rises.
+xhd errd vss vss vdd vdd errdl sky130_fd_sc_hd__dlygate4sd1_1 $ hold 0.5 ns after dn at tt (0.4 to 0.74 ns over corners), above the 250 ps window
+xhold arm dnq upqb errdl vss vss vdd vdd hold sky130_fd_sc_hd__and4_1 $ armed, dn alone, error older than the delay
 .ends pfd

@@ -1,56 +1,135 @@
-* phase detector hold on a missing reference, and clear
+* missing-reference hold: vctrl shift with the reference stopped at eight phases, unarmed hold and clear
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include circuits/bias.sp
 .include circuits/pfd.sp
-.param vdd=1.8 tref=8n armlevel=1.8 clearlevel=0
+.include circuits/cp.sp
+.include circuits/lpf.sp
+.param vdd=1.8 tref=8n phase=0 armed=1 cleared=0 trimhigh=0
 
 vdd vdd 0 {vdd}
+xbias vdd itail idiv ibufi ibufq iref vdd 0 bias
+rtail itail 0 10k
+rdiv idiv 0 10k
+rbufi ibufi 0 10k
+rbufq ibufq 0 10k
 
-* REFERENCE MISSING FROM 17 NS TO 41 NS, FEEDBACK 0.2 NS LATE
+* CLOCKS IN LOCK, REFERENCE GATED OFF FROM 26.5 NS PLUS PHASE NS UNTIL 73 NS
 vref refraw 0 pulse(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
-vgate gate 0 pwl(0 {vdd} 17n {vdd} 17.05n 0 41n 0 41.05n {vdd})
+vgate gate 0 pwl(0 {vdd} {26.5n+phase*1n} {vdd} {26.55n+phase*1n} 0 73n 0 73.05n {vdd})
 xgate refraw gate 0 0 vdd vdd ref sky130_fd_sc_hd__and2_1
-vfb fbraw 0 pulse(0 {vdd} 2.2n 50p 50p {tref/2-50p} {tref})
-xbf fbraw 0 0 vdd vdd fb sky130_fd_sc_hd__buf_2
-varm armraw 0 {armlevel}
+vfb fbraw 0 pulse(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
+xfbgate fbraw vdd 0 0 vdd vdd fb sky130_fd_sc_hd__and2_1 $ same delay as the reference gate
+varm armraw 0 {armed*vdd}
 rarm armraw arm 1k
-vclr clearraw 0 {clearlevel}
+vclr clearraw 0 {cleared*vdd}
 rclr clearraw clear 1k
 
+* TRIM 8, OR 15 WITH TRIMHIGH=1
+vt3 trim3 0 {vdd}
+vt2 trim2 0 {trimhigh*vdd}
+vt1 trim1 0 {trimhigh*vdd}
+vt0 trim0 0 {trimhigh*vdd}
+vpre preset 0 0
+
 xpfd ref fb arm clear up upb dn dnb late hold vdd 0 pfd
+xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref vctrl vdd 0 cp
+xlpf vctrl 0 lpf
 cwup up 0 10f
 cwupb upb 0 10f
 cwdn dn 0 10f
 cwdnb dnb 0 10f
 
+* The oscillator's varactor feeds as the filter fit sees them at tt.
+rvar vctrl var 2.8k
+cvar var 0 1.1p
+
+.ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2} v(var)={vdd/2}
 .option method=trap
 .control
 set num_threads=1
 
-* ARMED
-tran 5p 48n
-meas tran tset when v(hold)=0.9 rise=1
-meas tran tclear when v(hold)=0.9 fall=1
-let hold_set_ns = tset*1e9
-let hold_clear_ns = tclear*1e9
-print hold_set_ns hold_clear_ns
+* ARMED, EIGHT STOP PHASES AT TRIM 8 AND AT TRIM 15
+* The shift is taken from 25.5 ns, before the last reference edge, because vctrl carries that edge's own pump
+* pulse (some 30 mV on C2) for about 1.5 ns, and that pulse leaves no net charge.
+foreach trim 0 1
+  set worst = 0
+  set everyset = 1
+  set everyclear = 1
+  alterparam trimhigh=$trim
+  foreach k 0 1 2 3 4 5 6 7
+    alterparam phase=$k
+    reset
+    tran 10p 76n
+    let tstop = 26.5e-9 + $k*1e-9
+    let tend = tstop + 40e-9
+    let vstart = 1e3
+    let vend = -1e3
+    let holdmax = 0
+    let holdlock = 1e3
+    let holdback = 1e3
+    meas tran vstart find v(vctrl) at=25.5n
+    meas tran vend find v(vctrl) at=$&tend
+    meas tran holdmax max v(hold) from=$&tstop to=$&tend
+    meas tran holdlock max v(hold) from=3n to=$&tstop
+    meas tran holdback max v(hold) from=75n to=76n
+    let shift = 1e3*abs(vend - vstart)
+    echo "trim high $trim, stop $k: shift $&shift mV, hold $&holdmax V"
+    let last = $worst
+    let larger = (shift gt last)*shift + (shift le last)*last
+    set worst = "$&larger"
+    let flag = (holdmax gt 0.9)*(holdlock lt 0.9)*$everyset
+    set everyset = "$&flag"
+    let flag = (holdback lt 0.9)*$everyclear
+    set everyclear = "$&flag"
+  end
+  if $trim eq 0
+    set shift8 = $worst
+    set set8 = $everyset
+    set clear8 = $everyclear
+  else
+    set shift15 = $worst
+    set set15 = $everyset
+    set clear15 = $everyclear
+  end
+end
+alterparam trimhigh=0
+
+* HOLD DELAY, DN RISING TO HOLD RISING
+alterparam phase=3
+reset
+tran 10p 76n
+let half = v(vdd)[0]/2
+meas tran tdn when v(dn)=$&half rise=1 from=30n
+meas tran thold when v(hold)=$&half rise=1 from=30n
+let delay = (thold - tdn)*1e12
+set delay = "$&delay"
 
 * NOT ARMED
-alterparam armlevel=0
+alterparam armed=0
 reset
-tran 5p 48n
+tran 10p 76n
 meas tran holdmax max v(hold)
-let hold_unarmed = holdmax gt 0.9
-print hold_unarmed
+let unarmed = holdmax gt 0.9
+set unarmed = "$&unarmed"
 
 * CLEAR
-alterparam clearlevel=1.8
+alterparam armed=1
+alterparam cleared=1
 reset
-tran 5p 48n
-meas tran upmax max v(up) from=1n to=48n
-meas tran dnmax max v(dn) from=1n to=48n
+tran 10p 76n
+meas tran upmax max v(up) from=1n to=76n
+meas tran dnmax max v(dn) from=1n to=76n
 let clear_up = upmax gt 0.9
 let clear_dn = dnmax gt 0.9
-print clear_up clear_dn
+
+let hold_delay_ps = $delay
+let hold_unarmed = $unarmed
+let dvctrl_max_mv = $shift8
+let dvctrl_max15_mv = $shift15
+let hold_set = $set8*$set15
+let hold_cleared = $clear8*$clear15
+print dvctrl_max_mv dvctrl_max15_mv hold_set hold_cleared hold_delay_ps
+print hold_unarmed clear_up clear_dn
 .endc
 .end

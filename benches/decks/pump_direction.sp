@@ -27,9 +27,12 @@ vhigh high 0 {vdd}
 xpfd ref fb low low up upb dn dnb late hold vdd 0 pfd
 xcp up upb dn dnb high low low low hold low iref vctrl vdd 0 cp
 xlpf vctrl 0 lpf
-cvar vctrl 0 0.3p $ stand-in for the varactor wells of the oscillator
 
-.ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2}
+* The oscillator's varactor feeds as the filter fit sees them at tt.
+rvar vctrl var 2.8k
+cvar var 0 1.1p
+
+.ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2} v(var)={vdd/2}
 .option method=trap
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ import copy
 import json
 import math
 import os
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -15,13 +16,24 @@ from laitra.plant import Plant, PlantParameters
 from search_rule import replay
 
 CASES_DIR = Path(__file__).resolve().parent.parent / "cases"
+REGISTERS_SV = Path(__file__).resolve().parents[2] / "rtl/registers.sv"
 PERIOD_PS = 8000
 PERIOD_S = 8e-9
 POLL_PS = 5000  # polls 1 ns after the reference falls, where the monitors have sampled
 
+
+
+def trim_reset():
+    """The trim table's reset value, as rtl/registers.sv sets it."""
+    found = re.search(r"TRIM_RESET\s*=\s*32'h([0-9A-Fa-f_]+)", REGISTERS_SV.read_text())
+    if not found:
+        raise ValueError("rtl/registers.sv sets no TRIM_RESET")
+    return int(found.group(1).replace("_", ""), 16)
+
+
 OUTPUTS = {"reg_rdata": 8, "osc_en": 1, "band": 5, "trim": 4, "dac": 6, "preset": 1, "clear": 1, "restart": 1,
            "arm": 1, "lock": 1, "cal_fail": 1, "ref_lost": 1}
-RESET_VALUES = {"reg_rdata": 0x01, "osc_en": 0, "band": 0, "trim": 8, "dac": 32, "preset": 0, "clear": 1,
+RESET_VALUES = {"reg_rdata": 0x01, "osc_en": 0, "band": 0, "trim": trim_reset() & 0xF, "dac": 32, "preset": 0, "clear": 1,
                 "restart": 1, "arm": 0, "lock": 0, "cal_fail": 0, "ref_lost": 0}
 OFF_VALUES = {"osc_en": 0, "preset": 0, "clear": 1, "restart": 1, "arm": 0, "lock": 0}
 

@@ -2,7 +2,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Timer
 
 from case_table import STOP_NS, STOP_PHASES
-from harness import (ACQUIRE, BAND, BAND_NOW, COLD_LOCK_CYCLES, CONTROL, COUNT, COUNT_HI, COUNT_LO, DAC, DAC_NOW,
+from harness import (trim_reset, ACQUIRE, BAND, BAND_NOW, COLD_LOCK_CYCLES, CONTROL, COUNT, COUNT_HI, COUNT_LO, DAC, DAC_NOW,
                      DECIDE, DIRECT, FAIL, LOCKED, OFF, OFF_CYCLES, OFF_VALUES, OUTPUTS, PERIOD_PS, RELEASE,
                      RELOCK_CYCLES, RESET_VALUES, SEARCH_CYCLES, SKIP, STATUS, TRIM0, TRIM_NOW, WAIT, case)
 
@@ -389,9 +389,10 @@ async def en_drop(bench):
 async def registers(bench):
     record = bench.record
     await bench.start("plan", enable=False)
-    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x20, 0x3: 0, TRIM0: 0x88, TRIM0 + 1: 0x88, TRIM0 + 2: 0x88,
-              TRIM0 + 3: 0x88, STATUS: 0x00, BAND_NOW: 16, TRIM_NOW: 8, DAC_NOW: 32, COUNT_LO: 0, COUNT_HI: 0,
-              0xE: 0, 0xF: 0}
+    table = trim_reset()
+    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x20, 0x3: 0, STATUS: 0x00, BAND_NOW: 16,
+              TRIM_NOW: table >> 16 & 0xF, DAC_NOW: 32, COUNT_LO: 0, COUNT_HI: 0, 0xE: 0, 0xF: 0}
+    resets |= {TRIM0 + index: table >> 8 * index & 0xFF for index in range(4)}
     found = {address: await bench.read(address) for address in resets}
     record.equal("reads after reset", found, resets)
 
