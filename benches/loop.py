@@ -1,45 +1,59 @@
-"""Whole loop on transistors after a reference phase step, against the linear model fed by the same corner's blocks."""
+"""Whole loop on transistors with the logic in the deck, after a reference phase step, against the sampled model."""
 
 import argparse
 import csv
+import json
 import re
+import shutil
+import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import osc
-from laitra import bands, measure, model, ngspice, waves
+from laitra import measure, model, ngspice, waves
 
 ROOT = ngspice.ROOT
 PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
-RELEASE_CYCLE = 9            # reference edge that releases the divider and the PFD, after the start-up
 STEP_CYCLE = 45              # first reference edge moved by the step
 LAST_CYCLE = 150             # reference edges simulated in all
-TRIM = 8
+TRIM = 8                     # block measurements that need one trim
 TARGET = N_DIVIDE / PERIOD
 LOW_HZ = 10e3                # filter fit range
 HIGH_HZ = 100e6
 FIRST_HOLD = 40e-9           # oscillator measurements: kick to the first level's end
 LEVEL_HOLD = 15e-9           # each later vctrl level
 MEASURE_HOLD = 8e-9          # read at the end of each hold
-DELTA_V = 0.05               # half the vctrl difference of the gain measurement
 MAX_STEP = 10e-12            # 25 points a 4 GHz cycle, the measuring runs too
 # KLU and device bypass halve the CPU time of the whole loop, whose PFD, pump and divider idle most of the time.
 SOLVER = ["option method=trap", "option klu", "option bypass=1"]
 EDGE = 50e-12
-ENABLE_AT = 1e-9
 SOURCE_OHMS = 200            # clock and control drive impedance
-DIVIDER_LATENCY = 8.55e-9    # restart falling to the first feedback edge, typical
+
+# Behavioural loop, driven by sources
+RELEASE_CYCLE = 9            # reference edge that releases the divider and the PFD
 BEHAVIOURAL_LATENCY = 9.0e-9
 CLEAR_DELAY = 0.5e-9         # after the releasing reference edge
 
+# Logic in the deck
+BRIDGE_DELAY = 10e-12        # adc_bridge, at most one time step more
+BRIDGE_EDGE = 30e-12         # dac_bridge rise and fall
+# Reference edge to a control at the PFD: the toggle flip-flop that makes the logic clock, its buffer and the
+# control's own flip-flop, 0.75 ns in kit cells at tt. With tens of picoseconds here the PFD's clear was
+# released inside its flip-flops' removal time and the releasing reference edge set up for a whole period.
+LOGIC_DELAY = 0.75e-9
+HOST = ROOT / "benches/rtl_host/loop_host.sv"
+HOST_RUN = ROOT / "benches/rtl_host/loop_host_run.sv"
+LOGIC_OUTPUTS = ["en", "band4", "band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0",
+                 "preset", "clear", "restart", "arm", "lock"]
+INVERTED = ("clear", "restart")  # leave the host as complements, see loop_host.sv
+
 COIL = ROOT / "circuits/models/coil.sp"
 OSCILLATOR = ROOT / "circuits/qvco.sp"
+TOP = ROOT / "circuits/laitra.sp"
 LOADS = ROOT / "benches/decks/serializer_load.sp"
 BEHAVIOURAL = ROOT / "benches/behavioural/blocks.sp"
 
@@ -87,80 +101,6 @@ def supplies(vdd, enable=None):
     return "\n".join([f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0",
                       f"venable enable vss {enable}", f"renable enable en {SOURCE_OHMS}",
                       "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias"])
-
-
-def oscillator_frequencies(band, levels, vdd, folder, name):
-    """Frequency of the loaded oscillator at each held vctrl level, for each band code, from one ngspice run.
-
-    The holds are long, and only their last MEASURE_HOLD is read, because the amplitude rings for tens of
-    nanoseconds after the kick and the varactor feeds take several nanoseconds to follow a vctrl step.
-    Both move the frequency by tens of MHz.
-    """
-    source, stop = osc.pwl(levels, FIRST_HOLD, LEVEL_HOLD)
-    quarter = 0.25 / TARGET
-    body = "\n".join([supplies(vdd), tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
-                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      f"vctrl vctrl vss {source}", code_sources("band", band[0], 5, vdd),
-                      # Current pulses seed I and, a quarter period later, Q, so the run starts in the wanted rotation.
-                      f"ikicki in ip pulse(0 2m {osc.KICK_S:g} 20p 20p 60p 1)",
-                      f"ikickq qn qp pulse(0 2m {osc.KICK_S + quarter:g} 20p 20p 60p 1)"])
-    control = list(SOLVER)
-    for index, code in enumerate(band):
-        control += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"tran 5p {stop:g} 0 {MAX_STEP:g}", f"wrdata {name}_{index}.txt v(ip,in) v(qp,qn)", "destroy all"]
-    ngspice.run(name, body, control, folder, includes=[COIL, OSCILLATOR, LOADS])
-    found = np.zeros((len(band), len(levels)))
-    for index, code in enumerate(band):
-        table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i", "q"])
-        time, i_diff = waves.rising_samples(table["time"], table["i"])
-        for place, (_, end) in enumerate(osc.windows(len(levels), FIRST_HOLD, LEVEL_HOLD)):
-            start = end - MEASURE_HOLD
-            osc.sustained(time, i_diff, start, end, f"code {code}")
-            found[index, place] = waves.frequency(time, i_diff, 0.0, start=start, stop=end)
-    return found
-
-
-def locking_band(vdd, folder):
-    """The band whose mid-rail frequency lies nearest 4.0 GHz.
-
-    The bank's capacitance is linear in the code, so 1/f^2 from the two end codes gives a first guess,
-    which its neighbours then confirm.
-    """
-    ends = oscillator_frequencies([0, 31], [vdd / 2], vdd, folder, "band_ends")[:, 0]
-    guess = int(round(31 * (TARGET ** -2 - ends[0] ** -2) / (ends[1] ** -2 - ends[0] ** -2)))
-    codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
-    near = oscillator_frequencies(codes, [vdd / 2], vdd, folder, "band_near")[:, 0]
-    return codes[int(np.argmin(np.abs(near - TARGET)))]
-
-
-def kvco_at_lock(band, vdd, folder):
-    """Signed Kvco at the vctrl where the band runs at 4.0 GHz, and that vctrl."""
-    grid = np.linspace(0.4, vdd - 0.4, 5)
-    frequencies = oscillator_frequencies([band], list(grid), vdd, folder, "band_curve")[0]
-    order = np.argsort(frequencies)
-    v_lock = float(np.interp(TARGET, frequencies[order], grid[order]))
-    pair = [v_lock - DELTA_V, v_lock + DELTA_V]
-    near = oscillator_frequencies([band], pair, vdd, folder, "band_gain")[0]
-    return bands.kvco(near[0], near[1], 2 * DELTA_V), v_lock
-
-
-def pump_current(v_lock, vdd, folder):
-    """Pump current with up alone and dn alone into vctrl held at v_lock. Positive up current leaves vctrl."""
-    body = "\n".join([supplies(vdd), code_sources("trim", TRIM, 4, vdd),
-                      "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
-                      "vhold hold vss 0", "vpreset preset vss 0",
-                      f"vctrl vctrl vss {v_lock}",
-                      "vup up vss {upon * vdd}", "vupb upb vss {(1 - upon) * vdd}",
-                      "vdn dn vss {dnon * vdd}", "vdnb dnb vss {(1 - dnon) * vdd}",
-                      ".param upon=1 dnon=0"])
-    control = ["op", "let iup = i(vctrl)", "print iup",
-               "alterparam upon=0", "alterparam dnon=1", "reset", "op", "let idn = i(vctrl)", "print idn",
-               "alterparam dnon=0", "reset", "op", "let ioff = i(vctrl)", "print ioff"]
-    text = ngspice.run("pump_current", body, control, folder, includes=[])
-    values = ngspice.measures(text)
-    # ngspice gives the current into the source's + node, so a pump that sinks from vctrl reads negative.
-    i_up, i_dn, i_off = values["iup"], values["idn"], values["ioff"]
-    return i_off - i_up, i_off - i_dn
 
 
 def filter_values(v_lock, vdd, band, folder):
@@ -225,54 +165,181 @@ def filter_fit(frequency, admittance):
     return r1, c1, c2 + c3
 
 
-def _values(text, name):
-    pattern = re.escape(name) + r"\s*=\s*([-+\d.eE]+)"
-    return re.findall(pattern, text)
+# LOGIC
+
+def compile_logic(band, folder, top="loop_host"):
+    """The product RTL and the bench host compiled by Icarus for one band, as a .vvp file in FOLDER."""
+    if shutil.which("iverilog") is None:
+        raise ngspice.SimulationError("iverilog is not on PATH: the loop deck runs the logic in Icarus")
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise ngspice.SimulationError(f"no RTL in {ROOT / 'rtl'}")
+    sources.append(HOST)
+    if top != "loop_host":
+        sources.append(HOST_RUN)
+    output = Path(folder).resolve() / f"{top}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(output), "-s", top, "-P", f"{top}.BAND={band}", *map(str, sources)]
+    done = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
+    return output
+
+
+def host_start(text):
+    """(band, trim) with which the host saw the logic start in register mode, from its log."""
+    if re.search(r"(?im)^\s*error\b", text):
+        raise ValueError("the host reported an error")
+    found = re.findall(r"(?m)^loop_host: register mode at [-+\d.eE]+ ns, band (\d+), trim (\d+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"the host reported {len(found)} starts in register mode, not one")
+    band, trim = (int(value) for value in found[0])
+    if band > 31 or trim > 15:
+        raise ValueError(f"band {band} or trim {trim} is out of range")
+    return band, trim
+
+
+def logic_start(band, folder):
+    """(band, trim) that the logic starts with in register mode, from a run of the RTL alone."""
+    program = compile_logic(band, folder, top="loop_host_run")
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder,
+                          stdin=subprocess.DEVNULL)
+    if done.returncode != 0:
+        raise ngspice.SimulationError(f"vvp failed: {done.stderr.strip()}")
+    try:
+        return host_start(done.stdout)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{error}: {done.stdout.strip()}") from None
+
+
+def logic_bridges(program, vdd):
+    """Deck lines that put the logic between the top's clocks and its control pins."""
+    digital = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
+    plain = [name for name in LOGIC_OUTPUTS if name not in INVERTED and name != "lock"]
+    lines = [
+        "asense [ref fb late] [ref_d fb_d late_d] sense",
+        f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
+        f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
+        f"alogic [ref_d fb_d late_d] [{digital}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay={LOGIC_DELAY:g}',
+        f"adrive [{' '.join(f'{name}_d' for name in plain)}] [{' '.join(f'{name}_src' for name in plain)}] drive",
+        f"adriveb [{' '.join(f'{name}_d' for name in INVERTED)}] [{' '.join(f'{name}_src' for name in INVERTED)}] drive_low",
+        f".model drive dac_bridge out_low=0 out_high={vdd:g} t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+        f".model drive_low dac_bridge out_low={vdd:g} out_high=0 t_rise={BRIDGE_EDGE:g} t_fall={BRIDGE_EDGE:g}",
+        "alock [lock_d] [lock] drive",
+    ]
+    lines += [f"r{name} {name}_src {name} {SOURCE_OHMS}" for name in LOGIC_OUTPUTS if name != "lock"]
+    return lines
+
+
+# CORNER PARAMETERS
+
+def corner_parameters(folder):
+    """Block parameters of the corner, the logic's trim for the lock band, and the vctrl of 4.0 GHz on it."""
+    # characterise builds on this module's decks, so it is imported only once this module is loaded.
+    from benches import characterise
+
+    details = {}
+    found = characterise.characterise(folder, details)
+    band, trim = logic_start(found["lock_band"], folder)
+    if band != found["lock_band"]:
+        raise ngspice.SimulationError(f"the logic started on band {band}, not {found['lock_band']}")
+    return found | {"trim": trim, "vctrl_lock_v": details["vctrl_lock_v"]}
+
+
+def loop_parameters(found):
+    """Sampled-model parameters from the corner's parameters, at the logic's trim and on the lock band's curve."""
+    curve = found["curves"][f"{float(found['temp_c']):.1f}"][str(found["lock_band"])]
+    i_up, i_dn = found["icp_up_a"][found["trim"]], found["icp_dn_a"][found["trim"]]
+    return model.LoopParameters(icp_a=i_up, mismatch=i_dn / i_up - 1, r1_ohm=found["r1_ohm"], c1_f=found["c1_f"],
+                                c2_f=found["c2_f"], curve=model.Curve(curve["vctrl_v"], curve["freq_hz"]),
+                                v0=found["vctrl_lock_v"], overlap_s=found["overlap_s"],
+                                divider_delay_s=found["divider_delay_s"])
 
 
 # WHOLE LOOP
 
-def loop_deck(band, v_lock, vdd, behavioural=False):
-    # The divider is released so that its first edge meets the next reference edge. The PFD stays
-    # cleared until just after the releasing edge, which would otherwise set up for a whole period.
+def loop_deck(band, v_lock, vdd, program=None):
+    """The transistor deck around the top, or with PROGRAM None the behavioural stand-ins driven by sources."""
     edges = reference_edges()
-    latency = BEHAVIOURAL_LATENCY if behavioural else DIVIDER_LATENCY
-    restart = edges[RELEASE_CYCLE + 1] - latency
-    clear = edges[RELEASE_CYCLE] + CLEAR_DELAY
-    stimulus = [f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
-                f"vrestart restartsrc vss {level_pwl(restart, vdd, 0)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
-                f"vclear clearsrc vss {level_pwl(clear, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
-                "varm arm vss 0", "vpreset preset vss 0"]
-    if behavioural:
-        blocks = [f"vdd vdd 0 {vdd}", "vss vss 0 0",
-                  "xosc ip in qp qn vctrl vdd vss vco_behavioural f0=4.0e9 kvco=-110e6 v0={v_lock}".replace("{v_lock}", f"{v_lock}"),
-                  "xdiv ip in restart fb vdd vss divider_behavioural",
-                  "xpfd ref fb clear up dn vdd vss pfd_behavioural",
-                  "xcp up dn vctrl vdd vss cp_behavioural",
-                  "xlpf vctrl vss lpf"]
-        return "\n".join(stimulus + blocks + [f".ic v(vctrl)={v_lock}"])
-    # The oscillator starts from rest on the enable edge, well before the divider is released.
-    enable = level_pwl(ENABLE_AT, 0, vdd)
-    blocks = [supplies(vdd, enable), tank_loads(), code_sources("band", band, 5, vdd), code_sources("trim", TRIM, 4, vdd),
-              "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
-              "xdiv16 op on restart fb vdd vss div16_tspc",
-              "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
-              "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
-              "xlpf vctrl vss lpf",
-              f".ic v(vctrl)={v_lock} v(xlpf.zero)={v_lock}"]
-    return "\n".join(stimulus + blocks)
+    clock = [f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}"]
+    if program is None:
+        # The divider is released so that its first edge meets the next reference edge. The PFD stays
+        # cleared until just after the releasing edge, which would otherwise set up for a whole period.
+        restart = edges[RELEASE_CYCLE + 1] - BEHAVIOURAL_LATENCY
+        clear = edges[RELEASE_CYCLE] + CLEAR_DELAY
+        return "\n".join(clock + [
+            f"vrestart restartsrc vss {level_pwl(restart, vdd, 0)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+            f"vclear clearsrc vss {level_pwl(clear, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
+            f"vdd vdd 0 {vdd}", "vss vss 0 0",
+            f"xosc ip in qp qn vctrl vdd vss vco_behavioural f0=4.0e9 kvco=-110e6 v0={v_lock}",
+            "xdiv ip in restart fb vdd vss divider_behavioural",
+            "xpfd ref fb clear up dn vdd vss pfd_behavioural",
+            "xcp up dn vctrl vdd vss cp_behavioural",
+            "xlpf vctrl vss lpf",
+            f".ic v(vctrl)={v_lock}"])
+    # The oscillator starts from rest when the logic enables it, and vctrl from the lock point.
+    return "\n".join(clock + logic_bridges(program, vdd) + [
+        f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0",
+        "xtop en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 preset clear restart arm fb late ref",
+        "+ iout ibout qout qbout vctrl vdd vss laitra",
+        "xloadi iout vddl vss serializer_clock_load",
+        "xloadib ibout vddl vss serializer_clock_load",
+        "xloadq qout vddl vss serializer_clock_load",
+        "xloadqb qbout vddl vss serializer_clock_load",
+        f".ic v(vctrl)={v_lock} v(xtop.xlpf.zero)={v_lock}"])
 
 
-def run_loop(band, v_lock, vdd, folder, behavioural=False):
-    stop = reference_edges()[-1] + PERIOD / 4
-    body = loop_deck(band, v_lock, vdd, behavioural)
-    control = SOLVER + [f"tran 5p {stop:.6e} 0 {MAX_STEP:g}",
-               "wrdata loop.txt v(ref) v(fb) v(vctrl) i(vdd)", "rusage time"]
-    includes = [BEHAVIOURAL] if behavioural else [COIL, OSCILLATOR, LOADS]
-    started = time.process_time()
+def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE):
+    stop = reference_edges()[last_cycle] + PERIOD / 4
+    body = loop_deck(band, v_lock, vdd, program)
+    if program is None:
+        includes, columns = [BEHAVIOURAL], ["ref", "fb", "vctrl", "restart"]
+    else:
+        includes, columns = [COIL, OSCILLATOR, TOP, LOADS], ["ref", "fb", "vctrl", "restart", "lock", "idd"]
+    probes = " ".join("i(vdd)" if name == "idd" else f"v({name})" for name in columns)
+    # XSPICE devices lower trtol to 1 for the whole circuit, which took 40 % more time points in a short
+    # run of the top. The default of 7 keeps the accuracy of the loop driven by sources.
+    control = ["set xtrtol=7", *SOLVER, f"tran 5p {stop:.6e} 0 {MAX_STEP:g}", f"wrdata loop.txt {probes}", "rusage time"]
     text = ngspice.run("loop", body, control, folder, includes=includes)
-    table = ngspice.read_wrdata(Path(folder) / "loop.txt", ["ref", "fb", "vctrl", "idd"])
-    return table, ngspice.cpu_seconds(text), time.process_time() - started
+    return ngspice.read_wrdata(Path(folder) / "loop.txt", columns), text
+
+
+def release_edge(ref_edges, restart_falls):
+    """Index of the reference edge that released the divider, the last one before restart's only fall."""
+    ref = np.asarray(ref_edges, float)
+    falls = np.asarray(restart_falls, float)
+    if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
+        raise ValueError("the reference edges must be finite and rise strictly")
+    if falls.shape != (1,) or not np.isfinite(falls[0]):
+        raise ValueError(f"restart must fall exactly once, not {falls.size} times")
+    index = int(np.searchsorted(ref, falls[0])) - 1
+    if index < 0 or index == ref.size - 1:
+        raise ValueError("restart falls outside the reference edges")
+    return index
+
+
+def start_state(t_ref, error, time, vctrl):
+    """(first error, vctrl before the first pump pulse) of a run, the state the model starts from."""
+    t_ref, error = np.asarray(t_ref, float), np.asarray(error, float)
+    if t_ref.ndim != 1 or t_ref.size == 0 or error.shape != t_ref.shape:
+        raise ValueError("one error is needed for each reference edge")
+    first = min(t_ref[0], t_ref[0] + error[0])
+    if not time[0] <= first <= time[-1]:
+        raise ValueError("the first comparison lies outside the waveform")
+    return float(error[0]), float(np.interp(first, time, vctrl))
+
+
+def model_run(params, cycle_offset, start_error, start_vctrl):
+    """Model errors over the same reference edges as the transistor run, from the state of its first comparison.
+
+    CYCLE_OFFSET is the index of the run's first compared reference edge, which is the model's cycle 1.
+    """
+    response = model.step_response(params, STEP_S, cycles=LAST_CYCLE - cycle_offset + 1,
+                                   step_cycle=STEP_CYCLE - cycle_offset + 1,
+                                   start_error_s=start_error, start_vctrl_v=start_vctrl)
+    if response.slipped:
+        raise ngspice.SimulationError("the model slipped a cycle")
+    return response
 
 
 def write_csv(path, header, rows):
@@ -282,71 +349,95 @@ def write_csv(path, header, rows):
         writer.writerows(rows)
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", action="store_true",
-                        help="close the loop on the behavioural stand-ins, with the plan's values in the model")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--model", action="store_true", help="stop after the corner's parameters and the model")
+    mode.add_argument("--behavioural", action="store_true",
+                      help="close the loop on the behavioural stand-ins, driven by sources, with the plan's values")
     args = parser.parse_args(argv)
     corner, folder = ngspice.corner(), ngspice.workdir()
     vdd = corner["vdd"]
     ngspice.netlist().read_text()
 
-    # BLOCKS AT THIS CORNER
+    # CORNER PARAMETERS
     if args.behavioural:
-        band, v_lock, kvco = -1, vdd / 2, -110e6
-        i_up, i_dn = 400e-6, -400e-6
-        r1, c1, c2 = 14e3, 16e-12, 1e-12
+        band, v_lock = -1, vdd / 2
+        params = model.LoopParameters(kvco_hz_v=-110e6, icp_a=400e-6, r1_ohm=14e3, c1_f=16e-12, c2_f=1e-12, v0=v_lock)
+        figures = {}
     else:
-        band = locking_band(vdd, folder)
-        kvco, v_lock = kvco_at_lock(band, vdd, folder)
-        i_up, i_dn = pump_current(v_lock, vdd, folder)
-        r1, c1, c2 = filter_values(v_lock, vdd, band, folder)
-    if i_up <= 0 or i_dn >= 0:
-        raise ngspice.SimulationError(f"pump currents have the wrong sign: up {i_up:.4g} A, dn {i_dn:.4g} A")
-    icp = (i_up - i_dn) / 2
+        found = corner_parameters(folder)
+        (folder / f"{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
+        band, v_lock = found["lock_band"], found["vctrl_lock_v"]
+        params = loop_parameters(found)
+        figures = {"band_code": band, "trim": found["trim"], "vctrl_lock_v": v_lock,
+                   "kvco_mhz_v": params.gain_hz_v / 1e6, "icp_ua": params.icp_a * 1e6,
+                   "pump_mismatch_pct": 100 * params.mismatch, "r1_kohm": params.r1_ohm / 1e3,
+                   "c1_pf": params.c1_f * 1e12, "c2_pf": params.c2_f * 1e12,
+                   "overlap_ps": params.overlap_s * 1e12, "divider_delay_ps": params.divider_delay_s * 1e12}
+
+    # MODEL
+    margin = model.sampled_margin(params)
+    figures |= {"model_bandwidth_mhz": margin["bandwidth_mhz"], "model_phase_margin_deg": margin["phase_margin_deg"]}
+    if args.model:
+        report(figures)
+        return
 
     # WHOLE LOOP
-    table, cpu_loop, _ = run_loop(band, v_lock, vdd, folder, args.behavioural)
-    t, ref, fb, vctrl, idd = waves.rising_samples(table["time"], table["ref"], table["fb"], table["vctrl"], table["idd"])
-    ref_edges, fb_edges = measure.edges(t, ref, vdd), measure.edges(t, fb, vdd)
-    t_ref, error = measure.phase_errors(ref_edges, fb_edges)
-    locked, _ = measure.lock_state(ref_edges, fb_edges)
-    step_time = reference_edges()[STEP_CYCLE]
-    settle = measure.settle_us(t_ref, error, step_time, STEP_S)
-    peak = measure.peak_ps(t_ref, error, step_time, sign=1)
-    # Behavioural blocks draw nothing from the supply.
-    power = None if args.behavioural else measure.mean_power(t, vdd, -idd, ref_edges[-33], PERIOD, 32)
+    program = None if args.behavioural else compile_logic(band, folder)
+    table, text = run_loop(band, v_lock, vdd, folder, program)
+    wave = dict(zip(table, waves.rising_samples(*table.values())))
+    t, vctrl = wave["time"], wave["vctrl"]
+    ref_edges = measure.edges(t, wave["ref"], vdd)
+    release_index = release_edge(ref_edges, waves.crossings(t, wave["restart"], vdd / 2, "fall"))
+    released = ref_edges[release_index]
+    fb_edges = measure.edges(t, wave["fb"], vdd)
+    t_ref, error = measure.phase_errors(ref_edges, fb_edges[fb_edges > released])
+    locked, _ = measure.lock_state(ref_edges, fb_edges[fb_edges > released])
 
-    # MODEL FROM THE SAME BLOCKS
-    params = model.LoopParameters(kvco_hz_v=kvco, icp_a=icp, r1_ohm=r1, c1_f=c1, c2_f=c2, v0=v_lock,
-                                  mismatch=-i_dn / i_up - 1)
-    response = model.step_response(params, STEP_S, cycles=LAST_CYCLE - STEP_CYCLE + 40, step_cycle=40)
-    if response.slipped:
-        raise ngspice.SimulationError("the model slipped a cycle after the step")
-    model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
-    model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
-    loop = model.closed_loop(params)
+    # MODEL FROM THE SAME START
+    first_cycle = int(np.argmin(np.abs(ref_edges - t_ref[0])))
+    start_error, start_vctrl = start_state(t_ref, error, t, vctrl)
+    response = model_run(params, first_cycle, start_error, start_vctrl)
 
     write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
               [(index, f"{time_:.6e}", f"{value:.6e}") for index, (time_, value) in enumerate(zip(t_ref, error))])
+    write_csv(Path(folder) / "model_errors.csv", ["cycle", "time_s", "error_s"],
+              [(index, f"{time_:.6e}", f"{value:.6e}")
+               for index, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
     thin = max(1, t.size // 4000)
     write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v"],
               [(f"{time_:.6e}", f"{value:.6f}") for time_, value in zip(t[::thin], vctrl[::thin])])
 
-    figures = {
-        "locked": int(locked), "settle_us": settle, "peak_ps": peak,
-        "model_settle_us": model_settle, "model_peak_ps": model_peak,
-        "settle_error_pct": measure.error_pct(model_settle, settle),
-        "peak_error_pct": measure.error_pct(model_peak, peak),
-        "band_code": band, "vctrl_lock_v": v_lock, "kvco_mhz_v": kvco / 1e6, "icp_ua": icp * 1e6,
-        "pump_mismatch_pct": 100 * (-i_dn / i_up - 1), "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12,
-        "model_bandwidth_mhz": loop["bandwidth_mhz"], "model_phase_margin_deg": loop["phase_margin_deg"],
-        "cpu_s": cpu_loop,
-    }
-    if power is not None:
-        figures["power_mw"] = 1e3 * power
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures |= {"locked": int(locked), "release_cycle": release_index, "start_error_ps": 1e12 * start_error,
+                "start_vctrl_v": start_vctrl, "cpu_s": ngspice.cpu_seconds(text)}
+    # Behavioural blocks draw nothing from the supply and have no logic.
+    if not args.behavioural:
+        figures["logic_lock"] = int(wave["lock"][-1] > vdd / 2)
+        figures["power_mw"] = 1e3 * measure.mean_power(t, vdd, -wave["idd"], ref_edges[-33], PERIOD, 32)
+
+    # AGREEMENT
+    # A run that has not settled by its last edge prints no step figures, so that their rows fail while the
+    # lock and power rows still get theirs.
+    step_time = reference_edges()[STEP_CYCLE]
+    try:
+        settle = measure.settle_us(t_ref, error, step_time, STEP_S)
+        model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
+    except measure.Unsettled as unsettled:
+        report(figures)
+        print(f"loop: no step figures: {unsettled}", file=sys.stderr)
+        return
+    peak = measure.peak_ps(t_ref, error, step_time, sign=1)
+    model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
+    figures |= {"settle_us": settle, "peak_ps": peak, "model_settle_us": model_settle, "model_peak_ps": model_peak,
+                "settle_error_pct": measure.error_pct(model_settle, settle),
+                "peak_error_pct": measure.error_pct(model_peak, peak)}
+    report(figures)
 
 
 if __name__ == "__main__":

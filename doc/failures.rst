@@ -36,6 +36,10 @@ Detector, pump, filter and bias
 - **Bias start-up stayed on.** The start-up's turn-off device (w=1, l=0.5) lost to its pull-up and left the block at 15 uA. A w=2, l=0.15 turn-off device fixed it.
 - **Fatal model check at ss.** A pfet of 0.42/20 fell in a bin with negative Pclm at ss and 125 C. l=8 works.
 - **Pump current low and mismatched.** The first cut gave 386 uA and -2.5 % mismatch at mid-rail, because each output device sat at another drain voltage than its diode. A smaller reference diode and a 2.5 % wider sink replica bring it to 394 uA and 0.04 %.
+- **Pump mismatch at ss (2.02 %).** The sink's replica diode had 5.4 um fingers against the sink's 10 um fingers, so their narrow-width effects drifted apart over the corners. A replica of one 10.05 um finger brings the mismatch to 0.16 % at ss, 0.04 % at tt and 0.14 % at ff, with no widening offset.
+- **Pump switch drops understated.** The switch comments claimed 50 mV, but the drop was 0.3 V on the PMOS and 0.155 V on the NMOS at 400 uA. The PMOS switch passing mid-rail runs near its threshold, so widening helps little. The comments now give the measured drops, and the switches were doubled.
+- **Hold set only at the next feedback edge.** dn pumped for up to a whole period before the first-cut hold set, about 190 mV of vctrl. The hold is now the AND of arm, dn, not-up and the lock window's delayed error through one delay cell, so it sets 0.4 to 0.74 ns after dn rises alone. A 1 ns threshold would have moved vctrl beyond 25 mV at ss with the larger pump.
+- **Hold shift read from the stop instant.** Each comparison puts a 30 to 40 mV pulse on the small C2 for about 1.5 ns. Read from the moment of the stop, a stop just after an edge showed 24 to 38 mV that leaves no net charge. The deck now reads the shift from the locked level before the last reference edge.
 - **Late window too short.** With three buffers `late` tripped below 170 ps. A fourth buffer puts the threshold near 250 ps.
 
 Loop
@@ -48,3 +52,17 @@ Loop
 - **Pump currents read as zero.** ngspice drops a `let` vector when `reset` loads a new plot, so the currents are printed right after each operating point.
 - **First transistor loop did not lock at tt.** The divider was released at the third reference edge, while the oscillator was still growing (its start-up from rest takes about 50 ns at tt), so the first feedback edge came 2.2 ns late in place of on time. The pump pulled vctrl to 0.15 V within a few cycles, where the first-cut varactor gives almost no gain, and the error stayed near 2.5 ns to the end. The divider is now released at the ninth reference edge, after the start-up, and the varactor's low end is being reworked so that the gain keeps its sign over the whole control range.
 - **Whole loop over its CPU budget.** With 50 points a cycle the whole loop needed 103 s for each 30 ns, about 73 CPU-minutes a run. KLU, device bypass and a 10 ps largest step (25 points a cycle) bring it to about 22 CPU-minutes at tt (1295 s in the last CI run). The oscillator measurements that set the preset vctrl and Kvco use the same step, so the trapezoidal rule's frequency error is common to both. The PFD, pump and divider hold two thirds of the devices but act a few times a cycle: without them the same deck ran four times faster.
+
+Logic and model
+---------------
+
+- **Icarus refused `inside` and enum ternaries.** Icarus 13 reports "sorry" for `inside` expressions and needs a cast on a ternary between enum values. The controls are decoded with a `case` on the next state, and the transitions are written as if/else.
+- **Constant part-selects in `always_comb`.** Icarus makes every bit of the vector sensitive and warns. The selects moved to continuous assignments, so `make rtl` runs without a warning.
+- **Slang warnings passed the synthesis check.** Slang's warnings do not go through Yosys's logger, so `logger -werror` let a truncating constant through. `read_slang` now runs with `-Werror`, and a test plants such a constant.
+- **Feedback clock rose only once in the cosimulation.** Scheduling a new feedback rise overwrote the pending fall of the previous edge, so the band counter saw no edges and the search ran to code 0 with `cal_fail`. Pending falls are kept in a queue.
+- **First feedback period after restart 0.25 ns short in the plant.** The first edge took the restart remainder while later edges took the divider delay. The divider's count now restarts one divider delay before its first edge.
+- **Model start missed the first up pulse.** A positive first error left out the `up` current that flows between the reference edge and the crossing (0.18 ps). The start phase is now found with that current on.
+- **A reference step moved an edge already in use.** The logic bench changed the reference while the loop driver held the end of the current slot, and the plant refused the step. Steps and stops are now applied two slots ahead.
+- **Polls raced the state monitor.** Polls on the reference's falling edge raced the monitors on that same edge. Polls now come 1 ns after the falling edge.
+- **Simulator start took 8 s.** cocotb rewrote the assertions of every imported module, including scipy and matplotlib through python-control. The benches turn the rewriting off, which brings a start to about 2 s.
+

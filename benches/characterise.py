@@ -1,0 +1,501 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches import loop, osc
+from laitra import bands, ngspice, waves
+
+TARGET = loop.TARGET
+PERIOD = loop.PERIOD
+N_DIVIDE = loop.N_DIVIDE
+EDGE = loop.EDGE
+SOURCE_OHMS = loop.SOURCE_OHMS
+TEMPERATURES = (-40.0, 27.0, 125.0)  # with the corner's own, if it is another
+LEVELS = 7                   # odd, so that mid-rail is one of them
+RAIL_MARGIN = 0.3
+TRIMS = 16
+END_CODES = (0, 31)
+
+# PFD run
+PFD_SETTLE = 4               # zero error, the last three give the overlap
+LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
+SWEEP_SPACING = 2.5e-9
+CLOCK_HIGH = 1e-9
+LATE_SAMPLE = 0.8            # share of the spacing after the comparison's reference edge
+PFD_STEP = 5e-12
+MISSING = 2                  # reference edges left out while armed
+
+# Divider run: the oscillator starts from rest, then restart is released eight times, about an eighth of the
+# CML divider's period apart, because the latency depends on the divider's phase at the release.
+ENABLE_AT = 1e-9
+FIRST_RELEASE = 110e-9
+FINAL_WINDOW = 20e-9
+RELEASE_GAP = 16e-9 + 62.5e-12
+RELEASE_HOLD = 12e-9
+RELEASES = 8
+SPREAD_MARGIN = 1.05         # the oscillator's drift over the releases
+
+PROBE_A = 1e-6               # preset run, small against the divider's 45 uA
+
+
+# DATA
+
+def first_guess(f_code0, f_code31, target=TARGET):
+    """Code whose mid-rail frequency should be nearest TARGET, the bank's capacitance being linear in the code."""
+    if not (np.isfinite(f_code0) and np.isfinite(f_code31) and f_code0 > f_code31 > 0):
+        raise ValueError("code 0 must run faster than code 31, both at finite positive frequencies")
+    share = (target ** -2 - f_code0 ** -2) / (f_code31 ** -2 - f_code0 ** -2)
+    return int(np.clip(round(31 * share), 0, 31))
+
+
+def nearest_code(codes, frequencies, target=TARGET):
+    """The code among CODES whose frequency lies nearest TARGET."""
+    codes, frequencies = list(codes), np.asarray(frequencies, float)
+    if not codes or frequencies.shape != (len(codes),) or not np.all(np.isfinite(frequencies)):
+        raise ValueError("one finite frequency is needed for each code")
+    return codes[int(np.argmin(np.abs(frequencies - target)))]
+
+
+def vctrl_at(vctrl, frequency, target=TARGET):
+    """The vctrl at which a band's curve passes TARGET, linear between the measured levels."""
+    vctrl, frequency = np.asarray(vctrl, float), np.asarray(frequency, float)
+    if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 2:
+        raise ValueError("a curve needs two points or more, one frequency a level")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise ValueError("a curve must be finite")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) >= 0):
+        raise ValueError("the frequency must fall at every rising vctrl level")
+    if not frequency[-1] <= target <= frequency[0]:
+        raise ValueError(f"the band runs from {frequency[-1] / 1e9:.4f} to {frequency[0] / 1e9:.4f} GHz, "
+                         f"not through {target / 1e9:.4f} GHz")
+    return float(np.interp(target, frequency[::-1], vctrl[::-1]))
+
+
+def pump_magnitudes(off, up, dn):
+    """(up, dn) pump currents as positive magnitudes from the current into the vctrl source.
+
+    With up on, the pump sinks from vctrl, so the source's current reads below its idle value, and with dn on
+    it reads above.
+    """
+    off, up, dn = (np.asarray(values, float) for values in (off, up, dn))
+    if off.ndim != 1 or off.size == 0 or up.shape != off.shape or dn.shape != off.shape:
+        raise ValueError("idle, up and dn need one current each for every trim")
+    if not all(np.all(np.isfinite(values)) for values in (off, up, dn)):
+        raise ValueError("the pump currents must be finite")
+    i_up, i_dn = off - up, dn - off
+    if np.any(i_up <= 0) or np.any(i_dn <= 0):
+        raise ValueError("up must sink from vctrl and dn must source into it at every trim")
+    return i_up, i_dn
+
+
+def reset_overlap(time, up, dn, level, start, stop):
+    """Mean time for which up and dn are both high, over the pulse pairs that begin between START and STOP."""
+    pairs = []
+    for signal in (up, dn):
+        rises = waves.crossings(time, signal, level, "rise")
+        falls = waves.crossings(time, signal, level, "fall")
+        rises = rises[(rises >= start) & (rises <= stop)]
+        falls = np.array([falls[falls > rise][0] if np.any(falls > rise) else np.nan for rise in rises])
+        pairs.append((rises, falls))
+    (up_rise, up_fall), (dn_rise, dn_fall) = pairs
+    if up_rise.size == 0 or up_rise.size != dn_rise.size:
+        raise ValueError(f"{up_rise.size} up pulses and {dn_rise.size} dn pulses in the overlap window")
+    if np.any(np.isnan(up_fall)) or np.any(np.isnan(dn_fall)):
+        raise ValueError("a pulse in the overlap window does not end")
+    overlap = np.minimum(up_fall, dn_fall) - np.maximum(up_rise, dn_rise)
+    if np.any(overlap <= 0):
+        raise ValueError("up and dn do not overlap in every cycle")
+    return float(overlap.mean())
+
+
+def late_window(errors, late):
+    """(window with the reference leading, window with the feedback leading), from late against the error.
+
+    ERRORS are feedback minus reference times. Each window lies halfway between the largest error that left
+    late clear and the smallest that set it, and late must be clear below and set above it.
+    """
+    errors, late = np.asarray(errors, float), np.asarray(late)
+    if errors.ndim != 1 or late.shape != errors.shape or not np.all(np.isfinite(errors)):
+        raise ValueError("one late reading is needed for each finite error")
+    if not np.isin(late, (0, 1)).all():
+        raise ValueError("late readings are 0 or 1")
+    found = []
+    for sign in (1, -1):
+        size = sign * errors[sign * errors > 0]
+        flags = late[sign * errors > 0].astype(bool)
+        order = np.argsort(size)
+        size, flags = size[order], flags[order]
+        if not flags.any() or flags.all():
+            raise ValueError(f"late does not change over the errors of sign {sign:+d}")
+        first = int(np.argmax(flags))
+        if not flags[first:].all():
+            raise ValueError(f"late clears again at a larger error of sign {sign:+d}")
+        found.append(float((size[first - 1] + size[first]) / 2))
+    return found[0], found[1]
+
+
+def hold_delay(time, up, dn, hold, level, start):
+    """Time from the first lone dn edge after START to the rising hold, with up low all along."""
+    dn_rises = waves.crossings(time, dn, level, "rise")
+    dn_rises = dn_rises[dn_rises >= start]
+    if dn_rises.size == 0:
+        raise ValueError("dn does not rise after the start of the hold test")
+    hold_rises = waves.crossings(time, hold, level, "rise")
+    hold_rises = hold_rises[hold_rises > dn_rises[0]]
+    if hold_rises.size == 0:
+        raise ValueError("hold never sets after the lone dn edge")
+    up_rises = waves.crossings(time, up, level, "rise")
+    if np.any((up_rises > dn_rises[0]) & (up_rises < hold_rises[0])):
+        raise ValueError("up rises before hold sets, so dn was not alone")
+    return float(hold_rises[0] - dn_rises[0])
+
+
+def restart_latencies(time, restart, fb, level):
+    """Time from each falling restart to the next rising fb, which must come before restart rises again."""
+    releases = waves.crossings(time, restart, level, "fall")
+    holds = waves.crossings(time, restart, level, "rise")
+    edges = waves.crossings(time, fb, level, "rise")
+    if releases.size == 0:
+        raise ValueError("restart never falls")
+    found = []
+    for release in releases:
+        later = holds[holds > release]
+        stop = later[0] if later.size else np.inf
+        first = edges[(edges > release) & (edges < stop)]
+        if first.size == 0:
+            raise ValueError(f"no feedback edge follows the release at {release * 1e9:.2f} ns")
+        found.append(first[0] - release)
+    return np.array(found)
+
+
+def random_phase_latency(latencies, period):
+    """Mean latency of a release at a random phase, from releases spread over one PERIOD of the CML divider.
+
+    The latency falls with the release time and jumps back by PERIOD once a period, so the releases' latencies
+    lie within PERIOD of each other, and the mean over all phases is halfway between the shortest and longest
+    possible. The halfway point of the measured ones comes within half the unvisited part of the period.
+    """
+    latencies = np.asarray(latencies, float)
+    if latencies.ndim != 1 or latencies.size < 2 or not np.all(np.isfinite(latencies)) or not period > 0:
+        raise ValueError("the latency needs two finite releases or more and a positive period")
+    spread = np.ptp(latencies)
+    if spread > SPREAD_MARGIN * period:
+        raise ValueError(f"the latencies spread over {spread * 1e12:.0f} ps, more than the period")
+    if spread < period / 2:
+        raise ValueError(f"the latencies spread over {spread * 1e12:.0f} ps, too little of the period")
+    return float((latencies.min() + latencies.max()) / 2)
+
+
+def thevenin(v_open, v_probed, current):
+    """(open-circuit voltage, resistance) of a node that reads V_PROBED with CURRENT pushed into it."""
+    values = np.array([v_open, v_probed, current], float)
+    if not np.all(np.isfinite(values)) or current == 0:
+        raise ValueError("the probe needs finite voltages and a current other than zero")
+    resistance = (v_probed - v_open) / current
+    if not resistance > 0:
+        raise ValueError("the node's voltage does not rise with the current pushed into it")
+    return float(v_open), float(resistance)
+
+
+def temperature_key(temp):
+    return f"{float(temp):.1f}"
+
+
+# OSCILLATOR
+
+def oscillator_frequencies(runs, levels, vdd, folder, name):
+    """Frequency at each held vctrl level for each (temperature, code) of RUNS, from one ngspice run.
+
+    Only the last MEASURE_HOLD of each hold is read, because the amplitude rings for tens of nanoseconds
+    after the kick and the varactor feeds take several nanoseconds to follow a vctrl step.
+    """
+    source, stop = osc.pwl(levels, loop.FIRST_HOLD, loop.LEVEL_HOLD)
+    quarter = 0.25 / TARGET
+    body = "\n".join([loop.supplies(vdd), loop.tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
+                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      f"vctrl vctrl vss {source}", loop.code_sources("band", runs[0][1], 5, vdd),
+                      f"ikicki in ip pulse(0 2m {osc.KICK_S:g} 20p 20p 60p 1)",
+                      f"ikickq qn qp pulse(0 2m {osc.KICK_S + quarter:g} 20p 20p 60p 1)"])
+    control = list(loop.SOLVER)
+    for index, (temp, code) in enumerate(runs):
+        # The header's .temp holds for the whole deck; this option moves every later analysis.
+        control += [f"option temp={temp:g}"]
+        control += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+        control += [f"tran 5p {stop:g} 0 {loop.MAX_STEP:g}", f"wrdata {name}_{index}.txt v(ip,in)", "destroy all"]
+    ngspice.run(name, body, control, folder, includes=[loop.COIL, loop.OSCILLATOR, loop.LOADS])
+
+    found = np.zeros((len(runs), len(levels)))
+    for index, (temp, code) in enumerate(runs):
+        table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i"])
+        time_, i_diff = waves.rising_samples(table["time"], table["i"])
+        for place, (_, end) in enumerate(osc.windows(len(levels), loop.FIRST_HOLD, loop.LEVEL_HOLD)):
+            start = end - loop.MEASURE_HOLD
+            osc.sustained(time_, i_diff, start, end, f"code {code} at {temp:g} C")
+            found[index, place] = waves.frequency(time_, i_diff, 0.0, start=start, stop=end)
+    return found
+
+
+def band_curves(vdd, corner_temp, folder):
+    """(lock band, vctrl levels, {temperature: {code: frequencies}}, {code: mid-rail frequency})."""
+    levels = np.linspace(RAIL_MARGIN, vdd - RAIL_MARGIN, LEVELS)
+    ends = oscillator_frequencies([(corner_temp, code) for code in END_CODES], [vdd / 2], vdd, folder, "band_ends")
+    mid = dict(zip(END_CODES, ends[:, 0]))
+    guess = first_guess(mid[0], mid[31])
+
+    # LOCK BAND AND ITS NEIGHBOURS AT THE CORNER
+    curves = {}
+    wanted = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31]
+    while True:
+        fresh = [code for code in wanted if code not in curves]
+        if fresh:
+            found = oscillator_frequencies([(corner_temp, code) for code in fresh], levels, vdd, folder,
+                                           f"band_curves_{fresh[0]}")
+            curves |= dict(zip(fresh, found))
+        measured = sorted(curves)
+        band = nearest_code(measured, [curves[code][LEVELS // 2] for code in measured])
+        wanted = [code for code in (band - 1, band, band + 1) if 0 <= code <= 31]
+        if all(code in curves for code in wanted):
+            break
+    mid |= {code: curves[code][LEVELS // 2] for code in wanted}
+
+    # SAME CODES AT THE OTHER TEMPERATURES
+    others = [temp for temp in TEMPERATURES if temp != corner_temp]
+    runs = [(temp, code) for temp in others for code in wanted]
+    found = oscillator_frequencies(runs, levels, vdd, folder, "band_temperatures")
+    by_temperature = {corner_temp: {code: curves[code] for code in wanted}}
+    for (temp, code), frequencies in zip(runs, found):
+        by_temperature.setdefault(temp, {})[code] = frequencies
+    cold, hot = by_temperature[min(TEMPERATURES)][band], by_temperature[max(TEMPERATURES)][band]
+    if abs(cold[LEVELS // 2] - hot[LEVELS // 2]) < 1e6:
+        raise ngspice.SimulationError("the band runs at the same frequency at -40 and 125 C: "
+                                      "the temperature override did not act")
+    return band, levels, by_temperature, mid
+
+
+# PUMP, FILTER AND PRESET
+
+def pump_currents(v_lock, vdd, folder):
+    """(up, dn) magnitudes at every trim into vctrl held at V_LOCK, from operating points of one run."""
+    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", 0, 4, vdd),
+                      "xcp up upb dn dnb trim3 trim2 trim1 trim0 vss vss iref_cp vctrl vdd vss cp",
+                      f"vctrl vctrl vss {v_lock}",
+                      "vup up vss 0", f"vupb upb vss {vdd}", "vdn dn vss 0", f"vdnb dnb vss {vdd}"])
+    states = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
+    control = []
+    for trim in range(TRIMS):
+        control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
+        for state, (up, dn) in states.items():
+            control += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
+                        f"alter vdn dc={dn * vdd}", f"alter vdnb dc={(1 - dn) * vdd}",
+                        "op", f"let i{state}{trim} = i(vctrl)", f"print i{state}{trim}"]
+    text = ngspice.run("pump_trims", body, control, folder)
+    values = ngspice.measures(text)
+    try:
+        table = {state: [values[f"i{state}{trim}"] for trim in range(TRIMS)] for state in states}
+    except KeyError as missing:
+        raise ngspice.SimulationError(f"the pump run printed no {missing.args[0]}") from None
+    return pump_magnitudes(table["off"], table["up"], table["dn"])
+
+
+def preset_source(vdd, folder):
+    """(voltage, resistance) of the pump's preset divider as vctrl sees it, from two operating points."""
+    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", loop.TRIM, 4, vdd),
+                      "xcp vss vdd vss vdd trim3 trim2 trim1 trim0 vss preset iref_cp vctrl vdd vss cp",
+                      f"vpreset preset vss {vdd}", "iprobe vss vctrl dc 0"])
+    control = ["op", "let vopen = v(vctrl)", "print vopen",
+               f"alter iprobe dc={PROBE_A:g}", "op", "let vprobed = v(vctrl)", "print vprobed"]
+    values = ngspice.measures(ngspice.run("preset", body, control, folder))
+    if not {"vopen", "vprobed"} <= values.keys():
+        raise ngspice.SimulationError("the preset run printed no vctrl")
+    return thevenin(values["vopen"], values["vprobed"], PROBE_A)
+
+
+# PHASE DETECTOR
+
+def pfd_schedule():
+    """(reference edges, feedback edges, late sample times, their errors, arm time, hold test start).
+
+    The sweep's comparisons come SWEEP_SPACING apart, far closer than the reference period, to keep the run
+    short. A comparison sets late within about a nanosecond of its second edge, and the next one moves it only
+    at its own second edge, so the spacing changes neither the window nor its reading.
+    """
+    settle = 2e-9 + PERIOD * np.arange(PFD_SETTLE)
+    errors = np.concatenate([LATE_ERRORS, -LATE_ERRORS])
+    sweep = settle[-1] + PERIOD + SWEEP_SPACING * np.arange(errors.size)
+    tail = sweep[-1] + PERIOD * np.arange(1, 4 + MISSING + 1)
+    reference = np.concatenate([settle, sweep, tail])
+    feedback = reference + np.concatenate([np.zeros(settle.size), errors, np.zeros(tail.size)])
+    arm_at = tail[0] + PERIOD / 2
+    missing = tail[2]
+    kept = np.concatenate([settle, sweep, tail[:2], tail[2 + MISSING:]])
+    return kept, feedback, sweep + LATE_SAMPLE * SWEEP_SPACING, errors, arm_at, missing - PERIOD / 4
+
+
+def clock_pwl(rising, high, vdd):
+    points = [(0.0, 0.0)]
+    for edge in rising:
+        points += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + high - EDGE / 2, vdd),
+                   (edge + high + EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def pfd_figures(v_lock, vdd, folder):
+    """(overlap, late window leading, late window lagging, hold delay) of the PFD driving the pump."""
+    reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
+    stop = feedback[-1] + PERIOD / 2
+    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", loop.TRIM, 4, vdd),
+                      f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
+                      f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
+                      f"varmsrc armsrc vss {loop.level_pwl(arm_at, 0, vdd)}", f"rarm armsrc arm {SOURCE_OHMS}",
+                      "vclearsrc clearsrc vss 0", f"rclear clearsrc clear {SOURCE_OHMS}",
+                      "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
+                      "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
+                      "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
+    control = list(loop.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
+                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold)"]
+    ngspice.run("pfd", body, control, folder)
+    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold"])
+    t, up, dn, late, hold = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"], table["hold"])
+
+    level = vdd / 2
+    overlap = reset_overlap(t, up, dn, level, reference[1] - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
+    flags = np.interp(samples, t, late) > level
+    leading, lagging = late_window(errors, flags.astype(int))
+    delay = hold_delay(t, up, dn, hold, level, hold_start)
+    return overlap, leading, lagging, delay
+
+
+# DIVIDERS AND START-UP
+
+def release_times():
+    return FIRST_RELEASE + RELEASE_GAP * np.arange(RELEASES)
+
+
+def restart_pwl(vdd):
+    points = [(0.0, vdd)]
+    for release in release_times():
+        points += [(release - EDGE / 2, vdd), (release + EDGE / 2, 0.0),
+                   (release + RELEASE_HOLD - EDGE / 2, 0.0), (release + RELEASE_HOLD + EDGE / 2, vdd)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def divider_and_startup(band, v_lock, vdd, folder):
+    """(restart latencies, oscillator frequency over the releases, start-up time) at the lock point.
+
+    The oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on it,
+    and restart is released once it has settled.
+    """
+    enable = loop.level_pwl(ENABLE_AT, 0, vdd)
+    stop = release_times()[-1] + RELEASE_HOLD + 1e-9
+    body = "\n".join([loop.supplies(vdd, enable), loop.tank_loads(), loop.code_sources("band", band, 5, vdd),
+                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      f"vctrl vctrl vss {v_lock}",
+                      f"vrestartsrc restartsrc vss {restart_pwl(vdd)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                      "xdiv16 op on restart fb vdd vss div16_tspc",
+                      "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
+    control = list(loop.SOLVER) + [f"tran 5p {stop:.6e} 0 {loop.MAX_STEP:g}",
+                                   "wrdata divider.txt v(ip,in) v(restart) v(fb)"]
+    ngspice.run("divider", body, control, folder, includes=[loop.COIL, loop.OSCILLATOR, loop.LOADS])
+    table = ngspice.read_wrdata(Path(folder) / "divider.txt", ["i", "restart", "fb"])
+    t, i_diff, restart, fb = waves.rising_samples(table["time"], table["i"], table["restart"], table["fb"])
+
+    enabled = ENABLE_AT + EDGE / 2
+    settled = FIRST_RELEASE - FINAL_WINDOW
+    before = t <= FIRST_RELEASE
+    startup, _ = bands.startup_time(t[before], i_diff[before], enabled, settled)
+    if startup > settled - enabled - 10e-9:
+        raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the first release")
+    osc.sustained(t, i_diff, settled, stop, f"band {band}")
+    frequency = waves.frequency(t, i_diff, 0.0, start=settled, stop=stop)
+    latencies = restart_latencies(t, restart, fb, vdd / 2)
+    if latencies.size != RELEASES:
+        raise ngspice.SimulationError(f"{latencies.size} restart releases seen, not {RELEASES}")
+    return latencies, frequency, startup
+
+
+# CORNER
+
+def characterise(folder, details=None):
+    """Block parameters of the corner that signoff sets, as the plant reads them.
+
+    DETAILS, a dict, receives the figures behind them that the plant does not read.
+    """
+    corner = ngspice.corner()
+    vdd, corner_temp = corner["vdd"], corner["temp"]
+    folder = Path(folder)
+
+    band, levels, curves, mid = band_curves(vdd, corner_temp, folder)
+    v_lock = vctrl_at(levels, curves[corner_temp][band])
+    i_up, i_dn = pump_currents(v_lock, vdd, folder)
+    r1, c1, c2 = loop.filter_values(v_lock, vdd, band, folder)
+    overlap, leading, lagging, hold = pfd_figures(v_lock, vdd, folder)
+    latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
+    preset_v, preset_ohm = preset_source(vdd, folder)
+    latency = random_phase_latency(latencies, 2 / frequency)
+
+    if details is not None:
+        details |= {"vctrl_lock_v": v_lock, "late_window_leading_s": leading, "late_window_lagging_s": lagging,
+                    "restart_latencies_s": [float(value) for value in latencies], "divider_test_hz": frequency}
+    return {
+        "corner": corner["name"], "vdd": vdd, "temp_c": corner_temp,
+        "lock_band": band,
+        "curves": {temperature_key(temp): {str(code): {"vctrl_v": [float(v) for v in levels],
+                                                       "freq_hz": [float(f) for f in frequencies]}
+                                           for code, frequencies in sorted(codes.items())}
+                   for temp, codes in curves.items()},
+        "mid_rail_hz": {temperature_key(corner_temp): {str(code): float(value) for code, value in sorted(mid.items())}},
+        "icp_up_a": [float(value) for value in i_up], "icp_dn_a": [float(value) for value in i_dn],
+        "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
+        # The narrower side is the one the lock detector meets first.
+        "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
+        "divider_delay_s": latency - N_DIVIDE / frequency, "restart_latency_s": latency,
+        "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
+        "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block parameters of one corner for the loop's plant.")
+    parser.add_argument("--json", type=Path, help="where to write the parameters (default: the run folder)")
+    args = parser.parse_args(argv)
+    folder = ngspice.workdir()
+    started, children = time.process_time(), os.times()
+    details = {}
+    try:
+        found = characterise(folder, details)
+    except (ngspice.SimulationError, ValueError) as failure:
+        print(f"characterise failed: {failure}", file=sys.stderr)
+        return 1
+    after = os.times()
+    cpu = time.process_time() - started + (after.children_user - children.children_user) + \
+        (after.children_system - children.children_system)
+
+    path = args.json or folder / f"{found['corner']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(found, indent=1) + "\n")
+    path.with_name(f"{path.stem}_details.json").write_text(json.dumps(details | {"cpu_s": cpu}, indent=1) + "\n")
+    mid = found["mid_rail_hz"][temperature_key(found["temp_c"])]
+    figures = {
+        "lock_band": found["lock_band"], "f_lock_mid_ghz": mid[str(found["lock_band"])] / 1e9,
+        "vctrl_lock_v": details["vctrl_lock_v"],
+        "late_leading_ps": details["late_window_leading_s"] * 1e12,
+        "late_lagging_ps": details["late_window_lagging_s"] * 1e12,
+        "icp_up_trim8_ua": 1e6 * found["icp_up_a"][8], "icp_dn_trim8_ua": 1e6 * found["icp_dn_a"][8],
+        "r1_kohm": found["r1_ohm"] / 1e3, "c1_pf": found["c1_f"] * 1e12, "c2_pf": found["c2_f"] * 1e12,
+        "overlap_ps": found["overlap_s"] * 1e12, "late_window_ps": found["late_window_s"] * 1e12,
+        "hold_delay_ns": found["hold_delay_s"] * 1e9, "restart_latency_ns": found["restart_latency_s"] * 1e9,
+        "divider_delay_ps": found["divider_delay_s"] * 1e12, "preset_v": found["preset_v"],
+        "preset_kohm": found["preset_ohm"] / 1e3, "startup_ns": found["startup_s"] * 1e9, "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

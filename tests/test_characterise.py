@@ -1,0 +1,281 @@
+import numpy as np
+import pytest
+
+from benches import characterise
+
+VDD = 1.8
+TIME = np.arange(0, 40e-9, 1e-12)
+
+
+def pulses(spans, ramp=20e-12):
+    """A 0 to VDD signal on TIME, high over each (rise, fall) of SPANS, crossing VDD/2 at those times."""
+    points = [(0.0, 0.0)]
+    for rise, fall in spans:
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD), (fall - ramp / 2, VDD), (fall + ramp / 2, 0.0)]
+    times, values = zip(*points)
+    return np.interp(TIME, times, values)
+
+
+# BAND CHOICE
+
+def test_first_guess_is_linear_in_one_over_f_squared():
+    # A guess linear in frequency would give code 19.
+    assert characterise.first_guess(4.6e9, 3.6e9, 4.0e9) == 16
+
+
+def test_first_guess_refuses_a_bank_running_upwards():
+    with pytest.raises(ValueError):
+        characterise.first_guess(3.6e9, 4.6e9, 4.0e9)
+    with pytest.raises(ValueError):
+        characterise.first_guess(np.nan, 3.6e9, 4.0e9)
+
+
+@pytest.mark.parametrize("frequencies, chosen", [([4.030e9, 4.004e9, 3.975e9], 15),
+                                                 ([4.030e9, 3.998e9, 4.010e9][::-1], 15),
+                                                 ([4.012e9, 3.988e9, 3.960e9], 14),
+                                                 ([4.040e9, 4.013e9, 3.989e9], 16)])
+def test_nearest_code_picks_the_smallest_distance(frequencies, chosen):
+    assert characterise.nearest_code([14, 15, 16], frequencies, 4.0e9) == chosen
+
+
+def test_nearest_code_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        characterise.nearest_code([14, 15], [4.0e9, 3.9e9, 3.8e9])
+    with pytest.raises(ValueError):
+        characterise.nearest_code([14, 15], [4.0e9, np.nan])
+    with pytest.raises(ValueError):
+        characterise.nearest_code([], [])
+
+
+# LOCK POINT
+
+LEVELS = np.linspace(0.3, 1.5, 7)
+
+
+def test_vctrl_at_reads_a_falling_curve():
+    curve = 4.1e9 - 120e6 * (LEVELS - 0.3)
+    assert characterise.vctrl_at(LEVELS, curve, 4.0e9) == pytest.approx(0.3 + 0.1 / 0.12)
+
+
+def test_vctrl_at_refuses_a_rising_curve():
+    with pytest.raises(ValueError, match="fall"):
+        characterise.vctrl_at(LEVELS, 3.9e9 + 120e6 * (LEVELS - 0.3), 4.0e9)
+
+
+def test_vctrl_at_refuses_a_target_outside_the_band():
+    with pytest.raises(ValueError, match="not through"):
+        characterise.vctrl_at(LEVELS, 4.3e9 - 120e6 * (LEVELS - 0.3), 4.0e9)
+
+
+def test_vctrl_at_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        characterise.vctrl_at(LEVELS[:3], [4.1e9, 4.0e9], 4.0e9)
+    with pytest.raises(ValueError):
+        characterise.vctrl_at(LEVELS, np.full(7, np.nan), 4.0e9)
+
+
+# PUMP
+
+def test_pump_magnitudes_take_up_as_a_sink():
+    off = np.full(16, 2e-9)
+    trims = np.arange(16)
+    up = off - (200e-6 + 25e-6 * trims)
+    dn = off + (210e-6 + 25e-6 * trims)
+    i_up, i_dn = characterise.pump_magnitudes(off, up, dn)
+    assert i_up == pytest.approx(200e-6 + 25e-6 * trims, rel=1e-9)
+    assert i_dn == pytest.approx(210e-6 + 25e-6 * trims, rel=1e-9)
+
+
+def test_pump_magnitudes_refuse_swapped_directions():
+    off = np.zeros(16)
+    with pytest.raises(ValueError, match="sink"):
+        characterise.pump_magnitudes(off, off + 400e-6, off - 400e-6)
+
+
+def test_pump_magnitudes_refuse_garbled_input():
+    with pytest.raises(ValueError):
+        characterise.pump_magnitudes(np.zeros(16), np.full(15, -1e-4), np.full(16, 1e-4))
+    broken = np.full(16, 1e-4)
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        characterise.pump_magnitudes(np.zeros(16), -broken, broken)
+
+
+# PHASE DETECTOR
+
+def test_reset_overlap_is_the_time_both_are_high():
+    up = pulses([(2.00e-9, 2.50e-9), (10.00e-9, 10.50e-9)])
+    dn = pulses([(2.04e-9, 2.48e-9), (10.04e-9, 10.48e-9)])
+    assert characterise.reset_overlap(TIME, up, dn, VDD / 2, 1e-9, 12e-9) == pytest.approx(0.44e-9, abs=2e-12)
+    assert characterise.reset_overlap(TIME, dn, up, VDD / 2, 1e-9, 12e-9) == pytest.approx(0.44e-9, abs=2e-12)
+
+
+def test_reset_overlap_keeps_to_its_window():
+    up = pulses([(2.00e-9, 2.50e-9), (10.00e-9, 12.00e-9)])
+    dn = pulses([(2.00e-9, 2.40e-9), (11.50e-9, 12.00e-9)])
+    assert characterise.reset_overlap(TIME, up, dn, VDD / 2, 1e-9, 5e-9) == pytest.approx(0.40e-9, abs=2e-12)
+
+
+def test_reset_overlap_refuses_a_lone_pulse():
+    up = pulses([(2.00e-9, 2.50e-9), (10.00e-9, 10.50e-9)])
+    dn = pulses([(2.00e-9, 2.50e-9)])
+    with pytest.raises(ValueError, match="pulses"):
+        characterise.reset_overlap(TIME, up, dn, VDD / 2, 1e-9, 12e-9)
+
+
+def test_reset_overlap_refuses_pulses_apart():
+    up = pulses([(2.00e-9, 2.50e-9)])
+    dn = pulses([(3.00e-9, 3.50e-9)])
+    with pytest.raises(ValueError, match="overlap"):
+        characterise.reset_overlap(TIME, up, dn, VDD / 2, 1e-9, 5e-9)
+
+
+ERRORS = np.concatenate([np.arange(100e-12, 501e-12, 20e-12), -np.arange(100e-12, 501e-12, 20e-12)])
+
+
+def late_flags(errors, leading, lagging):
+    return np.where(errors > 0, errors > leading, -errors > lagging).astype(int)
+
+
+@pytest.mark.parametrize("leading, lagging", [(250e-12, 230e-12), (230e-12, 250e-12)])
+def test_late_window_on_each_side(leading, lagging):
+    found = characterise.late_window(ERRORS, late_flags(ERRORS, leading, lagging))
+    assert found == pytest.approx((leading, lagging), abs=1e-15)
+
+
+def test_late_window_does_not_depend_on_the_order():
+    order = np.random.default_rng(7).permutation(ERRORS.size)
+    flags = late_flags(ERRORS, 250e-12, 330e-12)
+    assert characterise.late_window(ERRORS[order], flags[order]) == pytest.approx((250e-12, 330e-12), abs=1e-15)
+
+
+def test_late_window_refuses_a_flag_that_never_changes():
+    with pytest.raises(ValueError, match="does not change"):
+        characterise.late_window(ERRORS, np.where(ERRORS > 0, ERRORS > 250e-12, 1).astype(int))
+
+
+def test_late_window_refuses_a_flag_that_clears_again():
+    flags = late_flags(ERRORS, 250e-12, 250e-12)
+    flags[np.argmin(np.abs(ERRORS - 400e-12))] = 0
+    with pytest.raises(ValueError, match="clears again"):
+        characterise.late_window(ERRORS, flags)
+
+
+def test_late_window_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        characterise.late_window(ERRORS, np.full(ERRORS.size, 2))
+    with pytest.raises(ValueError):
+        characterise.late_window(ERRORS[:-1], late_flags(ERRORS, 250e-12, 250e-12))
+
+
+def test_hold_delay_from_the_lone_dn_edge():
+    up = pulses([(2.0e-9, 2.4e-9), (26.0e-9, 26.4e-9)])
+    dn = pulses([(2.0e-9, 2.4e-9), (10.0e-9, 26.4e-9)])
+    hold = pulses([(11.2e-9, 26.5e-9)])
+    assert characterise.hold_delay(TIME, up, dn, hold, VDD / 2, 8e-9) == pytest.approx(1.2e-9, abs=2e-12)
+
+
+def test_hold_delay_refuses_up_before_hold():
+    up = pulses([(10.5e-9, 10.9e-9)])
+    dn = pulses([(10.0e-9, 10.9e-9)])
+    hold = pulses([(11.2e-9, 12e-9)])
+    with pytest.raises(ValueError, match="not alone"):
+        characterise.hold_delay(TIME, up, dn, hold, VDD / 2, 8e-9)
+
+
+def test_hold_delay_refuses_a_hold_that_never_sets():
+    dn = pulses([(10.0e-9, 26.4e-9)])
+    with pytest.raises(ValueError, match="never sets"):
+        characterise.hold_delay(TIME, np.zeros(TIME.size), dn, np.zeros(TIME.size), VDD / 2, 8e-9)
+
+
+def test_pfd_schedule_sweeps_both_signs_and_leaves_references_out():
+    reference, feedback, samples, errors, arm_at, hold_start = characterise.pfd_schedule()
+    assert reference.size == feedback.size - characterise.MISSING
+    assert errors.max() == pytest.approx(500e-12) and errors.min() == pytest.approx(-500e-12)
+    sweep = feedback[characterise.PFD_SETTLE:characterise.PFD_SETTLE + errors.size]
+    assert sweep - reference[characterise.PFD_SETTLE:characterise.PFD_SETTLE + errors.size] == pytest.approx(errors)
+    # late moves on the second edge of a comparison: every sample falls a nanosecond after its own and before the next
+    second = np.maximum(sweep, sweep - errors)
+    assert np.all(samples > second + 1e-9)
+    assert np.all(samples[:-1] < second[1:])
+    assert arm_at < hold_start
+    assert not np.any(np.abs(reference - (hold_start + characterise.PERIOD / 4)) < 1e-12)
+
+
+# DIVIDERS
+
+def test_restart_latencies_to_the_next_feedback_edge():
+    restart = VDD - pulses([(5e-9, 17e-9), (21e-9, 33e-9)])
+    fb = pulses([(13.55e-9, 17.55e-9), (29.6e-9, 33.0e-9)])
+    found = characterise.restart_latencies(TIME, restart, fb, VDD / 2)
+    assert found == pytest.approx([8.55e-9, 8.6e-9], abs=2e-12)
+
+
+def test_restart_latencies_refuse_a_release_without_an_edge():
+    restart = VDD - pulses([(5e-9, 17e-9), (21e-9, 33e-9)])
+    fb = pulses([(13.55e-9, 17.55e-9), (34.0e-9, 36.0e-9)])
+    with pytest.raises(ValueError, match="no feedback edge"):
+        characterise.restart_latencies(TIME, restart, fb, VDD / 2)
+
+
+def test_restart_latencies_refuse_a_restart_that_never_falls():
+    with pytest.raises(ValueError, match="never falls"):
+        characterise.restart_latencies(TIME, np.full(TIME.size, VDD), pulses([(13e-9, 17e-9)]), VDD / 2)
+
+
+# PRESET
+
+def test_thevenin_of_a_divider():
+    assert characterise.thevenin(0.9, 0.9 + 1e-6 * 14e3, 1e-6) == pytest.approx((0.9, 14e3))
+
+
+def test_thevenin_refuses_a_falling_node_and_no_current():
+    with pytest.raises(ValueError, match="rise"):
+        characterise.thevenin(0.9, 0.9 - 14e-3, 1e-6)
+    with pytest.raises(ValueError):
+        characterise.thevenin(0.9, 0.91, 0.0)
+    with pytest.raises(ValueError):
+        characterise.thevenin(np.nan, 0.91, 1e-6)
+
+
+def test_temperature_keys():
+    assert [characterise.temperature_key(temp) for temp in (27, -40.0, 125)] == ["27.0", "-40.0", "125.0"]
+
+
+def sawtooth(first_wait, step, count=8, shortest=8.3e-9, period=500e-12):
+    waits = (first_wait - step * np.arange(count)) % period
+    return shortest + waits
+
+
+def test_random_phase_latency_is_halfway_through_the_sawtooth():
+    latencies = sawtooth(120e-12, 50e-12)
+    found = characterise.random_phase_latency(latencies, 500e-12)
+    assert found == pytest.approx((8.32e-9 + 8.77e-9) / 2, abs=1e-15)
+    # the mean over every phase, 8.55 ns, lies within half the unvisited 50 ps
+    assert abs(found - 8.55e-9) <= 25e-12
+
+
+def test_random_phase_latency_does_not_depend_on_the_order():
+    latencies = sawtooth(120e-12, 50e-12)
+    assert characterise.random_phase_latency(latencies[::-1], 500e-12) == \
+        characterise.random_phase_latency(latencies, 500e-12)
+
+
+def test_random_phase_latency_refuses_a_spread_beyond_the_period():
+    with pytest.raises(ValueError, match="more than the period"):
+        characterise.random_phase_latency([8.3e-9, 8.9e-9], 500e-12)
+
+
+def test_random_phase_latency_refuses_too_few_phases():
+    with pytest.raises(ValueError, match="too little"):
+        characterise.random_phase_latency(sawtooth(200e-12, 20e-12), 500e-12)
+
+
+def test_random_phase_latency_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        characterise.random_phase_latency([8.5e-9], 500e-12)
+    with pytest.raises(ValueError):
+        characterise.random_phase_latency([8.5e-9, np.nan], 500e-12)
+    with pytest.raises(ValueError):
+        characterise.random_phase_latency([8.3e-9, 8.6e-9], 0.0)
