@@ -26,7 +26,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - high
      - Keeping a bit only when the count is above 256 leaves a one-sided residual beyond the varactor's pull at ss. Code 0 is never counted, and a dead oscillator hangs the sequencer.
      - Counts stored, the nearer of c and c + 1 chosen, code 0 counted in a sixth window, ``cal_fail`` only from a measured count, a 3 us window time-out.
-     - Waits for the logic and its bench (pending).
+     - Bench ``logic``: cases ``cold_lock_edge``, ``count_exact``, ``count_above``, ``all_slow``, ``slow_limit``, ``slow_over``, ``all_fast``, ``fast_limit``, ``fast_over``, ``code0_lockable`` and ``no_feedback``. Bench ``model``: ``cold_lock_us`` at every corner.
    * - R4
      - high
      - One inversion-mode varactor swings within 0.5 V, so Kvco varies about 5:1 over the control range.
@@ -36,12 +36,12 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - high
      - With the logic clocked from the reference, a lost reference leaves ``lock`` set and the hold unreached.
      - Missing-reference hold inside the PFD, a feedback-domain watchdog, void windows, asynchronous resets.
-     - PFD ``hold`` output is built. The watchdog and its cases wait for the logic (pending).
+     - Bench ``logic``: cases ``ref_stop_window1`` to ``ref_stop_window5``, ``ref_stop_between``, ``ref_stop_acquire`` and ``ref_stop_lock``, each at 100 ns, 1 us and 10 us, and ``reset`` (row logic_reset, with either clock stopped).
    * - R6
      - medium
      - A hold after eight feedback edges lets dn move vctrl by about a band step.
-     - The PFD holds the pump when dn is still high at the next feedback edge.
-     - Waits for the pump bench with a stopped reference (pending).
+     - The PFD holds the pump when dn is high and up low for about 0.5 ns while armed (L6).
+     - Deck ``pfd_hold`` (rows hold_shift and hold_shift_trim15 at every corner). Bench ``logic``: ``ref_stop_lock`` cases, relock with the code kept. Bench ``model``: ``relock_us``.
    * - R7
      - medium
      - Kit flip-flops give 0.3 to 1.2 ns of up/dn overlap, so a window built on up or dn flags every cycle.
@@ -50,8 +50,8 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - R8
      - medium
      - A 0.5 ns step trips a four-cycle loss-of-lock rule.
-     - Loss of lock is 16 consecutive late cycles.
-     - Waits for the logic bench (pending).
+     - Loss of lock is 16 consecutive late cycles, and a relock keeps the code. A new search follows only a relock that fails within 5 us.
+     - Bench ``logic``: cases ``ref_step_lead``, ``ref_step_lag``, ``lock_loss_relock`` and ``lock_loss_search``.
    * - R9
      - medium
      - Bench ``loop`` with whole flip-flops as load passes 30 CPU-minutes a corner.
@@ -71,4 +71,74 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - medium
      - The reference edge that releases the divider also sets ``up``, so the first comparison can read 7.2 ns in place of -0.8 ns and slip a cycle.
      - The PFD has a ``clear`` input. The logic keeps it asserted and the pump held during the divider restart and releases both after the releasing reference edge.
-     - Bench ``loop`` keeps ``clear`` asserted until 0.5 ns after the releasing reference edge. Its behavioural version showed the case before the fix: released before that edge, the PFD held ``up`` for 5 ns and pulled vctrl to -1.3 V. The logic sequence waits for the logic bench (pending).
+     - The logic releases ``clear`` and ``restart`` together on a logic clock edge, which is a reference edge. Bench ``loop`` runs that sequence from the RTL through d_cosim. Its behavioural version showed the case before the fix: released before that edge, the PFD held ``up`` for 5 ns and pulled vctrl to -1.3 V. Bench ``logic``: every cold lock and relock case checks the release.
+
+Review of the first closed loop
+-------------------------------
+
+The first loop on transistors was read at a design review, with held-out runs of its own benches at other temperatures and supplies, and its plan changes by a reviewer who had only the requirements, the amended plan and the locked rows. Rows temp_hold and bandwidth were added to the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - L1
+     - high
+     - The core drifts by about -420 ppm/C at a fixed code, far more than one band's varactor pull, so a band chosen cold loses lock hot.
+     - Background tracking with window comparators on vctrl, tracking varactors and a 6-bit DAC. Not built yet. The model already takes each corner's curves at -40, 27 and 125 C.
+     - Bench ``model``: ``temp_hold`` from a 165 C sweep from either end, printed at every corner. It stays pending until the tracking path exists.
+   * - L2
+     - medium
+     - C1/C2 of 8.4 caps the phase margin near 54 degrees, and fixed trim left the bandwidth between 2.39 and 3.44 MHz over corners.
+     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 above 12 at every corner. R1 and the pump current chosen from the measured Kvco, and a trim table by band[4:2].
+     - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner.
+   * - L3
+     - medium
+     - The transistor loop's controls came from PWL sources, so the logic that acts during the run was not the product's.
+     - The RTL drives every control of bench ``loop`` through d_cosim, started in its register mode.
+     - Rows lock_tt and lock_corners.
+   * - L4
+     - medium
+     - The IP had no top netlist.
+     - circuits/laitra.sp holds every analog block with the logic's signals as ports, and the README gives its ports.
+     - Bench ``loop`` instantiates it.
+   * - L5
+     - medium
+     - agree_peak was 19.15 % at ff, and the model had no overlap, no divider delay and one Kvco slope.
+     - The model takes the PFD overlap, the dividers' delay, the mismatch and the Kvco curve, and starts from the transistor run's state before the step.
+     - Rows agree_settle and agree_peak at every corner.
+   * - L6
+     - high
+     - The hold set only at the next feedback edge, so dn pumped for up to a whole period.
+     - While armed, ``hold`` is the AND of dn, not-up and the lock window's delayed error through a delay cell, so it sets 0.4 to 0.8 ns after dn rises alone.
+     - Deck ``pfd_hold``, eight stop phases at trims 8 and 15, rows hold_shift and hold_shift_trim15 at every corner. Bench ``model``: ``relock_us`` from the shift that the hold leaves.
+   * - L7
+     - medium
+     - Bench ``osc`` fails at the slow and cold crossing, where the kicked envelope rings.
+     - Not built yet.
+     - Pending (``crossings``).
+   * - L8
+     - low
+     - Supply pushing through the varactor wells is unmeasured.
+     - Not built yet.
+     - Pending.
+   * - L9
+     - high
+     - One count exceeds half a band step at ss, so c and c + 1 can read 257 and 255.
+     - The tie goes to c + 1. The tracking path of L1 is to centre vctrl after lock.
+     - Bench ``logic``: cases ``tie_nearer_c`` and ``tie_nearer_next`` lock with the ss pull.
+   * - L10
+     - low
+     - A trim for each of 32 codes fills every register address.
+     - The trim table is indexed by band[4:2], four bytes.
+     - Bench ``logic``: case ``registers``.
+   * - L11
+     - high
+     - The whole sequence from reset in the transistor loop would exceed the loop's CPU budget.
+     - A register mode starts the logic armed with band, trim and DAC from registers, and cocotb runs the whole sequence around the model.
+     - Bench ``loop`` prints ``cpu_s`` at every corner. Bench ``logic``: case ``register_mode``.

@@ -52,6 +52,13 @@ Loop
 - **Pump currents read as zero.** ngspice drops a `let` vector when `reset` loads a new plot, so the currents are printed right after each operating point.
 - **First transistor loop did not lock at tt.** The divider was released at the third reference edge, while the oscillator was still growing (its start-up from rest takes about 50 ns at tt), so the first feedback edge came 2.2 ns late in place of on time. The pump pulled vctrl to 0.15 V within a few cycles, where the first-cut varactor gives almost no gain, and the error stayed near 2.5 ns to the end. The divider is now released at the ninth reference edge, after the start-up, and the varactor's low end is being reworked so that the gain keeps its sign over the whole control range.
 - **Whole loop over its CPU budget.** With 50 points a cycle the whole loop needed 103 s for each 30 ns, about 73 CPU-minutes a run. KLU, device bypass and a 10 ps largest step (25 points a cycle) bring it to about 22 CPU-minutes at tt (1295 s in the last CI run). The oscillator measurements that set the preset vctrl and Kvco use the same step, so the trapezoidal rule's frequency error is common to both. The PFD, pump and divider hold two thirds of the devices but act a few times a cycle: without them the same deck ran four times faster.
+- **Operating point with the logic in the deck.** d_cosim holds every output at 0 through the operating point, so the PFD and the divider came out of reset there, gmin stepping left their latches at mid-rail, and vctrl jumped from 0.85 to 1.2 V within 1 ns. The host now sends `clear` and `restart` inverted and the bridges invert them back, so the operating point matches the logic's reset state.
+- **XSPICE lowered the transient tolerance.** Any XSPICE device sets trtol to 1, which gave 37 % more time points and 80 % more CPU. The deck sets `xtrtol=7`, the accuracy of the deck with sources.
+- **Clear released inside the flip-flops' removal time.** With tens of picoseconds of logic delay, `clear` fell 60 ps after the releasing reference edge, which then set `up` for a whole period and pulled vctrl to 0.05 V. The cosimulation's delay is now 0.75 ns, the clock-to-output of the kit cells that make and use the logic clock at tt.
+- **No C2 directly on vctrl.** With the filter's MIM C2 removed and the varactor feeds counted as C2, a pump pulse saw almost no capacitance on vctrl, because the feeds sit behind their 20 kOhm resistors (a branch of about 2.8 kOhm and 1.1 pF). In the whole loop at tt vctrl fell to 0.10 V during every up pulse, the pump left compliance and the loop had not settled by the end of the run.
+- **Late window depended on the time step.** With a 20 to 50 ps largest step the window read 20 to 40 ps wider than at 5 ps. The characterisation's PFD run uses 5 ps, with comparisons packed 2.5 ns apart to keep its CPU time down.
+- **Restart latency depended on the release phase.** Four releases covered only part of the 2 GHz period, so the mean moved by 60 ps between two netlists. Eight releases spread over the period are taken, and the latency is read halfway between the shortest and the longest.
+- **Oscillator started from enable settles slowly.** Its amplitude overshoots and its frequency reads 5 MHz low for about 180 ns, while a kicked start settles within 0.3 MHz by 40 ns. The curves use the kick, and the divider run uses its own measured frequency.
 
 Logic and model
 ---------------
