@@ -1,0 +1,333 @@
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from benches.cocotb_model.model_cases import CASE_VARIABLE, COLD_C, HOT_C
+from laitra import measure, model
+from laitra.ngspice import SimulationError
+from laitra.plant import DIVIDE, TARGET_HZ, PlantParameters
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+CASE_MODULE = "benches.cocotb_model.model_cases"
+TESTS = ("lock_and_relock", "sweep_from_cold", "sweep_from_hot")
+PHASES = 8
+
+LOCKED = 7
+SEARCH_STATES = (1, 2, 3, 4, 9)  # WAIT, SKIP, COUNT, DECIDE, FAIL
+RELOCK_LIMIT_US = 10.0            # least figure when a stop did not relock
+SAMPLE_KEYS = ("time_s", "lock", "state", "band", "trim", "vctrl_v", "temp_c")
+
+
+# TRACES
+
+def _series(name, values, rising=False):
+    values = np.asarray(values, float)
+    if values.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a value that is not finite")
+    if rising and np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must rise strictly")
+    return values
+
+
+def samples_of(trace):
+    """The per-slot columns of a trace as arrays, checked for shape and values."""
+    try:
+        columns = {key: _series(key, trace["samples"][key], rising=key == "time_s") for key in SAMPLE_KEYS}
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"trace samples lack {error}") from None
+    if len({column.size for column in columns.values()}) != 1:
+        raise ValueError("trace sample columns differ in length")
+    if columns["time_s"].size == 0:
+        raise ValueError("the trace has no samples")
+    if not np.all(np.isin(columns["lock"], (-1, 0, 1))):
+        raise ValueError("lock samples must be 0, 1 or -1 (unknown)")
+    return columns
+
+
+def comparisons_of(trace):
+    try:
+        ref = _series("reference edges", trace["comparisons"]["ref_s"], rising=True)
+        fb = _series("feedback edges", trace["comparisons"]["fb_s"], rising=True)
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"trace comparisons lack {error}") from None
+    if ref.size != fb.size:
+        raise ValueError(f"{ref.size} reference edges for {fb.size} feedback edges")
+    return ref, fb
+
+
+def _window(samples, start, stop):
+    keep = (samples["time_s"] >= start) & (samples["time_s"] < stop)
+    return {key: column[keep] for key, column in samples.items()}
+
+
+# LOCK TIME
+
+def lock_time(time_s, lock, ref_s, fb_s, start_s):
+    """First time at or after START_S with the logic's lock high and the loop locked by the model's definition.
+
+    TIME_S and LOCK are the logic's lock output sampled once a slot, held between samples. REF_S and
+    FB_S are the detector's comparisons. The model's definition is met once the last LOCK_CYCLES + 1
+    comparisons that began after START_S pass measure.lock_state. Returns None when the two never hold together.
+    """
+    time_s = _series("sample times", time_s, rising=True)
+    lock = _series("lock samples", lock)
+    ref, fb = _series("reference edges", ref_s, rising=True), _series("feedback edges", fb_s, rising=True)
+    if lock.size != time_s.size or ref.size != fb.size:
+        raise ValueError("each sample needs a lock level and each reference edge a feedback edge")
+    if not np.all(np.isin(lock, (-1, 0, 1))):
+        raise ValueError("lock samples must be 0, 1 or -1 (unknown)")
+    if not math.isfinite(start_s):
+        raise ValueError("the start must be finite")
+
+    keep = ref >= start_s
+    ref, fb = ref[keep], fb[keep]
+    done = np.maximum.accumulate(np.maximum(ref, fb)) if ref.size else ref
+    model_locked = np.zeros(ref.size, bool)
+    span = measure.LOCK_CYCLES
+    for index in range(span, ref.size):
+        try:
+            model_locked[index] = measure.lock_state(ref[index - span:index + 1], fb[index - span:index + 1])[0]
+        except ValueError:
+            pass  # a missing edge or a slip within the window: not locked there
+
+    high = lock == 1
+    rises = time_s[high & ~np.concatenate(([False], high[:-1]))]
+    after = time_s[time_s >= start_s]
+    candidates = np.concatenate((done[model_locked], rises, after[:1]))
+    for moment in np.sort(candidates[candidates >= start_s]):
+        sample = np.searchsorted(time_s, moment, "right") - 1
+        comparison = np.searchsorted(done, moment, "right") - 1
+        if sample >= 0 and high[sample] and comparison >= 0 and model_locked[comparison]:
+            return float(moment)
+    return None
+
+
+def searched(states, bands, band):
+    """Whether a band search ran or the band moved within the samples."""
+    return bool(np.any(np.isin(states, SEARCH_STATES)) or np.any(bands != band))
+
+
+# FIGURES
+
+def cold_lock(trace):
+    """(locked, microseconds from enable to lock, or to the end of the run when it never locked)."""
+    samples = samples_of(trace)
+    ref, fb = comparisons_of(trace)
+    enable = float(trace["enable_s"])
+    found = lock_time(samples["time_s"], samples["lock"], ref, fb, enable)
+    end = found if found is not None else samples["time_s"][-1]
+    return found is not None, 1e6 * (end - enable)
+
+
+def relocks(trace, band):
+    """One dict a stop: relocked with the code kept, microseconds from the return, vctrl shift over the stop."""
+    samples = samples_of(trace)
+    ref, fb = comparisons_of(trace)
+    stops = trace.get("stops", [])
+    trials = []
+    for index, stop in enumerate(stops):
+        first, back = float(stop["first_s"]), float(stop["return_s"])
+        if not first < back:
+            raise ValueError(f"stop {index} returns before it starts")
+        following = float(stops[index + 1]["first_s"]) if index + 1 < len(stops) else math.inf
+        window = _window(samples, first, following)
+        if window["time_s"].size == 0:
+            raise ValueError(f"stop {index} has no samples")
+        inside = ref < following
+        found = lock_time(window["time_s"], window["lock"], ref[inside], fb[inside], back)
+        end = found if found is not None else window["time_s"][-1]
+        before = window["time_s"] <= end
+        outage = window["time_s"] <= back
+        search = searched(window["state"][before], window["band"][before], band)
+        trials.append({
+            "relocked": found is not None and not search,
+            "relock_us": 1e6 * (end - back),
+            "searched": search,
+            "lock_dropped": bool(np.any(window["lock"][outage] != 1)),
+            "vctrl_shift_v": float(window["vctrl_v"][outage][-1] - window["vctrl_v"][0]),
+        })
+    return trials
+
+
+def relock_figures(trials):
+    """The worst relock over the stops, and how many relocked with the code kept."""
+    if not trials:
+        return {"relock_us": RELOCK_LIMIT_US, "relocked": 0, "relock_trials": 0}
+    worst = max(trial["relock_us"] for trial in trials)
+    if not all(trial["relocked"] for trial in trials):
+        worst = max(worst, RELOCK_LIMIT_US)
+    return {"relock_us": worst, "relock_best_us": min(trial["relock_us"] for trial in trials),
+            "relocked": sum(trial["relocked"] for trial in trials), "relock_trials": len(trials),
+            "relock_searches": sum(trial["searched"] for trial in trials),
+            "relock_lock_dropped": sum(trial["lock_dropped"] for trial in trials),
+            "relock_vctrl_shift_mv": 1e3 * max((trial["vctrl_shift_v"] for trial in trials), key=abs)}
+
+
+def lock_point(trace, params, locked):
+    """(band, trim, vctrl) that the loop settled on, or where the band in use reaches 4.0 GHz when unlocked."""
+    samples = samples_of(trace)
+    if locked:
+        index = np.searchsorted(samples["time_s"], float(trace["settled_s"]), "right") - 1
+        return int(samples["band"][index]), int(samples["trim"][index]), float(samples["vctrl_v"][index])
+    band, trim = int(samples["band"][-1]), int(samples["trim"][-1])
+    return band, trim, params.curve(band).voltage(TARGET_HZ)
+
+
+def margin(params, band, trim, vctrl):
+    """model.sampled_margin with the pump current of TRIM and the gain of BAND's curve at VCTRL."""
+    up, dn = params.icp_up_a[trim], params.icp_dn_a[trim]
+    loop = model.LoopParameters(curve=params.curve(band), icp_a=up, mismatch=dn / up - 1, r1_ohm=params.r1_ohm,
+                                c1_f=params.c1_f, c2_f=params.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
+                                v0=vctrl, overlap_s=params.overlap_s, divider_delay_s=params.divider_delay_s)
+    return loop, model.sampled_margin(loop)
+
+
+def hold(trace, params):
+    """Figures of one temperature sweep: lock held with no new search, and where it was first lost."""
+    if "sweep" not in trace:
+        return {"locked": False, "held": False}
+    sweep = trace["sweep"]
+    start, ramp = float(sweep["start_s"]), float(sweep["ramp_s"])
+    window = _window(samples_of(trace), start, start + 2 * ramp)
+    if window["time_s"].size == 0 or window["time_s"][-1] < start + 2 * ramp - 2 * DIVIDE / TARGET_HZ:
+        raise ValueError("the trace ends before the sweep does")
+    band = int(window["band"][0])
+    bad = (window["lock"] != 1) | (window["state"] != LOCKED) | (window["band"] != band)
+    last = int(np.argmax(bad)) if bad.any() else window["time_s"].size
+    curve = params.curve(band).vctrl_v
+    vctrl = window["vctrl_v"][:max(last, 1)]
+    found = {"locked": True, "held": not bad.any(),
+             "off_curve": bool(vctrl.min() < curve[0] or vctrl.max() > curve[-1]),
+             "vctrl_min_v": float(vctrl.min()), "vctrl_max_v": float(vctrl.max()),
+             "new_search": searched(window["state"], window["band"], band)}
+    if bad.any():
+        found |= {"lost_c": float(window["temp_c"][last]), "lost_us": 1e6 * (window["time_s"][last] - start)}
+    return found
+
+
+def figures(params, traces):
+    """Bench figures from the traces of the cocotb cases, keyed by case name."""
+    if isinstance(params, dict):
+        params = PlantParameters.from_dict(params)
+    corner = traces["lock_and_relock"]
+    locked, cold_us = cold_lock(corner)
+    found = {"cold_lock_us": cold_us, "cold_locked": int(locked)}
+
+    # RELOCK
+    band, trim, vctrl = lock_point(corner, params, locked)
+    found |= relock_figures(relocks(corner, band) if locked else [])
+
+    # LOOP AT THE LOCK POINT
+    found |= {"trim_picked": trim, "band_picked": band, "vctrl_lock_v": vctrl, "margin_at_lock": int(locked)}
+    try:
+        loop, margins = margin(params, band, trim, vctrl)
+    except ValueError as error:
+        # A loop with no crossover has no bandwidth or margin to print, and its rows then fail as missing.
+        print(f"model_runs: no loop margins at band {band}, trim {trim}, {vctrl:.3f} V: {error}", file=sys.stderr)
+    else:
+        found |= margins | {"kvco_lock_mhz_v": loop.gain_hz_v / 1e6, "icp_lock_ua": loop.icp_a * 1e6}
+
+    # TEMPERATURE
+    sweeps = {name: hold(traces[f"sweep_from_{name}"], params) for name in ("cold", "hot")
+              if f"sweep_from_{name}" in traces}
+    if sweeps:
+        found["temp_hold"] = int(len(sweeps) == 2 and all(sweep["held"] for sweep in sweeps.values()))
+    for name, sweep in sweeps.items():
+        found[f"locked_at_{name}"] = int(sweep["locked"])
+        if not sweep["locked"]:
+            continue
+        found |= {f"held_from_{name}": int(sweep["held"]), f"new_search_from_{name}": int(sweep["new_search"]),
+                  f"vctrl_off_curve_from_{name}": int(sweep["off_curve"]),
+                  f"vctrl_min_from_{name}_v": sweep["vctrl_min_v"], f"vctrl_max_from_{name}_v": sweep["vctrl_max_v"]}
+        if "lost_c" in sweep:
+            found |= {f"lost_from_{name}_c": sweep["lost_c"], f"lost_from_{name}_us": sweep["lost_us"]}
+    found["unknown_steps"] = sum(trace["unknown_steps"] for trace in traces.values())
+    return found
+
+
+# RUN
+
+def run(params, folder, phases=PHASES, sweeps=True):
+    """Figures of the logic around the plant at one corner, from the cocotb cases run in FOLDER."""
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    plant_params = PlantParameters.from_dict(params)
+    temperatures = plant_params.temperatures
+    if sweeps and plant_params.oscillator is None and not temperatures[0] <= COLD_C < HOT_C <= temperatures[-1]:
+        raise ValueError(f"the sweep needs curves from {COLD_C:g} to {HOT_C:g} C, these span "
+                         f"{temperatures[0]:g} to {temperatures[-1]:g} C")
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    tests = TESTS if sweeps else TESTS[:1]
+    for name in TESTS:
+        (folder / f"trace_{name}.json").unlink(missing_ok=True)
+    case = folder / "model_case.json"
+    case.write_text(json.dumps({"params": params, "phases": phases, "output": str(folder)}))
+
+    started, children = time.process_time(), os.times()
+    runner = get_runner("icarus")
+    build = folder / "sim_build"
+    # The runner hands the simulator this process's sys.path, which need not hold the project's root.
+    added = str(ROOT) not in sys.path
+    if added:
+        sys.path.insert(0, str(ROOT))
+    try:
+        runner.build(sources=RTL, hdl_toplevel="laitra_logic", build_dir=build, timescale=("1ns", "1ps"),
+                     always=True, log_file=folder / "build.log")
+        results = runner.test(test_module=CASE_MODULE, hdl_toplevel="laitra_logic", build_dir=build,
+                              test_dir=folder, testcase=list(tests), extra_env={CASE_VARIABLE: str(case)},
+                              results_xml=str(folder / "results.xml"), seed=1, log_file=folder / "sim.log")
+    except RuntimeError as error:
+        raise SimulationError(f"the cocotb run failed ({error}), see {folder / 'sim.log'}") from None
+    finally:
+        if added:
+            sys.path.remove(str(ROOT))
+    count, failed = get_results(results)
+    if count != len(tests) or failed:
+        raise SimulationError(f"{failed} of {count} cocotb cases failed, see {folder / 'sim.log'}")
+
+    traces = {}
+    for name in tests:
+        path = folder / f"trace_{name}.json"
+        if not path.exists():
+            raise SimulationError(f"case {name} left no trace")
+        traces[name] = json.loads(path.read_text())
+    found = figures(plant_params, traces)
+    after = os.times()
+    found["cocotb_cpu_s"] = (time.process_time() - started + after.children_user - children.children_user
+                             + after.children_system - children.children_system)
+    return found
+
+
+def report(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cold lock, relock, loop margins and temperature hold of the "
+                                                 "logic around the plant, from a corner's parameters.")
+    parser.add_argument("params", type=Path, help="corner parameters (JSON)")
+    parser.add_argument("--folder", type=Path, help="run folder (default: build/model_runs/CORNER)")
+    parser.add_argument("--no-sweeps", action="store_true", help="leave out the temperature sweeps")
+    args = parser.parse_args(argv)
+    params = json.loads(args.params.read_text())
+    folder = args.folder or ROOT / "build" / "model_runs" / str(params.get("corner", args.params.stem))
+    try:
+        report(run(params, folder, sweeps=not args.no_sweeps))
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"model_runs: {error}")
+
+
+if __name__ == "__main__":
+    main()

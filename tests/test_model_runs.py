@@ -1,0 +1,255 @@
+import json
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import model_runs
+from benches.cocotb_model.model_cases import GatedReference, Sweep, phases
+from laitra import model
+from laitra.plant import PlantParameters
+
+ROOT = Path(__file__).resolve().parent.parent
+PLAN = ROOT / "tests" / "cases" / "plan.json"
+PERIOD = 8e-9
+LOCKED, WAIT = 7, 1
+
+
+def comparisons(count, settled_from, error=200e-12, start=0.0):
+    """Reference edges a period apart with ERROR on the feedback until index SETTLED_FROM, 1 ps after it."""
+    ref = start + PERIOD * (1 + np.arange(count))
+    return ref, ref + np.where(np.arange(count) < settled_from, error, 1e-12)
+
+
+def lock_samples(count, rise_s):
+    time_s = PERIOD * (0.5 + np.arange(count))
+    return time_s, (time_s >= rise_s).astype(int)
+
+
+def trace(count, rise_s, settled_from, enable_s=0.0, **extra):
+    time_s, lock = lock_samples(count, rise_s)
+    ref, fb = comparisons(count, settled_from)
+    samples = {"time_s": time_s, "lock": lock, "state": np.where(lock == 1, LOCKED, 6), "band": np.full(count, 15),
+               "trim": np.full(count, 8), "vctrl_v": np.full(count, 0.9), "temp_c": np.full(count, 27.0)}
+    return {"samples": {key: value.tolist() for key, value in samples.items()},
+            "comparisons": {"ref_s": ref.tolist(), "fb_s": fb.tolist()}, "enable_s": enable_s,
+            "unknown_steps": 0} | extra
+
+
+# LOCK TIME
+
+def test_lock_time_is_the_later_of_the_logic_and_the_model():
+    # The model's definition first holds over comparisons 40 to 72, which ends at 73 periods and 1 ps.
+    ref, fb = comparisons(200, 40)
+    time_s, lock = lock_samples(200, 702e-9)
+    assert model_runs.lock_time(time_s, lock, ref, fb, 0.0) == pytest.approx(708e-9, abs=1e-15)
+
+    time_s, lock = lock_samples(200, 400e-9)
+    assert model_runs.lock_time(time_s, lock, ref, fb, 0.0) == pytest.approx(73 * PERIOD + 1e-12, abs=1e-15)
+
+
+def test_lock_time_counts_only_comparisons_after_the_start():
+    ref, fb = comparisons(200, 0)
+    time_s, lock = lock_samples(200, 0.0)
+    # The first comparison at or after 300 ns is number 37, at 304 ns, so 33 of them end at 70 periods.
+    assert model_runs.lock_time(time_s, lock, ref, fb, 300e-9) == pytest.approx(70 * PERIOD + 1e-12, abs=1e-15)
+
+
+def test_lock_time_needs_both_definitions():
+    ref, fb = comparisons(200, 1000)
+    time_s, lock = lock_samples(200, 100e-9)
+    assert model_runs.lock_time(time_s, lock, ref, fb, 0.0) is None
+
+    ref, fb = comparisons(200, 0)
+    time_s, lock = lock_samples(200, 1.0)
+    assert model_runs.lock_time(time_s, lock, ref, fb, 0.0) is None
+
+
+def test_lock_time_takes_an_error_just_inside_the_window():
+    ref, fb = comparisons(100, 0)
+    time_s, lock = lock_samples(100, 0.0)
+    assert model_runs.lock_time(time_s, lock, ref, ref + 49e-12, 0.0) is not None
+    assert model_runs.lock_time(time_s, lock, ref, ref - 51e-12, 0.0) is None
+
+
+def test_cold_lock_without_lock_gives_the_run_length():
+    locked, taken = model_runs.cold_lock(trace(1000, 1.0, 10_000, enable_s=100e-9))
+    assert not locked
+    assert taken == pytest.approx(1e6 * (999.5 * PERIOD - 100e-9))
+
+    locked, taken = model_runs.cold_lock(trace(1000, 2e-6, 40, enable_s=100e-9))
+    assert locked
+    assert taken == pytest.approx(1e6 * (2.004e-6 - 100e-9))
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t["samples"]["time_s"].reverse(),
+    lambda t: t["samples"]["lock"].__setitem__(5, 2),
+    lambda t: t["samples"]["vctrl_v"].__setitem__(5, math.nan),
+    lambda t: t["samples"]["band"].pop(),
+    lambda t: t["comparisons"]["fb_s"].pop(),
+    lambda t: t["comparisons"].pop("ref_s"),
+    lambda t: t.pop("samples"),
+])
+def test_garbled_trace_raises(change):
+    garbled = trace(200, 400e-9, 40)
+    change(garbled)
+    with pytest.raises(ValueError):
+        model_runs.cold_lock(garbled)
+
+
+# RELOCK
+
+def relock_trial(taken, relocked=True, shift=0.02):
+    return {"relocked": relocked, "relock_us": taken, "searched": not relocked, "lock_dropped": True,
+            "vctrl_shift_v": shift}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_relock_takes_the_worst_stop(order):
+    trials = [relock_trial(0.6, shift=0.01), relock_trial(1.4, shift=-0.03)][::order]
+    found = model_runs.relock_figures(trials)
+    assert found["relock_us"] == 1.4 and found["relock_best_us"] == 0.6 and found["relocked"] == 2
+    assert found["relock_vctrl_shift_mv"] == pytest.approx(-30.0)
+
+
+def test_relock_with_a_search_or_none_fails():
+    found = model_runs.relock_figures([relock_trial(0.6), relock_trial(0.7, relocked=False)])
+    assert found["relock_us"] >= model_runs.RELOCK_LIMIT_US and found["relocked"] == 1
+    assert model_runs.relock_figures([])["relock_us"] >= model_runs.RELOCK_LIMIT_US
+
+
+def test_relock_sees_a_new_search():
+    stopped = trace(600, 0.0, 0, stops=[{"first_s": 1e-6, "return_s": 2.002e-6, "shift_s": 0.0}])
+    samples = stopped["samples"]
+    for index in range(600):
+        if 1e-6 <= samples["time_s"][index] < 2.51e-6:
+            samples["lock"][index] = 0
+    # The logic's lock returns at 2516 ns, after the model's definition at 2264 ns.
+    [clean] = model_runs.relocks(stopped, 15)
+    assert clean["relocked"] and not clean["searched"] and clean["lock_dropped"]
+    assert clean["relock_us"] == pytest.approx(0.514, abs=1e-9)
+
+    samples["state"][300] = WAIT
+    [searched] = model_runs.relocks(stopped, 15)
+    assert searched["searched"] and not searched["relocked"]
+
+
+# TEMPERATURE
+
+def sweep_trace(lost_at=None, vctrl_peak=0.9):
+    ramp = 10e-6
+    sweep = Sweep(0.0, -40.0, 125.0, ramp)
+    time_s = PERIOD * np.arange(round(2 * ramp / PERIOD) + 10)
+    lock = np.ones(time_s.size, int)
+    if lost_at is not None:
+        lock[time_s >= lost_at] = 0
+    temp = [sweep(moment) for moment in time_s]
+    vctrl = 0.9 + (vctrl_peak - 0.9) * np.sin(np.pi * time_s / (2 * ramp)).clip(0)
+    samples = {"time_s": time_s.tolist(), "lock": lock.tolist(), "state": np.where(lock, LOCKED, 5).tolist(),
+               "band": [15] * time_s.size, "trim": [8] * time_s.size, "vctrl_v": vctrl.tolist(), "temp_c": temp}
+    return {"samples": samples, "sweep": {"start_s": 0.0, "ramp_s": ramp, "first_c": -40.0, "second_c": 125.0}}
+
+
+def test_sweep_temperature_runs_there_and_back():
+    sweep = Sweep(10e-6, -40.0, 125.0)
+    assert [sweep(moment) for moment in (0.0, 60e-6, 110e-6, 160e-6, 300e-6)] == pytest.approx(
+        [-40.0, 42.5, 125.0, 42.5, -40.0])
+    assert Sweep(0.0, 125.0, -40.0)(25e-6) == pytest.approx(83.75)
+
+
+def test_hold_reports_where_lock_went():
+    params = PlantParameters.from_json(PLAN)
+    held = model_runs.hold(sweep_trace(), params)
+    assert held["held"] and not held["off_curve"] and "lost_c" not in held
+
+    # 5 us into a 10 us ramp from -40 C is 42.5 C.
+    lost = model_runs.hold(sweep_trace(lost_at=5e-6), params)
+    assert not lost["held"]
+    assert lost["lost_c"] == pytest.approx(42.5, abs=0.2) and lost["lost_us"] == pytest.approx(5.0, abs=0.01)
+
+    lost_back = model_runs.hold(sweep_trace(lost_at=15e-6), params)
+    assert lost_back["lost_c"] == pytest.approx(42.5, abs=0.2) and lost_back["lost_us"] == pytest.approx(15.0, abs=0.01)
+
+
+def measured_params(as_dict=False):
+    """The plan's loop with a measured oscillator at 27 C, curves from 0.3 to 1.5 V."""
+    params = json.loads(PLAN.read_text())
+    del params["oscillator"]
+    levels = [0.3, 0.9, 1.5]
+    curve = {code: [4.0e9 - 28e6 * (code - 15) - 110e6 * (v - 0.9) for v in levels] for code in (14, 15, 16)}
+    params["curves"] = {"27.0": {str(code): {"vctrl_v": levels, "freq_hz": freq} for code, freq in curve.items()}}
+    params["mid_rail_hz"] = {"27.0": {"0": 4.45e9, "31": 3.6e9}}
+    return params if as_dict else PlantParameters.from_dict(params)
+
+
+def test_hold_flags_vctrl_off_the_curve():
+    params = measured_params()
+    assert not model_runs.hold(sweep_trace(vctrl_peak=1.45), params)["off_curve"]
+    off = model_runs.hold(sweep_trace(vctrl_peak=1.55), params)
+    assert off["off_curve"] and off["vctrl_max_v"] == pytest.approx(1.55, abs=1e-3)
+
+
+def test_hold_needs_the_whole_sweep():
+    short = sweep_trace()
+    for column in short["samples"].values():
+        del column[1000:]
+    with pytest.raises(ValueError):
+        model_runs.hold(short, PlantParameters.from_json(PLAN))
+
+
+# STIMULUS
+
+def test_gated_reference_stops_and_shifts():
+    reference = GatedReference(PERIOD)
+    reference.add_stop(2, 3, 1e-9)
+    slots = [round(reference.slot(index) * 1e12) for index in range(7)]
+    assert slots == [8000, 16000, 24000, 32000, 40000, 47000, 55000]
+    assert [round(edge * 1e12) for edge in reference.edges(0, 6)] == [8000, 16000, 47000, 55000]
+    with pytest.raises(ValueError):
+        reference.add_stop(10, 1, 4e-9)
+
+
+def test_return_phases_span_one_period():
+    found = phases(8)
+    assert len(found) == 8 and max(found) - min(found) == pytest.approx(7 / 8 * PERIOD)
+    assert all(abs(shift) < PERIOD / 2 for shift in found)
+
+
+# LOOP MARGINS
+
+def test_margin_uses_the_trim_and_the_lock_point():
+    params = PlantParameters.from_json(PLAN)
+    loop, found = model_runs.margin(params, 15, 8, 0.9)
+    assert loop.icp_a == pytest.approx(400e-6) and loop.gain_hz_v == pytest.approx(-110e6)
+    assert found == pytest.approx(model.sampled_margin(params.loop_parameters(15, 8)))
+    _, higher = model_runs.margin(params, 15, 15, 0.9)
+    assert higher["bandwidth_mhz"] > 1.3 * found["bandwidth_mhz"]
+
+
+# WHOLE RUN
+
+def test_run_on_the_plan(tmp_path):
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    params = json.loads(PLAN.read_text())
+    found = model_runs.run(params, tmp_path, phases=2, sweeps=False)
+    assert found["cold_locked"] == 1 and 5 < found["cold_lock_us"] < 20
+    assert found["band_picked"] == 15
+    assert found["icp_lock_ua"] == pytest.approx(1e6 * params["icp_up_a"][found["trim_picked"]])
+    assert found["relocked"] == 2 and found["relock_us"] < 2
+    assert found["bandwidth_mhz"] > 0
+    assert "temp_hold" not in found
+
+
+def test_run_refuses_garbled_parameters(tmp_path):
+    params = json.loads(PLAN.read_text())
+    del params["r1_ohm"]
+    with pytest.raises(ValueError):
+        model_runs.run(params, tmp_path)
+
+
+def test_sweep_refuses_curves_at_one_temperature(tmp_path):
+    with pytest.raises(ValueError, match="-40 to 125 C"):
+        model_runs.run(measured_params(as_dict=True), tmp_path)
