@@ -12,13 +12,13 @@ xd2 dac trim2 d2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xd2s d2 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ 12.5 uA
 xd3 dac trim3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xd0
 xd3s d3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ 25 uA, msb
-xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ 56 uA at trim 8, one eighth of the source
+xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ 56 uA at trim 8, one twelfth of the source
 xpr nrep dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ copy of the dac diode for the sink
-xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.05 l=1 ad=2.91 as=2.91 pd=20.7 ps=20.7 $ one eighth of the sink in one finger of the same width, which holds the ratio over corners
+xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.05 l=1 ad=2.91 as=2.91 pd=20.7 ps=20.7 $ one twelfth of the sink in one finger of the same width, which holds the ratio over corners
 
 * PUMP SOURCES
-xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=400 l=2 nf=32 ad=58 as=58 pd=432 ps=432 $ eight dac units, 450 uA at trim 8, long for output resistance
-xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=11.6 pd=93 ps=93 $ eight replica units, 450 uA at trim 8
+xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=48 ad=87 as=87 pd=648 ps=648 $ twelve dac units, 675 uA at trim 8, long for output resistance
+xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=138 ps=138 $ twelve replica units, 675 uA at trim 8
 
 * STEERING LOGIC
 xhor hold preset vss vss vdd vdd holdall sky130_fd_sc_hd__or2_1 $ hold or preset
@@ -29,24 +29,26 @@ xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_2 $ drives the sourc
 xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_2 $ drives the source switch to vctrl
 
 * STEERING SWITCHES
-xsu vctrl upon nsnk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23 $ about 0.1 V drop at 450 uA
-xsud dump upoff nsnk vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23 ps=23 $ as xsu
-xsd vctrl dnoffb psrc vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=56 ps=56 $ about 0.2 V drop at 450 uA, most of it threshold
-xsdd dump dnon psrc vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=6.96 pd=56 ps=56 $ as xsd
+xsu vctrl upon nsnk vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=35 ps=35 $ about 0.1 V drop at 940 uA
+xsud dump upoff nsnk vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=35 ps=35 $ as xsu
+xsd vctrl dnoffb psrc vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=10.4 pd=84 ps=84 $ about 0.3 V drop at 940 uA, most of it threshold
+xsdd dump dnon psrc vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=10.4 pd=84 ps=84 $ as xsd
 
 * REPLICA BUFFER
 * Two single-stage transconductors share the output so that the dump follows vctrl over the whole control range.
-xna1 na vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold pair reaches 0.4 V
-xna2 dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xna1
-xnl1 na na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xnl2 dump na vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xnl1
-xnt ntail iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ 25 uA
-xpa1 pa vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ low threshold pair reaches vdd - 0.4 V
-xpa2 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xpa1
-xpl1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xpl2 dump pa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xpl1
-xpt ptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=2 nf=2 ad=3.63 as=3.63 pd=27 ps=27 $ 28 uA at trim 8
-xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds the dump through switching
+* Their tails are sized to absorb the source and sink difference near the bottom of the range. With half these
+* currents the dump sat 0.13 V above vctrl at 0.4 V, and a 1 ns up pulse there lost 11 % of its charge.
+xna1 na vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ low threshold pair reaches 0.4 V
+xna2 dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xna1
+xnl1 na na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ mirror load
+xnl2 dump na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xnl1
+xnt ntail iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ 50 uA, twice the reference
+xpa1 pa vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ low threshold pair reaches vdd - 0.4 V
+xpa2 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ as xpa1
+xpl1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xpl2 dump pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpl1
+xpt ptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ 56 uA at trim 8
+xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6 $ 0.75 pF, holds the dump through switching
 
 * PRESET
 xpinv preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1 $ minimum inverter

@@ -1,8 +1,8 @@
 .subckt lpf vctrl vss
 
 * ZERO
-xr1 vctrl zero vss sky130_fd_pr__res_high_po w=2 l=73 $ R1, 12 kOhm
-xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C1, ten 2 pF units
+xr1 vctrl zero vss sky130_fd_pr__res_high_po w=2 l=48.5 $ R1, 8 kOhm
+xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C1, fourteen 2 pF units
 xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 xc1d zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
@@ -12,8 +12,13 @@ xc1g zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 xc1h zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 xc1i zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 xc1j zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
+xc1k zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
+xc1l zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
+xc1m zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
+xc1n zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 
 * RIPPLE POLE
-* No capacitor of its own: the varactor feeds and pump junctions put about 1.2 pF on vctrl, which with C1 makes
-* C1/C2 about 16.6 and the phase margin near 63 deg before sampling.
+* C2 must sit on vctrl itself. The varactor feeds add about 1.1 pF, but each behind 20 kOhm, so without xc2 a
+* pump pulse sees little capacitance and vctrl leaves the pump's compliance.
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=21.2 l=21.2 $ C2, 0.9 pF, C1/C2 about 13 with the feeds
 .ends lpf

@@ -31,7 +31,7 @@ module registers (
     localparam logic [2:0]  CONTROL_RESET = 3'b001;        // enabled, search mode
     localparam logic [4:0]  BAND_RESET    = 5'd16;
     localparam logic [5:0]  DAC_RESET     = 6'd32;
-    localparam logic [31:0] TRIM_RESET    = 32'hFEDB_8544; // group 7 in the top nibble, set from the corners' crossover
+    localparam logic [31:0] TRIM_RESET    = 32'hDDDB_9444; // group 7 in the top nibble, set from the corners' crossover
 
     logic [31:0] trim_table;  // byte k holds groups 2k and 2k + 1
     logic [7:0]  trim_byte;
