@@ -240,8 +240,11 @@ def oscillator_frequencies(runs, levels, vdd, folder, name):
     return found
 
 
-def band_curves(vdd, corner_temp, folder):
-    """(lock band, vctrl levels, {temperature: {code: frequencies}}, {code: mid-rail frequency})."""
+def band_curves(vdd, corner_temp, folder, other_temperatures=True):
+    """(lock band, vctrl levels, {temperature: {code: frequencies}}, {code: mid-rail frequency}).
+
+    With OTHER_TEMPERATURES false the curves are measured at the corner's temperature only.
+    """
     levels = np.linspace(RAIL_MARGIN, vdd - RAIL_MARGIN, LEVELS)
     ends = oscillator_frequencies([(corner_temp, code) for code in END_CODES], [vdd / 2], vdd, folder, "band_ends")
     mid = dict(zip(END_CODES, ends[:, 0]))
@@ -264,10 +267,12 @@ def band_curves(vdd, corner_temp, folder):
     mid |= {code: curves[code][LEVELS // 2] for code in wanted}
 
     # SAME CODES AT THE OTHER TEMPERATURES
+    by_temperature = {corner_temp: {code: curves[code] for code in wanted}}
+    if not other_temperatures:
+        return band, levels, by_temperature, mid
     others = [temp for temp in TEMPERATURES if temp != corner_temp]
     runs = [(temp, code) for temp in others for code in wanted]
     found = oscillator_frequencies(runs, levels, vdd, folder, "band_temperatures")
-    by_temperature = {corner_temp: {code: curves[code] for code in wanted}}
     for (temp, code), frequencies in zip(runs, found):
         by_temperature.setdefault(temp, {})[code] = frequencies
     cold, hot = by_temperature[min(TEMPERATURES)][band], by_temperature[max(TEMPERATURES)][band]
@@ -420,16 +425,18 @@ def divider_and_startup(band, v_lock, vdd, folder):
 
 # CORNER
 
-def characterise(folder, details=None):
+def characterise(folder, details=None, other_temperatures=True):
     """Block parameters of the corner that signoff sets, as the plant reads them.
 
-    DETAILS, a dict, receives the figures behind them that the plant does not read.
+    DETAILS, a dict, receives the figures behind them that the plant does not read. With OTHER_TEMPERATURES
+    false the oscillator curves are left out at -40 and 125 C, which the plant's temperature sweeps need
+    but a run at the corner's temperature does not.
     """
     corner = ngspice.corner()
     vdd, corner_temp = corner["vdd"], corner["temp"]
     folder = Path(folder)
 
-    band, levels, curves, mid = band_curves(vdd, corner_temp, folder)
+    band, levels, curves, mid = band_curves(vdd, corner_temp, folder, other_temperatures)
     v_lock = vctrl_at(levels, curves[corner_temp][band])
     i_up, i_dn = pump_currents(v_lock, vdd, folder)
     r1, c1, c2 = loop.filter_values(v_lock, vdd, band, folder)

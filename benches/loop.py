@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -18,8 +19,12 @@ ROOT = ngspice.ROOT
 PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
-STEP_CYCLE = 45              # first reference edge moved by the step
-LAST_CYCLE = 150             # reference edges simulated in all
+STEP_CYCLE = 120             # first reference edge moved by the step
+LAST_CYCLE = 225             # reference edges simulated in all
+# The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
+# transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
+SETTLE_CYCLES = 90           # least gap from the release to the step
+OFFSET_CYCLES = 16           # static phase offset, averaged before the step
 TRIM = 8                     # block measurements that need one trim
 TARGET = N_DIVIDE / PERIOD
 LOW_HZ = 10e3                # filter fit range
@@ -51,6 +56,7 @@ LOGIC_OUTPUTS = ["en", "band4", "band3", "band2", "band1", "band0", "trim3", "tr
                  "preset", "clear", "restart", "arm", "lock"]
 INVERTED = ("clear", "restart")  # leave the host as complements, see loop_host.sv
 
+FILTER_INNER = "xlpf.zero"    # C1's node inside the filter
 COIL = ROOT / "circuits/models/coil.sp"
 OSCILLATOR = ROOT / "circuits/qvco.sp"
 TOP = ROOT / "circuits/laitra.sp"
@@ -233,17 +239,42 @@ def logic_bridges(program, vdd):
 
 # CORNER PARAMETERS
 
-def corner_parameters(folder):
-    """Block parameters of the corner, the logic's trim for the lock band, and the vctrl of 4.0 GHz on it."""
+def cpu_seconds():
+    """CPU time of this process and of its children that have ended."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def characterised(folder, other_temperatures):
+    """(corner parameters, details, CPU seconds) from benches.characterise."""
     # characterise builds on this module's decks, so it is imported only once this module is loaded.
     from benches import characterise
 
     details = {}
-    found = characterise.characterise(folder, details)
+    started = cpu_seconds()
+    found = characterise.characterise(folder, details, other_temperatures=other_temperatures)
+    return found, details, cpu_seconds() - started
+
+
+def corner_parameters(folder):
+    """(block parameters of the corner with the logic's trim and the vctrl of 4.0 GHz, CPU seconds).
+
+    The loop runs at the corner's temperature only, so the curves at -40 and 125 C are left out.
+    """
+    found, details, cpu = characterised(folder, other_temperatures=False)
     band, trim = logic_start(found["lock_band"], folder)
     if band != found["lock_band"]:
         raise ngspice.SimulationError(f"the logic started on band {band}, not {found['lock_band']}")
-    return found | {"trim": trim, "vctrl_lock_v": details["vctrl_lock_v"]}
+    return found | {"trim": trim, "vctrl_lock_v": details["vctrl_lock_v"]}, cpu
+
+
+def corner_figures(found, vctrl_lock):
+    """The corner's parameters that the model's figures rest on, at the lock band's 4.0 GHz point."""
+    curve = found["curves"][f"{float(found['temp_c']):.1f}"][str(found["lock_band"])]
+    gain = model.Curve(curve["vctrl_v"], curve["freq_hz"]).line(vctrl_lock)[1]
+    return {"lock_band": found["lock_band"], "lock_band_vctrl_v": vctrl_lock, "lock_band_kvco_mhz_v": gain / 1e6,
+            "r1_kohm": found["r1_ohm"] / 1e3, "c1_pf": found["c1_f"] * 1e12, "c2_pf": found["c2_f"] * 1e12,
+            "overlap_ps": found["overlap_s"] * 1e12, "divider_delay_ps": found["divider_delay_s"] * 1e12}
 
 
 def loop_parameters(found):
@@ -286,17 +317,18 @@ def loop_deck(band, v_lock, vdd, program=None):
         "xloadib ibout vddl vss serializer_clock_load",
         "xloadq qout vddl vss serializer_clock_load",
         "xloadqb qbout vddl vss serializer_clock_load",
-        f".ic v(vctrl)={v_lock} v(xtop.xlpf.zero)={v_lock}"])
+        f".ic v(vctrl)={v_lock} v(xtop.{FILTER_INNER})={v_lock}"])
 
 
 def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE):
     stop = reference_edges()[last_cycle] + PERIOD / 4
     body = loop_deck(band, v_lock, vdd, program)
     if program is None:
-        includes, columns = [BEHAVIOURAL], ["ref", "fb", "vctrl", "restart"]
+        includes, columns, inner = [BEHAVIOURAL], ["ref", "fb", "vctrl", "zero", "restart"], FILTER_INNER
     else:
-        includes, columns = [COIL, OSCILLATOR, TOP, LOADS], ["ref", "fb", "vctrl", "restart", "lock", "idd"]
-    probes = " ".join("i(vdd)" if name == "idd" else f"v({name})" for name in columns)
+        includes = [COIL, OSCILLATOR, TOP, LOADS]
+        columns, inner = ["ref", "fb", "vctrl", "zero", "restart", "lock", "idd"], f"xtop.{FILTER_INNER}"
+    probes = " ".join({"idd": "i(vdd)", "zero": f"v({inner})"}.get(name, f"v({name})") for name in columns)
     # XSPICE devices lower trtol to 1 for the whole circuit, which took 40 % more time points in a short
     # run of the top. The default of 7 keeps the accuracy of the loop driven by sources.
     control = ["set xtrtol=7", *SOLVER, f"tran 5p {stop:.6e} 0 {MAX_STEP:g}", f"wrdata loop.txt {probes}", "rusage time"]
@@ -318,25 +350,43 @@ def release_edge(ref_edges, restart_falls):
     return index
 
 
-def start_state(t_ref, error, time, vctrl):
-    """(first error, vctrl before the first pump pulse) of a run, the state the model starts from."""
-    t_ref, error = np.asarray(t_ref, float), np.asarray(error, float)
-    if t_ref.ndim != 1 or t_ref.size == 0 or error.shape != t_ref.shape:
-        raise ValueError("one error is needed for each reference edge")
-    first = min(t_ref[0], t_ref[0] + error[0])
-    if not time[0] <= first <= time[-1]:
-        raise ValueError("the first comparison lies outside the waveform")
-    return float(error[0]), float(np.interp(first, time, vctrl))
+def step_start(t_ref, error, step_time, time, vctrl, vc1):
+    """(index, error, vctrl, C1 voltage, reading time) of the comparison one cycle before the step.
 
-
-def model_run(params, cycle_offset, start_error, start_vctrl):
-    """Model errors over the same reference edges as the transistor run, from the state of its first comparison.
-
-    CYCLE_OFFSET is the index of the run's first compared reference edge, which is the model's cycle 1.
+    The filter is read at that comparison's first edge, the end of the quiet part of the cycle.
     """
-    response = model.step_response(params, STEP_S, cycles=LAST_CYCLE - cycle_offset + 1,
-                                   step_cycle=STEP_CYCLE - cycle_offset + 1,
-                                   start_error_s=start_error, start_vctrl_v=start_vctrl)
+    t_ref, error = np.asarray(t_ref, float), np.asarray(error, float)
+    if t_ref.ndim != 1 or t_ref.size < 2 or error.shape != t_ref.shape or not np.all(np.isfinite(error)):
+        raise ValueError("one finite error is needed for each reference edge")
+    index = int(np.argmin(np.abs(t_ref - (step_time - PERIOD))))
+    if abs(t_ref[index] - (step_time - PERIOD)) > PERIOD / 4 or index + 1 == t_ref.size:
+        raise ValueError("the comparisons do not cover the cycle before the step and the step")
+    read_at = min(t_ref[index], t_ref[index] + error[index])
+    if not time[0] <= read_at <= time[-1]:
+        raise ValueError("the cycle before the step lies outside the waveform")
+    return (index, float(error[index]), float(np.interp(read_at, time, vctrl)), float(np.interp(read_at, time, vc1)),
+            float(read_at))
+
+
+def unwind(params, vc1, vctrl, duration):
+    """(C1 voltage, vctrl) that the filter held DURATION earlier, with no pump current in between."""
+    # With no current the total charge stays and vctrl - vc1 decays exponentially, which runs backwards
+    # exactly with a negative duration.
+    vc1_before, vctrl_before, _ = model.pump(params.r1_ohm, params.c1_f, params.c2_f, vc1, vctrl, 0.0, -duration)
+    return vc1_before, vctrl_before
+
+
+def model_run(params, start_error, start_vctrl, start_vc1, quiet_s):
+    """Model errors from one cycle before the step to the last edge, from the transistor run's state there.
+
+    The model starts quiet a period before its first comparison. The state was read QUIET_S into that
+    period, so it is wound back over that time, and the model then meets it at the same instant.
+    """
+    if not 0 <= quiet_s <= PERIOD:
+        raise ValueError(f"the state must be read within the period before the first comparison, not {quiet_s:.3g} s")
+    vc1, vctrl = unwind(params, start_vc1, start_vctrl, quiet_s)
+    response = model.step_response(params, STEP_S, cycles=LAST_CYCLE - STEP_CYCLE + 2, step_cycle=2,
+                                   start_error_s=start_error, start_vctrl_v=vctrl, start_vc1_v=vc1)
     if response.slipped:
         raise ngspice.SimulationError("the model slipped a cycle")
     return response
@@ -354,16 +404,34 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def model_bench(folder, corner):
+    """Cold lock, relock, margins and temperature hold of the logic around the plant, from this corner's blocks.
+
+    A loop that never locks still prints its figures, so that its rows fail. Only a run that cannot be
+    made raises.
+    """
+    from benches import model_runs
+
+    found, details, cpu = characterised(folder, other_temperatures=True)
+    (Path(folder) / f"{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
+    figures = corner_figures(found, details["vctrl_lock_v"]) | {"characterise_cpu_s": cpu}
+    report(figures | model_runs.run(found, Path(folder) / "model_runs"))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     mode = parser.add_mutually_exclusive_group()
-    mode.add_argument("--model", action="store_true", help="stop after the corner's parameters and the model")
+    mode.add_argument("--model", action="store_true",
+                      help="characterise the corner and run the logic around the plant on its parameters")
     mode.add_argument("--behavioural", action="store_true",
                       help="close the loop on the behavioural stand-ins, driven by sources, with the plan's values")
     args = parser.parse_args(argv)
     corner, folder = ngspice.corner(), ngspice.workdir()
     vdd = corner["vdd"]
     ngspice.netlist().read_text()
+    if args.model:
+        model_bench(folder, corner)
+        return
 
     # CORNER PARAMETERS
     if args.behavioural:
@@ -371,7 +439,7 @@ def main(argv=None):
         params = model.LoopParameters(kvco_hz_v=-110e6, icp_a=400e-6, r1_ohm=14e3, c1_f=16e-12, c2_f=1e-12, v0=v_lock)
         figures = {}
     else:
-        found = corner_parameters(folder)
+        found, cpu = corner_parameters(folder)
         (folder / f"{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
         band, v_lock = found["lock_band"], found["vctrl_lock_v"]
         params = loop_parameters(found)
@@ -379,60 +447,73 @@ def main(argv=None):
                    "kvco_mhz_v": params.gain_hz_v / 1e6, "icp_ua": params.icp_a * 1e6,
                    "pump_mismatch_pct": 100 * params.mismatch, "r1_kohm": params.r1_ohm / 1e3,
                    "c1_pf": params.c1_f * 1e12, "c2_pf": params.c2_f * 1e12,
-                   "overlap_ps": params.overlap_s * 1e12, "divider_delay_ps": params.divider_delay_s * 1e12}
+                   "overlap_ps": params.overlap_s * 1e12, "divider_delay_ps": params.divider_delay_s * 1e12,
+                   "characterise_cpu_s": cpu}
 
-    # MODEL
-    margin = model.sampled_margin(params)
-    figures |= {"model_bandwidth_mhz": margin["bandwidth_mhz"], "model_phase_margin_deg": margin["phase_margin_deg"]}
-    if args.model:
-        report(figures)
-        return
+    # MODEL MARGINS
+    try:
+        margin = model.sampled_margin(params)
+    except ValueError as error:
+        print(f"loop: no model margins: {error}", file=sys.stderr)
+    else:
+        figures |= {"model_bandwidth_mhz": margin["bandwidth_mhz"],
+                    "model_phase_margin_deg": margin["phase_margin_deg"]}
 
     # WHOLE LOOP
     program = None if args.behavioural else compile_logic(band, folder)
     table, text = run_loop(band, v_lock, vdd, folder, program)
     wave = dict(zip(table, waves.rising_samples(*table.values())))
-    t, vctrl = wave["time"], wave["vctrl"]
+    t, vctrl, vc1 = wave["time"], wave["vctrl"], wave["zero"]
     ref_edges = measure.edges(t, wave["ref"], vdd)
+    if ref_edges.size != LAST_CYCLE + 1:
+        raise ngspice.SimulationError(f"{ref_edges.size} reference edges in the run, not {LAST_CYCLE + 1}")
     release_index = release_edge(ref_edges, waves.crossings(t, wave["restart"], vdd / 2, "fall"))
+    if release_index + SETTLE_CYCLES > STEP_CYCLE:
+        raise ngspice.SimulationError(f"the loop was released at reference edge {release_index}, fewer than "
+                                      f"{SETTLE_CYCLES} cycles before the step at edge {STEP_CYCLE}")
     released = ref_edges[release_index]
     fb_edges = measure.edges(t, wave["fb"], vdd)
     t_ref, error = measure.phase_errors(ref_edges, fb_edges[fb_edges > released])
     locked, _ = measure.lock_state(ref_edges, fb_edges[fb_edges > released])
 
-    # MODEL FROM THE SAME START
-    first_cycle = int(np.argmin(np.abs(ref_edges - t_ref[0])))
-    start_error, start_vctrl = start_state(t_ref, error, t, vctrl)
-    response = model_run(params, first_cycle, start_error, start_vctrl)
+    # MODEL FROM THE CYCLE BEFORE THE STEP
+    step_time = ref_edges[STEP_CYCLE]
+    index, start_error, start_vctrl, start_vc1, read_at = step_start(t_ref, error, step_time, t, vctrl, vc1)
+    response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_ref[index] - PERIOD))
 
     write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
-              [(index, f"{time_:.6e}", f"{value:.6e}") for index, (time_, value) in enumerate(zip(t_ref, error))])
+              [(cycle, f"{time_:.6e}", f"{value:.6e}") for cycle, (time_, value) in enumerate(zip(t_ref, error))])
     write_csv(Path(folder) / "model_errors.csv", ["cycle", "time_s", "error_s"],
-              [(index, f"{time_:.6e}", f"{value:.6e}")
-               for index, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
+              [(cycle, f"{time_:.6e}", f"{value:.6e}")
+               for cycle, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
     thin = max(1, t.size // 4000)
-    write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v"],
-              [(f"{time_:.6e}", f"{value:.6f}") for time_, value in zip(t[::thin], vctrl[::thin])])
+    write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v", "vc1_v"],
+              [(f"{time_:.6e}", f"{value:.6f}", f"{inner:.6f}")
+               for time_, value, inner in zip(t[::thin], vctrl[::thin], vc1[::thin])])
 
-    figures |= {"locked": int(locked), "release_cycle": release_index, "start_error_ps": 1e12 * start_error,
-                "start_vctrl_v": start_vctrl, "cpu_s": ngspice.cpu_seconds(text)}
+    before = error[max(0, index + 1 - OFFSET_CYCLES):index + 1]
+    figures |= {"locked": int(locked), "release_cycle": release_index, "first_error_ps": 1e12 * error[0],
+                "offset_ps": 1e12 * np.mean(before), "final_offset_ps": 1e12 * np.mean(error[-measure.FINAL_CYCLES:]),
+                "start_error_ps": 1e12 * start_error, "start_vctrl_v": start_vctrl, "start_vc1_v": start_vc1,
+                "cpu_s": ngspice.cpu_seconds(text)}
     # Behavioural blocks draw nothing from the supply and have no logic.
     if not args.behavioural:
         figures["logic_lock"] = int(wave["lock"][-1] > vdd / 2)
         figures["power_mw"] = 1e3 * measure.mean_power(t, vdd, -wave["idd"], ref_edges[-33], PERIOD, 32)
 
     # AGREEMENT
-    # A run that has not settled by its last edge prints no step figures, so that their rows fail while the
-    # lock and power rows still get theirs.
-    step_time = reference_edges()[STEP_CYCLE]
+    # Both runs from the cycle before the step, so that only the responses to the step are compared. A run
+    # that has not settled by its last edge prints no step figures, so that their rows fail while the lock
+    # and power rows still get theirs.
+    t_step, error_step = t_ref[index:], error[index:]
     try:
-        settle = measure.settle_us(t_ref, error, step_time, STEP_S)
+        settle = measure.settle_us(t_step, error_step, step_time, STEP_S)
         model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
     except measure.Unsettled as unsettled:
         report(figures)
         print(f"loop: no step figures: {unsettled}", file=sys.stderr)
         return
-    peak = measure.peak_ps(t_ref, error, step_time, sign=1)
+    peak = measure.peak_ps(t_step, error_step, step_time, sign=1)
     model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
     figures |= {"settle_us": settle, "peak_ps": peak, "model_settle_us": model_settle, "model_peak_ps": model_peak,
                 "settle_error_pct": measure.error_pct(model_settle, settle),

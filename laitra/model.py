@@ -214,12 +214,14 @@ class StepResponse:
     slipped: bool  # the error left the detector's range and the run stopped
 
 
-def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_s=0.0, start_vctrl_v=None):
+def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_s=0.0, start_vctrl_v=None,
+                  start_vc1_v=None):
     """Per-cycle phase error and vctrl after the reference's edges move STEP_S earlier from STEP_CYCLE on.
 
-    The run starts quiet, with the filter settled at START_VCTRL_V (v0 when not given) and the divider
-    placed so that the first feedback edge comes START_ERROR_S after the first reference edge. A
-    positive step makes the reference lead, so the error jumps positive and `up` sinks icp from vctrl.
+    The run starts quiet, with vctrl at START_VCTRL_V (v0 when not given) and C1 at START_VC1_V (settled
+    at vctrl when not given), and the divider placed so that the first feedback edge comes START_ERROR_S
+    after the first reference edge. A positive step makes the reference lead, so the error jumps positive
+    and `up` sinks icp from vctrl.
     """
     period = params.period_s
     i_up = params.icp_a
@@ -227,16 +229,17 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
     delay = params.divider_delay_s
 
     vctrl = params.v0 if start_vctrl_v is None else start_vctrl_v
+    vc1 = vctrl if start_vc1_v is None else start_vc1_v
     first_crossing = period + start_error_s - delay
-    if not (math.isfinite(vctrl) and abs(start_error_s) < period / 2 and first_crossing > 0):
-        raise ValueError("the start needs a finite vctrl and a first error within half a period")
+    if not (math.isfinite(vctrl) and math.isfinite(vc1) and abs(start_error_s) < period / 2 and first_crossing > 0):
+        raise ValueError("the start needs a finite vctrl and C1 voltage and a first error within half a period")
 
     # Phase that puts the first target crossing where the first error asks, with up on after the reference edge
-    state = State(vctrl, vctrl, 0.0)
+    state = State(vc1, vctrl, 0.0)
     run_up = advance(params, state, 0.0, min(first_crossing, period))
     if first_crossing > period:
         run_up = advance(params, run_up, -i_up, first_crossing - period)
-    state = State(vctrl, vctrl, params.n - run_up.phase)
+    state = State(vc1, vctrl, params.n - run_up.phase)
     now = 0.0
     times, errors, vctrls = [], [], []
     slipped = False

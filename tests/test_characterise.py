@@ -279,3 +279,50 @@ def test_random_phase_latency_refuses_garbled_input():
         characterise.random_phase_latency([8.5e-9, np.nan], 500e-12)
     with pytest.raises(ValueError):
         characterise.random_phase_latency([8.3e-9, 8.6e-9], 0.0)
+
+
+# TEMPERATURE CURVES
+
+def bank(code, temp, vctrl):
+    """A bank linear in capacitance from 4.4 GHz at code 0 to 3.6 GHz at code 31, -110 MHz/V, -400 ppm/C."""
+    mid = ((4.4e9 ** -2) + code / 31 * (3.6e9 ** -2 - 4.4e9 ** -2)) ** -0.5
+    return (mid - 110e6 * (vctrl - 0.9)) * (1 - 400e-6 * (temp - 27.0))
+
+
+@pytest.fixture
+def blocks(monkeypatch):
+    """Block runs replaced by fixed answers; the list holds the names of the oscillator runs."""
+    names = []
+
+    def frequencies(runs, levels, vdd, folder, name):
+        names.append(name)
+        return np.array([[bank(code, temp, level) for level in levels] for temp, code in runs])
+
+    latencies = sawtooth(120e-12, 50e-12)
+    monkeypatch.setattr(characterise, "oscillator_frequencies", frequencies)
+    monkeypatch.setattr(characterise, "pump_currents", lambda *args: ([450e-6] * 16, [451e-6] * 16))
+    monkeypatch.setattr(characterise.loop, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
+    monkeypatch.setattr(characterise, "pfd_figures", lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9))
+    monkeypatch.setattr(characterise, "divider_and_startup", lambda *args: (latencies, 4e9, 50e-9))
+    monkeypatch.setattr(characterise, "preset_source", lambda *args: (0.9, 11e3))
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
+        monkeypatch.setenv(name, value)
+    return names
+
+
+def test_characterise_measures_both_ends_of_the_temperature_range(blocks, tmp_path):
+    found = characterise.characterise(tmp_path)
+    assert sorted(found["curves"], key=float) == ["-40.0", "27.0", "125.0"]
+    assert "band_temperatures" in blocks
+    cold, hot = (found["curves"][key][str(found["lock_band"])]["freq_hz"] for key in ("-40.0", "125.0"))
+    assert cold[3] > hot[3]
+
+
+def test_characterise_can_leave_the_temperature_curves_out(blocks, tmp_path):
+    whole = characterise.characterise(tmp_path)
+    blocks.clear()
+    found = characterise.characterise(tmp_path, other_temperatures=False)
+    assert list(found["curves"]) == ["27.0"]
+    assert "band_temperatures" not in blocks and blocks
+    assert found["curves"]["27.0"] == whole["curves"]["27.0"]
+    assert found["lock_band"] == whole["lock_band"] == 13

@@ -1,10 +1,12 @@
+import json
 import re
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import characterise, loop, model_runs
 from laitra import model, ngspice
 
 
@@ -138,6 +140,16 @@ def test_logic_starts_on_the_band_it_is_given(band, tmp_path):
     assert 0 <= trim <= 15
 
 
+@pytest.mark.parametrize("band", [15, 16])
+def test_logic_leaves_off_as_soon_as_its_synchronisers_allow(band, tmp_path):
+    # Resets released at edge 4 and en at edge 8, so register mode starts on edge 10 at 82 ns, whether the
+    # band needs a write (15) or is the register's reset value (16).
+    program = loop.compile_logic(band, tmp_path, top="loop_host_run")
+    done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=tmp_path)
+    found = re.findall(r"register mode at ([\d.]+) ns", done.stdout)
+    assert [float(value) for value in found] == [pytest.approx(2 + 10 * loop.PERIOD * 1e9 + 0.1, abs=1e-3)]
+
+
 def test_logic_needs_iverilog(monkeypatch, tmp_path):
     monkeypatch.setattr(loop.shutil, "which", lambda name: None)
     with pytest.raises(ngspice.SimulationError, match="iverilog"):
@@ -167,34 +179,68 @@ def test_release_edge_refuses_garbled_input(edges, falls):
         loop.release_edge(edges, falls)
 
 
-TIME = np.linspace(0, 100e-9, 1001)
-RAMP = 0.8 + 1e6 * TIME  # 1 mV a nanosecond
+PLAN = model.LoopParameters(kvco_hz_v=-110e6, icp_a=400e-6, r1_ohm=14e3, c1_f=16e-12, c2_f=1.9e-12, v0=0.85)
+TIME = np.linspace(0, 2e-6, 200_001)
+RAMP = 0.8 + 1e5 * TIME  # 0.1 mV a nanosecond
+STEP_TIME = loop.reference_edges()[loop.STEP_CYCLE]
+T_REF = loop.reference_edges()[loop.STEP_CYCLE - 3:loop.STEP_CYCLE + 3]
 
 
-@pytest.mark.parametrize("first_error, read_at", [(0.6e-9, 50e-9), (-0.6e-9, 49.4e-9)])
-def test_start_state_reads_vctrl_before_the_first_pulse(first_error, read_at):
-    t_ref = np.array([50e-9, 58e-9])
-    error, vctrl = loop.start_state(t_ref, np.array([first_error, 0.1e-9]), TIME, RAMP)
-    assert error == first_error
-    assert vctrl == pytest.approx(0.8 + 1e6 * read_at, abs=1e-9)
+@pytest.mark.parametrize("first_error, read_at", [(0.6e-9, 0.0), (-0.6e-9, -0.6e-9)])
+def test_step_start_reads_the_cycle_before_the_step(first_error, read_at):
+    errors = np.array([0.1e-9, 0.2e-9, first_error, 0.7e-9, 0.3e-9, 0.1e-9])
+    index, error, vctrl, vc1, when = loop.step_start(T_REF, errors, STEP_TIME, TIME, RAMP, 2 * RAMP)
+    assert (index, error) == (2, first_error)
+    assert when == pytest.approx(T_REF[2] + read_at, abs=1e-15)
+    assert vctrl == pytest.approx(0.8 + 1e5 * when, abs=1e-9)
+    assert vc1 == pytest.approx(2 * vctrl, abs=1e-9)
 
 
-def test_start_state_refuses_garbled_input():
+def test_step_start_refuses_garbled_input():
+    errors = np.full(T_REF.size, 0.1e-9)
     with pytest.raises(ValueError):
-        loop.start_state([50e-9, 58e-9], [0.1e-9], TIME, RAMP)
+        loop.step_start(T_REF, errors[:-1], STEP_TIME, TIME, RAMP, RAMP)
     with pytest.raises(ValueError):
-        loop.start_state([150e-9], [0.1e-9], TIME, RAMP)
+        loop.step_start(T_REF[:2], errors[:2], STEP_TIME, TIME, RAMP, RAMP)
+    with pytest.raises(ValueError):
+        loop.step_start(T_REF[:3], errors[:3], STEP_TIME, TIME, RAMP, RAMP)
+    broken = errors.copy()
+    broken[2] = np.nan
+    with pytest.raises(ValueError):
+        loop.step_start(T_REF, broken, STEP_TIME, TIME, RAMP, RAMP)
+    with pytest.raises(ValueError):
+        loop.step_start(T_REF, errors, STEP_TIME, TIME[:1000], RAMP[:1000], RAMP[:1000])
 
 
-def test_model_run_steps_on_the_same_edge():
-    params = model.LoopParameters(kvco_hz_v=-110e6, icp_a=400e-6, r1_ohm=14e3, c1_f=16e-12, c2_f=1.9e-12, v0=0.85)
-    first = 29
-    response = loop.model_run(params, first, 0.6e-9, 0.85)
-    assert response.time_s.size == loop.LAST_CYCLE - first + 1
+def test_unwind_runs_the_quiet_filter_backwards():
+    vc1, vctrl = loop.unwind(PLAN, 0.90, 0.95, 8e-9)
+    later = model.advance(PLAN, model.State(vc1, vctrl, 0.0), 0.0, 8e-9)
+    assert (later.vc1, later.vctrl) == pytest.approx((0.90, 0.95), abs=1e-12)
+    # the charge stays and the difference was larger before
+    assert PLAN.c1_f * vc1 + PLAN.c2_f * vctrl == pytest.approx(PLAN.c1_f * 0.90 + PLAN.c2_f * 0.95, rel=1e-12)
+    assert vctrl - vc1 > 0.05
+
+
+@pytest.mark.parametrize("vctrl, vc1", [(0.95, 0.90), (0.90, 0.95)])
+def test_model_run_meets_the_read_state_at_its_first_edge(vctrl, vc1):
+    # Read at the first comparison's edge with no error, delay or overlap: the model's vctrl after it is the one read.
+    response = loop.model_run(PLAN, 0.0, vctrl, vc1, loop.PERIOD)
+    assert response.vctrl_v[0] == pytest.approx(vctrl, abs=1e-9)
+    assert response.error_s[0] == pytest.approx(0.0, abs=1e-15)
+
+
+def test_model_run_steps_on_its_second_edge():
+    response = loop.model_run(PLAN, 0.6e-9, 0.85, 0.85, 0.5 * loop.PERIOD)
+    assert response.time_s.size == loop.LAST_CYCLE - loop.STEP_CYCLE + 2
     assert response.error_s[0] == pytest.approx(0.6e-9, abs=1e-15)
-    gaps = np.diff(response.time_s)
-    assert np.argmin(gaps) + first + 1 == loop.STEP_CYCLE
-    assert response.step_time_s == pytest.approx(response.time_s[loop.STEP_CYCLE - first])
+    assert np.argmin(np.diff(response.time_s)) == 0
+    assert response.step_time_s == pytest.approx(response.time_s[1])
+
+
+def test_model_run_refuses_a_reading_outside_the_first_period():
+    for quiet in (-1e-9, 1.5 * loop.PERIOD):
+        with pytest.raises(ValueError):
+            loop.model_run(PLAN, 0.0, 0.85, 0.85, quiet)
 
 
 # CORNER PARAMETERS
@@ -221,3 +267,89 @@ def test_loop_parameters_take_the_lock_band_and_trim():
 def test_loop_parameters_refuse_a_missing_band():
     with pytest.raises(KeyError):
         loop.loop_parameters(CORNER | {"lock_band": 14})
+
+
+def test_loop_leaves_the_temperature_curves_out(monkeypatch, tmp_path):
+    asked = []
+
+    def fake(folder, details, other_temperatures=True):
+        asked.append(other_temperatures)
+        details["vctrl_lock_v"] = 0.85
+        return {"lock_band": 15}
+
+    monkeypatch.setattr(characterise, "characterise", fake)
+    monkeypatch.setattr(loop, "logic_start", lambda band, folder: (band, 9))
+    found, cpu = loop.corner_parameters(tmp_path)
+    assert asked == [False]
+    assert found == {"lock_band": 15, "trim": 9, "vctrl_lock_v": 0.85} and cpu >= 0
+
+
+def test_loop_refuses_a_logic_on_another_band(monkeypatch, tmp_path):
+    monkeypatch.setattr(characterise, "characterise", lambda folder, details, other_temperatures: {"lock_band": 15})
+    monkeypatch.setattr(loop, "logic_start", lambda band, folder: (16, 9))
+    with pytest.raises(ngspice.SimulationError):
+        loop.corner_parameters(tmp_path)
+
+
+def test_corner_figures_take_the_gain_at_the_lock_point():
+    bent = {"27.0": {"15": {"vctrl_v": [0.3, 0.9, 1.5], "freq_hz": [4.09e9, 4.0e9, 3.95e9]}}}
+    low = loop.corner_figures(CORNER | {"curves": bent}, 0.85)
+    high = loop.corner_figures(CORNER | {"curves": bent}, 1.2)
+    assert low["lock_band_kvco_mhz_v"] == pytest.approx(-150.0)
+    assert high["lock_band_kvco_mhz_v"] == pytest.approx(-50e6 / 0.6 / 1e6)
+    assert (low["lock_band"], low["r1_kohm"], low["c1_pf"], low["c2_pf"]) == pytest.approx((15, 12, 20, 1.2))
+    assert (low["overlap_ps"], low["divider_delay_ps"]) == pytest.approx((450, 550))
+
+
+# MODEL BENCH
+
+UNLOCKED = {"cold_lock_us": 100.0, "cold_locked": 0, "relock_us": 10.0, "relocked": 0}
+
+
+@pytest.fixture
+def model_corner(monkeypatch, tmp_path):
+    """A corner whose characterisation and model runs are replaced; the list holds each characterisation's flag."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    asked = []
+
+    def fake(folder, details, other_temperatures=True):
+        asked.append(other_temperatures)
+        details["vctrl_lock_v"] = 0.85
+        return {key: value for key, value in CORNER.items() if key not in ("trim", "vctrl_lock_v")}
+
+    monkeypatch.setattr(characterise, "characterise", fake)
+    return asked
+
+
+def test_model_entry_prints_an_unlocked_loop_and_the_corner(model_corner, monkeypatch, capsys, tmp_path):
+    given = []
+    monkeypatch.setattr(model_runs, "run", lambda params, folder: given.append((params, folder)) or UNLOCKED)
+    loop.main(["--model"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert model_corner == [True]
+    assert given[0][0]["lock_band"] == 15 and "trim" not in given[0][0]
+    assert Path(given[0][1]).parent == tmp_path
+    assert (printed["cold_locked"], printed["cold_lock_us"], printed["lock_band"]) == ("0", "100", "15")
+    assert float(printed["lock_band_kvco_mhz_v"]) == pytest.approx(-116.667, abs=1e-3)
+    assert float(printed["c1_pf"]) == pytest.approx(20) and float(printed["c2_pf"]) == pytest.approx(1.2)
+    assert json.loads((tmp_path / "tt.json").read_text())["r1_ohm"] == 12e3
+
+
+def test_model_entry_stops_when_the_model_cannot_run(model_corner, monkeypatch, capsys):
+    def broken(params, folder):
+        raise ngspice.SimulationError("1 of 3 cocotb cases failed")
+
+    monkeypatch.setattr(model_runs, "run", broken)
+    with pytest.raises(ngspice.SimulationError):
+        loop.main(["--model"])
+    assert capsys.readouterr().out == ""
+
+
+def test_model_entry_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        loop.main(["--model"])

@@ -289,7 +289,26 @@ def test_start_with_delay_and_overlap_lands_where_asked():
     assert run.error_s[0] == pytest.approx(-0.2e-9, abs=1e-15)
 
 
-@pytest.mark.parametrize("start", [{"start_error_s": 4e-9}, {"start_error_s": math.nan}, {"start_vctrl_v": math.inf}])
+@pytest.mark.parametrize("vctrl, vc1", [(1.0, 0.9), (0.9, 1.0)])
+def test_run_starts_from_the_given_c1_voltage(vctrl, vc1):
+    run = step_response(PLAN, step_s=0.0, cycles=2, start_vctrl_v=vctrl, start_vc1_v=vc1)
+    # Quiet over the first period: the charge stays and the difference decays with R1 C1 C2 / (C1 + C2).
+    c1, c2 = PLAN.c1_f, PLAN.c2_f
+    pole = PLAN.r1_ohm * c1 * c2 / (c1 + c2)
+    expected = (c1 * vc1 + c2 * vctrl + c1 * (vctrl - vc1) * math.exp(-PLAN.period_s / pole)) / (c1 + c2)
+    assert run.error_s[0] == pytest.approx(0.0, abs=1e-15)
+    assert run.vctrl_v[0] == pytest.approx(expected, abs=1e-9)
+    assert abs(run.vctrl_v[0] - vctrl) > 0.03
+
+
+def test_c1_voltage_defaults_to_vctrl():
+    settled = step_response(PLAN, cycles=60, start_vctrl_v=0.95)
+    given = step_response(PLAN, cycles=60, start_vctrl_v=0.95, start_vc1_v=0.95)
+    assert np.array_equal(settled.error_s, given.error_s)
+
+
+@pytest.mark.parametrize("start", [{"start_error_s": 4e-9}, {"start_error_s": math.nan}, {"start_vctrl_v": math.inf},
+                                   {"start_vc1_v": math.nan}])
 def test_bad_start_raises(start):
     with pytest.raises(ValueError):
         step_response(PLAN, **start)

@@ -79,19 +79,22 @@ module loop_host #(
     endtask
 
     // SEQUENCE
-    // en rises with the CONTROL write, which the en synchroniser's two logic clock edges outrun.
-    // The reset is assigned at time 0, not declared with its value, so that the flip-flops see its edge.
+    // en is high from reset, so the logic leaves OFF on the first logic clock edge that its reset and en
+    // synchronisers allow (reference edge 10). The BAND and CONTROL writes land on the two logic clock
+    // edges before it. The reset is assigned at time 0, not declared with its value, so that the
+    // flip-flops see its edge.
     initial begin
-        {rst_n, en, reg_we, reg_addr, reg_wdata} = '0;
-        #(RESET_NS) rst_n = 1'b1;
-        @(negedge ref_clk);
-        write(BAND_ADDR, 8'(BAND));
+        {rst_n, reg_we, reg_addr, reg_wdata} = '0;
         en = 1'b1;
+        #(RESET_NS) rst_n = 1'b1;
+        write(BAND_ADDR, 8'(BAND));
         write(CONTROL_ADDR, CONTROL_DIRECT);
         @(posedge osc_en);
         #0.1;
         if (band !== 5'(BAND))
             $display("error: loop_host: band %0d in use, not %0d", band, BAND);
+        if (preset || !arm)
+            $display("error: loop_host: the logic started a band search, not register mode");
         $display("loop_host: register mode at %0.3f ns, band %0d, trim %0d", $realtime, band, trim);
     end
 
