@@ -40,6 +40,8 @@ Detector, pump, filter and bias
 - **Pump switch drops understated.** The switch comments claimed 50 mV, but the drop was 0.3 V on the PMOS and 0.155 V on the NMOS at 400 uA. The PMOS switch passing mid-rail runs near its threshold, so widening helps little. The comments now give the measured drops, and the switches were doubled.
 - **Hold set only at the next feedback edge.** dn pumped for up to a whole period before the first-cut hold set, about 190 mV of vctrl. The hold is now the AND of arm, dn, not-up and the lock window's delayed error through one delay cell, so it sets 0.4 to 0.74 ns after dn rises alone. A 1 ns threshold would have moved vctrl beyond 25 mV at ss with the larger pump.
 - **Hold shift read from the stop instant.** Each comparison puts a 30 to 40 mV pulse on the small C2 for about 1.5 ns. Read from the moment of the stop, a stop just after an edge showed 24 to 38 mV that leaves no net charge. The deck now reads the shift from the locked level before the last reference edge.
+- **Pump lost charge at the bottom of its range at 12 times the DAC.** With the old replica buffer the dump node sat 0.13 V above vctrl at 0.4 V, and a 1 ns up pulse there lost 11 % of its charge while the sink node was pulled down. The buffer's tails and pairs are doubled, which keeps 94 % at tt. A wider sink did not help, because the loss came from the sink's output resistance.
+- **Hold shift read before C2 had settled.** With a 0.9 pF C2 on vctrl, the charge of the missing edge lands on C2 and drains into C1 over about 20 ns. Read 40 ns after the stop, the deck showed 27.6 mV at ss where the settled shift is about 14 mV. The deck now reads the shift 150 ns after the stop.
 - **Late window too short.** With three buffers `late` tripped below 170 ps. A fourth buffer puts the threshold near 250 ps.
 
 Loop
@@ -60,6 +62,10 @@ Loop
 - **Restart latency depended on the release phase.** Four releases covered only part of the 2 GHz period, so the mean moved by 60 ps between two netlists. Eight releases spread over the period are taken, and the latency is read halfway between the shortest and the longest.
 - **Oscillator started from enable settles slowly.** Its amplitude overshoots and its frequency reads 5 MHz low for about 180 ns, while a kicked start settles within 0.3 MHz by 40 ns. The curves use the kick, and the divider run uses its own measured frequency.
 
+- **Static phase offset from the detector and pump.** After the pump went to 12 times its DAC with larger switches, the PFD and pump put a net 77.5 fC a cycle into vctrl at zero error (about 110 ps of skew between the up and dn switches at 708 uA), so the loop settled about 90 ps late, outside the lock definition's 50 ps. The model knew only the 0.2 % DC mismatch and its peak after the step was 28 % off.
+- **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. The step is now at edge 120, and the model starts from the transistor run's state one cycle before it.
+- **Release beyond the pump's compliance.** The first error after the release, about 1.3 ns (the logic's clock-to-output and the dividers' delay), pulls vctrl to 0.12 V on the 1 pF C2, far below the 0.32 V that the pump needs for 90 % of its current. It lengthens the release transient, which the step comparison no longer depends on.
+
 Logic and model
 ---------------
 
@@ -72,4 +78,6 @@ Logic and model
 - **A reference step moved an edge already in use.** The logic bench changed the reference while the loop driver held the end of the current slot, and the plant refused the step. Steps and stops are now applied two slots ahead.
 - **Polls raced the state monitor.** Polls on the reference's falling edge raced the monitors on that same edge. Polls now come 1 ns after the falling edge.
 - **Simulator start took 8 s.** cocotb rewrote the assertions of every imported module, including scipy and matplotlib through python-control. The benches turn the rewriting off, which brings a start to about 2 s.
+- **Temperature hold.** A band chosen at one end of -40 to 125 C loses lock part-way across at every corner in bench ``model`` (from cold at 24 to 75 C, from hot at 49 to 3 C), with vctrl at a rail first. This is L1 of the review. The tracking path is the planned fix and is not built yet.
+- **Preset not settled when the first window opens.** From a discharged filter, the 1 us wait leaves vctrl 28 to 111 mV short of the preset over the corners. The first decision is far from 4.0 GHz, so no choice changed, but a longer wait or a stronger preset would remove the hazard.
 

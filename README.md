@@ -13,6 +13,7 @@ ref 125 MHz --> PFD --up/dn/hold--> CP --vctrl--+--> QVCO core + 2 coils --I--> 
                  |                                        v
                  +------ fb 125 MHz ---- div16_tspc <-- div2_cml (dummy input on Q)
 bias: beta multiplier --> every reference current
+logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], preset, clear, restart, arm; ref, fb, late --> logic
 ```
 
 | Block | File | What it is |
@@ -26,8 +27,105 @@ bias: beta multiplier --> every reference current
 | cp | circuits/cp.sp | Current-steering pump with replica buffer, 4-bit trim, hold and preset |
 | lpf | circuits/lpf.sp | Passive second-order filter of res_high_po and cap_mim_m3_1 |
 | bias | circuits/bias.sp | Beta multiplier with start-up and enable |
+| logic | rtl/*.sv | Sequencer, band search, band counter and watchdog on the feedback clock, lock detection, registers and trim table |
 
-The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp) and the whole loop (built by benches/loop.py), are include files and decks, never cells. Sign of the loop: the oscillator's frequency falls as vctrl rises, so `up` sinks current from vctrl.
+The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp) and the IP's top (circuits/laitra.sp), are include files, never cells. Sign of the loop: the oscillator's frequency falls as vctrl rises, so `up` sinks current from vctrl.
+
+## Top netlist
+
+circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the estimated wire loads between the dividers. It instantiates the cells and defines none of them, so a deck includes it after the cells, circuits/models/coil.sp and circuits/qvco.sp. The logic is outside it and drives the control pins, which are CMOS levels from vss to vdd. The serializer's clock loads are outside it too.
+
+    xpll en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 preset clear restart arm fb late ref
+    + iout ibout qout qbout vctrl vdd vss laitra
+
+| Port | Dir | From or to the logic | Meaning |
+|---|---|---|---|
+| en | in | osc_en | enables the bias and so the oscillator, dividers and buffers |
+| band4 to band0 | in | band[4:0] | bank code, a higher code giving a lower frequency |
+| trim3 to trim0 | in | trim[3:0] | pump current trim |
+| preset | in | preset | holds the pump and pulls vctrl to mid-rail |
+| clear | in | clear | holds both PFD flip-flops and `late` in reset |
+| restart | in | restart | holds div16_tspc in restart, its first edge one reference period and the dividers' delay after the release |
+| arm | in | arm | arms the PFD's hold on a missing reference edge |
+| fb | out | fb_clk | 125 MHz feedback from div16_tspc |
+| late | out | late | lock-window flag, latched once a comparison |
+| ref | in | ref_clk | 125 MHz reference, shared by the PFD and the logic |
+| iout, ibout | out | | I clock and its complement, CMOS, each to be loaded by the serializer |
+| qout, qbout | out | | Q clock and its complement, Q lagging I by 90 degrees |
+| vctrl | out | | control voltage, for observation only, since any load on it adds to the filter's C2 |
+| vdd, vss | supply | | 1.8 V and ground |
+
+## Logic
+
+The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (931 cells, 184 flip-flops), and `make rtl` compiles it in Icarus and lints it with Verilator.
+
+After `en`, the logic enables the bias and the oscillator, presets vctrl to mid-rail with the pump held, and waits 1 us. The band search then sets one bit at a time from the MSB, skips 8 feedback cycles, counts feedback edges over 256 reference cycles and keeps the bit when the count is above 256. It stores the counts of c, the highest code still too fast, and of c + 1, and chooses the one nearer 256 (c + 1 on a tie). When c is 0, code 0 is counted in a sixth window. The pump is then released with the PFD cleared and the divide-by-16 in restart, both released on the next logic clock edge. Lock is declared after 64 consecutive reference cycles with `late` clear, and `arm` is then set.
+
+| Event | Response |
+|---|---|
+| 16 consecutive late cycles in lock | relock with the code kept; a relock not locked within 5 us starts a new search |
+| 8 feedback edges with no reference edge | `ref_lost` set (sticky), `lock` cleared at once from the feedback domain; on the reference's return, relock with the code kept after a lock, or a new search during one |
+| a window cut by a reference loss | the window returns void and the search restarts from code 16 |
+| no window done within 3 us (no feedback clock) | `cal_fail`, and the logic stops in FAIL until disabled |
+| code 0 counting below 255, or code 31 above 257 | `cal_fail`, and the logic still tries to lock on that code |
+| `en` or CONTROL.enable low | every state returns to OFF |
+
+In register mode (CONTROL.direct) the logic skips the wait, the preset and the search: it takes the band from BAND, the trim from the table and the DAC code from DAC, sets `arm`, holds restart and clear for 8 logic cycles while the oscillator starts, and then releases them as above. Bench `loop` starts the logic this way.
+
+| Port | Dir | Width | After reset | Meaning |
+|---|---|---|---|---|
+| rst_n | in | 1 | | asynchronous reset, active low |
+| en | in | 1 | | enable pin; the logic runs while `en` and CONTROL.enable are both 1 |
+| ref_clk | in | 1 | | 125 MHz reference |
+| fb_clk | in | 1 | | feedback from the divider, clock of the band counter and the watchdog |
+| late | in | 1 | | PFD lock-window flag, sampled on every reference rising edge |
+| reg_addr | in | 4 | | register address |
+| reg_wdata | in | 8 | | write data |
+| reg_we | in | 1 | | write enable, sampled on the logic clock's rising edge |
+| reg_rdata | out | 8 | register at reg_addr | combinational read |
+| osc_en | out | 1 | 0 | bias and oscillator enable |
+| band | out | 5 | 0, then BAND | band code in use |
+| trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2] |
+| dac | out | 6 | 32 | tracking DAC code, from the DAC register |
+| preset | out | 1 | 0 | pump held and vctrl preset to mid-rail |
+| clear | out | 1 | 1 | PFD flip-flops held in reset |
+| restart | out | 1 | 1 | divide-by-16 held in restart |
+| arm | out | 1 | 0 | arms the PFD's missing-reference hold |
+| lock | out | 1 | 0 | locked |
+| cal_fail | out | 1 | 0 | band search failed |
+| ref_lost | out | 1 | 0 | sticky, 8 feedback edges with no reference edge |
+
+A register write needs `reg_addr`, `reg_wdata` and `reg_we` steady across one logic clock rising edge.
+
+| Address | Name | Bits | Reset |
+|---|---|---|---|
+| 0x0 | CONTROL | [0] enable, [1] direct (register mode), [2] band_override (search skipped, BAND used), [7] write 1 to clear `ref_lost` (reads 0) | 0x01 |
+| 0x1 | BAND | [4:0] band for band_override and register mode | 0x10 |
+| 0x2 | DAC | [5:0] tracking DAC code | 0x20 |
+| 0x3 | reserved | reads 0 | |
+| 0x4 to 0x7 | TRIM0 to TRIM3 | TRIMk [3:0] is the trim of group 2k and [7:4] of group 2k + 1, where the group is band[4:2] | see below |
+| 0x8 | STATUS | [3:0] state, [4] lock as the sequencer holds it, [5] cal_fail, [6] ref_lost, [7] tracking DAC at an end (0 until tracking exists) | |
+| 0x9 | BAND_NOW | [4:0] band in use | |
+| 0xA | TRIM_NOW | [3:0] trim in use | |
+| 0xB | DAC_NOW | [5:0] DAC code in use | |
+| 0xC | COUNT_LO | [7:0] count of the last window | |
+| 0xD | COUNT_HI | [1:0] count bits 9:8, [7] the last window was void | |
+| 0xE, 0xF | reserved | read 0 | |
+
+| STATUS[3:0] | State | | STATUS[3:0] | State |
+|---|---|---|---|---|
+| 0 | OFF | | 5 | RELEASE |
+| 1 | WAIT | | 6 | ACQUIRE |
+| 2 | SKIP | | 7 | LOCKED |
+| 3 | COUNT | | 8 | DIRECT (register mode start) |
+| 4 | DECIDE | | 9 | FAIL |
+
+The trim table's reset value holds the loop's bandwidth near 3.0 MHz at every corner. The band that the search picks tells the corner (about 9 at ss, 15 at tt and 20 at ff), so each corner's trim sits in the group of its own band and the groups between take values between them. The table was set from the measured Kvco, pump current and filter of each corner with the sampled model.
+
+| Group (band[4:2]) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Bands | 0-3 | 4-7 | 8-11 | 12-15 | 16-19 | 20-23 | 24-27 | 28-31 |
+| Trim | 4 | 4 | 4 | 9 | 11 | 13 | 13 | 13 |
 
 ## Results
 
