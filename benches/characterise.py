@@ -22,7 +22,9 @@ TRIMS = 16
 END_CODES = (0, 31)
 
 # PFD run
-PFD_SETTLE = 4               # zero error, the last three give the overlap
+PFD_SETTLE = 4               # zero error, the last three give the overlap and the charge
+CHARGE_TRIMS = (loop.TRIM, 0, TRIMS - 1)  # the first in the main run, the others in short reruns
+CHARGE_CYCLES = 3
 LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
 SWEEP_SPACING = 2.5e-9
 CLOCK_HIGH = 1e-9
@@ -111,6 +113,38 @@ def reset_overlap(time, up, dn, level, start, stop):
     if np.any(overlap <= 0):
         raise ValueError("up and dn do not overlap in every cycle")
     return float(overlap.mean())
+
+
+def cycle_charge(time, current, start, period, cycles):
+    """Mean charge per period into vctrl over CYCLES whole periods from START, from the source's current.
+
+    The current is positive into the node, so the charge is positive in the dn direction. The trapezoid rule
+    runs on the simulator's own time points.
+    """
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.ndim != 1 or current.shape != time.shape or time.size < 2:
+        raise ValueError("one current reading is needed for each time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the current and its time points must be finite, the time rising")
+    stop = start + cycles * period
+    if not (period > 0 and cycles >= 1 and time[0] <= start and stop <= time[-1]):
+        raise ValueError("the charge window must lie within the waveform")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    i = np.interp(t, time, current)
+    return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / cycles)
+
+
+def charge_by_trim(trims, charges):
+    """Charge at every trim code, linear between the measured trims, which must include both ends."""
+    trims, charges = np.asarray(trims, float), np.asarray(charges, float)
+    if trims.ndim != 1 or charges.shape != trims.shape or not np.all(np.isfinite(charges)):
+        raise ValueError("one finite charge is needed for each measured trim")
+    order = np.argsort(trims)
+    trims, charges = trims[order], charges[order]
+    if np.any(np.diff(trims) <= 0) or trims[0] != 0 or trims[-1] != TRIMS - 1:
+        raise ValueError(f"the measured trims must differ and span 0 to {TRIMS - 1}")
+    return [float(value) for value in np.interp(np.arange(TRIMS), trims, charges)]
 
 
 def late_window(errors, late):
@@ -350,10 +384,16 @@ def clock_pwl(rising, high, vdd):
 
 
 def pfd_figures(v_lock, vdd, folder):
-    """(overlap, late window leading, late window lagging, hold delay) of the PFD driving the pump."""
+    """(overlap, late window leading, late window lagging, hold delay, {trim: charge at zero error}).
+
+    The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
+    leakage included. The other trims rerun the zero-error cycles only.
+    """
     reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
     stop = feedback[-1] + PERIOD / 2
-    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", loop.TRIM, 4, vdd),
+    first = reference[PFD_SETTLE - CHARGE_CYCLES]
+    window = first - PERIOD / 4
+    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
                       f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
                       f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
                       f"varmsrc armsrc vss {loop.level_pwl(arm_at, 0, vdd)}", f"rarm armsrc arm {SOURCE_OHMS}",
@@ -362,17 +402,26 @@ def pfd_figures(v_lock, vdd, folder):
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
     control = list(loop.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
-                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold)"]
+                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold) i(vctrl)", "destroy all"]
+    for trim in CHARGE_TRIMS[1:]:
+        control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
+        control += [f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {PFD_STEP:g}",
+                    f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
     ngspice.run("pfd", body, control, folder)
-    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold"])
-    t, up, dn, late, hold = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"], table["hold"])
+    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold", "i"])
+    t, up, dn, late, hold, current = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"],
+                                                          table["hold"], table["i"])
 
     level = vdd / 2
-    overlap = reset_overlap(t, up, dn, level, reference[1] - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
+    overlap = reset_overlap(t, up, dn, level, first - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
     flags = np.interp(samples, t, late) > level
     leading, lagging = late_window(errors, flags.astype(int))
     delay = hold_delay(t, up, dn, hold, level, hold_start)
-    return overlap, leading, lagging, delay
+    charges = {CHARGE_TRIMS[0]: cycle_charge(t, current, window, PERIOD, CHARGE_CYCLES)}
+    for trim in CHARGE_TRIMS[1:]:
+        table = ngspice.read_wrdata(Path(folder) / f"pfd_trim{trim}.txt", ["i"])
+        charges[trim] = cycle_charge(*waves.rising_samples(table["time"], table["i"]), window, PERIOD, CHARGE_CYCLES)
+    return overlap, leading, lagging, delay, charges
 
 
 # DIVIDERS AND START-UP
@@ -440,14 +489,19 @@ def characterise(folder, details=None, other_temperatures=True):
     v_lock = vctrl_at(levels, curves[corner_temp][band])
     i_up, i_dn = pump_currents(v_lock, vdd, folder)
     r1, c1, c2 = loop.filter_values(v_lock, vdd, band, folder)
-    overlap, leading, lagging, hold = pfd_figures(v_lock, vdd, folder)
+    overlap, leading, lagging, hold, charges = pfd_figures(v_lock, vdd, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
     preset_v, preset_ohm = preset_source(vdd, folder)
     latency = random_phase_latency(latencies, 2 / frequency)
 
+    # The model already gives the DC mismatch over the overlap, so only the rest is kept.
+    trims = sorted(charges)
+    extra = [charges[trim] - (i_dn[trim] - i_up[trim]) * overlap for trim in trims]
+
     if details is not None:
         details |= {"vctrl_lock_v": v_lock, "late_window_leading_s": leading, "late_window_lagging_s": lagging,
-                    "restart_latencies_s": [float(value) for value in latencies], "divider_test_hz": frequency}
+                    "restart_latencies_s": [float(value) for value in latencies], "divider_test_hz": frequency,
+                    "zero_error_charge_measured_c": {str(trim): charges[trim] for trim in trims}}
     return {
         "corner": corner["name"], "vdd": vdd, "temp_c": corner_temp,
         "lock_band": band,
@@ -460,6 +514,7 @@ def characterise(folder, details=None, other_temperatures=True):
         "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
         # The narrower side is the one the lock detector meets first.
         "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
+        "zero_error_charge_c": charge_by_trim(trims, extra),
         "divider_delay_s": latency - N_DIVIDE / frequency, "restart_latency_s": latency,
         "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
         "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
@@ -495,6 +550,7 @@ def main(argv=None):
         "icp_up_trim8_ua": 1e6 * found["icp_up_a"][8], "icp_dn_trim8_ua": 1e6 * found["icp_dn_a"][8],
         "r1_kohm": found["r1_ohm"] / 1e3, "c1_pf": found["c1_f"] * 1e12, "c2_pf": found["c2_f"] * 1e12,
         "overlap_ps": found["overlap_s"] * 1e12, "late_window_ps": found["late_window_s"] * 1e12,
+        "zero_error_charge_trim8_fc": found["zero_error_charge_c"][8] * 1e15,
         "hold_delay_ns": found["hold_delay_s"] * 1e9, "restart_latency_ns": found["restart_latency_s"] * 1e9,
         "divider_delay_ps": found["divider_delay_s"] * 1e12, "preset_v": found["preset_v"],
         "preset_kohm": found["preset_ohm"] / 1e3, "startup_ns": found["startup_s"] * 1e9, "cpu_s": cpu,

@@ -281,10 +281,12 @@ def loop_parameters(found):
     """Sampled-model parameters from the corner's parameters, at the logic's trim and on the lock band's curve."""
     curve = found["curves"][f"{float(found['temp_c']):.1f}"][str(found["lock_band"])]
     i_up, i_dn = found["icp_up_a"][found["trim"]], found["icp_dn_a"][found["trim"]]
+    # Older corner files have no charge table and are taken as free of it.
+    charge = found.get("zero_error_charge_c", [0.0] * len(found["icp_up_a"]))[found["trim"]]
     return model.LoopParameters(icp_a=i_up, mismatch=i_dn / i_up - 1, r1_ohm=found["r1_ohm"], c1_f=found["c1_f"],
                                 c2_f=found["c2_f"], curve=model.Curve(curve["vctrl_v"], curve["freq_hz"]),
                                 v0=found["vctrl_lock_v"], overlap_s=found["overlap_s"],
-                                divider_delay_s=found["divider_delay_s"])
+                                divider_delay_s=found["divider_delay_s"], zero_error_charge_c=charge)
 
 
 # WHOLE LOOP
@@ -448,7 +450,7 @@ def main(argv=None):
                    "pump_mismatch_pct": 100 * params.mismatch, "r1_kohm": params.r1_ohm / 1e3,
                    "c1_pf": params.c1_f * 1e12, "c2_pf": params.c2_f * 1e12,
                    "overlap_ps": params.overlap_s * 1e12, "divider_delay_ps": params.divider_delay_s * 1e12,
-                   "characterise_cpu_s": cpu}
+                   "zero_error_charge_fc": params.zero_error_charge_c * 1e15, "characterise_cpu_s": cpu}
 
     # MODEL MARGINS
     try:

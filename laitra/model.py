@@ -78,6 +78,7 @@ class LoopParameters:
     overlap_s: float = 0.0  # up and dn both on after each comparison
     mismatch: float = 0.0  # dn current over up current, less one
     divider_delay_s: float = 0.0
+    zero_error_charge_c: float = 0.0  # into vctrl at every comparison, positive in dn's direction
 
     def __post_init__(self):
         if self.curve is not None and not isinstance(self.curve, Curve):
@@ -221,7 +222,8 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
     The run starts quiet, with vctrl at START_VCTRL_V (v0 when not given) and C1 at START_VC1_V (settled
     at vctrl when not given), and the divider placed so that the first feedback edge comes START_ERROR_S
     after the first reference edge. A positive step makes the reference lead, so the error jumps positive
-    and `up` sinks icp from vctrl.
+    and `up` sinks icp from vctrl. The detector and pump's own charge at zero error is put on C2 as a
+    step at the end of each comparison's overlap.
     """
     period = params.period_s
     i_up = params.icp_a
@@ -275,10 +277,11 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
         state = advance(params, state, i_dn - i_up, params.overlap_s)
         now = later + params.overlap_s
         error = t_fb - t_ref
+        vctrl = state.vctrl + params.zero_error_charge_c / params.c2_f
         times.append(t_ref)
         errors.append(error)
-        vctrls.append(state.vctrl)
-        state = State(state.vc1, state.vctrl, state.phase - target)
+        vctrls.append(vctrl)
+        state = State(state.vc1, vctrl, state.phase - target)
         if abs(error) >= period / 2:
             slipped = True
             break
@@ -290,16 +293,18 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
 def _charges(params):
     """Small-signal pump charge per second of error, as (current, delay after the feedback edge) pairs.
 
-    With overlap the loop settles at a static error of the mismatch's sign. When dn is the larger
-    current the error is positive, and a later feedback edge moves dn's charge with the edge and the
-    rest (up less dn) to the end of the overlap. When up is larger the error is negative and dn's
+    The loop settles at a static error of the sign of the charge that a comparison at zero error
+    leaves, the mismatch over the overlap and the detector's own charge. When that charge raises
+    vctrl the error is positive, and a later feedback edge moves dn's charge with the edge and the
+    rest (up less dn) to the end of the overlap. When it lowers vctrl the error is negative and dn's
     charge moves with the edge alone. With no static error the two currents share the gain.
     """
     i_up = params.icp_a
     i_dn = params.icp_a * (1 + params.mismatch)
-    if params.overlap_s > 0 and params.mismatch > 0:
+    static = (i_dn - i_up) * params.overlap_s + params.zero_error_charge_c
+    if static > 0:
         return [(i_dn, 0.0), (i_up - i_dn, params.overlap_s)]
-    if params.overlap_s > 0 and params.mismatch < 0:
+    if static < 0:
         return [(i_dn, 0.0)]
     return [((i_up + i_dn) / 2, 0.0)]
 

@@ -44,6 +44,19 @@ def _currents(data, key):
     return tuple(values.tolist())
 
 
+def _charges(data, key):
+    # Corners characterised before the charge was measured carry no key and are taken as free of it.
+    if key not in data:
+        return (0.0,) * TRIMS
+    try:
+        values = np.asarray(data[key], float)
+    except (TypeError, ValueError):
+        values = np.array([])
+    if values.shape != (TRIMS,) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{key} needs {TRIMS} finite charges, one a trim code")
+    return tuple(values.tolist())
+
+
 @dataclass(frozen=True)
 class LinearOscillator:
     """Oscillator with no measured curves: f = lock_hz - step_hz (code - lock_band) + kvco_hz_v (v - vdd/2),
@@ -88,6 +101,7 @@ class PlantParameters:
     preset_ohm: float
     startup_s: float
     source: str = ""
+    zero_error_charge_c: tuple = (0.0,) * TRIMS  # by trim, into vctrl at each comparison
 
     @classmethod
     def from_json(cls, path):
@@ -154,7 +168,8 @@ class PlantParameters:
             divider_delay_s=_number(data, "divider_delay_s", 0.0),
             restart_latency_s=_number(data, "restart_latency_s", DIVIDE / TARGET_HZ),
             preset_v=_number(data, "preset_v", 0.0), preset_ohm=_number(data, "preset_ohm", 0.0, strict=True),
-            startup_s=_number(data, "startup_s", 0.0), source=str(data.get("source", "")))
+            startup_s=_number(data, "startup_s", 0.0), source=str(data.get("source", "")),
+            zero_error_charge_c=_charges(data, "zero_error_charge_c"))
         if params.preset_v > vdd:
             raise ValueError("preset_v lies above vdd")
         for band in (0, lock_band, CODES - 1):
@@ -228,7 +243,8 @@ class PlantParameters:
         up, dn = self.icp_up_a[trim], self.icp_dn_a[trim]
         return model.LoopParameters(curve=curve, icp_a=up, mismatch=dn / up - 1, r1_ohm=self.r1_ohm,
                                     c1_f=self.c1_f, c2_f=self.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
-                                    v0=v_lock, overlap_s=self.overlap_s, divider_delay_s=self.divider_delay_s)
+                                    v0=v_lock, overlap_s=self.overlap_s, divider_delay_s=self.divider_delay_s,
+                                    zero_error_charge_c=self.zero_error_charge_c[trim])
 
 
 # CONTROLS
@@ -284,7 +300,8 @@ class Plant:
 
     The PFD is tri-state: up is set by a reference edge, dn by a feedback edge, and both reset one
     overlap after the later of the two. At that reset `late` takes |t_fb - t_ref| > late_window_s.
-    While armed, dn alone for hold_delay_s sets the hold, which stops the pump until the next
+    Each reset also puts the detector's own charge at zero error (zero_error_charge_c at the trim)
+    onto C2, unless preset holds the pump. While armed, dn alone for hold_delay_s sets the hold, which stops the pump until the next
     reference edge or until arm falls. Preset holds the pump and pulls vctrl through preset_ohm to
     preset_v. Clear holds the PFD in reset and clears `late`. vctrl is clamped to the rails.
     """
@@ -427,6 +444,9 @@ class Plant:
 
     def _reset(self, changes):
         self.comparisons.append((self.up_at, self.dn_at))
+        if not self.controls.preset:
+            charge = self.params.zero_error_charge_c[self.controls.trim]
+            self.vctrl = min(max(self.vctrl + charge / self.params.c2_f, 0.0), self.params.vdd)
         late = abs(self.dn_at - self.up_at) > self.params.late_window_s
         self.up_at = self.dn_at = self.reset_at = None
         if late != self.late:

@@ -203,6 +203,55 @@ def test_pfd_schedule_sweeps_both_signs_and_leaves_references_out():
     assert not np.any(np.abs(reference - (hold_start + characterise.PERIOD / 4)) < 1e-12)
 
 
+def charge_pulses(charge_up, charge_dn, cycles=4, period=8e-9):
+    """Source current of a pump whose up and dn pulses each period carry the given charges, with 2 uA idle."""
+    current = np.full(TIME.size, 2e-6)
+    for cycle in range(cycles):
+        start = 1e-9 + cycle * period
+        current[(TIME >= start) & (TIME < start + 0.5e-9)] -= charge_up / 0.5e-9
+        current[(TIME >= start + 0.2e-9) & (TIME < start + 0.6e-9)] += charge_dn / 0.4e-9
+    return current
+
+
+def test_cycle_charge_is_signed_towards_dn():
+    current = charge_pulses(200e-15, 280e-15)
+    found = characterise.cycle_charge(TIME, current, 0.5e-9, 8e-9, 3)
+    assert found == pytest.approx(80e-15 + 2e-6 * 8e-9, rel=1e-3)
+    current = charge_pulses(280e-15, 200e-15)
+    found = characterise.cycle_charge(TIME, current, 0.5e-9, 8e-9, 3)
+    assert found == pytest.approx(-80e-15 + 2e-6 * 8e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, cycles", [(-1e-9, 3), (20e-9, 3), (0.5e-9, 0)])
+def test_cycle_charge_refuses_a_window_off_the_waveform(start, cycles):
+    with pytest.raises(ValueError):
+        characterise.cycle_charge(TIME, charge_pulses(1e-15, 1e-15), start, 8e-9, cycles)
+
+
+def test_cycle_charge_refuses_garbled_current():
+    current = charge_pulses(1e-15, 1e-15)
+    current[5000] = np.nan
+    with pytest.raises(ValueError):
+        characterise.cycle_charge(TIME, current, 0.5e-9, 8e-9, 3)
+    with pytest.raises(ValueError):
+        characterise.cycle_charge(TIME, current[:-1], 0.5e-9, 8e-9, 3)
+
+
+def test_charge_by_trim_is_linear_between_the_measured_trims():
+    found = characterise.charge_by_trim([8, 0, 15], [80e-15, 40e-15, 30e-15])
+    assert len(found) == 16
+    assert found[0] == 40e-15 and found[8] == 80e-15 and found[15] == 30e-15
+    assert found[4] == pytest.approx(60e-15)
+    assert found[12] == pytest.approx(80e-15 - 4 / 7 * 50e-15)
+
+
+@pytest.mark.parametrize("trims, charges", [([0, 8], [1e-15, 2e-15]), ([0, 8, 8, 15], [1e-15] * 4),
+                                            ([0, 8, 15], [1e-15, np.nan, 1e-15]), ([0, 15], [1e-15])])
+def test_charge_by_trim_refuses_gaps_and_garbled_charges(trims, charges):
+    with pytest.raises(ValueError):
+        characterise.charge_by_trim(trims, charges)
+
+
 # DIVIDERS
 
 def test_restart_latencies_to_the_next_feedback_edge():
@@ -302,7 +351,8 @@ def blocks(monkeypatch):
     monkeypatch.setattr(characterise, "oscillator_frequencies", frequencies)
     monkeypatch.setattr(characterise, "pump_currents", lambda *args: ([450e-6] * 16, [451e-6] * 16))
     monkeypatch.setattr(characterise.loop, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
-    monkeypatch.setattr(characterise, "pfd_figures", lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9))
+    charges = {8: 60e-15, 0: 20e-15, 15: -10e-15}
+    monkeypatch.setattr(characterise, "pfd_figures", lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9, charges))
     monkeypatch.setattr(characterise, "divider_and_startup", lambda *args: (latencies, 4e9, 50e-9))
     monkeypatch.setattr(characterise, "preset_source", lambda *args: (0.9, 11e3))
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
@@ -316,6 +366,15 @@ def test_characterise_measures_both_ends_of_the_temperature_range(blocks, tmp_pa
     assert "band_temperatures" in blocks
     cold, hot = (found["curves"][key][str(found["lock_band"])]["freq_hz"] for key in ("-40.0", "125.0"))
     assert cold[3] > hot[3]
+
+
+def test_characterise_keeps_the_charge_beyond_the_mismatch(blocks, tmp_path):
+    found = characterise.characterise(tmp_path)
+    charge = found["zero_error_charge_c"]
+    # 1 uA more dn than up over the 0.5 ns overlap is 0.5 fC that the model adds itself
+    assert charge[8] == pytest.approx(59.5e-15) and charge[0] == pytest.approx(19.5e-15)
+    assert charge[15] == pytest.approx(-10.5e-15)
+    assert charge[4] == pytest.approx(39.5e-15)
 
 
 def test_characterise_can_leave_the_temperature_curves_out(blocks, tmp_path):

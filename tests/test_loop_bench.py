@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -262,6 +263,15 @@ def test_loop_parameters_take_the_lock_band_and_trim():
     assert params.gain_hz_v == pytest.approx(-70e6 / 0.6)
     assert params.free_hz == pytest.approx(4.0e9 + 0.05 * 70e6 / 0.6)
     assert (params.overlap_s, params.divider_delay_s, params.v0) == (0.45e-9, 0.55e-9, 0.85)
+
+
+def test_loop_parameters_take_the_charge_at_the_logic_trim():
+    assert loop.loop_parameters(CORNER).zero_error_charge_c == 0.0
+    charges = [1e-15 * trim for trim in range(16)]
+    params = loop.loop_parameters(CORNER | {"zero_error_charge_c": charges})
+    assert params.zero_error_charge_c == charges[CORNER["trim"]]
+    with pytest.raises(ValueError):
+        loop.loop_parameters(CORNER | {"zero_error_charge_c": [math.nan] * 16})
 
 
 def test_loop_parameters_refuse_a_missing_band():

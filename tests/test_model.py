@@ -156,6 +156,20 @@ def test_overlap_with_mismatch_leaves_a_static_offset():
     assert np.mean(run.error_s[-32:]) == pytest.approx(-0.02 * 1e-9, rel=0.01)
 
 
+@pytest.mark.parametrize("charge", [20e-15, -20e-15])
+def test_detector_charge_sets_the_static_offset(charge):
+    run = step_response(dataclasses.replace(PLAN, zero_error_charge_c=charge), cycles=600)
+    assert not run.slipped
+    # Charge raising vctrl is paid back by up, so the feedback settles late
+    assert np.mean(run.error_s[-32:]) == pytest.approx(charge / PLAN.icp_a, rel=0.01)
+
+
+def test_detector_charge_adds_to_the_mismatch_over_the_overlap():
+    params = dataclasses.replace(PLAN, overlap_s=1e-9, mismatch=-0.02, zero_error_charge_c=20e-15)
+    run = step_response(params, cycles=600)
+    assert np.mean(run.error_s[-32:]) == pytest.approx((20e-15 - 0.02 * PLAN.icp_a * 1e-9) / PLAN.icp_a, rel=0.01)
+
+
 def test_equal_currents_cancel_the_overlap():
     plain, _ = figures(PLAN)
     overlapped, _ = figures(dataclasses.replace(PLAN, overlap_s=1e-9))
@@ -186,7 +200,8 @@ def test_model_run_reads_as_locked():
 
 @pytest.mark.parametrize("change", [{"icp_a": 0.0}, {"kvco_hz_v": 0.0}, {"c1_f": -1e-12}, {"r1_ohm": math.nan},
                                     {"overlap_s": 3e-9}, {"divider_delay_s": -1e-12}, {"f_free_hz": -1.0},
-                                    {"f_free_hz": math.inf}, {"v0": math.nan}, {"mismatch": -1.0}])
+                                    {"f_free_hz": math.inf}, {"v0": math.nan}, {"mismatch": -1.0},
+                                    {"zero_error_charge_c": math.nan}, {"zero_error_charge_c": -math.inf}])
 def test_bad_parameters_raise(change):
     with pytest.raises(ValueError):
         dataclasses.replace(PLAN, **change)

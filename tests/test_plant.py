@@ -89,6 +89,22 @@ def test_step_response_agrees_with_the_model(sign, arm):
                                   abs=0.1e-12)
 
 
+@pytest.mark.parametrize("charge", [30e-15, -30e-15])
+def test_detector_charge_sets_the_static_offset(charge):
+    data = copy.deepcopy(PLAN_DATA) | {"zero_error_charge_c": [0.0] * 8 + [charge] + [0.0] * 7}
+    params = PlantParameters.from_dict(data)
+    plant = released(params)
+    run(plant, LOCKED, 900)
+    assert np.mean(plant.errors[-16:]) == pytest.approx(charge / params.icp_up_a[8], rel=0.01)
+    assert params.loop_parameters(15, 8).zero_error_charge_c == charge
+    assert params.loop_parameters(15, 7).zero_error_charge_c == 0.0
+
+
+def test_missing_charge_table_reads_as_none():
+    assert "zero_error_charge_c" not in PLAN_DATA
+    assert PLAN.zero_error_charge_c == (0.0,) * 16
+
+
 def test_first_error_after_release_matches_the_model_start():
     plant = released(vctrl=0.95)
     fb_edges, _ = run(plant, LOCKED, 300)
@@ -273,6 +289,9 @@ GARBLED = {
     "latency under 32 cycles": lambda data: data.update(restart_latency_s=7.9e-9),
     "missing window": lambda data: data.pop("late_window_s"),
     "text for a number": lambda data: data.update(c2_f="1.9p"),
+    "nan charge": lambda data: data.update(zero_error_charge_c=[0.0] * 7 + [math.nan] + [0.0] * 8),
+    "short charge table": lambda data: data.update(zero_error_charge_c=[1e-15] * 15),
+    "text for a charge table": lambda data: data.update(zero_error_charge_c="20f"),
 }
 
 
