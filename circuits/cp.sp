@@ -21,12 +21,20 @@ xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=48 ad=87 as=87 pd=648
 xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=138 ps=138 $ twelve replica units, 675 uA at trim 8
 
 * STEERING LOGIC
+* The sink's gates are driven through a nand2 or nor2 and an inverter, the source's by one wide gate. With a
+* nor2 or nand2 rising edge straight on a switch gate, up reached its switch late and dn left its switch late,
+* about 90 ps of static offset. The drivers below were sized against the pump's net charge at zero phase error
+* at every corner, so a change to any of them must be checked there again.
 xhor hold preset vss vss vdd vdd holdall sky130_fd_sc_hd__or2_1 $ hold or preset
 xhnr hold preset vss vss vdd vdd run sky130_fd_sc_hd__nor2_1 $ pump allowed
-xuon upb holdall vss vss vdd vdd upon sky130_fd_sc_hd__nor2_2 $ drives the sink switch to vctrl
-xuof up run vss vss vdd vdd upoff sky130_fd_sc_hd__nand2_2 $ drives the sink switch to the dump
-xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_2 $ drives the source switch to the dump
-xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_2 $ drives the source switch to vctrl
+xuon up run vss vss vdd vdd uonb sky130_fd_sc_hd__nand2_2 $ first stage of the sink's vctrl side, fast falling edge at turn-on
+xuonb uonb vss vss vdd vdd upon sky130_fd_sc_hd__inv_2 $ drives the sink switch to vctrl, with xuonc
+xuonc uonb vss vss vdd vdd upon sky130_fd_sc_hd__inv_1 $ third unit, inv_2 alone left dn 10 to 20 ps long
+xuof upb holdall vss vss vdd vdd uoffb sky130_fd_sc_hd__nor2_2 $ first stage of the sink's dump side
+xuofb uoffb vss vss vdd vdd upoff sky130_fd_sc_hd__clkinv_2 $ weak fall holds the dump side on through the sink's turn-on, inv_2 left up 15 to 25 ps long
+xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_4 $ drives the source switch to the dump in one stage, as xdof
+xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_4 $ drives the wide source switch to vctrl in one stage, with xdofb
+xdofb dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_1 $ fifth unit, nand2_4 alone left up 10 ps long at ss
 
 * STEERING SWITCHES
 xsu vctrl upon nsnk vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=35 ps=35 $ about 0.1 V drop at 940 uA

@@ -1,4 +1,4 @@
-* missing-reference hold: vctrl shift with the reference stopped at eight phases, unarmed hold and clear
+* missing-reference hold: settled vctrl shift with the reference stopped at eight phases, unarmed hold and clear
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/bias.sp
@@ -14,9 +14,9 @@ rdiv idiv 0 10k
 rbufi ibufi 0 10k
 rbufq ibufq 0 10k
 
-* CLOCKS IN LOCK, REFERENCE GATED OFF FROM 26.5 NS PLUS PHASE NS UNTIL 73 NS
+* CLOCKS IN LOCK, REFERENCE GATED OFF FROM 26.5 NS PLUS PHASE NS UNTIL 190 NS
 vref refraw 0 pulse(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
-vgate gate 0 pwl(0 {vdd} {26.5n+phase*1n} {vdd} {26.55n+phase*1n} 0 73n 0 73.05n {vdd})
+vgate gate 0 pwl(0 {vdd} {26.5n+phase*1n} {vdd} {26.55n+phase*1n} 0 190n 0 190.05n {vdd})
 xgate refraw gate 0 0 vdd vdd ref sky130_fd_sc_hd__and2_1
 vfb fbraw 0 pulse(0 {vdd} 2n 50p 50p {tref/2-50p} {tref})
 xfbgate fbraw vdd 0 0 vdd vdd fb sky130_fd_sc_hd__and2_1 $ same delay as the reference gate
@@ -50,8 +50,9 @@ cvar var 0 1.1p
 set num_threads=1
 
 * ARMED, EIGHT STOP PHASES AT TRIM 8 AND AT TRIM 15
-* The shift is taken from 25.5 ns, before the last reference edge, because vctrl carries that edge's own pump
-* pulse (some 30 mV on C2) for about 1.5 ns, and that pulse leaves no net charge.
+* The shift is taken from 25.5 ns, before the last reference edge, to 150 ns after the stop, because each pump
+* pulse lands on C2 first and settles into C1 over about 20 ns. The clocks are ideal and in phase, so every stop
+* removes the same kind of edge, and the eight phases place the stop's start across one period.
 foreach trim 0 1
   set worst = 0
   set everyset = 1
@@ -60,9 +61,9 @@ foreach trim 0 1
   foreach k 0 1 2 3 4 5 6 7
     alterparam phase=$k
     reset
-    tran 10p 76n
+    tran 10p 196n
     let tstop = 26.5e-9 + $k*1e-9
-    let tend = tstop + 40e-9
+    let tend = tstop + 150e-9
     let vstart = 1e3
     let vend = -1e3
     let holdmax = 0
@@ -72,7 +73,7 @@ foreach trim 0 1
     meas tran vend find v(vctrl) at=$&tend
     meas tran holdmax max v(hold) from=$&tstop to=$&tend
     meas tran holdlock max v(hold) from=3n to=$&tstop
-    meas tran holdback max v(hold) from=75n to=76n
+    meas tran holdback max v(hold) from=195n to=196n
     let shift = 1e3*abs(vend - vstart)
     echo "trim high $trim, stop $k: shift $&shift mV, hold $&holdmax V"
     let last = $worst
