@@ -62,7 +62,10 @@ Loop
 - **Restart latency depended on the release phase.** Four releases covered only part of the 2 GHz period, so the mean moved by 60 ps between two netlists. Eight releases spread over the period are taken, and the latency is read halfway between the shortest and the longest.
 - **Oscillator started from enable settles slowly.** Its amplitude overshoots and its frequency reads 5 MHz low for about 180 ns, while a kicked start settles within 0.3 MHz by 40 ns. The curves use the kick, and the divider run uses its own measured frequency.
 
-- **Static phase offset from the detector and pump.** After the pump went to 12 times its DAC with larger switches, the PFD and pump put a net 77.5 fC a cycle into vctrl at zero error (about 110 ps of skew between the up and dn switches at 708 uA), so the loop settled about 90 ps late, outside the lock definition's 50 ps. The model knew only the 0.2 % DC mismatch and its peak after the step was 28 % off.
+- **Static phase offset from the detector and pump.** After the pump went to 12 times its DAC with larger switches, the PFD and pump put a net 77.5 fC a cycle into vctrl at zero error, so the loop settled about 90 ps late at tt and ff, outside the lock definition's 50 ps. The NOR2 and NAND2 drove the large switch gates directly on their slow rising edges: the sink's vctrl switch turned on about 320 ps after `upb`, while the source's turned off about 225 ps after `dn`, so up was shortened and dn lengthened. The sink switches now have a small gate and a kit inverter, and the source switches one wide gate, which brings the offset within 12 ps at every corner's lock point (deck ``cp_balance``).
+- **First two-stage source driver.** With an inverter after each source gate, the dump side turned off about 115 ps before the vctrl side turned on, the source's inner node rose to 1.53 V and spilled about 50 fC into vctrl (+33 ps at tt). The source switches are driven in one stage.
+- **Offset still moves with vctrl.** The balance falls by about 13 ps for 100 mV at tt and 26 ps at ss, from +49 ps at 0.5 V to -158 ps at 1.3 V at ss. The charge sits near the edges, which points at charge sharing at the switched nodes where the dump does not follow vctrl exactly. It is open; the rows hold the balance at 0.47 vdd.
+- **Model blind to the zero-error charge.** The model knew only the DC mismatch and headed for zero offset, so agree_peak missed by 25 to 48 %. The characterisation now measures the charge per comparison at trims 0, 8 and 15, and the model and the plant add it to C2 at each comparison.
 - **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. The step is now at edge 120, and the model starts from the transistor run's state one cycle before it.
 - **Release beyond the pump's compliance.** The first error after the release, about 1.3 ns (the logic's clock-to-output and the dividers' delay), pulls vctrl to 0.12 V on the 1 pF C2, far below the 0.32 V that the pump needs for 90 % of its current. It lengthens the release transient, which the step comparison no longer depends on.
 
