@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import shutil
@@ -137,7 +138,8 @@ def filter_fit(frequency, admittance):
 
     Y = s*C2 + s*C1 / (1 + s*R1*C1) + s*C3 / (1 + s*R3*C3). The last branch is the varactors' feed
     resistors in series with their capacitance, whose pole lies far above the loop's bandwidth, so C3
-    is returned as part of C2.
+    is returned as part of C2. The two series branches fit equally well either way round, so the one
+    with the longer time constant is taken as R1 and C1.
     """
     frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
     if frequency.size < 5 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
@@ -167,8 +169,19 @@ def filter_fit(frequency, admittance):
             best = found
     if np.max(np.abs(residual(best.x))) > 0.05:
         raise ngspice.SimulationError("the filter's admittance fits no R1, C1 and C2 within 5 %")
-    r1, c1, c2, _, c3 = (float(value) for value in np.exp(best.x))
+    r1, c1, c2, r3, c3 = (float(value) for value in np.exp(best.x))
+    (r1, c1), (_, c3) = zero_branch_first((r1, c1), (r3, c3))
     return r1, c1, c2 + c3
+
+
+def zero_branch_first(first, second):
+    """Two (R, C) series branches, the filter's zero (longer R*C) first and the varactor feeds second."""
+    for r, c in (first, second):
+        if not (math.isfinite(r) and math.isfinite(c) and r > 0 and c > 0):
+            raise ngspice.SimulationError(f"a filter branch of {r} ohm and {c} F is not physical")
+    if second[0] * second[1] > first[0] * first[1]:
+        return second, first
+    return first, second
 
 
 # LOGIC

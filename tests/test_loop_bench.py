@@ -363,3 +363,27 @@ def test_model_entry_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         loop.main(["--model"])
+
+
+# FILTER BRANCHES
+
+def test_zero_branch_comes_first_in_both_orders():
+    zero, feeds = (8.06e3, 28.2e-12), (2.84e3, 1.12e-12)
+    assert loop.zero_branch_first(zero, feeds) == (zero, feeds)
+    assert loop.zero_branch_first(feeds, zero) == (zero, feeds)
+
+
+def test_zero_branch_refuses_a_branch_that_is_not_physical():
+    with pytest.raises(ngspice.SimulationError):
+        loop.zero_branch_first((8e3, 28e-12), (float("nan"), 1e-12))
+    with pytest.raises(ngspice.SimulationError):
+        loop.zero_branch_first((-8e3, 28e-12), (2.8e3, 1e-12))
+
+
+def test_filter_fit_takes_the_zero_from_the_slower_branch():
+    frequency = np.logspace(4, 8, 9)
+    s = 2j * np.pi * frequency
+    r1, c1, c2, r3, c3 = 8.06e3, 28.2e-12, 1.0e-12, 2.84e3, 1.12e-12
+    admittance = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    found = loop.filter_fit(frequency, admittance)
+    assert found == pytest.approx((r1, c1, c2 + c3), rel=0.02)
