@@ -20,8 +20,8 @@ ROOT = ngspice.ROOT
 PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
-STEP_CYCLE = 120             # first reference edge moved by the step
-LAST_CYCLE = 225             # reference edges simulated in all
+STEP_CYCLE = 160             # first reference edge moved by the step
+LAST_CYCLE = 265             # reference edges simulated in all
 # The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
 # transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
 SETTLE_CYCLES = 90           # least gap from the release to the step

@@ -190,10 +190,19 @@ The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN
 - The squaring inverters' rail is fed by a x40 mirror of `itail` (about 2 mA), not x10, because x10 could not supply the inverters' switching charge. The core stays within its 9 mA budget (6.5 mA at tt in a hand run).
 - The PFD has a `clear` input that holds both flip-flops in reset. The loop releases it just after the reference edge that releases the divider, so that edge cannot set `up` for a whole period.
 - The bias block has one output for each buffer (`ibias_bufi`, `ibias_bufq`), so that each receiver sinks its own current.
+- The PFD's hold sets 0.4 to 0.74 ns after dn rises alone (ff to ss), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
+- The logic has no hold output of its own. It arms the PFD's hold with `arm` and holds the pump with `preset` during the search.
+- The preset is asserted from the enable on, through the 1 us wait, so that vctrl settles during it. From a discharged filter it is still 28 to 111 mV short when the first window opens, which moves the MSB's decision by under one count.
+- The filter's own C2 is a 0.9 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
+- The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
+- `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
+- After a release the first error is about 1.3 ns (the logic's clock-to-output and the dividers' delay), which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice, GNU make, Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Yosys with `read_slang`, Verilator, GNU make, Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
+
+The logic alone: `make rtl` (Icarus and Verilator) and `make synth` (Yosys, no latch, no warning).
 
 Main job: the whole transistor loop at the typical corner, the results table and the lock plot.
 
@@ -211,8 +220,9 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 |---|---|---|
 | osc | command, cells qvco_core and bias | band table edges, overlap, signed Kvco of the locking band, start-up from rest, I/Q rotation |
 | loop | command, every block | whole transistor loop after a 0.5 ns reference step: locked, settling, peak, power, and the same figures from the linear model fed by the corner's blocks |
-| loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the loop; no row uses it |
+| model | command, every block | the corner's blocks (band curves at -40, 27 and 125 C, pump by trim, filter, overlap, divider delay, zero-error charge), then the RTL around the event model: cold lock, relock, bandwidth and phase margin at the trim the logic picked, temp_hold |
+| logic | command, no corners | self-checking cocotb bench of the RTL around the event model: failed checks, unknown outputs after reset, and each case's failed checks |
+| loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the first loop; its model values are the first plan's, and no row uses it |
+| bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, and the static offset that the detector and pump need at zero error |
 
-| bias, divider, restart, buffer, cp, pfd, pumpdir | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, and the pump's direction with the reference leading by 1 ns |
-
-Each block deck carries project rows in signoff/laitra.toml. The deck benches/decks/pfd_hold.sp (hold on a missing reference, and clear) has no row yet and was run by hand at tt only.
+Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
