@@ -129,7 +129,7 @@ The trim table's reset value holds the loop's bandwidth near 3.0 MHz at every co
 
 ## Results
 
-Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree on 2026-12-21, and says only what that run showed. Every figure comes from schematic netlists (no layout is extracted yet) or, for the agreement rows, from the linear model against them. Rows not met are listed with their reasons in signoff/pending, together with the project's own rows on the block decks (all met but the pump's up/dn mismatch at ss, 2.02 % against 2 %).
+Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (no layout is extracted yet), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending.
 
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
@@ -161,28 +161,51 @@ Verdict of that run: SIGNOFF OPEN.
 
 ## Loop on transistors
 
-Bench `loop` builds the whole transistor deck at each corner: bias, the oscillator with its coils, both output buffers loaded by the serializer flip-flops' clock-path transistors, the divide-by-2 with its dummy, the divide-by-16, PFD, pump and filter. It first measures, on the same corner's netlist, the band nearest 4.0 GHz, the vctrl at which that band runs at 4.0 GHz, the signed Kvco there, the pump's up and dn currents at trim 8, and R1, C1 and C2 as the pump sees them (C2 includes the varactors on vctrl). It then presets the band, trim and vctrl, starts the oscillator from rest on the enable edge, releases the divider and the PFD's `clear` at the ninth reference edge, and moves the reference 0.5 ns earlier at the 45th. The linear model is fed by the measured values and run through the same step.
+Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 160th edge, and the run ends at the 265th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
 
-Figures from the `signoff run signoff/laitra.toml` of the CI run described under Results, schematic netlists:
+Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clean clone of commit d01c93e on 2026-12-22, schematic netlists, model where marked:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked | 1 | 1 | 1 |
-| settling, transistors / model (us) | 0.504 / 0.496 | 0.496 / 0.456 | 0.448 / 0.488 |
-| peak phase error, transistors / model (ps) | 126 / 113 | 157 / 134 | 110 / 131 |
-| band code, vctrl at lock (V) | 15, 0.846 | 9, 0.935 | 20, 1.037 |
-| Kvco (MHz/V) | -112 | -136 | -106 |
-| Icp (uA), pump mismatch (%) | 406, 1.0 | 407, 1.7 | 420, -0.4 |
-| R1 (kOhm), C1 (pF), C2 (pF) | 14.0, 16.1, 1.91 | 16.8, 18.1, 2.15 | 11.6, 14.3, 1.70 |
-| model bandwidth (MHz), phase margin (deg) | 2.72, 53.3 | 3.44, 46.5 | 2.39, 53.3 |
-| power (mW) | 21.7 | 19.4 | 24.8 |
-| CPU of the whole-loop transient (s) | 1295 | 1314 | 1402 |
+| locked (lock definition on the last 32 cycles) | 1 | 1 | 1 |
+| the logic's own `lock` | 1 | 1 | 1 |
+| first error after the release (ps) | 1308 | 1731 | 1048 |
+| offset before the step, at the end (ps) | 0.1, -1.9 | -22.2, -25.4 | -2.1, -5.4 |
+| settling, transistors / model (us) | 0.496 / 0.512 | 0.504 / 0.544 | 0.464 / 0.472 |
+| peak from the final value, transistors / model (ps) | 83.0 / 94.3 | 69.9 / 103.0 | 101.2 / 112.3 |
+| agree_settle, agree_peak (%) | 3.2, 13.6 | 7.9, 47.4 | 1.7, 11.0 |
+| band code, trim, vctrl at 4.0 GHz (V) | 15, 9, 0.845 | 9, 4, 0.931 | 20, 13, 1.037 |
+| Kvco at lock (MHz/V) | -113.8 | -135.6 | -104.3 |
+| Icp (uA), DC mismatch (%), zero-error charge (fC) | 708, 0.21, 2.1 | 531, -0.37, -6.1 | 883, -0.19, -28.0 |
+| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 8.06, 28.2, 2.16 | 9.68, 31.7, 2.43 | 6.72, 25.0, 1.92 |
+| overlap, divider delay (ps) | 433, 557 | 601, 809 | 340, 354 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 3.01, 56.8 | 2.94, 58.9 |
+| power (mW) | 22.4 | 19.7 | 26.0 |
+| CPU of characterisation, of the transient (s) | 255, 1204 | 243, 1166 | 240, 1230 |
 
-The whole transistor run at tt took 1295 CPU-seconds (about 22 minutes) in that run, within its 30-minute budget, and the whole `.ci/run` took about 36 minutes of wall time on 8 cores. The model's phase margin is a figure of the loop bench here. The specification's phase-margin row belongs to bench `model`, which is not built yet.
+The whole bench took about 24.5 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's, because the step's pulse pulls vctrl about 0.5 V down on the 1.16 pF C2 towards the pump's compliance.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="signoff run signoff/laitra.toml, bench loop"` from the files of the run above, shows the phase error at each reference edge and vctrl. The error of about 120 ps after the release comes from the divider's latency in the loop, which differs from the 8.55 ns measured on its own bench. It has decayed to about -50 ps when the step arrives.
+The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of d01c93e"` from the files of that run (bench loop at tt), shows the phase error at each reference edge and vctrl: the release with its 1.3 ns first error, which pulls vctrl below the pump's compliance for a few cycles, and the 0.5 ns step.
+
+## Model
+
+Bench `model` is the same script stopping before the transistor deck. It characterises the corner on its netlists (the locking band and its neighbours against vctrl at -40, 27 and 125 C, codes 0 and 31, the pump by trim with its zero-error charge, R1, C1 and C2 seen from vctrl, the PFD's overlap, late window and hold delay, the dividers' restart latency, the preset and the start-up), writes the parameters as JSON and runs the RTL in Icarus around an event model of the loop (laitra/plant.py) under cocotb. The plant takes the sampled model's exact filter update between events, the band's frequency curve, preset, clear, restart, the PFD's hold and the latched `late`.
+
+| Figure (model, from the schematic characterisation of the run above) | tt | ss | ff |
+|---|---|---|---|
+| cold lock from `en`, search included (us) | 12.56 | 12.58 | 12.56 |
+| relock with the code kept, worst of eight 1 us stops (us) | 0.69 | 0.77 | 0.70 |
+| band and trim that the logic picked | 15, 9 | 10, 4 | 21, 13 |
+| bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 2.99, 56.9 | 2.85, 58.8 |
+| temp_hold | 0 | 0 | 0 |
+| lock lost in the sweep from -40 C, from 125 C (C) | 26, 49 | 75, 4 | 11, 15 |
+| CPU of characterisation, of the cocotb runs (s) | 353, 17 | 334, 19 | 371, 19 |
+
+Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay. temp_hold is 0 at every corner, since the tracking path that would carry the oscillator's drift is not built yet: from either end of the temperature range vctrl reaches a rail part-way across and a new search follows.
+
+Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in 24 s of wall time (67 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
 ## Where the design departs from its plan
 
