@@ -39,7 +39,7 @@ module sequencer (
     localparam int WAIT_CYCLES    = 63;   // 1 us start-up and preset
     localparam int SKIP_CYCLES    = 4;    // 8 feedback cycles after a band change
     localparam int WINDOW_CYCLES  = 128;  // 256 reference cycles
-    localparam int TIMEOUT_CYCLES = 188;  // 3 us from window start
+    localparam int TIMEOUT_CYCLES = 187;  // 2.99 us from window start, inside 3 us
     localparam int RELOCK_CYCLES  = 313;  // 5 us
     localparam int DIRECT_CYCLES  = 8;    // oscillator start-up in register mode
 

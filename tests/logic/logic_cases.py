@@ -7,7 +7,7 @@ from harness import (trim_reset, ACQUIRE, BAND, BAND_NOW, COLD_LOCK_CYCLES, CONT
                      RELOCK_CYCLES, RESET_VALUES, SEARCH_CYCLES, SKIP, STATUS, TRIM0, TRIM_NOW, WAIT, case)
 
 LOCK_HOLD_CYCLES = 200   # in lock before a disturbance
-TIMEOUT_LOGIC_CYCLES = 188
+TIMEOUT_LOGIC_CYCLES = 187
 RELOCK_LOGIC_CYCLES = 313
 HOLD_LIMIT_V = 0.025
 LOSS_CYCLES = 100        # lock lost after an oscillator jump
