@@ -183,7 +183,7 @@ Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clea
 | power (mW) | 22.4 | 19.7 | 26.0 |
 | CPU of characterisation, of the transient (s) | 255, 1204 | 243, 1166 | 240, 1230 |
 
-The whole bench took about 24.5 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's, because the step's pulse pulls vctrl about 0.5 V down on the 1.16 pF C2 towards the pump's compliance.
+The whole bench took about 24.5 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's and it undershoots less. vctrl stays above 0.6 V there, so the pump's compliance is not the cause, which is still open.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -249,3 +249,17 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 | bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, and the static offset that the detector and pump need at zero error |
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
+
+Time of each bench a corner in the clean-clone CI run of commit d01c93e (8 cores, eight runs at once). Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches loop and model give their own CPU figures, and bench logic its wall and simulator CPU time.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| osc | 135 s | 118 s | 134 s |
+| loop (characterisation, transient CPU) | 255 s, 1204 s | 243 s, 1166 s | 240 s, 1230 s |
+| model (characterisation, cocotb CPU) | 353 s, 17 s | 334 s, 19 s | 371 s, 19 s |
+| logic (no corner) | 24 s wall, 67 s CPU | | |
+| bias, divider, restart, buffer | 4, 52, 9, 13 s | 4, 56, 9, 13 s | 4, 46, 11, 12 s |
+| cp, pfd, pumpdir | 1, 95, 21 s | 0, 88, 24 s | 0, 115, 21 s |
+| hold, balance | 700, 100 s | 664, 91 s | 672, 86 s |
+
+The whole `.ci/run` of that commit took 34 minutes of wall time and 166 CPU-minutes on 8 cores, the planted faults included.
