@@ -84,5 +84,5 @@ Logic and model
 - **Temperature hold.** A band chosen at one end of -40 to 125 C loses lock part-way across at every corner in bench ``model`` (from cold at 24 to 75 C, from hot at 49 to 3 C), with vctrl at a rail first. This is L1 of the review. The tracking path is the planned fix and is not built yet.
 - **Preset not settled when the first window opens.** From a discharged filter, the 1 us wait leaves vctrl 28 to 111 mV short of the preset over the corners. The first decision is far from 4.0 GHz, so no choice changed, but a longer wait or a stronger preset would remove the hazard.
 - **Logic bench hold check over 25 mV.** With the trim table moved to trim 9 at band 15, the plan's parameter set (1 ns hold delay) moved vctrl by 26.3 mV in the 100 ns stop in lock. The built PFD holds after 0.54 ns at tt, so the set now carries that delay. A trial with every loop figure taken from the tt characterisation (the larger C1 and the preset through 14.4 kOhm) picked code 16 in place of 15 in the 100 ns stop between windows, where code 15 sits at exactly 256 counts. The preset settles more slowly with the larger C1, and that trial set was not kept.
-- **Model peak after the step at ss.** The transistor loop's first corrections after the 0.5 ns step are smaller than the model's, and the model undershoots deeper (103 against 70 ps), so agree_peak reads 47 % at ss while tt and ff agree within 14 %. vctrl stays above 0.6 V after the step, so the pump's compliance is not the cause. The static offset at ss is also 11 to 14 ps larger than the zero-error charge predicts. The cause is open.
+- **Model peak after the step at ss.** The transistor loop's first corrections after the 0.5 ns step are smaller than the model's, and the model undershoots deeper (103 against 70 ps), so agree_peak reads 47 % at ss while tt and ff agree within 14 %. vctrl stays above 0.6 V after the step, so the pump's compliance is not the cause. The static offset at ss is also 11 to 14 ps larger than the zero-error charge predicts. In the first cycles after the step the transistor run's vctrl, averaged over a cycle, falls to 0.737 V where the model's reaches about 0.69 V, so the long pulses deliver less charge than the DC current says. No single scaling of Icp or R1 in the model reproduces the whole response. The replica buffer's settling at ss is a candidate that has not been checked, and the cause is open.
 
