@@ -95,7 +95,7 @@ The first loop on transistors was read at a design review, with held-out runs of
    * - L2
      - medium
      - C1/C2 of 8.4 caps the phase margin near 54 degrees, and fixed trim left the bandwidth between 2.39 and 3.44 MHz over corners.
-     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 above 12 at every corner. R1 and the pump current chosen from the measured Kvco, and a trim table by band[4:2].
+     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 of 13 at every corner. R1 of 8 kOhm and a pump at 12 times its DAC chosen from the measured Kvco, and a trim table by band[4:2].
      - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner.
    * - L3
      - medium
@@ -110,8 +110,8 @@ The first loop on transistors was read at a design review, with held-out runs of
    * - L5
      - medium
      - agree_peak was 19.15 % at ff, and the model had no overlap, no divider delay and one Kvco slope.
-     - The model takes the PFD overlap, the dividers' delay, the mismatch and the Kvco curve, and starts from the transistor run's state before the step.
-     - Rows agree_settle and agree_peak at every corner.
+     - The model takes the PFD overlap, the dividers' delay, the mismatch, the detector and pump's charge at zero error and the Kvco curve, and starts from the transistor run's state one cycle before the step.
+     - Rows agree_settle and agree_peak at every corner. agree_peak misses at ss (47 %) and is pending, with tt and ff within 14 %.
    * - L6
      - high
      - The hold set only at the next feedback edge, so dn pumped for up to a whole period.
