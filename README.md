@@ -134,27 +134,29 @@ Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| band_low | max 3.9 GHz | 3.774 GHz | schematic | CI signoff run, bench osc at ff | met |
-| band_high | min 4.1 GHz | 4.466 GHz | schematic | CI signoff run, bench osc at ss | met |
-| band_overlap | min 30 % | 205.9 % | schematic | CI signoff run, bench osc at ss | met |
-| lock_cold | max 20 us | not measured | model | none | pending |
-| lock_relock | max 2 us | not measured | model | none | pending |
+| band_low | max 3.9 GHz | 3.774 GHz | schematic | CI signoff run of e7fce81, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.466 GHz | schematic | CI signoff run of e7fce81, bench osc at ss | met |
+| band_overlap | min 30 % | 205.9 % | schematic | CI signoff run of e7fce81, bench osc at ss | met |
+| lock_cold | max 20 us | 12.58 us | model | CI signoff run of e7fce81, bench model at ss | met |
+| lock_relock | max 2 us | 0.768 us | model | CI signoff run of e7fce81, bench model at ss | met |
+| bandwidth | min 2.4 max 3.6 MHz | 2.853 MHz | model | CI signoff run of e7fce81, bench model at ff | met |
+| temp_hold | min 1  | 0 | model | CI signoff run of e7fce81, bench model at tt | pending |
 | jitter | max 1.5 ps | not measured | model | none | pending |
 | ref_spur | max -40 dBc | not measured | schematic | none | pending |
 | iq_error | max 4 deg | not measured | schematic | none | pending |
 | iq_error_corners | max 4 deg | not measured | schematic | none | pending |
-| power | max 45 mW | 21.7 mW | schematic | CI signoff run, bench loop at tt | met |
-| lock_tt | min 1  | 1 | schematic | CI signoff run, bench loop at tt | met |
-| lock_corners | min 1  | 1 | schematic | CI signoff run, bench loop at tt | met |
-| agree_settle | max 20 % | 8.928 % | model and schematic | CI signoff run, bench loop at ff | met |
-| agree_peak | max 20 % | 19.15 % | model and schematic | CI signoff run, bench loop at ff | met |
-| logic_bench | max 0  | not measured | RTL | none | pending |
-| logic_reset | max 0  | not measured | RTL | none | pending |
+| power | max 45 mW | 22.42 mW | schematic | CI signoff run of e7fce81, bench loop at tt | met |
+| lock_tt | min 1  | 1 | schematic | CI signoff run of e7fce81, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | CI signoff run of e7fce81, bench loop at tt | met |
+| agree_settle | max 20 % | 7.937 % | model and schematic | CI signoff run of e7fce81, bench loop at ss | met |
+| agree_peak | max 20 % | 47.42 % | model and schematic | CI signoff run of e7fce81, bench loop at ss | pending |
+| logic_bench | max 0  | 0 | RTL | CI signoff run of e7fce81, bench logic at tt | met |
+| logic_reset | max 0  | 0 | RTL | CI signoff run of e7fce81, bench logic at tt | met |
 | flow_routed | max 0  | not measured | flow | none | pending |
 | flow_setup | min 0 ns | not measured | flow | none | pending |
 | flow_hold | min 0 ns | not measured | flow | none | pending |
 | pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
-| phase_margin | min 55 deg | not measured | model | none | stretch, not measured |
+| phase_margin | min 55 deg | 56.87 deg | model | CI signoff run of e7fce81, bench model at ss | stretch, met |
 
 Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
@@ -163,7 +165,7 @@ Verdict of that run: SIGNOFF OPEN.
 
 Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 160th edge, and the run ends at the 265th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
 
-Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clean clone of commit d01c93e on 2026-12-22, schematic netlists, model where marked:
+Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clean clone of commit e7fce81 on 2026-12-22, schematic netlists, model where marked:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -181,13 +183,13 @@ Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clea
 | overlap, divider delay (ps) | 433, 557 | 601, 809 | 340, 354 |
 | model bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 3.01, 56.8 | 2.94, 58.9 |
 | power (mW) | 22.4 | 19.7 | 26.0 |
-| CPU of characterisation, of the transient (s) | 255, 1204 | 243, 1166 | 240, 1230 |
+| CPU of characterisation, of the transient (s) | 230, 1226 | 223, 1211 | 270, 1282 |
 
-The whole bench took about 24.5 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's and it undershoots less. vctrl stays above 0.6 V there, so the pump's compliance is not the cause, which is still open.
+The whole bench took about 24.3 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's and it undershoots less. vctrl stays above 0.6 V there, so the pump's compliance is not the cause, which is still open.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of d01c93e"` from the files of that run (bench loop at tt), shows the phase error at each reference edge and vctrl: the release with its 1.3 ns first error, which pulls vctrl below the pump's compliance for a few cycles, and the 0.5 ns step.
+The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of e7fce81"` from the files of that run (bench loop at tt), shows the phase error at each reference edge and vctrl: the release with its 1.3 ns first error, which pulls vctrl below the pump's compliance for a few cycles, and the 0.5 ns step.
 
 ## Model
 
@@ -201,11 +203,11 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 | bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 2.99, 56.9 | 2.85, 58.8 |
 | temp_hold | 0 | 0 | 0 |
 | lock lost in the sweep from -40 C, from 125 C (C) | 26, 49 | 75, 4 | 11, 15 |
-| CPU of characterisation, of the cocotb runs (s) | 353, 17 | 334, 19 | 371, 19 |
+| CPU of characterisation, of the cocotb runs (s) | 360, 20 | 333, 21 | 365, 22 |
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay. temp_hold is 0 at every corner, since the tracking path that would carry the oscillator's drift is not built yet: from either end of the temperature range vctrl reaches a rail part-way across and a new search follows.
 
-Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in 24 s of wall time (67 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
+Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
 ## Where the design departs from its plan
 
@@ -250,16 +252,16 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit d01c93e (8 cores, eight runs at once). Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches loop and model give their own CPU figures, and bench logic its wall and simulator CPU time.
+Time of each bench a corner in the clean-clone CI run of commit e7fce81 (8 cores, eight runs at once). Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches loop and model give their own CPU figures, and bench logic its wall and simulator CPU time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 135 s | 118 s | 134 s |
-| loop (characterisation, transient CPU) | 255 s, 1204 s | 243 s, 1166 s | 240 s, 1230 s |
-| model (characterisation, cocotb CPU) | 353 s, 17 s | 334 s, 19 s | 371 s, 19 s |
-| logic (no corner) | 24 s wall, 67 s CPU | | |
-| bias, divider, restart, buffer | 4, 52, 9, 13 s | 4, 56, 9, 13 s | 4, 46, 11, 12 s |
-| cp, pfd, pumpdir | 1, 95, 21 s | 0, 88, 24 s | 0, 115, 21 s |
-| hold, balance | 700, 100 s | 664, 91 s | 672, 86 s |
+| osc | 110 s | 109 s | 136 s |
+| loop (characterisation, transient CPU) | 230 s, 1226 s | 223 s, 1211 s | 270 s, 1282 s |
+| model (characterisation, cocotb CPU) | 360 s, 20 s | 333 s, 21 s | 365 s, 22 s |
+| logic (no corner) | 22 s wall, 57 s CPU | | |
+| bias, divider, restart, buffer | 2, 42, 9, 14 s | 3, 41, 9, 14 s | 3, 42, 11, 16 s |
+| cp, pfd, pumpdir | 1, 122, 25 s | 1, 106, 26 s | 1, 119, 23 s |
+| hold, balance | 768, 95 s | 730, 98 s | 762, 104 s |
 
-The whole `.ci/run` of that commit took 34 minutes of wall time and 166 CPU-minutes on 8 cores, the planted faults included.
+The whole `.ci/run` of that commit took 35 minutes of wall time and 171 CPU-minutes on 8 cores, the planted faults included, and ended SIGNOFF OPEN with exit 0.
