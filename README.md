@@ -215,9 +215,9 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 - The squaring inverters' rail is fed by a x40 mirror of `itail` (about 2 mA), not x10, because x10 could not supply the inverters' switching charge. The core stays within its 9 mA budget (6.5 mA at tt in a hand run).
 - The PFD has a `clear` input that holds both flip-flops in reset. The loop releases it just after the reference edge that releases the divider, so that edge cannot set `up` for a whole period.
 - The bias block has one output for each buffer (`ibias_bufi`, `ibias_bufq`), so that each receiver sinks its own current.
-- The PFD's hold sets 0.4 to 0.74 ns after dn rises alone (ff to ss), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
+- The PFD's hold sets 0.38 to 0.72 ns after dn rises alone (ff to ss, deck pfd_hold), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
 - The logic has no hold output of its own. It arms the PFD's hold with `arm` and holds the pump with `preset` during the search.
-- The preset is asserted from the enable on, through the 1 us wait, so that vctrl settles during it. From a discharged filter it is still 28 to 111 mV short when the first window opens, which moves the MSB's decision by under one count.
+- The preset is asserted from the enable on, through the 1 us wait, so that vctrl settles during it. From a discharged filter it is still 28 to 111 mV short when the first window opens (event model, bench model). No decision of the search changed because of it in bench model, but a knife-edge code can flip.
 - The filter's own C2 is a 0.9 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
