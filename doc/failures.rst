@@ -62,6 +62,7 @@ Loop
 - **Restart latency depended on the release phase.** Four releases covered only part of the 2 GHz period, so the mean moved by 60 ps between two netlists. Eight releases spread over the period are taken, and the latency is read halfway between the shortest and the longest.
 - **Oscillator started from enable settles slowly.** Its amplitude overshoots and its frequency reads 5 MHz low for about 180 ns, while a kicked start settles within 0.3 MHz by 40 ns. The curves use the kick, and the divider run uses its own measured frequency.
 
+- **Filter fit swapped its two branches.** With C1 at 28 pF the fit of the admittance on vctrl took the varactor feeds (2.8 kOhm, 1.1 pF) as R1 and C1 at tt and counted the real C1 in C2, because both series branches fit equally well either way round. The model then gave 1.4 MHz and a phase margin near zero, and cold lock failed. The branch with the longer time constant is now taken as R1 and C1, with a test in both orders.
 - **Static phase offset from the detector and pump.** After the pump went to 12 times its DAC with larger switches, the PFD and pump put a net 77.5 fC a cycle into vctrl at zero error, so the loop settled about 90 ps late at tt and ff, outside the lock definition's 50 ps. The NOR2 and NAND2 drove the large switch gates directly on their slow rising edges: the sink's vctrl switch turned on about 320 ps after `upb`, while the source's turned off about 225 ps after `dn`, so up was shortened and dn lengthened. The sink switches now have a small gate and a kit inverter, and the source switches one wide gate, which brings the offset within 12 ps at every corner's lock point (deck ``cp_balance``).
 - **First two-stage source driver.** With an inverter after each source gate, the dump side turned off about 115 ps before the vctrl side turned on, the source's inner node rose to 1.53 V and spilled about 50 fC into vctrl (+33 ps at tt). The source switches are driven in one stage.
 - **Offset still moves with vctrl.** The balance falls by about 13 ps for 100 mV at tt and 26 ps at ss, from +49 ps at 0.5 V to -158 ps at 1.3 V at ss. The charge sits near the edges, which points at charge sharing at the switched nodes where the dump does not follow vctrl exactly. It is open; the rows hold the balance at 0.47 vdd.

@@ -182,7 +182,7 @@ Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clea
 | R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 8.06, 28.2, 2.16 | 9.68, 31.7, 2.43 | 6.72, 25.0, 1.92 |
 | overlap, divider delay (ps) | 433, 557 | 601, 809 | 340, 354 |
 | model bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 3.01, 56.8 | 2.94, 58.9 |
-| power (mW) | 22.4 | 19.7 | 26.0 |
+| power of the analog blocks (mW); the logic runs in Icarus and is not counted | 22.4 | 19.7 | 26.0 |
 | CPU of characterisation, of the transient (s) | 230, 1226 | 223, 1211 | 270, 1282 |
 
 The whole bench took about 24.3 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's and it undershoots less. vctrl stays above 0.6 V there, so the pump's compliance is not the cause, which is still open.
@@ -215,13 +215,13 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 - The squaring inverters' rail is fed by a x40 mirror of `itail` (about 2 mA), not x10, because x10 could not supply the inverters' switching charge. The core stays within its 9 mA budget (6.5 mA at tt in a hand run).
 - The PFD has a `clear` input that holds both flip-flops in reset. The loop releases it just after the reference edge that releases the divider, so that edge cannot set `up` for a whole period.
 - The bias block has one output for each buffer (`ibias_bufi`, `ibias_bufq`), so that each receiver sinks its own current.
-- The PFD's hold sets 0.38 to 0.72 ns after dn rises alone (ff to ss, deck pfd_hold), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
+- The PFD's hold sets 0.38 to 0.71 ns after dn rises alone (ff to ss, deck pfd_hold in the CI run of e7fce81, schematic), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
 - The logic has no hold output of its own. It arms the PFD's hold with `arm` and holds the pump with `preset` during the search.
-- The preset is asserted from the enable on, through the 1 us wait, so that vctrl settles during it. From a discharged filter it is still 28 to 111 mV short when the first window opens (event model, bench model). No decision of the search changed because of it in bench model, but a knife-edge code can flip.
+- The preset is asserted from the enable on, through the 1 us wait, so that vctrl settles during it. From a discharged filter it is still 28 to 111 mV short when the first window opens (event model on the corner parameters of the first bench model runs by hand, before the pump was rebalanced). No decision of the search changed because of it there, but a code that sits on the edge between two counts can flip.
 - The filter's own C2 is a 0.9 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
-- After a release the first error is about 1.3 ns (the logic's clock-to-output and the dividers' delay), which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
+- After a release the first error is 1.05 to 1.73 ns over corners (bench loop in the CI run of e7fce81, schematic), from the logic's clock-to-output and the dividers' delay, which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
 
 ## Running it
 
