@@ -16,14 +16,11 @@ module loop_host_run #(
     logic       restart_n;
     logic       arm;
     logic       lock;
-    logic [5:0] dac;
 
     loop_host #(.BAND(BAND)) host (
         .ref_clk,
         .fb_clk,
         .late(1'b0),
-        .win_low(1'b0),
-        .win_high(1'b0),
         .osc_en,
         .band,
         .trim,
@@ -31,8 +28,7 @@ module loop_host_run #(
         .clear_n,
         .restart_n,
         .arm,
-        .lock,
-        .dac
+        .lock
     );
 
     // CLOCKS
