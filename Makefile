@@ -40,6 +40,17 @@ plots: venv
 	$(PY) scripts/plot_lock.py $(LOOP_TT)/errors.csv $(LOOP_TT)/vctrl.csv doc/lock_tt.png \
 	    --title "Whole loop on transistors at tt (schematic), $(LOOP_RUN)"
 
+# STUDIES, OUTSIDE CI
+# The short benches at the crossings of corner, temperature and supply, recorded in doc/crossings.rst, and
+# the oscillator's drift over temperature by cause.
+.PHONY: crossings drift
+
+crossings: venv
+	$(PY) scripts/crossings.py
+
+drift: venv
+	$(PY) scripts/drift.py
+
 # LOGIC
 RTL = $(sort $(wildcard rtl/*.sv))
 

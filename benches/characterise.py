@@ -31,6 +31,14 @@ CLOCK_HIGH = 1e-9
 LATE_SAMPLE = 0.8            # share of the spacing after the comparison's reference edge
 PFD_STEP = 5e-12
 MISSING = 2                  # reference edges left out while armed
+BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope
+
+# Pump gain run: the detector and pump into the fitted filter, one error of each sign. The gain is the
+# charge per second of error as the loop meets it, with vctrl moving during the pulse and the dump behind
+# it; at ss it was 0.8 of the operating-point currents.
+GAIN_ERROR = 300e-12         # about the first errors after a 0.5 ns step
+GAIN_SETTLE = 4              # zero-error cycles before the first error, the last two its reference
+GAIN_BETWEEN = 3             # zero-error cycles between the errors, about three of vctrl's relaxations
 
 # Divider run: the oscillator starts from rest, then restart is released eight times, about an eighth of the
 # CML divider's period apart, because the latency depends on the divider's phase at the release.
@@ -43,6 +51,7 @@ RELEASES = 8
 SPREAD_MARGIN = 1.05         # the oscillator's drift over the releases
 
 PROBE_A = 1e-6               # preset run, small against the divider's 45 uA
+TRACK_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # tracking table, the DAC's output taken as its nominal
 
 
 # DATA
@@ -135,16 +144,46 @@ def cycle_charge(time, current, start, period, cycles):
     return float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / cycles)
 
 
-def charge_by_trim(trims, charges):
-    """Charge at every trim code, linear between the measured trims, which must include both ends."""
-    trims, charges = np.asarray(trims, float), np.asarray(charges, float)
-    if trims.ndim != 1 or charges.shape != trims.shape or not np.all(np.isfinite(charges)):
-        raise ValueError("one finite charge is needed for each measured trim")
+def by_trim(trims, values):
+    """Value at every trim code, linear between the measured trims, which must include both ends."""
+    trims, values = np.asarray(trims, float), np.asarray(values, float)
+    if trims.ndim != 1 or values.shape != trims.shape or not np.all(np.isfinite(values)):
+        raise ValueError("one finite value is needed for each measured trim")
     order = np.argsort(trims)
-    trims, charges = trims[order], charges[order]
+    trims, values = trims[order], values[order]
     if np.any(np.diff(trims) <= 0) or trims[0] != 0 or trims[-1] != TRIMS - 1:
         raise ValueError(f"the measured trims must differ and span 0 to {TRIMS - 1}")
-    return [float(value) for value in np.interp(np.arange(TRIMS), trims, charges)]
+    return [float(value) for value in np.interp(np.arange(TRIMS), trims, values)]
+
+
+def charge_slope(voltages, charges):
+    """Change of the zero-error charge per volt of vctrl, from two held levels in either order."""
+    voltages, charges = np.asarray(voltages, float), np.asarray(charges, float)
+    if voltages.shape != (2,) or charges.shape != (2,) or not np.all(np.isfinite(np.r_[voltages, charges])):
+        raise ValueError("the slope needs two finite levels with one charge each")
+    if voltages[0] == voltages[1]:
+        raise ValueError("the two levels must differ")
+    return float((charges[1] - charges[0]) / (voltages[1] - voltages[0]))
+
+
+def pulse_gains(zero, late, zero_before_early, early, error, i_up, i_dn):
+    """(up, dn) charge per second of error over the operating-point currents I_UP and I_DN.
+
+    LATE is a comparison's charge with the feedback edge ERROR after the reference, so that up runs ERROR
+    longer than at zero error (ZERO); EARLY has the feedback edge ERROR before it, so that dn does
+    (ZERO_BEFORE_EARLY is the zero-error comparison just before it). Charges are positive in dn's direction.
+    """
+    values = np.array([zero, late, zero_before_early, early, error, i_up, i_dn], float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the charges, the error and the currents must be finite")
+    if not (error > 0 and i_up > 0 and i_dn > 0):
+        raise ValueError("the error and both currents must be positive")
+    up = (zero - late) / (error * i_up)
+    dn = (early - zero_before_early) / (error * i_dn)
+    if not (up > 0 and dn > 0):
+        raise ValueError(f"a late feedback edge must lower the charge and an early one raise it, not "
+                         f"{up:.3g} and {dn:.3g} of the currents")
+    return float(up), float(dn)
 
 
 def late_window(errors, late):
@@ -242,17 +281,23 @@ def temperature_key(temp):
 
 # OSCILLATOR
 
-def oscillator_frequencies(runs, levels, vdd, folder, name):
-    """Frequency at each held vctrl level for each (temperature, code) of RUNS, from one ngspice run.
+def oscillator_frequencies(runs, levels, vdd, folder, name, swept="vctrl"):
+    """Frequency at each held level of vctrl (or vtrack) for each (temperature, code) of RUNS, from one run.
 
-    Only the last MEASURE_HOLD of each hold is read, because the amplitude rings for tens of nanoseconds
-    after the kick and the varactor feeds take several nanoseconds to follow a vctrl step.
+    The other control is held at mid-rail (vctrl) or at the DAC's reset code (vtrack). Only the last
+    MEASURE_HOLD of each hold is read, because the amplitude rings for tens of nanoseconds after the kick
+    and the varactor feeds take several nanoseconds to follow a step.
     """
+    if swept not in ("vctrl", "vtrack"):
+        raise ValueError(f"the sweep runs on vctrl or vtrack, not {swept}")
     source, stop = osc.pwl(levels, loop.FIRST_HOLD, loop.LEVEL_HOLD)
+    held = {"vctrl": vdd / 2, "vtrack": loop.track_reset_v(vdd)}
+    track = source if swept == "vtrack" else held["vtrack"]
+    source = source if swept == "vctrl" else held["vctrl"]
     quarter = 0.25 / TARGET
     body = "\n".join([loop.supplies(vdd), loop.tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
-                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      f"vctrl vctrl vss {source}", loop.code_sources("band", runs[0][1], 5, vdd),
+                      "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      f"vctrl vctrl vss {source}", f"vtrack vtrack vss {track}", loop.code_sources("band", runs[0][1], 5, vdd),
                       f"ikicki in ip pulse(0 2m {osc.KICK_S:g} 20p 20p 60p 1)",
                       f"ikickq qn qp pulse(0 2m {osc.KICK_S + quarter:g} 20p 20p 60p 1)"])
     control = list(loop.SOLVER)
@@ -314,6 +359,40 @@ def band_curves(vdd, corner_temp, folder, other_temperatures=True):
         raise ngspice.SimulationError("the band runs at the same frequency at -40 and 125 C: "
                                       "the temperature override did not act")
     return band, levels, by_temperature, mid
+
+
+# TRACKING
+
+def track_table(codes, voltages, frequencies, reset_code=loop.TRACK_RESET):
+    """The plant's tracking table: the band's frequency change against the DAC code at each temperature.
+
+    FREQUENCIES maps a temperature to the frequencies measured at CODES (whose DAC outputs are VOLTAGES).
+    Each shift is taken from the same run's frequency at RESET_CODE.
+    """
+    codes = [int(code) for code in codes]
+    voltages = np.asarray(voltages, float)
+    if len(codes) < 2 or voltages.shape != (len(codes),) or not np.all(np.isfinite(voltages)):
+        raise ValueError("the table needs two codes or more with one finite vtrack each")
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])) or reset_code not in codes:
+        raise ValueError(f"the codes must rise and include the reset code {reset_code}")
+    shifts = {}
+    for temp, values in frequencies.items():
+        values = np.asarray(values, float)
+        if values.shape != (len(codes),) or not np.all(np.isfinite(values)):
+            raise ValueError(f"one finite frequency is needed for each code at {temp} C")
+        if np.any(np.diff(values) >= 0):
+            raise ValueError(f"the frequency must fall at every rising code at {temp} C")
+        shifts[temperature_key(temp)] = [float(value) for value in values - values[codes.index(reset_code)]]
+    return {"codes": codes, "vtrack_v": [float(value) for value in voltages], "reset_code": reset_code,
+            "shift_hz": shifts}
+
+
+def track_shifts(band, vdd, folder):
+    """The tracking table of BAND at vdd/2 at every temperature, one held DAC output a code."""
+    voltages = [loop.track_voltage(code, vdd) for code in TRACK_CODES]
+    runs = [(temp, band) for temp in TEMPERATURES]
+    found = oscillator_frequencies(runs, voltages, vdd, folder, "track", swept="vtrack")
+    return track_table(TRACK_CODES, voltages, {temp: values for (temp, _), values in zip(runs, found)})
 
 
 # PUMP, FILTER AND PRESET
@@ -403,10 +482,15 @@ def pfd_figures(v_lock, vdd, folder):
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
     control = list(loop.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
                                    "wrdata pfd.txt v(up) v(dn) v(late) v(hold) i(vctrl)", "destroy all"]
+    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {PFD_STEP:g}"
     for trim in CHARGE_TRIMS[1:]:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
-        control += [f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {PFD_STEP:g}",
-                    f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
+        control += [rerun, f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
+    # The zero-error charge either side of the lock point, at the main trim
+    levels = (v_lock - BALANCE_SWING, v_lock + BALANCE_SWING)
+    control += [f"alter vtrim{bit} dc={vdd if CHARGE_TRIMS[0] >> bit & 1 else 0}" for bit in range(4)]
+    for side, level in enumerate(levels):
+        control += [f"alter vctrl dc={level:.6f}", rerun, f"wrdata pfd_level{side}.txt i(vctrl)", "destroy all"]
     ngspice.run("pfd", body, control, folder)
     table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold", "i"])
     t, up, dn, late, hold, current = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"],
@@ -421,7 +505,56 @@ def pfd_figures(v_lock, vdd, folder):
     for trim in CHARGE_TRIMS[1:]:
         table = ngspice.read_wrdata(Path(folder) / f"pfd_trim{trim}.txt", ["i"])
         charges[trim] = cycle_charge(*waves.rising_samples(table["time"], table["i"]), window, PERIOD, CHARGE_CYCLES)
-    return overlap, leading, lagging, delay, charges
+    at_levels = []
+    for side in range(len(levels)):
+        table = ngspice.read_wrdata(Path(folder) / f"pfd_level{side}.txt", ["i"])
+        at_levels.append(cycle_charge(*waves.rising_samples(table["time"], table["i"]), window, PERIOD,
+                                      CHARGE_CYCLES))
+    return overlap, leading, lagging, delay, charges, charge_slope(levels, at_levels)
+
+
+def gain_schedule():
+    """(reference edges, feedback edges, index of the late comparison, index of the early one)."""
+    late = GAIN_SETTLE
+    early = late + 1 + GAIN_BETWEEN
+    reference = 2e-9 + PERIOD * np.arange(early + 2)
+    errors = np.zeros(reference.size)
+    errors[late], errors[early] = GAIN_ERROR, -GAIN_ERROR
+    return reference, reference + errors, late, early
+
+
+def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
+    """(up, dn) charge per second of error over the operating-point currents, at every trim.
+
+    The detector drives the pump into the fitted filter, which starts settled at V_LOCK, so that vctrl
+    moves during the pulses as it does in the loop. The measured trims are those of the charge at zero
+    error, and the others are linear between them.
+    """
+    reference, feedback, late, early = gain_schedule()
+    stop = reference[-1] + PERIOD
+    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
+                      f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
+                      f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
+                      "varm arm vss 0", "vclear clear vss 0", "vpreset preset vss 0",
+                      "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
+                      "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
+                      "vmeter vctrl filt 0", f"c2 filt vss {c2:.6e}", f"r1 filt zero {r1:.6e}",
+                      f"c1 zero vss {c1:.6e}", f".ic v(filt)={v_lock:.6f} v(zero)={v_lock:.6f}"])
+    control = list(loop.SOLVER)
+    for trim in CHARGE_TRIMS:
+        control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
+        control += [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}", f"wrdata gain_trim{trim}.txt i(vmeter)", "destroy all"]
+    ngspice.run("pump_gain", body, control, folder)
+    ups, dns = [], []
+    for trim in CHARGE_TRIMS:
+        table = ngspice.read_wrdata(Path(folder) / f"gain_trim{trim}.txt", ["i"])
+        t, current = waves.rising_samples(table["time"], table["i"])
+        charge = [cycle_charge(t, current, edge - PERIOD / 4, PERIOD, 1) for edge in reference]
+        up, dn = pulse_gains(np.mean(charge[late - 2:late]), charge[late], charge[early - 1], charge[early],
+                             GAIN_ERROR, i_up[trim], i_dn[trim])
+        ups.append(up)
+        dns.append(dn)
+    return by_trim(CHARGE_TRIMS, ups), by_trim(CHARGE_TRIMS, dns)
 
 
 # DIVIDERS AND START-UP
@@ -447,8 +580,8 @@ def divider_and_startup(band, v_lock, vdd, folder):
     enable = loop.level_pwl(ENABLE_AT, 0, vdd)
     stop = release_times()[-1] + RELEASE_HOLD + 1e-9
     body = "\n".join([loop.supplies(vdd, enable), loop.tank_loads(), loop.code_sources("band", band, 5, vdd),
-                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      f"vctrl vctrl vss {v_lock}",
+                      "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      f"vctrl vctrl vss {v_lock}", f"vtrack vtrack vss {loop.track_reset_v(vdd)}",
                       f"vrestartsrc restartsrc vss {restart_pwl(vdd)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
                       "xdiv16 op on restart fb vdd vss div16_tspc",
                       "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
@@ -487,16 +620,24 @@ def characterise(folder, details=None, other_temperatures=True):
 
     band, levels, curves, mid = band_curves(vdd, corner_temp, folder, other_temperatures)
     v_lock = vctrl_at(levels, curves[corner_temp][band])
+    # The window's taps are taken at their nominal, vdd/3 and 2 vdd/3; deck vwin holds them within 40 mV.
+    tracking = {"track": track_shifts(band, vdd, folder), "window_v": [vdd / 3, 2 * vdd / 3]} \
+        if other_temperatures else {}
     i_up, i_dn = pump_currents(v_lock, vdd, folder)
     r1, c1, c2 = loop.filter_values(v_lock, vdd, band, folder)
-    overlap, leading, lagging, hold, charges = pfd_figures(v_lock, vdd, folder)
+    overlap, leading, lagging, hold, charges, slope = pfd_figures(v_lock, vdd, folder)
+    gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
     preset_v, preset_ohm = preset_source(vdd, folder)
     latency = random_phase_latency(latencies, 2 / frequency)
 
-    # The model already gives the DC mismatch over the overlap, so only the rest is kept.
+    # The loop's currents are the charge per second of error, the operating points scaled by the pulses' gain
+    up_loop = [float(value) for value in np.asarray(i_up) * gain_up]
+    dn_loop = [float(value) for value in np.asarray(i_dn) * gain_dn]
+    # The model puts the difference of those currents over the overlap itself, so only the rest of the
+    # measured charge is kept, and the model's whole charge at zero error is the measured one.
     trims = sorted(charges)
-    extra = [charges[trim] - (i_dn[trim] - i_up[trim]) * overlap for trim in trims]
+    extra = [charges[trim] - (dn_loop[trim] - up_loop[trim]) * overlap for trim in trims]
 
     if details is not None:
         details |= {"vctrl_lock_v": v_lock, "late_window_leading_s": leading, "late_window_lagging_s": lagging,
@@ -510,15 +651,17 @@ def characterise(folder, details=None, other_temperatures=True):
                                            for code, frequencies in sorted(codes.items())}
                    for temp, codes in curves.items()},
         "mid_rail_hz": {temperature_key(corner_temp): {str(code): float(value) for code, value in sorted(mid.items())}},
-        "icp_up_a": [float(value) for value in i_up], "icp_dn_a": [float(value) for value in i_dn],
+        "icp_up_a": up_loop, "icp_dn_a": dn_loop,
+        "icp_up_op_a": [float(value) for value in i_up], "icp_dn_op_a": [float(value) for value in i_dn],
         "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
         # The narrower side is the one the lock detector meets first.
         "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
-        "zero_error_charge_c": charge_by_trim(trims, extra),
+        "zero_error_charge_c": by_trim(trims, extra),
+        "zero_error_charge_slope_f": slope, "zero_error_charge_v": v_lock,
         "divider_delay_s": latency - N_DIVIDE / frequency, "restart_latency_s": latency,
         "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
         "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
-    }
+    } | tracking
 
 
 def main(argv=None):
@@ -548,6 +691,9 @@ def main(argv=None):
         "late_leading_ps": details["late_window_leading_s"] * 1e12,
         "late_lagging_ps": details["late_window_lagging_s"] * 1e12,
         "icp_up_trim8_ua": 1e6 * found["icp_up_a"][8], "icp_dn_trim8_ua": 1e6 * found["icp_dn_a"][8],
+        "pulse_gain_up_trim8": found["icp_up_a"][8] / found["icp_up_op_a"][8],
+        "pulse_gain_dn_trim8": found["icp_dn_a"][8] / found["icp_dn_op_a"][8],
+        "zero_error_charge_slope_fc_v": found["zero_error_charge_slope_f"] * 1e15,
         "r1_kohm": found["r1_ohm"] / 1e3, "c1_pf": found["c1_f"] * 1e12, "c2_pf": found["c2_f"] * 1e12,
         "overlap_ps": found["overlap_s"] * 1e12, "late_window_ps": found["late_window_s"] * 1e12,
         "zero_error_charge_trim8_fc": found["zero_error_charge_c"][8] * 1e15,

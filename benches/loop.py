@@ -54,7 +54,8 @@ LOGIC_DELAY = 0.75e-9
 HOST = ROOT / "benches/rtl_host/loop_host.sv"
 HOST_RUN = ROOT / "benches/rtl_host/loop_host_run.sv"
 LOGIC_OUTPUTS = ["en", "band4", "band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0",
-                 "preset", "clear", "restart", "arm", "lock"]
+                 "preset", "clear", "restart", "arm", "lock", "dac5", "dac4", "dac3", "dac2", "dac1", "dac0"]
+LOGIC_INPUTS = ["ref", "fb", "late", "win_low", "win_high"]
 INVERTED = ("clear", "restart")  # leave the host as complements, see loop_host.sv
 
 FILTER_INNER = "xlpf.zero"    # C1's node inside the filter
@@ -63,6 +64,22 @@ OSCILLATOR = ROOT / "circuits/qvco.sp"
 TOP = ROOT / "circuits/laitra.sp"
 LOADS = ROOT / "benches/decks/serializer_load.sp"
 BEHAVIOURAL = ROOT / "benches/behavioural/blocks.sp"
+
+
+# TRACKING DAC
+TRACK_CODES = 64
+TRACK_RESET = 32             # the DAC register's reset code, at which the bands are measured
+
+
+def track_voltage(code, vdd):
+    """vtrack of the tracking DAC's string at CODE: 0.15 vdd at code 0 to 0.85 vdd at code 63."""
+    if not 0 <= code < TRACK_CODES:
+        raise ValueError(f"DAC code {code} lies outside 0 to {TRACK_CODES - 1}")
+    return vdd * (0.15 + 0.70 * code / (TRACK_CODES - 1))
+
+
+def track_reset_v(vdd):
+    return track_voltage(TRACK_RESET, vdd)
 
 
 # STIMULUS
@@ -120,7 +137,8 @@ def filter_values(v_lock, vdd, band, folder):
                       "xlpf vctrl vss lpf",
                       "xcp vss vdd vss vdd trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       f"vhold hold vss {vdd}", "vpreset preset vss 0",
-                      "xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
+                      f"vtrack vtrack vss {track_reset_v(vdd)}",
                       f"vbias vbias vss {v_lock}", "rbias vbias vctrl 1e12",
                       "iprobe vss vctrl dc 0 ac 1"])
     control = ["op", f"ac dec 2 {LOW_HZ:g} {HIGH_HZ:g}", "print frequency vr(vctrl) vi(vctrl)"]
@@ -235,10 +253,10 @@ def logic_bridges(program, vdd):
     digital = " ".join(f"{name}_d" for name in LOGIC_OUTPUTS)
     plain = [name for name in LOGIC_OUTPUTS if name not in INVERTED and name != "lock"]
     lines = [
-        "asense [ref fb late] [ref_d fb_d late_d] sense",
+        f"asense [{' '.join(LOGIC_INPUTS)}] [{' '.join(f'{name}_d' for name in LOGIC_INPUTS)}] sense",
         f".model sense adc_bridge in_low={vdd / 2:g} in_high={vdd / 2:g} "
         f"rise_delay={BRIDGE_DELAY:g} fall_delay={BRIDGE_DELAY:g}",
-        f"alogic [ref_d fb_d late_d] [{digital}] logic",
+        f"alogic [{' '.join(f'{name}_d' for name in LOGIC_INPUTS)}] [{digital}] logic",
         f'.model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay={LOGIC_DELAY:g}',
         f"adrive [{' '.join(f'{name}_d' for name in plain)}] [{' '.join(f'{name}_src' for name in plain)}] drive",
         f"adriveb [{' '.join(f'{name}_d' for name in INVERTED)}] [{' '.join(f'{name}_src' for name in INVERTED)}] drive_low",
@@ -290,6 +308,34 @@ def corner_figures(found, vctrl_lock):
             "overlap_ps": found["overlap_s"] * 1e12, "divider_delay_ps": found["divider_delay_s"] * 1e12}
 
 
+def track_figures(found):
+    """Drift of the lock band from -40 to 125 C at mid-rail, and the tracking DAC's reach and steps against it.
+
+    The loop locks with the DAC at its reset code, so heating from a cold lock needs the reach towards code 0
+    and cooling from a hot lock the reach towards code 63, each at least the whole drift. The reach is the
+    smaller over the measured temperatures, and the step the largest frequency change of one code.
+    """
+    try:
+        curves, track = found["curves"], found["track"]
+        band = str(found["lock_band"])
+        temps = sorted(curves, key=float)
+        cold, hot = (curves[temp][band]["freq_hz"] for temp in (temps[0], temps[-1]))
+        codes = np.asarray(track["codes"], float)
+        shifts = [np.asarray(values, float) for values in track["shift_hz"].values()]
+    except (KeyError, TypeError, ValueError) as missing:
+        raise ValueError(f"the corner parameters lack the curves or the tracking table: {missing}") from None
+    if float(temps[0]) > -40 or float(temps[-1]) < 125 or len(cold) != len(hot) or len(cold) % 2 == 0:
+        raise ValueError("the drift needs curves at -40 and 125 C with a mid-rail level")
+    if not shifts or any(values.shape != codes.shape for values in shifts) or codes.size < 2:
+        raise ValueError("the tracking table needs one shift a code at every temperature")
+    drift = cold[len(cold) // 2] - hot[len(hot) // 2]
+    down = min(values[0] for values in shifts)
+    up = min(-values[-1] for values in shifts)
+    step = max(np.max(np.abs(np.diff(values)) / np.diff(codes)) for values in shifts)
+    return {"drift_mhz": drift / 1e6, "track_down_mhz": down / 1e6, "track_up_mhz": up / 1e6,
+            "track_margin_mhz": (min(down, up) - drift) / 1e6, "track_step_max_mhz": step / 1e6}
+
+
 def loop_parameters(found):
     """Sampled-model parameters from the corner's parameters, at the logic's trim and on the lock band's curve."""
     curve = found["curves"][f"{float(found['temp_c']):.1f}"][str(found["lock_band"])]
@@ -299,7 +345,9 @@ def loop_parameters(found):
     return model.LoopParameters(icp_a=i_up, mismatch=i_dn / i_up - 1, r1_ohm=found["r1_ohm"], c1_f=found["c1_f"],
                                 c2_f=found["c2_f"], curve=model.Curve(curve["vctrl_v"], curve["freq_hz"]),
                                 v0=found["vctrl_lock_v"], overlap_s=found["overlap_s"],
-                                divider_delay_s=found["divider_delay_s"], zero_error_charge_c=charge)
+                                divider_delay_s=found["divider_delay_s"], zero_error_charge_c=charge,
+                                zero_error_charge_slope_f=found.get("zero_error_charge_slope_f", 0.0),
+                                zero_error_charge_v=found.get("zero_error_charge_v"))
 
 
 # WHOLE LOOP
@@ -326,8 +374,8 @@ def loop_deck(band, v_lock, vdd, program=None):
     # The oscillator starts from rest when the logic enables it, and vctrl from the lock point.
     return "\n".join(clock + logic_bridges(program, vdd) + [
         f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0",
-        "xtop en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 preset clear restart arm fb late ref",
-        "+ iout ibout qout qbout vctrl vdd vss laitra",
+        "xtop en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0",
+        "+ preset clear restart arm fb late win_low win_high ref iout ibout qout qbout vctrl vtrack vdd vss laitra",
         "xloadi iout vddl vss serializer_clock_load",
         "xloadib ibout vddl vss serializer_clock_load",
         "xloadq qout vddl vss serializer_clock_load",
@@ -429,7 +477,7 @@ def model_bench(folder, corner):
 
     found, details, cpu = characterised(folder, other_temperatures=True)
     (Path(folder) / f"{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
-    figures = corner_figures(found, details["vctrl_lock_v"]) | {"characterise_cpu_s": cpu}
+    figures = corner_figures(found, details["vctrl_lock_v"]) | track_figures(found) | {"characterise_cpu_s": cpu}
     report(figures | model_runs.run(found, Path(folder) / "model_runs"))
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.cocotb_model.model_cases import CASE_VARIABLE, COLD_C, HOT_C
+from benches.cocotb_model.model_cases import CASE_VARIABLE, COLD_C, HOT_C, SAMPLE_KEYS
 from laitra import measure, model
 from laitra.ngspice import SimulationError
 from laitra.plant import DIVIDE, TARGET_HZ, PlantParameters
@@ -22,7 +22,7 @@ PHASES = 8
 LOCKED = 7
 SEARCH_STATES = (1, 2, 3, 4, 9)  # WAIT, SKIP, COUNT, DECIDE, FAIL
 RELOCK_LIMIT_US = 10.0            # least figure when a stop did not relock
-SAMPLE_KEYS = ("time_s", "lock", "state", "band", "trim", "vctrl_v", "temp_c")
+DAC_CODES = 64
 
 
 # TRACES
@@ -48,8 +48,11 @@ def samples_of(trace):
         raise ValueError("trace sample columns differ in length")
     if columns["time_s"].size == 0:
         raise ValueError("the trace has no samples")
-    if not np.all(np.isin(columns["lock"], (-1, 0, 1))):
-        raise ValueError("lock samples must be 0, 1 or -1 (unknown)")
+    for key in ("lock", "track_end"):
+        if not np.all(np.isin(columns[key], (-1, 0, 1))):
+            raise ValueError(f"{key} samples must be 0, 1 or -1 (unknown)")
+    if not np.all(np.isin(columns["dac"], np.arange(DAC_CODES))):
+        raise ValueError(f"DAC samples must be codes 0 to {DAC_CODES - 1}")
     return columns
 
 
@@ -192,7 +195,8 @@ def margin(params, band, trim, vctrl):
 
 
 def hold(trace, params):
-    """Figures of one temperature sweep: lock held with no new search, and where it was first lost."""
+    """Figures of one temperature sweep: lock held with no new search, the DAC codes used while it held,
+    and where it was first lost."""
     if "sweep" not in trace:
         return {"locked": False, "held": False}
     sweep = trace["sweep"]
@@ -204,13 +208,17 @@ def hold(trace, params):
     bad = (window["lock"] != 1) | (window["state"] != LOCKED) | (window["band"] != band)
     last = int(np.argmax(bad)) if bad.any() else window["time_s"].size
     curve = params.curve(band).vctrl_v
-    vctrl = window["vctrl_v"][:max(last, 1)]
+    held = slice(0, max(last, 1))
+    vctrl, dac = window["vctrl_v"][held], window["dac"][held]
     found = {"locked": True, "held": not bad.any(),
              "off_curve": bool(vctrl.min() < curve[0] or vctrl.max() > curve[-1]),
              "vctrl_min_v": float(vctrl.min()), "vctrl_max_v": float(vctrl.max()),
+             "dac_min": int(dac.min()), "dac_max": int(dac.max()),
+             "track_end": bool(np.any(window["track_end"][held] == 1)),
              "new_search": searched(window["state"], window["band"], band)}
     if bad.any():
-        found |= {"lost_c": float(window["temp_c"][last]), "lost_us": 1e6 * (window["time_s"][last] - start)}
+        found |= {"lost_c": float(window["temp_c"][last]), "lost_us": 1e6 * (window["time_s"][last] - start),
+                  "lost_dac": int(window["dac"][last]), "lost_vctrl_v": float(window["vctrl_v"][last])}
     return found
 
 
@@ -247,9 +255,12 @@ def figures(params, traces):
             continue
         found |= {f"held_from_{name}": int(sweep["held"]), f"new_search_from_{name}": int(sweep["new_search"]),
                   f"vctrl_off_curve_from_{name}": int(sweep["off_curve"]),
-                  f"vctrl_min_from_{name}_v": sweep["vctrl_min_v"], f"vctrl_max_from_{name}_v": sweep["vctrl_max_v"]}
+                  f"vctrl_min_from_{name}_v": sweep["vctrl_min_v"], f"vctrl_max_from_{name}_v": sweep["vctrl_max_v"],
+                  f"dac_min_from_{name}": sweep["dac_min"], f"dac_max_from_{name}": sweep["dac_max"],
+                  f"track_end_from_{name}": int(sweep["track_end"])}
         if "lost_c" in sweep:
-            found |= {f"lost_from_{name}_c": sweep["lost_c"], f"lost_from_{name}_us": sweep["lost_us"]}
+            found |= {f"lost_from_{name}_c": sweep["lost_c"], f"lost_from_{name}_us": sweep["lost_us"],
+                      f"lost_from_{name}_dac": sweep["lost_dac"], f"lost_from_{name}_vctrl_v": sweep["lost_vctrl_v"]}
     found["unknown_steps"] = sum(trace["unknown_steps"] for trace in traces.values())
     return found
 
@@ -266,6 +277,10 @@ def run(params, folder, phases=PHASES, sweeps=True):
     if sweeps and plant_params.oscillator is None and not temperatures[0] <= COLD_C < HOT_C <= temperatures[-1]:
         raise ValueError(f"the sweep needs curves from {COLD_C:g} to {HOT_C:g} C, these span "
                          f"{temperatures[0]:g} to {temperatures[-1]:g} C")
+    tracked = plant_params.track is not None and plant_params.window_v is not None
+    if sweeps and not tracked:
+        print("model_runs: the corner parameters lack track or window_v, so the sweeps run with no tracking path",
+              file=sys.stderr)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     tests = TESTS if sweeps else TESTS[:1]
@@ -303,6 +318,8 @@ def run(params, folder, phases=PHASES, sweeps=True):
             raise SimulationError(f"case {name} left no trace")
         traces[name] = json.loads(path.read_text())
     found = figures(plant_params, traces)
+    if sweeps:
+        found["tracking_path"] = int(tracked)
     after = os.times()
     found["cocotb_cpu_s"] = (time.process_time() - started + after.children_user - children.children_user
                              + after.children_system - children.children_system)

@@ -1,11 +1,11 @@
-.subckt laitra en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 preset clear restart arm fb late ref
-+ iout ibout qout qbout vctrl vdd vss
+.subckt laitra en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0
++ preset clear restart arm fb late win_low win_high ref iout ibout qout qbout vctrl vtrack vdd vss
 
 * BIAS
 xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias
 
 * OSCILLATOR AND OUTPUT BUFFERS
-xosc ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss qvco
+xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco
 xbufi ip in iout ibout ibias_bufi vdd vss cml2cmos
 xbufq qp qn qout qbout ibias_bufq vdd vss cml2cmos
 
@@ -19,4 +19,9 @@ xdiv16 op on restart fb vdd vss div16_tspc
 xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd
 xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp
 xlpf vctrl vss lpf
+
+* TEMPERATURE TRACKING
+xvwin vctrl ref win_low win_high vdd vss vwin
+xtdac dac5 dac4 dac3 dac2 dac1 dac0 vtrack vdd vss tdac
+cwvtrack vtrack vss 30f $ estimated wire from tdac to the oscillator
 .ends laitra

@@ -1,7 +1,7 @@
 .subckt lpf vctrl vss
 
 * ZERO
-xr1 vctrl zero vss sky130_fd_pr__res_high_po w=2 l=48.5 $ R1, 8 kOhm
+xr1 vctrl zero vss sky130_fd_pr__res_high_po w=2 l=60.6 $ R1, 10 kOhm
 xc1a zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ C1, fourteen 2 pF units
 xc1b zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a
 xc1c zero vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ as xc1a

@@ -1,4 +1,4 @@
-.subckt qvco_core ip in qp qn vctrl band4 band3 band2 band1 band0 itail vdd vss
+.subckt qvco_core ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss
 
 * TANK I PAIRS
 xpi1 ip in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=24 ad=13.9 as=13.9 pd=110 ps=110 $ lvt, a standard pfet gives under 10 uA/um at 0.9 V
@@ -121,6 +121,72 @@ xrsq3 svq3 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrgq4 gvq4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrsq4 svq4 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
+* TRACKING VARACTORS TANK I
+* The same slice as on vctrl at twice the width, so that the 6-bit DAC's 1.26 V span moves the band by
+* about 340 MHz at tt, the drift from -40 to 125 C plus the search's residual either side of code 32.
+xvti1 sti1 gti1 sti1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6 $ six slices a tank, about 57 MHz/V each at mid-span
+xvti2 sti2 gti2 sti2 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvti3 sti3 gti3 sti3 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvti4 sti4 gti4 sti4 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvti5 sti5 gti5 sti5 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvti6 sti6 gti6 sti6 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xcgti1 ip gti1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ 216 fF, ten times the slice as on vctrl
+xcsti1 in sti1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgti2 ip gti2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcsti2 in sti2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgti3 ip gti3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcsti3 in sti3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgti4 in gti4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcsti4 ip sti4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgti5 in gti5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcsti5 ip sti5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgti6 in gti6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcsti6 ip sti6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xrgti1 gti1 vss vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm as on vctrl
+xrsti1 sti1 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm, the DAC steps every 2 us at most
+xrgti2 gti2 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsti2 sti2 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgti3 gti3 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsti3 sti3 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgti4 gti4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsti4 sti4 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgti5 gti5 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsti5 sti5 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgti6 gti6 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrsti6 sti6 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+
+* TRACKING VARACTORS TANK Q
+xvtq1 stq1 gtq1 stq1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvtq2 stq2 gtq2 stq2 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvtq3 stq3 gtq3 stq3 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvtq4 stq4 gtq4 stq4 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvtq5 stq5 gtq5 stq5 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xvtq6 stq6 gtq6 stq6 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xcgtq1 qp gtq1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcstq1 qn stq1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgtq2 qp gtq2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcstq2 qn stq2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgtq3 qp gtq3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcstq3 qn stq3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgtq4 qn gtq4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcstq4 qp stq4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgtq5 qn gtq5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcstq5 qp stq5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcgtq6 qn gtq6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcstq6 qp stq6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xrgtq1 gtq1 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrstq1 stq1 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgtq2 gtq2 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrstq2 stq2 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgtq3 gtq3 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrstq3 stq3 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgtq4 gtq4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrstq4 stq4 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgtq5 gtq5 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrstq5 stq5 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xrgtq6 gtq6 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrstq6 stq6 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+
 * BAND BIT INVERTERS
 xbp4 nb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static control
 xbn4 nb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -201,12 +267,6 @@ xsq0 aq0 band0 bq0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6
 xraq0 aq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq0 bq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 
-* FIXED LOAD
-xfip ip vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2 $ puts code 16 at 4.0 GHz at tt with the 3 nH coil
-xfin in vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-xfqp qp vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-xfqn qn vss sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2
-
 * WIRE LOADS
 cwip ip vss 15f
 cwin in vss 15f
@@ -220,5 +280,6 @@ cwgq1 gq1 vss 3f
 cwgq2 gq2 vss 3f
 cwrail rail vss 5f
 cwvctrl vctrl vss 20f
+cwvtrack vtrack vss 20f
 
 .ends qvco_core

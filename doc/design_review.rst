@@ -90,13 +90,13 @@ The first loop on transistors was read at a design review, with held-out runs of
    * - L1
      - high
      - The core drifts by about -420 ppm/C at a fixed code, far more than one band's varactor pull, so a band chosen cold loses lock hot.
-     - Background tracking with window comparators on vctrl, tracking varactors and a 6-bit DAC. Not built yet. The model already takes each corner's curves at -40, 27 and 125 C.
-     - Bench ``model``: ``temp_hold`` from a 165 C sweep from either end, printed at every corner. It stays pending until the tracking path exists.
+     - Background tracking: window comparators (vwin) on vctrl at vdd/3 and 2 vdd/3, six tracking varactor slices a tank on vtrack, a 6-bit resistor-string DAC (tdac), and the logic stepping the DAC one code toward the window's centre after 2 us outside it. The drift's causes were measured at a fixed code (the PMOS pair 53 % of it and the varactors 35 % at tt), and a rail with a negative temperature coefficient that nearly halves it is measured but not in the core.
+     - Bench ``model``: ``temp_hold`` from a 165 C sweep from either end, and ``drift_mhz``, ``track_margin_mhz`` and ``track_step_max_mhz`` (rows temp_hold, track_reach and track_step) at every corner, {CI}. Bench ``logic``: the ten ``track_`` and ``ramp_`` cases. Decks ``vwin`` and ``tdac`` with their rows.
    * - L2
      - medium
      - C1/C2 of 8.4 caps the phase margin near 54 degrees, and fixed trim left the bandwidth between 2.39 and 3.44 MHz over corners.
-     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 of 13 at every corner. R1 of 8 kOhm and a pump at 12 times its DAC chosen from the measured Kvco, and a trim table by band[4:2].
-     - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner.
+     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 of 13 at every corner. R1 of 10 kOhm and a pump at 12 times its DAC chosen from the measured Kvco and the pump's measured pulses' gain, and a trim table by band[4:2] (3, 3, 4, 8, 15, 15, 15, 15).
+     - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner, {CI}.
    * - L3
      - medium
      - The transistor loop's controls came from PWL sources, so the logic that acts during the run was not the product's.
@@ -110,8 +110,8 @@ The first loop on transistors was read at a design review, with held-out runs of
    * - L5
      - medium
      - agree_peak was 19.15 % at ff, and the model had no overlap, no divider delay and one Kvco slope.
-     - The model takes the PFD overlap, the dividers' delay, the mismatch, the detector and pump's charge at zero error and the Kvco curve, and starts from the transistor run's state one cycle before the step.
-     - Rows agree_settle and agree_peak at every corner. agree_peak misses at ss (47 %) and is pending, with tt and ff within 14 %.
+     - The model takes the PFD overlap, the dividers' delay, the pump's measured charge per second of error in pulses (0.72 to 0.93 of its operating-point currents), the detector and pump's charge at zero error and its change with vctrl, and the Kvco curve, and starts from the transistor run's state one cycle before the step.
+     - Rows agree_settle and agree_peak at every corner, {CI}. agree_peak was 47 % at ss before the pulses' gain and the charge's slope went in, and is pending at ff.
    * - L6
      - high
      - The hold set only at the next feedback edge, so dn pumped for up to a whole period.
@@ -120,18 +120,18 @@ The first loop on transistors was read at a design review, with held-out runs of
    * - L7
      - medium
      - Bench ``osc`` fails at the slow and cold crossing, where the kicked envelope rings.
-     - Not built yet.
-     - Pending (``crossings``).
+     - The bench reads only settled envelopes and prints the lowest envelope after a vctrl step and a supply step. The short benches of every block were run at four crossings (doc/crossings.rst): the divider at ss, -40 C and 1.71 V, the bias current at three crossings and the kicked start at ff with high R and C at -40 C stay open, with causes and proposed fixes there.
+     - Bench ``osc``: ``envelope_min_ratio`` (row envelope_hold) at every corner, {CI}. ``make crossings`` outside CI.
    * - L8
      - low
      - Supply pushing through the varactor wells is unmeasured.
-     - Not built yet.
-     - Pending.
+     - Bench ``osc`` prints the pushing at the lock point from runs at vdd plus and minus 25 mV with vctrl held. About 70 % of it comes through the tracking DAC's string, which follows the supply.
+     - Bench ``osc``: ``pushing_mhz_v`` (stretch row supply_pushing) at every corner, {CI}.
    * - L9
      - high
      - One count exceeds half a band step at ss, so c and c + 1 can read 257 and 255.
-     - The tie goes to c + 1. The tracking path of L1 is to centre vctrl after lock.
-     - Bench ``logic``: cases ``tie_nearer_c`` and ``tie_nearer_next`` lock with the ss pull.
+     - The tie goes to c + 1, and after lock the tracking path centres vctrl in the window, so a band up to one step off 4.0 GHz still locks and holds.
+     - Bench ``logic``: cases ``tie_nearer_c`` and ``tie_nearer_next`` lock with the ss pull, and ``track_step_down`` and ``track_step_up`` centre vctrl.
    * - L10
      - low
      - A trim for each of 32 codes fills every register address.

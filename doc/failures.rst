@@ -18,6 +18,8 @@ Oscillator
 - **Oscillation stopped at code 0 and vctrl 0.4 V.** Varactor feeds of 5 and 10 kOhm loaded the tank enough that a kicked start died. The feeds are now 20 kOhm (sources) and 40 kOhm (gates).
 - **Oscillator bench over its CPU limit.** With the real loads the bench took 402 s at tt. A 7 ps largest step and shorter holds bring it to about 290 s. With 7 ps steps the trapezoidal rule reads frequencies about 10 MHz low.
 
+- **Lock band drifts by -272 MHz over temperature.** With vctrl and vtrack at mid-rail, band 16 runs at 4.109 GHz at -40 C and 3.837 GHz at 125 C at tt (-412 ppm/C), and from 4.069 to 3.856 GHz at ss (scripts/drift.py on the schematic core with its tracking slices). The fundamental current into each group of tank elements shows where the capacitance grows. At tt the PMOS pair gives 53 % of it, because its gates spend more of each cycle in inversion as the threshold falls, the varactors 35 % (their threshold falls by about 1.5 mV/C), and the NMOS pair and the squaring inverters' input taps about 7 % each. The bank, the MIM capacitors (the kit's model has no temperature coefficient) and res_high_po give under 1 %. The rail diode rises by 1.1 mV/C and holds the amplitude nearly flat, which is the wrong way: a rail held at its 27 C value removes 30 % of the drift at tt and 18 % at ss, while an amplitude held flat adds 15 % and 38 %. A rail of two stacked nfet_01v8_lvt diodes of 288/0.15 (about -0.5 mV/C) with 14/0.15 tails brings the drift to -148 MHz at tt and -152 MHz at ss, for 0.3 mA more supply, 5 to 7 % less pull, the band centre 27 to 32 MHz lower and 0.97 V of amplitude at 125 C at tt (1.17 V before). It is not in the core yet: it moves every oscillator and loop figure, and the envelope after a step and the start-up at the crossings have not been run with it.
+
 Dividers and buffers
 --------------------
 
@@ -70,6 +72,10 @@ Loop
 - **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. At edge 120 the slow corner was still 26 ps from its final offset, so the step is now at edge 160, and the model starts from the transistor run's state one cycle before it.
 - **Release beyond the pump's compliance.** The first error after the release, about 1.3 ns (the logic's clock-to-output and the dividers' delay), pulls vctrl to 0.12 V on the 1 pF C2, far below the 0.32 V that the pump needs for 90 % of its current. It lengthens the release transient, which the step comparison no longer depends on.
 
+- **Mismatch counted twice in the model.** With the pulses' currents in the model, the charge left at zero error was still taken net of the operating points' mismatch over the overlap, while the model put the pulses' mismatch (dn 0.91 against up 0.84 of their currents at tt) over it. At tt the model then settled 56 ps late, outside the lock definition, and cold lock read 100 us. The charge is now taken net of the model's own currents, so that the model's whole charge at zero error is the measured one.
+- **Bandwidth below its row once the pulses' gain was in.** With the pump's pulses at 0.72 to 0.93 of their operating-point currents the model's bandwidth fell to 2.45 MHz at ss and 2.13 MHz at ff, and at ff even trim 15 gave only 2.33 MHz, because at the highest trims the gain falls further. R1 went from 8 to 10 kOhm and the trim table was set again from the three corners' characterisation with the new core (trims 3, 3, 4, 8, 15, 15, 15, 15 by band[4:2]); bench model at ff then gave 2.75 MHz and 59 degrees.
+- **Tracking DAC doubled the loop's run time.** With the tracking DAC's 126 transmission gates in the top, a 100 ns stretch of the whole loop at tt took the same 10 181 time points and 31 100 iterations but 52 s of matrix load against 29 s without it, and bench loop no longer finished within its 40 minutes. A binary tree over 64 taps needs 126 switches even with single devices, so the DAC now splits its code: code0 to code2 move every coarse tap of the string by series and bypass switches on each fine bit, and code3 to code5 select one of eight coarse taps through a tree of lvt nfets in the lower half and lvt pfets in the upper half. It has 48 MOSFETs in place of 276, and a 100 ns run of the DAC with its load took 3.5 s of matrix load against 20 s.
+
 Logic and model
 ---------------
 
@@ -85,5 +91,19 @@ Logic and model
 - **Temperature hold.** A band chosen at one end of -40 to 125 C loses lock part-way across at every corner in bench ``model`` (from cold at 24 to 75 C, from hot at 49 to 3 C), with vctrl at a rail first. This is L1 of the review. The tracking path is the planned fix and is not built yet.
 - **Preset not settled when the first window opens.** From a discharged filter, the 1 us wait leaves vctrl 28 to 111 mV short of the preset over the corners. The first decision is far from 4.0 GHz, so no choice changed, but a longer wait or a stronger preset would remove the hazard.
 - **Logic bench hold check over 25 mV.** With the trim table moved to trim 9 at band 15, the plan's parameter set (1 ns hold delay) moved vctrl by 26.3 mV in the 100 ns stop in lock. The built PFD holds after 0.54 ns at tt, so the set now carries that delay. A trial with every loop figure taken from the tt characterisation (the larger C1 and the preset through 14.4 kOhm) picked code 16 in place of 15 in the 100 ns stop between windows, where code 15 sits at exactly 256 counts. The preset settles more slowly with the larger C1, and that trial set was not kept.
-- **Model peak after the step at ss.** The transistor loop's first corrections after the 0.5 ns step are smaller than the model's, and the model undershoots deeper (103 against 70 ps), so agree_peak reads 47 % at ss while tt and ff agree within 14 %. vctrl stays above 0.6 V after the step, so the pump's compliance is not the cause. The static offset at ss is also 11 to 14 ps larger than the zero-error charge predicts. In the first cycles after the step the transistor run's vctrl, averaged over a cycle, falls to 0.737 V where the model's reaches about 0.69 V, so the long pulses deliver less charge than the DC current says. No single scaling of Icp or R1 in the model reproduces the whole response. The replica buffer's settling at ss is a candidate that has not been checked, and the cause is open.
+- **Model peak after the step at ss.** After the 0.5 ns step the transistor loop corrected more slowly and undershot less than the model (70 against 103 ps), so agree_peak read 47 % at ss. Two causes were found in the pump, read from the charge per comparison in the loop run (C1 and C2 times their voltages, one reference period apart). First, the charge per second of error is only 0.80 of the operating-point current at every corner: while up runs alone the source's current goes into the dump node, which the replica buffer cannot hold, so the dump rises by about 155 mV in 400 ps and the source's drain charge spills back into vctrl when dn turns on. Second, the charge at zero error falls by about 100 fC for each volt that vctrl rises at ss. Part of it is the replica buffer's offset, which runs from +72 mV at 0.4 V to -136 mV at 1.3 V at ss; the rest is not traced. That is a conductance of about 12 uS from vctrl, which damps the loop. The characterisation now measures the pulses' gain with the detector and pump into the fitted filter (errors of plus and minus 300 ps) and the zero-error charge 150 mV either side of the lock point, and the model takes both. agree_peak then reads 5.3 % at ss and 1.8 % at tt (bench loop on the schematic, before the tracking path). The pump itself is unchanged. In short pump decks at ss with vctrl held, a 6 pF dump capacitor took the pulses' gain from 0.89 to 0.94, and lvt mirror loads with longer channels in the buffer cut its offset at 1.3 V from -136 to -27 mV but the zero-error charge's slope only from about -93 to -73 fC/V.
 
+- **First DAC reading taken as a step.** The logic bench's DAC monitor logged the starting code as a change, so a wait for a settled code returned at once and the step checks saw nothing. The first entry is skipped and the quiet time is measured from the call.
+- **Register-mode case locked on the wrong band.** A tracking case in register mode left BAND at its reset value and locked on band 16 at 0.61 V rather than band 15. The case now writes BAND first.
+- **Malformed-input test changed a shared table.** A plant test that garbled a tracking table's codes changed the list that later tests shared. Each table is now its own copy.
+
+Temperature tracking
+--------------------
+
+- **Six bits cannot give both the reach and the step.** The loop locks with the DAC at its reset code and must carry the whole drift from -40 to 125 C towards either end, 200 to 245 MHz at the lock point over the corners (bench model), so the tracking varactors span about 410 MHz over the 63 steps. The largest step is then 6.0 to 6.4 MHz against the 5 MHz aim, and at ff the reach towards code 63 is still 113 MHz short of the drift; the window's own range of vctrl carries the rest, and temp_hold holds at every corner with the DAC at its ends. A seventh bit, or a band step with compensation once the DAC sits at an end, would close both; the drift lowered at its cause would reduce them.
+- **Slow switches near mid-rail in the DAC.** With standard nfet and pfet gates of 1 um the 31 to 32 step took 44 ns to settle at tt, because near mid-rail both devices sit near threshold and six levels in series dominate. Low-threshold nfets brought it to 28 ns at tt and 38 ns at ss. Wider upper levels settled more slowly, because their junctions share more charge with vtrack.
+- **Fine shorting switches kicked the DAC's string.** A single switch shorting each fine bit's units gave good steps, but at the 31 to 32 step the channel charge of the pfets turning off pushed the whole string up by about 10 LSB, which settled in 57 ns at tt and 68 ns at ss. A series switch and a bypass switch on each bit, driven from opposite code lines, cancel each other's charge and keep their resistance out of the step, so narrow devices suffice (29 ns at tt, 37 ns at ss).
+- **Standard pfets slow near mid-rail in the DAC.** A standard pfet passing 0.506 vdd measured about 62 kOhm um at tt and 100 kOhm um at ff, which slowed the upper half of the coarse tree. pfet_01v8_lvt at 0.35 um gives 11 to 21 kOhm um over the corners.
+- **Window comparator's latch loaded unequally.** A nand2 set-reset latch straight on the high comparator's latch nodes gave 35 mV of hysteresis and a wrong decision 10 mV above the tap. An inverter on each latch node ahead of the set-reset latch brought the hysteresis to 2.9 mV, most of it the input filter lagging the ramp.
+- **Slow pmos latch.** The low comparator at its first sizing took 1.2 ns at 10 mV of overdrive at tt, because the cross-coupled pfets' sources sit near 1 V with their wells on vdd. Wider devices gave 0.6 ns.
+- **Spur read from the solver's tolerance.** At ss the pump bench's ripple fundamental read 0.15, 0.42 and 0.27 mV with 250, 20 and 5 ps step limits, because the remainder of the up and dn charges lies below the default reltol of the pulse charge. With reltol 1e-4 and trtol 1 the limits of 250 and 60 ps agree within 1 %, and trtol 1 also removed a 55 mV ripple that trap's ringing made.

@@ -9,7 +9,8 @@ from cocotb.utils import get_sim_time
 from laitra.plant import OFF, Controls
 
 PERIOD_S = 8e-9
-CONTROLS = ("band", "trim", "osc_en", "preset", "clear", "restart", "arm")
+CONTROLS = ("band", "trim", "osc_en", "preset", "clear", "restart", "arm", "dac")
+WINDOW_DELAY_S = 1e-9  # comparator decision to output, inside the 2 ns that vwin is allowed
 
 
 def picoseconds(time_s):
@@ -64,10 +65,12 @@ def _level(signal):
 
 
 class Loop:
-    """Drives dut.ref_clk, dut.fb_clk and dut.late from a Reference and a Plant, one slot at a time.
+    """Drives dut.ref_clk, dut.fb_clk, dut.late, dut.win_low and dut.win_high from a Reference and a Plant,
+    one slot at a time.
 
     Just after each slot's edge the logic's outputs are read, the plant steps to the next slot, and
     its feedback edges and changes of `late` are scheduled with Timers, one await a distinct time.
+    The window comparators' outputs follow the plant's decisions by WINDOW_DELAY_S.
     The feedback stays high for half a reference period or until 1 ps before its next rising edge.
     TEMPERATURE is None (the corner's), a number in C, or a function of time in seconds.
 
@@ -103,7 +106,8 @@ class Loop:
         levels = {name: _level(getattr(self.dut, name)) for name in CONTROLS}
         if None in levels.values():
             self.unknown_steps += 1
-            return Controls(self.plant.controls.band, self.plant.controls.trim, **OFF)
+            before = self.plant.controls
+            return Controls(before.band, before.trim, dac=before.dac, **OFF)
         return Controls(**levels)
 
     async def _advance(self, time_ps):
@@ -142,6 +146,9 @@ class Loop:
             self._falls.append(rise + half_ps)
         for time_s, value in result.late_changes:
             self._push(max(picoseconds(time_s), start_ps + 1), "late", int(value))
+        for name, changes in (("win_low", result.low_changes), ("win_high", result.high_changes)):
+            for time_s, value in changes:
+                self._push(max(picoseconds(time_s + WINDOW_DELAY_S), start_ps + 1), name, int(value))
 
     async def run(self, slots=None):
         """Drive the loop for SLOTS slots, or for ever; start it with cocotb.start_soon."""
@@ -149,6 +156,8 @@ class Loop:
         dut.ref_clk.value = 0
         dut.fb_clk.value = 0
         dut.late.value = 0
+        dut.win_low.value = int(self.plant.low)
+        dut.win_high.value = int(self.plant.high)
         self._now_ps = get_sim_time("ps")
         last = math.inf if slots is None else self.slot + slots
         while self.slot < last:

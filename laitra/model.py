@@ -79,6 +79,8 @@ class LoopParameters:
     mismatch: float = 0.0  # dn current over up current, less one
     divider_delay_s: float = 0.0
     zero_error_charge_c: float = 0.0  # into vctrl at every comparison, positive in dn's direction
+    zero_error_charge_slope_f: float = 0.0  # its change per volt of vctrl away from zero_error_charge_v
+    zero_error_charge_v: float | None = None  # where zero_error_charge_c holds, v0 when not given
 
     def __post_init__(self):
         if self.curve is not None and not isinstance(self.curve, Curve):
@@ -111,6 +113,11 @@ class LoopParameters:
         if self.curve is not None:
             return self.curve.frequency(self.v0)
         return self.n * self.f_ref_hz if self.f_free_hz is None else self.f_free_hz
+
+    def zero_error_charge(self, vctrl):
+        """The detector and pump's own charge at a comparison that begins with vctrl at VCTRL."""
+        centre = self.v0 if self.zero_error_charge_v is None else self.zero_error_charge_v
+        return self.zero_error_charge_c + self.zero_error_charge_slope_f * (vctrl - centre)
 
     @property
     def gain_hz_v(self):
@@ -222,8 +229,8 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
     The run starts quiet, with vctrl at START_VCTRL_V (v0 when not given) and C1 at START_VC1_V (settled
     at vctrl when not given), and the divider placed so that the first feedback edge comes START_ERROR_S
     after the first reference edge. A positive step makes the reference lead, so the error jumps positive
-    and `up` sinks icp from vctrl. The detector and pump's own charge at zero error is put on C2 as a
-    step at the end of each comparison's overlap.
+    and `up` sinks icp from vctrl. The detector and pump's own charge at zero error, at the vctrl that
+    the comparison begins with, is put on C2 as a step at the end of each comparison's overlap.
     """
     period = params.period_s
     i_up = params.icp_a
@@ -257,11 +264,13 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
         crossing = _reach(params, state, 0.0, target, t_ref - now)
         if crossing is not None and now + crossing + delay <= t_ref:
             state = advance(params, state, 0.0, crossing + delay)
+            begins = state.vctrl
             t_fb = now + crossing + delay
             state = advance(params, state, i_dn, t_ref - t_fb)  # dn from feedback to reference
             later = t_ref
         else:
             state = advance(params, state, 0.0, t_ref - now)
+            begins = state.vctrl
             if crossing is not None:
                 t_fb = now + crossing + delay
             else:
@@ -277,7 +286,7 @@ def step_response(params, step_s=0.5e-9, cycles=400, step_cycle=16, start_error_
         state = advance(params, state, i_dn - i_up, params.overlap_s)
         now = later + params.overlap_s
         error = t_fb - t_ref
-        vctrl = state.vctrl + params.zero_error_charge_c / params.c2_f
+        vctrl = state.vctrl + params.zero_error_charge(begins) / params.c2_f
         times.append(t_ref)
         errors.append(error)
         vctrls.append(vctrl)
@@ -298,6 +307,9 @@ def _charges(params):
     vctrl the error is positive, and a later feedback edge moves dn's charge with the edge and the
     rest (up less dn) to the end of the overlap. When it lowers vctrl the error is negative and dn's
     charge moves with the edge alone. With no static error the two currents share the gain.
+
+    The detector's own charge is taken at v0 here; its change with vctrl is a feedback of its own,
+    which _sampled_gain closes.
     """
     i_up = params.icp_a
     i_dn = params.icp_a * (1 + params.mismatch)
@@ -324,6 +336,11 @@ def _sampled_gain(params, z):
         samples = (period * z / (z - 1) ** 2 + (offset - delay) / (z - 1)
                    - offset * math.exp(delay / tp) * q / (z - q))
         total += current * samples
+    # The detector's own charge follows the vctrl that each comparison begins with, which the filter's
+    # impulse response (1 + C1/C2 exp(-t / tp)) / Ctotal gives a whole number of periods after each charge.
+    # A charge that falls as vctrl rises closes a loop around the filter, which divides the pump's charge.
+    held = (1 / (z - 1) + c1 / c2 * q / (z - q)) / ctotal
+    total /= 1 - params.zero_error_charge_slope_f * held
     return -params.gain_hz_v * period / (params.n * ctotal) * total
 
 

@@ -2,7 +2,7 @@ import bisect
 import json
 import math
 from collections import deque
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 
@@ -12,7 +12,10 @@ DIVIDE = 32
 TARGET_HZ = 4.0e9
 CODES = 32
 TRIMS = 16
+DAC_CODES = 64
+DAC_RESET = 32  # the logic's DAC register after reset
 CACHE_SIZE = 4096
+SHIFT_TOLERANCE_HZ = 1e3  # shift allowed at the reset code, to which the table is relative
 
 
 # PARAMETERS
@@ -57,6 +60,94 @@ def _charges(data, key):
     return tuple(values.tolist())
 
 
+def _finite_list(values, length, name):
+    try:
+        found = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a list of numbers") from None
+    if len(found) != length or not all(math.isfinite(value) for value in found):
+        raise ValueError(f"{name} needs {length} finite numbers")
+    return found
+
+
+def _window(data, vdd):
+    try:
+        low, high = (float(value) for value in data)
+    except (TypeError, ValueError):
+        raise ValueError("window_v must be two thresholds, low then high") from None
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high < vdd):
+        raise ValueError(f"window_v needs 0 < low < high < vdd, not {low:g} and {high:g}")
+    return low, high
+
+
+def _temperature_share(temperatures, temperature):
+    """(lower index, upper index, share of the upper) of TEMPERATURE in a sorted list, raising outside it."""
+    if not temperatures[0] <= temperature <= temperatures[-1]:
+        raise ValueError(f"{temperature:g} C lies outside the measured {temperatures[0]:g} to {temperatures[-1]:g} C")
+    upper = min(bisect.bisect_left(temperatures, temperature), len(temperatures) - 1)
+    lower = max(upper - 1, 0) if temperatures[upper] != temperature else upper
+    share = 0.0 if upper == lower else (temperature - temperatures[lower]) / (temperatures[upper] - temperatures[lower])
+    return lower, upper, share
+
+
+@dataclass(frozen=True)
+class Tracking:
+    """The tracking DAC and varactors: the lock band's frequency change at vdd/2 against the DAC code,
+    relative to reset_code, by temperature. The shift is linear between the measured codes and between
+    the measured temperatures, and taken as the same for every band and every vctrl."""
+
+    codes: tuple
+    vtrack_v: tuple
+    reset_code: int
+    shift_hz: dict  # temperature -> shift at each code
+
+    @classmethod
+    def from_dict(cls, data, vdd):
+        if not isinstance(data, dict):
+            raise ValueError("track must be a mapping")
+        for key in ("codes", "vtrack_v", "reset_code", "shift_hz"):
+            if key not in data:
+                raise ValueError(f"track lacks {key}")
+        codes = data["codes"]
+        if (not isinstance(codes, list) or len(codes) < 2
+                or not all(isinstance(code, int) and not isinstance(code, bool) for code in codes)):
+            raise ValueError("track codes must be a list of two or more whole numbers")
+        rising = all(later > earlier for earlier, later in zip(codes, codes[1:]))
+        if codes[0] != 0 or codes[-1] != DAC_CODES - 1 or not rising:
+            raise ValueError(f"track codes must rise strictly from 0 to {DAC_CODES - 1}")
+        vtrack = _finite_list(data["vtrack_v"], len(codes), "track vtrack_v")
+        if min(vtrack) < 0 or max(vtrack) > vdd:
+            raise ValueError("track vtrack_v lies outside the rails")
+        reset = data["reset_code"]
+        if isinstance(reset, bool) or not isinstance(reset, int) or reset not in codes:
+            raise ValueError("track reset_code must be one of the measured codes")
+        if not isinstance(data["shift_hz"], dict) or not data["shift_hz"]:
+            raise ValueError("track shift_hz must map temperature to one shift a code")
+        shifts = {}
+        for temperature, values in data["shift_hz"].items():
+            try:
+                key = float(temperature)
+            except (TypeError, ValueError):
+                raise ValueError(f"track shift_hz has a temperature {temperature!r} that is no number") from None
+            values = _finite_list(values, len(codes), f"track shift_hz at {temperature} C")
+            # The tracking varactors lower the frequency as vtrack rises, and the DAC's output rises with the code.
+            if any(later >= earlier for earlier, later in zip(values, values[1:])):
+                raise ValueError(f"track shift_hz at {temperature} C must fall at every code step")
+            if abs(values[codes.index(reset)]) > SHIFT_TOLERANCE_HZ:
+                raise ValueError(f"track shift_hz at {temperature} C is not relative to the reset code")
+            shifts[key] = tuple(values)
+        return cls(tuple(codes), tuple(vtrack), reset, shifts)
+
+    def shift(self, code, temperature):
+        """Frequency change at a code and temperature, relative to the reset code."""
+        if int(code) != code or not 0 <= code < DAC_CODES:
+            raise ValueError(f"DAC code {code} lies outside 0 to {DAC_CODES - 1}")
+        temperatures = sorted(self.shift_hz)
+        lower, upper, share = _temperature_share(temperatures, temperature)
+        at = [float(np.interp(code, self.codes, self.shift_hz[temperatures[index]])) for index in (lower, upper)]
+        return (1 - share) * at[0] + share * at[1]
+
+
 @dataclass(frozen=True)
 class LinearOscillator:
     """Oscillator with no measured curves: f = lock_hz - step_hz (code - lock_band) + kvco_hz_v (v - vdd/2),
@@ -78,6 +169,10 @@ class PlantParameters:
     temperature, and it borrows the shape of the nearest measured code's curve, scaled to its own
     mid-rail frequency, at every temperature. Temperatures between the measured ones are
     interpolated linearly, and a temperature outside them raises.
+
+    With `track` (a Tracking) every band's curve moves by the tracking shift at the DAC code and the
+    temperature. `window_v` holds the thresholds of the vctrl window comparators. Without them the DAC
+    code changes nothing and the comparators never set.
     """
 
     corner: str
@@ -102,6 +197,10 @@ class PlantParameters:
     startup_s: float
     source: str = ""
     zero_error_charge_c: tuple = (0.0,) * TRIMS  # by trim, into vctrl at each comparison
+    zero_error_charge_slope_f: float = 0.0  # its change per volt of vctrl away from zero_error_charge_v
+    zero_error_charge_v: float = 0.0
+    track: Tracking | None = None
+    window_v: tuple | None = None  # (low, high) thresholds on vctrl
 
     @classmethod
     def from_json(cls, path):
@@ -169,11 +268,20 @@ class PlantParameters:
             restart_latency_s=_number(data, "restart_latency_s", DIVIDE / TARGET_HZ),
             preset_v=_number(data, "preset_v", 0.0), preset_ohm=_number(data, "preset_ohm", 0.0, strict=True),
             startup_s=_number(data, "startup_s", 0.0), source=str(data.get("source", "")),
-            zero_error_charge_c=_charges(data, "zero_error_charge_c"))
+            zero_error_charge_c=_charges(data, "zero_error_charge_c"),
+            # Corners characterised before the slope was measured carry neither key and are taken as free of it.
+            **({"zero_error_charge_slope_f": _number(data, "zero_error_charge_slope_f"),
+                "zero_error_charge_v": _number(data, "zero_error_charge_v", 0.0)}
+               if "zero_error_charge_slope_f" in data or "zero_error_charge_v" in data else {}),
+            track=Tracking.from_dict(data["track"], vdd) if "track" in data else None,
+            window_v=_window(data["window_v"], vdd) if "window_v" in data else None)
         if params.preset_v > vdd:
             raise ValueError("preset_v lies above vdd")
         for band in (0, lock_band, CODES - 1):
             params.curve(band)
+        if params.track is not None:
+            for temperature in params.temperatures:
+                params.track.shift(0, temperature)
         return params
 
     @property
@@ -198,9 +306,22 @@ class PlantParameters:
         inverse_square = (1 - share) * self.mid_rail_hz[below] ** -2 + share * self.mid_rail_hz[above] ** -2
         return inverse_square ** -0.5
 
-    def curve(self, band, temperature=None):
-        """Frequency against vctrl of a band code at a temperature, as a model.Curve."""
+    def curve(self, band, temperature=None, code=None):
+        """Frequency against vctrl of a band code at a temperature, as a model.Curve.
+
+        CODE is the DAC code; None, or any code without a tracking table, leaves the curve unshifted.
+        """
         temperature = self.temp_c if temperature is None else float(temperature)
+        if code is not None and self.track is not None:
+            key = (band, temperature, int(code))
+            cache = self.__dict__.setdefault("_cache", {})
+            if key not in cache:
+                plain = self.curve(band, temperature)
+                shift = self.track.shift(code, temperature)
+                if len(cache) >= CACHE_SIZE:
+                    cache.clear()
+                cache[key] = model.Curve(plain.vctrl_v, [value + shift for value in plain.freq_hz])
+            return cache[key]
         key = (band, temperature)
         cache = self.__dict__.setdefault("_cache", {})
         if key in cache:
@@ -217,16 +338,12 @@ class PlantParameters:
             found = model.Curve(ends, scale * (self.mid_rail(band) + linear.kvco_hz_v * (ends - self.vdd / 2)))
         else:
             temperatures = self.temperatures
-            if not temperatures[0] <= temperature <= temperatures[-1]:
-                raise ValueError(f"{temperature:g} C lies outside the measured {temperatures[0]:g} to {temperatures[-1]:g} C")
+            lower, upper, share = _temperature_share(temperatures, temperature)
             measured = sorted(self.curves[self.temp_c])
             nearest = min(measured, key=lambda code: (abs(code - band), code))
             ratio = self.mid_rail(band) / self.mid_rail_hz[nearest]
-            upper = min(bisect.bisect_left(temperatures, temperature), len(temperatures) - 1)
-            lower = max(upper - 1, 0) if temperatures[upper] != temperature else upper
             low, high = (self.curves[temperatures[index]][nearest] for index in (lower, upper))
             grid = low.vctrl_v if low.vctrl_v == high.vctrl_v else sorted(set(low.vctrl_v) | set(high.vctrl_v))
-            share = 0.0 if upper == lower else (temperature - temperatures[lower]) / (temperatures[upper] - temperatures[lower])
             found = model.Curve(grid, [ratio * ((1 - share) * low.frequency(v) + share * high.frequency(v)) for v in grid])
 
         if len(cache) >= CACHE_SIZE:
@@ -234,9 +351,10 @@ class PlantParameters:
         cache[key] = found
         return found
 
-    def loop_parameters(self, band, trim, temperature=None):
-        """model.LoopParameters of the loop locked on a band at a trim, with v0 where the band runs at TARGET_HZ."""
-        curve = self.curve(band, temperature)
+    def loop_parameters(self, band, trim, temperature=None, code=None):
+        """model.LoopParameters of the loop locked on a band at a trim (and DAC code), with v0 where the band
+        runs at TARGET_HZ."""
+        curve = self.curve(band, temperature, code)
         v_lock = curve.voltage(TARGET_HZ)
         if not 0 <= v_lock <= self.vdd:
             raise ValueError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at {v_lock:.3g} V, off the rails")
@@ -244,7 +362,9 @@ class PlantParameters:
         return model.LoopParameters(curve=curve, icp_a=up, mismatch=dn / up - 1, r1_ohm=self.r1_ohm,
                                     c1_f=self.c1_f, c2_f=self.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
                                     v0=v_lock, overlap_s=self.overlap_s, divider_delay_s=self.divider_delay_s,
-                                    zero_error_charge_c=self.zero_error_charge_c[trim])
+                                    zero_error_charge_c=self.zero_error_charge_c[trim],
+                                    zero_error_charge_slope_f=self.zero_error_charge_slope_f,
+                                    zero_error_charge_v=self.zero_error_charge_v)
 
 
 # CONTROLS
@@ -260,11 +380,14 @@ class Controls:
     clear: int = 0
     restart: int = 0
     arm: int = 0
+    dac: int = DAC_RESET
 
     def __post_init__(self):
         if not 0 <= self.band < CODES or not 0 <= self.trim < TRIMS:
             raise ValueError(f"band {self.band} or trim {self.trim} out of range")
-        for item in fields(self)[2:]:
+        if not 0 <= self.dac < DAC_CODES:
+            raise ValueError(f"DAC code {self.dac} out of range")
+        for item in fields(self)[2:-1]:
             if getattr(self, item.name) not in (0, 1):
                 raise ValueError(f"{item.name} must be 0 or 1")
 
@@ -280,6 +403,8 @@ OFF = dict(osc_en=0, preset=0, clear=1, restart=1, arm=0)
 class StepResult:
     fb_edges: list  # feedback rising edges in the step
     late_changes: list  # (time, new value) of `late`
+    low_changes: list = field(default_factory=list)  # (time, new value) of the window comparators
+    high_changes: list = field(default_factory=list)
 
 
 # PLANT
@@ -300,10 +425,15 @@ class Plant:
 
     The PFD is tri-state: up is set by a reference edge, dn by a feedback edge, and both reset one
     overlap after the later of the two. At that reset `late` takes |t_fb - t_ref| > late_window_s.
-    Each reset also puts the detector's own charge at zero error (zero_error_charge_c at the trim)
-    onto C2, unless preset holds the pump. While armed, dn alone for hold_delay_s sets the hold, which stops the pump until the next
+    Each reset also puts the detector's own charge at zero error (zero_error_charge_c at the trim, moved
+    by zero_error_charge_slope_f for each volt that vctrl began the comparison away from
+    zero_error_charge_v) onto C2, unless preset holds the pump. While armed, dn alone for hold_delay_s sets the hold, which stops the pump until the next
     reference edge or until arm falls. Preset holds the pump and pulls vctrl through preset_ohm to
     preset_v. Clear holds the PFD in reset and clears `late`. vctrl is clamped to the rails.
+
+    The window comparators take vctrl against window_v at every reference rising edge, whatever the
+    controls, and hold their outputs (`low`, `high`) until the next one. The DAC code shifts the
+    oscillator through the tracking table from the start of the step that carries it.
     """
 
     def __init__(self, params, vctrl=None, time=0.0):
@@ -327,10 +457,13 @@ class Plant:
 
         self.up_at = None
         self.dn_at = None
+        self.begins = self.vctrl  # vctrl when the comparison's first edge came
         self.reset_at = None
         self.hold_at = None
         self.hold = False
         self.late = False
+        self.low = False
+        self.high = False
         self.comparisons = deque(maxlen=measure.LOCK_CYCLES + 1)  # (t_ref, t_fb)
 
         self._preset_modes()
@@ -423,12 +556,27 @@ class Plant:
         if not controls.arm:
             self.hold, self.hold_at = False, None
 
+    # Window comparators
+
+    def _compare(self, time, result):
+        if self.params.window_v is None:
+            return
+        low, high = self.vctrl < self.params.window_v[0], self.vctrl > self.params.window_v[1]
+        if low != self.low:
+            self.low = low
+            result.low_changes.append((time, low))
+        if high != self.high:
+            self.high = high
+            result.high_changes.append((time, high))
+
     # Detector events
 
     def _reference_edge(self, time):
         self.hold, self.hold_at = False, None
         if self.controls.clear or self.up_at is not None:
             return
+        if self.dn_at is None:
+            self.begins = self.vctrl
         self.up_at = time
         if self.dn_at is not None:
             self.reset_at = time + self.params.overlap_s
@@ -436,6 +584,8 @@ class Plant:
     def _feedback_edge(self, time):
         if self.controls.clear or self.dn_at is not None:
             return
+        if self.up_at is None:
+            self.begins = self.vctrl
         self.dn_at = time
         if self.up_at is not None:
             self.reset_at = time + self.params.overlap_s
@@ -445,7 +595,8 @@ class Plant:
     def _reset(self, changes):
         self.comparisons.append((self.up_at, self.dn_at))
         if not self.controls.preset:
-            charge = self.params.zero_error_charge_c[self.controls.trim]
+            charge = (self.params.zero_error_charge_c[self.controls.trim]
+                      + self.params.zero_error_charge_slope_f * (self.begins - self.params.zero_error_charge_v))
             self.vctrl = min(max(self.vctrl + charge / self.params.c2_f, 0.0), self.params.vdd)
         late = abs(self.dn_at - self.up_at) > self.params.late_window_s
         self.up_at = self.dn_at = self.reset_at = None
@@ -469,10 +620,11 @@ class Plant:
             raise ValueError("reference edges must lie within (t_start, t_stop]")
         controls = Controls.of(controls)
         self.temperature = self.params.temp_c if temperature is None else float(temperature)
-        self.curve = self.params.curve(controls.band, self.temperature)
+        self.curve = self.params.curve(controls.band, self.temperature, controls.dac)
         self.time = t_start
 
         fb_edges, changes = [], []
+        result = StepResult(fb_edges, changes)
         self._apply(controls, changes)
         edges = deque(edges)
         while True:
@@ -511,14 +663,16 @@ class Plant:
                 fb_edges.append(edge)
                 self._feedback_edge(edge)
             while edges and edges[0] <= following:
-                self._reference_edge(edges.popleft())
+                edge = edges.popleft()
+                self._compare(edge, result)
+                self._reference_edge(edge)
             if self.hold_at is not None and self.hold_at <= following:
                 self.hold, self.hold_at = self.dn_at is not None and self.up_at is None, None
             if self.reset_at is not None and self.reset_at <= following:
                 self._reset(changes)
             if following >= t_stop and not self._due(t_stop, edges):
                 break
-        return StepResult(fb_edges, changes)
+        return result
 
     def _first_edge(self):
         """Schedule the first edge after restart, and restart the count a divider delay before it.

@@ -7,6 +7,8 @@ module laitra_logic (
     input  logic       ref_clk,
     input  logic       fb_clk,
     input  logic       late,
+    input  logic       win_low,
+    input  logic       win_high,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
@@ -33,6 +35,12 @@ module laitra_logic (
     logic       band_override;
     logic       clear_lost;
     logic [4:0] band_register;
+    logic [5:0] dac_register;
+    logic       low_now;
+    logic       high_now;
+    logic       track_run;
+    logic       track_load;
+    logic       track_end;
     logic       window;
     logic       done;
     logic       done_now;
@@ -73,6 +81,8 @@ module laitra_logic (
     sync done_sync (.clk(logic_clk), .rst_n(logic_rst_n), .d(done),       .q(done_now));
     sync loss_sync (.clk(logic_clk), .rst_n(logic_rst_n), .d(loss_event), .q(loss_now));
     sync lost_sync (.clk(logic_clk), .rst_n(logic_rst_n), .d(ref_lost),   .q(lost_now));
+    sync low_sync  (.clk(logic_clk), .rst_n(logic_rst_n), .d(win_low),    .q(low_now));
+    sync high_sync (.clk(logic_clk), .rst_n(logic_rst_n), .d(win_high),   .q(high_now));
 
     // FEEDBACK DOMAIN
     band_counter counter (
@@ -121,6 +131,8 @@ module laitra_logic (
         .lock_found,
         .lock_lost,
         .detect_run,
+        .track_run,
+        .track_load,
         .loss_event(loss_now),
         .loss_seen,
         .state_code(state),
@@ -150,13 +162,27 @@ module laitra_logic (
         .band_now(band),
         .count_last,
         .void_last,
+        .dac_now(dac),
+        .track_end,
         .enable,
         .direct,
         .band_override,
         .clear_lost,
         .band(band_register),
-        .dac,
+        .dac_register,
         .trim
+    );
+
+    tracker dac_tracker (
+        .clk(logic_clk),
+        .rst_n(logic_rst_n),
+        .low(low_now),
+        .high(high_now),
+        .run(track_run),
+        .load(track_load),
+        .dac_register,
+        .dac,
+        .track_end
     );
 
     // LOCK OUTPUT

@@ -20,6 +20,10 @@ module sequencer (
     input  logic       lock_lost,
     output logic       detect_run,
 
+    // tracking
+    output logic       track_run,
+    output logic       track_load,
+
     // reference loss, toggle and acknowledge
     input  logic       loss_event,
     output logic       loss_seen,
@@ -97,6 +101,11 @@ module sequencer (
 
     assign state_code = state;
     assign detect_run = state == ACQUIRE || state == LOCKED;
+
+    // The DAC code comes from the register on every start, a new search included, and is kept
+    // over a relock.
+    assign track_run  = state == LOCKED;
+    assign track_load = state == OFF || state == WAIT || state == DIRECT;
 
     // NEXT STATE
     always_comb begin

@@ -238,7 +238,7 @@ def test_cycle_charge_refuses_garbled_current():
 
 
 def test_charge_by_trim_is_linear_between_the_measured_trims():
-    found = characterise.charge_by_trim([8, 0, 15], [80e-15, 40e-15, 30e-15])
+    found = characterise.by_trim([8, 0, 15], [80e-15, 40e-15, 30e-15])
     assert len(found) == 16
     assert found[0] == 40e-15 and found[8] == 80e-15 and found[15] == 30e-15
     assert found[4] == pytest.approx(60e-15)
@@ -249,10 +249,49 @@ def test_charge_by_trim_is_linear_between_the_measured_trims():
                                             ([0, 8, 15], [1e-15, np.nan, 1e-15]), ([0, 15], [1e-15])])
 def test_charge_by_trim_refuses_gaps_and_garbled_charges(trims, charges):
     with pytest.raises(ValueError):
-        characterise.charge_by_trim(trims, charges)
+        characterise.by_trim(trims, charges)
 
 
 # DIVIDERS
+
+def test_charge_slope_in_either_order():
+    assert characterise.charge_slope([0.8, 1.1], [10e-15, -20e-15]) == pytest.approx(-100e-15)
+    assert characterise.charge_slope([1.1, 0.8], [-20e-15, 10e-15]) == pytest.approx(-100e-15)
+
+
+@pytest.mark.parametrize("voltages, charges", [([0.9, 0.9], [1e-15, 2e-15]), ([0.8], [1e-15]),
+                                               ([0.8, 1.0], [1e-15, np.nan]), ([0.8, 1.0, 1.2], [0, 0, 0])])
+def test_charge_slope_refuses_garbled_levels(voltages, charges):
+    with pytest.raises(ValueError):
+        characterise.charge_slope(voltages, charges)
+
+
+def test_pulse_gains_read_each_side_against_its_current():
+    # up 400 uA at 0.8 of it and dn 500 uA at 0.95, 300 ps errors, 5 fC at zero error
+    late = 5e-15 - 0.8 * 400e-6 * 300e-12
+    early = 6e-15 + 0.95 * 500e-6 * 300e-12
+    up, dn = characterise.pulse_gains(5e-15, late, 6e-15, early, 300e-12, 400e-6, 500e-6)
+    assert up == pytest.approx(0.8) and dn == pytest.approx(0.95)
+
+
+def test_pulse_gains_refuse_swapped_errors_and_garbled_input():
+    late = 5e-15 - 0.8 * 400e-6 * 300e-12
+    early = 6e-15 + 0.95 * 500e-6 * 300e-12
+    with pytest.raises(ValueError, match="lower the charge"):
+        characterise.pulse_gains(5e-15, early, 6e-15, late, 300e-12, 400e-6, 500e-6)
+    with pytest.raises(ValueError):
+        characterise.pulse_gains(5e-15, late, 6e-15, early, 0.0, 400e-6, 500e-6)
+    with pytest.raises(ValueError):
+        characterise.pulse_gains(np.nan, late, 6e-15, early, 300e-12, 400e-6, 500e-6)
+
+
+def test_gain_schedule_has_one_error_of_each_sign_after_settling():
+    reference, feedback, late, early = characterise.gain_schedule()
+    errors = feedback - reference
+    assert errors[late] == pytest.approx(300e-12) and errors[early] == pytest.approx(-300e-12)
+    assert np.count_nonzero(errors) == 2 and late >= 2 and early > late + 1 and early < reference.size - 1
+    assert np.allclose(np.diff(reference), 8e-9)
+
 
 def test_restart_latencies_to_the_next_feedback_edge():
     restart = VDD - pulses([(5e-9, 17e-9), (21e-9, 33e-9)])
@@ -343,16 +382,21 @@ def blocks(monkeypatch):
     """Block runs replaced by fixed answers; the list holds the names of the oscillator runs."""
     names = []
 
-    def frequencies(runs, levels, vdd, folder, name):
+    def frequencies(runs, levels, vdd, folder, name, swept="vctrl"):
         names.append(name)
-        return np.array([[bank(code, temp, level) for level in levels] for temp, code in runs])
+        # vtrack moves the band at half the vctrl slope
+        scale = 1.0 if swept == "vctrl" else 0.5
+        return np.array([[bank(code, temp, 0.9 + scale * (level - 0.9)) for level in levels] for temp, code in runs])
 
     latencies = sawtooth(120e-12, 50e-12)
     monkeypatch.setattr(characterise, "oscillator_frequencies", frequencies)
     monkeypatch.setattr(characterise, "pump_currents", lambda *args: ([450e-6] * 16, [451e-6] * 16))
     monkeypatch.setattr(characterise.loop, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
     charges = {8: 60e-15, 0: 20e-15, 15: -10e-15}
-    monkeypatch.setattr(characterise, "pfd_figures", lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9, charges))
+    monkeypatch.setattr(characterise, "pfd_figures",
+                        lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9, charges, -100e-15))
+    gains = ([0.8 + 0.01 * trim for trim in range(16)], [0.9] * 16)
+    monkeypatch.setattr(characterise, "pump_gains", lambda *args: gains)
     monkeypatch.setattr(characterise, "divider_and_startup", lambda *args: (latencies, 4e9, 50e-9))
     monkeypatch.setattr(characterise, "preset_source", lambda *args: (0.9, 11e3))
     for name, value in {"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27"}.items():
@@ -371,10 +415,53 @@ def test_characterise_measures_both_ends_of_the_temperature_range(blocks, tmp_pa
 def test_characterise_keeps_the_charge_beyond_the_mismatch(blocks, tmp_path):
     found = characterise.characterise(tmp_path)
     charge = found["zero_error_charge_c"]
-    # 1 uA more dn than up over the 0.5 ns overlap is 0.5 fC that the model adds itself
-    assert charge[8] == pytest.approx(59.5e-15) and charge[0] == pytest.approx(19.5e-15)
-    assert charge[15] == pytest.approx(-10.5e-15)
-    assert charge[4] == pytest.approx(39.5e-15)
+    # The loop's dn less up over the 0.5 ns overlap is what the model adds itself: at trim 8 the pulses give
+    # 0.9 of 451 uA against 0.88 of 450 uA, 9.9 uA or 4.95 fC
+    assert charge[8] == pytest.approx(55.05e-15) and charge[0] == pytest.approx(-2.95e-15)
+    assert charge[15] == pytest.approx(-20.8e-15)
+    assert charge[4] == pytest.approx(26.05e-15)
+
+
+def test_characterise_gives_the_loop_the_pulses_currents(blocks, tmp_path):
+    details = {}
+    found = characterise.characterise(tmp_path, details)
+    assert found["icp_up_op_a"][4] == pytest.approx(450e-6) and found["icp_dn_op_a"][4] == pytest.approx(451e-6)
+    assert found["icp_up_a"][4] == pytest.approx(0.84 * 450e-6)
+    assert found["icp_dn_a"][4] == pytest.approx(0.9 * 451e-6)
+    assert found["zero_error_charge_slope_f"] == pytest.approx(-100e-15)
+    assert found["zero_error_charge_v"] == details["vctrl_lock_v"]
+
+
+def test_characterise_tables_the_tracking_shift_at_every_temperature(blocks, tmp_path):
+    found = characterise.characterise(tmp_path)
+    track = found["track"]
+    assert track["codes"][0] == 0 and track["codes"][-1] == 63 and track["reset_code"] == 32
+    assert track["vtrack_v"][0] == pytest.approx(0.27) and track["vtrack_v"][-1] == pytest.approx(1.53)
+    assert sorted(track["shift_hz"], key=float) == ["-40.0", "27.0", "125.0"]
+    # Half of -110 MHz/V over the 1.26 V span, scaled by the drift at -40 C
+    shift = track["shift_hz"]["-40.0"]
+    assert shift[0] - shift[-1] == pytest.approx(55e6 * 1.26 * (1 + 400e-6 * 67), rel=1e-3)
+    assert shift[4] == 0.0
+    assert found["window_v"] == pytest.approx([0.6, 1.2])
+
+
+def test_track_table_refuses_a_rising_band_and_a_missing_reset():
+    voltages = [0.27, 0.9, 1.53]
+    with pytest.raises(ValueError, match="fall"):
+        characterise.track_table([0, 32, 63], voltages, {27.0: [3.9e9, 4.0e9, 4.1e9]})
+    with pytest.raises(ValueError, match="reset code"):
+        characterise.track_table([0, 31, 63], voltages, {27.0: [4.1e9, 4.0e9, 3.9e9]})
+    with pytest.raises(ValueError):
+        characterise.track_table([0, 32, 63], voltages, {27.0: [4.1e9, np.nan, 3.9e9]})
+    with pytest.raises(ValueError):
+        characterise.track_table([0, 32, 63], voltages[:2], {27.0: [4.1e9, 4.0e9, 3.9e9]})
+
+
+def test_track_table_is_relative_to_the_reset_code_in_each_run():
+    table = characterise.track_table([0, 32, 63], [0.27, 0.9, 1.53], {27.0: [4.15e9, 4.0e9, 3.86e9],
+                                                                     125.0: [4.0e9, 3.9e9, 3.75e9]})
+    assert table["shift_hz"]["27.0"] == pytest.approx([150e6, 0.0, -140e6])
+    assert table["shift_hz"]["125.0"] == pytest.approx([100e6, 0.0, -150e6])
 
 
 def test_characterise_can_leave_the_temperature_curves_out(blocks, tmp_path):

@@ -35,7 +35,7 @@ def test_bad_reference_raises(change):
 
 # LOOP AROUND THE LOGIC
 
-def test_cold_lock_around_the_logic(monkeypatch):
+def test_cold_lock_and_tracking_around_the_logic(monkeypatch):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     assert (ROOT / "rtl" / "laitra_logic.sv").exists(), "rtl/laitra_logic.sv is missing: the loop has no logic to drive"
     monkeypatch.syspath_prepend(str(ROOT))
@@ -44,5 +44,5 @@ def test_cold_lock_around_the_logic(monkeypatch):
     results = runner.test(test_module="test_cosim_smoke", hdl_toplevel="laitra_logic", build_dir=BUILD,
                           test_dir=ROOT / "tests" / "cosim", results_xml=str(BUILD / "results.xml"), seed=1)
     tests, failed = get_results(results)
-    assert tests == 1
+    assert tests == 2
     assert failed == 0

@@ -186,3 +186,27 @@ def test_rule_restarts_after_a_void_window():
     trials, code, _ = search_rule.replay(found)
     assert trials == [16, 8, 12, 16, 8, 12, 14, 15]
     assert code == 15
+
+
+# PARAMETER SETS
+
+def test_every_parameter_set_loads():
+    import harness
+
+    sets = json.loads((harness.CASES_DIR / "logic_sets.json").read_text())
+    loaded = {name: harness.load_set(name) for name in sets}
+    assert loaded["track"].track.shift(31, 27.0) == pytest.approx(4e6)
+    assert loaded["track"].window_v == (0.6, 1.2) and loaded["track"].oscillator.drift_ppm_c == 0.0
+    assert loaded["ramp"].oscillator.drift_ppm_c == -180.0 and loaded["ramp"].track.shift(0, -40.0) == pytest.approx(128e6)
+    assert loaded["ramp_untracked"].track is None and loaded["ramp_untracked"].window_v == (0.6, 1.2)
+    assert loaded["plan"].track is None and loaded["plan"].window_v is None
+
+
+def test_parameter_set_with_a_missing_base_fails(tmp_path, monkeypatch):
+    import harness
+
+    (tmp_path / "logic_sets.json").write_text(json.dumps({"broken": {"base": ["plan.json", "none.json"]}}))
+    (tmp_path / "plan.json").write_text((harness.CASES_DIR / "plan.json").read_text())
+    monkeypatch.setattr(harness, "CASES_DIR", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        harness.load_set("broken")

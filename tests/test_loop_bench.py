@@ -109,12 +109,20 @@ def host_outputs():
     return bits
 
 
+def host_inputs():
+    text = loop.HOST.read_text()
+    return re.findall(r"input\s+logic\s+(\w+)", text)
+
+
 def test_bridges_follow_the_host_ports():
     expected = [name.replace("_n", "").replace("osc_en", "en") for name in host_outputs()]
     assert expected == loop.LOGIC_OUTPUTS
+    inputs = [name.replace("_clk", "") for name in host_inputs()]
+    assert inputs == loop.LOGIC_INPUTS == ["ref", "fb", "late", "win_low", "win_high"]
     lines = loop.logic_bridges(Path("/run/loop_host.vvp"), 1.8)
     cosim = next(line for line in lines if line.startswith("alogic"))
-    assert cosim == "alogic [ref_d fb_d late_d] [" + " ".join(f"{name}_d" for name in expected) + "] logic"
+    assert cosim == ("alogic [ref_d fb_d late_d win_low_d win_high_d] ["
+                     + " ".join(f"{name}_d" for name in expected) + "] logic")
     assert 'sim_args=["/run/loop_host.vvp"]' in "\n".join(lines)
 
 
@@ -329,7 +337,10 @@ def model_corner(monkeypatch, tmp_path):
     def fake(folder, details, other_temperatures=True):
         asked.append(other_temperatures)
         details["vctrl_lock_v"] = 0.85
-        return {key: value for key, value in CORNER.items() if key not in ("trim", "vctrl_lock_v")}
+        found = {key: value for key, value in CORNER.items() if key not in ("trim", "vctrl_lock_v")}
+        tracked = tracked_corner()
+        curves = {"-40.0": {"15": tracked["curves"]["-40.0"]["14"]}, "125.0": {"15": tracked["curves"]["125.0"]["14"]}}
+        return found | {"curves": found["curves"] | curves, "track": tracked["track"]}
 
     monkeypatch.setattr(characterise, "characterise", fake)
     return asked
@@ -347,6 +358,7 @@ def test_model_entry_prints_an_unlocked_loop_and_the_corner(model_corner, monkey
     assert float(printed["lock_band_kvco_mhz_v"]) == pytest.approx(-116.667, abs=1e-3)
     assert float(printed["c1_pf"]) == pytest.approx(20) and float(printed["c2_pf"]) == pytest.approx(1.2)
     assert json.loads((tmp_path / "tt.json").read_text())["r1_ohm"] == 12e3
+    assert float(printed["drift_mhz"]) == pytest.approx(200) and float(printed["track_margin_mhz"]) == pytest.approx(-10)
 
 
 def test_model_entry_stops_when_the_model_cannot_run(model_corner, monkeypatch, capsys):
@@ -387,3 +399,42 @@ def test_filter_fit_takes_the_zero_from_the_slower_branch():
     admittance = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
     found = loop.filter_fit(frequency, admittance)
     assert found == pytest.approx((r1, c1, c2 + c3), rel=0.02)
+
+
+def tracked_corner(cold_mid=4.08e9, hot_mid=3.88e9, down=(210e6, 200e6), up=(200e6, 190e6)):
+    curve = lambda mid: {"vctrl_v": [0.3, 0.9, 1.5], "freq_hz": [mid + 60e6, mid, mid - 60e6]}
+    return {"lock_band": 14, "curves": {"-40.0": {"14": curve(cold_mid)}, "27.0": {"14": curve(4.0e9)},
+                                        "125.0": {"14": curve(hot_mid)}},
+            "track": {"codes": [0, 32, 63], "vtrack_v": [0.27, 0.9, 1.53], "reset_code": 32,
+                      "shift_hz": {"-40.0": [down[0], 0.0, -up[0]], "125.0": [down[1], 0.0, -up[1]]}}}
+
+
+def test_track_figures_set_the_reach_against_the_drift():
+    found = loop.track_figures(tracked_corner())
+    assert found["drift_mhz"] == pytest.approx(200)
+    assert found["track_down_mhz"] == pytest.approx(200) and found["track_up_mhz"] == pytest.approx(190)
+    assert found["track_margin_mhz"] == pytest.approx(-10)
+    # 210 MHz over the 32 codes below the reset is the largest step
+    assert found["track_step_max_mhz"] == pytest.approx(210 / 32)
+
+
+def test_track_figures_take_the_smaller_reach_in_either_order():
+    one = loop.track_figures(tracked_corner(down=(150e6, 200e6), up=(220e6, 180e6)))
+    other = loop.track_figures(tracked_corner(down=(200e6, 150e6), up=(180e6, 220e6)))
+    assert one["track_down_mhz"] == other["track_down_mhz"] == pytest.approx(150)
+    assert one["track_up_mhz"] == other["track_up_mhz"] == pytest.approx(180)
+
+
+def test_track_figures_refuse_a_corner_without_the_table_or_the_ends():
+    corner = tracked_corner()
+    del corner["track"]
+    with pytest.raises(ValueError):
+        loop.track_figures(corner)
+    corner = tracked_corner()
+    del corner["curves"]["125.0"]
+    with pytest.raises(ValueError):
+        loop.track_figures(corner)
+    corner = tracked_corner()
+    corner["track"]["shift_hz"]["-40.0"] = [1e6, 0.0]
+    with pytest.raises(ValueError):
+        loop.track_figures(corner)

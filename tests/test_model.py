@@ -164,6 +164,30 @@ def test_detector_charge_sets_the_static_offset(charge):
     assert np.mean(run.error_s[-32:]) == pytest.approx(charge / PLAN.icp_a, rel=0.01)
 
 
+@pytest.mark.parametrize("slope", [200e-15, -200e-15])
+def test_detector_charge_follows_the_vctrl_it_begins_with(slope):
+    # The offset holds vctrl 0.1 V above v0, where the detector's charge is 0.1 V times the slope
+    params = dataclasses.replace(PLAN, f_free_hz=4.011e9, zero_error_charge_slope_f=slope)
+    run = step_response(params, step_s=0.0, cycles=900)
+    assert not run.slipped
+    assert run.vctrl_v[-1] == pytest.approx(PLAN.v0 + 0.1, abs=1e-3)
+    assert np.mean(run.error_s[-32:]) == pytest.approx(0.1 * slope / PLAN.icp_a, rel=0.02)
+    # Taken about another centre, the charge moves by the slope times the distance
+    moved = dataclasses.replace(params, zero_error_charge_v=PLAN.v0 + 0.1)
+    assert moved.zero_error_charge(PLAN.v0 + 0.1) == 0.0
+    assert params.zero_error_charge(PLAN.v0 - 0.05) == pytest.approx(-0.05 * slope)
+
+
+def test_detector_charge_falling_with_vctrl_ends_the_integration():
+    # A charge that falls as vctrl rises is a conductance from vctrl, so the open-loop gain stops growing
+    # at low frequency, while near the crossover it changes little
+    leaky = dataclasses.replace(PLAN, zero_error_charge_slope_f=-100e-15)
+    low = 2 * np.pi * 1e3
+    assert abs(sampled_open_loop(leaky, low)) < 0.2 * abs(sampled_open_loop(PLAN, low))
+    plain, margin = sampled_margin(PLAN), sampled_margin(leaky)
+    assert margin["bandwidth_mhz"] == pytest.approx(plain["bandwidth_mhz"], rel=0.2)
+
+
 def test_detector_charge_adds_to_the_mismatch_over_the_overlap():
     params = dataclasses.replace(PLAN, overlap_s=1e-9, mismatch=-0.02, zero_error_charge_c=20e-15)
     run = step_response(params, cycles=600)

@@ -100,6 +100,22 @@ def test_detector_charge_sets_the_static_offset(charge):
     assert params.loop_parameters(15, 7).zero_error_charge_c == 0.0
 
 
+@pytest.mark.parametrize("slope", [200e-15, -200e-15])
+def test_detector_charge_follows_vctrl(slope):
+    v_lock = PLAN.loop_parameters(15, 8).v0
+    data = copy.deepcopy(PLAN_DATA) | {"zero_error_charge_slope_f": slope, "zero_error_charge_v": v_lock - 0.1}
+    params = PlantParameters.from_dict(data)
+    plant = released(params)
+    run(plant, LOCKED, 900)
+    assert np.mean(plant.errors[-16:]) == pytest.approx(0.1 * slope / params.icp_up_a[8], rel=0.03)
+    assert params.loop_parameters(15, 8).zero_error_charge(v_lock) == pytest.approx(0.1 * slope)
+
+
+def test_detector_charge_slope_needs_its_centre():
+    with pytest.raises(ValueError, match="zero_error_charge_v"):
+        PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"zero_error_charge_slope_f": 1e-13})
+
+
 def test_missing_charge_table_reads_as_none():
     assert "zero_error_charge_c" not in PLAN_DATA
     assert PLAN.zero_error_charge_c == (0.0,) * 16
@@ -315,3 +331,147 @@ def test_steps_must_follow_on():
         plant.step(9e-9, 16e-9, LOCKED, [16e-9])
     with pytest.raises(ValueError):
         plant.step(8e-9, 16e-9, LOCKED, [17e-9])
+
+
+# TRACKING DAC AND WINDOW COMPARATORS
+
+TRACK_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+WINDOW = [0.6, 1.2]
+
+
+def track_table(step_hz=4e6, hot_step_hz=None):
+    """Shift of -STEP_HZ a code about code 32, at 27 C and below, and -HOT_STEP_HZ a code at 125 C."""
+    hot = step_hz if hot_step_hz is None else hot_step_hz
+    return {"codes": list(TRACK_CODES), "vtrack_v": [0.27 + 1.26 * code / 63 for code in TRACK_CODES], "reset_code": 32,
+            "shift_hz": {"-40.0": [-step_hz * (code - 32) for code in TRACK_CODES],
+                         "27.0": [-step_hz * (code - 32) for code in TRACK_CODES],
+                         "125.0": [-hot * (code - 32) for code in TRACK_CODES]}}
+
+
+def tracked(**extra):
+    return PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"track": track_table(), "window_v": WINDOW} | extra)
+
+
+@pytest.mark.parametrize("code, vctrl", [(24, 0.9 + 32e6 / 110e6), (40, 0.9 - 32e6 / 110e6), (32, 0.9)])
+def test_tracking_shift_moves_the_lock_point_by_shift_over_kvco(code, vctrl):
+    controls = Controls(15, 8, dac=code)
+    plant = released(tracked(), controls=controls)
+    run(plant, controls, 1500)
+    assert plant.lock_state()[0]
+    assert plant.vctrl == pytest.approx(vctrl, abs=1e-4)
+    assert plant.frequency == pytest.approx(4e9, rel=1e-9)
+
+
+def test_tracking_shift_is_linear_in_code_and_temperature():
+    params = PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"track": track_table(4e6, 6e6)})
+    assert params.track.shift(36, 27.0) == pytest.approx(-16e6)
+    assert params.track.shift(60, 27.0) == pytest.approx(-112e6)
+    # 76 C is halfway from 27 to 125 C: 5 MHz a code
+    assert params.track.shift(20, 76.0) == pytest.approx(60e6)
+    assert params.curve(15, 76.0, 20).frequency(0.9) - params.curve(15, 76.0).frequency(0.9) == pytest.approx(60e6)
+    assert params.curve(3, 125.0, 0).frequency(1.2) - params.curve(3, 125.0).frequency(1.2) == pytest.approx(192e6)
+    assert params.loop_parameters(15, 8, code=24).v0 == pytest.approx(0.9 + 32e6 / 110e6)
+
+
+def test_without_track_the_dac_does_nothing():
+    assert PLAN.curve(15, code=0) == PLAN.curve(15, code=63) == PLAN.curve(15)
+    plant = released()
+    run(plant, Controls(15, 8, dac=0), 1500)
+    assert plant.vctrl == pytest.approx(0.9, abs=1e-6)
+
+
+def window_run(params, vctrl, controls, edges):
+    """Low and high changes of a plant held at VCTRL (off, so nothing moves it), one step an edge."""
+    plant = Plant(params, vctrl=vctrl)
+    lows, highs = [], []
+    for edge in edges:
+        found = plant.step(plant.time, edge, controls, [edge])
+        lows += found.low_changes
+        highs += found.high_changes
+    return plant, lows, highs
+
+
+OFF_CONTROLS = Controls(15, 8, osc_en=0, clear=1, restart=1)
+
+
+@pytest.mark.parametrize("vctrl, low, high", [(0.59, True, False), (1.21, False, True), (0.61, False, False),
+                                               (1.19, False, False)])
+def test_window_comparators_decide_on_the_reference_edge(vctrl, low, high):
+    params = tracked()
+    plant = Plant(params, vctrl=vctrl)
+    before = plant.step(0.0, 7.999e-9, OFF_CONTROLS)
+    assert (before.low_changes, before.high_changes, plant.low, plant.high) == ([], [], False, False)
+    at = plant.step(7.999e-9, 8e-9, OFF_CONTROLS, [8e-9])
+    assert at.low_changes == ([(8e-9, True)] if low else [])
+    assert at.high_changes == ([(8e-9, True)] if high else [])
+    assert (plant.low, plant.high) == (low, high)
+
+
+def test_window_comparators_hold_between_edges():
+    # Preset pulls vctrl from 0.5 V toward 0.9 V through 30 periods with no edge, and low clears only at the
+    # next edge.
+    params = tracked()
+    plant, lows, _ = window_run(params, 0.5, OFF_CONTROLS, [8e-9])
+    assert lows == [(8e-9, True)]
+    plant.step(8e-9, 248e-9, Controls(15, 8, osc_en=0, preset=1, clear=1, restart=1))
+    assert plant.vctrl > 0.6 and plant.low
+    found = plant.step(248e-9, 256e-9, OFF_CONTROLS, [256e-9])
+    assert found.low_changes == [(256e-9, False)] and not plant.low
+
+
+def test_without_window_the_comparators_never_set():
+    params = PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"track": track_table()})
+    for vctrl in (0.0, 1.8):
+        plant, lows, highs = window_run(params, vctrl, OFF_CONTROLS, [8e-9, 16e-9])
+        assert (lows, highs, plant.low, plant.high) == ([], [], False, False)
+
+
+def test_dac_code_out_of_range_raises():
+    with pytest.raises(ValueError):
+        Controls(15, 8, dac=64)
+    with pytest.raises(ValueError):
+        tracked().track.shift(-1, 27.0)
+
+
+def _track_garbled(change):
+    data = copy.deepcopy(PLAN_DATA) | {"track": track_table(), "window_v": list(WINDOW)}
+    change(data)
+    return data
+
+
+TRACK_GARBLED = {
+    "track not a mapping": lambda data: data.update(track=[1, 2]),
+    "no shift table": lambda data: data["track"].pop("shift_hz"),
+    "no reset code": lambda data: data["track"].pop("reset_code"),
+    "codes stop short of 63": lambda data: data["track"].update(codes=TRACK_CODES[:-1] + [62]),
+    "codes out of order": lambda data: data["track"].update(codes=[0, 16, 8, 24, 32, 40, 48, 56, 63]),
+    "text code": lambda data: data["track"]["codes"].__setitem__(2, "16"),
+    "short vtrack": lambda data: data["track"].update(vtrack_v=[0.9] * 8),
+    "reset code unmeasured": lambda data: data["track"].update(reset_code=33),
+    "shift rising with code": lambda data: data["track"]["shift_hz"].update(
+        {"27.0": [4e6 * (code - 32) for code in TRACK_CODES]}),
+    "shift not relative to the reset code": lambda data: data["track"]["shift_hz"].update(
+        {"27.0": [-4e6 * (code - 31) for code in TRACK_CODES]}),
+    "nan shift": lambda data: data["track"]["shift_hz"]["-40.0"].__setitem__(3, math.nan),
+    "text temperature": lambda data: data["track"]["shift_hz"].update({"hot": [0.0] * 9}),
+    "no shift at the corner temperature": lambda data: data["track"]["shift_hz"].pop("27.0")
+    and data["track"]["shift_hz"].pop("-40.0"),
+    "window reversed": lambda data: data.update(window_v=[1.2, 0.6]),
+    "window past vdd": lambda data: data.update(window_v=[0.6, 1.9]),
+    "window of one": lambda data: data.update(window_v=[0.6]),
+    "window text": lambda data: data.update(window_v="0.6 1.2"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(TRACK_GARBLED))
+def test_garbled_tracking_raises(name):
+    with pytest.raises(ValueError):
+        PlantParameters.from_dict(_track_garbled(TRACK_GARBLED[name]))
+
+
+def test_shift_table_must_span_the_measured_temperatures():
+    data = measured_data() | {"track": track_table()}
+    PlantParameters.from_dict(data)
+    del data["track"]["shift_hz"]["125.0"]
+    with pytest.raises(ValueError, match="125"):
+        PlantParameters.from_dict(data)

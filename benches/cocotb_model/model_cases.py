@@ -12,6 +12,7 @@ from laitra.plant import Plant, PlantParameters
 
 CASE_VARIABLE = "LAITRA_MODEL_CASE"
 STATUS = 0x8
+SAMPLE_KEYS = ("time_s", "lock", "state", "band", "trim", "vctrl_v", "temp_c", "dac", "track_end")
 
 RESET_SLOTS = 8
 COLD_LIMIT_SLOTS = 12500      # 100 us from enable
@@ -76,20 +77,20 @@ def _level(signal):
 
 
 class RecordingPlant(Plant):
-    """Plant that logs the logic's lock and state at every slot, and every detector comparison."""
+    """Plant that logs the logic's lock, state, codes and track_end at every slot, and every detector comparison."""
 
     def __init__(self, params, dut, **options):
         super().__init__(params, **options)
         self.dut = dut
-        self.samples = []  # (time, lock, state, band, trim, vctrl, temperature)
+        self.samples = []  # (time, lock, state, band, trim, vctrl, temperature, dac, track_end)
         self.history = []  # (t_ref, t_fb)
 
     def step(self, t_start, t_stop, controls, ref_edges=(), temperature=None):
         status = _level(self.dut.reg_rdata)
-        state = status & 0xF if status >= 0 else -1
+        state, track_end = (status & 0xF, status >> 7) if status >= 0 else (-1, -1)
         temperature = self.params.temp_c if temperature is None else float(temperature)
         self.samples.append((t_start, _level(self.dut.lock), state, controls.band, controls.trim, self.vctrl,
-                             temperature))
+                             temperature, controls.dac, track_end))
         return super().step(t_start, t_stop, controls, ref_edges, temperature)
 
     def _reset(self, changes):
@@ -150,11 +151,10 @@ class Bench:
         self.events["enable_s"] = get_sim_time("ps") * 1e-12
 
     def save(self, name, **extra):
-        samples = list(zip(*self.plant.samples)) or [()] * 7
+        samples = list(zip(*self.plant.samples)) or [()] * len(SAMPLE_KEYS)
         history = list(zip(*self.plant.history)) or [(), ()]
         trace = {
-            "samples": dict(zip(("time_s", "lock", "state", "band", "trim", "vctrl_v", "temp_c"),
-                                (list(column) for column in samples))),
+            "samples": dict(zip(SAMPLE_KEYS, (list(column) for column in samples))),
             "comparisons": {"ref_s": list(history[0]), "fb_s": list(history[1])},
             "slots": self.loop.slot, "unknown_steps": self.loop.unknown_steps,
             "failure": None if self.failure is None else repr(self.failure),

@@ -8,6 +8,8 @@ module loop_host #(
     input  logic       ref_clk,
     input  logic       fb_clk,
     input  logic       late,
+    input  logic       win_low,
+    input  logic       win_high,
     output logic       osc_en,
     output logic [4:0] band,
     output logic [3:0] trim,
@@ -15,7 +17,8 @@ module loop_host #(
     output logic       clear_n,
     output logic       restart_n,
     output logic       arm,
-    output logic       lock
+    output logic       lock,
+    output logic [5:0] dac
 );
     localparam logic [3:0] CONTROL_ADDR   = 4'h0;
     localparam logic [3:0] BAND_ADDR      = 4'h1;
@@ -30,7 +33,6 @@ module loop_host #(
     logic [7:0] reg_rdata;
     logic       clear;
     logic       restart;
-    logic [5:0] dac;
     logic       cal_fail;
     logic       ref_lost;
 
@@ -40,6 +42,8 @@ module loop_host #(
         .ref_clk,
         .fb_clk,
         .late,
+        .win_low,
+        .win_high,
         .reg_addr,
         .reg_wdata,
         .reg_we,

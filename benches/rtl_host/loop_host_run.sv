@@ -16,11 +16,14 @@ module loop_host_run #(
     logic       restart_n;
     logic       arm;
     logic       lock;
+    logic [5:0] dac;
 
     loop_host #(.BAND(BAND)) host (
         .ref_clk,
         .fb_clk,
         .late(1'b0),
+        .win_low(1'b0),
+        .win_high(1'b0),
         .osc_en,
         .band,
         .trim,
@@ -28,7 +31,8 @@ module loop_host_run #(
         .clear_n,
         .restart_n,
         .arm,
-        .lock
+        .lock,
+        .dac
     );
 
     // CLOCKS

@@ -1,20 +1,26 @@
+import json
 import time
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import Timer
+import pytest
+from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from laitra.cosim import Loop, Reference, read_register, wait_cycles, wait_for_lock
+from laitra.cosim import Loop, Reference, read_register, wait_cycles, wait_for_lock, write_register
 from laitra.plant import Plant, PlantParameters
 
 CASES = Path(__file__).resolve().parent.parent / "cases"
-STATUS, BAND_NOW = 0x8, 0x9
+CONTROL, BAND, STATUS, BAND_NOW = 0x0, 0x1, 0x8, 0x9
 LOCKED_STATE = 7
+STEP_CYCLES = 250  # reference cycles of a window flag for one DAC step
 
 
 def idle_inputs(dut):
     dut.rst_n.value = 0
     dut.en.value = 0
+    dut.win_low.value = 0
+    dut.win_high.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0
@@ -51,3 +57,39 @@ async def cold_lock_at_the_plan(dut):
     assert abs(plant.vctrl - 0.9) < 0.05
     assert loop.unknown_steps <= 16, f"{loop.unknown_steps} steps with unknown outputs"
     dut._log.info(f"{loop.slot} slots in {time.process_time() - started:.1f} CPU-s")
+
+
+@cocotb.test()
+async def tracking_moves_the_plant(dut):
+    # Register mode on band 15 with the window under vctrl, so high stays set and the DAC steps up.
+    # One step of 4 MHz moves the lock point 36 mV down (Kvco -110 MHz/V).
+    data = json.loads((CASES / "plan.json").read_text()) | json.loads((CASES / "track.json").read_text())
+    params = PlantParameters.from_dict(data | {"window_v": [0.2, 0.4]})
+    now_ps = get_sim_time("ps")
+    reference = Reference(start_s=(now_ps // 8000 + 2) * 8e-9)
+    plant = Plant(params, time=reference.slot(0))
+    loop = Loop(dut, plant, reference)
+    idle_inputs(dut)
+    await Timer(round(reference.slot(0) * 1e12) - now_ps, "ps")
+    cocotb.start_soon(loop.run())
+
+    await wait_cycles(dut, 8)
+    dut.rst_n.value = 1
+    await wait_cycles(dut, 8)
+    await write_register(dut, BAND, 15)
+    await write_register(dut, CONTROL, 0x03)
+    dut.en.value = 1
+    await wait_for_lock(dut, 500)
+    assert int(dut.dac.value) == 32
+
+    # The first step comes 2 us after lock, and the loop settles well before the next.
+    for _ in range(STEP_CYCLES + 10):
+        await FallingEdge(dut.ref_clk)
+        if int(dut.dac.value) != 32:
+            break
+    assert int(dut.dac.value) == 33 and plant.controls.dac == 33
+    await wait_cycles(dut, STEP_CYCLES - 20)
+    assert int(dut.dac.value) == 33
+    assert plant.vctrl == pytest.approx(0.9 - 4e6 / 110e6, abs=3e-3)
+    assert int(dut.win_high.value) == 1 and int(dut.win_low.value) == 0
+    assert loop.unknown_steps == 0

@@ -42,6 +42,16 @@ CASES = [
     Case("en_drop", "g", "en low in the third window, then CONTROL.enable low in lock, each followed by a cold lock"),
     Case("registers", "g", "writes and reads of every register, reserved addresses, trim by band[4:2], ref_lost clear"),
     Case("register_mode", "g", "CONTROL.direct start with band, trim and DAC from registers, then band_override"),
+    Case("track_step_down", "h", "window moved above vctrl in lock: one step down every 2 us until vctrl is inside"),
+    Case("track_step_up", "h", "register mode with the window below vctrl: one step up every 2 us from lock on"),
+    Case("track_short_flag", "i", "low then high each held 1.92 us step nothing, low held 2.08 us steps once"),
+    Case("track_alternating", "i", "low and high taking turns every 1.5 us for 12 us step nothing"),
+    Case("track_end_low", "j", "register mode from code 2 with low held: down to 0, held there, STATUS[7] set"),
+    Case("track_end_high", "j", "register mode from code 61 with high held: up to 63, held there, STATUS[7] set"),
+    Case("track_only_locked", "k", "low held from enable: no step before lock, none over a relock, code kept"),
+    Case("track_new_search", "k", "tracked code kept in lock over a DAC write, relock fails, new search from DAC"),
+    Case("ramp_tracked", "l", "cold lock at -40 C, then 165 C in 100 us with tracking: lock held"),
+    Case("ramp_untracked", "m", "the same ramp with no tracking varactors: lock lost"),
 ] + [
     Case(f"ref_stop_{phase}_{stop}ns", f"stop_{phase}", f"reference stopped for {stop} ns {about}")
     for phase, about in STOP_PHASES.items() for stop in STOP_NS

@@ -58,9 +58,15 @@ class CaseTimeout(Exception):
 # PARAMETER SETS
 
 def set_data(name):
+    """Parameters of set NAME: its base files merged in order, then the set's own keys."""
     sets = json.loads((CASES_DIR / "logic_sets.json").read_text())
     entry = copy.deepcopy(sets[name])
-    data = json.loads((CASES_DIR / entry.pop("base")).read_text())
+    bases = entry.pop("base")
+    data = {}
+    for base in [bases] if isinstance(bases, str) else bases:
+        part = json.loads((CASES_DIR / base).read_text())
+        part.pop("about", None)
+        data |= part
     entry.pop("about", None)
     for key, value in entry.items():
         if isinstance(value, dict) and isinstance(data.get(key), dict):
@@ -154,6 +160,7 @@ class Bench:
         self.finals = []       # (time_ps, band, cal_fail) as each search releases
         self.window_times = []  # [rise_ps, fall_ps]
         self.fb_edges = []     # feedback rising edges, ps
+        self.dacs = []         # (time_ps, dac, state) at each change of the DAC code
         self.enabled_ps = None
 
     # Start
@@ -162,6 +169,8 @@ class Bench:
         dut = self.dut
         dut.rst_n.value = 0
         dut.en.value = 0
+        dut.win_low.value = 0
+        dut.win_high.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_we.value = 0
@@ -191,7 +200,11 @@ class Bench:
         self.enabled_ps = get_sim_time("ps")
 
     def _temperature(self, time_s):
-        return self.temperature
+        return self.temperature(time_s) if callable(self.temperature) else self.temperature
+
+    def set_window(self, low, high):
+        """Move the window comparators' thresholds, from the plant's next step on."""
+        self.plant.params = replace(self.plant.params, window_v=(low, high))
 
     # Waits, polled once a period and counted in reference periods
 
@@ -265,6 +278,9 @@ class Bench:
         while True:
             await FallingEdge(dut.ref_clk)
             state, now = self.state, get_sim_time("ps")
+            dac = self.level("dac")
+            if not self.dacs or dac != self.dacs[-1][1]:
+                self.dacs.append((now, dac, state))
             if state != last:
                 self.states.append((now, state, self.level("band")))
                 if last == WAIT and state == SKIP:

@@ -570,6 +570,269 @@ async def ref_stop(bench, phase, stop_ns):
     bench.check_known()
 
 
+# TRACKING
+
+STEP_CYCLES = 250             # reference cycles of a flag held for one DAC step (125 logic cycles)
+SYNC_CYCLES = 6               # window move to a flag seen by the logic: plant step, output delay, synchroniser
+WINDOW = (0.6, 1.2)
+WINDOW_ABOVE = (1.5, 1.7)     # vctrl of a lock near mid-rail sits under it, so low is set
+WINDOW_BELOW = (0.2, 0.4)     # and over this one, so high is set
+SETTLED_CYCLES = 3 * STEP_CYCLES
+RAMP_S = 100e-6
+COLD_C, HOT_C = -40.0, 125.0
+
+
+def dac_steps(bench, after_ps, before_ps=float("inf")):
+    """(time_ps, code, state) of every change of the DAC code between two times. The first entry is the
+    code when the monitor started, no change."""
+    return [change for change in bench.dacs[1:] if after_ps < change[0] < before_ps]
+
+
+def check_steps(bench, label, steps, start, direction, first_ps):
+    """Codes one apart in DIRECTION from START, each STEP_CYCLES after the last, the first STEP_CYCLES
+    (plus the flag's latency) after FIRST_PS, all while locked."""
+    record = bench.record
+    record.equal(f"{label}: codes", [code for _, code, _ in steps],
+                 [start + direction * (index + 1) for index in range(len(steps))])
+    record.equal(f"{label}: states at the steps", sorted({state for _, _, state in steps}), [LOCKED])
+    if not steps:
+        return
+    first = round((steps[0][0] - first_ps) / PERIOD_PS)
+    record.within(f"{label}: first step after the flag", first, STEP_CYCLES, STEP_CYCLES + SYNC_CYCLES, " cycles")
+    spacing = sorted({round((later[0] - earlier[0]) / PERIOD_PS) for earlier, later in zip(steps, steps[1:])})
+    record.equal(f"{label}: cycles between steps", spacing, [STEP_CYCLES] if len(steps) > 1 else [])
+
+
+async def until_quiet(bench, label, limit):
+    """Wait until the DAC code has not moved for SETTLED_CYCLES from now or its last change, and return the code."""
+    start_ps = bench.now_ps()
+    await bench.until(lambda: bench.now_ps() - max(bench.dacs[-1][0], start_ps) >= SETTLED_CYCLES * PERIOD_PS,
+                      limit, f"{label}: DAC code settled")
+    return bench.level("dac")
+
+
+async def lock_tracked(bench, set_name, label="cold lock"):
+    await bench.start(set_name)
+    await lock_then_settle(bench, label, {15})
+    bench.record.equal(f"{label}: DAC code in the window", bench.level("dac"), 32)
+
+
+async def start_direct(bench, set_name, band, dac, window):
+    """Register mode on BAND and DAC with the window at WINDOW from the start; returns the time of LOCKED."""
+    await bench.start(set_name, enable=False)
+    bench.set_window(*window)
+    await bench.write(BAND, band)
+    await bench.write(DAC, dac)
+    await bench.write(CONTROL, 0x03)
+    await bench.enable()
+    await bench.until_lock(RELOCK_CYCLES, "lock in register mode")
+    return bench.entered(LOCKED)
+
+
+async def track_step_down(bench):
+    record = bench.record
+    await lock_tracked(bench, "track")
+    record.equal("no step with vctrl in the window", dac_steps(bench, bench.entered(LOCKED)), [])
+
+    # vctrl at 0.9 V lies under the moved window until 17 steps of 36 mV have lifted it to 1.52 V.
+    moved_ps = bench.now_ps()
+    bench.set_window(*WINDOW_ABOVE)
+    final = await until_quiet(bench, "window above vctrl", 25 * STEP_CYCLES)
+    check_steps(bench, "low held", dac_steps(bench, moved_ps), 32, -1, moved_ps)
+    record.equal("code where vctrl enters the window", final, 15)
+    record.within("vctrl at the end", round(bench.plant.vctrl, 3), WINDOW_ABOVE[0], WINDOW_ABOVE[1], " V")
+    record.equal("DAC_NOW and DAC", (await bench.read(DAC_NOW), await bench.read(DAC)), (15, 32))
+    record.equal("lock held", (bench.state, bench.visited(set(range(10)) - {LOCKED}, moved_ps)), (LOCKED, []))
+    bench.check_plant_lock("after tracking")
+    bench.check_known()
+
+
+async def track_step_up(bench):
+    record = bench.record
+    locked_ps = await start_direct(bench, "track", 15, 32, WINDOW_BELOW)
+    record.equal("no step before lock with high set", dac_steps(bench, bench.enabled_ps, locked_ps), [])
+
+    # vctrl at 0.9 V lies over the window until 14 steps have brought it to 0.39 V.
+    final = await until_quiet(bench, "window below vctrl", 25 * STEP_CYCLES)
+    check_steps(bench, "high held", dac_steps(bench, locked_ps), 32, 1, locked_ps)
+    record.equal("code where vctrl enters the window", final, 46)
+    record.equal("DAC_NOW and DAC", (await bench.read(DAC_NOW), await bench.read(DAC)), (46, 32))
+    record.equal("lock held", bench.visited(set(range(10)) - {LOCKED}, locked_ps), [])
+    bench.check_plant_lock("after tracking")
+    bench.check_known()
+
+
+async def flag_for(bench, window, cycles, gap=125):
+    bench.set_window(*window)
+    await bench.periods(cycles)
+    bench.set_window(*WINDOW)
+    await bench.periods(gap)
+
+
+async def track_short_flag(bench):
+    record = bench.record
+    await lock_tracked(bench, "track")
+    start_ps = bench.now_ps()
+    await flag_for(bench, WINDOW_ABOVE, 240)
+    await flag_for(bench, WINDOW_BELOW, 240)
+    record.equal("no step after flags of 1.92 us", dac_steps(bench, start_ps), [])
+
+    long_ps = bench.now_ps()
+    await flag_for(bench, WINDOW_ABOVE, 260, gap=SETTLED_CYCLES)
+    check_steps(bench, "one step after a flag of 2.08 us", dac_steps(bench, long_ps), 32, -1, long_ps)
+    record.equal("DAC code", bench.level("dac"), 31)
+    bench.check_known()
+
+
+async def track_alternating(bench):
+    record = bench.record
+    await lock_tracked(bench, "track")
+    start_ps = bench.now_ps()
+    for _ in range(4):
+        bench.set_window(*WINDOW_ABOVE)
+        await bench.periods(188)
+        bench.set_window(*WINDOW_BELOW)
+        await bench.periods(188)
+    bench.set_window(*WINDOW)
+    await bench.periods(STEP_CYCLES)
+    record.equal("no step with low and high taking turns every 1.5 us for 12 us", dac_steps(bench, start_ps), [])
+    bench.check_known()
+
+
+async def track_end(bench, band, dac, window, direction, end):
+    record = bench.record
+    locked_ps = await start_direct(bench, "track", band, dac, window)
+    await bench.until(lambda: bench.level("dac") == dac + direction, STEP_CYCLES + 20, "first step")
+    record.equal("STATUS[7] one code from the end", await bench.read(STATUS) >> 7, 0)
+    await bench.until(lambda: bench.level("dac") == end, STEP_CYCLES + 20, "the end code")
+    await bench.periods(4 * STEP_CYCLES)
+    check_steps(bench, "steps to the end", dac_steps(bench, locked_ps), dac, direction, locked_ps)
+    record.equal("DAC code held at the end", bench.level("dac"), end)
+    record.equal("STATUS at the end", await bench.read(STATUS), 0x80 | 0x10 | LOCKED)
+    record.equal("DAC_NOW at the end", await bench.read(DAC_NOW), end)
+
+    bench.set_window(*WINDOW)
+    await bench.periods(8)
+    record.equal("STATUS[7] with vctrl back in the window", await bench.read(STATUS) >> 7, 0)
+    record.equal("DAC code after", bench.level("dac"), end)
+    record.equal("lock held", bench.visited(set(range(10)) - {LOCKED}, locked_ps), [])
+    bench.check_known()
+
+
+async def track_end_low(bench):
+    # Band 19 is 112 MHz slow and code 2 puts 120 MHz back, so the loop locks near 0.97 V.
+    await track_end(bench, 19, 2, WINDOW_ABOVE, -1, 0)
+
+
+async def track_end_high(bench):
+    # Band 11 is 112 MHz fast and code 61 takes 116 MHz off, so the loop locks near 0.86 V.
+    await track_end(bench, 11, 61, WINDOW_BELOW, 1, 63)
+
+
+async def track_only_locked(bench):
+    record = bench.record
+    await bench.start("track", enable=False)
+    bench.set_window(1.0, 1.6)
+    await bench.enable()
+    await search_and_lock(bench, "cold lock", {15})
+    locked_ps = bench.entered(LOCKED)
+    record.equal("no step with low set through the search and acquisition", dac_steps(bench, 0, locked_ps), [])
+
+    # 3 steps lift vctrl from 0.9 to 1.01 V, into the window.
+    final = await until_quiet(bench, "after lock", 8 * STEP_CYCLES)
+    check_steps(bench, "low held from lock", dac_steps(bench, locked_ps), 32, -1, locked_ps)
+    record.equal("code where vctrl enters the window", final, 29)
+
+    # A relock keeps the code and takes no step while acquiring.
+    mark_ps = bench.now_ps()
+    _, back_ps = bench.stop_reference(1e-6)
+    await bench.periods(round((back_ps - bench.now_ps()) / PERIOD_PS))
+    await bench.until_lock(RELOCK_CYCLES, "relock after the reference's return")
+    await bench.periods(STEP_CYCLES)
+    record.check("relocked through RELEASE", bench.entered(RELEASE, mark_ps) is not None, "")
+    record.equal("code over the relock", (dac_steps(bench, mark_ps), bench.level("dac")), ([], 29))
+    bench.check_known()
+
+
+async def track_new_search(bench):
+    record = bench.record
+    await lock_tracked(bench, "track_drift")
+    bench.set_window(1.0, 1.6)
+    await until_quiet(bench, "window moved", 8 * STEP_CYCLES)
+    record.equal("tracked code", bench.level("dac"), 29)
+    await bench.write(DAC, 40)
+    await bench.periods(4)
+    record.equal("DAC written in lock: code in use, DAC, DAC_NOW",
+                 (bench.level("dac"), await bench.read(DAC), await bench.read(DAC_NOW)), (29, 40, 29))
+
+    # Six band steps fast: the relock runs with the tracked code and fails, and the new search starts from DAC.
+    jump_ps = await jump(bench, 6)
+    await bench.until(lambda: bench.entered(ACQUIRE, jump_ps), LOSS_CYCLES, "relock after the loss")
+    relock_ps = bench.entered(ACQUIRE, jump_ps)
+    await bench.until(lambda: bench.entered(WAIT, relock_ps), 2 * RELOCK_LOGIC_CYCLES + 20, "new search")
+    search_ps = bench.entered(WAIT, relock_ps)
+    record.equal("no step while the relock runs", dac_steps(bench, jump_ps, search_ps - 1), [])
+    await bench.until_state((ACQUIRE, LOCKED, FAIL), SEARCH_CYCLES + 100, "new search ends")
+    release_ps = bench.entered(RELEASE, search_ps)
+    through = dac_steps(bench, search_ps - 1, release_ps)
+    record.equal("code through the new search", [(code, state) for _, code, state in through], [(40, WAIT)])
+    await bench.until_lock(COLD_LOCK_CYCLES, "lock after the new search")
+    record.equal("code at the new lock", bench.level("dac"), 40)
+    bench.check_known()
+
+
+def ramp(start_s, first, second, ramp_s=RAMP_S):
+    def temperature(time_s):
+        share = min(max((time_s - start_s) / ramp_s, 0.0), 1.0)
+        return first + share * (second - first)
+    return temperature
+
+
+async def temperature_ramp(bench, set_name):
+    """Cold lock at -40 C, then 165 C in 100 us. Returns the temperature where lock was lost (None when it
+    held), the band and the ramp's start."""
+    record = bench.record
+    bench.temperature = COLD_C
+    await bench.start(set_name)
+    band = await lock_then_settle(bench, "cold lock at -40 C", {17})
+    start_ps = bench.now_ps()
+    bench.temperature = ramp(start_ps * 1e-12, COLD_C, HOT_C)
+    lost_c, lost_ps = None, float("inf")
+    for _ in range(round(RAMP_S * 1e12 / PERIOD_PS) + 1250):
+        await bench.periods(1)
+        if lost_c is None and bench.level("lock") != 1:
+            lost_ps = bench.now_ps()
+            lost_c = bench.temperature(lost_ps * 1e-12)
+    codes = [code for _, code, _ in dac_steps(bench, start_ps, lost_ps)]
+    record.figure("dac_last", codes[-1] if codes else 32)
+    if lost_c is not None:
+        record.figure("lost_c", lost_c)
+    record.check("DAC steps one code at a time, downward", all(later == earlier - 1 for earlier, later
+                                                             in zip([32] + codes, codes)), codes)
+    return lost_c, band, start_ps
+
+
+async def ramp_tracked(bench):
+    record = bench.record
+    lost_c, band, start_ps = await temperature_ramp(bench, "ramp")
+    record.check("lock held through the ramp", lost_c is None, f"lost at {lost_c} C")
+    record.equal("sequencer actions in the ramp", bench.visited(set(range(10)) - {LOCKED}, start_ps), [])
+    record.equal("band kept", bench.level("band"), band)
+    # At 125 C band 17 runs 126 MHz under 4.0 GHz at mid-rail. Code 8 is the first that brings vctrl back
+    # over 0.6 V (to 0.63 V), and code 9 leaves it at 0.59 V.
+    record.equal("DAC code at 125 C", bench.level("dac"), 8)
+    bench.check_plant_lock("at 125 C")
+    bench.check_known()
+
+
+async def ramp_untracked(bench):
+    record = bench.record
+    lost_c, _, _ = await temperature_ramp(bench, "ramp_untracked")
+    # Band 17 reaches 4.0 GHz with vctrl at the rail near 86 C.
+    record.check("lock lost in the ramp", lost_c is not None and 80 < lost_c < 95, f"lost at {lost_c} C")
+    bench.check_known()
+
+
 # TESTS
 
 def _stop_case(phase, stop_ns):
@@ -582,7 +845,10 @@ CASE_FUNCTIONS = {name: function for name, function in list(globals().items())
                   if name in {"reset", "cold_lock_edge", "count_exact", "count_above", "tie_nearer_c",
                               "tie_nearer_next", "all_slow", "slow_limit", "slow_over", "all_fast", "fast_limit",
                               "fast_over", "code0_lockable", "no_feedback", "ref_step_lead", "ref_step_lag",
-                              "lock_loss_relock", "lock_loss_search", "en_drop", "registers", "register_mode"}}
+                              "lock_loss_relock", "lock_loss_search", "en_drop", "registers", "register_mode",
+                              "track_step_down", "track_step_up", "track_short_flag", "track_alternating",
+                              "track_end_low", "track_end_high", "track_only_locked", "track_new_search",
+                              "ramp_tracked", "ramp_untracked"}}
 for _phase in STOP_PHASES:
     for _stop in STOP_NS:
         CASE_FUNCTIONS[f"ref_stop_{_phase}_{_stop}ns"] = _stop_case(_phase, _stop)

@@ -26,6 +26,8 @@ def idle_inputs(dut):
     dut.ref_clk.value = 0
     dut.fb_clk.value = 0
     dut.late.value = 0
+    dut.win_low.value = 0
+    dut.win_high.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.reg_we.value = 0

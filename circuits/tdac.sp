@@ -1,0 +1,188 @@
+.subckt tdac code5 code4 code3 code2 code1 code0 vtrack vdd vss
+
+* STRING
+* Every element is the same unit, so the taps keep their ratio at every res corner. Each end of 13.5 units
+* is 13 units and a pair in parallel, which puts code 0 at 0.15 vdd and code 63 at 0.85 vdd. The coarse taps
+* c0 to c7 are 8 units apart. Code0 to code2 put their units in the string either below the coarse taps or
+* above them, so 90 units are in use at every code and a fine code of f raises every coarse tap by f units.
+
+* END BELOW
+xrlo1 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ half unit with xrlo2
+xrlo2 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo1
+xrlo3 lo1 lo2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2 kOhm, 108 kOhm and 17 uA in all at tt
+xrlo4 lo2 lo3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo5 lo3 lo4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo6 lo4 lo5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo7 lo5 lo6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo8 lo6 lo7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo9 lo7 lo8 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo10 lo8 lo9 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo11 lo9 lo10 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo12 lo10 lo11 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo13 lo11 lo12 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo14 lo12 lo13 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo15 lo13 f0 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+
+* FINE UNITS BELOW, CODE0 NEXT TO THE END
+xrd0_0 fs0 f1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd1_0 fs1 fs1_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd1_1 fs1_1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd2_0 fs2 fs2_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd2_1 fs2_1 fs2_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd2_2 fs2_2 fs2_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd2_3 fs2_3 c0 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+
+* COARSE UNITS, A TAP EVERY 8
+xrc0_0 c0 c0_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_1 c0_1 c0_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_2 c0_2 c0_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_3 c0_3 c0_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_4 c0_4 c0_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_5 c0_5 c0_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_6 c0_6 c0_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_7 c0_7 c1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_0 c1 c1_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_1 c1_1 c1_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_2 c1_2 c1_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_3 c1_3 c1_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_4 c1_4 c1_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_5 c1_5 c1_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_6 c1_6 c1_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc1_7 c1_7 c2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_0 c2 c2_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_1 c2_1 c2_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_2 c2_2 c2_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_3 c2_3 c2_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_4 c2_4 c2_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_5 c2_5 c2_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_6 c2_6 c2_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc2_7 c2_7 c3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_0 c3 c3_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_1 c3_1 c3_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_2 c3_2 c3_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_3 c3_3 c3_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_4 c3_4 c3_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_5 c3_5 c3_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_6 c3_6 c3_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc3_7 c3_7 c4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_0 c4 c4_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_1 c4_1 c4_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_2 c4_2 c4_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_3 c4_3 c4_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_4 c4_4 c4_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_5 c4_5 c4_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_6 c4_6 c4_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc4_7 c4_7 c5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_0 c5 c5_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_1 c5_1 c5_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_2 c5_2 c5_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_3 c5_3 c5_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_4 c5_4 c5_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_5 c5_5 c5_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_6 c5_6 c5_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc5_7 c5_7 c6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_0 c6 c6_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_1 c6_1 c6_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_2 c6_2 c6_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_3 c6_3 c6_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_4 c6_4 c6_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_5 c6_5 c6_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_6 c6_6 c6_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc6_7 c6_7 c7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+
+* FINE UNITS ABOVE, CODE0 NEXT TO THE END
+xru2_0 c7 us2_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru2_1 us2_1 us2_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru2_2 us2_2 us2_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru2_3 us2_3 us2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru1_0 u2 us1_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru1_1 us1_1 us1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru0_0 u1 us0 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+
+* END ABOVE
+xrhi15 u0 hi13 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi14 hi13 hi12 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi13 hi12 hi11 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi12 hi11 hi10 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi11 hi10 hi9 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi10 hi9 hi8 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi9 hi8 hi7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi8 hi7 hi6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi7 hi6 hi5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi6 hi5 hi4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi5 hi4 hi3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi4 hi3 hi2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi3 hi2 hi1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrhi2 hi1 vdd vss sky130_fd_pr__res_high_po w=1.41 l=4 $ half unit with xrhi1
+xrhi1 hi1 vdd vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrhi2
+
+* CODE BUFFERS
+xi0b code0 vss vss vdd vdd sel0b sky130_fd_sc_hd__inv_1 $ the pin sees one small gate
+xi0t sel0b vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1 $ true line, both lines static between code changes
+xi1b code1 vss vss vdd vdd sel1b sky130_fd_sc_hd__inv_1 $ as xi0b
+xi1t sel1b vss vss vdd vdd sel1 sky130_fd_sc_hd__inv_1 $ as xi0t
+xi2b code2 vss vss vdd vdd sel2b sky130_fd_sc_hd__inv_1 $ as xi0b
+xi2t sel2b vss vss vdd vdd sel2 sky130_fd_sc_hd__inv_1 $ as xi0t
+xi3b code3 vss vss vdd vdd sel3b sky130_fd_sc_hd__inv_1 $ as xi0b
+xi3t sel3b vss vss vdd vdd sel3 sky130_fd_sc_hd__inv_1 $ as xi0t
+xi4b code4 vss vss vdd vdd sel4b sky130_fd_sc_hd__inv_1 $ as xi0b
+xi4t sel4b vss vss vdd vdd sel4 sky130_fd_sc_hd__inv_1 $ as xi0t
+xi5b code5 vss vss vdd vdd sel5b sky130_fd_sc_hd__inv_1 $ as xi0b
+
+* FINE SWITCHES
+* Each fine bit has a switch in series with its units and a bypass, driven from opposite lines and placed on
+* the node that only the lower bits move. One of the pair is in series at either value of the bit, so its
+* on-resistance drops out of the steps, and at a code change the channel charge of one cancels the other's.
+* Note that a carry out of code2 moves every coarse tap by up to 7 units, which sets the 31 to 32 settling.
+xsd0 f0 sel0 fs0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, about 0.4 kOhm near 0.2 vdd at ss
+xbd0 f0 sel0b f1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsd0, the same node and Ron, so they cancel in the step
+xsd1 f1 sel1 fs1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsd0
+xbd1 f1 sel1b f2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbd0
+xsd2 f2 sel2 fs2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xsd0
+xbd2 f2 sel2b c0 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xbd0
+xsu0 u0 sel0 us0 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.56 ps=18.56 $ 0.4 kOhm near 0.8 vdd at ss, the fine switches hold v63 within 12 mV
+xbu0 u0 sel0b u1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.56 ps=18.56 $ as xsu0
+xsu1 u1 sel1 us1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.56 ps=18.56 $ as xsu0
+xbu1 u1 sel1b u2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.56 ps=18.56 $ as xsu0
+xsu2 u2 sel2 us2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.56 ps=18.56 $ as xsu0
+xbu2 u2 sel2b c7 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd=18.56 ps=18.56 $ as xsu0
+
+* COARSE TREE
+* Taps c0 to c3 never rise above 0.494 vdd and c4 to c7 never fall below 0.506 vdd, so each half of the tree
+* is a single polarity. Both output devices take sel5b, which turns on one of them at a time.
+xm0 c0 sel3b m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 2.1 kOhm passing 0.494 vdd at ss, wider gates share more charge with vtrack
+xm1 c1 sel3 m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xm2 c2 sel3b m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xm3 c3 sel3 m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xm4 c4 sel3 m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt at its shortest length, 4.9 kOhm passing 0.506 vdd at ss
+xm5 c5 sel3b m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+xm6 c6 sel3 m3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+xm7 c7 sel3b m3 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+xn0 m0 sel4b nlo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xn1 m1 sel4 nlo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xn2 m2 sel4 nhi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+xn3 m3 sel4b nhi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+xo0 nlo sel5b vtrack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xo1 nhi sel5b vtrack vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+
+* WIRE LOADS
+* The fine lines reach both ends of the string, and the code3 lines cross the coarse taps.
+cwsel0 sel0 vss 30f
+cwsel0b sel0b vss 30f
+cwsel1 sel1 vss 30f
+cwsel1b sel1b vss 30f
+cwsel2 sel2 vss 30f
+cwsel2b sel2b vss 30f
+cwsel3 sel3 vss 20f
+cwsel3b sel3b vss 20f
+cwsel4 sel4 vss 10f
+cwsel4b sel4b vss 10f
+cwsel5b sel5b vss 10f
+cwm0 m0 vss 5f
+cwm1 m1 vss 5f
+cwm2 m2 vss 5f
+cwm3 m3 vss 5f
+cwnlo nlo vss 10f
+cwnhi nhi vss 10f
+cwvtrack vtrack vss 10f
+.ends tdac

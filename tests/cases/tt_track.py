@@ -1,0 +1,38 @@
+import argparse
+import json
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+RESET_CODE = 32
+STEP_HZ = 4.8e6        # frequency change a DAC code, 302 MHz over the 63 steps
+TEMPERATURES = ("-40.0", "27.0", "125.0")
+WINDOW_V = [0.6, 1.2]  # vdd/3 and 2 vdd/3 at 1.8 V
+
+
+def tracking(vdd):
+    """A tracking path as the plan states it: the DAC's output at vdd (0.15 + 0.70 code / 63), the same
+    shift a code at every temperature, falling as the code rises."""
+    return {"codes": CODES, "vtrack_v": [round(vdd * (0.15 + 0.70 * code / 63), 4) for code in CODES],
+            "reset_code": RESET_CODE,
+            "shift_hz": {temperature: [-STEP_HZ * (code - RESET_CODE) for code in CODES]
+                         for temperature in TEMPERATURES}}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="A model corner with a hand-made tracking path added.")
+    parser.add_argument("corner", type=Path, help="corner parameters written by the model bench (JSON)")
+    parser.add_argument("--output", type=Path, default=HERE / "tt_track.json")
+    args = parser.parse_args()
+    data = json.loads(args.corner.read_text())
+    data |= {"track": tracking(data["vdd"]), "window_v": WINDOW_V,
+             "source": f"{data.get('source', '')}; tracking path hand-made, {STEP_HZ / 1e6:g} MHz a DAC code "
+                       f"at every temperature, window at {WINDOW_V[0]:g} and {WINDOW_V[1]:g} V",
+             "generated_by": f"python tests/cases/tt_track.py CORNER.json, from the {data.get('corner', '')} "
+                             f"corner of the model bench"}
+    args.output.write_text(json.dumps(data, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -12,13 +12,15 @@ ref 125 MHz --> PFD --up/dn/hold--> CP --vctrl--+--> QVCO core + 2 coils --I--> 
                  |                             LPF        | I
                  |                                        v
                  +------ fb 125 MHz ---- div16_tspc <-- div2_cml (dummy input on Q)
+vctrl --> vwin (window comparators, clocked by ref) --win_low/win_high--> logic --dac[5:0]--> tdac --vtrack--> QVCO core
 bias: beta multiplier --> every reference current
-logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], preset, clear, restart, arm; ref, fb, late --> logic
+logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], dac[5:0], preset, clear, restart, arm;
+                        ref, fb, late, win_low, win_high --> logic
 ```
 
 | Block | File | What it is |
 |---|---|---|
-| qvco_core | circuits/qvco_core.sp | Both tanks' active parts: complementary cross-coupled pairs, NMOS coupling pairs, switched tails with their squaring inverters, sliced varactors, 5-bit MIM banks |
+| qvco_core | circuits/qvco_core.sp | Both tanks' active parts: complementary cross-coupled pairs, NMOS coupling pairs, switched tails with their squaring inverters, sliced varactors on vctrl and tracking varactors on vtrack, 5-bit MIM banks |
 | coil | circuits/models/coil.sp | Pi model of one coil, Q = 10 at 4 GHz, outside the drawn core |
 | div2_cml | circuits/div2_cml.sp | CML divide-by-2 clocked by I, with a matched dummy input on Q |
 | div16_tspc | circuits/div16_tspc.sp | CML-to-CMOS input stage and four TSPC divide-by-2 stages, with restart |
@@ -27,7 +29,9 @@ logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], preset, clear, rest
 | cp | circuits/cp.sp | Current-steering pump with replica buffer, 4-bit trim, hold and preset |
 | lpf | circuits/lpf.sp | Passive second-order filter of res_high_po and cap_mim_m3_1 |
 | bias | circuits/bias.sp | Beta multiplier with start-up and enable |
-| logic | rtl/*.sv | Sequencer, band search, band counter and watchdog on the feedback clock, lock detection, registers and trim table |
+| vwin | circuits/vwin.sp | Two clocked comparators on vctrl against ladder taps at vdd/3 and 2 vdd/3 |
+| tdac | circuits/tdac.sp | 6-bit resistor-string DAC of res_high_po, fine bits moving every coarse tap and a three-level coarse tree, driving vtrack from 0.15 to 0.85 vdd |
+| logic | rtl/*.sv | Sequencer, band search, band counter and watchdog on the feedback clock, lock detection, temperature tracking, registers and trim table |
 
 The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp) and the IP's top (circuits/laitra.sp), are include files, never cells. Sign of the loop: the oscillator's frequency falls as vctrl rises, so `up` sinks current from vctrl.
 
@@ -35,31 +39,36 @@ The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp
 
 circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the estimated wire loads between the dividers. It instantiates the cells and defines none of them, so a deck includes it after the cells, circuits/models/coil.sp and circuits/qvco.sp. The logic is outside it and drives the control pins, which are CMOS levels from vss to vdd. The serializer's clock loads are outside it too.
 
-    xpll en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 preset clear restart arm fb late ref
-    + iout ibout qout qbout vctrl vdd vss laitra
+    xpll en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0
+    + preset clear restart arm fb late win_low win_high ref iout ibout qout qbout vctrl vtrack vdd vss laitra
 
 | Port | Dir | From or to the logic | Meaning |
 |---|---|---|---|
 | en | in | osc_en | enables the bias and so the oscillator, dividers and buffers |
 | band4 to band0 | in | band[4:0] | bank code, a higher code giving a lower frequency |
 | trim3 to trim0 | in | trim[3:0] | pump current trim |
+| dac5 to dac0 | in | dac[5:0] | tracking DAC code, a higher code giving a lower frequency |
 | preset | in | preset | holds the pump and pulls vctrl to mid-rail |
 | clear | in | clear | holds both PFD flip-flops and `late` in reset |
 | restart | in | restart | holds div16_tspc in restart, its first edge one reference period and the dividers' delay after the release |
 | arm | in | arm | arms the PFD's hold on a missing reference edge |
 | fb | out | fb_clk | 125 MHz feedback from div16_tspc |
 | late | out | late | lock-window flag, latched once a comparison |
+| win_low, win_high | out | win_low, win_high | vctrl below vdd/3 or above 2 vdd/3, decided on each reference rising edge and held |
 | ref | in | ref_clk | 125 MHz reference, shared by the PFD and the logic |
 | iout, ibout | out | | I clock and its complement, CMOS, each to be loaded by the serializer |
 | qout, qbout | out | | Q clock and its complement, Q lagging I by 90 degrees |
 | vctrl | out | | control voltage, for observation only, since any load on it adds to the filter's C2 |
+| vtrack | out | | tracking DAC output, for observation only |
 | vdd, vss | supply | | 1.8 V and ground |
 
 ## Logic
 
-The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (931 generic cells with 183 flip-flops in `make synth` of this commit), and `make rtl` compiles it in Icarus and lints it with Verilator.
+The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (1053 generic cells with 201 flip-flops in `make synth` of this commit), and `make rtl` compiles it in Icarus and lints it with Verilator.
 
 After `en`, the logic enables the bias and the oscillator, presets vctrl to mid-rail with the pump held, and waits 1 us. The band search then sets one bit at a time from the MSB, skips 8 feedback cycles, counts feedback edges over 256 reference cycles and keeps the bit when the count is above 256. It stores the counts of c, the highest code still too fast, and of c + 1, and chooses the one nearer 256 (c + 1 on a tie). When c is 0, code 0 is counted in a sixth window. The pump is then released with the PFD cleared and the divide-by-16 in restart, both released on the next logic clock edge. Lock is declared after 64 consecutive reference cycles with `late` clear, and `arm` is then set.
+
+While locked, the logic tracks temperature in the background. The window comparators (vwin) tell whether vctrl lies below vdd/3 or above 2 vdd/3, and when one of them stays set for 2 us the tracking DAC (tdac) moves vtrack by one code toward the window's centre. The tracking varactors have the sign of the vctrl ones, so a high vctrl takes the code up. The count restarts after each step and whenever the flag changes, so a vctrl that crosses the window never steps. The code starts from the DAC register at enable and at each new search and is kept over a relock.
 
 | Event | Response |
 |---|---|
@@ -69,6 +78,7 @@ After `en`, the logic enables the bias and the oscillator, presets vctrl to mid-
 | no window done within 3 us (no feedback clock) | `cal_fail`, and the logic stops in FAIL until disabled |
 | code 0 counting below 255, or code 31 above 257 | `cal_fail`, and the logic still tries to lock on that code |
 | `en` or CONTROL.enable low | every state returns to OFF |
+| win_low or win_high held for 125 logic cycles (2 us) while locked | DAC one code toward the window's centre (win_high up, win_low down), count restarted, no step past 0 or 63 |
 
 In register mode (CONTROL.direct) the logic skips the wait, the preset and the search: it takes the band from BAND, the trim from the table and the DAC code from DAC, sets `arm`, holds restart and clear for 8 logic cycles while the oscillator starts, and then releases them as above. Bench `loop` starts the logic this way.
 
@@ -79,6 +89,8 @@ In register mode (CONTROL.direct) the logic skips the wait, the preset and the s
 | ref_clk | in | 1 | | 125 MHz reference |
 | fb_clk | in | 1 | | feedback from the divider, clock of the band counter and the watchdog |
 | late | in | 1 | | PFD lock-window flag, sampled on every reference rising edge |
+| win_low | in | 1 | | vctrl below the window, through a two-flop synchroniser |
+| win_high | in | 1 | | vctrl above the window, through a two-flop synchroniser |
 | reg_addr | in | 4 | | register address |
 | reg_wdata | in | 8 | | write data |
 | reg_we | in | 1 | | write enable, sampled on the logic clock's rising edge |
@@ -86,7 +98,7 @@ In register mode (CONTROL.direct) the logic skips the wait, the preset and the s
 | osc_en | out | 1 | 0 | bias and oscillator enable |
 | band | out | 5 | 0, then BAND | band code in use |
 | trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2] |
-| dac | out | 6 | 32 | tracking DAC code, from the DAC register |
+| dac | out | 6 | 32 | tracking DAC code, from DAC on enable and at each new search, then tracked while locked |
 | preset | out | 1 | 0 | pump held and vctrl preset to mid-rail |
 | clear | out | 1 | 1 | PFD flip-flops held in reset |
 | restart | out | 1 | 1 | divide-by-16 held in restart |
@@ -101,13 +113,13 @@ A register write needs `reg_addr`, `reg_wdata` and `reg_we` steady across one lo
 |---|---|---|---|
 | 0x0 | CONTROL | [0] enable, [1] direct (register mode), [2] band_override (search skipped, BAND used), [7] write 1 to clear `ref_lost` (reads 0) | 0x01 |
 | 0x1 | BAND | [4:0] band for band_override and register mode | 0x10 |
-| 0x2 | DAC | [5:0] tracking DAC code | 0x20 |
+| 0x2 | DAC | [5:0] tracking DAC code, taken on enable, at each new search and at the register-mode start | 0x20 |
 | 0x3 | reserved | reads 0 | |
 | 0x4 to 0x7 | TRIM0 to TRIM3 | TRIMk [3:0] is the trim of group 2k and [7:4] of group 2k + 1, where the group is band[4:2] | see below |
-| 0x8 | STATUS | [3:0] state, [4] lock as the sequencer holds it, [5] cal_fail, [6] ref_lost, [7] tracking DAC at an end (0 until tracking exists) | |
+| 0x8 | STATUS | [3:0] state, [4] lock as the sequencer holds it, [5] cal_fail, [6] ref_lost, [7] track_end, the DAC at 0 with win_low or at 63 with win_high while locked (a level) | |
 | 0x9 | BAND_NOW | [4:0] band in use | |
 | 0xA | TRIM_NOW | [3:0] trim in use | |
-| 0xB | DAC_NOW | [5:0] DAC code in use | |
+| 0xB | DAC_NOW | [5:0] DAC code in use, the tracked code included | |
 | 0xC | COUNT_LO | [7:0] count of the last window | |
 | 0xD | COUNT_HI | [1:0] count bits 9:8, [7] the last window was void | |
 | 0xE, 0xF | reserved | read 0 | |
