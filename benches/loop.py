@@ -56,7 +56,7 @@ HOST_RUN = ROOT / "benches/rtl_host/loop_host_run.sv"
 LOGIC_OUTPUTS = ["en", "band4", "band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0",
                  "preset", "clear", "restart", "arm", "lock", "dac5", "dac4", "dac3", "dac2", "dac1", "dac0"]
 LOGIC_INPUTS = ["ref", "fb", "late", "win_low", "win_high"]
-INVERTED = ("clear", "restart")  # leave the host as complements, see loop_host.sv
+INVERTED = ("clear", "restart", "dac5")  # leave the host as complements, see loop_host.sv
 
 FILTER_INNER = "xlpf.zero"    # C1's node inside the filter
 COIL = ROOT / "circuits/models/coil.sp"
@@ -390,7 +390,7 @@ def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE):
         includes, columns, inner = [BEHAVIOURAL], ["ref", "fb", "vctrl", "zero", "restart"], FILTER_INNER
     else:
         includes = [COIL, OSCILLATOR, TOP, LOADS]
-        columns, inner = ["ref", "fb", "vctrl", "zero", "restart", "lock", "idd"], f"xtop.{FILTER_INNER}"
+        columns, inner = ["ref", "fb", "vctrl", "zero", "restart", "lock", "idd", "vtrack"], f"xtop.{FILTER_INNER}"
     probes = " ".join({"idd": "i(vdd)", "zero": f"v({inner})"}.get(name, f"v({name})") for name in columns)
     # XSPICE devices lower trtol to 1 for the whole circuit, which took 40 % more time points in a short
     # run of the top. The default of 7 keeps the accuracy of the loop driven by sources.
