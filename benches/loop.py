@@ -34,10 +34,13 @@ FIRST_HOLD = 40e-9           # oscillator measurements: kick to the first level'
 LEVEL_HOLD = 15e-9           # each later vctrl level
 MEASURE_HOLD = 8e-9          # read at the end of each hold
 MAX_STEP = 10e-12            # 25 points a 4 GHz cycle, the measuring runs too
-# KLU and device bypass halve the CPU time of the whole loop, whose PFD, pump and divider idle most of the time.
-SOLVER = ["option method=trap", "option klu", "option bypass=1"]
+# Device bypass would halve the run, but it left vtrack about 0.1 V above the DAC's tap (doc/failures.rst).
+SOLVER = ["option method=trap", "option klu"]
 EDGE = 50e-12
 SOURCE_OHMS = 200            # clock and control drive impedance
+# Wire load on every driven pin. The drive's 200 Ohm into a few femtofarads of gate rang under the
+# trapezoidal rule and stopped the run at a reference edge.
+WIRE_F = 20e-15
 
 # Behavioural loop, driven by sources
 RELEASE_CYCLE = 9            # reference edge that releases the divider and the PFD
@@ -265,6 +268,7 @@ def logic_bridges(program, vdd):
         "alock [lock_d] [lock] drive",
     ]
     lines += [f"r{name} {name}_src {name} {SOURCE_OHMS}" for name in LOGIC_OUTPUTS if name != "lock"]
+    lines += [f"cw{name} {name} vss {WIRE_F:g}" for name in ["ref", *LOGIC_OUTPUTS] if name != "lock"]
     return lines
 
 

@@ -126,7 +126,7 @@ def test_bridges_follow_the_host_ports():
     assert 'sim_args=["/run/loop_host.vvp"]' in "\n".join(lines)
 
 
-def test_bridges_invert_clear_and_restart_only():
+def test_bridges_invert_clear_restart_and_the_dac_top_bit():
     lines = loop.logic_bridges(Path("/run/loop_host.vvp"), 1.8)
     inverted = next(line for line in lines if line.startswith("adriveb"))
     assert inverted == "adriveb [clear_d restart_d dac5_d] [clear_src restart_src dac5_src] drive_low"
@@ -134,6 +134,13 @@ def test_bridges_invert_clear_and_restart_only():
     resistors = [line.split() for line in lines if line.startswith("r")]
     assert sorted(name for _, _, name, _ in resistors) == sorted(set(loop.LOGIC_OUTPUTS) - {"lock"})
     assert all(value == str(loop.SOURCE_OHMS) for *_, value in resistors)
+
+
+def test_every_driven_pin_and_the_reference_carry_a_wire_load():
+    lines = loop.logic_bridges(Path("/run/loop_host.vvp"), 1.8)
+    loads = [line.split() for line in lines if line.startswith("cw")]
+    assert sorted(node for _, node, _, _ in loads) == sorted({"ref", *loop.LOGIC_OUTPUTS} - {"lock"})
+    assert all(ground == "vss" and float(value) == pytest.approx(20e-15) for _, _, ground, value in loads)
 
 
 def test_bridges_take_no_default_delay():
