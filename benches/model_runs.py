@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASE_MODULE = "benches.cocotb_model.model_cases"
 TESTS = ("lock_and_relock", "sweep_from_cold", "sweep_from_hot")
+END_TESTS = ("relock_at_low_end", "relock_at_high_end")
 PHASES = 8
+END_MARGIN_V = 0.4                # lock point from the rail at either end of the control range
 
 LOCKED = 7
 SEARCH_STATES = (1, 2, 3, 4, 9)  # WAIT, SKIP, COUNT, DECIDE, FAIL
@@ -132,7 +134,8 @@ def cold_lock(trace):
 
 
 def relocks(trace, band):
-    """One dict a stop: relocked with the code kept, microseconds from the return, vctrl shift over the stop."""
+    """One dict a stop: relocked with the code kept, microseconds from the return to lock and to the logic's
+    own lock, vctrl as the stop began and its shift over the stop."""
     samples = samples_of(trace)
     ref, fb = comparisons_of(trace)
     stops = trace.get("stops", [])
@@ -151,11 +154,14 @@ def relocks(trace, band):
         before = window["time_s"] <= end
         outage = window["time_s"] <= back
         search = searched(window["state"][before], window["band"][before], band)
+        logic = window["time_s"][(window["time_s"] >= back) & (window["lock"] == 1)]
         trials.append({
             "relocked": found is not None and not search,
             "relock_us": 1e6 * (end - back),
             "searched": search,
             "lock_dropped": bool(np.any(window["lock"][outage] != 1)),
+            "logic_relock_us": 1e6 * (logic[0] - back) if logic.size else RELOCK_LIMIT_US,
+            "vctrl_v": float(window["vctrl_v"][0]),
             "vctrl_shift_v": float(window["vctrl_v"][outage][-1] - window["vctrl_v"][0]),
         })
     return trials
@@ -265,9 +271,71 @@ def figures(params, traces):
     return found
 
 
+# RANGE ENDS
+
+def end_references(params, band):
+    """For each end of the control range, the reference that puts BAND's lock point END_MARGIN_V from
+    the rail on the corner's curve: band, nominal vctrl, target frequency and the reference period,
+    rounded to the picosecond of the cocotb clock."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)):
+        raise ValueError(f"the band must be a code, not {band!r}")
+    if not params.vdd > 2 * END_MARGIN_V:
+        raise ValueError(f"a supply of {params.vdd:g} V leaves no control range between the ends")
+    curve = params.curve(int(band))
+    ends = {}
+    for name, vctrl in (("low", END_MARGIN_V), ("high", params.vdd - END_MARGIN_V)):
+        period = round(1e12 * DIVIDE / curve.frequency(vctrl)) * 1e-12
+        ends[name] = {"band": int(band), "vctrl_v": vctrl, "target_hz": DIVIDE / period, "period_s": period}
+    return ends
+
+
+def offset_before(ref_s, fb_s, time_s, cycles=measure.LOCK_CYCLES):
+    """Mean phase error of the last CYCLES comparisons that began before TIME_S."""
+    ref, fb = np.asarray(ref_s, float), np.asarray(fb_s, float)
+    keep = ref < time_s
+    if np.count_nonzero(keep) < cycles:
+        raise ValueError(f"{np.count_nonzero(keep)} comparisons before {time_s:.6g} s, not {cycles}")
+    return float(np.mean(fb[keep][-cycles:] - ref[keep][-cycles:]))
+
+
+def end_figures(params, traces):
+    """Relock at each end of the control range and the worse of the two, with the lock point, its Kvco, the
+    static phase offset there and the tracking DAC's steps, which would have moved the lock point."""
+    found, logic, steps = {}, [], 0
+    for name in ("low", "high"):
+        if f"relock_at_{name}_end" not in traces:
+            raise ValueError(f"no trace of the relock at the {name} end")
+        trace = traces[f"relock_at_{name}_end"]
+        try:
+            stops, band, period = trace["stops"], trace["end"]["band"], float(trace["end"]["period_s"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"the {name} end's trace lacks {error}") from None
+        if not isinstance(stops, list):
+            raise ValueError(f"the {name} end's stops must be a list")
+        if isinstance(band, bool) or not isinstance(band, int) or not math.isfinite(period) or period <= 0:
+            raise ValueError(f"the {name} end needs a band code and a positive period")
+        curve = params.curve(band)
+        trials = relocks(trace, band)
+        ref, fb = comparisons_of(trace)
+
+        # With no stop the logic never locked there, and the lock point is where the band meets the target.
+        vctrl = (float(np.mean([trial["vctrl_v"] for trial in trials])) if trials
+                 else curve.voltage(DIVIDE / period))
+        found |= {f"relock_{name}_end_us": relock_figures(trials)["relock_us"],
+                  f"relocked_{name}_end": sum(trial["relocked"] for trial in trials),
+                  f"vctrl_{name}_end_v": vctrl, f"kvco_{name}_end_mhz_v": curve.line(vctrl)[1] / 1e6}
+        if trials:
+            offsets = [offset_before(ref, fb, float(stop["first_s"])) for stop in stops]
+            found[f"offset_{name}_end_ps"] = 1e12 * max(offsets, key=abs)
+        logic += [trial["logic_relock_us"] for trial in trials] or [RELOCK_LIMIT_US]
+        steps += int(np.count_nonzero(np.diff(samples_of(trace)["dac"])))
+    worst = max(found["relock_low_end_us"], found["relock_high_end_us"])
+    return {"relock_ends_us": worst} | found | {"relock_ends_logic_us": max(logic), "dac_steps_at_ends": steps}
+
+
 # RUN
 
-def run(params, folder, phases=PHASES, sweeps=True):
+def run(params, folder, phases=PHASES, sweeps=True, ends=True):
     """Figures of the logic around the plant at one corner, from the cocotb cases run in FOLDER."""
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
@@ -283,8 +351,8 @@ def run(params, folder, phases=PHASES, sweeps=True):
               file=sys.stderr)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    tests = TESTS if sweeps else TESTS[:1]
-    for name in TESTS:
+    tests = (TESTS if sweeps else TESTS[:1]) + (END_TESTS if ends else ())
+    for name in TESTS + END_TESTS:
         (folder / f"trace_{name}.json").unlink(missing_ok=True)
     case = folder / "model_case.json"
     case.write_text(json.dumps({"params": params, "phases": phases, "output": str(folder)}))
@@ -318,6 +386,8 @@ def run(params, folder, phases=PHASES, sweeps=True):
             raise SimulationError(f"case {name} left no trace")
         traces[name] = json.loads(path.read_text())
     found = figures(plant_params, traces)
+    if ends:
+        found |= end_figures(plant_params, traces)
     if sweeps:
         found["tracking_path"] = int(tracked)
     after = os.times()
@@ -337,11 +407,12 @@ def main(argv=None):
     parser.add_argument("params", type=Path, help="corner parameters (JSON)")
     parser.add_argument("--folder", type=Path, help="run folder (default: build/model_runs/CORNER)")
     parser.add_argument("--no-sweeps", action="store_true", help="leave out the temperature sweeps")
+    parser.add_argument("--no-ends", action="store_true", help="leave out the relocks at the range ends")
     args = parser.parse_args(argv)
     params = json.loads(args.params.read_text())
     folder = args.folder or ROOT / "build" / "model_runs" / str(params.get("corner", args.params.stem))
     try:
-        report(run(params, folder, sweeps=not args.no_sweeps))
+        report(run(params, folder, sweeps=not args.no_sweeps, ends=not args.no_ends))
     except (SimulationError, ValueError) as error:
         sys.exit(f"model_runs: {error}")
 

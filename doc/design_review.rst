@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - high
      - One inversion-mode varactor swings within 0.5 V, so Kvco varies about 5:1 over the control range.
      - Varactor in slices. Slices on a ladder of gate biases with their wells on vctrl accumulated at the low end and gave Kvco of the wrong sign there, so each slice is now differential across the tank with its well on vdd, its gate fed from vss and its source and drain from vctrl. Kvco keeps its sign over 0.4 V to vdd - 0.4 V at every corner, but its spread is 27 to 48 %, not within 20 %.
-     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread (``kvco_spread_pct``). The spread is still open.
+     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread (``kvco_spread_pct``). The spread is still open. Bench ``model``: ``relock_ends_us``, the relock with the reference set so that the picked band locks at 0.4 V and at vdd - 0.4 V (project row relock_range_ends), at every corner, {CI}. In the ``signoff sim`` runs of bench ``model`` that added the row it is not met, because the detector and pump's static phase offset at the ends (up to 108 ps in the model, -150 ps at vdd - 0.4 V in a hand run of the balance deck at tt) lies outside the lock definition's 50 ps, while the logic's own lock returns within 0.7 us.
    * - R5
      - high
      - With the logic clocked from the reference, a lost reference leaves ``lock`` set and the hold unreached.

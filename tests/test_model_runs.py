@@ -252,6 +252,151 @@ def test_margin_uses_the_trim_and_the_lock_point():
     assert higher["bandwidth_mhz"] > 1.3 * found["bandwidth_mhz"]
 
 
+# RANGE ENDS
+
+@pytest.mark.parametrize("band, low_ps, high_ps", [(15, 7891, 8112), (16, 7946, 8170)])
+def test_end_references_place_the_target_on_the_band(band, low_ps, high_ps):
+    # The plan's band 15 runs at 4.0 GHz at 0.9 V and falls 110 MHz/V, so 4.055 GHz at 0.4 V and 3.945 GHz at
+    # 1.4 V, and band 16 runs 28 MHz lower.
+    params = PlantParameters.from_json(PLAN)
+    ends = model_runs.end_references(params, band)
+    assert round(ends["low"]["period_s"] * 1e12, 6) == low_ps and round(ends["high"]["period_s"] * 1e12, 6) == high_ps
+    for name, vctrl in (("low", 0.4), ("high", 1.4)):
+        assert ends[name]["band"] == band and ends[name]["vctrl_v"] == pytest.approx(vctrl)
+        assert ends[name]["target_hz"] == pytest.approx(32 / ends[name]["period_s"])
+        assert params.curve(band).voltage(ends[name]["target_hz"]) == pytest.approx(vctrl, abs=3e-3)
+
+
+@pytest.mark.parametrize("band", [True, 15.0, "15", 32, -1])
+def test_end_references_need_a_band_code(band):
+    with pytest.raises(ValueError):
+        model_runs.end_references(PlantParameters.from_json(PLAN), band)
+
+
+def test_end_references_need_a_range_between_the_ends():
+    params = json.loads(PLAN.read_text()) | {"vdd": 0.8, "preset_v": 0.4}
+    with pytest.raises(ValueError, match="no control range"):
+        model_runs.end_references(PlantParameters.from_dict(params), 15)
+
+
+def bent_params():
+    """Band 15 falling 80 MHz/V up to 0.9 V and 140 MHz/V above it, at 27 C only."""
+    params = measured_params(as_dict=True)
+    levels = [0.3, 0.9, 1.5]
+    for code in (14, 15, 16):
+        mid = 4.0e9 - 28e6 * (code - 15)
+        params["curves"]["27.0"][str(code)] = {"vctrl_v": levels, "freq_hz": [mid + 48e6, mid, mid - 84e6]}
+    return PlantParameters.from_dict(params)
+
+
+def end_trace(name, back_s, vctrl, offset_s=1e-12, period_s=8e-9, band=15):
+    """One stop from 1 us, back at 2.002 us, with the logic's lock back at the first sample after BACK_S and
+    every comparison OFFSET_S late."""
+    stopped = trace(600, 0.0, 0, stops=[{"first_s": 1e-6, "return_s": 2.002e-6, "shift_s": 0.0}],
+                    end={"band": band, "vctrl_v": vctrl, "target_hz": 32 / period_s, "period_s": period_s})
+    samples, ref = stopped["samples"], stopped["comparisons"]["ref_s"]
+    samples["vctrl_v"] = [vctrl] * 600
+    stopped["comparisons"]["fb_s"] = [edge + offset_s for edge in ref]
+    for index in range(600):
+        if 1e-6 <= samples["time_s"][index] < back_s:
+            samples["lock"][index] = 0
+    return {f"relock_at_{name}_end": stopped}
+
+
+def end_traces(low_back_s=2.51e-6, high_back_s=2.51e-6, low_offset_s=20e-12, high_offset_s=-30e-12):
+    return end_trace("low", low_back_s, 0.4, low_offset_s) | end_trace("high", high_back_s, 1.4, high_offset_s)
+
+
+@pytest.mark.parametrize("low_back_s, high_back_s, low_us, high_us", [(2.51e-6, 2.895e-6, 0.514, 0.898),
+                                                                       (2.895e-6, 2.51e-6, 0.898, 0.514)])
+def test_end_figures_take_the_worse_end(low_back_s, high_back_s, low_us, high_us):
+    # The logic's lock returns at the sample of 2516 ns or of 2900 ns, after the reference at 2002 ns.
+    found = model_runs.end_figures(bent_params(), end_traces(low_back_s, high_back_s))
+    assert found["relock_ends_us"] == pytest.approx(0.898, abs=1e-9)
+    assert found["relock_ends_logic_us"] == pytest.approx(0.898, abs=1e-9)
+    assert found["relock_low_end_us"] == pytest.approx(low_us, abs=1e-9)
+    assert found["relock_high_end_us"] == pytest.approx(high_us, abs=1e-9)
+    assert found["relocked_low_end"] == 1 and found["relocked_high_end"] == 1
+
+
+def test_end_figures_give_the_lock_point_its_gain_and_offset():
+    found = model_runs.end_figures(bent_params(), end_traces())
+    assert found["vctrl_low_end_v"] == pytest.approx(0.4) and found["vctrl_high_end_v"] == pytest.approx(1.4)
+    assert found["kvco_low_end_mhz_v"] == pytest.approx(-80.0) and found["kvco_high_end_mhz_v"] == pytest.approx(-140.0)
+    assert found["offset_low_end_ps"] == pytest.approx(20.0) and found["offset_high_end_ps"] == pytest.approx(-30.0)
+    assert found["dac_steps_at_ends"] == 0
+
+
+def test_end_offset_beyond_the_lock_window_never_relocks():
+    # The logic relocks, but every error of 56 ps lies outside the lock definition's 50 ps.
+    found = model_runs.end_figures(bent_params(), end_traces(low_offset_s=56e-12))
+    assert found["relocked_low_end"] == 0 and found["relock_ends_us"] >= model_runs.RELOCK_LIMIT_US
+    assert found["relock_ends_logic_us"] == pytest.approx(0.514, abs=1e-9)
+    assert found["offset_low_end_ps"] == pytest.approx(56.0) and found["relocked_high_end"] == 1
+
+
+@pytest.mark.parametrize("first, second", [(10e-12, -40e-12), (-40e-12, 10e-12)])
+def test_offset_takes_the_larger_of_the_stops(first, second):
+    traces = end_traces()
+    low = traces["relock_at_low_end"]
+    low["stops"].append({"first_s": 4e-6, "return_s": 4.4e-6, "shift_s": 0.0})
+    low["comparisons"]["fb_s"] = [edge + (first if edge < 3e-6 else second) for edge in low["comparisons"]["ref_s"]]
+    assert model_runs.end_figures(bent_params(), traces)["offset_low_end_ps"] == pytest.approx(-40.0)
+
+
+def test_offset_before_needs_a_whole_lock_window():
+    # 33 comparisons begin before 272 ns, and the last 32 of them are 1 to 32 ps late.
+    ref = PERIOD * (1 + np.arange(40))
+    assert 1e12 * model_runs.offset_before(ref, ref - 7e-12, 34 * PERIOD) == pytest.approx(-7.0)
+    assert 1e12 * model_runs.offset_before(ref, ref + np.arange(40) * 1e-12, 34 * PERIOD) == pytest.approx(16.5)
+    with pytest.raises(ValueError):
+        model_runs.offset_before(ref, ref, 32 * PERIOD)
+
+
+def test_end_figures_count_the_dac_steps():
+    traces = end_traces()
+    traces["relock_at_high_end"]["samples"]["dac"][400:] = [33] * 200
+    assert model_runs.end_figures(bent_params(), traces)["dac_steps_at_ends"] == 1
+
+
+def test_end_without_a_relock_fails():
+    traces = end_traces()
+    traces["relock_at_low_end"]["samples"]["state"][300] = WAIT
+    found = model_runs.end_figures(bent_params(), traces)
+    assert found["relock_ends_us"] >= model_runs.RELOCK_LIMIT_US and found["relocked_low_end"] == 0
+
+    # An end that never locked has no stops, and its lock point is where the band meets its target.
+    traces = end_traces()
+    traces["relock_at_high_end"]["stops"] = []
+    found = model_runs.end_figures(bent_params(), traces)
+    assert found["relock_high_end_us"] >= model_runs.RELOCK_LIMIT_US and found["relocked_high_end"] == 0
+    assert found["relock_ends_logic_us"] >= model_runs.RELOCK_LIMIT_US
+    assert found["vctrl_high_end_v"] == pytest.approx(0.9, abs=1e-6) and "offset_high_end_ps" not in found
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.pop("relock_at_high_end"),
+    lambda t: t["relock_at_low_end"].pop("end"),
+    lambda t: t["relock_at_low_end"].pop("stops"),
+    lambda t: t["relock_at_low_end"].__setitem__("stops", "none"),
+    lambda t: t["relock_at_high_end"]["end"].pop("period_s"),
+    lambda t: t["relock_at_high_end"]["end"].__setitem__("period_s", math.nan),
+    lambda t: t["relock_at_high_end"]["end"].__setitem__("period_s", "8 ns"),
+    lambda t: t["relock_at_high_end"]["end"].__setitem__("period_s", -8e-9),
+    lambda t: t["relock_at_high_end"]["end"].__setitem__("band", True),
+    lambda t: t["relock_at_high_end"]["end"].__setitem__("band", 40),
+    lambda t: t["relock_at_low_end"]["samples"]["vctrl_v"].__setitem__(5, math.nan),
+    lambda t: t["relock_at_low_end"]["samples"]["dac"].__setitem__(5, 64),
+    lambda t: t["relock_at_low_end"]["comparisons"]["fb_s"].pop(),
+    lambda t: t["relock_at_low_end"]["stops"][0].__setitem__("first_s", 0.1e-6),
+])
+def test_garbled_end_trace_raises(change):
+    traces = end_traces()
+    change(traces)
+    with pytest.raises(ValueError):
+        model_runs.end_figures(bent_params(), traces)
+
+
 # WHOLE RUN
 
 def test_run_on_the_plan(tmp_path):
@@ -264,6 +409,29 @@ def test_run_on_the_plan(tmp_path):
     assert found["relocked"] == 2 and found["relock_us"] < 2
     assert found["bandwidth_mhz"] > 0
     assert "temp_hold" not in found
+
+    # The plan's oscillator is linear, so both ends lock at its -110 MHz/V.
+    assert found["relocked_low_end"] == 2 and found["relocked_high_end"] == 2 and found["relock_ends_us"] < 2
+    assert found["vctrl_low_end_v"] == pytest.approx(0.4, abs=0.01)
+    assert found["vctrl_high_end_v"] == pytest.approx(1.4, abs=0.01)
+    assert found["kvco_low_end_mhz_v"] == pytest.approx(-110.0) and found["dac_steps_at_ends"] == 0
+
+
+def test_ends_take_the_band_that_the_logic_picked(tmp_path):
+    # With band 14 as the characterised lock band at 4.028 GHz, band 15 runs at 4.0 GHz at mid-rail and the
+    # search picks it. Band 14 would put the ends' lock points 0.25 V lower.
+    params = json.loads(PLAN.read_text()) | {"lock_band": 14}
+    params["oscillator"]["lock_hz"] = 4.028e9
+    found = model_runs.run(params, tmp_path, phases=1, sweeps=False)
+    assert found["band_picked"] == 15
+    assert json.loads((tmp_path / "trace_relock_at_high_end.json").read_text())["end"]["band"] == 15
+    assert found["vctrl_low_end_v"] == pytest.approx(0.4, abs=0.01)
+    assert found["vctrl_high_end_v"] == pytest.approx(1.4, abs=0.01)
+
+
+def test_run_leaves_out_the_ends(tmp_path):
+    found = model_runs.run(json.loads(PLAN.read_text()), tmp_path, phases=1, sweeps=False, ends=False)
+    assert found["relocked"] == 1 and not any("end" in key for key in found)
 
 
 def test_run_refuses_garbled_parameters(tmp_path):
@@ -284,6 +452,11 @@ def test_sweeps_hold_lock_with_the_tracking_path(tmp_path, capsys):
     assert found["dac_min_from_cold"] < 20 and found["dac_max_from_cold"] == 32
     assert found["dac_max_from_hot"] > 44 and found["dac_min_from_hot"] == 32
     assert "model_runs" not in capsys.readouterr().err
+
+    # The window comparators are live, and each lock at an end is held for less than the tracker's 2 us.
+    assert found["dac_steps_at_ends"] == 0 and found["relocked_low_end"] == 2 and found["relocked_high_end"] == 2
+    assert found["vctrl_low_end_v"] == pytest.approx(0.4, abs=0.01)
+    assert found["vctrl_high_end_v"] == pytest.approx(1.4, abs=0.01)
 
 
 def test_sweep_refuses_curves_at_one_temperature(tmp_path):

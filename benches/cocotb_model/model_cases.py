@@ -7,17 +7,22 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from laitra.cosim import PERIOD_S, Loop, picoseconds
+from laitra.cosim import PERIOD_S, Loop, picoseconds, write_register
 from laitra.plant import Plant, PlantParameters
 
 CASE_VARIABLE = "LAITRA_MODEL_CASE"
-STATUS = 0x8
+CONTROL, BAND, STATUS = 0x0, 0x1, 0x8
+BAND_OVERRIDE = 0x05          # CONTROL: enabled, search skipped, BAND used
 SAMPLE_KEYS = ("time_s", "lock", "state", "band", "trim", "vctrl_v", "temp_c", "dac", "track_end")
 
 RESET_SLOTS = 8
 COLD_LIMIT_SLOTS = 12500      # 100 us from enable
 SETTLE_SLOTS = 250            # 2 us in lock before a stop or a sweep
 STOP_SLOTS = 125              # 1 us without reference
+# The tracker steps the DAC after 2 us in lock with vctrl outside its window, which would move a lock
+# point at a range end towards mid-rail. Each stop there therefore comes 1.5 us after the logic's own
+# lock, which still leaves every relock within 2 us of the return to be seen.
+END_SETTLE_SLOTS = 190
 RELOCK_LIMIT_SLOTS = 1250     # 10 us, past the 5 us relock time-out
 SWEEP_TAIL_SLOTS = 125
 COLD_C, HOT_C = -40.0, 125.0
@@ -99,10 +104,10 @@ class RecordingPlant(Plant):
 
 
 class Bench:
-    def __init__(self, dut, params, temperature=None):
+    def __init__(self, dut, params, temperature=None, period_s=PERIOD_S):
         now = get_sim_time("ps") * 1e-12
         self.dut = dut
-        self.reference = GatedReference(PERIOD_S * (math.floor(now / PERIOD_S) + 2))
+        self.reference = GatedReference(period_s * (math.floor(now / period_s) + 2), period_s)
         self.plant = RecordingPlant(params, dut, vctrl=0.0, time=self.reference.slot(0))
         self.loop = Loop(dut, self.plant, self.reference, temperature)
         self.failure = None
@@ -121,18 +126,20 @@ class Bench:
                 raise self.failure
             await Timer(picoseconds(self.reference.period_s), "ps")
 
-    def locked(self):
+    def locked(self, logic_only=False):
+        """The logic's lock, and unless LOGIC_ONLY the model's lock definition too."""
         samples = self.plant.samples
-        return bool(samples) and samples[-1][1] == 1 and self.plant.lock_state()[0]
+        return bool(samples) and samples[-1][1] == 1 and (logic_only or self.plant.lock_state()[0])
 
-    async def wait_lock(self, limit):
+    async def wait_lock(self, limit, logic_only=False):
         for _ in range(limit):
-            if self.locked():
+            if self.locked(logic_only):
                 return True
             await self.slots(1)
-        return self.locked()
+        return self.locked(logic_only)
 
-    async def start(self):
+    async def start(self, registers=()):
+        """Reset, then REGISTERS as (address, data) written in turn, then `en`."""
         dut = self.dut
         dut.rst_n.value = 0
         dut.en.value = 0
@@ -147,8 +154,27 @@ class Bench:
         await self.slots(RESET_SLOTS)
         dut.rst_n.value = 1
         await self.slots(RESET_SLOTS)
+        for address, data in registers:
+            await write_register(dut, address, data)
+        dut.reg_addr.value = STATUS
         dut.en.value = 1
         self.events["enable_s"] = get_sim_time("ps") * 1e-12
+
+    async def relocks(self, count, settle, stops, logic_only=False):
+        """COUNT reference stops from lock, each followed by a relock and SETTLE slots, logged in STOPS.
+
+        Each stop begins on the other logic clock phase from the last, and returns at a new phase.
+        """
+        for index, shift in enumerate(phases(count, self.reference.period_s)):
+            first = self.loop.slot + 2 + index % 2
+            self.reference.add_stop(first, STOP_SLOTS, shift)
+            stops.append({"first_s": self.reference.slot(first),
+                          "return_s": self.reference.slot(first + STOP_SLOTS), "shift_s": shift})
+            await self.slots(first + STOP_SLOTS - self.loop.slot)
+            relocked = await self.wait_lock(RELOCK_LIMIT_SLOTS, logic_only)
+            await self.slots(settle)
+            if not relocked:
+                break
 
     def save(self, name, **extra):
         samples = list(zip(*self.plant.samples)) or [()] * len(SAMPLE_KEYS)
@@ -186,18 +212,7 @@ async def lock_and_relock(dut):
             return
         await bench.slots(SETTLE_SLOTS)
         bench.events["settled_s"] = bench.plant.time
-
-        # Each stop begins on the other logic clock phase from the last, and returns at a new phase.
-        for index, shift in enumerate(phases(settings["phases"])):
-            first = bench.loop.slot + 2 + index % 2
-            bench.reference.add_stop(first, STOP_SLOTS, shift)
-            stops.append({"first_s": bench.reference.slot(first),
-                          "return_s": bench.reference.slot(first + STOP_SLOTS), "shift_s": shift})
-            await bench.slots(first + STOP_SLOTS - bench.loop.slot)
-            relocked = await bench.wait_lock(RELOCK_LIMIT_SLOTS)
-            await bench.slots(SETTLE_SLOTS)
-            if not relocked:
-                break
+        await bench.relocks(settings["phases"], SETTLE_SLOTS, stops)
     finally:
         bench.save("lock_and_relock", stops=stops)
     if bench.failure is not None:
@@ -229,3 +244,38 @@ async def sweep_from_cold(dut):
 @cocotb.test()
 async def sweep_from_hot(dut):
     await sweep_from(dut, "sweep_from_hot", HOT_C, COLD_C)
+
+
+async def relock_at_end(dut, name):
+    """Relocks on the band that the logic picked in lock_and_relock, with the reference's period set so that
+    the lock point lies at one end of the control range."""
+    from benches import model_runs  # which imports this module
+
+    settings = case()
+    params = PlantParameters.from_dict(settings["params"])
+    natural = json.loads((Path(settings["output"]) / "trace_lock_and_relock.json").read_text())
+    band = model_runs.lock_point(natural, params, model_runs.cold_lock(natural)[0])[0]
+    end = model_runs.end_references(params, band)[name]
+    bench = Bench(dut, params, period_s=end["period_s"])
+    stops = []
+    try:
+        await bench.start(registers=((BAND, band), (CONTROL, BAND_OVERRIDE)))
+        if not await bench.wait_lock(COLD_LIMIT_SLOTS, logic_only=True):
+            return
+        await bench.slots(END_SETTLE_SLOTS)
+        bench.events["settled_s"] = bench.plant.time
+        await bench.relocks(settings["phases"], END_SETTLE_SLOTS, stops, logic_only=True)
+    finally:
+        bench.save(f"relock_at_{name}_end", stops=stops, end=end)
+    if bench.failure is not None:
+        raise bench.failure
+
+
+@cocotb.test()
+async def relock_at_low_end(dut):
+    await relock_at_end(dut, "low")
+
+
+@cocotb.test()
+async def relock_at_high_end(dut):
+    await relock_at_end(dut, "high")

@@ -173,6 +173,8 @@ Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.
 Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
 
+The table holds the specification's rows only. Project row relock_range_ends (review case R4) is newer than that CI run, so it has no figure from it yet. Its figures are those of the `signoff sim` runs of bench model given under Model.
+
 ## Loop on transistors
 
 Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 160th edge, and the run ends at the 265th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
@@ -219,6 +221,28 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay. temp_hold is 0 at every corner, since the tracking path that would carry the oscillator's drift is not built yet: from either end of the temperature range vctrl reaches a rail part-way across and a new search follows.
 
+### Relock at the ends of the control range
+
+The relock is also run with the lock point forced to each end of the control range. On the band that the logic picked in the relock above, the reference's period is set so that the corner's curve meets the target at 0.4 V and at vdd - 0.4 V, and the logic is started with `band_override`, so that it waits and presets but does not search. Eight 1 us stops follow at each end, as above. Relock time has the same definition as for lock_relock, and project row relock_range_ends holds the worse end to the same 2 us.
+
+Each stop comes 1.5 us after the logic's own lock, not after the lock definition holds. After 2 us in lock with vctrl outside the window, the tracker would step the DAC and carry the lock point back towards mid-rail, and a lock point that never meets the lock definition would never be stopped. A relock of 10 us means that the lock definition did not hold within the window from the return to the next stop.
+
+| Figure (model, schematic characterisation, runs named below) | tt | ss | ff |
+|---|---|---|---|
+| relock at the low end, at the high end (us) | 10, 10 | 10, 10 | 0.70, 10 |
+| the logic's own relock, worse end (us) | 0.69 | 0.69 | 0.66 |
+| lock point, low and high end (V) | 0.399, 1.414 | 0.402, 1.328 | 0.404, 1.519 |
+| Kvco there, and at the natural lock point (MHz/V) | -110.0, -111.3; -117.0 | -129.1, -113.8; -127.5 | -91.2, -96.4; -101.8 |
+| static phase offset there (ps) | 65.8, -60.9 | 108.5, -101.0 | -18.2, -83.9 |
+| DAC steps during the runs | 0 | 0 | 0 |
+| CPU of characterisation, of the cocotb runs (s) | 587, 32 | 553, 30 | 604, 34 |
+
+The figures come from `signoff sim signoff/laitra.toml model --corner tt`, then ss and ff, run one at a time on the commit that adds the row, with the characterisation's solver options of that commit. Their other figures are left out here, since the tables above hold the CI run's. The two cases at the ends add about 3 s to the cocotb runs, and the bench's CPU time is set by the characterisation, which moved by up to 16 % between runs of the same netlists while other benches shared the machine.
+
+Row relock_range_ends is not met at any corner. The logic relocks within 0.69 us at both ends, but the static phase offset at the lock point lies outside the lock definition's 50 ps at both ends at tt and ss and at the high end at ff. Kvco is not the cause, since at the ends it stays within 11 % of its value at the natural lock point. The band curves have seven levels from 0.3 V to vdd - 0.3 V, so the Kvco at an end is the mean slope of the outer segment, not the local slope that bench osc prints.
+
+The model's offset comes from the detector and pump's charge at zero error, measured within 0.15 V of the lock point and taken as linear in vctrl beyond it. A hand run of the balance deck at tt (schematic, trim 9) with vctrl held at 0.4, 0.846 and 1.4 V gave offsets of 55.8, 6.9 and -149.8 ps, so on transistors the low end agrees with the model and the high end is worse. The row therefore waits on a pump that stays balanced towards the ends of the range. That hand run was made at tt only.
+
 Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
 ## Where the design departs from its plan
@@ -257,7 +281,7 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 |---|---|---|
 | osc | command, cells qvco_core and bias | band table edges, overlap, signed Kvco of the locking band, start-up from rest, I/Q rotation |
 | loop | command, every block | whole transistor loop after a 0.5 ns reference step: locked, settling, peak, power, and the same figures from the linear model fed by the corner's blocks |
-| model | command, every block | the corner's blocks (band curves at -40, 27 and 125 C, pump by trim, filter, overlap, divider delay, zero-error charge), then the RTL around the event model: cold lock, relock, bandwidth and phase margin at the trim the logic picked, temp_hold |
+| model | command, every block | the corner's blocks (band curves at -40, 27 and 125 C, pump by trim, filter, overlap, divider delay, zero-error charge), then the RTL around the event model: cold lock, relock at the natural lock point and at either end of the control range, bandwidth and phase margin at the trim the logic picked, temp_hold |
 | logic | command, no corners | self-checking cocotb bench of the RTL around the event model: failed checks, unknown outputs after reset, and each case's failed checks |
 | loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the first loop; its model values are the first plan's, and no row uses it |
 | bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, and the static offset that the detector and pump need at zero error |
