@@ -20,10 +20,8 @@ ROOT = ngspice.ROOT
 PERIOD = 8e-9
 N_DIVIDE = 32
 STEP_S = 0.5e-9
-# The run without device bypass takes about 0.9 CPU-s a nanosecond, so it ends 90 cycles after the step, which
-# covers the slowest settling (66 cycles at ss) and its final window.
-STEP_CYCLE = 150             # first reference edge moved by the step
-LAST_CYCLE = 240             # reference edges simulated in all
+STEP_CYCLE = 160             # first reference edge moved by the step
+LAST_CYCLE = 265             # reference edges simulated in all
 # The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
 # transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
 SETTLE_CYCLES = 90           # least gap from the release to the step

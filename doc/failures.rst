@@ -69,10 +69,10 @@ Loop
 - **First two-stage source driver.** With an inverter after each source gate, the dump side turned off about 115 ps before the vctrl side turned on, the source's inner node rose to 1.53 V and spilled about 50 fC into vctrl (+33 ps at tt). The source switches are driven in one stage.
 - **Offset still moves with vctrl.** The balance falls by about 13 ps for 100 mV at tt and 26 ps at ss, from +49 ps at 0.5 V to -158 ps at 1.3 V at ss. The charge sits near the edges, which points at charge sharing at the switched nodes where the dump does not follow vctrl exactly. It is open; the rows hold the balance at 0.47 vdd.
 - **Model blind to the zero-error charge.** The model knew only the DC mismatch and headed for zero offset, so agree_peak missed by 25 to 48 %. The characterisation now measures the charge per comparison at trims 0, 8 and 15, and the model and the plant add it to C2 at each comparison.
-- **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. At edge 120 the slow corner was still 26 ps from its final offset, so the step went to edge 160 (150 since the run lost device bypass, below), and the model starts from the transistor run's state one cycle before it.
+- **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. At edge 120 the slow corner was still 26 ps from its final offset, so the step is now at edge 160, and the model starts from the transistor run's state one cycle before it.
 - **Release beyond the pump's compliance.** The first error after the release, about 1.3 ns (the logic's clock-to-output and the dividers' delay), pulls vctrl to 0.12 V on the 1 pF C2, far below the 0.32 V that the pump needs for 90 % of its current. It lengthens the release transient, which the step comparison no longer depends on.
 - **Tracking DAC started at code 0.** d_cosim holds every output low through the operating point, so the tracking DAC began the run at code 0 (0.27 V) and not at its reset code. The host now sends the top bit inverted and the bridge inverts it back, so the operating point finds code 32.
-- **Device bypass moved vtrack.** With the tracking path in the top, the loop at tt locked near vctrl 0.59 V against the characterised 0.995 V and had not settled by the step. vtrack settled at 1.01 to 1.04 V against the DAC's 0.908 V tap, from below and from above alike. The oscillator alone with its DAC at code 32 settled at 0.90 V without `option bypass=1` and at 1.013 V with it, while holding the detector cleared, ideal DAC pins, no window comparators, the dividers and loads, or a band write at the start did not move it. Bypass is off in the loop and in the characterisation. Without it the run stopped at the reference edge of 58 ns with a time step too small, at every corner. The logic's pins were driven through 200 Ohm into a few femtofarads of gate, a mode far faster than the time step, on which the trapezoidal rule rang (the supply's branch and the control pins flipped sign every step). Blending in backward Euler (`xmu`) passed the edge at some corners but moved the oscillator enough to change the lock band at tt. A 20 fF wire load on every driven pin and on the reference passes it at every corner with the plain trapezoidal rule. The run without bypass took 1819, 1863 and 1935 CPU-s for its transient at tt, ss and ff and 406 to 443 s for the characterisation, up to 39.6 minutes at ff against the bench's 40-minute time-out, so the step moved to edge 150 and the run now ends at edge 240.
+- **Device bypass moved vtrack.** With the tracking path in the top, the loop at tt locked near vctrl 0.59 V against the characterised 0.995 V and had not settled by the step. vtrack settled at 1.01 to 1.04 V against the DAC's 0.908 V tap, from below and from above alike. The oscillator alone with its DAC at code 32 settled at 0.90 V without `option bypass=1` and at 1.013 V with it, while holding the detector cleared, ideal DAC pins, no window comparators, the dividers and loads, or a band write at the start did not move it. Bypass is off in the loop and in the characterisation. Without it the run stopped at the reference edge of 58 ns with a time step too small, at every corner. The logic's pins were driven through 200 Ohm into a few femtofarads of gate, a mode far faster than the time step, on which the trapezoidal rule rang (the supply's branch and the control pins flipped sign every step). Blending in backward Euler (`xmu`) passed the edge at some corners but moved the oscillator enough to change the lock band at tt. A 20 fF wire load on every driven pin and on the reference passes it at every corner with the plain trapezoidal rule. The run without bypass took 1819, 1863 and 1935 CPU-s for its transient at tt, ss and ff and 406 to 443 s for the characterisation, up to 39.6 minutes at ff against the bench's 40-minute time-out,. A run with the step at edge 150 and its end at edge 240 (1971 CPU-s at ff in a CI run) left ss still 10 ps from its final error at the end, because the slow tail of the release and of vtrack's recovery after the start lasts past the step, so the step stays at edge 160 and the end at edge 265. The bench is over its 30 CPU-minute budget at tt until vtrack recovers faster after the start.
 
 - **Mismatch counted twice in the model.** With the pulses' currents in the model, the charge left at zero error was still taken net of the operating points' mismatch over the overlap, while the model put the pulses' mismatch (dn 0.91 against up 0.84 of their currents at tt) over it. At tt the model then settled 56 ps late, outside the lock definition, and cold lock read 100 us. The charge is now taken net of the model's own currents, so that the model's whole charge at zero error is the measured one.
 - **Bandwidth below its row once the pulses' gain was in.** With the pump's pulses at 0.72 to 0.93 of their operating-point currents the model's bandwidth fell to 2.45 MHz at ss and 2.13 MHz at ff, and at ff even trim 15 gave only 2.33 MHz, because at the highest trims the gain falls further. R1 went from 8 to 10 kOhm and the trim table was set again from the three corners' characterisation with the new core (trims 3, 3, 4, 8, 15, 15, 15, 15 by band[4:2]); bench model at ff then gave 2.75 MHz and 59 degrees.

@@ -137,7 +137,7 @@ The trim table's reset value holds the loop's bandwidth near 3.0 MHz at every co
 | Group (band[4:2]) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Bands | 0-3 | 4-7 | 8-11 | 12-15 | 16-19 | 20-23 | 24-27 | 28-31 |
-| Trim | 4 | 4 | 4 | 9 | 11 | 13 | 13 | 13 |
+| Trim | 3 | 3 | 4 | 8 | 15 | 15 | 15 | 15 |
 
 ## Results
 
