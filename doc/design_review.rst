@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - high
      - One inversion-mode varactor swings within 0.5 V, so Kvco varies about 5:1 over the control range.
      - Varactor in slices. Slices on a ladder of gate biases with their wells on vctrl accumulated at the low end and gave Kvco of the wrong sign there, so each slice is now differential across the tank with its well on vdd, its gate fed from vss and its source and drain from vctrl. Kvco keeps its sign over 0.4 V to vdd - 0.4 V at every corner, but its spread is 27 to 48 %, not within 20 %.
-     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread (``kvco_spread_pct``). The spread is still open. Bench ``model``: ``relock_ends_us``, the relock with the reference set so that the picked band locks at 0.4 V and at vdd - 0.4 V (project row relock_range_ends), at every corner, {CI}. In the ``signoff sim`` runs of bench ``model`` that added the row it is not met, because the detector and pump's static phase offset at the ends (up to 108 ps in the model, -150 ps at vdd - 0.4 V in a hand run of the balance deck at tt) lies outside the lock definition's 50 ps, while the logic's own lock returns within 0.7 us.
+     - Bench ``osc`` prints Kvco at 0.4 V, mid-rail and vdd - 0.4 V for the locking band and their spread (``kvco_spread_pct``). The spread is still open. Bench ``model``: ``relock_ends_us``, the relock with the reference set so that the picked band locks at 0.4 V and at vdd - 0.4 V (project row relock_range_ends), at every corner, in the CI run of 9af6df8. It is met at tt and ff there and missed at ss, because the detector and pump's static phase offset at both ends (91 and -92 ps in the model, and -150 ps at vdd - 0.4 V in a hand run of the balance deck at tt) lies outside the lock definition's 50 ps, while the logic's own lock returns within 0.7 us.
    * - R5
      - high
      - With the logic clocked from the reference, a lost reference leaves ``lock`` set and the hold unreached.
@@ -56,7 +56,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
      - medium
      - Bench ``loop`` with whole flip-flops as load passes 30 CPU-minutes a corner.
      - The loop deck loads the buffers with the flip-flops' clock-path transistors only, and measures again only Kvco, Icp and the filter.
-     - Bench ``loop`` prints ``cpu_s`` at every corner, and the README records it. The whole run at tt took 1295 CPU-seconds in the last CI run, with KLU, device bypass and a 10 ps largest step.
+     - Bench ``loop`` prints ``cpu_s`` at every corner, and the README records it. With KLU and a 10 ps largest step the whole run at tt is over its 30 CPU-minute budget in the CI run of 9af6df8, since device bypass, which halved it, moved vtrack and is off (doc/failures.rst).
    * - S1
      - high
      - Both rotations of the coupled tanks satisfy the tank equations. If start-up picks Q leading I, every row can still pass while Q is 180 degrees wrong.
@@ -91,12 +91,12 @@ The first loop on transistors was read at a design review, with held-out runs of
      - high
      - The core drifts by about -420 ppm/C at a fixed code, far more than one band's varactor pull, so a band chosen cold loses lock hot.
      - Background tracking: window comparators (vwin) on vctrl at vdd/3 and 2 vdd/3, six tracking varactor slices a tank on vtrack, a 6-bit resistor-string DAC (tdac), and the logic stepping the DAC one code toward the window's centre after 2 us outside it. The drift's causes were measured at a fixed code (the PMOS pair 53 % of it and the varactors 35 % at tt), and a rail with a negative temperature coefficient that nearly halves it is measured but not in the core.
-     - Bench ``model``: ``temp_hold`` from a 165 C sweep from either end, and ``drift_mhz``, ``track_margin_mhz`` and ``track_step_max_mhz`` (rows temp_hold, track_reach and track_step) at every corner, {CI}. Bench ``logic``: the ten ``track_`` and ``ramp_`` cases. Decks ``vwin`` and ``tdac`` with their rows.
+     - Bench ``model``: ``temp_hold`` from a 165 C sweep from either end, and ``drift_mhz``, ``track_margin_mhz`` and ``track_step_max_mhz`` (rows temp_hold, track_reach and track_step) at every corner, in the CI run of 9af6df8. Bench ``logic``: the ten ``track_`` and ``ramp_`` cases. Decks ``vwin`` and ``tdac`` with their rows.
    * - L2
      - medium
      - C1/C2 of 8.4 caps the phase margin near 54 degrees, and fixed trim left the bandwidth between 2.39 and 3.44 MHz over corners.
      - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 of 13 at every corner. R1 of 10 kOhm and a pump at 12 times its DAC chosen from the measured Kvco and the pump's measured pulses' gain, and a trim table by band[4:2] (3, 3, 4, 8, 15, 15, 15, 15).
-     - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner, {CI}.
+     - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner, in the CI run of 9af6df8. The phase margin reads 54.0 degrees at ss there, and is pending.
    * - L3
      - medium
      - The transistor loop's controls came from PWL sources, so the logic that acts during the run was not the product's.
@@ -111,7 +111,7 @@ The first loop on transistors was read at a design review, with held-out runs of
      - medium
      - agree_peak was 19.15 % at ff, and the model had no overlap, no divider delay and one Kvco slope.
      - The model takes the PFD overlap, the dividers' delay, the pump's measured charge per second of error in pulses (0.72 to 0.93 of its operating-point currents), the detector and pump's charge at zero error and its change with vctrl, and the Kvco curve, and starts from the transistor run's state one cycle before the step.
-     - Rows agree_settle and agree_peak at every corner, {CI}. agree_peak was 47 % at ss before the pulses' gain and the charge's slope went in, and is pending at ff.
+     - Rows agree_settle and agree_peak at every corner, in the CI run of 9af6df8. agree_peak was 47 % at ss before the pulses' gain and the charge's slope went in, and is pending.
    * - L6
      - high
      - The hold set only at the next feedback edge, so dn pumped for up to a whole period.
@@ -121,12 +121,12 @@ The first loop on transistors was read at a design review, with held-out runs of
      - medium
      - Bench ``osc`` fails at the slow and cold crossing, where the kicked envelope rings.
      - The bench reads only settled envelopes and prints the lowest envelope after a vctrl step and a supply step. The short benches of every block were run at four crossings (doc/crossings.rst): the divider at ss, -40 C and 1.71 V, the bias current at three crossings and the kicked start at ff with high R and C at -40 C stay open, with causes and proposed fixes there.
-     - Bench ``osc``: ``envelope_min_ratio`` (row envelope_hold) at every corner, {CI}. ``make crossings`` outside CI.
+     - Bench ``osc``: ``envelope_min_ratio`` (row envelope_hold) at every corner, in the CI run of 9af6df8. ``make crossings`` outside CI.
    * - L8
      - low
      - Supply pushing through the varactor wells is unmeasured.
      - Bench ``osc`` prints the pushing at the lock point from runs at vdd plus and minus 25 mV with vctrl held. About 70 % of it comes through the tracking DAC's string, which follows the supply.
-     - Bench ``osc``: ``pushing_mhz_v`` (stretch row supply_pushing) at every corner, {CI}.
+     - Bench ``osc``: ``pushing_mhz_v`` (stretch row supply_pushing) at every corner, in the CI run of 9af6df8.
    * - L9
      - high
      - One count exceeds half a band step at ss, so c and c + 1 can read 257 and 255.

@@ -72,7 +72,7 @@ Loop
 - **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. At edge 120 the slow corner was still 26 ps from its final offset, so the step is now at edge 160, and the model starts from the transistor run's state one cycle before it.
 - **Release beyond the pump's compliance.** The first error after the release, about 1.3 ns (the logic's clock-to-output and the dividers' delay), pulls vctrl to 0.12 V on the 1 pF C2, far below the 0.32 V that the pump needs for 90 % of its current. It lengthens the release transient, which the step comparison no longer depends on.
 - **Tracking DAC started at code 0.** d_cosim holds every output low through the operating point, so the tracking DAC began the run at code 0 (0.27 V) and not at its reset code. The host now sends the top bit inverted and the bridge inverts it back, so the operating point finds code 32.
-- **Device bypass moved vtrack.** With the tracking path in the top, the loop at tt locked near vctrl 0.59 V against the characterised 0.995 V and had not settled by the step. vtrack settled at 1.01 to 1.04 V against the DAC's 0.908 V tap, from below and from above alike. The oscillator alone with its DAC at code 32 settled at 0.90 V without `option bypass=1` and at 1.013 V with it, while holding the detector cleared, ideal DAC pins, no window comparators, the dividers and loads, or a band write at the start did not move it. Bypass is off in the loop and in the characterisation. Without it the run stopped at the reference edge of 58 ns with a time step too small, at every corner. The logic's pins were driven through 200 Ohm into a few femtofarads of gate, a mode far faster than the time step, on which the trapezoidal rule rang (the supply's branch and the control pins flipped sign every step). Blending in backward Euler (`xmu`) passed the edge at some corners but moved the oscillator enough to change the lock band at tt. A 20 fF wire load on every driven pin and on the reference passes it at every corner with the plain trapezoidal rule. The run without bypass took 1819, 1863 and 1935 CPU-s for its transient at tt, ss and ff and 406 to 443 s for the characterisation, up to 39.6 minutes at ff against the bench's 40-minute time-out,. A run with the step at edge 150 and its end at edge 240 (1971 CPU-s at ff in a CI run) left ss still 10 ps from its final error at the end, because the slow tail of the release and of vtrack's recovery after the start lasts past the step, so the step stays at edge 160 and the end at edge 265. The bench is over its 30 CPU-minute budget at tt until vtrack recovers faster after the start.
+- **Device bypass moved vtrack.** With the tracking path in the top, the loop at tt locked near vctrl 0.59 V against the characterised 0.995 V and had not settled by the step. vtrack settled at 1.01 to 1.04 V against the DAC's 0.908 V tap, from below and from above alike. In hand runs at tt (schematic) the oscillator alone with its DAC at code 32 settled at 0.90 V without `option bypass=1` and at 1.013 V with it, while holding the detector cleared, ideal DAC pins, no window comparators, the dividers and loads, or a band write at the start did not move it. Bypass is off in the loop and in the characterisation. Without it the run stopped at the reference edge of 58 ns with a time step too small, at every corner. The logic's pins were driven through 200 Ohm into a few femtofarads of gate, a mode far faster than the time step, on which the trapezoidal rule rang (the supply's branch and the control pins flipped sign every step). Blending in backward Euler (`xmu`) passed the edge at some corners but moved the oscillator enough to change the lock band at tt. A 20 fF wire load on every driven pin and on the reference passes it at every corner with the plain trapezoidal rule. Without bypass the transient took 1403, 1384 and 1534 CPU-s at tt, ss and ff and the characterisation 366 to 407 s in the CI run of 9af6df8. In `signoff sim` runs of b5f082e with five other simulations on the machine, ff took 39.6 minutes against the bench's 40-minute time-out. A run with the step at edge 150 and its end at edge 240 (a CI run of 6a012c4, 1971 CPU-s at ff) left ss still 10 ps from its final error at the end, because the slow tail of the release and of vtrack's recovery after the start lasts past the step, so the step stays at edge 160 and the end at edge 265. The bench is at its 30 CPU-minute budget at tt (1799 s in the CI run of 9af6df8) until vtrack recovers faster after the start.
 
 - **Mismatch counted twice in the model.** With the pulses' currents in the model, the charge left at zero error was still taken net of the operating points' mismatch over the overlap, while the model put the pulses' mismatch (dn 0.91 against up 0.84 of their currents at tt) over it. At tt the model then settled 56 ps late, outside the lock definition, and cold lock read 100 us. The charge is now taken net of the model's own currents, so that the model's whole charge at zero error is the measured one.
 - **Bandwidth below its row once the pulses' gain was in.** With the pump's pulses at 0.72 to 0.93 of their operating-point currents the model's bandwidth fell to 2.45 MHz at ss and 2.13 MHz at ff, and at ff even trim 15 gave only 2.33 MHz, because at the highest trims the gain falls further. R1 went from 8 to 10 kOhm and the trim table was set again from the three corners' characterisation with the new core (trims 3, 3, 4, 8, 15, 15, 15, 15 by band[4:2]); bench model at ff then gave 2.75 MHz and 59 degrees.
@@ -109,4 +109,4 @@ Temperature tracking
 - **Window comparator's latch loaded unequally.** A nand2 set-reset latch straight on the high comparator's latch nodes gave 35 mV of hysteresis and a wrong decision 10 mV above the tap. An inverter on each latch node ahead of the set-reset latch brought the hysteresis to 2.9 mV, most of it the input filter lagging the ramp.
 - **Slow pmos latch.** The low comparator at its first sizing took 1.2 ns at 10 mV of overdrive at tt, because the cross-coupled pfets' sources sit near 1 V with their wells on vdd. Wider devices gave 0.6 ns.
 - **Spur read from the solver's tolerance.** At ss the pump bench's ripple fundamental read 0.15, 0.42 and 0.27 mV with 250, 20 and 5 ps step limits, because the remainder of the up and dn charges lies below the default reltol of the pulse charge. With reltol 1e-4 and trtol 1 the limits of 250 and 60 ps agree within 1 %, and trtol 1 also removed a 55 mV ripple that trap's ringing made.
-- **vtrack dips when the core starts.** When the oscillator starts, the tanks' common mode falls from 1.8 to about 1.04 V, and the tracking slices' MIM capacitors draw about 2.3 pC from vtrack. It dips to about 0.1 V and recovers through the DAC's roughly 27 kOhm for some 600 ns (0.89 V at 700 ns in the loop at tt), so the loop acquires while the frequency is still moving. A lower-impedance drive of vtrack, or a DAC held at low impedance while the core starts, would shorten it.
+- **vtrack dips when the core starts.** When the oscillator starts, the tanks' common mode falls from 1.8 to about 1.04 V, and the tracking slices' MIM capacitors draw about 2.3 pC from vtrack. In bench loop at tt (CI run of 9af6df8) it dips to 0.10 V at 126 ns and recovers through the DAC's output resistance, to 0.76 V at 400 ns, 0.89 V at 700 ns and 0.907 V at 1 us, so the loop acquires while the frequency is still moving. A string of a quarter of the resistance (units of w=2.82, l=2) brought it to 0.87 V at 400 ns in a hand run of the loop deck at tt, because the tree's switches then dominate. A lower-impedance drive of vtrack, or a DAC held at low impedance while the core starts, would shorten it.

@@ -146,80 +146,108 @@ Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| band_low | max 3.9 GHz | 3.774 GHz | schematic | CI signoff run of e7fce81, bench osc at ff | met |
-| band_high | min 4.1 GHz | 4.466 GHz | schematic | CI signoff run of e7fce81, bench osc at ss | met |
-| band_overlap | min 30 % | 205.9 % | schematic | CI signoff run of e7fce81, bench osc at ss | met |
-| lock_cold | max 20 us | 12.58 us | model | CI signoff run of e7fce81, bench model at ss | met |
-| lock_relock | max 2 us | 0.768 us | model | CI signoff run of e7fce81, bench model at ss | met |
-| bandwidth | min 2.4 max 3.6 MHz | 2.853 MHz | model | CI signoff run of e7fce81, bench model at ff | met |
-| temp_hold | min 1  | 0 | model | CI signoff run of e7fce81, bench model at tt | pending |
+| band_low | max 3.9 GHz | 3.721 GHz | schematic | CI signoff run of 9af6df8, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.422 GHz | schematic | CI signoff run of 9af6df8, bench osc at ss | met |
+| band_overlap | min 30 % | 291.1 % | schematic | CI signoff run of 9af6df8, bench osc at ss | met |
+| lock_cold | max 20 us | 12.59 us | model | CI signoff run of 9af6df8, bench model at ff | met |
+| lock_relock | max 2 us | 0.68 us | model | CI signoff run of 9af6df8, bench model at ss | met |
+| bandwidth | min 2.4 max 3.6 MHz | 2.978 MHz | model | CI signoff run of 9af6df8, bench model at tt | met |
+| temp_hold | min 1  | 1 | model | CI signoff run of 9af6df8, bench model at tt | met |
 | jitter | max 1.5 ps | not measured | model | none | pending |
-| ref_spur | max -40 dBc | not measured | schematic | none | pending |
+| ref_spur | max -40 dBc | -68.92 dBc | schematic | CI signoff run of 9af6df8, bench pump at ss | met |
 | iq_error | max 4 deg | not measured | schematic | none | pending |
 | iq_error_corners | max 4 deg | not measured | schematic | none | pending |
-| power | max 45 mW | 22.42 mW | schematic | CI signoff run of e7fce81, bench loop at tt | met |
-| lock_tt | min 1  | 1 | schematic | CI signoff run of e7fce81, bench loop at tt | met |
-| lock_corners | min 1  | 1 | schematic | CI signoff run of e7fce81, bench loop at tt | met |
-| agree_settle | max 20 % | 7.937 % | model and schematic | CI signoff run of e7fce81, bench loop at ss | met |
-| agree_peak | max 20 % | 47.42 % | model and schematic | CI signoff run of e7fce81, bench loop at ss | pending |
-| logic_bench | max 0  | 0 | RTL | CI signoff run of e7fce81, bench logic at tt | met |
-| logic_reset | max 0  | 0 | RTL | CI signoff run of e7fce81, bench logic at tt | met |
+| power | max 45 mW | 22.38 mW | schematic | CI signoff run of 9af6df8, bench loop at tt | met |
+| lock_tt | min 1  | 1 | schematic | CI signoff run of 9af6df8, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | CI signoff run of 9af6df8, bench loop at tt | met |
+| agree_settle | max 20 % | 3.846 % | model and schematic | CI signoff run of 9af6df8, bench loop at tt | met |
+| agree_peak | max 20 % | 38.13 % | model and schematic | CI signoff run of 9af6df8, bench loop at tt | pending |
+| logic_bench | max 0  | 0 | RTL | CI signoff run of 9af6df8, bench logic at tt | met |
+| logic_reset | max 0  | 0 | RTL | CI signoff run of 9af6df8, bench logic at tt | met |
 | flow_routed | max 0  | not measured | flow | none | pending |
 | flow_setup | min 0 ns | not measured | flow | none | pending |
 | flow_hold | min 0 ns | not measured | flow | none | pending |
 | pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
-| phase_margin | min 55 deg | 56.87 deg | model | CI signoff run of e7fce81, bench model at ss | stretch, met |
+| phase_margin | min 55 deg | 54 deg | model | CI signoff run of 9af6df8, bench model at ss | stretch, not met |
 
 Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
 
-The table holds the specification's rows only. Project row relock_range_ends (review case R4) is newer than that CI run, so it has no figure from it yet. Its figures are those of the `signoff sim` runs of bench model given under Model.
+The table holds the specification's rows only. The project rows (block decks, relock_range_ends, envelope_hold, the tracking DAC and window comparators) are in the same report, and the benches' own figures are given below.
+
+## Oscillator and pump
+
+Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the CI run of 9af6df8, schematic netlists:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band table, code 31 to code 0 (GHz) | 3.606 to 4.541 | 3.461 to 4.422 | 3.721 to 4.596 |
+| locking band, its frequency at mid-rail (GHz) | 15, 4.006 | 10, 4.009 | 20, 3.991 |
+| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -118.9, 7.6 | -150.4, 23.6 | -102.7, 13.3 |
+| start-up from rest (ns), differential amplitude (V) | 42.3, 1.23 | 58.6, 1.08 | 30.3, 1.32 |
+| I/Q lag of the tanks (deg) | 90.03 | 89.88 | 90.11 |
+| lowest envelope after a vctrl step and a supply step, of its settled value | 0.94 | 0.87 | 0.97 |
+| supply pushing at the lock point (MHz/V) | -249 | -172 | -236 |
+| reference spur (dBc) | -69.5 | -68.9 | -71.4 |
+| pump mismatch in lock (%), static offset (ps) | 0.43, 4.3 | 0.73, 9.4 | 0.02, -0.7 |
+| vctrl shift at a lost reference (mV) | 16.3 | 19.9 | 14.1 |
+
+The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held. About 70 % of it comes through the tracking DAC's string, which follows the supply, so a supply ripple of 10 mV moves the oscillator by about 2.5 MHz until the loop takes it out. The short benches of every block at the crossings of corner, temperature and supply are recorded in doc/crossings.rst (`make crossings`, outside CI).
 
 ## Loop on transistors
 
-Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 160th edge, and the run ends at the 265th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
+Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 160th edge, and the run ends at the 265th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm into a 20 fF wire load. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
 
-Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clean clone of commit e7fce81 on 2026-12-22, schematic netlists, model where marked:
+Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clean clone of commit 9af6df8 on 2026-12-22, schematic netlists, model where marked:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | locked (lock definition on the last 32 cycles) | 1 | 1 | 1 |
 | the logic's own `lock` | 1 | 1 | 1 |
-| first error after the release (ps) | 1308 | 1731 | 1048 |
-| offset before the step, at the end (ps) | 0.1, -1.9 | -22.2, -25.4 | -2.1, -5.4 |
-| settling, transistors / model (us) | 0.496 / 0.512 | 0.504 / 0.544 | 0.464 / 0.472 |
-| peak from the final value, transistors / model (ps) | 83.0 / 94.3 | 69.9 / 103.0 | 101.2 / 112.3 |
-| agree_settle, agree_peak (%) | 3.2, 13.6 | 7.9, 47.4 | 1.7, 11.0 |
-| band code, trim, vctrl at 4.0 GHz (V) | 15, 9, 0.845 | 9, 4, 0.931 | 20, 13, 1.037 |
-| Kvco at lock (MHz/V) | -113.8 | -135.6 | -104.3 |
-| Icp (uA), DC mismatch (%), zero-error charge (fC) | 708, 0.21, 2.1 | 531, -0.37, -6.1 | 883, -0.19, -28.0 |
-| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 8.06, 28.2, 2.16 | 9.68, 31.7, 2.43 | 6.72, 25.0, 1.92 |
-| overlap, divider delay (ps) | 433, 557 | 601, 809 | 340, 354 |
-| model bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 3.01, 56.8 | 2.94, 58.9 |
-| power of the analog blocks (mW); the logic runs in Icarus and is not counted | 22.4 | 19.7 | 26.0 |
-| CPU of characterisation, of the transient (s) | 230, 1226 | 223, 1211 | 270, 1282 |
+| first error after the release (ps) | 865 | 1074 | 1061 |
+| offset before the step, at the end (ps) | 46.8, -21.1 | 238.7, -8.1 | -10.0, -16.7 |
+| settling, transistors / model (us) | 0.416 / 0.432 | 0.528 / 0.536 | 0.472 / 0.464 |
+| peak from the final value, transistors / model (ps) | 68.5 / 42.4 | 4.7 / 4.8 | 93.1 / 70.5 |
+| agree_settle, agree_peak (%) | 3.8, 38.1 | 1.5, 0.9 | 1.7, 24.2 |
+| band code, trim, vctrl at 4.0 GHz (V) | 15, 8, 0.854 | 10, 4, 0.806 | 19, 15, 0.984 |
+| Kvco at lock (MHz/V) | -117.4 | -134.4 | -106.6 |
+| Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | 574, 5.9, -12.2 | 447, 5.7, -12.0 | 794, 9.2, -26.4 |
+| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 10.03, 28.2, 2.16 | 12.04, 31.7, 2.43 | 8.35, 25.0, 1.93 |
+| overlap, divider delay (ps) | 433, 501 | 601, 831 | 340, 371 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.88, 60.0 | 2.82, 58.5 | 3.40, 60.1 |
+| power of the analog blocks (mW); the logic runs in Icarus and is not counted | 22.4 | 19.8 | 26.1 |
+| CPU of characterisation, of the transient (s) | 396, 1403 | 366, 1384 | 407, 1534 |
 
-The whole bench took about 24.3 CPU-minutes at tt in that run, with eight benches running at once, within its 30-minute budget. agree_peak misses at ss and stands on the pending list: the transistor loop's first corrections after the step are smaller than the model's and it undershoots less. vctrl stays above 0.6 V there, so the pump's compliance is not the cause, which is still open.
+The whole bench took 30.0 CPU-minutes at tt in that run, at its 30-minute budget, and 32.4 at ff, with only the three loop runs left on the machine for most of it. The run has no device bypass, which halved it before but left vtrack about 0.1 V above the DAC's tap (doc/failures.rst).
+
+The loop is still settling when the step comes, most of all at ss (239 ps before the step). When the oscillator starts, the tanks' common mode falls and the tracking slices draw about 2.3 pC from vtrack, which dips to about 0.1 V and recovers through the DAC's output resistance over some 600 ns, so the frequency moves during the acquisition. A lower-impedance drive of vtrack would shorten it. The model starts from the transistor run's state one cycle before the step and agrees on settling within 4 %. agree_peak misses at tt and ff and stands on the pending list: the transistor loop undershoots further after the step than the model and settles to a static offset of -8 to -21 ps, where the model heads for about zero.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of e7fce81"` from the files of that run (bench loop at tt), shows the phase error at each reference edge and vctrl: the release with its 1.3 ns first error, which pulls vctrl below the pump's compliance for a few cycles, and the 0.5 ns step.
+The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of 9af6df8"` from the files of that run (bench loop at tt), shows the phase error at each reference edge and vctrl: the release with its 0.86 ns first error, the swing to -2.2 ns while vtrack recovers from the oscillator's start, and the 0.5 ns step.
 
 ## Model
 
 Bench `model` is the same script stopping before the transistor deck. It characterises the corner on its netlists (the locking band and its neighbours against vctrl at -40, 27 and 125 C, codes 0 and 31, the pump by trim with its zero-error charge, R1, C1 and C2 seen from vctrl, the PFD's overlap, late window and hold delay, the dividers' restart latency, the preset and the start-up), writes the parameters as JSON and runs the RTL in Icarus around an event model of the loop (laitra/plant.py) under cocotb. The plant takes the sampled model's exact filter update between events, the band's frequency curve, preset, clear, restart, the PFD's hold and the latched `late`.
 
-| Figure (model, from the schematic characterisation of the run above) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the CI run of 9af6df8) | tt | ss | ff |
 |---|---|---|---|
-| cold lock from `en`, search included (us) | 12.56 | 12.58 | 12.56 |
-| relock with the code kept, worst of eight 1 us stops (us) | 0.69 | 0.77 | 0.70 |
-| band and trim that the logic picked | 15, 9 | 10, 4 | 21, 13 |
-| bandwidth (MHz), sampled phase margin (deg) | 2.96, 59.2 | 2.99, 56.9 | 2.85, 58.8 |
-| temp_hold | 0 | 0 | 0 |
-| lock lost in the sweep from -40 C, from 125 C (C) | 26, 49 | 75, 4 | 11, 15 |
-| CPU of characterisation, of the cocotb runs (s) | 360, 20 | 333, 21 | 365, 22 |
+| cold lock from `en`, search included (us) | 12.56 | 12.56 | 12.59 |
+| relock with the code kept, worst of eight 1 us stops (us) | 0.66 | 0.68 | 0.66 |
+| band and trim that the logic picked, vctrl at lock (V) | 15, 8, 0.854 | 10, 4, 0.805 | 19, 15, 0.984 |
+| bandwidth (MHz), sampled phase margin (deg) | 2.98, 58.0 | 3.00, 54.0 | 3.22, 59.2 |
+| temp_hold | 1 | 1 | 1 |
+| drift of the locking band from -40 to 125 C at the lock point (MHz) | 270 | 231 | 237 |
+| tracking reach down, up (MHz); margin over the drift (MHz) | 192, 172; -98 | 202, 209; -29 | 171, 145; -92 |
+| largest DAC step (MHz) | 7.03 | 7.68 | 6.64 |
+| DAC codes reached in the sweeps from -40 C and from 125 C | 0 to 32, 32 to 63 | 6 to 32, 32 to 60 | 0 to 32, 32 to 63 |
+| CPU of characterisation, of the cocotb runs (s) | 595, 24 | 570, 22 | 620, 23 |
 
-Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay. temp_hold is 0 at every corner, since the tracking path that would carry the oscillator's drift is not built yet: from either end of the temperature range vctrl reaches a rail part-way across and a new search follows.
+Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay. It misses the 55 degree aim at ss by 1 degree since the characterisation lost device bypass (56.9 degrees before), and stands on the pending list.
+
+temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, and the tracking path carries the drift: the DAC runs to code 0 from cold and to code 63 from hot at tt and ff, where vctrl then carries the rest inside the window (0.08 to 1.48 V over the sweeps at tt). The DAC's reach is short of the drift at every corner (rows track_reach and track_step, pending), so the hold at tt and ff leans on vctrl's own range.
+
+The bench takes 10.3 and 10.7 CPU-minutes at tt and ff against its 10-minute budget, almost all of it the characterisation (570 to 620 s), which runs without device bypass.
 
 ### Relock at the ends of the control range
 
@@ -227,21 +255,18 @@ The relock is also run with the lock point forced to each end of the control ran
 
 Each stop comes 1.5 us after the logic's own lock, not after the lock definition holds. After 2 us in lock with vctrl outside the window, the tracker would step the DAC and carry the lock point back towards mid-rail, and a lock point that never meets the lock definition would never be stopped. A relock of 10 us means that the lock definition did not hold within the window from the return to the next stop.
 
-| Figure (model, schematic characterisation, runs named below) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the CI run of 9af6df8) | tt | ss | ff |
 |---|---|---|---|
-| relock at the low end, at the high end (us) | 10, 10 | 10, 10 | 0.70, 10 |
-| the logic's own relock, worse end (us) | 0.69 | 0.69 | 0.66 |
-| lock point, low and high end (V) | 0.399, 1.414 | 0.402, 1.328 | 0.404, 1.519 |
-| Kvco there, and at the natural lock point (MHz/V) | -110.0, -111.3; -117.0 | -129.1, -113.8; -127.5 | -91.2, -96.4; -101.8 |
-| static phase offset there (ps) | 65.8, -60.9 | 108.5, -101.0 | -18.2, -83.9 |
+| relock at the low end, at the high end (us) | 0.67, 1.11 | 10, 10 | 0.67, 0.67 |
+| the logic's own relock, worse end (us) | 0.67 | 0.69 | 0.67 |
+| lock point, low and high end (V) | 0.402, 1.413 | 0.402, 1.328 | 0.401, 1.505 |
+| Kvco there, and at the natural lock point (MHz/V) | -105.6, -106.6; -117.4 | -120.1, -110.0; -134.4 | -90.0, -97.9; -106.6 |
+| static phase offset there (ps) | 48.2, -45.5 | 91.1, -91.6 | 31.6, -28.8 |
 | DAC steps during the runs | 0 | 0 | 0 |
-| CPU of characterisation, of the cocotb runs (s) | 587, 32 | 553, 30 | 604, 34 |
 
-The figures come from `signoff sim signoff/laitra.toml model --corner tt`, then ss and ff, run one at a time on the commit that adds the row, with the characterisation's solver options of that commit. Their other figures are left out here, since the tables above hold the CI run's. The two cases at the ends add about 3 s to the cocotb runs, and the bench's CPU time is set by the characterisation, which moved by up to 16 % between runs of the same netlists while other benches shared the machine.
+Row relock_range_ends is met at tt and ff and missed at ss. The logic relocks within 0.69 us at both ends at every corner, but at ss the static phase offset at both ends lies outside the lock definition's 50 ps, so the lock definition never holds there. Kvco is not the cause, since at the ends it stays within 18 % of its value at the natural lock point. The band curves have seven levels from 0.3 V to vdd - 0.3 V, so the Kvco at an end is the mean slope of the outer segment, not the local slope that bench osc prints.
 
-Row relock_range_ends is not met at any corner. The logic relocks within 0.69 us at both ends, but the static phase offset at the lock point lies outside the lock definition's 50 ps at both ends at tt and ss and at the high end at ff. Kvco is not the cause, since at the ends it stays within 11 % of its value at the natural lock point. The band curves have seven levels from 0.3 V to vdd - 0.3 V, so the Kvco at an end is the mean slope of the outer segment, not the local slope that bench osc prints.
-
-The model's offset comes from the detector and pump's charge at zero error, measured within 0.15 V of the lock point and taken as linear in vctrl beyond it. A hand run of the balance deck at tt (schematic, trim 9) with vctrl held at 0.4, 0.846 and 1.4 V gave offsets of 55.8, 6.9 and -149.8 ps, so on transistors the low end agrees with the model and the high end is worse. The row therefore waits on a pump that stays balanced towards the ends of the range. That hand run was made at tt only.
+The model's offset comes from the detector and pump's charge at zero error, measured within 0.15 V of the lock point and taken as linear in vctrl beyond it. A hand run of the balance deck at tt (schematic, trim 9, with device bypass) with vctrl held at 0.4, 0.846 and 1.4 V gave offsets of 55.8, 6.9 and -149.8 ps, so on transistors the low end agrees with the model and the high end is worse. The row therefore waits on a pump that stays balanced towards the ends of the range. That hand run was made at tt only.
 
 Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
@@ -257,7 +282,7 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 - The filter's own C2 is a 0.9 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
-- After a release the first error is 1.05 to 1.73 ns over corners (bench loop in the CI run of e7fce81, schematic), from the logic's clock-to-output and the dividers' delay, which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
+- After a release the first error is 0.86 to 1.07 ns over corners (bench loop in the CI run of 9af6df8, schematic), from the logic's clock-to-output and the dividers' delay, which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
 
 ## Running it
 
@@ -288,16 +313,20 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit e7fce81 (8 cores, eight runs at once). Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches loop and model give their own CPU figures, and bench logic its wall and simulator CPU time.
+Time of each bench a corner in the clean-clone CI run of commit 9af6df8 (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches loop and model give their own CPU figures, and bench logic its wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 110 s | 109 s | 136 s |
-| loop (characterisation, transient CPU) | 230 s, 1226 s | 223 s, 1211 s | 270 s, 1282 s |
-| model (characterisation, cocotb CPU) | 360 s, 20 s | 333 s, 21 s | 365 s, 22 s |
-| logic (no corner) | 22 s wall, 57 s CPU | | |
-| bias, divider, restart, buffer | 2, 42, 9, 14 s | 3, 41, 9, 14 s | 3, 42, 11, 16 s |
-| cp, pfd, pumpdir | 1, 122, 25 s | 1, 106, 26 s | 1, 119, 23 s |
-| hold, balance | 768, 95 s | 730, 98 s | 762, 104 s |
+| osc | 445 s | 436 s | 477 s |
+| loop (characterisation, transient CPU) | 396 s, 1403 s | 366 s, 1384 s | 407 s, 1534 s |
+| model (characterisation, cocotb CPU) | 595 s, 24 s | 570 s, 22 s | 620 s, 23 s |
+| pump | 176 s | 237 s | 191 s |
+| logic (no corner) | 28 s wall | | |
+| bias, divider, restart, buffer | 2, 44, 9, 12 s | 2, 45, 9, 14 s | 2, 44, 10, 16 s |
+| cp, pfd, pumpdir | 1, 102, 21 s | 1, 93, 20 s | 1, 106, 21 s |
+| hold, balance | 643, 81 s | 611, 77 s | 625, 81 s |
+| tdac, vwin | 7, 97 s | 7, 97 s | 8, 99 s |
 
-The whole `.ci/run` of that commit took 35 minutes of wall time and 171 CPU-minutes on 8 cores, the planted faults included, and ended SIGNOFF OPEN with exit 0.
+Bench model is over its 10 CPU-minute budget at tt and ff, by 3 % and 7 %.
+
+The whole `.ci/run` of that commit took 53 minutes of wall time on 8 cores, the planted faults included, over its 45-minute budget, and ended SIGNOFF OPEN with exit 0. The three loop runs, about 30 to 33 minutes each, start only after the shorter benches have taken the cores, and set the wall time.
