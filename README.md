@@ -192,7 +192,7 @@ Bench `osc` runs the core with its coils and buffers alone, and bench `pump` run
 | pump mismatch in lock (%), static offset (ps) | 0.43, 4.3 | 0.73, 9.4 | 0.02, -0.7 |
 | vctrl shift at a lost reference (mV) | 16.3 | 19.9 | 14.1 |
 
-The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held. About 70 % of it comes through the tracking DAC's string, which follows the supply, so a supply ripple of 10 mV moves the oscillator by about 2.5 MHz until the loop takes it out. The short benches of every block at the crossings of corner, temperature and supply are recorded in doc/crossings.rst (`make crossings`, outside CI).
+The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held. At tt a supply ripple of 10 mV moves the oscillator by about 2.5 MHz until the loop takes it out. The short benches of every block at the crossings of corner, temperature and supply are recorded in doc/crossings.rst (`make crossings`, outside CI).
 
 ## Loop on transistors
 
