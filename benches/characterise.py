@@ -7,14 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop, osc
+from benches import deck, osc
 from laitra import bands, ngspice, waves
 
-TARGET = loop.TARGET
-PERIOD = loop.PERIOD
-N_DIVIDE = loop.N_DIVIDE
-EDGE = loop.EDGE
-SOURCE_OHMS = loop.SOURCE_OHMS
+TARGET = deck.TARGET
+PERIOD = deck.PERIOD
+N_DIVIDE = deck.N_DIVIDE
+EDGE = deck.EDGE
+SOURCE_OHMS = deck.SOURCE_OHMS
 TEMPERATURES = (-40.0, 27.0, 125.0)  # with the corner's own, if it is another
 LEVELS = 7                   # odd, so that mid-rail is one of them
 RAIL_MARGIN = 0.3
@@ -23,7 +23,7 @@ END_CODES = (0, 31)
 
 # PFD run
 PFD_SETTLE = 4               # zero error, the last three give the overlap and the charge
-CHARGE_TRIMS = (loop.TRIM, 0, TRIMS - 1)  # the first in the main run, the others in short reruns
+CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # the first in the main run, the others in short reruns
 CHARGE_CYCLES = 3
 LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
 SWEEP_SPACING = 2.5e-9
@@ -290,30 +290,30 @@ def oscillator_frequencies(runs, levels, vdd, folder, name, swept="vctrl"):
     """
     if swept not in ("vctrl", "vtrack"):
         raise ValueError(f"the sweep runs on vctrl or vtrack, not {swept}")
-    source, stop = osc.pwl(levels, loop.FIRST_HOLD, loop.LEVEL_HOLD)
-    held = {"vctrl": vdd / 2, "vtrack": loop.track_reset_v(vdd)}
+    source, stop = osc.pwl(levels, deck.FIRST_HOLD, deck.LEVEL_HOLD)
+    held = {"vctrl": vdd / 2, "vtrack": deck.track_reset_v(vdd)}
     track = source if swept == "vtrack" else held["vtrack"]
     source = source if swept == "vctrl" else held["vctrl"]
     quarter = 0.25 / TARGET
-    body = "\n".join([loop.supplies(vdd), loop.tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
+    body = "\n".join([deck.supplies(vdd), deck.tank_loads(), "cwop op vss 5f", "cwon on vss 5f",
                       "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      f"vctrl vctrl vss {source}", f"vtrack vtrack vss {track}", loop.code_sources("band", runs[0][1], 5, vdd),
+                      f"vctrl vctrl vss {source}", f"vtrack vtrack vss {track}", deck.code_sources("band", runs[0][1], 5, vdd),
                       f"ikicki in ip pulse(0 2m {osc.KICK_S:g} 20p 20p 60p 1)",
                       f"ikickq qn qp pulse(0 2m {osc.KICK_S + quarter:g} 20p 20p 60p 1)"])
-    control = list(loop.SOLVER)
+    control = list(deck.SOLVER)
     for index, (temp, code) in enumerate(runs):
         # The header's .temp holds for the whole deck; this option moves every later analysis.
         control += [f"option temp={temp:g}"]
         control += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        control += [f"tran 5p {stop:g} 0 {loop.MAX_STEP:g}", f"wrdata {name}_{index}.txt v(ip,in)", "destroy all"]
-    ngspice.run(name, body, control, folder, includes=[loop.COIL, loop.OSCILLATOR, loop.LOADS])
+        control += [f"tran 5p {stop:g} 0 {deck.MAX_STEP:g}", f"wrdata {name}_{index}.txt v(ip,in)", "destroy all"]
+    ngspice.run(name, body, control, folder, includes=[deck.COIL, deck.OSCILLATOR, deck.LOADS])
 
     found = np.zeros((len(runs), len(levels)))
     for index, (temp, code) in enumerate(runs):
         table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i"])
         time_, i_diff = waves.rising_samples(table["time"], table["i"])
-        for place, (_, end) in enumerate(osc.windows(len(levels), loop.FIRST_HOLD, loop.LEVEL_HOLD)):
-            start = end - loop.MEASURE_HOLD
+        for place, (_, end) in enumerate(osc.windows(len(levels), deck.FIRST_HOLD, deck.LEVEL_HOLD)):
+            start = end - deck.MEASURE_HOLD
             osc.sustained(time_, i_diff, start, end, f"code {code} at {temp:g} C")
             found[index, place] = waves.frequency(time_, i_diff, 0.0, start=start, stop=end)
     return found
@@ -363,7 +363,7 @@ def band_curves(vdd, corner_temp, folder, other_temperatures=True):
 
 # TRACKING
 
-def track_table(codes, voltages, frequencies, reset_code=loop.TRACK_RESET):
+def track_table(codes, voltages, frequencies, reset_code=deck.TRACK_RESET):
     """The plant's tracking table: the band's frequency change against the DAC code at each temperature.
 
     FREQUENCIES maps a temperature to the frequencies measured at CODES (whose DAC outputs are VOLTAGES).
@@ -389,7 +389,7 @@ def track_table(codes, voltages, frequencies, reset_code=loop.TRACK_RESET):
 
 def track_shifts(band, vdd, folder):
     """The tracking table of BAND at vdd/2 at every temperature, one held DAC output a code."""
-    voltages = [loop.track_voltage(code, vdd) for code in TRACK_CODES]
+    voltages = [deck.track_voltage(code, vdd) for code in TRACK_CODES]
     runs = [(temp, band) for temp in TEMPERATURES]
     found = oscillator_frequencies(runs, voltages, vdd, folder, "track", swept="vtrack")
     return track_table(TRACK_CODES, voltages, {temp: values for (temp, _), values in zip(runs, found)})
@@ -399,7 +399,7 @@ def track_shifts(band, vdd, folder):
 
 def pump_currents(v_lock, vdd, folder):
     """(up, dn) magnitudes at every trim into vctrl held at V_LOCK, from operating points of one run."""
-    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", 0, 4, vdd),
+    body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", 0, 4, vdd),
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 vss vss iref_cp vctrl vdd vss cp",
                       f"vctrl vctrl vss {v_lock}",
                       "vup up vss 0", f"vupb upb vss {vdd}", "vdn dn vss 0", f"vdnb dnb vss {vdd}"])
@@ -422,7 +422,7 @@ def pump_currents(v_lock, vdd, folder):
 
 def preset_source(vdd, folder):
     """(voltage, resistance) of the pump's preset divider as vctrl sees it, from two operating points."""
-    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", loop.TRIM, 4, vdd),
+    body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", deck.TRIM, 4, vdd),
                       "xcp vss vdd vss vdd trim3 trim2 trim1 trim0 vss preset iref_cp vctrl vdd vss cp",
                       f"vpreset preset vss {vdd}", "iprobe vss vctrl dc 0"])
     control = ["op", "let vopen = v(vctrl)", "print vopen",
@@ -472,15 +472,15 @@ def pfd_figures(v_lock, vdd, folder):
     stop = feedback[-1] + PERIOD / 2
     first = reference[PFD_SETTLE - CHARGE_CYCLES]
     window = first - PERIOD / 4
-    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
+    body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
                       f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
                       f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
-                      f"varmsrc armsrc vss {loop.level_pwl(arm_at, 0, vdd)}", f"rarm armsrc arm {SOURCE_OHMS}",
+                      f"varmsrc armsrc vss {deck.level_pwl(arm_at, 0, vdd)}", f"rarm armsrc arm {SOURCE_OHMS}",
                       "vclearsrc clearsrc vss 0", f"rclear clearsrc clear {SOURCE_OHMS}",
                       "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
-    control = list(loop.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
+    control = list(deck.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
                                    "wrdata pfd.txt v(up) v(dn) v(late) v(hold) i(vctrl)", "destroy all"]
     rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {PFD_STEP:g}"
     for trim in CHARGE_TRIMS[1:]:
@@ -527,12 +527,12 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     """(up, dn) charge per second of error over the operating-point currents, at every trim.
 
     The detector drives the pump into the fitted filter, which starts settled at V_LOCK, so that vctrl
-    moves during the pulses as it does in the loop. The measured trims are those of the charge at zero
+    moves during the pulses as it does in the deck. The measured trims are those of the charge at zero
     error, and the others are linear between them.
     """
     reference, feedback, late, early = gain_schedule()
     stop = reference[-1] + PERIOD
-    body = "\n".join([loop.supplies(vdd), loop.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
+    body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
                       f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
                       f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
                       "varm arm vss 0", "vclear clear vss 0", "vpreset preset vss 0",
@@ -540,7 +540,7 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vmeter vctrl filt 0", f"c2 filt vss {c2:.6e}", f"r1 filt zero {r1:.6e}",
                       f"c1 zero vss {c1:.6e}", f".ic v(filt)={v_lock:.6f} v(zero)={v_lock:.6f}"])
-    control = list(loop.SOLVER)
+    control = list(deck.SOLVER)
     for trim in CHARGE_TRIMS:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
         control += [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}", f"wrdata gain_trim{trim}.txt i(vmeter)", "destroy all"]
@@ -577,17 +577,17 @@ def divider_and_startup(band, v_lock, vdd, folder):
     The oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on it,
     and restart is released once it has settled.
     """
-    enable = loop.level_pwl(ENABLE_AT, 0, vdd)
+    enable = deck.level_pwl(ENABLE_AT, 0, vdd)
     stop = release_times()[-1] + RELEASE_HOLD + 1e-9
-    body = "\n".join([loop.supplies(vdd, enable), loop.tank_loads(), loop.code_sources("band", band, 5, vdd),
+    body = "\n".join([deck.supplies(vdd, enable), deck.tank_loads(), deck.code_sources("band", band, 5, vdd),
                       "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      f"vctrl vctrl vss {v_lock}", f"vtrack vtrack vss {loop.track_reset_v(vdd)}",
+                      f"vctrl vctrl vss {v_lock}", f"vtrack vtrack vss {deck.track_reset_v(vdd)}",
                       f"vrestartsrc restartsrc vss {restart_pwl(vdd)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
                       "xdiv16 op on restart fb vdd vss div16_tspc",
                       "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
-    control = list(loop.SOLVER) + [f"tran 5p {stop:.6e} 0 {loop.MAX_STEP:g}",
+    control = list(deck.SOLVER) + [f"tran 5p {stop:.6e} 0 {deck.MAX_STEP:g}",
                                    "wrdata divider.txt v(ip,in) v(restart) v(fb)"]
-    ngspice.run("divider", body, control, folder, includes=[loop.COIL, loop.OSCILLATOR, loop.LOADS])
+    ngspice.run("divider", body, control, folder, includes=[deck.COIL, deck.OSCILLATOR, deck.LOADS])
     table = ngspice.read_wrdata(Path(folder) / "divider.txt", ["i", "restart", "fb"])
     t, i_diff, restart, fb = waves.rising_samples(table["time"], table["i"], table["restart"], table["fb"])
 
@@ -624,7 +624,7 @@ def characterise(folder, details=None, other_temperatures=True):
     tracking = {"track": track_shifts(band, vdd, folder), "window_v": [vdd / 3, 2 * vdd / 3]} \
         if other_temperatures else {}
     i_up, i_dn = pump_currents(v_lock, vdd, folder)
-    r1, c1, c2 = loop.filter_values(v_lock, vdd, band, folder)
+    r1, c1, c2 = deck.filter_values(v_lock, vdd, band, folder)
     overlap, leading, lagging, hold, charges, slope = pfd_figures(v_lock, vdd, folder)
     gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.cocotb_model.model_cases import CASE_VARIABLE, COLD_C, HOT_C, SAMPLE_KEYS
+from benches.model_settings import CASE_VARIABLE, COLD_C, HOT_C, SAMPLE_KEYS
 from laitra import measure, model
 from laitra.ngspice import SimulationError
 from laitra.plant import DIVIDE, TARGET_HZ, PlantParameters

@@ -4,14 +4,14 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from benches import characterise, loop
+from benches import characterise, deck, loop
 from laitra import measure, model, ngspice, waves
 
-PERIOD = loop.PERIOD
-N_DIVIDE = loop.N_DIVIDE
-TARGET = loop.TARGET
-EDGE = loop.EDGE
-SOURCE_OHMS = loop.SOURCE_OHMS
+PERIOD = deck.PERIOD
+N_DIVIDE = deck.N_DIVIDE
+TARGET = deck.TARGET
+EDGE = deck.EDGE
+SOURCE_OHMS = deck.SOURCE_OHMS
 TRIM = 15                    # highest pump current, the worst for the spur
 
 # Transient
@@ -24,7 +24,7 @@ LOST_S = 1e-6                # reference stopped after the measuring window
 # tolerances set it. At ss it read 0.15, 0.42 and 0.27 mV with steps limited to 250, 20 and 5 ps at the
 # default reltol, and 0.137 mV at both 250 and 60 ps with reltol 1e-4 and trtol 1. The tight tolerances
 # cost three times the CPU, so the step is left to the truncation control.
-SOLVER = [*loop.SOLVER, "option trtol=1", "option reltol=1e-4"]
+SOLVER = [*deck.SOLVER, "option trtol=1", "option reltol=1e-4"]
 MAX_STEP = 250e-12
 # The feedback clock is tanh of a sine of the oscillator's phase; this steepness gives 10 to 90 % in 0.8 EDGE.
 STEEPNESS = np.arctanh(0.8) * PERIOD / (np.pi * 0.8 * EDGE)
@@ -139,7 +139,7 @@ def feed_fit(frequency, admittance):
 def oscillator(vdd):
     """The oscillator's instance, with vtrack held at the DAC's reset code as the bands are measured."""
     return "\n".join(["xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
-                      f"vtrack vtrack vss {loop.track_reset_v(vdd):g}"])
+                      f"vtrack vtrack vss {deck.track_reset_v(vdd):g}"])
 
 
 def feeds(band, v_lock, vdd, folder):
@@ -148,10 +148,10 @@ def feeds(band, v_lock, vdd, folder):
     The operating point is the core's own at rest, so the slices sit at their DC bias, not at their average
     over a swing.
     """
-    body = "\n".join([loop.supplies(vdd), loop.code_sources("band", band, 5, vdd), oscillator(vdd),
+    body = "\n".join([deck.supplies(vdd), deck.code_sources("band", band, 5, vdd), oscillator(vdd),
                       f"vbias vbias vss {v_lock}", "rbias vbias vctrl 1e12", "iprobe vss vctrl dc 0 ac 1"])
     control = ["op", f"ac dec 10 {FEED_LOW_HZ:g} {FEED_HIGH_HZ:g}", "wrdata feeds.txt vr(vctrl) vi(vctrl)"]
-    ngspice.run("feeds", body, control, folder, includes=[loop.COIL, loop.OSCILLATOR])
+    ngspice.run("feeds", body, control, folder, includes=[deck.COIL, deck.OSCILLATOR])
     table = ngspice.read_wrdata(Path(folder) / "feeds.txt", ["real", "imag"])
     return feed_fit(table["time"], 1 / (table["real"] + 1j * table["imag"]))
 
@@ -185,10 +185,10 @@ def lock_run(curve, load, v_lock, vdd, folder):
     """Waveforms of the loop started in lock at trim 15, the reference stopped after the measuring window."""
     edges, _, end = edge_times()
     body = "\n".join([
-        loop.supplies(vdd), loop.code_sources("trim", TRIM, 4, vdd),
+        deck.supplies(vdd), deck.code_sources("trim", TRIM, 4, vdd),
         f"vrefsrc refsrc vss {loop.clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
         f"varmsrc armsrc vss {vdd}", f"rarm armsrc arm {SOURCE_OHMS}",
-        f"vclearsrc clearsrc vss {loop.level_pwl(CLEAR_RELEASE, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
+        f"vclearsrc clearsrc vss {deck.level_pwl(CLEAR_RELEASE, vdd, 0)}", f"rclear clearsrc clear {SOURCE_OHMS}",
         "vpresetsrc presetsrc vss 0", f"rpreset presetsrc preset {SOURCE_OHMS}",
         "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
         "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",

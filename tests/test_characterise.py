@@ -391,7 +391,7 @@ def blocks(monkeypatch):
     latencies = sawtooth(120e-12, 50e-12)
     monkeypatch.setattr(characterise, "oscillator_frequencies", frequencies)
     monkeypatch.setattr(characterise, "pump_currents", lambda *args: ([450e-6] * 16, [451e-6] * 16))
-    monkeypatch.setattr(characterise.loop, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
+    monkeypatch.setattr(characterise.deck, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
     charges = {8: 60e-15, 0: 20e-15, 15: -10e-15}
     monkeypatch.setattr(characterise, "pfd_figures",
                         lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9, charges, -100e-15))

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import characterise, loop, model_runs
+from benches import characterise, deck, loop, model_runs
 from laitra import model, ngspice
 
 
@@ -23,33 +23,33 @@ FREQUENCY = np.logspace(4, 8, 9)
 
 @pytest.mark.parametrize("r1, c1, c2", [(14e3, 16e-12, 1e-12), (7e3, 30e-12, 2.5e-12)])
 def test_filter_fit_known_values(r1, c1, c2):
-    found = loop.filter_fit(FREQUENCY, admittance(FREQUENCY, r1, c1, c2))
+    found = deck.filter_fit(FREQUENCY, admittance(FREQUENCY, r1, c1, c2))
     assert found == pytest.approx((r1, c1, c2), rel=1e-2)
 
 
 def test_filter_fit_tells_c1_from_c2():
-    r1, c1, c2 = loop.filter_fit(FREQUENCY, admittance(FREQUENCY, 14e3, 1e-12, 16e-12))
+    r1, c1, c2 = deck.filter_fit(FREQUENCY, admittance(FREQUENCY, 14e3, 1e-12, 16e-12))
     assert (c1, c2) == pytest.approx((1e-12, 16e-12), rel=1e-3)
 
 
 def test_filter_fit_counts_a_feed_branch_in_c2():
     y = admittance(FREQUENCY, 14e3, 16e-12, 0.7e-12) + 2j * np.pi * FREQUENCY * 0.6e-12 / (1 + 2j * np.pi * FREQUENCY * 2.5e3 * 0.6e-12)
-    r1, c1, c2 = loop.filter_fit(FREQUENCY, y)
+    r1, c1, c2 = deck.filter_fit(FREQUENCY, y)
     assert (r1, c1, c2) == pytest.approx((14e3, 16e-12, 1.3e-12), rel=1e-2)
 
 
 def test_filter_fit_refuses_a_lone_resistor():
     with pytest.raises(ngspice.SimulationError):
-        loop.filter_fit(FREQUENCY, np.full(FREQUENCY.shape, 1 / 14e3 + 0j))
+        deck.filter_fit(FREQUENCY, np.full(FREQUENCY.shape, 1 / 14e3 + 0j))
 
 
 def test_filter_fit_refuses_garbled_input():
     with pytest.raises(ngspice.SimulationError):
-        loop.filter_fit(FREQUENCY[:4], admittance(FREQUENCY[:4], 14e3, 16e-12, 1e-12))
+        deck.filter_fit(FREQUENCY[:4], admittance(FREQUENCY[:4], 14e3, 16e-12, 1e-12))
     broken = admittance(FREQUENCY, 14e3, 16e-12, 1e-12)
     broken[3] = np.nan
     with pytest.raises(ngspice.SimulationError):
-        loop.filter_fit(FREQUENCY, broken)
+        deck.filter_fit(FREQUENCY, broken)
 
 
 # STIMULUS
@@ -388,15 +388,15 @@ def test_model_entry_needs_signoff(monkeypatch):
 
 def test_zero_branch_comes_first_in_both_orders():
     zero, feeds = (8.06e3, 28.2e-12), (2.84e3, 1.12e-12)
-    assert loop.zero_branch_first(zero, feeds) == (zero, feeds)
-    assert loop.zero_branch_first(feeds, zero) == (zero, feeds)
+    assert deck.zero_branch_first(zero, feeds) == (zero, feeds)
+    assert deck.zero_branch_first(feeds, zero) == (zero, feeds)
 
 
 def test_zero_branch_refuses_a_branch_that_is_not_physical():
     with pytest.raises(ngspice.SimulationError):
-        loop.zero_branch_first((8e3, 28e-12), (float("nan"), 1e-12))
+        deck.zero_branch_first((8e3, 28e-12), (float("nan"), 1e-12))
     with pytest.raises(ngspice.SimulationError):
-        loop.zero_branch_first((-8e3, 28e-12), (2.8e3, 1e-12))
+        deck.zero_branch_first((-8e3, 28e-12), (2.8e3, 1e-12))
 
 
 def test_filter_fit_takes_the_zero_from_the_slower_branch():
@@ -404,7 +404,7 @@ def test_filter_fit_takes_the_zero_from_the_slower_branch():
     s = 2j * np.pi * frequency
     r1, c1, c2, r3, c3 = 8.06e3, 28.2e-12, 1.0e-12, 2.84e3, 1.12e-12
     admittance = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
-    found = loop.filter_fit(frequency, admittance)
+    found = deck.filter_fit(frequency, admittance)
     assert found == pytest.approx((r1, c1, c2 + c3), rel=0.02)
 
 

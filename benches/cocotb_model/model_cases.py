@@ -7,13 +7,13 @@ import cocotb
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
+from benches import model_runs
+from benches.model_settings import CASE_VARIABLE, COLD_C, HOT_C, SAMPLE_KEYS
 from laitra.cosim import PERIOD_S, Loop, picoseconds, write_register
 from laitra.plant import Plant, PlantParameters
 
-CASE_VARIABLE = "LAITRA_MODEL_CASE"
 CONTROL, BAND, STATUS = 0x0, 0x1, 0x8
 BAND_OVERRIDE = 0x05          # CONTROL: enabled, search skipped, BAND used
-SAMPLE_KEYS = ("time_s", "lock", "state", "band", "trim", "vctrl_v", "temp_c", "dac", "track_end")
 
 RESET_SLOTS = 8
 COLD_LIMIT_SLOTS = 12500      # 100 us from enable
@@ -25,7 +25,6 @@ STOP_SLOTS = 125              # 1 us without reference
 END_SETTLE_SLOTS = 190
 RELOCK_LIMIT_SLOTS = 1250     # 10 us, past the 5 us relock time-out
 SWEEP_TAIL_SLOTS = 125
-COLD_C, HOT_C = -40.0, 125.0
 RAMP_S = 100e-6
 
 
@@ -249,8 +248,6 @@ async def sweep_from_hot(dut):
 async def relock_at_end(dut, name):
     """Relocks on the band that the logic picked in lock_and_relock, with the reference's period set so that
     the lock point lies at one end of the control range."""
-    from benches import model_runs  # which imports this module
-
     settings = case()
     params = PlantParameters.from_dict(settings["params"])
     natural = json.loads((Path(settings["output"]) / "trace_lock_and_relock.json").read_text())
