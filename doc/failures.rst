@@ -110,3 +110,10 @@ Temperature tracking
 - **Slow pmos latch.** The low comparator at its first sizing took 1.2 ns at 10 mV of overdrive at tt, because the cross-coupled pfets' sources sit near 1 V with their wells on vdd. Wider devices gave 0.6 ns.
 - **Spur read from the solver's tolerance.** At ss the pump bench's ripple fundamental read 0.15, 0.42 and 0.27 mV with 250, 20 and 5 ps step limits, because the remainder of the up and dn charges lies below the default reltol of the pulse charge. With reltol 1e-4 and trtol 1 the limits of 250 and 60 ps agree within 1 %, and trtol 1 also removed a 55 mV ripple that trap's ringing made.
 - **vtrack dips when the core starts.** When the oscillator starts, the tanks' common mode falls from 1.8 to about 1.04 V, and the tracking slices' MIM capacitors draw about 2.3 pC from vtrack. In bench loop at tt (CI run of 9af6df8) it dips to 0.10 V at 126 ns and recovers through the DAC's output resistance, to 0.76 V at 400 ns, 0.89 V at 700 ns and 0.907 V at 1 us, so the loop acquires while the frequency is still moving. A string of a quarter of the resistance (units of w=2.82, l=2) brought it to 0.87 V at 400 ns in a hand run of the loop deck at tt with `xmu=0.45`, against 0.73 V with the present string in the same deck (xmu=0.49). The tree's switches then dominate, so a faster drive needs them widened too. A lower-impedance drive of vtrack, or a DAC held at low impedance while the core starts, would shorten it.
+
+Logic flow
+----------
+
+- **Count crossing timed as synchronous.** The exception on the band counter's count named its registers as ``counter.count[*]``, which matches nothing in OpenSTA because the bit index is followed by Yosys's cell suffix, so only ``void_flag`` was covered. The flow then timed the count against the logic clock at the feedback clock's nearest edge and ended at -2.79 ns of setup and -1.34 ns of hold. The pattern is now ``counter.count[*``, and every pattern in the SDC goes through a check that stops the flow when it matches nothing.
+- **Pin beside a grid via.** With the stock 1 um between die and core, the met3 pin of ``win_low`` sat next to a VDD via at the core's right edge, and the router kept that spacing fault through 27 iterations (345 s of routing) before clearing it. A 10 um ring (die 185 um, core 165 um) keeps the pins off the grid, and routing took 92 s with no fault after iteration 4.
+- **Controls late through the divided clock.** The trim outputs met their 2 ns budget before the next reference edge by only 0.10 ns at the slow corner. The logic clock arrived 2.8 ns after the reference, 1.03 ns of it in the toggle flip-flop, a dfrtp_1 that the resizer leaves alone because it drives a clock. A floorplan step replaces it with dfrtp_4, and the worst setup slack rose to 0.27 ns.
