@@ -16,8 +16,8 @@ CORNERS = ("slow", "fast")
 CORES = 2
 LOG_TAIL = 25
 
-# sky130_fd_sc_hd latches (dlx*, dlr*) and clock gates (dlclkp*); the delay cells are dly*.
-LATCH_CELL = re.compile(r"\bsky130_fd_sc_hd__(dlx|dlr|dlclkp|sdlclkp)\w*")
+# The kit's latches, with and without reset. Its delay cells start with dly.
+LATCH_CELL = re.compile(r"\bsky130_fd_sc_hd__(dlx|dlr)\w*")
 
 SECTION_RULE = re.compile(r"^={20,}\n(?P<title>[^\n]*)\n-{20,}\n", re.MULTILINE)
 SLACK_LINE = re.compile(r"^\s*(?P<slack>-?\d+(?:\.\d+)?)\s+slack \((?P<state>MET|VIOLATED)\)\s*$", re.MULTILINE)
