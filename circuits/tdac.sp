@@ -7,114 +7,114 @@
 * above them, so 90 units are in use at every code and a fine code of f raises every coarse tap by f units.
 
 * END BELOW
-xrlo1 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ half unit with xrlo2
-xrlo2 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo1
-xrlo3 lo1 lo2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2 kOhm, 108 kOhm and 17 uA in all at tt
-xrlo4 lo2 lo3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo5 lo3 lo4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo6 lo4 lo5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo7 lo5 lo6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo8 lo6 lo7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo9 lo7 lo8 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo10 lo8 lo9 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo11 lo9 lo10 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo12 lo10 lo11 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo13 lo11 lo12 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo14 lo12 lo13 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrlo15 lo13 f0 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrlo1 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ half unit with xrlo2
+xrlo2 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo1
+xrlo3 lo1 lo2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ 2.4 kOhm, 216 kOhm and 8.3 uA in all at tt, which leaves the current for the driver
+xrlo4 lo2 lo3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo5 lo3 lo4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo6 lo4 lo5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo7 lo5 lo6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo8 lo6 lo7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo9 lo7 lo8 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo10 lo8 lo9 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo11 lo9 lo10 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo12 lo10 lo11 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo13 lo11 lo12 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo14 lo12 lo13 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrlo15 lo13 f0 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
 
 * FINE UNITS BELOW, CODE0 NEXT TO THE END
-xrd0_0 fs0 f1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrd1_0 fs1 fs1_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrd1_1 fs1_1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrd2_0 fs2 fs2_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrd2_1 fs2_1 fs2_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrd2_2 fs2_2 fs2_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrd2_3 fs2_3 c0 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrd0_0 fs0 f1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrd1_0 fs1 fs1_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrd1_1 fs1_1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrd2_0 fs2 fs2_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrd2_1 fs2_1 fs2_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrd2_2 fs2_2 fs2_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrd2_3 fs2_3 c0 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
 
 * COARSE UNITS, A TAP EVERY 8
-xrc0_0 c0 c0_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_1 c0_1 c0_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_2 c0_2 c0_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_3 c0_3 c0_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_4 c0_4 c0_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_5 c0_5 c0_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_6 c0_6 c0_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc0_7 c0_7 c1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_0 c1 c1_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_1 c1_1 c1_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_2 c1_2 c1_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_3 c1_3 c1_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_4 c1_4 c1_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_5 c1_5 c1_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_6 c1_6 c1_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc1_7 c1_7 c2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_0 c2 c2_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_1 c2_1 c2_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_2 c2_2 c2_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_3 c2_3 c2_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_4 c2_4 c2_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_5 c2_5 c2_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_6 c2_6 c2_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc2_7 c2_7 c3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_0 c3 c3_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_1 c3_1 c3_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_2 c3_2 c3_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_3 c3_3 c3_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_4 c3_4 c3_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_5 c3_5 c3_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_6 c3_6 c3_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc3_7 c3_7 c4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_0 c4 c4_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_1 c4_1 c4_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_2 c4_2 c4_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_3 c4_3 c4_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_4 c4_4 c4_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_5 c4_5 c4_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_6 c4_6 c4_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc4_7 c4_7 c5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_0 c5 c5_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_1 c5_1 c5_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_2 c5_2 c5_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_3 c5_3 c5_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_4 c5_4 c5_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_5 c5_5 c5_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_6 c5_6 c5_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc5_7 c5_7 c6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_0 c6 c6_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_1 c6_1 c6_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_2 c6_2 c6_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_3 c6_3 c6_4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_4 c6_4 c6_5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_5 c6_5 c6_6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_6 c6_6 c6_7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrc6_7 c6_7 c7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xrc0_0 c0 c0_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_1 c0_1 c0_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_2 c0_2 c0_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_3 c0_3 c0_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_4 c0_4 c0_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_5 c0_5 c0_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_6 c0_6 c0_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc0_7 c0_7 c1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_0 c1 c1_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_1 c1_1 c1_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_2 c1_2 c1_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_3 c1_3 c1_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_4 c1_4 c1_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_5 c1_5 c1_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_6 c1_6 c1_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc1_7 c1_7 c2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_0 c2 c2_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_1 c2_1 c2_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_2 c2_2 c2_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_3 c2_3 c2_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_4 c2_4 c2_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_5 c2_5 c2_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_6 c2_6 c2_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc2_7 c2_7 c3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_0 c3 c3_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_1 c3_1 c3_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_2 c3_2 c3_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_3 c3_3 c3_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_4 c3_4 c3_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_5 c3_5 c3_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_6 c3_6 c3_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc3_7 c3_7 c4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_0 c4 c4_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_1 c4_1 c4_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_2 c4_2 c4_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_3 c4_3 c4_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_4 c4_4 c4_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_5 c4_5 c4_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_6 c4_6 c4_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc4_7 c4_7 c5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_0 c5 c5_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_1 c5_1 c5_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_2 c5_2 c5_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_3 c5_3 c5_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_4 c5_4 c5_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_5 c5_5 c5_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_6 c5_6 c5_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc5_7 c5_7 c6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_0 c6 c6_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_1 c6_1 c6_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_2 c6_2 c6_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_3 c6_3 c6_4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_4 c6_4 c6_5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_5 c6_5 c6_6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_6 c6_6 c6_7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrc6_7 c6_7 c7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
 
 * FINE UNITS ABOVE, CODE0 NEXT TO THE END
-xru2_0 c7 us2_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xru2_1 us2_1 us2_2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xru2_2 us2_2 us2_3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xru2_3 us2_3 us2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xru1_0 u2 us1_1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xru1_1 us1_1 us1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xru0_0 u1 us0 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
+xru2_0 c7 us2_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xru2_1 us2_1 us2_2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xru2_2 us2_2 us2_3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xru2_3 us2_3 us2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xru1_0 u2 us1_1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xru1_1 us1_1 us1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xru0_0 u1 us0 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
 
 * END ABOVE
-xrhi15 u0 hi13 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi14 hi13 hi12 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi13 hi12 hi11 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi12 hi11 hi10 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi11 hi10 hi9 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi10 hi9 hi8 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi9 hi8 hi7 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi8 hi7 hi6 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi7 hi6 hi5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi6 hi5 hi4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi5 hi4 hi3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi4 hi3 hi2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi3 hi2 hi1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo3
-xrhi2 hi1 vdd vss sky130_fd_pr__res_high_po w=1.41 l=4 $ half unit with xrhi1
-xrhi1 hi1 vdd vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrhi2
+xrhi15 u0 hi13 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi14 hi13 hi12 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi13 hi12 hi11 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi12 hi11 hi10 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi11 hi10 hi9 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi10 hi9 hi8 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi9 hi8 hi7 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi8 hi7 hi6 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi7 hi6 hi5 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi6 hi5 hi4 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi5 hi4 hi3 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi4 hi3 hi2 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi3 hi2 hi1 vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrlo3
+xrhi2 hi1 vdd vss sky130_fd_pr__res_high_po w=1.41 l=8 $ half unit with xrhi1
+xrhi1 hi1 vdd vss sky130_fd_pr__res_high_po w=1.41 l=8 $ as xrhi2
 
 * CODE BUFFERS
 xi0b code0 vss vss vdd vdd sel0b sky130_fd_sc_hd__inv_1 $ the pin sees one small gate
@@ -150,7 +150,7 @@ xbu2 u2 sel2b c7 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=2.32 pd
 * COARSE TREE
 * Taps c0 to c3 never rise above 0.494 vdd and c4 to c7 never fall below 0.506 vdd, so each half of the tree
 * is a single polarity. Both output devices take sel5b, which turns on one of them at a time.
-xm0 c0 sel3b m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 2.1 kOhm passing 0.494 vdd at ss, wider gates share more charge with vtrack
+xm0 c0 sel3b m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, 2.1 kOhm passing 0.494 vdd at ss, wider gates share more charge with the tap
 xm1 c1 sel3 m0 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
 xm2 c2 sel3b m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
 xm3 c3 sel3 m1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
@@ -162,8 +162,37 @@ xn0 m0 sel4b nlo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xn1 m1 sel4 nlo vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
 xn2 m2 sel4 nhi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
 xn3 m3 sel4b nhi vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
-xo0 nlo sel5b vtrack vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
-xo1 nhi sel5b vtrack vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+xo0 nlo sel5b tap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xm0
+xo1 nhi sel5b tap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
+
+* DRIVER
+* A two-stage amplifier in unity gain drives vtrack, because the tracking slices draw about 2.3 pC when the
+* core starts. Its input pair is native, so the tail stays in saturation at 0.15 vdd, and the folded cascode
+* keeps the pair out of triode at 0.85 vdd.
+
+* BIAS
+xbp cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, puts the cascode gates about 0.25 V low enough for xf1 and xf2
+xrb cascode bias vss sky130_fd_pr__res_high_po w=0.35 l=170 $ 160 kOhm, 2.1 uA at tt
+xbn bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, the reference that the tail, sinks and output mirror
+
+* INPUT STAGE
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8.4 uA, enough slew on drive that vtrack does not overshoot after the start
+xin1 fold1 vtrack tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native, its threshold near 0 V works from 0.15 to 0.85 vdd; the longest length the model bins, wide for the noise
+xin2 fold2 tap tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xin1
+xf1 fold1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.3 uA, long so that its noise stays below the pair's
+xf2 fold2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xf1
+xc1 gate cascode fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode in weak inversion, lvt for the headroom of xf1
+xc2 drive cascode fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xc1
+xs1 gate bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.1 uA through each cascode
+xs2 drive bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xs1
+
+* OUTPUT STAGE
+* The Miller capacitor pulls drive down with vtrack, so the output device answers the start at once. The zero
+* resistor sets the crossover between 5 and 26 MHz with 86 to 100 degrees of margin into the slices' feeds.
+xout vtrack drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=44 ps=44 $ sources the start's 200 uA peak; standard threshold so that drive sits near 0.8 V, inside the cascode's range
+xsink vtrack bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12.6 uA at tt
+xcc vtrack zero sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF
+xrz zero drive vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 28 kOhm, a zero near the crossover
 
 * WIRE LOADS
 * The fine lines reach both ends of the string, and the code3 lines cross the coarse taps.
@@ -184,5 +213,13 @@ cwm2 m2 vss 5f
 cwm3 m3 vss 5f
 cwnlo nlo vss 10f
 cwnhi nhi vss 10f
+cwtap tap vss 10f
+cwtail tail vss 3f
+cwfold1 fold1 vss 3f
+cwfold2 fold2 vss 3f
+cwgate gate vss 3f
+cwdrive drive vss 5f
+cwbias bias vss 5f
+cwcascode cascode vss 3f
 cwvtrack vtrack vss 10f
 .ends tdac

@@ -1,4 +1,4 @@
-* tracking dac: transfer over all 64 codes and settling of the 31 to 32 step into the varactor feeds
+* tracking dac: transfer over all 64 codes and settling of the 31 to 32 step into the tracking slices
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/tdac.sp
@@ -22,42 +22,31 @@ rc5 src5 code5 200
 
 xdac code5 code4 code3 code2 code1 code0 vtrack vdd 0 tdac
 
-* TRACKING VARACTOR FEEDS
-* A route to the core, then sixteen 20 kOhm feeds as in the oscillator, each into 12.5 fF that stands for its
-* slice's source and drain.
+* TRACKING SLICES
+* The core's twelve slices with their coupling capacitors, gate feeds and 20 kOhm feeds, then the wire of the
+* core and of the route to it. The tanks sit at the running core's common mode.
+vtank tank 0 {vdd-0.8}
+.subckt slice vtrack tank vdd vss
+xcg tank gate sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xcs tank source sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xv source gate source vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xrg gate vss vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrs source vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+.ends slice
+xs1 vtrack tank vdd 0 slice
+xs2 vtrack tank vdd 0 slice
+xs3 vtrack tank vdd 0 slice
+xs4 vtrack tank vdd 0 slice
+xs5 vtrack tank vdd 0 slice
+xs6 vtrack tank vdd 0 slice
+xs7 vtrack tank vdd 0 slice
+xs8 vtrack tank vdd 0 slice
+xs9 vtrack tank vdd 0 slice
+xs10 vtrack tank vdd 0 slice
+xs11 vtrack tank vdd 0 slice
+xs12 vtrack tank vdd 0 slice
+cwcore vtrack 0 20f
 cwroute vtrack 0 30f
-xf1 vtrack n1 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf2 vtrack n2 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf3 vtrack n3 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf4 vtrack n4 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf5 vtrack n5 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf6 vtrack n6 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf7 vtrack n7 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf8 vtrack n8 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf9 vtrack n9 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf10 vtrack n10 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf11 vtrack n11 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf12 vtrack n12 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf13 vtrack n13 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf14 vtrack n14 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf15 vtrack n15 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xf16 vtrack n16 0 sky130_fd_pr__res_high_po w=0.35 l=21.5
-xs1 n1 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs2 n2 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs3 n3 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs4 n4 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs5 n5 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs6 n6 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs7 n7 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs8 n8 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs9 n9 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs10 n10 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs11 n11 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs12 n12 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs13 n13 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs14 n14 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs15 n15 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-xs16 n16 0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
 .option method=trap
 .control
