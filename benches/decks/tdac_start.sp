@@ -2,7 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/tdac.sp
-.param vdd=1.8 bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 start=200n fall=10n drop=0.8
+.param vdd=1.8 bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 start=200n fall=5n drop=0.8
 
 vdd vdd 0 {vdd} ac 1
 vc5 code5 0 {bit5*vdd}
