@@ -171,26 +171,26 @@ xo1 nhi sel5b tap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 * keeps the pair out of triode at 0.85 vdd.
 
 * BIAS
-xbp cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow, puts the cascode gates about 0.25 V low enough for xf1 and xf2
-xrb cascode bias vss sky130_fd_pr__res_high_po w=0.35 l=170 $ 160 kOhm, 2.1 uA at tt
+xbp cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds xf1 and xf2 near 0.25 V; a narrower diode left the pair in triode at code 63 when fast and hot
+xrb cascode bias vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kOhm, 2 uA at tt
 xbn bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, the reference that the tail, sinks and output mirror
 
 * INPUT STAGE
-xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8.4 uA, enough slew on drive that vtrack does not overshoot after the start
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9.4 uA at tt, whose share in the pair sets its gm, the crossover and the noise
 xin1 fold1 vtrack tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native, its threshold near 0 V works from 0.15 to 0.85 vdd; the longest length the model bins, wide for the noise
 xin2 fold2 tap tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xin1
-xf1 fold1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.3 uA, long so that its noise stays below the pair's
+xf1 fold1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.6 uA, long so that its noise stays below the pair's
 xf2 fold2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xf1
 xc1 gate cascode fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode in weak inversion, lvt for the headroom of xf1
 xc2 drive cascode fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xc1
-xs1 gate bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.1 uA through each cascode
+xs1 gate bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA through each cascode
 xs2 drive bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xs1
 
 * OUTPUT STAGE
 * The Miller capacitor pulls drive down with vtrack, so the output device answers the start at once. The zero
-* resistor sets the crossover between 5 and 26 MHz with 86 to 100 degrees of margin into the slices' feeds.
+* resistor sets the crossover between 6 and 27 MHz with at least 80 degrees of margin into the slices' feeds.
 xout vtrack drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=44 ps=44 $ sources the start's 200 uA peak; standard threshold so that drive sits near 0.8 V, inside the cascode's range
-xsink vtrack bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 12.6 uA at tt
+xsink vtrack bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA at tt
 xcc vtrack zero sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF
 xrz zero drive vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 28 kOhm, a zero near the crossover
 
