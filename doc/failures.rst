@@ -110,3 +110,15 @@ Temperature tracking
 - **Slow pmos latch.** The low comparator at its first sizing took 1.2 ns at 10 mV of overdrive at tt, because the cross-coupled pfets' sources sit near 1 V with their wells on vdd. Wider devices gave 0.6 ns.
 - **Spur read from the solver's tolerance.** At ss the pump bench's ripple fundamental read 0.15, 0.42 and 0.27 mV with 250, 20 and 5 ps step limits, because the remainder of the up and dn charges lies below the default reltol of the pulse charge. With reltol 1e-4 and trtol 1 the limits of 250 and 60 ps agree within 1 %, and trtol 1 also removed a 55 mV ripple that trap's ringing made.
 - **vtrack dips when the core starts.** When the oscillator starts, the tanks' common mode falls from 1.8 to about 1.04 V, and the tracking slices' MIM capacitors draw about 2.3 pC from vtrack. In bench loop at tt (CI run of 9af6df8) it dips to 0.10 V at 126 ns and recovers through the DAC's output resistance, to 0.76 V at 400 ns, 0.89 V at 700 ns and 0.907 V at 1 us, so the loop acquires while the frequency is still moving. A string of a quarter of the resistance (units of w=2.82, l=2) brought it to 0.87 V at 400 ns in a hand run of the loop deck at tt with `xmu=0.45`, against 0.73 V with the present string in the same deck (xmu=0.49). The tree's switches then dominate, so a faster drive needs them widened too. A lower-impedance drive of vtrack, or a DAC held at low impedance while the core starts, would shorten it.
+
+Tracking DAC driver
+-------------------
+
+- **Driver nodes shared the string's names.** The folding nodes were first called f1 and f2, which are the string's fine nodes, so the string fed the amplifier directly and vtrack sat at 0 V in deck ``tdac``. The driver's nodes now have names of their own (fold1, fold2, gate, drive, tail, zero, bias, cascode).
+- **Standard pfet diode starved the bias.** pfet_01v8 at w=1 l=2 needs about 1.2 V of gate drive at 2 uA, so the reference branch carried 0.3 to 0.5 uA. The diode and the folding devices are pfet_01v8_lvt.
+- **Low-threshold output device left the cascode in triode.** With an lvt output device the drive node sat at 1.46 V, 80 mV below the folding node, and the loop gain fell to 36 dB at ss with 22 mV of offset. A standard-threshold output device puts the drive node near 0.8 V.
+- **Small zero resistor slowed the recovery.** With 4.6 kOhm in series with the Miller capacitor the margin was 57 to 64 degrees and vtrack took 155 ns to return within one LSB at ss and code 63. 28 kOhm places the zero near the crossover, with 85 to 94 degrees of margin and a crossover of 6.7 to 26 MHz over the corners.
+- **Pair in triode at code 63 when fast and hot.** At ff, 125 C and 1.71 V the native pair's source rose to 1.26 V against 1.31 V on the folding nodes, so the loop gain fell to 50 dB, the noise at vtrack reached 151 nV/rtHz and the recovery 82 ns. A cascode-bias diode of twice the width lifts the folding nodes by about 0.1 V (noise 68 nV/rtHz, recovery 49 ns there).
+- **Recovery figure near a one-LSB overshoot.** After the start vtrack overshoots by about one LSB at ss before it settles, so the recovery reads 28 ns or 62 ns depending on whether the overshoot just stays inside the band. Both are far inside 200 ns, and the row is judged on the slower reading.
+- **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns.
+- **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. Its recovery at tt (16 ns) agrees with the start of the core (17 ns from the fall).
