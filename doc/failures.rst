@@ -117,8 +117,7 @@ Tracking DAC driver
 - **Driver nodes shared the string's names.** The folding nodes were first called f1 and f2, which are the string's fine nodes, so the string fed the amplifier directly and vtrack sat at 0 V in deck ``tdac``. The driver's nodes now have names of their own (fold1, fold2, gate, drive, tail, zero, bias, cascode).
 - **Standard pfet diode starved the bias.** pfet_01v8 at w=1 l=2 needs about 1.2 V of gate drive at 2 uA, so the reference branch carried 0.3 to 0.5 uA. The diode and the folding devices are pfet_01v8_lvt.
 - **Low-threshold output device left the cascode in triode.** With an lvt output device the drive node sat at 1.46 V, 80 mV below the folding node, and the loop gain fell to 36 dB at ss with 22 mV of offset. A standard-threshold output device puts the drive node near 0.8 V.
-- **Small zero resistor slowed the recovery.** With 4.6 kOhm in series with the Miller capacitor the margin was 57 to 64 degrees and vtrack took 155 ns to return within one LSB at ss and code 63. 28 kOhm places the zero near the crossover, with 85 to 94 degrees of margin and a crossover of 6.7 to 26 MHz over the corners.
-- **Pair in triode at code 63 when fast and hot.** At ff, 125 C and 1.71 V the native pair's source rose to 1.26 V against 1.31 V on the folding nodes, so the loop gain fell to 50 dB, the noise at vtrack reached 151 nV/rtHz and the recovery 82 ns. A cascode-bias diode of twice the width lifts the folding nodes by about 0.1 V (noise 68 nV/rtHz, recovery 49 ns there).
-- **Recovery figure near a one-LSB overshoot.** After the start vtrack overshoots by about one LSB at ss before it settles, so the recovery reads 28 ns or 62 ns depending on whether the overshoot just stays inside the band. Both are far inside 200 ns, and the row is judged on the slower reading.
-- **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns.
-- **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. Its recovery at tt (16 ns) agrees with the start of the core (17 ns from the fall).
+- **Small zero resistor slowed the recovery.** With 4.6 kOhm in series with the Miller capacitor the margin was 57 to 64 degrees and vtrack took 155 ns to return within one LSB at ss. With 28 kOhm it overshot by about one LSB after the start and settled over about 60 ns at ss, so the recovery read 28 or 62 ns depending on whether the overshoot stayed inside the band. 46 kOhm puts the zero below the crossover, with 78 to 97 degrees of margin and a crossover of 10 to 43 MHz over the corners, and the recovery reads 14 to 23 ns.
+- **Pair in triode at code 63 when fast and hot.** At ff, 125 C and 1.71 V the native pair's source rose to 1.26 V against 1.31 V on the folding nodes, so the loop gain fell to 50 dB, the noise at vtrack reached 151 nV/rtHz and the recovery 82 ns. A cascode-bias diode of twice the width lifts the folding nodes by about 0.1 V, and the noise there is now 67 nV/rtHz.
+- **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns with the first driver. The final driver settles in 38 ns.
+- **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. The core's start still dips vtrack by 594 mV against 289 mV in the deck, because the tanks also swing, but the recovery is close: 27 ns from the fall in the core and 18 ns in the deck at tt.
