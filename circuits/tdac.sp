@@ -192,7 +192,7 @@ xs2 drive bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 * and it shortens the overshoot after the start, which with 28 kOhm lasted about 60 ns at ss.
 xout vtrack drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=44 ps=44 $ sources the start's 200 uA peak; standard threshold so that drive sits near 0.8 V, inside the cascode's range
 xsink vtrack bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA at tt
-xcc vtrack zero sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF
+xcc vtrack zero sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, which with the pair's gm sets the crossover
 xrz zero drive vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 46 kOhm, a zero below the crossover
 
 * WIRE LOADS

@@ -14,8 +14,8 @@ vc0 code0 0 {bit0*vdd}
 xdac code5 code4 code3 code2 code1 code0 vtrack vdd 0 tdac
 
 * TANK COMMON MODE
-* Both nodes of both tanks fall together when the core starts. The oscillation is left out, since the slices
-* sit across the tank and its differential swing draws no net charge from vtrack.
+* Both nodes of both tanks fall together when the core starts. The oscillation is left out, and in a start of
+* the core at tt it doubled the dip but added only about 9 ns to the recovery.
 vtank tank 0 pwl(0 {vdd} {start} {vdd} {start+fall} {vdd-drop})
 
 * TRACKING SLICES
