@@ -2,17 +2,26 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/tdac.sp
-.param vdd=1.8 slot=250n down=0
+.param vdd=1.8 slot=250n sweep=1 before=0 after=0
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 vdd vdd 0 {vdd}
 
-* CODE PINS COUNTING UP ONE CODE A SLOT, OR DOWN FROM 63 WITH DOWN=1
-vc0 src0 0 pulse({down*vdd} {(1-down)*vdd} {slot} 100p 100p {slot-100p} {2*slot})
-vc1 src1 0 pulse({down*vdd} {(1-down)*vdd} {2*slot} 100p 100p {2*slot-100p} {4*slot})
-vc2 src2 0 pulse({down*vdd} {(1-down)*vdd} {4*slot} 100p 100p {4*slot-100p} {8*slot})
-vc3 src3 0 pulse({down*vdd} {(1-down)*vdd} {8*slot} 100p 100p {8*slot-100p} {16*slot})
-vc4 src4 0 pulse({down*vdd} {(1-down)*vdd} {16*slot} 100p 100p {16*slot-100p} {32*slot})
-vc5 src5 0 pulse({down*vdd} {(1-down)*vdd} {32*slot} 100p 100p {32*slot-100p} {64*slot})
+* CODE PINS
+* Each pin's sweep source counts up one code a slot with sweep=1, in series with a source that steps the code
+* from before to after at 100 ns.
+vc0 src0 step0 pulse(0 {sweep*vdd} {slot} 100p 100p {slot-100p} {2*slot})
+vc1 src1 step1 pulse(0 {sweep*vdd} {2*slot} 100p 100p {2*slot-100p} {4*slot})
+vc2 src2 step2 pulse(0 {sweep*vdd} {4*slot} 100p 100p {4*slot-100p} {8*slot})
+vc3 src3 step3 pulse(0 {sweep*vdd} {8*slot} 100p 100p {8*slot-100p} {16*slot})
+vc4 src4 step4 pulse(0 {sweep*vdd} {16*slot} 100p 100p {16*slot-100p} {32*slot})
+vc5 src5 step5 pulse(0 {sweep*vdd} {32*slot} 100p 100p {32*slot-100p} {64*slot})
+vs0 step0 0 pwl(0 {bit(before, 1)*vdd} 100n {bit(before, 1)*vdd} 100.1n {bit(after, 1)*vdd})
+vs1 step1 0 pwl(0 {bit(before, 2)*vdd} 100n {bit(before, 2)*vdd} 100.1n {bit(after, 2)*vdd})
+vs2 step2 0 pwl(0 {bit(before, 4)*vdd} 100n {bit(before, 4)*vdd} 100.1n {bit(after, 4)*vdd})
+vs3 step3 0 pwl(0 {bit(before, 8)*vdd} 100n {bit(before, 8)*vdd} 100.1n {bit(after, 8)*vdd})
+vs4 step4 0 pwl(0 {bit(before, 16)*vdd} 100n {bit(before, 16)*vdd} 100.1n {bit(after, 16)*vdd})
+vs5 step5 0 pwl(0 {bit(before, 32)*vdd} 100n {bit(before, 32)*vdd} 100.1n {bit(after, 32)*vdd})
 rc0 src0 code0 200
 rc1 src1 code1 200
 rc2 src2 code2 200
@@ -100,33 +109,39 @@ set inlmax = "$&x"
 let x = -1e6*iavg
 set idd = "$&x"
 
-* SETTLING OF 31 TO 32 TO HALF AN LSB OF THE VALUE READ AT THE SLOT END
-let tedge = 32*tslot + 50p
-let tend = 33*tslot - 5n
+* SETTLING OF 31 TO 32 AND 32 TO 31
+* Each step starts from rest and is judged against the operating point at its new code, which the run's end
+* must also reach within a quarter LSB, so a slow DAC cannot pass on a reference that is still moving.
 let half = lsb/2
 set half = "$&half"
-let err = abs(v(vtrack) - vout[32])
-let tup = -1
-meas tran tup when err=$&half cross=last from=$&tedge to=$&tend
-let valid = valid*(tup gt tedge)
-let x = 1e9*(tup - tedge)
-set settleup = "$&x"
-set validup = "$&valid"
+let quarter = lsb/4
+set quarter = "$&quarter"
+set valid = "$&valid"
+alterparam sweep=0
+foreach before 31 32
+  set settle$before = "-1"
+  let after = 63 - $before
+  alterparam before=$&after
+  alterparam after=$&after
+  reset
+  op
+  let x = v(vtrack)
+  set level = "$&x"
+  alterparam before=$before
+  reset
+  tran 20p 1.1u 0 1n
+  let err = abs(v(vtrack) - $level)
+  let tend = -1
+  meas tran tend find err at=1.1u
+  let tk = -1
+  meas tran tk when err=$half cross=last from=100.05n to=1.1u
+  let ok = $valid*($level gt 0)*(tend ge 0)*(tend lt $quarter)*(tk gt 100.05n)
+  set valid = "$&ok"
+  let x = 1e9*(tk - 100.05n)
+  set settle$before = "$&x"
+end
 
-* DOWN SWEEP FROM 63 TO 31, SETTLING OF 32 TO 31
-alterparam down=1
-reset
-tran 20p 8.25u 0 1n
-let vk = -1
-meas tran vk find v(vtrack) at=8.245u
-let err = abs(v(vtrack) - vk)
-let tedge = 8u + 50p
-let tdown = -1
-meas tran tdown when err=$half cross=last from=$&tedge to=8.245u
-let valid = $validup*(vk gt 0)*(tdown gt tedge)
-let x = 1e9*(tdown - tedge)
-set settledown = "$&x"
-
+let valid = $valid
 if valid
   let v0_v = $v0
   let v63_v = $v63
@@ -137,8 +152,8 @@ if valid
   let dnl_min_lsb = $dnlmin
   let dnl_max_lsb = $dnlmax
   let inl_lsb = $inlmax
-  let settle_up_ns = $settleup
-  let settle_down_ns = $settledown
+  let settle_up_ns = $settle31
+  let settle_down_ns = $settle32
   let settle_ns = max(settle_up_ns, settle_down_ns)
   let idd_ua = $idd
   print v0_v v63_v v0_err_mv v63_err_mv step_min_mv step_max_mv

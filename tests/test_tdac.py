@@ -1,0 +1,79 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches/decks/tdac.sp"
+CASES = ROOT / "tests/cases"
+LIBRARY = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+CELLS = ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+CODE_STEP = 0.02
+CAPACITANCE = 1e-12
+
+
+def run_deck(tmp_path, extra=0.005, rise=20e3, fall=40e3, dac="stub.sp"):
+    """The deck on stand-in kit devices and a DAC stub, as {figure: value}."""
+    stub = (CASES / "tdac_stub.sp").read_text()
+    stub = stub.replace("EXTRA", repr(extra)).replace("RISE", repr(rise)).replace("FALL", repr(fall))
+    (tmp_path / "stub.sp").write_text(stub)
+    deck = DECK.read_text()
+    assert LIBRARY in deck and CELLS in deck and ".include circuits/tdac.sp" in deck
+    deck = deck.replace(LIBRARY, f".include {CASES / 'tdac_start_kit.sp'}").replace(CELLS, "")
+    deck = deck.replace(".include circuits/tdac.sp", f".include {dac}")
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(r"(?m)^(\w+_(?:v|mv|lsb|ns|ua)) = ([-+\d.eE]+)$", done.stdout)
+    return {name: float(value) for name, value in found}
+
+
+def settle_ns(extra, ohms):
+    half = (63 * CODE_STEP + extra) / 63 / 2
+    return 1e9 * ohms * CAPACITANCE * math.log((CODE_STEP + extra) / half)
+
+
+# TRANSFER
+
+def test_ends_and_supply_current(tmp_path):
+    figures = run_deck(tmp_path)
+    assert figures["v0_v"] == pytest.approx(0.28, abs=1e-4)
+    assert figures["v63_v"] == pytest.approx(1.545, abs=1e-4)
+    assert figures["v0_err_mv"] == pytest.approx(10, abs=0.1)
+    assert figures["v63_err_mv"] == pytest.approx(15, abs=0.1)
+    assert figures["idd_ua"] == pytest.approx(45, abs=0.1)
+
+
+@pytest.mark.parametrize("extra, smallest, largest", [(0.005, 20, 25), (-0.005, 15, 20)])
+def test_steps_find_the_odd_step_either_way(tmp_path, extra, smallest, largest):
+    figures = run_deck(tmp_path, extra=extra)
+    lsb = (63 * CODE_STEP + extra) / 63
+    assert figures["step_min_mv"] == pytest.approx(smallest, abs=0.01)
+    assert figures["step_max_mv"] == pytest.approx(largest, abs=0.01)
+    assert figures["dnl_min_lsb"] == pytest.approx(1e-3 * smallest / lsb - 1, abs=1e-3)
+    assert figures["dnl_max_lsb"] == pytest.approx(1e-3 * largest / lsb - 1, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(31 * abs(CODE_STEP - lsb) / lsb, abs=1e-3)
+
+
+# SETTLING
+
+def test_settling_is_read_at_half_an_lsb(tmp_path):
+    figures = run_deck(tmp_path)
+    assert figures["settle_up_ns"] == pytest.approx(settle_ns(0.005, 20e3), abs=0.5)
+    assert figures["settle_down_ns"] == pytest.approx(settle_ns(0.005, 40e3), abs=0.5)
+
+
+@pytest.mark.parametrize("rise, fall", [(20e3, 40e3), (40e3, 20e3)])
+def test_settling_takes_the_slower_direction(tmp_path, rise, fall):
+    assert run_deck(tmp_path, rise=rise, fall=fall)["settle_ns"] == pytest.approx(settle_ns(0.005, 40e3), abs=0.5)
+
+
+# FAILED RUNS
+
+def test_dac_that_does_not_settle_gives_no_figure(tmp_path):
+    assert run_deck(tmp_path, fall=1e6) == {}
+
+
+def test_missing_dac_gives_no_figure(tmp_path):
+    assert run_deck(tmp_path, dac="absent.sp") == {}
