@@ -121,3 +121,4 @@ Tracking DAC driver
 - **Pair in triode at code 63 when fast and hot.** At ff, 125 C and 1.71 V the native pair's source rose to 1.26 V against 1.31 V on the folding nodes, so the loop gain fell to 50 dB, the noise at vtrack reached 151 nV/rtHz and the recovery 82 ns. A cascode-bias diode of twice the width lifts the folding nodes by about 0.1 V, and the noise there is now 67 nV/rtHz.
 - **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns with the first driver. The final driver settles in 38 ns.
 - **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. The core's start still dips vtrack by 594 mV against 289 mV in the deck, because the tanks also swing, but the recovery is close: 27 ns from the fall in the core and 18 ns in the deck at tt.
+- **Settling read against a moving reference.** Deck ``tdac`` judged the 31 to 32 and 32 to 31 steps against vtrack at the end of the code's 250 ns slot. A stub DAC with a 1 us time constant, still moving at the slot's end, then gave a figure of 119 ns, and a DAC near the row's limit would read about 20 % short (estimate). Each step now starts from rest and is judged against the operating point at the new code, which the run's end must reach within a quarter LSB. The real DAC's worse-of-two figures moved by less than 0.1 ns at every corner.

@@ -30,7 +30,7 @@ logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], dac[5:0], preset, c
 | lpf | circuits/lpf.sp | Passive second-order filter of res_high_po and cap_mim_m3_1 |
 | bias | circuits/bias.sp | Beta multiplier with start-up and enable |
 | vwin | circuits/vwin.sp | Two clocked comparators on vctrl against ladder taps at vdd/3 and 2 vdd/3 |
-| tdac | circuits/tdac.sp | 6-bit resistor-string DAC of res_high_po, fine bits moving every coarse tap and a three-level coarse tree, driving vtrack from 0.15 to 0.85 vdd |
+| tdac | circuits/tdac.sp | 6-bit resistor-string DAC of res_high_po, fine bits moving every coarse tap and a three-level coarse tree, and a folded-cascode driver in unity gain that holds vtrack from 0.15 to 0.85 vdd against the tracking slices' start charge |
 | logic | rtl/*.sv | Sequencer, band search, band counter and watchdog on the feedback clock, lock detection, temperature tracking, registers and trim table |
 
 The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp) and the IP's top (circuits/laitra.sp), are include files, never cells. Sign of the loop: the oscillator's frequency falls as vctrl rises, so `up` sinks current from vctrl.
