@@ -157,6 +157,22 @@ def settled_pushing(earlier, later, agreement=PUSH_AGREEMENT, floor=PUSH_FLOOR_H
     return float(later)
 
 
+def mean_current(time, current, start, stop):
+    """Mean of CURRENT over START to STOP, by the trapezoidal rule on the simulator's own steps."""
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current need the same length, two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise ValueError("time and current must be finite")
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time must rise strictly")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise ValueError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the trace")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(points, time, current), points) / (stop - start))
+
+
 def lock_point(levels, frequencies, target):
     """vctrl at which a band, falling with vctrl through LEVELS, reaches TARGET, by linear interpolation."""
     levels, frequencies = np.asarray(levels, float), np.asarray(frequencies, float)
@@ -215,7 +231,9 @@ def deck(vdd, enable, vctrl, code, supply=None):
     return "\n".join([
         f"vdd vdd 0 {supply or vdd}", "vss vss 0 0", *enabling,
         "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias",
-        "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
+        # The core's supply runs through an ammeter, so that its own current can be read.
+        "vcore vdd vdd_core 0",
+        "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd_core vss qvco",
         f"vctrl vctrl vss {vctrl}",
         # The DAC's string at its reset code, with about its output resistance, so vtrack follows the supply.
         "rtrack_up vdd vtrack 15k", "rtrack_down vtrack vss 15k",
@@ -293,10 +311,11 @@ def startup_and_gain(vdd, code, folder):
     source, stop = pwl(levels, START_HOLD, HOLD)
     enable = f"pulse(0 {vdd} {ENABLE_AT:g} {EDGE:g} {EDGE:g} 1 2)"
     body = deck(vdd, enable, source, code)
-    control = ["option method=trap", f"tran 5p {stop:g} 0 {MAX_STEP:g}", "wrdata osc_start.txt v(ip,in) v(qp,qn)",
-               "rusage time"]
+    control = ["option method=trap", f"tran 5p {stop:g} 0 {MAX_STEP:g}",
+               "wrdata osc_start.txt v(ip,in) v(qp,qn) i(vcore)", "rusage time"]
     text = ngspice.run("osc_start", body, control, folder, includes=includes())
-    time, i_diff, q_diff = _read(folder / "osc_start.txt")
+    table = ngspice.read_wrdata(folder / "osc_start.txt", ["i", "q", "core"])
+    time, i_diff, q_diff, core = waves.rising_samples(table["time"], table["i"], table["q"], table["core"])
 
     enabled = ENABLE_AT + EDGE / 2
     settled = START_HOLD - FINAL_WINDOW
@@ -304,12 +323,14 @@ def startup_and_gain(vdd, code, folder):
     if startup > settled - enabled - 10e-9:
         raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the end of its hold")
     lag = bands.iq_lag_deg(time, i_diff, q_diff, settled, START_HOLD)
+    current = mean_current(time, core, settled, START_HOLD)
 
     holds = windows(len(levels), START_HOLD, HOLD)
     spans = [holds[3 * index + last] for index in range(len(points)) for last in (2, 3)]
     found = [settled_frequency(time, i_diff, start, end, f"code {code}") for start, end in spans]
     gains = [bands.kvco(found[2 * index], found[2 * index + 1], 2 * DELTA_V) for index in range(len(points))]
-    return {"startup": startup, "amplitude": amplitude, "lag": lag, "gains": gains}, ngspice.cpu_seconds(text)
+    return ({"startup": startup, "amplitude": amplitude, "lag": lag, "gains": gains, "current": current},
+            ngspice.cpu_seconds(text))
 
 
 def disturbance(vdd, codes, folder):
@@ -400,6 +421,7 @@ def main():
         "startup_ns": start["startup"] * 1e9,
         "amplitude_v": start["amplitude"],
         "iq_lag_deg": start["lag"],
+        "core_ma": start["current"] * 1e3,
         "envelope_min_ratio": worst_step(ratios)[1],
         "vctrl_lock_v": vctrl_lock,
         "pushing_mhz_v": push / 1e6,

@@ -26,10 +26,17 @@ xlin in cin vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 xlip ip cip vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 
 * SWITCHED TAILS
-xti1 si gi1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6 $ sized for 0.6 V single-ended swing with the rail on the gate
-xti2 si gi2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
-xtq1 sq gq1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
-xtq2 sq gq2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
+xti1 si gi1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=1.74 pd=15.4 ps=15.4 $ narrower than 16 because the stacked rail sits higher and the floor adds current
+xti2 si gi2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=1.74 pd=15.4 ps=15.4
+xtq1 sq gq1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=1.74 pd=15.4 ps=15.4
+xtq2 sq gq2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=1.74 pd=15.4 ps=15.4
+
+* TAIL FLOOR
+* A fixed 0.75 mA a tank runs beside the switched tails. Without it a kick at full swing, while the rail and the
+* trip bias still sit at their rest values, turned both switched tails off and the swing collapsed and recovered
+* for tens of nanoseconds when cold. The floor keeps the common-source node down through that transient.
+xfi si itail vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=15 ad=8.7 as=8.7 pd=69 ps=69 $ 15 times xmb0, 0.75 mA, keeps the core under 9 mA at ff
+xfq sq itail vss vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=15 ad=8.7 as=8.7 pd=69 ps=69
 
 * SQUARING INVERTERS
 xiip1 gi1 xi1 rail rail sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=12 ad=3.48 as=3.48 pd=28 ps=28 $ lvt, charges the tail gate to the 1.2 V rail each cycle
@@ -68,7 +75,10 @@ xmb0 itail itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xmb1 pm itail vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.4 ps=10.4
 xmp1 rail pm vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4 as=46.4 pd=368 ps=368 $ 40 times the reference, 2 mA covers the inverters' switching current
-xmrail rail rail vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=0.87 pd=7.2 ps=7.2 $ rail near 1.2 V with what the inverters leave
+* The rail is two stacked lvt diodes, which fall by about 0.5 mV/C, so the amplitude and with it the PMOS pair's
+* capacitance shrink when hot. A single nfet_01v8 diode rose by 1.1 mV/C and nearly doubled the drift over temperature.
+xmrail rail rail mrail vss sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 nf=48 ad=41.8 as=41.8 pd=330 ps=330 $ wide, so the rail sits two lvt thresholds up with what the inverters leave
+xmrail2 mrail mrail vss vss sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 nf=48 ad=41.8 as=41.8 pd=330 ps=330 $ same device, so both halves share the rail's voltage
 xdrail_i rail vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3 pF a tank for the tail-gate charge
 xdrail_q rail vss sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
@@ -279,6 +289,7 @@ cwgi2 gi2 vss 3f
 cwgq1 gq1 vss 3f
 cwgq2 gq2 vss 3f
 cwrail rail vss 5f
+cwmrail mrail vss 5f
 cwvctrl vctrl vss 20f
 cwvtrack vtrack vss 20f
 

@@ -181,3 +181,35 @@ def test_lock_point_refuses_a_band_that_cannot_lock(frequencies):
 def test_windows_close_each_hold():
     found = np.array(osc.windows(3, 24e-9, 14e-9, width=3e-9))
     assert found == pytest.approx(np.array([[21e-9, 24e-9], [35e-9, 38e-9], [49e-9, 52e-9]]))
+
+
+# CORE CURRENT
+
+def test_mean_current_of_a_square_wave_on_uneven_steps():
+    time = np.sort(np.concatenate([np.linspace(0, 10e-9, 400), np.linspace(2e-9, 3e-9, 300)]))
+    time = np.unique(time)
+    current = np.where((time % 1e-9) < 0.25e-9, 8e-3, 4e-3)
+    assert osc.mean_current(time, current, 2e-9, 10e-9) == pytest.approx(5e-3, rel=0.02)
+
+
+def test_mean_current_reads_only_its_window():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, 9e-3, 3e-3)
+    assert osc.mean_current(time, current, 6e-9, 10e-9) == pytest.approx(3e-3, rel=1e-6)
+    assert osc.mean_current(time, current, 0, 4e-9) == pytest.approx(9e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["nan", "backwards", "short", "outside"])
+def test_mean_current_refuses_a_garbled_trace(garble):
+    time, current = np.linspace(0, 10e-9, 101), np.full(101, 5e-3)
+    start, stop = 2e-9, 8e-9
+    if garble == "nan":
+        current[50] = np.nan
+    elif garble == "backwards":
+        time[50], time[51] = time[51], time[50]
+    elif garble == "short":
+        current = current[:-1]
+    else:
+        stop = 12e-9
+    with pytest.raises(ValueError):
+        osc.mean_current(time, current, start, stop)
