@@ -4,14 +4,14 @@
 * The divider output sits near vdd, so each input is AC-coupled into an inverter held at its own trip point.
 xcip dp gp sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ 30 fF
 xrfp gp sp vss sky130_fd_pr__res_high_po w=0.35 l=39.3 $ 40 kohm feedback
-xpip sp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the nfet for a mid-rail trip point
-xnip sp gp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, so 30 fF of coupling swings it fully
-xpib sb sp vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the edge before the clock gate
+xpip sp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for a mid-rail trip point
+xnip sp gp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um, because at ss, -40 C and 1.71 V the 0.5 um stage swung 0.38 V and clocked nothing
+xpib sb sp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the edge before the clock gate
 xnib sb sp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcin dn gn sky130_fd_pr__cap_mim_m3_1 w=3.9 l=3.9 $ same load on dn
 xrfn gn sn vss sky130_fd_pr__res_high_po w=0.35 l=39.3
-xpin sn gn vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnin sn gn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpin sn gn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnin sn gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwsn sn vss 2f
 
 * RESTART

@@ -46,30 +46,21 @@ while k < nf
   let f = flist[k]
   alterparam fin = $&f
   reset
-  let tstop = 2e-9 + 100/f
+  let tstop = 2e-9 + 120/f
   let tstep = 0.02/f
   tran $&tstep $&tstop
-  let vid = v(ip)-v(in)
   let half = mean(v(vdd))/2
-  * COUNT INPUT EDGES BETWEEN THE SECOND AND THIRD FEEDBACK EDGES
-  * A failed meas keeps the value set before it, so each one starts from a value that stops the count.
+  * INPUT PERIODS BETWEEN THE SECOND AND THIRD FEEDBACK EDGES
+  * A failed meas keeps the value set before it, so each one starts from a value that gives no count.
+  * The count is the feedback period over the input period, rounded. Counting input crossings after tfb2
+  * missed one that fell within a time step of tfb2, and read 31 where the chain divided by 32.
   let tfb2 = 1
   let tfb3 = 0
   meas tran tfb2 when v(fb)=half rise=2
   meas tran tfb3 when v(fb)=half rise=3
   let count = 0
-  let n = 1
-  while n < 48
-    if tfb3 < tfb2
-      break
-    end
-    let tedge = 1
-    meas tran tedge when vid=0 rise=$&n td=$&tfb2
-    if tedge > tfb3
-      break
-    end
-    let count = n
-    let n = n + 1
+  if tfb3 > tfb2
+    let count = floor((tfb3 - tfb2)*f + 0.5)
   end
   if k = 0
     let div_ratio_low = count
