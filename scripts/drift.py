@@ -24,6 +24,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 CORNERS = {
     "tt": {"fet": "tt", "res": "nom", "cap": "nom", "rescap": "res_typical__cap_typical", "vdd": 1.8},
     "ss": {"fet": "ss", "res": "high", "cap": "high", "rescap": "res_high__cap_high", "vdd": 1.71},
+    "ff": {"fet": "ff", "res": "low", "cap": "low", "rescap": "res_low__cap_low", "vdd": 1.89},
 }
 
 CORE = ROOT / "circuits/qvco_core.sp"
@@ -436,7 +437,7 @@ def deck(corner, temp, code, variant, settle, window):
     vdd = CORNERS[corner]["vdd"]
     text, ports, meters = cells(variant)
     bits = [f"vband{bit} band{bit} vss {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-    levels = {"vctrl": variant.get("vctrl", vdd / 2), "vtrack": vdd / 2}
+    levels = {"vctrl": variant.get("vctrl", vdd / 2), "vtrack": variant.get("vtrack", vdd / 2)}
     controls = [f"v{port} {port} vss {levels[port]:g}" for port in ports if port in levels]
     loads = ["xdiv ip_loads in_loads qp_loads qn_loads op on ibias_div vdd vss div2_cml",
              "xbufi ip_loads in_loads iout ibout ibias_bufi vdd vss cml2cmos",
@@ -660,81 +661,48 @@ def corner_study(folder, corner, band, log):
     return {"band": code, "cases": cases, "thresholds": threshold}
 
 
-# PROPOSALS
-# Experiment-only copies of the core. The rail diode becomes two stacked lvt diodes, whose rail falls with
-# temperature, so the amplitude and with it the pairs' capacitance fall when hot. The higher rail at 27 C
-# raises the amplitude, which the narrower tails take back.
+# LOCK BAND
+# The band as drawn at -40, 27 and 125 C, and the tracking slices' pull at 27 C from vtrack TRACK_STEP_V either
+# side of mid-rail, with vctrl at mid-rail throughout.
 
-LVT_RAIL = {"xmrail": ["xmrail rail rail mrail vss sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 nf=48",
-                       "xmrail2 mrail mrail vss vss sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 nf=48"]}
-NARROW_TAILS = {name: [f"{name} {source} {gate} vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.03 as=2.03 "
-                       "pd=18 ps=18"]
-                for name, source, gate in (("xti1", "si", "gi1"), ("xti2", "si", "gi2"), ("xtq1", "sq", "gq1"),
-                                           ("xtq2", "sq", "gq2"))}
-PROPOSALS = {
-    "rail on two lvt diodes": {"swap": LVT_RAIL},
-    "same, tails 14/0.15": {"swap": LVT_RAIL | NARROW_TAILS},
-}
-PULL_MARGIN = 0.4            # V from each rail
-STARTED = "same, tails 14/0.15"  # also started from rest at both ends of the range
-RAIL_SLOPES = (0.0, -1e-3, -2e-3)  # V/C, ideal rails for the trade of drift against hot amplitude
+TRACK_STEP_V = 0.1
 
 
-def pull(folder, corner, code, variant, log):
-    """Frequencies at vctrl 0.4 V and vdd - 0.4 V at 27 C."""
-    vdd = CORNERS[corner]["vdd"]
-    found = []
-    for level in (PULL_MARGIN, vdd - PULL_MARGIN):
-        run, cpu = simulate(Path(folder) / f"vctrl_{level:g}", corner, REFERENCE_C, code, variant | {"vctrl": level})
-        log(f"{corner}: vctrl {level:g} V at 27 C: {run['frequency'] / 1e9:.5f} GHz ({cpu:.0f} s CPU)")
-        found.append(run["frequency"])
-    return found
+def pull_per_volt(f_low, f_high, low, high):
+    """Signed frequency change per volt, Hz/V, from F_LOW at the level LOW and F_HIGH at HIGH."""
+    values = np.array([f_low, f_high, low, high], float)
+    if not np.all(np.isfinite(values)) or min(f_low, f_high) <= 0:
+        raise ValueError("the frequencies must be finite and positive, the levels finite")
+    if not high > low:
+        raise ValueError("the high level must lie above the low one")
+    return float((f_high - f_low) / (high - low))
 
 
-def proposal_study(folder, corner, band, log):
-    """Drawn core, the proposals, and a forced rail at each slope of RAIL_SLOPES through the drawn 27 C rail."""
+def band_study(folder, corner, band, log):
     folder = Path(folder) / corner
     code = band if band is not None else lock_band(folder, corner, log)
-    found = {}
-    for index, (name, variant) in enumerate([("as drawn", {})] + list(PROPOSALS.items())):
-        where = folder / f"proposal_{index}"
-        runs = run_case(where, corner, code, "run", {temp: variant for temp in TEMPERATURES}, log)
-        found[name] = {"runs": runs, "pull": pull(where, corner, code, variant, log)}
-    for name in ("as drawn", STARTED):
-        for temp in (TEMPERATURES[0], TEMPERATURES[-1]):
-            run, cpu = simulate(folder / f"rest_{list(found).index(name)}_{temp:g}", corner, temp, code,
-                                PROPOSALS.get(name, {}) | {"from_rest": True}, START_SETTLE)
-            log(f"{corner}: {name} from rest at {temp:g} C: {run['startup_s'] * 1e9:.1f} ns to 90 % of "
-                f"{run['amplitude']:.3f} V ({cpu:.0f} s CPU)")
-            found[name].setdefault("startup", {})[temp] = run
-    rail = found["as drawn"]["runs"][REFERENCE_C]["rail_v"]
-    for slope in RAIL_SLOPES:
-        variants = {temp: {"rail": rail + slope * (temp - REFERENCE_C)} for temp in TEMPERATURES}
-        runs = run_case(folder / f"slope_{1e3 * slope:g}", corner, code, "run", variants, log)
-        found[f"rail forced, {1e3 * slope:+g} mV/C"] = {"runs": runs, "pull": None}
-    return {"band": code, "proposals": found}
+    runs = run_case(folder, corner, code, "drawn", {temp: {} for temp in TEMPERATURES}, log)
+    middle = CORNERS[corner]["vdd"] / 2
+    levels = (middle - TRACK_STEP_V, middle + TRACK_STEP_V)
+
+    def one(level):
+        found, cpu = simulate(folder / f"vtrack_{level:g}", corner, REFERENCE_C, code, {"vtrack": level})
+        log(f"{corner}: vtrack {level:g} V at 27 C: {found['frequency'] / 1e9:.5f} GHz ({cpu:.0f} s CPU)")
+        return found["frequency"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tracked = list(pool.map(one, levels))
+    return {"band": code, "runs": runs, "track": pull_per_volt(*tracked, *levels)}
 
 
-def proposal_report(corner, study):
-    lines = [f"{corner}: band {study['band']}, vctrl at mid-rail",
-             f"{'design':34s} {'-40..27':>8s} {'27..125':>8s} {'-40..125':>9s} {'ppm/C':>7s} {'f 27 C':>8s} "
-             f"{'pull':>6s} {'supply':>7s}  amplitude -40/27/125 C"]
-    for name, found in study["proposals"].items():
-        runs = found["runs"]
-        figures_ = drift({temp: runs[temp]["frequency"] for temp in TEMPERATURES})
-        # a forced rail's current comes from its ideal source, so only the real designs show pull and supply
-        pulled = f"{(found['pull'][0] - found['pull'][1]) / 1e6:6.1f}" if found["pull"] else f"{'':6s}"
-        supply = f"{1e3 * runs[REFERENCE_C]['supply_a']:6.2f}m" if found["pull"] else f"{'':7s}"
-        lines.append(f"{name:34s} {figures_['cold_mhz']:8.1f} {figures_['hot_mhz']:8.1f} {figures_['span_mhz']:9.1f} "
-                     f"{figures_['ppm_per_c']:7.0f} {runs[REFERENCE_C]['frequency'] / 1e9:8.4f} "
-                     f"{pulled} {supply}  "
-                     + "/".join(f"{runs[temp]['amplitude']:.3f}" for temp in TEMPERATURES))
-    lines.append("(MHz, GHz at 27 C, pull in MHz from vctrl 0.4 V to vdd - 0.4 V at 27 C, supply in A at 27 C, "
-                 "amplitude in V differential)")
-    for name, found in study["proposals"].items():
-        for temp, run in found.get("startup", {}).items():
-            lines.append(f"{name} starts from rest at {temp:g} C in {run['startup_s'] * 1e9:.1f} ns "
-                         f"to 90 % of {run['amplitude']:.3f} V")
+def band_report(corner, study):
+    runs = study["runs"]
+    figures_ = drift({temp: runs[temp]["frequency"] for temp in TEMPERATURES})
+    lines = [f"{corner}: band {study['band']}, vctrl and vtrack at mid-rail"]
+    lines += [f"  {temp:5g} C: {runs[temp]['frequency'] / 1e9:.5f} GHz, amplitude {runs[temp]['amplitude']:.3f} V, "
+              f"rail {runs[temp]['rail_v']:.3f} V" for temp in TEMPERATURES]
+    lines.append(f"  drift {figures_['cold_mhz']:+.1f} MHz from -40 to 27 C, {figures_['hot_mhz']:+.1f} MHz from 27 "
+                 f"to 125 C, {figures_['span_mhz']:+.1f} MHz from -40 to 125 C ({figures_['ppm_per_c']:.0f} ppm/C)")
+    lines.append(f"  tracking slices {study['track'] / 1e6:+.1f} MHz/V of vtrack at 27 C")
     return "\n".join(lines)
 
 
@@ -816,8 +784,8 @@ def main(argv=None):
     parser.add_argument("--band", nargs="+", default=[], metavar="CORNER=CODE",
                         help="band code of a corner instead of the search at 27 C, such as tt=16")
     parser.add_argument("--folder", type=Path, default=ROOT / "build/drift")
-    parser.add_argument("--proposals", action="store_true",
-                        help="drift, pull and supply of the proposed changes against the drawn core")
+    parser.add_argument("--lock-band", action="store_true",
+                        help="only the band's drift as drawn and the tracking slices' pull, no split by cause")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--cells", type=Path, default=CORE.parent,
                         help="folder holding the qvco_core.sp and qvco.sp to study")
@@ -840,8 +808,8 @@ def main(argv=None):
 
     def one(corner):
         try:
-            if args.proposals:
-                return proposal_report(corner, proposal_study(args.folder, corner, codes.get(corner), log))
+            if args.lock_band:
+                return band_report(corner, band_study(args.folder, corner, codes.get(corner), log))
             study = corner_study(args.folder, corner, codes.get(corner), log)
             write_csv(args.folder / f"{corner}.csv", corner, study)
             return report(corner, study)

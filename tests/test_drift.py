@@ -315,3 +315,17 @@ xrt st vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
     groups = drift.classify(drift._logical_lines(CORE + extra))
     assert groups["xct"] == groups["xcu"] == "tracking"
     assert groups["xcg"] == groups["xcs"] == "varactor"
+
+
+# TRACKING PULL
+
+def test_pull_per_volt_keeps_its_sign():
+    assert drift.pull_per_volt(4.02e9, 4.00e9, 0.8, 1.0) == pytest.approx(-100e6)
+    assert drift.pull_per_volt(4.00e9, 4.02e9, 0.8, 1.0) == pytest.approx(100e6)
+
+
+@pytest.mark.parametrize("values", [(4e9, 4e9, 1.0, 0.8), (4e9, 4e9, 0.9, 0.9), (np.nan, 4e9, 0.8, 1.0),
+                                    (0.0, 4e9, 0.8, 1.0)])
+def test_pull_per_volt_refuses_garbled_runs(values):
+    with pytest.raises(ValueError):
+        drift.pull_per_volt(*values)
