@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import loop  # noqa: E402
 from laitra import bands, ngspice, waves  # noqa: E402
 
 TARGET = 4.0e9
@@ -662,47 +663,73 @@ def corner_study(folder, corner, band, log):
 
 
 # LOCK BAND
-# The band as drawn at -40, 27 and 125 C, and the tracking slices' pull at 27 C from vtrack TRACK_STEP_V either
-# side of mid-rail, with vctrl at mid-rail throughout.
+# The band as drawn with vctrl at mid-rail and the tracking DAC's output held at some of its codes. The model
+# bench's own track_figures reads the drift and the reach over all three temperatures from the reset code and both
+# ends, and the largest step from the model bench's table of codes at 27 C only, to keep the run count at 15.
 
-TRACK_STEP_V = 0.1
+END_CODES = (0, loop.TRACK_RESET, loop.TRACK_CODES - 1)
+TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
-def pull_per_volt(f_low, f_high, low, high):
-    """Signed frequency change per volt, Hz/V, from F_LOW at the level LOW and F_HIGH at HIGH."""
-    values = np.array([f_low, f_high, low, high], float)
-    if not np.all(np.isfinite(values)) or min(f_low, f_high) <= 0:
-        raise ValueError("the frequencies must be finite and positive, the levels finite")
-    if not high > low:
-        raise ValueError("the high level must lie above the low one")
-    return float((f_high - f_low) / (high - low))
+def track_study_figures(frequencies):
+    """Drift, reach and step figures of loop.track_figures from {temperature: {DAC code: frequency Hz}}."""
+    reset = loop.TRACK_RESET
+    try:
+        curves = {f"{temp:.1f}": {"0": {"freq_hz": [float(frequencies[temp][reset])]}} for temp in TEMPERATURES}
+
+        def table(temps, codes):
+            return {"codes": list(codes), "shift_hz": {f"{temp:.1f}": [float(frequencies[temp][code])
+                                                                       - float(frequencies[temp][reset])
+                                                                       for code in codes] for temp in temps}}
+        reach = table(TEMPERATURES, END_CODES)
+        steps = table([REFERENCE_C], sorted(frequencies[REFERENCE_C]))
+    except KeyError as missing:
+        raise ValueError(f"no run at {missing.args[0]}") from None
+    every = [value for codes in frequencies.values() for value in codes.values()]
+    if not all(np.isfinite(value) and value > 0 for value in every):
+        raise ValueError("the frequencies must be finite and positive")
+    found = loop.track_figures({"curves": curves, "lock_band": 0, "track": reach})
+    found["track_step_max_mhz"] = loop.track_figures({"curves": curves, "lock_band": 0,
+                                                      "track": steps})["track_step_max_mhz"]
+    return found
 
 
 def band_study(folder, corner, band, log):
     folder = Path(folder) / corner
     code = band if band is not None else lock_band(folder, corner, log)
-    runs = run_case(folder, corner, code, "drawn", {temp: {} for temp in TEMPERATURES}, log)
-    middle = CORNERS[corner]["vdd"] / 2
-    levels = (middle - TRACK_STEP_V, middle + TRACK_STEP_V)
+    vdd = CORNERS[corner]["vdd"]
+    jobs = [(temp, dac) for temp in TEMPERATURES for dac in (TABLE_CODES if temp == REFERENCE_C else END_CODES)]
 
-    def one(level):
-        found, cpu = simulate(folder / f"vtrack_{level:g}", corner, REFERENCE_C, code, {"vtrack": level})
-        log(f"{corner}: vtrack {level:g} V at 27 C: {found['frequency'] / 1e9:.5f} GHz ({cpu:.0f} s CPU)")
-        return found["frequency"]
+    def one(job):
+        temp, dac = job
+        found, cpu = simulate(folder / f"track_{temp:g}_{dac}", corner, temp, code,
+                              {"vtrack": loop.track_voltage(dac, vdd)})
+        log(f"{corner}: DAC code {dac} at {temp:g} C: {found['frequency'] / 1e9:.5f} GHz, amplitude "
+            f"{found['amplitude']:.3f} V, rail {found['rail_v']:.3f} V ({cpu:.0f} s CPU)")
+        return found
     with ThreadPoolExecutor(max_workers=2) as pool:
-        tracked = list(pool.map(one, levels))
-    return {"band": code, "runs": runs, "track": pull_per_volt(*tracked, *levels)}
+        runs = dict(zip(jobs, pool.map(one, jobs)))
+    frequencies = {temp: {dac: runs[temp, dac]["frequency"] for t, dac in jobs if t == temp} for temp in TEMPERATURES}
+    return {"band": code, "runs": runs, "frequencies": frequencies, "cpu_s": sum(run["cpu_s"] for run in runs.values())}
 
 
 def band_report(corner, study):
-    runs = study["runs"]
-    figures_ = drift({temp: runs[temp]["frequency"] for temp in TEMPERATURES})
-    lines = [f"{corner}: band {study['band']}, vctrl and vtrack at mid-rail"]
-    lines += [f"  {temp:5g} C: {runs[temp]['frequency'] / 1e9:.5f} GHz, amplitude {runs[temp]['amplitude']:.3f} V, "
-              f"rail {runs[temp]['rail_v']:.3f} V" for temp in TEMPERATURES]
-    lines.append(f"  drift {figures_['cold_mhz']:+.1f} MHz from -40 to 27 C, {figures_['hot_mhz']:+.1f} MHz from 27 "
-                 f"to 125 C, {figures_['span_mhz']:+.1f} MHz from -40 to 125 C ({figures_['ppm_per_c']:.0f} ppm/C)")
-    lines.append(f"  tracking slices {study['track'] / 1e6:+.1f} MHz/V of vtrack at 27 C")
+    reset = loop.TRACK_RESET
+    frequencies = study["frequencies"]
+    spans = drift({temp: frequencies[temp][reset] for temp in TEMPERATURES})
+    found = track_study_figures(frequencies)
+    lines = [f"{corner}: band {study['band']}, vctrl at mid-rail, DAC code {reset} unless stated"]
+    for temp in TEMPERATURES:
+        run = study["runs"][temp, reset]
+        lines.append(f"  {temp:5g} C: {run['frequency'] / 1e9:.5f} GHz, amplitude {run['amplitude']:.3f} V, rail "
+                     f"{run['rail_v']:.3f} V; " + ", ".join(f"code {dac} {(value - frequencies[temp][reset]) / 1e6:+.1f}"
+                                                          for dac, value in sorted(frequencies[temp].items())
+                                                          if dac != reset) + " MHz")
+    lines.append(f"  drift {spans['cold_mhz']:+.1f} MHz from -40 to 27 C, {spans['hot_mhz']:+.1f} MHz from 27 to 125 C, "
+                 f"{spans['span_mhz']:+.1f} MHz from -40 to 125 C ({spans['ppm_per_c']:.0f} ppm/C)")
+    lines.append(f"  reach {found['track_down_mhz']:.1f} MHz towards code 0 and {found['track_up_mhz']:.1f} MHz towards "
+                 f"code 63, track_margin_mhz {found['track_margin_mhz']:+.1f}, track_step_max_mhz "
+                 f"{found['track_step_max_mhz']:.2f} at 27 C ({study['cpu_s']:.0f} s CPU)")
     return "\n".join(lines)
 
 
@@ -785,7 +812,7 @@ def main(argv=None):
                         help="band code of a corner instead of the search at 27 C, such as tt=16")
     parser.add_argument("--folder", type=Path, default=ROOT / "build/drift")
     parser.add_argument("--lock-band", action="store_true",
-                        help="only the band's drift as drawn and the tracking slices' pull, no split by cause")
+                        help="only the band's drift as drawn and the tracking DAC's reach and step, no split by cause")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--cells", type=Path, default=CORE.parent,
                         help="folder holding the qvco_core.sp and qvco.sp to study")

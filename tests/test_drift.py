@@ -317,15 +317,45 @@ xrt st vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
     assert groups["xcg"] == groups["xcs"] == "varactor"
 
 
-# TRACKING PULL
+# TRACKING REACH
 
-def test_pull_per_volt_keeps_its_sign():
-    assert drift.pull_per_volt(4.02e9, 4.00e9, 0.8, 1.0) == pytest.approx(-100e6)
-    assert drift.pull_per_volt(4.00e9, 4.02e9, 0.8, 1.0) == pytest.approx(100e6)
+def tracking_runs(drift_hz=200e6, pull_hz=4e6, cold_scale=1.0):
+    """Frequencies that fall by DRIFT_HZ from -40 to 125 C and by PULL_HZ a DAC code at 27 C."""
+    reference = {-40.0: 4.1e9, 27.0: 4.1e9 - drift_hz / 2, 125.0: 4.1e9 - drift_hz}
+    scale = {-40.0: cold_scale, 27.0: 1.0, 125.0: 1.0}
+    return {temp: {code: reference[temp] - scale[temp] * pull_hz * (code - 32)
+                   for code in (drift.TABLE_CODES if temp == 27.0 else drift.END_CODES)} for temp in reference}
 
 
-@pytest.mark.parametrize("values", [(4e9, 4e9, 1.0, 0.8), (4e9, 4e9, 0.9, 0.9), (np.nan, 4e9, 0.8, 1.0),
-                                    (0.0, 4e9, 0.8, 1.0)])
-def test_pull_per_volt_refuses_garbled_runs(values):
+def test_track_figures_read_drift_reach_and_step():
+    found = drift.track_study_figures(tracking_runs())
+    assert found["drift_mhz"] == pytest.approx(200)
+    assert found["track_down_mhz"] == pytest.approx(128)
+    assert found["track_up_mhz"] == pytest.approx(124)
+    assert found["track_margin_mhz"] == pytest.approx(-76)
+    assert found["track_step_max_mhz"] == pytest.approx(4)
+
+
+def test_track_reach_takes_the_weaker_temperature_either_way():
+    weak_cold = drift.track_study_figures(tracking_runs(cold_scale=0.5))
+    strong_cold = drift.track_study_figures(tracking_runs(cold_scale=2.0))
+    assert weak_cold["track_down_mhz"] == pytest.approx(64)
+    assert strong_cold["track_down_mhz"] == pytest.approx(128)
+    assert weak_cold["track_step_max_mhz"] == strong_cold["track_step_max_mhz"] == pytest.approx(4)
+
+
+def test_track_step_takes_the_steepest_code():
+    runs = tracking_runs()
+    runs[27.0][8] += 24e6
+    assert drift.track_study_figures(runs)["track_step_max_mhz"] == pytest.approx(7)
+
+
+def test_track_figures_refuse_a_missing_or_garbled_run():
+    runs = tracking_runs()
+    del runs[125.0][63]
     with pytest.raises(ValueError):
-        drift.pull_per_volt(*values)
+        drift.track_study_figures(runs)
+    runs = tracking_runs()
+    runs[-40.0][0] = np.nan
+    with pytest.raises(ValueError):
+        drift.track_study_figures(runs)
