@@ -694,11 +694,12 @@ def track_study_figures(frequencies):
     return found
 
 
-def band_study(folder, corner, band, log):
+def band_study(folder, corner, band, log, table=True):
     folder = Path(folder) / corner
     code = band if band is not None else lock_band(folder, corner, log)
     vdd = CORNERS[corner]["vdd"]
-    jobs = [(temp, dac) for temp in TEMPERATURES for dac in (TABLE_CODES if temp == REFERENCE_C else END_CODES)]
+    middle = TABLE_CODES if table else END_CODES
+    jobs = [(temp, dac) for temp in TEMPERATURES for dac in (middle if temp == REFERENCE_C else END_CODES)]
 
     def one(job):
         temp, dac = job
@@ -729,7 +730,8 @@ def band_report(corner, study):
                  f"{spans['span_mhz']:+.1f} MHz from -40 to 125 C ({spans['ppm_per_c']:.0f} ppm/C)")
     lines.append(f"  reach {found['track_down_mhz']:.1f} MHz towards code 0 and {found['track_up_mhz']:.1f} MHz towards "
                  f"code 63, track_margin_mhz {found['track_margin_mhz']:+.1f}, track_step_max_mhz "
-                 f"{found['track_step_max_mhz']:.2f} at 27 C ({study['cpu_s']:.0f} s CPU)")
+                 f"{found['track_step_max_mhz']:.2f} at 27 C over codes {', '.join(map(str, sorted(frequencies[REFERENCE_C])))} "
+                 f"({study['cpu_s']:.0f} s CPU)")
     return "\n".join(lines)
 
 
@@ -813,6 +815,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=ROOT / "build/drift")
     parser.add_argument("--lock-band", action="store_true",
                         help="only the band's drift as drawn and the tracking DAC's reach and step, no split by cause")
+    parser.add_argument("--ends-only", action="store_true",
+                        help="with --lock-band, the DAC's reset code and ends at 27 C too, so the step is a mean")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--cells", type=Path, default=CORE.parent,
                         help="folder holding the qvco_core.sp and qvco.sp to study")
@@ -836,7 +840,7 @@ def main(argv=None):
     def one(corner):
         try:
             if args.lock_band:
-                return band_report(corner, band_study(args.folder, corner, codes.get(corner), log))
+                return band_report(corner, band_study(args.folder, corner, codes.get(corner), log, not args.ends_only))
             study = corner_study(args.folder, corner, codes.get(corner), log)
             write_csv(args.folder / f"{corner}.csv", corner, study)
             return report(corner, study)
