@@ -62,9 +62,11 @@ class Result:
     def verdict(self):
         if self.fault:
             return "failed to run"
-        if not self.rows:
+        # A stated row without a limit (supply pushing) prints "measured" and is neither met nor missed.
+        judged = [status for _, status, _ in self.rows if status != "measured"]
+        if not judged:
             return "no row"
-        return "met" if all(status == "met" for _, status, _ in self.rows) else "missed"
+        return "met" if all(status == "met" for status in judged) else "missed"
 
 
 # OUTPUT OF SIGNOFF SIM

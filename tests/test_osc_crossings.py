@@ -28,6 +28,15 @@ def test_one_missed_row_misses_the_bench():
     assert result.verdict == "missed"
 
 
+def test_a_stated_row_neither_meets_nor_misses():
+    stated = "row supply_pushing, measured on the schematic: -164.8 MHz/V (no limit) at tt\n"
+    met = crossings.Result("tt", "osc", "", *crossings.parse("hold", MET + stated))
+    missed = MET.replace("row hold_sets, met on the schematic: 1", "row hold_sets, missed on the schematic: 0")
+    missed = crossings.Result("tt", "osc", "", *crossings.parse("hold", missed + stated))
+    alone = crossings.Result("tt", "osc", "", "pushing_mhz_v=-164.8", (("supply_pushing", "measured", ""),))
+    assert (met.verdict, missed.verdict, alone.verdict) == ("met", "missed", "no row")
+
+
 @pytest.mark.parametrize("text", [
     "",
     MET.replace("hold ss", "pfd ss"),
