@@ -273,7 +273,7 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 ## Where the design departs from its plan
 
 - The varactor slices are differential across each tank, with their wells on vdd, gates fed from vss and sources and drains from vctrl. Slices with their wells on vctrl and gates on a bias ladder accumulated at the low end of vctrl and gave Kvco of the wrong sign there. The frequency still falls as vctrl rises.
-- The squaring inverters' rail is fed by a x40 mirror of `itail` (about 2 mA), not x10, because x10 could not supply the inverters' switching charge. The core stays within its 9 mA budget (6.5 mA at tt in a hand run).
+- The squaring inverters' rail is fed by a x40 mirror of `itail` (about 2 mA), not x10, because x10 could not supply the inverters' switching charge. The core stays within its 9 mA budget: bench osc reads 7.32 mA at tt and 8.24 mA at ff (schematic).
 - The PFD has a `clear` input that holds both flip-flops in reset. The loop releases it just after the reference edge that releases the divider, so that edge cannot set `up` for a whole period.
 - The bias block has one output for each buffer (`ibias_bufi`, `ibias_bufq`), so that each receiver sinks its own current.
 - The PFD's hold sets 0.38 to 0.71 ns after dn rises alone (ff to ss, deck pfd_hold in the CI run of e7fce81, schematic), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
