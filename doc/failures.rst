@@ -19,7 +19,7 @@ Oscillator
 - **Oscillator bench over its CPU limit.** With the real loads the bench took 402 s at tt. A 7 ps largest step and shorter holds bring it to about 290 s. With 7 ps steps the trapezoidal rule reads frequencies about 10 MHz low.
 
 - **Lock band drifts by -272 MHz over temperature.** With vctrl and vtrack at mid-rail, band 16 runs at 4.109 GHz at -40 C and 3.837 GHz at 125 C at tt (-412 ppm/C), and from 4.069 to 3.856 GHz at ss (scripts/drift.py on the schematic core with its tracking slices). The fundamental current into each group of tank elements shows where the capacitance grows. At tt the PMOS pair gives 53 % of it, because its gates spend more of each cycle in inversion as the threshold falls, the varactors 35 % (their threshold falls by about 1.5 mV/C), and the NMOS pair and the squaring inverters' input taps about 7 % each. The bank, the MIM capacitors (the kit's model has no temperature coefficient) and res_high_po give under 1 %. The rail diode rises by 1.1 mV/C and holds the amplitude nearly flat, which is the wrong way: a rail held at its 27 C value removes 30 % of the drift at tt and 18 % at ss, while an amplitude held flat adds 15 % and 38 %. A rail of two stacked nfet_01v8_lvt diodes of 288/0.15 (about -0.5 mV/C) with 14/0.15 tails brings the drift to -148 MHz at tt and -152 MHz at ss, for 0.3 mA more supply, 5 to 7 % less pull, the band centre 27 to 32 MHz lower and 0.97 V of amplitude at 125 C at tt (1.17 V before). This rail is now in the core, with 12/0.15 tails and a tail floor (below).
-- **Six tracking bits cannot carry the final core's drift.** With vctrl at mid-rail and the DAC at its reset code, band 13 falls by 173.3 MHz from -40 to 125 C at tt, and band 17 by 175.8 MHz at ff. The DAC reaches 171.1 MHz towards code 63 at 125 C at tt (151.9 MHz at ff), so track_margin_mhz reads -2.2 MHz at tt and -23.9 MHz at ff, and the largest step at 27 C is 6.04 MHz a code at tt (`scripts/drift.py --lock-band --corners tt --band tt=13` and `--ends-only --corners ff --band ff=17`, schematic, 1017 and 608 s CPU). Since reach and step both scale with the tracking slices, six bits with steps of 5 MHz carry at most about 142 MHz at tt. A seventh bit over the same span halves the step and closes both rows.
+- **Six tracking bits cannot carry the final core's drift.** With vctrl at mid-rail and the DAC at its reset code, band 13 falls by 173.3 MHz from -40 to 125 C at tt, band 10 by 188.3 MHz at ss and band 17 by 175.8 MHz at ff. The DAC reaches 171.1 MHz towards code 63 at 125 C at tt (190.7 MHz at ss, 151.9 MHz at ff), so track_margin_mhz reads -2.2 MHz at tt, +2.4 MHz at ss and -23.9 MHz at ff. The largest step at 27 C is 6.04 MHz a code at tt, and the mean step over the reach is 6.32 MHz at ss and 5.84 MHz at ff (`scripts/drift.py --lock-band --corners tt --band tt=13`, and `--ends-only` with ss=10 and ff=17, schematic, 1017, 765 and 608 s CPU). Since reach and step both scale with the tracking slices, six bits with steps of 5 MHz carry at most about 142 MHz at tt, 151 MHz at ss and 130 MHz at ff. A seventh bit over the same span halves the step and closes both rows.
 - **Envelope collapsed after the kick when cold.** At tt and -40 C code 0 moved by 3.3 % between 17 and 20 ns after the kick, and at ff with high R and C, -40 C and 1.89 V it fell to nothing twice and settled only after 35 ns (hand runs of bench osc's kick deck at code 0 and vctrl 0.4 V). The switched tails both turned off while the rail and the trip bias were still at rest (Crossings, section Oscillator envelope). A fixed tail of 0.75 mA a tank (nfet_01v8 w=60 l=1, fifteen times the itail diode) from each common-source node to vss holds the node down, and code 0 now settles within 1 ns at tt and -40 C and within 13 ns at that crossing, with no dip below 0.95 of the settled envelope.
 - **A 1 mA floor left the core at 8.83 mA.** With the stacked rail, 14 um tails and a 1 mA floor, the core drew 8.83 mA at ff against its 9 mA budget, because the floor and the rail's mirror both scale with itail. Tails of 12 um and a 0.75 mA floor give 7.96 mA in the same run, and bench osc at ff reads 8.24 mA (`signoff sim signoff/laitra.toml osc --corner ff`, schematic).
 - **Start-up slower with the floor.** The floor's gates add about 1 pF to itail, so the core starts from rest in 67 ns at ss in place of 59 ns. Bench osc refuses a start-up later than 79 ns, so at ss and ss_passives_low the margin is about 12 ns.
