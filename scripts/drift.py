@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from benches import loop  # noqa: E402
 from laitra import bands, ngspice, waves  # noqa: E402
 
 TARGET = 4.0e9
@@ -24,6 +25,7 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 CORNERS = {
     "tt": {"fet": "tt", "res": "nom", "cap": "nom", "rescap": "res_typical__cap_typical", "vdd": 1.8},
     "ss": {"fet": "ss", "res": "high", "cap": "high", "rescap": "res_high__cap_high", "vdd": 1.71},
+    "ff": {"fet": "ff", "res": "low", "cap": "low", "rescap": "res_low__cap_low", "vdd": 1.89},
 }
 
 CORE = ROOT / "circuits/qvco_core.sp"
@@ -436,7 +438,7 @@ def deck(corner, temp, code, variant, settle, window):
     vdd = CORNERS[corner]["vdd"]
     text, ports, meters = cells(variant)
     bits = [f"vband{bit} band{bit} vss {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-    levels = {"vctrl": variant.get("vctrl", vdd / 2), "vtrack": vdd / 2}
+    levels = {"vctrl": variant.get("vctrl", vdd / 2), "vtrack": variant.get("vtrack", vdd / 2)}
     controls = [f"v{port} {port} vss {levels[port]:g}" for port in ports if port in levels]
     loads = ["xdiv ip_loads in_loads qp_loads qn_loads op on ibias_div vdd vss div2_cml",
              "xbufi ip_loads in_loads iout ibout ibias_bufi vdd vss cml2cmos",
@@ -660,81 +662,76 @@ def corner_study(folder, corner, band, log):
     return {"band": code, "cases": cases, "thresholds": threshold}
 
 
-# PROPOSALS
-# Experiment-only copies of the core. The rail diode becomes two stacked lvt diodes, whose rail falls with
-# temperature, so the amplitude and with it the pairs' capacitance fall when hot. The higher rail at 27 C
-# raises the amplitude, which the narrower tails take back.
+# LOCK BAND
+# The band as drawn with vctrl at mid-rail and the tracking DAC's output held at some of its codes. The model
+# bench's own track_figures reads the drift and the reach over all three temperatures from the reset code and both
+# ends, and the largest step from the model bench's table of codes at 27 C only, to keep the run count at 15.
 
-LVT_RAIL = {"xmrail": ["xmrail rail rail mrail vss sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 nf=48",
-                       "xmrail2 mrail mrail vss vss sky130_fd_pr__nfet_01v8_lvt w=288 l=0.15 nf=48"]}
-NARROW_TAILS = {name: [f"{name} {source} {gate} vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=7 ad=2.03 as=2.03 "
-                       "pd=18 ps=18"]
-                for name, source, gate in (("xti1", "si", "gi1"), ("xti2", "si", "gi2"), ("xtq1", "sq", "gq1"),
-                                           ("xtq2", "sq", "gq2"))}
-PROPOSALS = {
-    "rail on two lvt diodes": {"swap": LVT_RAIL},
-    "same, tails 14/0.15": {"swap": LVT_RAIL | NARROW_TAILS},
-}
-PULL_MARGIN = 0.4            # V from each rail
-STARTED = "same, tails 14/0.15"  # also started from rest at both ends of the range
-RAIL_SLOPES = (0.0, -1e-3, -2e-3)  # V/C, ideal rails for the trade of drift against hot amplitude
+END_CODES = (0, loop.TRACK_RESET, loop.TRACK_CODES - 1)
+TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
-def pull(folder, corner, code, variant, log):
-    """Frequencies at vctrl 0.4 V and vdd - 0.4 V at 27 C."""
-    vdd = CORNERS[corner]["vdd"]
-    found = []
-    for level in (PULL_MARGIN, vdd - PULL_MARGIN):
-        run, cpu = simulate(Path(folder) / f"vctrl_{level:g}", corner, REFERENCE_C, code, variant | {"vctrl": level})
-        log(f"{corner}: vctrl {level:g} V at 27 C: {run['frequency'] / 1e9:.5f} GHz ({cpu:.0f} s CPU)")
-        found.append(run["frequency"])
+def track_study_figures(frequencies):
+    """Drift, reach and step figures of loop.track_figures from {temperature: {DAC code: frequency Hz}}."""
+    reset = loop.TRACK_RESET
+    try:
+        curves = {f"{temp:.1f}": {"0": {"freq_hz": [float(frequencies[temp][reset])]}} for temp in TEMPERATURES}
+
+        def table(temps, codes):
+            return {"codes": list(codes), "shift_hz": {f"{temp:.1f}": [float(frequencies[temp][code])
+                                                                       - float(frequencies[temp][reset])
+                                                                       for code in codes] for temp in temps}}
+        reach = table(TEMPERATURES, END_CODES)
+        steps = table([REFERENCE_C], sorted(frequencies[REFERENCE_C]))
+    except KeyError as missing:
+        raise ValueError(f"no run at {missing.args[0]}") from None
+    every = [value for codes in frequencies.values() for value in codes.values()]
+    if not all(np.isfinite(value) and value > 0 for value in every):
+        raise ValueError("the frequencies must be finite and positive")
+    found = loop.track_figures({"curves": curves, "lock_band": 0, "track": reach})
+    found["track_step_max_mhz"] = loop.track_figures({"curves": curves, "lock_band": 0,
+                                                      "track": steps})["track_step_max_mhz"]
     return found
 
 
-def proposal_study(folder, corner, band, log):
-    """Drawn core, the proposals, and a forced rail at each slope of RAIL_SLOPES through the drawn 27 C rail."""
+def band_study(folder, corner, band, log, table=True):
     folder = Path(folder) / corner
     code = band if band is not None else lock_band(folder, corner, log)
-    found = {}
-    for index, (name, variant) in enumerate([("as drawn", {})] + list(PROPOSALS.items())):
-        where = folder / f"proposal_{index}"
-        runs = run_case(where, corner, code, "run", {temp: variant for temp in TEMPERATURES}, log)
-        found[name] = {"runs": runs, "pull": pull(where, corner, code, variant, log)}
-    for name in ("as drawn", STARTED):
-        for temp in (TEMPERATURES[0], TEMPERATURES[-1]):
-            run, cpu = simulate(folder / f"rest_{list(found).index(name)}_{temp:g}", corner, temp, code,
-                                PROPOSALS.get(name, {}) | {"from_rest": True}, START_SETTLE)
-            log(f"{corner}: {name} from rest at {temp:g} C: {run['startup_s'] * 1e9:.1f} ns to 90 % of "
-                f"{run['amplitude']:.3f} V ({cpu:.0f} s CPU)")
-            found[name].setdefault("startup", {})[temp] = run
-    rail = found["as drawn"]["runs"][REFERENCE_C]["rail_v"]
-    for slope in RAIL_SLOPES:
-        variants = {temp: {"rail": rail + slope * (temp - REFERENCE_C)} for temp in TEMPERATURES}
-        runs = run_case(folder / f"slope_{1e3 * slope:g}", corner, code, "run", variants, log)
-        found[f"rail forced, {1e3 * slope:+g} mV/C"] = {"runs": runs, "pull": None}
-    return {"band": code, "proposals": found}
+    vdd = CORNERS[corner]["vdd"]
+    middle = TABLE_CODES if table else END_CODES
+    jobs = [(temp, dac) for temp in TEMPERATURES for dac in (middle if temp == REFERENCE_C else END_CODES)]
+
+    def one(job):
+        temp, dac = job
+        found, cpu = simulate(folder / f"track_{temp:g}_{dac}", corner, temp, code,
+                              {"vtrack": loop.track_voltage(dac, vdd)})
+        log(f"{corner}: DAC code {dac} at {temp:g} C: {found['frequency'] / 1e9:.5f} GHz, amplitude "
+            f"{found['amplitude']:.3f} V, rail {found['rail_v']:.3f} V ({cpu:.0f} s CPU)")
+        return found
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(jobs, pool.map(one, jobs)))
+    frequencies = {temp: {dac: runs[temp, dac]["frequency"] for t, dac in jobs if t == temp} for temp in TEMPERATURES}
+    return {"band": code, "runs": runs, "frequencies": frequencies, "cpu_s": sum(run["cpu_s"] for run in runs.values())}
 
 
-def proposal_report(corner, study):
-    lines = [f"{corner}: band {study['band']}, vctrl at mid-rail",
-             f"{'design':34s} {'-40..27':>8s} {'27..125':>8s} {'-40..125':>9s} {'ppm/C':>7s} {'f 27 C':>8s} "
-             f"{'pull':>6s} {'supply':>7s}  amplitude -40/27/125 C"]
-    for name, found in study["proposals"].items():
-        runs = found["runs"]
-        figures_ = drift({temp: runs[temp]["frequency"] for temp in TEMPERATURES})
-        # a forced rail's current comes from its ideal source, so only the real designs show pull and supply
-        pulled = f"{(found['pull'][0] - found['pull'][1]) / 1e6:6.1f}" if found["pull"] else f"{'':6s}"
-        supply = f"{1e3 * runs[REFERENCE_C]['supply_a']:6.2f}m" if found["pull"] else f"{'':7s}"
-        lines.append(f"{name:34s} {figures_['cold_mhz']:8.1f} {figures_['hot_mhz']:8.1f} {figures_['span_mhz']:9.1f} "
-                     f"{figures_['ppm_per_c']:7.0f} {runs[REFERENCE_C]['frequency'] / 1e9:8.4f} "
-                     f"{pulled} {supply}  "
-                     + "/".join(f"{runs[temp]['amplitude']:.3f}" for temp in TEMPERATURES))
-    lines.append("(MHz, GHz at 27 C, pull in MHz from vctrl 0.4 V to vdd - 0.4 V at 27 C, supply in A at 27 C, "
-                 "amplitude in V differential)")
-    for name, found in study["proposals"].items():
-        for temp, run in found.get("startup", {}).items():
-            lines.append(f"{name} starts from rest at {temp:g} C in {run['startup_s'] * 1e9:.1f} ns "
-                         f"to 90 % of {run['amplitude']:.3f} V")
+def band_report(corner, study):
+    reset = loop.TRACK_RESET
+    frequencies = study["frequencies"]
+    spans = drift({temp: frequencies[temp][reset] for temp in TEMPERATURES})
+    found = track_study_figures(frequencies)
+    lines = [f"{corner}: band {study['band']}, vctrl at mid-rail, DAC code {reset} unless stated"]
+    for temp in TEMPERATURES:
+        run = study["runs"][temp, reset]
+        lines.append(f"  {temp:5g} C: {run['frequency'] / 1e9:.5f} GHz, amplitude {run['amplitude']:.3f} V, rail "
+                     f"{run['rail_v']:.3f} V; " + ", ".join(f"code {dac} {(value - frequencies[temp][reset]) / 1e6:+.1f}"
+                                                          for dac, value in sorted(frequencies[temp].items())
+                                                          if dac != reset) + " MHz")
+    lines.append(f"  drift {spans['cold_mhz']:+.1f} MHz from -40 to 27 C, {spans['hot_mhz']:+.1f} MHz from 27 to 125 C, "
+                 f"{spans['span_mhz']:+.1f} MHz from -40 to 125 C ({spans['ppm_per_c']:.0f} ppm/C)")
+    lines.append(f"  reach {found['track_down_mhz']:.1f} MHz towards code 0 and {found['track_up_mhz']:.1f} MHz towards "
+                 f"code 63, track_margin_mhz {found['track_margin_mhz']:+.1f}, track_step_max_mhz "
+                 f"{found['track_step_max_mhz']:.2f} at 27 C over codes {', '.join(map(str, sorted(frequencies[REFERENCE_C])))} "
+                 f"({study['cpu_s']:.0f} s CPU)")
     return "\n".join(lines)
 
 
@@ -816,8 +813,10 @@ def main(argv=None):
     parser.add_argument("--band", nargs="+", default=[], metavar="CORNER=CODE",
                         help="band code of a corner instead of the search at 27 C, such as tt=16")
     parser.add_argument("--folder", type=Path, default=ROOT / "build/drift")
-    parser.add_argument("--proposals", action="store_true",
-                        help="drift, pull and supply of the proposed changes against the drawn core")
+    parser.add_argument("--lock-band", action="store_true",
+                        help="only the band's drift as drawn and the tracking DAC's reach and step, no split by cause")
+    parser.add_argument("--ends-only", action="store_true",
+                        help="with --lock-band, the DAC's reset code and ends at 27 C too, so the step is a mean")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2), help="ngspice runs at once")
     parser.add_argument("--cells", type=Path, default=CORE.parent,
                         help="folder holding the qvco_core.sp and qvco.sp to study")
@@ -840,8 +839,8 @@ def main(argv=None):
 
     def one(corner):
         try:
-            if args.proposals:
-                return proposal_report(corner, proposal_study(args.folder, corner, codes.get(corner), log))
+            if args.lock_band:
+                return band_report(corner, band_study(args.folder, corner, codes.get(corner), log, not args.ends_only))
             study = corner_study(args.folder, corner, codes.get(corner), log)
             write_csv(args.folder / f"{corner}.csv", corner, study)
             return report(corner, study)
