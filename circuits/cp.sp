@@ -13,43 +13,73 @@ xd2s d2 iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.
 xd3 dac trim3 d3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xd0
 xd3s d3 iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ 25 uA, msb
 xpd dac dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ 56 uA at trim 8, one twelfth of the source
-xpr nrep dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ copy of the dac diode for the sink
-xnr nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=10.05 l=1 ad=2.91 as=2.91 pd=20.7 ps=20.7 $ one twelfth of the sink in one finger of the same width, which holds the ratio over corners
+
+* CURRENT MATCH
+* A twelfth-scale copy of the source, both switches and the sink, with its middle node held at vctrl, sets the sink's
+* gate. The sink then carries the source's current at the drain voltages that the pump sees at every vctrl. A fixed
+* diode matched the two only near mid-rail, and the dump buffer could not absorb the difference towards the ends.
+xpr rsrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ one twelfth of xsrc
+xprs rsrc vss rep vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one twelfth of xsd, held on
+xprn rsrc vdd rep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one twelfth of xsdn, held on
+xnrs rep vdd rsnk vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one twelfth of xsu, held on
+xnr rsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one of the sink's twelve fingers
+xma1 ma rep mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold pair works down to 0.4 V
+xma2 nrep vctrl mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xma1
+xml1 ma ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, low threshold keeps xma1 saturated at vdd - 0.4 V
+xml2 nrep ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xml1
+xmt mtail iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, an eighth of the reference
+xmb1 mb rep mptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ low threshold pair works up to vdd - 0.4 V
+xmb2 nrep vctrl mptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xmb1
+xmk1 mb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xmk2 nrep mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmk1
+xmpt mptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ 7 uA at trim 8, an eighth of the dac diode
+xcc nrep rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF miller across the replica sink, a 50 mV step of vctrl settles in about 30 ns
 
 * PUMP SOURCES
 xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=48 ad=87 as=87 pd=648 ps=648 $ twelve dac units, 675 uA at trim 8, long for output resistance
-xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=138 ps=138 $ twelve replica units, 675 uA at trim 8
+xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 pd=138 ps=138 $ twelve units of xnr, 675 uA at trim 8
 
 * STEERING LOGIC
 * The sink's gates are driven through a nand2 or nor2 and an inverter, the source's by one wide gate. With a
 * nor2 or nand2 rising edge straight on a switch gate, up reached its switch late and dn left its switch late,
-* about 90 ps of static offset. The drivers below were sized against the pump's net charge at zero phase error
-* at every corner, so a change to any of them must be checked there again.
+* about 90 ps of static offset. The switches turn at a gate level that follows vctrl, so the net charge at zero
+* phase error moved with vctrl by as much as the edges are slow: the drivers are twice their first size, and the
+* source switches have an nfet beside them (below). They were set against the pump's net charge at zero phase
+* error at vdd/3 and 2 vdd/3 at every corner, so a change to any of them must be checked there again.
 xhor hold preset vss vss vdd vdd holdall sky130_fd_sc_hd__or2_1 $ hold or preset
 xhnr hold preset vss vss vdd vdd run sky130_fd_sc_hd__nor2_1 $ pump allowed
-xuon up run vss vss vdd vdd uonb sky130_fd_sc_hd__nand2_2 $ first stage of the sink's vctrl side, fast falling edge at turn-on
+xuon up run vss vss vdd vdd uonb sky130_fd_sc_hd__nand2_4 $ first stage of the sink's vctrl side, fast falling edge at turn-on
 xuonb uonb vss vss vdd vdd upon sky130_fd_sc_hd__inv_2 $ drives the sink switch to vctrl, with xuonc
-xuonc uonb vss vss vdd vdd upon sky130_fd_sc_hd__inv_1 $ third unit, inv_2 alone left dn 10 to 20 ps long
-xuof upb holdall vss vss vdd vdd uoffb sky130_fd_sc_hd__nor2_2 $ first stage of the sink's dump side
-xuofb uoffb vss vss vdd vdd upoff sky130_fd_sc_hd__clkinv_2 $ weak fall holds the dump side on through the sink's turn-on, inv_2 left up 15 to 25 ps long
-xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_4 $ drives the source switch to the dump in one stage, as xdof
-xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_4 $ drives the wide source switch to vctrl in one stage, with xdofb
-xdofb dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_1 $ fifth unit, nand2_4 alone left up 10 ps long at ss
+xuonc uonb vss vss vdd vdd upon sky130_fd_sc_hd__inv_1 $ third unit; twice these two moved the offset 18 to 25 ps negative at tt
+xuof upb holdall vss vss vdd vdd uoffb sky130_fd_sc_hd__nor2_4 $ first stage of the sink's dump side
+xuofb uoffb vss vss vdd vdd upoff sky130_fd_sc_hd__clkinv_4 $ dump side falls about 85 ps after the vctrl side rises at tt
+xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_8 $ drives the source switch to the dump in one stage, as xdof
+xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_8 $ drives the wide source switch to vctrl in one stage, with xdofb
+xdofb dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_2 $ fifth of the drive, as when nand2_4 alone left up 10 ps long at ss
+xdofn dnoffb vss vss vdd vdd dnoffn sky130_fd_sc_hd__inv_2 $ gate of the nfet beside the source's vctrl switch
+xdonn dnon vss vss vdd vdd dnonn sky130_fd_sc_hd__inv_2 $ as xdofn on the dump side
 
 * STEERING SWITCHES
+* A pfet switch turns on late at low vctrl and the nfet switches late at high vctrl. The small nfet beside each
+* source switch turns the slope of the offset against vctrl from -27 ps to about +13 ps across the window at trim 3
+* (tt). With the sink's drivers doubled too, 6, 10 and 30 um gave +5, +12 and +37 ps, and left it 30 ps off centre.
 xsu vctrl upon nsnk vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=35 ps=35 $ about 0.1 V drop at 940 uA
 xsud dump upoff nsnk vss sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=6 ad=4.35 as=4.35 pd=35 ps=35 $ as xsu
 xsd vctrl dnoffb psrc vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=10.4 pd=84 ps=84 $ about 0.3 V drop at 940 uA, most of it threshold
 xsdd dump dnon psrc vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=10.4 as=10.4 pd=84 ps=84 $ as xsd
+xsdn vctrl dnoffn psrc vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ balances the edges' timing against vctrl, see above
+xsddn dump dnonn psrc vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ as xsdn, keeps the dump side's charge equal
 
 * REPLICA BUFFER
 * Two single-stage transconductors share the output so that the dump follows vctrl over the whole control range.
 * Their tails are sized to absorb the source and sink difference near the bottom of the range. With half these
-* currents the dump sat 0.13 V above vctrl at 0.4 V, and a 1 ns up pulse there lost 11 % of its charge.
+* currents the dump sat 0.13 V above vctrl at 0.4 V, and a 1 ns up pulse there lost 11 % of its charge. With
+* standard pfet mirror loads of 8 um, xnl1 needed 1.26 V across it, xna1 left saturation above 1.0 V and the dump
+* sat 180 mV under vctrl at 1.4 V, which put about -60 fC a cycle into vctrl at zero phase error.
 xna1 na vctrl ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ low threshold pair reaches 0.4 V
 xna2 dump dump ntail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xna1
-xnl1 na na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ mirror load
-xnl2 dump na vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xnl1
+xnl1 na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=18.6 ps=18.6 $ mirror load, low threshold and wide for headroom at vdd - 0.4 V
+xnl2 dump na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=2.32 pd=18.6 ps=18.6 $ as xnl1
 xnt ntail iref vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=40 ps=40 $ 50 uA, twice the reference
 xpa1 pa vctrl ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ low threshold pair reaches vdd - 0.4 V
 xpa2 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=2.32 pd=20.5 ps=20.5 $ as xpa1
