@@ -45,7 +45,10 @@ rvar vctrl var 2.8k
 cvar var 0 1.1p
 
 .ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2} v(var)={vdd/2}
-.option method=trap
+
+* The truncation tolerance is tightened so that the steps grow to 500 ps while vctrl settles and stay short at
+* the edges. Against a fixed 10 ps step the shift moved by 0.04 mV at a sixth of the CPU time.
+.option method=trap trtol=0.5
 .control
 set num_threads=1
 
@@ -61,7 +64,7 @@ foreach trim 0 1
   foreach k 0 1 2 3 4 5 6 7
     alterparam phase=$k
     reset
-    tran 10p 196n
+    tran 100p 196n 0 500p
     let tstop = 26.5e-9 + $k*1e-9
     let tend = tstop + 150e-9
     let vstart = 1e3
@@ -97,9 +100,10 @@ end
 alterparam trimhigh=0
 
 * HOLD DELAY, DN RISING TO HOLD RISING
+* The first lone dn comes at 34 ns, so the run ends soon after it with a fixed 10 ps step for the timing.
 alterparam phase=3
 reset
-tran 10p 76n
+tran 10p 40n 0 10p
 let half = v(vdd)[0]/2
 meas tran tdn when v(dn)=$&half rise=1 from=30n
 meas tran thold when v(hold)=$&half rise=1 from=30n
@@ -109,7 +113,7 @@ set delay = "$&delay"
 * NOT ARMED
 alterparam armed=0
 reset
-tran 10p 76n
+tran 100p 76n 0 500p
 meas tran holdmax max v(hold)
 let unarmed = holdmax gt 0.9
 set unarmed = "$&unarmed"
@@ -118,7 +122,7 @@ set unarmed = "$&unarmed"
 alterparam armed=1
 alterparam cleared=1
 reset
-tran 10p 76n
+tran 100p 76n 0 500p
 meas tran upmax max v(up) from=1n to=76n
 meas tran dnmax max v(dn) from=1n to=76n
 let clear_up = upmax gt 0.9
