@@ -67,7 +67,9 @@ Loop
 - **Filter fit swapped its two branches.** With C1 at 28 pF the fit of the admittance on vctrl took the varactor feeds (2.8 kOhm, 1.1 pF) as R1 and C1 at tt and counted the real C1 in C2, because both series branches fit equally well either way round. The model then gave 1.4 MHz and a phase margin near zero, and cold lock failed. The branch with the longer time constant is now taken as R1 and C1, with a test in both orders.
 - **Static phase offset from the detector and pump.** After the pump went to 12 times its DAC with larger switches, the PFD and pump put a net 77.5 fC a cycle into vctrl at zero error, so the loop settled about 90 ps late at tt and ff, outside the lock definition's 50 ps. The NOR2 and NAND2 drove the large switch gates directly on their slow rising edges: the sink's vctrl switch turned on about 320 ps after `upb`, while the source's turned off about 225 ps after `dn`, so up was shortened and dn lengthened. The sink switches now have a small gate and a kit inverter, and the source switches one wide gate, which brings the offset within 12 ps at every corner's lock point (deck ``cp_balance``).
 - **First two-stage source driver.** With an inverter after each source gate, the dump side turned off about 115 ps before the vctrl side turned on, the source's inner node rose to 1.53 V and spilled about 50 fC into vctrl (+33 ps at tt). The source switches are driven in one stage.
-- **Offset still moves with vctrl.** The balance falls by about 13 ps for 100 mV at tt and 26 ps at ss, from +49 ps at 0.5 V to -158 ps at 1.3 V at ss. The charge sits near the edges, which points at charge sharing at the switched nodes where the dump does not follow vctrl exactly. It is open; the rows hold the balance at 0.47 vdd.
+- **Offset still moves with vctrl.** The balance falls by about 13 ps for 100 mV at tt and 26 ps at ss, from +49 ps at 0.5 V to -158 ps at 1.3 V at ss. The charge sits near the edges, which points at charge sharing at the switched nodes where the dump does not follow vctrl exactly. The next entry gives the causes found and the fix.
+- **Offset at the ends of the control range.** Three causes stacked up. The sink's gate came from a fixed diode, which matched the source only near mid-rail. The replica buffer's standard-threshold mirror loads ran out of headroom above 1.0 V, so the dump sat 180 mV under vctrl at 1.4 V and put about -60 fC a cycle into vctrl. The switches turn at gate levels that follow vctrl, so slow edges moved the charge with vctrl. A twelfth-scale copy of the source, its switches and the sink now sets the sink's gate through an amplifier that holds the copy's middle node at vctrl, the buffer's loads are wide lvt devices, the drivers are doubled and each source switch has a small nfet beside it. Deck ``cp_balance`` (``signoff sim signoff/laitra.toml balance`` at tt, ss and ff on branch pump, schematic) then read -13.5 to +6.2 ps at vdd/3 and 2 vdd/3 over trims 3, 4, 8 and 15, and -7.7 to +16.3 ps at 0.4 V and vdd - 0.4 V. The offset now peaks near mid-rail instead, at +19.7 ps (trim 9) and +20.9 ps (trim 15) at 0.47 vdd at ss.
+- **Balance and hold decks over their CPU time.** Both ran a fixed 5 or 10 ps step through the quiet part of every cycle and through the 150 ns of settling. With trtol=0.5 and a largest step of 50 ps (balance) or 500 ps (hold), the steps stay short only around the edges. In hand runs of single points at tt on one machine (schematic), the same balance comparisons took a quarter to a third of the CPU time and moved by under 1 ps, and a hold stop fell from 187 to 34 CPU-s and moved by 0.04 mV. The balance deck also takes two comparisons a point in place of six, the first straight from the operating point.
 - **Model blind to the zero-error charge.** The model knew only the DC mismatch and headed for zero offset, so agree_peak missed by 25 to 48 %. The characterisation now measures the charge per comparison at trims 0, 8 and 15, and the model and the plant add it to C2 at each comparison.
 - **Step inside the release transient.** The step at edge 45 came 17 cycles after the release, while the tail of the 1.2 ns release error was still tens of picoseconds. At edge 120 the slow corner was still 26 ps from its final offset, so the step is now at edge 160, and the model starts from the transistor run's state one cycle before it.
 - **Release beyond the pump's compliance.** The first error after the release, about 1.3 ns (the logic's clock-to-output and the dividers' delay), pulls vctrl to 0.12 V on the 1 pF C2, far below the 0.32 V that the pump needs for 90 % of its current. It lengthens the release transient, which the step comparison no longer depends on.

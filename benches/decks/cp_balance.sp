@@ -38,7 +38,8 @@ xcp up upb dn dnb trim3 trim2 trim1 trim0 hold low iref vctrl vdd 0 cp
 vctrl vctrl 0 {level}
 
 * The truncation tolerance is tightened so that the steps grow to 50 ps between the comparisons and stay short
-* through them. A fixed 5 ps step read the same offsets within 1 ps at four times the CPU time.
+* through them. A fixed 5 ps step read the same offsets within 1 ps at four points, at three to four times the
+* CPU time.
 .option method=trap trtol=0.5
 .control
 set num_threads=1
@@ -48,8 +49,9 @@ set vs = "$&supply"
 * ONE RUN A TRIM AND LEVEL
 * Each run starts from the operating point at its own trim and level, because the current match settles over tens
 * of nanoseconds after a step of vctrl. The first comparison is at zero error and the second has the feedback
-* 100 ps late. The late one must come second, since its extra charge is still settling 8 ns later and would move
-* a zero-error cycle after it by up to 7 ps. The offset is where the charge crosses zero on the line through the
+* 100 ps late. The late one must come second, since its extra charge is still settling 8 ns later and moved a
+* zero-error cycle after it by up to 7 ps. A zero-error cycle straight from the operating point read within
+* 0.8 fC of one that follows another. The offset is where the charge crosses zero on the line through the
 * two, so the current it divides by is the one the loop sees, switching included. A failed meas leaves its 1 C
 * start and fails the rows.
 * Places: 0.47 vdd (trims 9 and 15), then 0.4 V, vdd/3, 2 vdd/3 and vdd - 0.4 V at the table's trims.

@@ -47,7 +47,7 @@ cvar var 0 1.1p
 .ic v(vctrl)={vdd/2} v(xlpf.zero)={vdd/2} v(var)={vdd/2}
 
 * The truncation tolerance is tightened so that the steps grow to 500 ps while vctrl settles and stay short at
-* the edges. Against a fixed 10 ps step the shift moved by 0.04 mV at a sixth of the CPU time.
+* the edges. Against a fixed 10 ps step the shift moved by 0.04 mV at under a fifth of the CPU time.
 .option method=trap trtol=0.5
 .control
 set num_threads=1
