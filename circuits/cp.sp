@@ -43,9 +43,9 @@ xsnk nsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=120 l=1 nf=12 ad=17.4 as=17.4 p
 * The sink's gates are driven through a nand2 or nor2 and an inverter, the source's by one wide gate. With a
 * nor2 or nand2 rising edge straight on a switch gate, up reached its switch late and dn left its switch late,
 * about 90 ps of static offset. The switches turn at a gate level that follows vctrl, so the net charge at zero
-* phase error moved with vctrl by as much as the edges are slow: the drivers are twice their first size, and the
-* source switches have an nfet beside them (below). They were set against the pump's net charge at zero phase
-* error at vdd/3 and 2 vdd/3 at every corner, so a change to any of them must be checked there again.
+* phase error moved with vctrl by as much as the edges are slow. The drivers are therefore twice their first size,
+* and the source switches have an nfet beside them (below). They were set against the pump's net charge at zero
+* phase error at vdd/3 and 2 vdd/3 at every corner, so a change to any of them must be checked there again.
 xhor hold preset vss vss vdd vdd holdall sky130_fd_sc_hd__or2_1 $ hold or preset
 xhnr hold preset vss vss vdd vdd run sky130_fd_sc_hd__nor2_1 $ pump allowed
 xuon up run vss vss vdd vdd uonb sky130_fd_sc_hd__nand2_4 $ first stage of the sink's vctrl side, fast falling edge at turn-on
@@ -55,7 +55,7 @@ xuof upb holdall vss vss vdd vdd uoffb sky130_fd_sc_hd__nor2_4 $ first stage of 
 xuofb uoffb vss vss vdd vdd upoff sky130_fd_sc_hd__clkinv_4 $ dump side falls about 85 ps after the vctrl side rises at tt
 xdon dnb holdall vss vss vdd vdd dnon sky130_fd_sc_hd__nor2_8 $ drives the source switch to the dump in one stage, as xdof
 xdof dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_8 $ drives the wide source switch to vctrl in one stage, with xdofb
-xdofb dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_2 $ fifth of the drive, as when nand2_4 alone left up 10 ps long at ss
+xdofb dn run vss vss vdd vdd dnoffb sky130_fd_sc_hd__nand2_2 $ fifth of the drive, kept through the doubling
 xdofn dnoffb vss vss vdd vdd dnoffn sky130_fd_sc_hd__inv_2 $ gate of the nfet beside the source's vctrl switch
 xdonn dnon vss vss vdd vdd dnonn sky130_fd_sc_hd__inv_2 $ as xdofn on the dump side
 
