@@ -3,7 +3,7 @@
 * BIAS
 * The input gates sit at the ibias pin, one resistor drop above the diode, so the tail keeps about 0.3 V.
 xrsh ibias nd vss sky130_fd_pr__res_high_po w=0.35 l=5.1 $ 6 kohm
-xdia nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdia nd nd vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 um2 at l=1 for matching, a 2/0.15 diode spread the delay by 1.8 ps rms
 
 * INPUT COUPLING
 * The tank common mode is set by the oscillator and moves with band and corner, so the input is AC-coupled.
@@ -13,7 +13,7 @@ xrbp gp ibias vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm
 xrbn gn ibias vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 
 * DIFFERENTIAL AMPLIFIER
-xtail tl nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ 0.4 mA
+xtail tl nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units of the diode, 0.38 mA
 xinp an gp tl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn ap gn tl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrlp vdd ap vss sky130_fd_pr__res_high_po w=1 l=4.8 $ 2 kohm, 0.8 V swing
