@@ -37,10 +37,11 @@ POINTS_PER_CYCLE = 40
 # the varactor feeds settle, so the codes around the guess are stepped through in one run after a long first
 # hold. The ends of the bank only place the guess and are read early, each in its own short run, because a
 # step from code 0 to 31 stops the oscillation for some nanoseconds. The kick itself stopped code 0 of some
-# mismatch samples for about 4 ns before it restarted, so the ends are read from 8 ns on.
+# mismatch samples for a few nanoseconds before it restarted, as late as 8.4 ns at tt, so the ends are read
+# from 12 ns on.
 KICK_AT = 0.2e-9
 SEARCH_KICK_AMPS = 10e-3
-ENDS_STOP = 12e-9
+ENDS_STOP = 16e-9
 ENDS_WINDOW = 4e-9
 NEAR_HOLDS = (24e-9, 8e-9, 4e-9)         # first hold, later holds, measuring window at the end of each
 SEARCH_ROUNDS = 4
@@ -59,7 +60,7 @@ PHASE_DRIFT_DEG = 0.1
 # START IN THE UNWANTED ROTATION
 UNWANTED_KICK_AMPS = 10e-3   # about 0.8 pC, near the tank's full swing
 UNWANTED_FIRST_CHECK = 8e-9
-UNWANTED_CHECKS = 48         # the run ends at 200 ns at the latest
+UNWANTED_CHECKS = 63         # the run ends at 260 ns at the latest
 LAG_CHECKS = 4               # checks 4 ns apart with Q lagging that end the run, 12 ns of edges
 LEAD_EDGES = 4               # first edges of Q after the kicks that must show Q leading
 FINAL_EDGES = 32
@@ -467,8 +468,9 @@ def start_in_unwanted_rotation(vdd, code, frequency, folder):
 
     The flip-flops are left out: they sit behind the buffers, whose loads on the tanks stay, and take most
     of the CPU time. The rotation is read at the tanks. The run ends once Q has lagged at LAG_CHECKS checks
-    in a row, or at 200 ns. A start this close to the unwanted rotation can sit in it for about 100 ns before
-    it tips over, as at ss without mismatch.
+    in a row, or at 260 ns. While the tanks grow, the start is drawn towards the unwanted rotation, and at ss
+    it came within about 0.1 degree of it. That rotation is only weakly unstable there, the offset growing
+    e-fold in 15 to 19 ns, so the core sat in it for some 100 ns before it tipped over.
     """
     body = deck(vdd, f"{vdd}", code, loads=False)
     body += "\n" + kicks(("qp", "qn"), ("ip", "in"), UNWANTED_KICK_AMPS, 0.25 / frequency)

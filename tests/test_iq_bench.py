@@ -48,6 +48,13 @@ def test_quadrature_88_degrees_gives_2_degrees_of_error():
     assert iq.rotation(lag) == 1
 
 
+def test_skew_in_picoseconds_scales_the_error():
+    for skew, error in ((1e-12, 1.44), (2e-12, 2.88)):
+        time, i_value, q_value = pair(90.0 + 360 * skew / PERIOD)
+        lag = iq.mean_lag_deg(iq.edge_phases(time, i_value, q_value, VDD / 2)[1])
+        assert iq.iq_error_deg(lag) == pytest.approx(error, abs=1e-6)
+
+
 def test_error_has_no_sign_but_the_lag_does():
     time, i_value, q_value = pair(92.0)
     lag = iq.mean_lag_deg(iq.edge_phases(time, i_value, q_value, VDD / 2)[1])
