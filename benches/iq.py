@@ -53,7 +53,10 @@ FIRST_CHECK = 40e-9
 CHECK_STEP = 4e-9
 CHECKS = 40                  # the run ends at 200 ns at the latest
 STOP_RULE_DRIFT = 0.015      # tank swing change 8 ns apart under which the run may end
-PHASE_RULE_DEG = 0.05        # output phase change 8 ns apart under which the run may end
+# The outputs' product moves by less a degree than square waves would, so the rule is set well below the
+# drift that is checked afterwards. At 0.05 a mismatch sample ended its run while its edges still moved by
+# 0.1 degree from one window of 32 cycles to the next.
+PHASE_RULE_DEG = 0.02        # output phase change 8 ns apart under which the run may end
 ENVELOPE_DRIFT = 0.02        # between the two windows of 32 cycles
 PHASE_DRIFT_DEG = 0.1
 
