@@ -21,15 +21,14 @@ OUTPUTS = ["iout", "ibout", "qout", "qbout"]
 PAIRS = {"out": ("iout", "qout"), "outb": ("ibout", "qbout")}
 MIN_AMPLITUDE = 0.2          # differential, V
 
-# Truncation control is tightened instead of a 5 ps maximum step, so that the 40 to 60 ns before the
-# oscillation starts from rest cost a few hundred points. It gives 47 to 60 points a cycle once the buffers
-# switch, most of them on the edges. The I/Q error moved by under 0.1 degree from there to 80 points a cycle,
-# and the measuring window is checked for 40.
-SOLVER = ["option trtol=0.35"]
-# KLU saves a fifth of the loaded run, whose operating point has the bias off. With the bias on, as in the
-# kicked runs, KLU's operating point hung at ff for codes 20 to 31, so those runs keep the default solver.
-LOADED_SOLVER = ["option klu", *SOLVER]
-MAX_STEP = 50e-12
+# The largest step sets the density, 41 points a cycle at 4 GHz. Tightened truncation control (trtol=0.35)
+# gave some 58 points a cycle with a quarter of them rejected and took twice the CPU, while the loaded deck's
+# I/Q error moved by under 0.01 degree between the two.
+SOLVER = []
+# KLU saves a fifth of the loaded run. Its operating point once hung at ff for codes 20 to 31 with the bias on,
+# so the kicked runs without the flip-flops keep the default solver.
+LOADED_SOLVER = ["option klu"]
+MAX_STEP = 6e-12
 POINTS_PER_CYCLE = 40
 
 # BAND SEARCH
@@ -46,23 +45,28 @@ ENDS_WINDOW = 4e-9
 NEAR_HOLDS = (24e-9, 8e-9, 4e-9)         # first hold, later holds, measuring window at the end of each
 SEARCH_ROUNDS = 4
 
-# START FROM REST
-ENABLE_AT = 1e-9
-WINDOW_CYCLES = 32           # settling check window, then measuring window
-FIRST_CHECK = 40e-9
-CHECK_STEP = 4e-9
-CHECKS = 40                  # the run ends at 200 ns at the latest
-STOP_RULE_DRIFT = 0.015      # tank swing change 8 ns apart under which the run may end
+# SETTLED START
+# The loaded run starts with the tank nodes, the inverter rail and the trip bias at their mean over the band
+# run's last window, then kicks both tanks in the wanted rotation. A start from rest or from a bare kick moves
+# the tank common mode by some 0.1 V, which the 40 kohm varactor feeds and the bank plates follow for 30 ns.
+STATE_NODES = ["ip", "in", "qp", "qn", "xosc.xcore.rail", "xosc.xcore.trip_i", "xosc.xcore.trip_q",
+               "xosc.xcore.xi1", "xosc.xcore.xi2", "xosc.xcore.xq1", "xosc.xcore.xq2"]
+SETTLED_KICK_AMPS = 8e-3     # about 0.6 pC, near the tank's settled swing
+WINDOW_CYCLES = 8            # settling check window, then measuring window
+FIRST_CHECK = 8e-9
+CHECK_STEP = 2e-9
+CHECKS = 11                  # the run ends at 30 ns at the latest
+STOP_RULE_DRIFT = 0.015      # tank swing change 3 ns apart under which the run may end
 # The outputs' product moves by less a degree than square waves would, so the rule is set well below the
-# drift that is checked afterwards. At 0.05 a mismatch sample ended its run while its edges still moved by
-# 0.1 degree from one window of 32 cycles to the next.
-PHASE_RULE_DEG = 0.02        # output phase change 8 ns apart under which the run may end
-ENVELOPE_DRIFT = 0.02        # between the two windows of 32 cycles
+# drift that is checked afterwards.
+PHASE_RULE_DEG = 0.02        # output phase change 2 ns apart under which the run may end
+ENVELOPE_DRIFT = 0.02        # between the two windows
 PHASE_DRIFT_DEG = 0.1
 
 # START IN THE UNWANTED ROTATION
 UNWANTED_KICK_AMPS = 10e-3   # about 0.8 pC, near the tank's full swing
 UNWANTED_FIRST_CHECK = 8e-9
+UNWANTED_CHECK_STEP = 4e-9
 UNWANTED_CHECKS = 63         # the run ends at 260 ns at the latest
 LAG_CHECKS = 4               # checks 4 ns apart with Q lagging that end the run, 12 ns of edges
 LEAD_EDGES = 4               # first edges of Q after the kicks that must show Q leading
@@ -308,11 +312,22 @@ def band_frequencies(vdd, codes, folder, name):
         bits[bit] = "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
     body = deck(vdd, f"{vdd}", codes[0], loads=False, bits=bits)
     body += "\n" + kicks(("ip", "in"), ("qp", "qn"), SEARCH_KICK_AMPS, 0.25 / TARGET)
-    control = [*transient(ends[-1]), f"wrdata {name}.txt v(ip,in)", "rusage time"]
+    probes = " ".join(f"v({node})" for node in STATE_NODES)
+    control = [*transient(ends[-1]), f"wrdata {name}.txt v(ip,in) {probes}", "rusage time"]
     text = ngspice.run(name, body, control, folder, includes=includes(False))
-    wave = read(folder / f"{name}.txt", ["i"])
+    wave = read(folder / f"{name}.txt", ["i", *STATE_NODES])
     found = {code: held_frequency(wave, end - window, end, f"code {code}") for code, end in zip(codes, ends)}
-    return found, ngspice.cpu_seconds(text)
+    return found, state_means(wave, ends[-1] - window, ends[-1]), ngspice.cpu_seconds(text)
+
+
+def state_means(wave, start, stop):
+    """{node: mean voltage} of STATE_NODES over the whole I cycles between START and STOP."""
+    edges = waves.crossings(wave["time"], wave["i"], 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise ngspice.SimulationError("the band run's last window holds fewer than two cycles")
+    time = np.linspace(edges[0], edges[-1], 50 * (edges.size - 1) + 1)
+    return {node: float(np.interp(time, wave["time"], wave[node]).mean()) for node in STATE_NODES}
 
 
 def held_frequency(wave, start, stop, what):
@@ -335,11 +350,11 @@ def lock_band(vdd, folder):
     codes = [code for code in (guess, guess - 1, guess - 2, guess + 1) if 0 <= code < CODES]
     found = {}
     for attempt in range(SEARCH_ROUNDS):
-        more, round_cpu = band_frequencies(vdd, codes, folder, f"iq_band_{attempt}")
+        more, state, round_cpu = band_frequencies(vdd, codes, folder, f"iq_band_{attempt}")
         found |= more
         cpu += round_cpu
         try:
-            return nearest_code(found, TARGET), cpu
+            return nearest_code(found, TARGET), state, cpu
         except Unmeasured as gap:
             codes = [gap.code]
     raise ngspice.SimulationError(f"no code nearest {TARGET:.4g} Hz after {SEARCH_ROUNDS} rounds of the search")
@@ -360,15 +375,15 @@ def run_until(test, first, step, checks, setup=()):
 def envelope_test():
     """Control lines that clear done while the tank swing still moves.
 
-    The peak-to-peak swing of ip and qp is read over 2 ns at 16 ns, 8 ns and just before the check, and any
+    The peak-to-peak swing of ip and qp is read over 1 ns at 4 ns, 2.5 ns and just before the check, and any
     two neighbours that differ by more than STOP_RULE_DRIFT clear done. Short windows keep a swing that is
     still growing out of the earliest one. The measures are first reset to values that no two real swings
     match, so that a failed measure cannot end the run.
     """
     lines = []
     for tank in ("v(ip)", "v(qp)"):
-        for name, back, reset in (("swing_a", 16e-9, -10), ("swing_b", 8e-9, -1), ("swing_c", 2e-9, 10)):
-            lines += [f"let from_{name} = t_check - {back:g}", f"let to_{name} = from_{name} + 2n",
+        for name, back, reset in (("swing_a", 4e-9, -10), ("swing_b", 2.5e-9, -1), ("swing_c", 1e-9, 10)):
+            lines += [f"let from_{name} = t_check - {back:g}", f"let to_{name} = from_{name} + 1n",
                       f"let {name} = {reset}",
                       f"meas tran {name} pp {tank} from=$&from_{name} to=$&to_{name}"]
         lines += [f"if swing_c < {2 * MIN_AMPLITUDE} or abs(swing_b - swing_a) > {STOP_RULE_DRIFT} * swing_c "
@@ -379,8 +394,8 @@ def envelope_test():
 def phase_test(vdd):
     """Control lines that clear done while the phase of either output pair still moves.
 
-    The phase is read as the mean product of the two outputs about vdd/2 over 16 whole cycles of I, once from
-    13 ns and once from 5 ns before the check. For square waves that mean moves by (vdd/2)^2 / 90 a degree.
+    The phase is read as the mean product of the two outputs about vdd/2 over WINDOW_CYCLES whole cycles of I,
+    once from 4.8 ns and once from 2.5 ns before the check. For square waves that mean moves by (vdd/2)^2 / 90 a degree.
     The measures are first reset as in envelope_test. ngspice.run fails a run whose log holds an error, and a
     measure of edges fails before the outputs switch, so these lines run only once the envelope holds still.
     """
@@ -388,10 +403,10 @@ def phase_test(vdd):
     lines = []
     for i_node, q_node in PAIRS.values():
         lines += [f"let iq_product = (v({i_node}) - {half:g}) * (v({q_node}) - {half:g})"]
-        for name, back, reset in (("product_a", 13e-9, -10), ("product_b", 5e-9, 10)):
+        for name, back, reset in (("product_a", 4.8e-9, -10), ("product_b", 2.5e-9, 10)):
             lines += [f"let from_{name} = t_check - {back:g}", f"let edge_{name} = -1", f"let end_{name} = -1",
                       f"meas tran edge_{name} when v({i_node})={half:g} rise=1 from=$&from_{name}",
-                      f"meas tran end_{name} when v({i_node})={half:g} rise=17 from=$&from_{name}",
+                      f"meas tran end_{name} when v({i_node})={half:g} rise={WINDOW_CYCLES + 1} from=$&from_{name}",
                       f"let {name} = {reset}",
                       f"meas tran {name} avg iq_product from=$&edge_{name} to=$&end_{name}"]
         lines += [f"if abs(product_b - product_a) > {PHASE_RULE_DEG * half ** 2 / 90:.6g}", "let done = 0", "end"]
@@ -412,25 +427,22 @@ def lag_test(frequency):
             f"if streak < {LAG_CHECKS}", "let done = 0", "end"]
 
 
-def start_from_rest(vdd, code, folder):
-    """Enable edge through 200 ohm with the bias off before it; the I/Q error over the last 32 cycles.
-
-    The bias settles for some 100 ns after the enable edge, and the I/Q error of a mismatch sample creeps
-    with it well after the envelope holds still, so the run goes on until both hold.
-    """
-    enable = f"pulse(0 {vdd} {ENABLE_AT:g} {EDGE:g} {EDGE:g} 1 2)"
-    body = deck(vdd, enable, code, loads=True)
+def settled_start(vdd, code, state, folder):
+    """Loaded run from the band run's mean state and a kick in the wanted rotation, until envelope and phase hold."""
+    body = deck(vdd, f"{vdd}", code, loads=True)
+    body += "\n" + "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
+    body += "\n" + kicks(("ip", "in"), ("qp", "qn"), SETTLED_KICK_AMPS, 0.25 / TARGET)
     columns = ["i", "q", *OUTPUTS]
     run = run_until([*envelope_test(), "if done = 1", *phase_test(vdd), "end"], FIRST_CHECK, CHECK_STEP, CHECKS)
     control = [*LOADED_SOLVER, *run,
-               f"wrdata iq_rest.txt v(ip,in) v(qp,qn) {' '.join(OUTPUTS)}", "rusage time"]
-    text = ngspice.run("iq_rest", body, control, folder, includes=includes(True))
-    wave = read(folder / "iq_rest.txt", columns)
-    return rest_figures(wave, vdd), ngspice.cpu_seconds(text)
+               f"wrdata iq_settled.txt v(ip,in) v(qp,qn) {' '.join(OUTPUTS)}", "rusage time"]
+    text = ngspice.run("iq_settled", body, control, folder, includes=includes(True))
+    wave = read(folder / "iq_settled.txt", columns)
+    return settled_figures(wave, vdd), ngspice.cpu_seconds(text)
 
 
-def rest_figures(wave, vdd):
-    """Settling checks over the last two windows of 32 I cycles, then the figures over the last one."""
+def settled_figures(wave, vdd):
+    """Settling checks over the last two windows of WINDOW_CYCLES I cycles, then the figures over the last one."""
     time, level = wave["time"], vdd / 2
     edges = waves.crossings(time, wave["iout"], level)
     if edges.size < 2 * WINDOW_CYCLES + 1:
@@ -477,7 +489,8 @@ def start_in_unwanted_rotation(vdd, code, frequency, folder):
     """
     body = deck(vdd, f"{vdd}", code, loads=False)
     body += "\n" + kicks(("qp", "qn"), ("ip", "in"), UNWANTED_KICK_AMPS, 0.25 / frequency)
-    run = run_until(lag_test(frequency), UNWANTED_FIRST_CHECK, CHECK_STEP, UNWANTED_CHECKS, setup=["let streak = 0"])
+    run = run_until(lag_test(frequency), UNWANTED_FIRST_CHECK, UNWANTED_CHECK_STEP, UNWANTED_CHECKS,
+                    setup=["let streak = 0"])
     control = [*SOLVER, *run, "wrdata iq_unwanted.txt v(ip,in) v(qp,qn)", "rusage time"]
     text = ngspice.run("iq_unwanted", body, control, folder, includes=includes(False))
     wave = read(folder / "iq_unwanted.txt", ["i", "q"])
@@ -499,31 +512,36 @@ def main():
     corner = ngspice.corner()
     vdd = corner["vdd"]
     folder = ngspice.workdir()
+    # A mismatch sample is judged on its I/Q error alone, so it leaves out the unwanted rotation's long run.
+    sample = bool(os.environ.get("SIGNOFF_SEED"))
     try:
-        code, search_cpu = lock_band(vdd, folder)
-        rest, rest_cpu = start_from_rest(vdd, code, folder)
-        returned, unwanted_cpu = start_in_unwanted_rotation(vdd, code, rest["frequency"], folder)
+        code, state, search_cpu = lock_band(vdd, folder)
+        settled, settled_cpu = settled_start(vdd, code, state, folder)
+        returned, unwanted_cpu = None, 0.0
+        if not sample:
+            returned, unwanted_cpu = start_in_unwanted_rotation(vdd, code, settled["frequency"], folder)
     except (ngspice.SimulationError, ValueError) as failure:
         print(f"iq bench failed at {corner['name']}: {failure}", file=sys.stderr)
         return 1
 
-    _, error = worst(rest["errors"])
+    _, error = worst(settled["errors"])
     figures = {
         "band": code,
-        "freq_ghz": rest["frequency"] / 1e9,
-        "amplitude_v": rest["amplitude"],
-        "settled_ns": rest["settled"] * 1e9,
+        "freq_ghz": settled["frequency"] / 1e9,
+        "amplitude_v": settled["amplitude"],
+        "settled_ns": settled["settled"] * 1e9,
         "iq_error_deg": error,
-        "iq_error_out_deg": rest["errors"]["out"],
-        "iq_error_outb_deg": rest["errors"]["outb"],
-        "iq_lag_deg": rest["lags"]["out"],
-        "tank_iq_error_deg": rest["tank_error"],
-        "rotation": rotation(rest["lags"]["out"]),
-        "returns_to_lag": 0 if returned is None else 1,
+        "iq_error_out_deg": settled["errors"]["out"],
+        "iq_error_outb_deg": settled["errors"]["outb"],
+        "iq_lag_deg": settled["lags"]["out"],
+        "tank_iq_error_deg": settled["tank_error"],
+        "rotation": rotation(settled["lags"]["out"]),
     }
+    if not sample:
+        figures["returns_to_lag"] = 0 if returned is None else 1
     if returned is not None:
         figures["return_ns"] = returned * 1e9
-    figures["cpu_s"] = search_cpu + rest_cpu + unwanted_cpu
+    figures["cpu_s"] = search_cpu + settled_cpu + unwanted_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -315,7 +315,7 @@ def test_stop_rules_reset_each_measure(test):
             assert f"let {name} = " in "\n".join(lines[max(0, index - 3):index])
 
 
-# FIGURES OF THE START FROM REST
+# FIGURES OF THE SETTLED RUN
 
 def rest_wave(lag_deg=88.0, cycles=80, step=STEP, growth=0.0, drift_deg=0.0):
     time = grid(cycles, step)
@@ -337,8 +337,8 @@ def iq_square(time, start, lag):
     return VDD / 2 * (1 + np.tanh(3 * value))
 
 
-def test_rest_figures_known_answer():
-    found = iq.rest_figures(rest_wave(88.0), VDD)
+def test_settled_figures_known_answer():
+    found = iq.settled_figures(rest_wave(88.0), VDD)
     assert found["errors"]["out"] == pytest.approx(2.0, abs=0.05)
     assert found["errors"]["outb"] == pytest.approx(2.0, abs=0.05)
     assert found["lags"]["out"] == pytest.approx(88.0, abs=0.05)
@@ -347,21 +347,42 @@ def test_rest_figures_known_answer():
     assert found["tank_error"] == pytest.approx(2.0, abs=1e-2)
 
 
-def test_rest_figures_refuse_a_growing_envelope():
+def test_settled_figures_refuse_a_growing_envelope():
     with pytest.raises(ngspice.SimulationError, match="envelope"):
-        iq.rest_figures(rest_wave(growth=0.2), VDD)
+        iq.settled_figures(rest_wave(growth=0.5), VDD)
 
 
-def test_rest_figures_refuse_a_moving_phase():
+def test_settled_figures_refuse_a_moving_phase():
     with pytest.raises(ngspice.SimulationError, match="still moves"):
-        iq.rest_figures(rest_wave(drift_deg=2.0), VDD)
+        iq.settled_figures(rest_wave(drift_deg=2.0), VDD)
 
 
-def test_rest_figures_refuse_coarse_steps():
+def test_settled_figures_refuse_coarse_steps():
     with pytest.raises(ngspice.SimulationError, match="points a cycle"):
-        iq.rest_figures(rest_wave(step=10e-12), VDD)
+        iq.settled_figures(rest_wave(step=10e-12), VDD)
 
 
-def test_rest_figures_refuse_a_short_run():
+def test_settled_figures_refuse_a_short_run():
     with pytest.raises(ngspice.SimulationError, match="too few"):
-        iq.rest_figures(rest_wave(cycles=40), VDD)
+        iq.settled_figures(rest_wave(cycles=15), VDD)
+
+
+# STARTING STATE
+
+def test_state_means_over_whole_cycles():
+    time = grid(40, 1e-12)
+    wave = {"time": time, "i": sine(time, 1.0)}
+    wave |= {node: 0.5 + 0.01 * index + 0.3 * sine(time, 1.0) for index, node in enumerate(iq.STATE_NODES)}
+    means = iq.state_means(wave, 10 * PERIOD, 30 * PERIOD)
+    assert list(means) == iq.STATE_NODES
+    for index, node in enumerate(iq.STATE_NODES):
+        assert means[node] == pytest.approx(0.5 + 0.01 * index, abs=1e-4)
+
+
+def test_state_means_need_cycles():
+    time = grid(40, 1e-12)
+    wave = {"time": time, "i": sine(time, 1.0)} | {node: np.ones_like(time) for node in iq.STATE_NODES}
+    with pytest.raises(ngspice.SimulationError):
+        iq.state_means(wave, 10 * PERIOD, 11 * PERIOD)
+    with pytest.raises(ngspice.SimulationError):
+        iq.state_means(wave | {"i": np.zeros_like(time)}, 0.0, 40 * PERIOD)
