@@ -13,7 +13,7 @@ xrbp gp ibias vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm
 xrbn gn ibias vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 
 * DIFFERENTIAL AMPLIFIER
-xtail tl nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units of the diode, 0.38 mA
+xtail tl nd vss vss sky130_fd_pr__nfet_01v8 w=48 l=1 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units of the diode, 0.38 to 0.40 mA over the corners
 xinp an gp tl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn ap gn tl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrlp vdd ap vss sky130_fd_pr__res_high_po w=1 l=4.8 $ 2 kohm, 0.8 V swing
