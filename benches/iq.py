@@ -21,9 +21,9 @@ OUTPUTS = ["iout", "ibout", "qout", "qbout"]
 PAIRS = {"out": ("iout", "qout"), "outb": ("ibout", "qbout")}
 MIN_AMPLITUDE = 0.2          # differential, V
 
-# The largest step sets the density, 41 points a cycle at 4 GHz. Tightened truncation control (trtol=0.35)
-# gave some 58 points a cycle with a quarter of them rejected and took twice the CPU, while the loaded deck's
-# I/Q error moved by under 0.01 degree between the two.
+# The largest step sets the density, 41 points a cycle at 4 GHz. In a hand run of the loaded deck at tt,
+# tightened truncation control (trtol=0.35) took about 60 points a cycle, rejected over a quarter of its steps
+# and 2.4 times the CPU of a 6.25 ps limit, and the two read the same I/Q error within 0.01 degree.
 SOLVER = []
 # KLU saves a fifth of the loaded run. Its operating point once hung at ff for codes 20 to 31 with the bias on,
 # so the kicked runs without the flip-flops keep the default solver.
@@ -47,8 +47,9 @@ SEARCH_ROUNDS = 4
 
 # SETTLED START
 # The loaded run starts with the tank nodes, the inverter rail and the trip bias at their mean over the band
-# run's last window, then kicks both tanks in the wanted rotation. A start from rest or from a bare kick moves
-# the tank common mode by some 0.1 V, which the 40 kohm varactor feeds and the bank plates follow for 30 ns.
+# run's last window, then kicks both tanks in the wanted rotation. After a bare kick the tank common mode sits
+# about 0.12 V off its mean at tt, and swing and frequency were still moving 30 ns later. From the mean state a
+# mismatch sample's I/Q error held within 0.04 degree from 6 ns on, 0.08 degree from a 40 ns bare-kick run.
 STATE_NODES = ["ip", "in", "qp", "qn", "xosc.xcore.rail", "xosc.xcore.trip_i", "xosc.xcore.trip_q",
                "xosc.xcore.xi1", "xosc.xcore.xi2", "xosc.xcore.xq1", "xosc.xcore.xq2"]
 SETTLED_KICK_AMPS = 8e-3     # about 0.6 pC, near the tank's settled swing
