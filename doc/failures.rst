@@ -30,6 +30,7 @@ Dividers and buffers
 - **Buffer without full swing.** The regular-threshold chain with 1.2 kOhm loads swung 0.24 to 1.74 V with 58 % duty at 4 GHz. 2 kOhm loads and lvt NMOS in the first two inverters give full swing and 49 % duty.
 - **Hand runs disagreed with signoff.** Without `set ngbehavior=hsa` the divider drew 1.54 mA by hand against 1.28 mA under signoff. Hand runs now use a .spiceinit with that line.
 - **Edge count ran to 47.** A failed measure kept its old value, and the count went on from it. Each measured vector is now preset to a value that stops the count.
+- **Buffer tail below its comment.** The tail comment gave 0.4 mA, while a single 2/0.15 diode into a 16/0.15 tail read 0.300 mA at tt, 0.339 mA at ss and 0.267 mA at ff in hand runs of bench iq's deck. The mirror is now a 6/1 diode and a tail of eight such fingers, which reads 0.388, 0.384 and 0.399 mA at tt, ss and ff (operating point of bench iq's band deck, schematic), and the comment gives that range.
 
 Detector, pump, filter and bias
 -------------------------------
@@ -110,3 +111,8 @@ Temperature tracking
 - **Slow pmos latch.** The low comparator at its first sizing took 1.2 ns at 10 mV of overdrive at tt, because the cross-coupled pfets' sources sit near 1 V with their wells on vdd. Wider devices gave 0.6 ns.
 - **Spur read from the solver's tolerance.** At ss the pump bench's ripple fundamental read 0.15, 0.42 and 0.27 mV with 250, 20 and 5 ps step limits, because the remainder of the up and dn charges lies below the default reltol of the pulse charge. With reltol 1e-4 and trtol 1 the limits of 250 and 60 ps agree within 1 %, and trtol 1 also removed a 55 mV ripple that trap's ringing made.
 - **vtrack dips when the core starts.** When the oscillator starts, the tanks' common mode falls from 1.8 to about 1.04 V, and the tracking slices' MIM capacitors draw about 2.3 pC from vtrack. In bench loop at tt (CI run of 9af6df8) it dips to 0.10 V at 126 ns and recovers through the DAC's output resistance, to 0.76 V at 400 ns, 0.89 V at 700 ns and 0.907 V at 1 us, so the loop acquires while the frequency is still moving. A string of a quarter of the resistance (units of w=2.82, l=2) brought it to 0.87 V at 400 ns in a hand run of the loop deck at tt with `xmu=0.45`, against 0.73 V with the present string in the same deck (xmu=0.49). The tree's switches then dominate, so a faster drive needs them widened too. A lower-impedance drive of vtrack, or a DAC held at low impedance while the core starts, would shorten it.
+
+I/Q bench
+---------
+
+- **Bench iq far over its CPU budget.** The first bench started the loaded deck from rest with the bias off, ran it until the bias had settled (up to 200 ns with 768 flip-flop transistors), and took its points from tightened truncation control. In a `signoff sim` run at tt with eight samples in parallel, the band search alone took 513 to 560 CPU-s a sample. The largest step now sets 41 points a cycle, and the loaded run starts from the band run's mean tank state and a kick, so it settles within 10 ns and is read over two windows of 8 cycles. The mismatch samples leave out the run in the unwanted rotation, which no sampled row reads. The nominal runs took 139, 223 and 140 CPU-s at tt, ss and ff (`signoff sim signoff/laitra.toml iq --corner CORNER --samples 0 -j 1` on branch iq, schematic), and the unwanted rotation takes 78 s of the 223 at ss.
