@@ -344,7 +344,7 @@ def lock_band(vdd, folder):
 
     The ends are read while the frequency is still about 1 % high, which places the guess one code or so too
     high, so two codes below it are measured and one above. A guess that is off by more gets one more code
-    a round, towards the target.
+    a round, towards the target. The last band run's mean state over its last window is returned too.
     """
     ends, cpu = end_frequencies(vdd, folder)
     guess = predicted_code(ends[0], ends[CODES - 1], TARGET)
