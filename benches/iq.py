@@ -47,7 +47,8 @@ SEARCH_ROUNDS = 4
 
 # SETTLED START
 # The loaded run starts with the tank nodes, the inverter rail and the trip bias at their mean over the band
-# run's last window, then kicks both tanks in the wanted rotation. After a bare kick the tank common mode sits
+# run's last window, then kicks the I tank alone, so that the coupling picks the rotation. Both tanks kicked a
+# quarter period apart held a core with its coupling reversed in the rotation of the kick for 30 ns. After a bare kick the tank common mode sits
 # about 0.12 V off its mean at tt, and swing and frequency were still moving 30 ns later. From the mean state a
 # mismatch sample's I/Q error held within 0.04 degree from 6 ns on, 0.08 degree from a 40 ns bare-kick run.
 STATE_NODES = ["ip", "in", "qp", "qn", "xosc.xcore.rail", "xosc.xcore.trip_i", "xosc.xcore.trip_q",
@@ -429,10 +430,10 @@ def lag_test(frequency):
 
 
 def settled_start(vdd, code, state, folder):
-    """Loaded run from the band run's mean state and a kick in the wanted rotation, until envelope and phase hold."""
+    """Loaded run from the band run's mean state and a kick into tank I, until envelope and phase hold."""
     body = deck(vdd, f"{vdd}", code, loads=True)
     body += "\n" + "\n".join(f".ic v({node})={value:.6g}" for node, value in state.items())
-    body += "\n" + kicks(("ip", "in"), ("qp", "qn"), SETTLED_KICK_AMPS, 0.25 / TARGET)
+    body += f"\nikick_ip in ip pulse(0 {SETTLED_KICK_AMPS:g} {KICK_AT:g} 20p 20p 60p 1)"
     columns = ["i", "q", *OUTPUTS]
     run = run_until([*envelope_test(), "if done = 1", *phase_test(vdd), "end"], FIRST_CHECK, CHECK_STEP, CHECKS)
     control = [*LOADED_SOLVER, *run,
