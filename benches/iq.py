@@ -48,10 +48,10 @@ SEARCH_ROUNDS = 4
 # SETTLED START
 # The loaded run starts with the tank nodes, the inverter rail and the trip bias at their mean over the band
 # run's last window, then kicks the I tank alone, so that the coupling picks the rotation. Both tanks kicked a
-# quarter period apart held a core with its coupling reversed in the rotation of the kick for 30 ns. After a bare kick the tank common mode sits
-# about 0.12 V off its mean at tt, and swing and frequency were still moving 30 ns later. From the mean state, with
-# both tanks kicked, a mismatch sample's I/Q error held within 0.04 degree from 6 ns on, 0.08 degree from a
-# 40 ns bare-kick run.
+# quarter period apart held a core with its coupling reversed in the rotation of the kick for 30 ns.
+# After a bare kick the tank common mode sits about 0.12 V off its mean at tt, and swing and frequency were
+# still moving 30 ns later. From the mean state, with both tanks kicked, a mismatch sample's I/Q error held
+# within 0.04 degree from 6 ns on, 0.08 degree from a 40 ns bare-kick run.
 STATE_NODES = ["ip", "in", "qp", "qn", "xosc.xcore.rail", "xosc.xcore.trip_i", "xosc.xcore.trip_q",
                "xosc.xcore.xi1", "xosc.xcore.xi2", "xosc.xcore.xq1", "xosc.xcore.xq2"]
 SETTLED_KICK_AMPS = 8e-3     # about 0.6 pC, near the tank's settled swing
