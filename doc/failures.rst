@@ -36,6 +36,7 @@ Dividers and buffers
 - **Edge count ran to 47.** A failed measure kept its old value, and the count went on from it. Each measured vector is now preset to a value that stops the count.
 - **div16_tspc saw no edge at ss, -40 C and 1.71 V.** Its self-biased input inverter swung 0.38 V. Input inverters of 2 and 1 um (the dn dummy alike) divide there up to 4.4 GHz. Inverters of 1.5 and 0.75 um did not divide.
 - **Divider deck read 31 at ss.** With the wider input inverters the second feedback edge fell 0.4 ps before an input crossing, and the deck's count of crossings after it missed that crossing, although the feedback period was 8.000 ns at 4 GHz. The deck now takes the feedback period over the input period, rounded, and runs 120 input cycles so that the third edge lies inside the run at every crossing.
+- **Buffer tail below its comment.** The tail comment gave 0.4 mA, while a single 2/0.15 diode into a 16/0.15 tail read 0.300 mA at tt, 0.339 mA at ss and 0.267 mA at ff in hand runs of bench iq's deck. The mirror is now a 6/1 diode and a tail of eight such fingers, which reads 0.388, 0.384 and 0.399 mA at tt, ss and ff (operating point of bench iq's band deck, schematic), and the comment gives that range.
 
 Detector, pump, filter and bias
 -------------------------------
@@ -137,3 +138,9 @@ Tracking DAC driver
 - **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns with the first driver. The final driver settles in 38 ns.
 - **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. The core's start still dips vtrack by 594 mV against 289 mV in the deck, because the tanks also swing, but the recovery is close: 27 ns from the fall in the core and 18 ns in the deck at tt.
 - **Settling read against a moving reference.** Deck ``tdac`` judged the 31 to 32 and 32 to 31 steps against vtrack at the end of the code's 250 ns slot. A stub DAC with a 1 us time constant, still moving at the slot's end, then gave a figure of 119 ns, and a DAC near the row's limit would read about 20 % short (estimate). Each step now starts from rest and is judged against the operating point at the new code, which the run's end must reach within a quarter LSB. The real DAC's worse-of-two figures moved by less than 0.1 ns at every corner.
+
+I/Q bench
+---------
+
+- **Bench iq far over its CPU budget.** The first bench started the loaded deck from rest with the bias off, ran it until the bias had settled (up to 200 ns with 768 flip-flop transistors), and took its points from tightened truncation control. In a `signoff sim` run at tt with eight samples in parallel on a fully loaded machine, the band search alone took 529 to 550 CPU-s a sample. The largest step now sets 41 points a cycle, and the loaded run starts from the band run's mean tank state and a kick, so it settles within 10 ns and is read over two windows of 8 cycles. The mismatch samples leave out the run in the unwanted rotation, which no sampled row reads. With both tanks kicked, the nominal runs took 139, 223 and 140 CPU-s at tt, ss and ff (`signoff sim signoff/laitra.toml iq --corner CORNER --samples 0 -j 1` on branch iq, schematic), of which the unwanted rotation took 78 s at ss, and the 20 samples at tt took 88 to 251 s each, 2877 s in all, on a machine shared with five other simulations.
+- **A kick in the wanted rotation hid the reversed coupling.** With both tanks kicked a quarter period apart, the core with Q+ and Q- exchanged at its coupling gates stayed with Q lagging I at 3.85 GHz for the whole 30 ns at tt, its error still falling through 2.6 degrees at 28 ns, so the planted fault would have passed. The loaded run now kicks tank I alone and the coupling picks the rotation. The faulty core then runs with Q leading I (an error near 180 degrees) from 3 ns on, while the intact core settles with Q lagging as before (tt, 174 CPU-s, schematic).
