@@ -16,15 +16,18 @@ N_DIVIDE = deck.N_DIVIDE
 EDGE = deck.EDGE
 SOURCE_OHMS = deck.SOURCE_OHMS
 TEMPERATURES = (-40.0, 27.0, 125.0)  # with the corner's own, if it is another
-LEVELS = 7                   # odd, so that mid-rail is one of them
-RAIL_MARGIN = 0.3
+# Rail to rail, since the core oscillates at both rails at every corner at -40 and 125 C. Odd, so that
+# mid-rail is one of them.
+LEVELS = 11
 TRIMS = 16
 END_CODES = (0, 31)
 
 # PFD run
-PFD_SETTLE = 4               # zero error, the last three give the overlap and the charge
+# The charge at zero error creeps by about 0.1 fC a cycle after the first, under 0.2 ps of offset, so one
+# cycle settles the detector and the next is read.
+PFD_SETTLE = 2               # zero error, the last gives the overlap and the charge
 CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # the first in the main run, the others in short reruns
-CHARGE_CYCLES = 3
+CHARGE_CYCLES = 1
 LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
 SWEEP_SPACING = 2.5e-9
 CLOCK_HIGH = 1e-9
@@ -37,8 +40,14 @@ BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-err
 # charge per second of error as the loop meets it, with vctrl moving during the pulse and the dump behind
 # it; at ss it was 0.8 of the operating-point currents.
 GAIN_ERROR = 300e-12         # about the first errors after a 0.5 ns step
-GAIN_SETTLE = 4              # zero-error cycles before the first error, the last two its reference
-GAIN_BETWEEN = 3             # zero-error cycles between the errors, about three of vctrl's relaxations
+GAIN_SETTLE = 2              # zero-error cycles before the first error, the last its reference
+GAIN_BETWEEN = 2             # zero-error cycles between the errors, two of vctrl's relaxations
+GAIN_TRIMS = (0, TRIMS - 1)  # the gain is linear in the trim within 0.15 % at tt
+
+# Pump compliance: vctrl swept with up or dn held on, at the trims between which the ends are interpolated
+COMPLIANCE_TRIMS = (0, deck.TRIM, TRIMS - 1)
+COMPLIANCE_STEP = 0.025
+COMPLIANCE_SHARE = 0.1       # allowed change of either current from its mid-rail value
 
 # Divider run: the oscillator starts from rest, then restart is released eight times, about an eighth of the
 # CML divider's period apart, because the latency depends on the divider's phase at the release.
@@ -154,6 +163,39 @@ def by_trim(trims, values):
     if np.any(np.diff(trims) <= 0) or trims[0] != 0 or trims[-1] != TRIMS - 1:
         raise ValueError(f"the measured trims must differ and span 0 to {TRIMS - 1}")
     return [float(value) for value in np.interp(np.arange(TRIMS), trims, values)]
+
+
+def compliance(voltages, up, dn, centre, share=COMPLIANCE_SHARE):
+    """(low, high) ends of the vctrl range about CENTRE over which both pump currents stay within SHARE of
+    their values at CENTRE, linear between the swept levels. A current that never leaves it reaches the sweep's end."""
+    voltages, up, dn = (np.asarray(values, float) for values in (voltages, up, dn))
+    if voltages.ndim != 1 or voltages.size < 3 or up.shape != voltages.shape or dn.shape != voltages.shape:
+        raise ValueError("the compliance needs three levels or more with one up and one dn current each")
+    if not all(np.all(np.isfinite(values)) for values in (voltages, up, dn)) or np.any(np.diff(voltages) <= 0):
+        raise ValueError("the levels and currents must be finite, the levels rising")
+    if not voltages[0] < centre < voltages[-1]:
+        raise ValueError(f"the centre {centre:g} V lies outside the swept {voltages[0]:g} to {voltages[-1]:g} V")
+    low, high = voltages[0], voltages[-1]
+    for current in (up, dn):
+        middle = float(np.interp(centre, voltages, current))
+        if not middle > 0:
+            raise ValueError("both currents must be positive magnitudes at the centre")
+        excess = np.abs(current / middle - 1) - share
+        inner = np.searchsorted(voltages, centre)
+        for direction in (1, -1):
+            place, previous = (inner if direction == 1 else inner - 1), (centre, -share)
+            while 0 <= place < voltages.size:
+                if excess[place] > 0:
+                    v0, e0 = previous
+                    edge = v0 + (voltages[place] - v0) * (0 - e0) / (excess[place] - e0)
+                    if direction == 1:
+                        high = min(high, edge)
+                    else:
+                        low = max(low, edge)
+                    break
+                previous = (voltages[place], excess[place])
+                place += direction
+    return float(low), float(high)
 
 
 def charge_slope(voltages, charges):
@@ -284,13 +326,15 @@ def temperature_key(temp):
 def oscillator_frequencies(runs, levels, vdd, folder, name, swept="vctrl"):
     """Frequency at each held level of vctrl (or vtrack) for each (temperature, code) of RUNS, from one run.
 
-    The other control is held at mid-rail (vctrl) or at the DAC's reset code (vtrack). Only the last
-    MEASURE_HOLD of each hold is read, because the amplitude rings for tens of nanoseconds after the kick
-    and the varactor feeds take several nanoseconds to follow a step.
+    The other control is held at mid-rail (vctrl) or at the DAC's reset code (vtrack). Only the end of each
+    hold is read, because the amplitude rings for tens of nanoseconds after the kick and the varactor feeds
+    take several nanoseconds to follow a step.
     """
     if swept not in ("vctrl", "vtrack"):
         raise ValueError(f"the sweep runs on vctrl or vtrack, not {swept}")
-    source, stop = osc.pwl(levels, deck.FIRST_HOLD, deck.LEVEL_HOLD)
+    hold, reading = (deck.LEVEL_HOLD, deck.MEASURE_HOLD) if swept == "vctrl" else \
+        (deck.TRACK_HOLD, deck.TRACK_MEASURE_HOLD)
+    source, stop = osc.pwl(levels, deck.FIRST_HOLD, hold)
     held = {"vctrl": vdd / 2, "vtrack": deck.track_reset_v(vdd)}
     track = source if swept == "vtrack" else held["vtrack"]
     source = source if swept == "vctrl" else held["vctrl"]
@@ -312,8 +356,8 @@ def oscillator_frequencies(runs, levels, vdd, folder, name, swept="vctrl"):
     for index, (temp, code) in enumerate(runs):
         table = ngspice.read_wrdata(Path(folder) / f"{name}_{index}.txt", ["i"])
         time_, i_diff = waves.rising_samples(table["time"], table["i"])
-        for place, (_, end) in enumerate(osc.windows(len(levels), deck.FIRST_HOLD, deck.LEVEL_HOLD)):
-            start = end - deck.MEASURE_HOLD
+        for place, (_, end) in enumerate(osc.windows(len(levels), deck.FIRST_HOLD, hold)):
+            start = end - reading
             osc.sustained(time_, i_diff, start, end, f"code {code} at {temp:g} C")
             found[index, place] = waves.frequency(time_, i_diff, 0.0, start=start, stop=end)
     return found
@@ -322,9 +366,11 @@ def oscillator_frequencies(runs, levels, vdd, folder, name, swept="vctrl"):
 def band_curves(vdd, corner_temp, folder, other_temperatures=True):
     """(lock band, vctrl levels, {temperature: {code: frequencies}}, {code: mid-rail frequency}).
 
-    With OTHER_TEMPERATURES false the curves are measured at the corner's temperature only.
+    The lock band's neighbours are measured at the corner's temperature only, since the share by which
+    the frequency moves with temperature differs by under 0.06 % between adjacent codes (tt). With
+    OTHER_TEMPERATURES false no curve is measured at another temperature.
     """
-    levels = np.linspace(RAIL_MARGIN, vdd - RAIL_MARGIN, LEVELS)
+    levels = np.linspace(0.0, vdd, LEVELS)
     ends = oscillator_frequencies([(corner_temp, code) for code in END_CODES], [vdd / 2], vdd, folder, "band_ends")
     mid = dict(zip(END_CODES, ends[:, 0]))
     guess = first_guess(mid[0], mid[31])
@@ -345,12 +391,12 @@ def band_curves(vdd, corner_temp, folder, other_temperatures=True):
             break
     mid |= {code: curves[code][LEVELS // 2] for code in wanted}
 
-    # SAME CODES AT THE OTHER TEMPERATURES
+    # LOCK BAND AT THE OTHER TEMPERATURES
     by_temperature = {corner_temp: {code: curves[code] for code in wanted}}
     if not other_temperatures:
         return band, levels, by_temperature, mid
     others = [temp for temp in TEMPERATURES if temp != corner_temp]
-    runs = [(temp, code) for temp in others for code in wanted]
+    runs = [(temp, band) for temp in others]
     found = oscillator_frequencies(runs, levels, vdd, folder, "band_temperatures")
     for (temp, code), frequencies in zip(runs, found):
         by_temperature.setdefault(temp, {})[code] = frequencies
@@ -397,27 +443,74 @@ def track_shifts(band, vdd, folder):
 
 # PUMP, FILTER AND PRESET
 
-def pump_currents(v_lock, vdd, folder):
-    """(up, dn) magnitudes at every trim into vctrl held at V_LOCK, from operating points of one run."""
-    body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", 0, 4, vdd),
+def pump_deck(v_lock, vdd):
+    return "\n".join([deck.supplies(vdd), deck.code_sources("trim", 0, 4, vdd),
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 vss vss iref_cp vctrl vdd vss cp",
                       f"vctrl vctrl vss {v_lock}",
                       "vup up vss 0", f"vupb upb vss {vdd}", "vdn dn vss 0", f"vdnb dnb vss {vdd}"])
+
+
+def pump_state(up, dn, vdd):
+    return [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
+            f"alter vdn dc={dn * vdd}", f"alter vdnb dc={(1 - dn) * vdd}"]
+
+
+def trim_code(trim, vdd):
+    return [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
+
+
+def pump_currents(v_lock, vdd, folder):
+    """(up, dn) magnitudes at every trim into vctrl held at V_LOCK, at the corner's temperature."""
+    return pump_by_temperature(v_lock, vdd, folder)[None]
+
+
+def pump_by_temperature(v_lock, vdd, folder, temperatures=(None,), swept=False):
+    """{temperature: (up, dn)} magnitudes at every trim into vctrl held at V_LOCK, from operating points of
+    one run; None is the header's temperature.
+
+    With SWEPT, vctrl is also swept from rail to rail with up and then dn held on at COMPLIANCE_TRIMS, and
+    {temperature: {trim: (low, high)}} of their compliance about mid-rail follows as a second result.
+    """
     states = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
-    control = []
-    for trim in range(TRIMS):
-        control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
-        for state, (up, dn) in states.items():
-            control += [f"alter vup dc={up * vdd}", f"alter vupb dc={(1 - up) * vdd}",
-                        f"alter vdn dc={dn * vdd}", f"alter vdnb dc={(1 - dn) * vdd}",
-                        "op", f"let i{state}{trim} = i(vctrl)", f"print i{state}{trim}"]
-    text = ngspice.run("pump_trims", body, control, folder)
-    values = ngspice.measures(text)
-    try:
-        table = {state: [values[f"i{state}{trim}"] for trim in range(TRIMS)] for state in states}
-    except KeyError as missing:
-        raise ngspice.SimulationError(f"the pump run printed no {missing.args[0]}") from None
-    return pump_magnitudes(table["off"], table["up"], table["dn"])
+    control, sweeps = [], []
+    for place, temp in enumerate(temperatures):
+        control += [] if temp is None else [f"option temp={temp:g}"]
+        for trim in range(TRIMS):
+            control += trim_code(trim, vdd)
+            for state, (up, dn) in states.items():
+                control += pump_state(up, dn, vdd) + ["op", f"let i{state}{trim}t{place} = i(vctrl)",
+                                                      f"print i{state}{trim}t{place}"]
+        for trim in COMPLIANCE_TRIMS if swept else ():
+            control += trim_code(trim, vdd)
+            for state in ("up", "dn"):
+                name = f"compliance_t{place}_{trim}_{state}.txt"
+                control += pump_state(*states[state], vdd) + [
+                    f"dc vctrl 0 {vdd:g} {COMPLIANCE_STEP:g}", f"wrdata {name} i(vctrl)", "destroy all"]
+                sweeps.append(name)
+    values = ngspice.measures(ngspice.run("pump_trims", pump_deck(v_lock, vdd), control, folder))
+
+    currents = {}
+    for place, temp in enumerate(temperatures):
+        try:
+            table = {state: [values[f"i{state}{trim}t{place}"] for trim in range(TRIMS)] for state in states}
+        except KeyError as missing:
+            raise ngspice.SimulationError(f"the pump run printed no {missing.args[0]}") from None
+        currents[temp] = pump_magnitudes(table["off"], table["up"], table["dn"])
+    if len(temperatures) > 1 and np.allclose(currents[temperatures[0]][0], currents[temperatures[-1]][0], rtol=1e-4):
+        raise ngspice.SimulationError("the pump's current is the same at every temperature: the temperature "
+                                      "override did not act")
+    if not swept:
+        return currents
+
+    ranges = {}
+    for place, temp in enumerate(temperatures):
+        for trim in COMPLIANCE_TRIMS:
+            tables = [ngspice.read_wrdata(Path(folder) / f"compliance_t{place}_{trim}_{state}.txt", ["i"])
+                      for state in ("up", "dn")]
+            # up sinks from vctrl, so the source's current is negative
+            ranges.setdefault(temp, {})[trim] = compliance(tables[0]["time"], -tables[0]["i"], tables[1]["i"],
+                                                           vdd / 2)
+    return currents, ranges
 
 
 def preset_source(vdd, folder):
@@ -462,11 +555,12 @@ def clock_pwl(rising, high, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def pfd_figures(v_lock, vdd, folder):
-    """(overlap, late window leading, late window lagging, hold delay, {trim: charge at zero error}).
+def pfd_figures(v_lock, vdd, folder, temperatures=()):
+    """(overlap, late window leading, late window lagging, hold delay, {trim: charge at zero error}, the
+    charge's slope against vctrl, {temperature: {trim: charge}} at TEMPERATURES).
 
     The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
-    leakage included. The other trims rerun the zero-error cycles only.
+    leakage included. The other trims and temperatures rerun the zero-error cycles only.
     """
     reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
     stop = feedback[-1] + PERIOD / 2
@@ -491,6 +585,11 @@ def pfd_figures(v_lock, vdd, folder):
     control += [f"alter vtrim{bit} dc={vdd if CHARGE_TRIMS[0] >> bit & 1 else 0}" for bit in range(4)]
     for side, level in enumerate(levels):
         control += [f"alter vctrl dc={level:.6f}", rerun, f"wrdata pfd_level{side}.txt i(vctrl)", "destroy all"]
+    control += [f"alter vctrl dc={v_lock:.6f}"]
+    for place, temp in enumerate(temperatures):
+        control += [f"option temp={temp:g}"]
+        for trim in CHARGE_TRIMS:
+            control += trim_code(trim, vdd) + [rerun, f"wrdata pfd_t{place}_trim{trim}.txt i(vctrl)", "destroy all"]
     ngspice.run("pfd", body, control, folder)
     table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold", "i"])
     t, up, dn, late, hold, current = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"],
@@ -510,7 +609,13 @@ def pfd_figures(v_lock, vdd, folder):
         table = ngspice.read_wrdata(Path(folder) / f"pfd_level{side}.txt", ["i"])
         at_levels.append(cycle_charge(*waves.rising_samples(table["time"], table["i"]), window, PERIOD,
                                       CHARGE_CYCLES))
-    return overlap, leading, lagging, delay, charges, charge_slope(levels, at_levels)
+    by_temperature = {}
+    for place, temp in enumerate(temperatures):
+        for trim in CHARGE_TRIMS:
+            table = ngspice.read_wrdata(Path(folder) / f"pfd_t{place}_trim{trim}.txt", ["i"])
+            by_temperature.setdefault(temp, {})[trim] = cycle_charge(
+                *waves.rising_samples(table["time"], table["i"]), window, PERIOD, CHARGE_CYCLES)
+    return overlap, leading, lagging, delay, charges, charge_slope(levels, at_levels), by_temperature
 
 
 def gain_schedule():
@@ -527,8 +632,7 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     """(up, dn) charge per second of error over the operating-point currents, at every trim.
 
     The detector drives the pump into the fitted filter, which starts settled at V_LOCK, so that vctrl
-    moves during the pulses as it does in the deck. The measured trims are those of the charge at zero
-    error, and the others are linear between them.
+    moves during the pulses as it does in the deck. The trims between GAIN_TRIMS are linear between them.
     """
     reference, feedback, late, early = gain_schedule()
     stop = reference[-1] + PERIOD
@@ -541,20 +645,20 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
                       "vmeter vctrl filt 0", f"c2 filt vss {c2:.6e}", f"r1 filt zero {r1:.6e}",
                       f"c1 zero vss {c1:.6e}", f".ic v(filt)={v_lock:.6f} v(zero)={v_lock:.6f}"])
     control = list(deck.SOLVER)
-    for trim in CHARGE_TRIMS:
-        control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
+    for trim in GAIN_TRIMS:
+        control += trim_code(trim, vdd)
         control += [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}", f"wrdata gain_trim{trim}.txt i(vmeter)", "destroy all"]
     ngspice.run("pump_gain", body, control, folder)
     ups, dns = [], []
-    for trim in CHARGE_TRIMS:
+    for trim in GAIN_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"gain_trim{trim}.txt", ["i"])
         t, current = waves.rising_samples(table["time"], table["i"])
         charge = [cycle_charge(t, current, edge - PERIOD / 4, PERIOD, 1) for edge in reference]
-        up, dn = pulse_gains(np.mean(charge[late - 2:late]), charge[late], charge[early - 1], charge[early],
+        up, dn = pulse_gains(charge[late - 1], charge[late], charge[early - 1], charge[early],
                              GAIN_ERROR, i_up[trim], i_dn[trim])
         ups.append(up)
         dns.append(dn)
-    return by_trim(CHARGE_TRIMS, ups), by_trim(CHARGE_TRIMS, dns)
+    return by_trim(GAIN_TRIMS, ups), by_trim(GAIN_TRIMS, dns)
 
 
 # DIVIDERS AND START-UP
@@ -611,33 +715,54 @@ def characterise(folder, details=None, other_temperatures=True):
     """Block parameters of the corner that signoff sets, as the plant reads them.
 
     DETAILS, a dict, receives the figures behind them that the plant does not read. With OTHER_TEMPERATURES
-    false the oscillator curves are left out at -40 and 125 C, which the plant's temperature sweeps need
-    but a run at the corner's temperature does not.
+    false the oscillator curves and the pump are left out at -40 and 125 C, which the plant's temperature
+    sweeps need but a run at the corner's temperature does not.
     """
     corner = ngspice.corner()
     vdd, corner_temp = corner["vdd"], corner["temp"]
     folder = Path(folder)
+    others = [temp for temp in TEMPERATURES if temp != corner_temp] if other_temperatures else []
 
     band, levels, curves, mid = band_curves(vdd, corner_temp, folder, other_temperatures)
     v_lock = vctrl_at(levels, curves[corner_temp][band])
     # The window's taps are taken at their nominal, vdd/3 and 2 vdd/3; deck vwin holds them within 40 mV.
     tracking = {"track": track_shifts(band, vdd, folder), "window_v": [vdd / 3, 2 * vdd / 3]} \
         if other_temperatures else {}
-    i_up, i_dn = pump_currents(v_lock, vdd, folder)
+    if other_temperatures:
+        currents, ranges = pump_by_temperature(v_lock, vdd, folder, [corner_temp, *others], swept=True)
+    else:
+        currents, ranges = {corner_temp: pump_currents(v_lock, vdd, folder)}, {}
+    i_up, i_dn = currents[corner_temp]
     r1, c1, c2 = deck.filter_values(v_lock, vdd, band, folder)
-    overlap, leading, lagging, hold, charges, slope = pfd_figures(v_lock, vdd, folder)
+    overlap, leading, lagging, hold, charges, slope, other_charges = pfd_figures(v_lock, vdd, folder, others)
     gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
     preset_v, preset_ohm = preset_source(vdd, folder)
     latency = random_phase_latency(latencies, 2 / frequency)
 
-    # The loop's currents are the charge per second of error, the operating points scaled by the pulses' gain
-    up_loop = [float(value) for value in np.asarray(i_up) * gain_up]
-    dn_loop = [float(value) for value in np.asarray(i_dn) * gain_dn]
+    # The loop's currents are the charge per second of error, the operating points scaled by the pulses' gain,
+    # which is taken from the corner's temperature at the others.
+    def loop_currents(up, dn):
+        return ([float(value) for value in np.asarray(up) * gain_up],
+                [float(value) for value in np.asarray(dn) * gain_dn])
+
     # The model puts the difference of those currents over the overlap itself, so only the rest of the
     # measured charge is kept, and the model's whole charge at zero error is the measured one.
+    def kept_charge(measured, up, dn):
+        trims = sorted(measured)
+        return by_trim(trims, [measured[trim] - (dn[trim] - up[trim]) * overlap for trim in trims])
+
+    up_loop, dn_loop = loop_currents(i_up, i_dn)
     trims = sorted(charges)
-    extra = [charges[trim] - (dn_loop[trim] - up_loop[trim]) * overlap for trim in trims]
+    pump = {}
+    for temp in ([corner_temp, *others] if other_temperatures else []):
+        up, dn = loop_currents(*currents[temp])
+        measured = charges if temp == corner_temp else other_charges[temp]
+        low, high = (by_trim(COMPLIANCE_TRIMS, [ranges[temp][trim][side] for trim in COMPLIANCE_TRIMS])
+                     for side in (0, 1))
+        pump[temperature_key(temp)] = {"icp_up_a": up, "icp_dn_a": dn,
+                                       "zero_error_charge_c": kept_charge(measured, up, dn),
+                                       "compliance_v": [[a, b] for a, b in zip(low, high)]}
 
     if details is not None:
         details |= {"vctrl_lock_v": v_lock, "late_window_leading_s": leading, "late_window_lagging_s": lagging,
@@ -656,12 +781,12 @@ def characterise(folder, details=None, other_temperatures=True):
         "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
         # The narrower side is the one the lock detector meets first.
         "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
-        "zero_error_charge_c": by_trim(trims, extra),
+        "zero_error_charge_c": kept_charge(charges, up_loop, dn_loop),
         "zero_error_charge_slope_f": slope, "zero_error_charge_v": v_lock,
         "divider_delay_s": latency - N_DIVIDE / frequency, "restart_latency_s": latency,
         "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
         "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
-    } | tracking
+    } | tracking | ({"pump": pump} if pump else {})
 
 
 def main(argv=None):

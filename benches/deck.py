@@ -14,8 +14,12 @@ TRIM = 8                     # block measurements that need one trim
 LOW_HZ = 10e3                # filter fit range
 HIGH_HZ = 100e6
 FIRST_HOLD = 40e-9           # oscillator measurements: kick to the first level's end
-LEVEL_HOLD = 15e-9           # each later vctrl level
-MEASURE_HOLD = 8e-9          # read at the end of each hold
+# The frequency follows a vctrl step with a time constant of about 2.7 ns and a vtrack step with about 4.6 ns
+# (tt), so the vtrack levels are held longer. Each reading lags its level by about 1 MHz on vctrl.
+LEVEL_HOLD = 12e-9           # each later vctrl level
+MEASURE_HOLD = 4e-9          # read at the end of each hold
+TRACK_HOLD = 15e-9           # each later vtrack level
+TRACK_MEASURE_HOLD = 8e-9
 MAX_STEP = 10e-12            # 25 points a 4 GHz cycle, the measuring runs too
 # Device bypass would halve the run, but it left vtrack about 0.1 V above the DAC's tap (doc/failures.rst).
 SOLVER = ["option method=trap", "option klu"]

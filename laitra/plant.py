@@ -80,6 +80,21 @@ def _window(data, vdd):
     return low, high
 
 
+def _pump(data, vdd):
+    if not isinstance(data, dict) or not data:
+        raise ValueError("pump must map temperature to a table")
+    tables = {}
+    for temperature, table in data.items():
+        try:
+            key = float(temperature)
+        except (TypeError, ValueError):
+            raise ValueError(f"pump has a temperature {temperature!r} that is no number") from None
+        if not math.isfinite(key):
+            raise ValueError("pump temperatures must be finite")
+        tables[key] = PumpTable.from_dict(table, vdd, f"{temperature} C")
+    return tables
+
+
 def _temperature_share(temperatures, temperature):
     """(lower index, upper index, share of the upper) of TEMPERATURE in a sorted list, raising outside it."""
     if not temperatures[0] <= temperature <= temperatures[-1]:
@@ -149,6 +164,42 @@ class Tracking:
 
 
 @dataclass(frozen=True)
+class PumpTable:
+    """The pump at one temperature, by trim: the loop's currents, the detector and pump's own charge at zero
+    error, and the compliance, the vctrl range over which both currents stay within 10 % of mid-rail."""
+
+    icp_up_a: tuple
+    icp_dn_a: tuple
+    zero_error_charge_c: tuple
+    compliance_v: tuple  # (low, high) a trim
+
+    @classmethod
+    def from_dict(cls, data, vdd, where):
+        if not isinstance(data, dict):
+            raise ValueError(f"pump at {where} must be a mapping")
+        for key in ("icp_up_a", "icp_dn_a", "zero_error_charge_c", "compliance_v"):
+            if key not in data:
+                raise ValueError(f"pump at {where} lacks {key}")
+        ranges = data["compliance_v"]
+        if not isinstance(ranges, list) or len(ranges) != TRIMS:
+            raise ValueError(f"pump compliance_v at {where} needs one (low, high) a trim code")
+        compliance = tuple(tuple(_finite_list(pair, 2, f"pump compliance_v at {where}")) for pair in ranges)
+        if not all(0 <= low < high <= vdd for low, high in compliance):
+            raise ValueError(f"pump compliance_v at {where} needs 0 <= low < high <= vdd at every trim")
+        return cls(_currents(data, "icp_up_a"), _currents(data, "icp_dn_a"), _charges(data, "zero_error_charge_c"),
+                   compliance)
+
+    @staticmethod
+    def blend(low, high, share):
+        """The table a SHARE of the way from LOW to HIGH, every entry linear."""
+        def mix(first, second):
+            return tuple((1 - share) * a + share * b for a, b in zip(first, second))
+        return PumpTable(mix(low.icp_up_a, high.icp_up_a), mix(low.icp_dn_a, high.icp_dn_a),
+                         mix(low.zero_error_charge_c, high.zero_error_charge_c),
+                         tuple(mix(a, b) for a, b in zip(low.compliance_v, high.compliance_v)))
+
+
+@dataclass(frozen=True)
 class LinearOscillator:
     """Oscillator with no measured curves: f = lock_hz - step_hz (code - lock_band) + kvco_hz_v (v - vdd/2),
     scaled by 1 + drift_ppm_c 1e-6 (T - temp_c)."""
@@ -170,9 +221,16 @@ class PlantParameters:
     mid-rail frequency, at every temperature. Temperatures between the measured ones are
     interpolated linearly, and a temperature outside them raises.
 
+    Codes measured at the corner temperature alone take the share by which the frequency moves with
+    temperature from the nearest code measured at every temperature.
+
     With `track` (a Tracking) every band's curve moves by the tracking shift at the DAC code and the
     temperature. `window_v` holds the thresholds of the vctrl window comparators. Without them the DAC
     code changes nothing and the comparators never set.
+
+    `pump` maps temperatures to PumpTables, interpolated linearly between them, and then takes the place
+    of the corner's currents and charges, which it must repeat at the corner temperature. Without it the
+    pump is the same at every temperature and its compliance is unknown.
     """
 
     corner: str
@@ -201,6 +259,7 @@ class PlantParameters:
     zero_error_charge_v: float = 0.0
     track: Tracking | None = None
     window_v: tuple | None = None  # (low, high) thresholds on vctrl
+    pump: dict | None = None  # temperature -> PumpTable
 
     @classmethod
     def from_json(cls, path):
@@ -241,8 +300,10 @@ class PlantParameters:
             if temp_c not in curves or not curves[temp_c]:
                 raise ValueError(f"no curves at the corner temperature {temp_c:g} C")
             for temperature, table in curves.items():
-                if set(table) != set(curves[temp_c]):
-                    raise ValueError(f"curves at {temperature:g} C are for other codes than at {temp_c:g} C")
+                if not table or not set(table) <= set(curves[temp_c]):
+                    raise ValueError(f"curves at {temperature:g} C are for codes not measured at {temp_c:g} C")
+            if not set.intersection(*(set(table) for table in curves.values())):
+                raise ValueError("no code has curves at every temperature")
             mids = {float(temperature): table for temperature, table in data.get("mid_rail_hz", {}).items()}
             if temp_c not in mids:
                 raise ValueError(f"mid_rail_hz has no table at the corner temperature {temp_c:g} C")
@@ -274,7 +335,15 @@ class PlantParameters:
                 "zero_error_charge_v": _number(data, "zero_error_charge_v", 0.0)}
                if "zero_error_charge_slope_f" in data or "zero_error_charge_v" in data else {}),
             track=Tracking.from_dict(data["track"], vdd) if "track" in data else None,
-            window_v=_window(data["window_v"], vdd) if "window_v" in data else None)
+            window_v=_window(data["window_v"], vdd) if "window_v" in data else None,
+            pump=_pump(data["pump"], vdd) if "pump" in data else None)
+        if params.pump is not None:
+            if temp_c not in params.pump:
+                raise ValueError(f"pump has no table at the corner temperature {temp_c:g} C")
+            corner = params.pump[temp_c]
+            for key in ("icp_up_a", "icp_dn_a", "zero_error_charge_c"):
+                if not np.allclose(getattr(corner, key), getattr(params, key), rtol=1e-9, atol=1e-21):
+                    raise ValueError(f"pump's {key} at {temp_c:g} C differs from the corner's")
         if params.preset_v > vdd:
             raise ValueError("preset_v lies above vdd")
         for band in (0, lock_band, CODES - 1):
@@ -292,6 +361,52 @@ class PlantParameters:
     @property
     def temperatures(self):
         return sorted(self.curves) if self.curves else [self.temp_c]
+
+    def pump_at(self, temperature=None):
+        """The PumpTable at a temperature, linear between the measured ones, or None without a pump table."""
+        if self.pump is None:
+            return None
+        temperature = self.temp_c if temperature is None else float(temperature)
+        cache = self.__dict__.setdefault("_pumps", {})
+        if temperature not in cache:
+            temperatures = sorted(self.pump)
+            lower, upper, share = _temperature_share(temperatures, temperature)
+            if len(cache) >= CACHE_SIZE:
+                cache.clear()
+            cache[temperature] = PumpTable.blend(self.pump[temperatures[lower]], self.pump[temperatures[upper]], share)
+        return cache[temperature]
+
+    def currents(self, trim, temperature=None):
+        """(up, dn, charge at zero error) of a trim at a temperature."""
+        table = self.pump_at(temperature)
+        if table is None:
+            return self.icp_up_a[trim], self.icp_dn_a[trim], self.zero_error_charge_c[trim]
+        return table.icp_up_a[trim], table.icp_dn_a[trim], table.zero_error_charge_c[trim]
+
+    def compliance(self, trim, temperature=None):
+        """(low, high) vctrl over which the pump keeps its current at a trim and temperature."""
+        table = self.pump_at(temperature)
+        if table is None:
+            raise ValueError("the corner parameters carry no pump table, so the pump's compliance is unknown")
+        return table.compliance_v[trim]
+
+    def measured_range(self, band):
+        """(low, high) vctrl over which the curve of a band was measured at every temperature, or the whole
+        supply for a linear oscillator. A code without a curve takes the range of the curve it borrows."""
+        if self.oscillator is not None:
+            return 0.0, self.vdd
+        source, full = self._sources(band)
+        grids = [self.curves[self.temp_c][source].vctrl_v] + [self.curves[temperature][full].vctrl_v
+                                                               for temperature in self.temperatures]
+        return max(grid[0] for grid in grids), min(grid[-1] for grid in grids)
+
+    def _sources(self, band):
+        """(nearest code measured at the corner temperature, nearest to that measured at every temperature)."""
+        measured = sorted(self.curves[self.temp_c])
+        nearest = min(measured, key=lambda code: (abs(code - band), code))
+        everywhere = sorted(set.intersection(*(set(table) for table in self.curves.values())))
+        full = min(everywhere, key=lambda code: (abs(code - nearest), code))
+        return nearest, full
 
     def mid_rail(self, band):
         """Mid-rail frequency of a code at the corner temperature."""
@@ -339,12 +454,21 @@ class PlantParameters:
         else:
             temperatures = self.temperatures
             lower, upper, share = _temperature_share(temperatures, temperature)
-            measured = sorted(self.curves[self.temp_c])
-            nearest = min(measured, key=lambda code: (abs(code - band), code))
+            nearest, full = self._sources(band)
             ratio = self.mid_rail(band) / self.mid_rail_hz[nearest]
-            low, high = (self.curves[temperatures[index]][nearest] for index in (lower, upper))
-            grid = low.vctrl_v if low.vctrl_v == high.vctrl_v else sorted(set(low.vctrl_v) | set(high.vctrl_v))
-            found = model.Curve(grid, [ratio * ((1 - share) * low.frequency(v) + share * high.frequency(v)) for v in grid])
+            own = self.curves[self.temp_c][nearest]
+            low, high = (self.curves[temperatures[index]][full] for index in (lower, upper))
+            grids = {own.vctrl_v, low.vctrl_v, high.vctrl_v}
+            grid = own.vctrl_v if len(grids) == 1 else sorted(set().union(*grids))
+            if nearest == full:
+                found = model.Curve(grid, [ratio * ((1 - share) * low.frequency(v) + share * high.frequency(v))
+                                           for v in grid])
+            else:
+                # The code's own curve, moved by the share that the fully measured code moves from the corner
+                centre = self.curves[self.temp_c][full]
+                found = model.Curve(grid, [ratio * own.frequency(v) * ((1 - share) * low.frequency(v)
+                                                                       + share * high.frequency(v))
+                                           / centre.frequency(v) for v in grid])
 
         if len(cache) >= CACHE_SIZE:
             cache.clear()
@@ -358,11 +482,11 @@ class PlantParameters:
         v_lock = curve.voltage(TARGET_HZ)
         if not 0 <= v_lock <= self.vdd:
             raise ValueError(f"band {band} reaches {TARGET_HZ / 1e9:g} GHz only at {v_lock:.3g} V, off the rails")
-        up, dn = self.icp_up_a[trim], self.icp_dn_a[trim]
+        up, dn, charge = self.currents(trim, temperature)
         return model.LoopParameters(curve=curve, icp_a=up, mismatch=dn / up - 1, r1_ohm=self.r1_ohm,
                                     c1_f=self.c1_f, c2_f=self.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
                                     v0=v_lock, overlap_s=self.overlap_s, divider_delay_s=self.divider_delay_s,
-                                    zero_error_charge_c=self.zero_error_charge_c[trim],
+                                    zero_error_charge_c=charge,
                                     zero_error_charge_slope_f=self.zero_error_charge_slope_f,
                                     zero_error_charge_v=self.zero_error_charge_v)
 
@@ -446,6 +570,10 @@ class Plant:
         self.controls = Controls(params.lock_band, 0, **OFF)
         self.temperature = params.temp_c
         self.curve = params.curve(params.lock_band)
+        self.pump = self._pump_at(params.temp_c)  # (up, dn, charge at zero error) by trim
+        self.vctrl_low = self.vctrl_high = self.vctrl  # within the present step
+        self.off_curve_steps = 0  # steps in which the running oscillator left its measured curve
+        self.first_off_curve = None  # (time, vctrl) of the first
 
         self.running = False
         self.start_at = None
@@ -515,6 +643,17 @@ class Plant:
         self.vctrl = min(max(vctrl, 0.0), vdd)
         self.phase = phase
         self.time += duration
+        self._extremes()
+
+    def _extremes(self):
+        self.vctrl_low = min(self.vctrl_low, self.vctrl)
+        self.vctrl_high = max(self.vctrl_high, self.vctrl)
+
+    def _pump_at(self, temperature):
+        table = self.params.pump_at(temperature)
+        if table is None:
+            return self.params.icp_up_a, self.params.icp_dn_a, self.params.zero_error_charge_c
+        return table.icp_up_a, table.icp_dn_a, table.zero_error_charge_c
 
     @property
     def frequency(self):
@@ -527,9 +666,9 @@ class Plant:
             return 0.0
         current = 0.0
         if self.up_at is not None:
-            current -= self.params.icp_up_a[c.trim]
+            current -= self.pump[0][c.trim]
         if self.dn_at is not None:
-            current += self.params.icp_dn_a[c.trim]
+            current += self.pump[1][c.trim]
         return current
 
     # Controls
@@ -595,9 +734,10 @@ class Plant:
     def _reset(self, changes):
         self.comparisons.append((self.up_at, self.dn_at))
         if not self.controls.preset:
-            charge = (self.params.zero_error_charge_c[self.controls.trim]
+            charge = (self.pump[2][self.controls.trim]
                       + self.params.zero_error_charge_slope_f * (self.begins - self.params.zero_error_charge_v))
             self.vctrl = min(max(self.vctrl + charge / self.params.c2_f, 0.0), self.params.vdd)
+            self._extremes()
         late = abs(self.dn_at - self.up_at) > self.params.late_window_s
         self.up_at = self.dn_at = self.reset_at = None
         if late != self.late:
@@ -621,7 +761,10 @@ class Plant:
         controls = Controls.of(controls)
         self.temperature = self.params.temp_c if temperature is None else float(temperature)
         self.curve = self.params.curve(controls.band, self.temperature, controls.dac)
+        self.pump = self._pump_at(self.temperature)
         self.time = t_start
+        self.vctrl_low = self.vctrl_high = self.vctrl
+        running = self.running
 
         fb_edges, changes = [], []
         result = StepResult(fb_edges, changes)
@@ -672,6 +815,14 @@ class Plant:
                 self._reset(changes)
             if following >= t_stop and not self._due(t_stop, edges):
                 break
+
+        # The curve is extended along its end segments beyond its levels; count each step that needs it.
+        if (running or self.running) and (self.vctrl_low < self.curve.vctrl_v[0] or
+                                          self.vctrl_high > self.curve.vctrl_v[-1]):
+            self.off_curve_steps += 1
+            if self.first_off_curve is None:
+                outside = self.vctrl_low if self.vctrl_low < self.curve.vctrl_v[0] else self.vctrl_high
+                self.first_off_curve = (t_start, outside)
         return result
 
     def _first_edge(self):

@@ -391,10 +391,23 @@ def blocks(monkeypatch):
     latencies = sawtooth(120e-12, 50e-12)
     monkeypatch.setattr(characterise, "oscillator_frequencies", frequencies)
     monkeypatch.setattr(characterise, "pump_currents", lambda *args: ([450e-6] * 16, [451e-6] * 16))
+
+    def by_temperature(v_lock, vdd, folder, temperatures=(None,), swept=False):
+        # The current rises by 0.3 % a degree; the compliance widens with the trim and shrinks when hot.
+        currents = {temp: ([450e-6 * (1 + 3e-3 * (temp - 27))] * 16, [451e-6 * (1 + 3e-3 * (temp - 27))] * 16)
+                    for temp in temperatures}
+        ranges = {temp: {trim: (0.2 + 0.01 * trim + 0.001 * (temp - 27), 1.6 - 0.01 * trim) for trim in (0, 8, 15)}
+                  for temp in temperatures}
+        return (currents, ranges) if swept else currents
+
+    monkeypatch.setattr(characterise, "pump_by_temperature", by_temperature)
     monkeypatch.setattr(characterise.deck, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
     charges = {8: 60e-15, 0: 20e-15, 15: -10e-15}
+    others = {temp: {trim: charge + 1e-15 * temp for trim, charge in charges.items()} for temp in (-40.0, 125.0)}
     monkeypatch.setattr(characterise, "pfd_figures",
-                        lambda *args: (0.5e-9, 250e-12, 260e-12, 1e-9, charges, -100e-15))
+                        lambda v_lock, vdd, folder, temperatures=(): (0.5e-9, 250e-12, 260e-12, 1e-9, charges,
+                                                                      -100e-15, {temp: others[temp]
+                                                                                 for temp in temperatures}))
     gains = ([0.8 + 0.01 * trim for trim in range(16)], [0.9] * 16)
     monkeypatch.setattr(characterise, "pump_gains", lambda *args: gains)
     monkeypatch.setattr(characterise, "divider_and_startup", lambda *args: (latencies, 4e9, 50e-9))

@@ -295,7 +295,9 @@ GARBLED = {
     "lock band 32": lambda data: data.update(lock_band=32),
     "no code 31": lambda data: data["mid_rail_hz"]["27.0"].pop("31"),
     "no corner table": lambda data: data["mid_rail_hz"].update({"28.0": data["mid_rail_hz"].pop("27.0")}),
-    "band missing when hot": lambda data: data["curves"]["125.0"].pop("16"),
+    "code only when hot": lambda data: data["curves"]["125.0"].update({"20": data["curves"]["125.0"]["16"]}),
+    "no code at every temperature": lambda data: [data["curves"][key].pop(code) for key, code in
+                                                  (("-40.0", "14"), ("-40.0", "15"), ("125.0", "16"))],
     "negative c1": lambda data: data.update(c1_f=-16e-12),
     "nan r1": lambda data: data.update(r1_ohm=math.nan),
     "short trim table": lambda data: data.update(icp_up_a=data["icp_up_a"][:15]),
