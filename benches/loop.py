@@ -170,6 +170,16 @@ def corner_figures(found, vctrl_lock):
             "overlap_ps": found["overlap_s"] * 1e12, "divider_delay_ps": found["divider_delay_s"] * 1e12}
 
 
+def range_figures(found):
+    """The vctrl range over which the lock band's curves were measured at every temperature."""
+    try:
+        band = str(found["lock_band"])
+        grids = [table[band]["vctrl_v"] for table in found["curves"].values()]
+    except (KeyError, TypeError) as missing:
+        raise ValueError(f"the corner parameters lack the lock band's curves: {missing}") from None
+    return {"curve_low_v": max(grid[0] for grid in grids), "curve_high_v": min(grid[-1] for grid in grids)}
+
+
 def track_figures(found):
     """Drift of the lock band from -40 to 125 C at mid-rail, and the tracking DAC's reach and steps against it.
 
@@ -339,7 +349,8 @@ def model_bench(folder, corner):
 
     found, details, cpu = characterised(folder, other_temperatures=True)
     (Path(folder) / f"{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
-    figures = corner_figures(found, details["vctrl_lock_v"]) | track_figures(found) | {"characterise_cpu_s": cpu}
+    figures = corner_figures(found, details["vctrl_lock_v"]) | range_figures(found) | track_figures(found) | \
+        {"characterise_cpu_s": cpu}
     report(figures | model_runs.run(found, Path(folder) / "model_runs"))
 
 

@@ -25,6 +25,8 @@ LOCKED = 7
 SEARCH_STATES = (1, 2, 3, 4, 9)  # WAIT, SKIP, COUNT, DECIDE, FAIL
 RELOCK_LIMIT_US = 10.0            # least figure when a stop did not relock
 DAC_CODES = 64
+SWEEP_LEAST_S = 100e-6            # each way
+SWEEP_STEP_S = 4e-6               # each way, for each DAC step that the drift needs; the tracker's 2 us twice
 
 
 # TRACES
@@ -191,40 +193,118 @@ def lock_point(trace, params, locked):
     return band, trim, params.curve(band).voltage(TARGET_HZ)
 
 
-def margin(params, band, trim, vctrl):
-    """model.sampled_margin with the pump current of TRIM and the gain of BAND's curve at VCTRL."""
-    up, dn = params.icp_up_a[trim], params.icp_dn_a[trim]
-    loop = model.LoopParameters(curve=params.curve(band), icp_a=up, mismatch=dn / up - 1, r1_ohm=params.r1_ohm,
+def margin(params, band, trim, vctrl, temperature=None, code=None):
+    """model.sampled_margin with the pump current of TRIM and the gain of BAND's curve at VCTRL, at a
+    temperature and DAC code (the corner's and none when not given)."""
+    up, dn, _ = params.currents(trim, temperature)
+    loop = model.LoopParameters(curve=params.curve(band, temperature, code), icp_a=up, mismatch=dn / up - 1,
+                                r1_ohm=params.r1_ohm,
                                 c1_f=params.c1_f, c2_f=params.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
                                 v0=vctrl, overlap_s=params.overlap_s, divider_delay_s=params.divider_delay_s)
     return loop, model.sampled_margin(loop)
 
 
+def sweep_ramp(params):
+    """(ramp each way in seconds, DAC steps that the drift needs) of a temperature sweep.
+
+    The drift is the lock band's at mid-rail from COLD_C to HOT_C. Heating from a cold lock needs the codes
+    below the reset code and cooling from a hot lock those above it; each needs the codes until the smaller
+    shift over the temperatures covers the drift, or every code on that side if none does.
+    """
+    if params.track is None:
+        return SWEEP_LEAST_S, 0
+    band, middle = params.lock_band, params.vdd / 2
+    drift = abs(params.curve(band, COLD_C).frequency(middle) - params.curve(band, HOT_C).frequency(middle))
+    temperatures = [COLD_C, params.temp_c, HOT_C]
+    reset = params.track.reset_code
+    steps = 0
+    for codes, sign in ((range(reset - 1, -1, -1), 1), (range(reset + 1, DAC_CODES), -1)):
+        needed = len(codes)
+        for count, code in enumerate(codes, 1):
+            if min(sign * params.track.shift(code, temp) for temp in temperatures) >= drift:
+                needed = count
+                break
+        steps = max(steps, needed)
+    return max(SWEEP_LEAST_S, SWEEP_STEP_S * steps), steps
+
+
+def _extremes(samples, trace, window):
+    """(least, greatest) vctrl of each slot in the window, from the plant's own extremes where the trace has them."""
+    low, high = window["vctrl_v"], window["vctrl_v"]
+    extra = trace.get("samples", {})
+    if "vctrl_low_v" in extra or "vctrl_high_v" in extra:
+        keep = (samples["time_s"] >= window["time_s"][0]) & (samples["time_s"] <= window["time_s"][-1])
+        low = _series("vctrl_low_v", extra.get("vctrl_low_v", []))
+        high = _series("vctrl_high_v", extra.get("vctrl_high_v", []))
+        if low.shape != samples["time_s"].shape or high.shape != low.shape:
+            raise ValueError("the vctrl extremes need one value a sample")
+        low, high = low[keep], high[keep]
+    return low, high
+
+
+def measured_limits(params, band, trims, temperatures):
+    """(low, high) vctrl at each sample: the band's measured curve and the pump's compliance at the trim and
+    temperature, whichever is narrower."""
+    curve_low, curve_high = params.measured_range(band)
+    ranges = np.array([params.compliance(int(trim), float(temp)) for trim, temp in zip(trims, temperatures)])
+    return np.maximum(ranges[:, 0], curve_low), np.minimum(ranges[:, 1], curve_high), (curve_low, curve_high)
+
+
 def hold(trace, params):
-    """Figures of one temperature sweep: lock held with no new search, the DAC codes used while it held,
-    and where it was first lost."""
+    """Figures of one temperature sweep: lock held with no new search and vctrl inside the band's measured
+    curve and the pump's compliance, the DAC codes and vctrl used while it held, and where it was first lost."""
     if "sweep" not in trace:
         return {"locked": False, "held": False}
     sweep = trace["sweep"]
     start, ramp = float(sweep["start_s"]), float(sweep["ramp_s"])
-    window = _window(samples_of(trace), start, start + 2 * ramp)
+    samples = samples_of(trace)
+    window = _window(samples, start, start + 2 * ramp)
     if window["time_s"].size == 0 or window["time_s"][-1] < start + 2 * ramp - 2 * DIVIDE / TARGET_HZ:
         raise ValueError("the trace ends before the sweep does")
     band = int(window["band"][0])
-    bad = (window["lock"] != 1) | (window["state"] != LOCKED) | (window["band"] != band)
+    low, high = _extremes(samples, trace, window)
+    floor, ceiling, (curve_low, curve_high) = measured_limits(params, band, window["trim"], window["temp_c"])
+    off_curve = (low < curve_low) | (high > curve_high)
+    outside = (low < floor) | (high > ceiling)
+    unlocked = (window["lock"] != 1) | (window["state"] != LOCKED) | (window["band"] != band)
+    bad = unlocked | outside
     last = int(np.argmax(bad)) if bad.any() else window["time_s"].size
-    curve = params.curve(band).vctrl_v
     held = slice(0, max(last, 1))
     vctrl, dac = window["vctrl_v"][held], window["dac"][held]
     found = {"locked": True, "held": not bad.any(),
-             "off_curve": bool(vctrl.min() < curve[0] or vctrl.max() > curve[-1]),
-             "vctrl_min_v": float(vctrl.min()), "vctrl_max_v": float(vctrl.max()),
+             "off_curve": bool(off_curve.any()), "outside_compliance": bool((outside & ~off_curve).any()),
+             "vctrl_min_v": float(low[held].min()), "vctrl_max_v": float(high[held].max()),
+             "sweep_vctrl_min_v": float(low.min()), "sweep_vctrl_max_v": float(high.max()),
              "dac_min": int(dac.min()), "dac_max": int(dac.max()),
              "track_end": bool(np.any(window["track_end"][held] == 1)),
              "new_search": searched(window["state"], window["band"], band)}
     if bad.any():
         found |= {"lost_c": float(window["temp_c"][last]), "lost_us": 1e6 * (window["time_s"][last] - start),
-                  "lost_dac": int(window["dac"][last]), "lost_vctrl_v": float(window["vctrl_v"][last])}
+                  "lost_dac": int(window["dac"][last]), "lost_vctrl_v": float(window["vctrl_v"][last]),
+                  "lost_by_lock": int(unlocked[last]), "lost_by_curve": int(off_curve[last] and not unlocked[last]),
+                  "lost_by_compliance": int(outside[last] and not off_curve[last] and not unlocked[last])}
+    return found
+
+
+def sweep_ends(trace, params):
+    """Bandwidth and sampled phase margin at the start of a sweep, at its turn and at its end, each at the
+    band, trim, DAC code, vctrl and temperature of the slot there, with the pump at that temperature."""
+    sweep = trace["sweep"]
+    start, ramp = float(sweep["start_s"]), float(sweep["ramp_s"])
+    samples = samples_of(trace)
+    found = {}
+    for label, moment in (("start", start), ("turn", start + ramp), ("end", start + 2 * ramp)):
+        index = min(max(int(np.searchsorted(samples["time_s"], moment, "right")) - 1, 0), samples["time_s"].size - 1)
+        band, trim, dac = (int(samples[key][index]) for key in ("band", "trim", "dac"))
+        vctrl, temperature = float(samples["vctrl_v"][index]), float(samples["temp_c"][index])
+        try:
+            loop, margins = margin(params, band, trim, vctrl, temperature, dac)
+        except ValueError as error:
+            print(f"model_runs: no loop margins at the sweep's {label} ({temperature:g} C, band {band}, trim {trim}, "
+                  f"{vctrl:.3f} V): {error}", file=sys.stderr)
+            continue
+        found[label] = margins | {"temp_c": temperature, "icp_ua": loop.icp_a * 1e6,
+                                  "kvco_mhz_v": loop.gain_hz_v / 1e6}
     return found
 
 
@@ -242,6 +322,10 @@ def figures(params, traces):
 
     # LOOP AT THE LOCK POINT
     found |= {"trim_picked": trim, "band_picked": band, "vctrl_lock_v": vctrl, "margin_at_lock": int(locked)}
+    for temperature in sorted(params.pump or {}):
+        label = f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+        low, high = params.compliance(trim, temperature)
+        found |= {f"compliance_low_{label}c_v": low, f"compliance_high_{label}c_v": high}
     try:
         loop, margins = margin(params, band, trim, vctrl)
     except ValueError as error:
@@ -255,19 +339,35 @@ def figures(params, traces):
               if f"sweep_from_{name}" in traces}
     if sweeps:
         found["temp_hold"] = int(len(sweeps) == 2 and all(sweep["held"] for sweep in sweeps.values()))
+    ends = []
     for name, sweep in sweeps.items():
         found[f"locked_at_{name}"] = int(sweep["locked"])
         if not sweep["locked"]:
             continue
         found |= {f"held_from_{name}": int(sweep["held"]), f"new_search_from_{name}": int(sweep["new_search"]),
                   f"vctrl_off_curve_from_{name}": int(sweep["off_curve"]),
+                  f"vctrl_outside_compliance_from_{name}": int(sweep["outside_compliance"]),
                   f"vctrl_min_from_{name}_v": sweep["vctrl_min_v"], f"vctrl_max_from_{name}_v": sweep["vctrl_max_v"],
                   f"dac_min_from_{name}": sweep["dac_min"], f"dac_max_from_{name}": sweep["dac_max"],
                   f"track_end_from_{name}": int(sweep["track_end"])}
         if "lost_c" in sweep:
-            found |= {f"lost_from_{name}_c": sweep["lost_c"], f"lost_from_{name}_us": sweep["lost_us"],
-                      f"lost_from_{name}_dac": sweep["lost_dac"], f"lost_from_{name}_vctrl_v": sweep["lost_vctrl_v"]}
+            found |= {f"lost_from_{name}_{key}": sweep[f"lost_{key}"]
+                      for key in ("c", "us", "dac", "vctrl_v", "by_lock", "by_curve", "by_compliance")}
+        for label, figures_there in sweep_ends(traces[f"sweep_from_{name}"], params).items():
+            found |= {f"bandwidth_from_{name}_at_{label}_mhz": figures_there["bandwidth_mhz"],
+                      f"phase_margin_from_{name}_at_{label}_deg": figures_there["phase_margin_deg"],
+                      f"icp_from_{name}_at_{label}_ua": figures_there["icp_ua"]}
+            ends.append(figures_there)
+    locked_sweeps = [sweep for sweep in sweeps.values() if sweep["locked"]]
+    if locked_sweeps:
+        found |= {"sweep_vctrl_min_v": min(sweep["sweep_vctrl_min_v"] for sweep in locked_sweeps),
+                  "sweep_vctrl_max_v": max(sweep["sweep_vctrl_max_v"] for sweep in locked_sweeps)}
+    if ends:
+        found |= {"sweep_bandwidth_min_mhz": min(end["bandwidth_mhz"] for end in ends),
+                  "sweep_bandwidth_max_mhz": max(end["bandwidth_mhz"] for end in ends),
+                  "sweep_phase_margin_min_deg": min(end["phase_margin_deg"] for end in ends)}
     found["unknown_steps"] = sum(trace["unknown_steps"] for trace in traces.values())
+    found["off_curve_steps"] = sum(trace.get("off_curve_steps", 0) for trace in traces.values())
     return found
 
 
@@ -345,6 +445,10 @@ def run(params, folder, phases=PHASES, sweeps=True, ends=True):
     if sweeps and plant_params.oscillator is None and not temperatures[0] <= COLD_C < HOT_C <= temperatures[-1]:
         raise ValueError(f"the sweep needs curves from {COLD_C:g} to {HOT_C:g} C, these span "
                          f"{temperatures[0]:g} to {temperatures[-1]:g} C")
+    if sweeps and plant_params.pump is None:
+        raise ValueError("the sweep needs the pump's currents and compliance by temperature")
+    if sweeps and not sorted(plant_params.pump)[0] <= COLD_C < HOT_C <= sorted(plant_params.pump)[-1]:
+        raise ValueError(f"the sweep needs the pump from {COLD_C:g} to {HOT_C:g} C")
     tracked = plant_params.track is not None and plant_params.window_v is not None
     if sweeps and not tracked:
         print("model_runs: the corner parameters lack track or window_v, so the sweeps run with no tracking path",
@@ -355,7 +459,8 @@ def run(params, folder, phases=PHASES, sweeps=True, ends=True):
     for name in TESTS + END_TESTS:
         (folder / f"trace_{name}.json").unlink(missing_ok=True)
     case = folder / "model_case.json"
-    case.write_text(json.dumps({"params": params, "phases": phases, "output": str(folder)}))
+    ramp, steps = sweep_ramp(plant_params)
+    case.write_text(json.dumps({"params": params, "phases": phases, "output": str(folder), "ramp_s": ramp}))
 
     started, children = time.process_time(), os.times()
     runner = get_runner("icarus")
@@ -389,7 +494,7 @@ def run(params, folder, phases=PHASES, sweeps=True, ends=True):
     if ends:
         found |= end_figures(plant_params, traces)
     if sweeps:
-        found["tracking_path"] = int(tracked)
+        found |= {"tracking_path": int(tracked), "sweep_ramp_us": 1e6 * ramp, "sweep_dac_steps": steps}
     after = os.times()
     found["cocotb_cpu_s"] = (time.process_time() - started + after.children_user - children.children_user
                              + after.children_system - children.children_system)

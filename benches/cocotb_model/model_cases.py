@@ -25,7 +25,7 @@ STOP_SLOTS = 125              # 1 us without reference
 END_SETTLE_SLOTS = 190
 RELOCK_LIMIT_SLOTS = 1250     # 10 us, past the 5 us relock time-out
 SWEEP_TAIL_SLOTS = 125
-RAMP_S = 100e-6
+RAMP_S = 100e-6               # the least; the case file may give a longer one
 
 
 # STIMULUS
@@ -87,6 +87,7 @@ class RecordingPlant(Plant):
         super().__init__(params, **options)
         self.dut = dut
         self.samples = []  # (time, lock, state, band, trim, vctrl, temperature, dac, track_end)
+        self.extremes = []  # (least, greatest) vctrl within each slot
         self.history = []  # (t_ref, t_fb)
 
     def step(self, t_start, t_stop, controls, ref_edges=(), temperature=None):
@@ -95,7 +96,9 @@ class RecordingPlant(Plant):
         temperature = self.params.temp_c if temperature is None else float(temperature)
         self.samples.append((t_start, _level(self.dut.lock), state, controls.band, controls.trim, self.vctrl,
                              temperature, controls.dac, track_end))
-        return super().step(t_start, t_stop, controls, ref_edges, temperature)
+        result = super().step(t_start, t_stop, controls, ref_edges, temperature)
+        self.extremes.append((self.vctrl_low, self.vctrl_high))
+        return result
 
     def _reset(self, changes):
         self.history.append((self.up_at, self.dn_at))
@@ -177,11 +180,17 @@ class Bench:
 
     def save(self, name, **extra):
         samples = list(zip(*self.plant.samples)) or [()] * len(SAMPLE_KEYS)
+        # A step that raised leaves its sample without extremes.
+        extremes = list(zip(*self.plant.extremes[:len(self.plant.samples)])) or [(), ()]
+        if len(extremes[0]) < len(self.plant.samples):
+            extremes = [list(column) + [math.nan] * (len(self.plant.samples) - len(column)) for column in extremes]
         history = list(zip(*self.plant.history)) or [(), ()]
         trace = {
-            "samples": dict(zip(SAMPLE_KEYS, (list(column) for column in samples))),
+            "samples": dict(zip(SAMPLE_KEYS, (list(column) for column in samples)))
+            | {"vctrl_low_v": list(extremes[0]), "vctrl_high_v": list(extremes[1])},
             "comparisons": {"ref_s": list(history[0]), "fb_s": list(history[1])},
             "slots": self.loop.slot, "unknown_steps": self.loop.unknown_steps,
+            "off_curve_steps": self.plant.off_curve_steps,
             "failure": None if self.failure is None else repr(self.failure),
         } | self.events | extra
         folder = Path(case()["output"])
@@ -219,16 +228,18 @@ async def lock_and_relock(dut):
 
 
 async def sweep_from(dut, name, first, second):
-    bench = Bench(dut, PlantParameters.from_dict(case()["params"]), temperature=first)
+    settings = case()
+    ramp = max(RAMP_S, float(settings.get("ramp_s", RAMP_S)))
+    bench = Bench(dut, PlantParameters.from_dict(settings["params"]), temperature=first)
     try:
         await bench.start()
         if not await bench.wait_lock(COLD_LIMIT_SLOTS):
             return
         await bench.slots(SETTLE_SLOTS)
         start = bench.reference.slot(bench.loop.slot + 2)
-        bench.loop.temperature = Sweep(start, first, second)
-        bench.events["sweep"] = {"start_s": start, "ramp_s": RAMP_S, "first_c": first, "second_c": second}
-        await bench.slots(round(2 * RAMP_S / PERIOD_S) + SWEEP_TAIL_SLOTS)
+        bench.loop.temperature = Sweep(start, first, second, ramp)
+        bench.events["sweep"] = {"start_s": start, "ramp_s": ramp, "first_c": first, "second_c": second}
+        await bench.slots(round(2 * ramp / PERIOD_S) + SWEEP_TAIL_SLOTS)
     finally:
         bench.save(name)
     if bench.failure is not None:
