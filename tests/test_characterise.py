@@ -485,3 +485,81 @@ def test_characterise_can_leave_the_temperature_curves_out(blocks, tmp_path):
     assert "band_temperatures" not in blocks and blocks
     assert found["curves"]["27.0"] == whole["curves"]["27.0"]
     assert found["lock_band"] == whole["lock_band"] == 13
+
+
+# PUMP COMPLIANCE
+
+SWEPT = np.linspace(0.0, 1.8, 73)
+
+
+def falling_towards(rail_v, knee_v, current=500e-6):
+    """A current flat at CURRENT that falls linearly to zero at RAIL_V from KNEE_V."""
+    share = np.clip(np.abs(SWEPT - rail_v) / abs(knee_v - rail_v), 0.0, 1.0)
+    return current * share
+
+
+def test_compliance_ends_where_each_current_falls_by_a_tenth():
+    # up loses 10 % at 0.36 V on its 0.4 V knee, dn at 1.35 V on its 0.5 V knee
+    low, high = characterise.compliance(SWEPT, falling_towards(0.0, 0.4), falling_towards(1.8, 1.3), 0.9)
+    assert (low, high) == (pytest.approx(0.36), pytest.approx(1.35))
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_compliance_is_relative_to_each_current(scale):
+    up, dn = falling_towards(0.0, 0.4), scale * falling_towards(1.8, 1.3)
+    assert characterise.compliance(SWEPT, up, dn, 0.9) == pytest.approx((0.36, 1.35))
+
+
+def test_compliance_takes_the_narrower_current_at_each_end_in_either_order():
+    first, second = falling_towards(0.0, 0.4), falling_towards(0.0, 0.6)
+    first, second = np.minimum(first, falling_towards(1.8, 1.3)), np.minimum(second, falling_towards(1.8, 1.5))
+    assert characterise.compliance(SWEPT, first, second, 0.9) == pytest.approx((0.54, 1.35))
+    assert characterise.compliance(SWEPT, second, first, 0.9) == pytest.approx((0.54, 1.35))
+
+
+def test_compliance_ends_where_a_current_rises_by_a_tenth():
+    # up rises 20 % a volt from mid-rail, so it is 10 % high at 1.4 V
+    up = 500e-6 * (1 + 0.2 * (SWEPT - 0.9))
+    low, high = characterise.compliance(SWEPT, up, falling_towards(1.8, 1.7), 0.9)
+    assert (low, high) == (pytest.approx(0.4), pytest.approx(1.4))
+
+
+def test_compliance_of_flat_currents_is_the_whole_sweep():
+    flat = np.full(SWEPT.size, 500e-6)
+    assert characterise.compliance(SWEPT, flat, flat, 0.9) == (0.0, 1.8)
+
+
+@pytest.mark.parametrize("change", [
+    lambda v, up, dn: (v, up, dn[:-1]),
+    lambda v, up, dn: (v[::-1], up, dn),
+    lambda v, up, dn: (v, np.where(v > 1.0, np.nan, up), dn),
+    lambda v, up, dn: (v, -up, dn),
+    lambda v, up, dn: (v[:2], up[:2], dn[:2]),
+])
+def test_compliance_refuses_garbled_sweeps(change):
+    flat = np.full(SWEPT.size, 500e-6)
+    with pytest.raises(ValueError):
+        characterise.compliance(*change(SWEPT, flat, flat.copy()), 0.9)
+
+
+def test_compliance_refuses_a_centre_outside_the_sweep():
+    flat = np.full(SWEPT.size, 500e-6)
+    with pytest.raises(ValueError):
+        characterise.compliance(SWEPT, flat, flat, 1.9)
+
+
+def test_characterise_tables_the_pump_at_every_temperature(blocks, tmp_path):
+    found = characterise.characterise(tmp_path)
+    pump = found["pump"]
+    assert sorted(pump, key=float) == ["-40.0", "27.0", "125.0"]
+    # The corner's table is the corner's own; the others scale its operating points by 0.3 % a degree.
+    assert pump["27.0"]["icp_up_a"] == found["icp_up_a"] and pump["27.0"]["icp_dn_a"] == found["icp_dn_a"]
+    assert pump["27.0"]["zero_error_charge_c"] == found["zero_error_charge_c"]
+    assert pump["125.0"]["icp_up_a"][4] == pytest.approx(0.84 * 450e-6 * 1.294)
+    assert pump["-40.0"]["icp_dn_a"][4] == pytest.approx(0.9 * 451e-6 * 0.799)
+    # The charge measured at -40 C is 40 fC lower at every trim, less the loop's own dn - up over the overlap.
+    up, dn = pump["-40.0"]["icp_up_a"][8], pump["-40.0"]["icp_dn_a"][8]
+    assert pump["-40.0"]["zero_error_charge_c"][8] == pytest.approx(20e-15 - (dn - up) * 0.5e-9)
+    # Compliance from the trims 0, 8 and 15, linear between them
+    assert pump["27.0"]["compliance_v"][4] == pytest.approx([0.24, 1.56])
+    assert pump["125.0"]["compliance_v"][12] == pytest.approx([0.2 + 0.12 + 0.098, 1.48])

@@ -162,6 +162,27 @@ def sweep_trace(lost_at=None, vctrl_peak=0.9, dac_swing=0):
     return {"samples": samples, "sweep": {"start_s": 0.0, "ramp_s": ramp, "first_c": -40.0, "second_c": 125.0}}
 
 
+def with_pump(data, low=0.0, high=1.8, hot_scale=1.0, hot_low=None):
+    """DATA with its corner's pump at -40, 27 and 125 C, one compliance from LOW to HIGH at every trim, and at
+    125 C the currents times HOT_SCALE and the compliance from HOT_LOW (LOW when not given)."""
+    data = json.loads(json.dumps(data))
+    table = {key: data[key] for key in ("icp_up_a", "icp_dn_a")} | {"zero_error_charge_c": [0.0] * 16}
+    pump = {}
+    for temperature in ("-40.0", "27.0", "125.0"):
+        hot = temperature == "125.0"
+        scale = hot_scale if hot else 1.0
+        floor = hot_low if hot and hot_low is not None else low
+        pump[temperature] = {"icp_up_a": [scale * value for value in table["icp_up_a"]],
+                             "icp_dn_a": [scale * value for value in table["icp_dn_a"]],
+                             "zero_error_charge_c": table["zero_error_charge_c"],
+                             "compliance_v": [[floor, high]] * 16}
+    return data | {"pump": pump}
+
+
+def plan_with_pump(**options):
+    return PlantParameters.from_dict(with_pump(json.loads(PLAN.read_text()), **options))
+
+
 def test_sweep_temperature_runs_there_and_back():
     sweep = Sweep(10e-6, -40.0, 125.0)
     assert [sweep(moment) for moment in (0.0, 60e-6, 110e-6, 160e-6, 300e-6)] == pytest.approx(
@@ -170,7 +191,7 @@ def test_sweep_temperature_runs_there_and_back():
 
 
 def test_hold_reports_where_lock_went():
-    params = PlantParameters.from_json(PLAN)
+    params = plan_with_pump()
     held = model_runs.hold(sweep_trace(), params)
     assert held["held"] and not held["off_curve"] and "lost_c" not in held
 
@@ -185,14 +206,14 @@ def test_hold_reports_where_lock_went():
 
 @pytest.mark.parametrize("swing, low, high", [(-20, 12, 32), (25, 32, 57)])
 def test_hold_gives_the_dac_codes_used(swing, low, high):
-    held = model_runs.hold(sweep_trace(dac_swing=swing), PlantParameters.from_json(PLAN))
+    held = model_runs.hold(sweep_trace(dac_swing=swing), plan_with_pump())
     assert (held["dac_min"], held["dac_max"], held["track_end"]) == (low, high, False)
-    assert model_runs.hold(sweep_trace(dac_swing=-32), PlantParameters.from_json(PLAN))["track_end"]
+    assert model_runs.hold(sweep_trace(dac_swing=-32), plan_with_pump())["track_end"]
 
 
 def test_hold_gives_the_dac_codes_until_the_loss():
     # At 5 us the code has moved sin(pi/4) of 20 down, to 18, and the codes after the loss do not count.
-    lost = model_runs.hold(sweep_trace(lost_at=5e-6, vctrl_peak=0.5, dac_swing=-20), PlantParameters.from_json(PLAN))
+    lost = model_runs.hold(sweep_trace(lost_at=5e-6, vctrl_peak=0.5, dac_swing=-20), plan_with_pump())
     assert (lost["dac_min"], lost["dac_max"], lost["lost_dac"]) == (18, 32, 18)
     assert lost["lost_vctrl_v"] == pytest.approx(0.9 - 0.4 * math.sin(math.pi / 4), abs=2e-3)
 
@@ -208,11 +229,57 @@ def measured_params(as_dict=False):
     return params if as_dict else PlantParameters.from_dict(params)
 
 
-def test_hold_flags_vctrl_off_the_curve():
-    params = measured_params()
-    assert not model_runs.hold(sweep_trace(vctrl_peak=1.45), params)["off_curve"]
+def test_hold_ends_where_vctrl_leaves_the_curve():
+    params = PlantParameters.from_dict(with_pump(measured_params(as_dict=True)))
+    inside = model_runs.hold(sweep_trace(vctrl_peak=1.45), params)
+    assert inside["held"] and not inside["off_curve"]
     off = model_runs.hold(sweep_trace(vctrl_peak=1.55), params)
-    assert off["off_curve"] and off["vctrl_max_v"] == pytest.approx(1.55, abs=1e-3)
+    assert off["off_curve"] and not off["held"] and off["lost_by_curve"] == 1 and off["lost_by_lock"] == 0
+    assert off["sweep_vctrl_max_v"] == pytest.approx(1.55, abs=1e-3)
+    # vctrl passes 1.5 V at 0.9 + 0.65 sin(pi t / 2 ramp), 5.6 us into the 10 us ramp
+    assert off["lost_us"] == pytest.approx(2e1 / math.pi * math.asin(0.6 / 0.65), abs=0.02)
+    assert off["vctrl_max_v"] < 1.5
+
+
+@pytest.mark.parametrize("peak", [1.45, 0.45])
+def test_hold_ends_where_vctrl_leaves_the_compliance(peak):
+    params = plan_with_pump(low=0.5, high=1.4)
+    lost = model_runs.hold(sweep_trace(vctrl_peak=peak), params)
+    assert not lost["held"] and not lost["off_curve"] and lost["outside_compliance"]
+    assert lost["lost_by_compliance"] == 1 and lost["lost_by_curve"] == 0
+    assert model_runs.hold(sweep_trace(vctrl_peak=1.35), params)["held"]
+
+
+def test_hold_takes_the_compliance_at_each_temperature():
+    # The floor rises from 0.3 V at 27 C to 0.7 V at 125 C, so 0.55 V holds only below 88.25 C.
+    params = plan_with_pump(low=0.3, hot_low=0.7)
+    assert params.compliance(8, 76.0) == pytest.approx((0.5, 1.8))
+    assert params.compliance(8, -40.0) == pytest.approx((0.3, 1.8))
+    trace = sweep_trace()
+    samples = trace["samples"]
+    samples["vctrl_v"] = [0.55] * len(samples["vctrl_v"])
+    lost = model_runs.hold(trace, params)
+    assert lost["lost_by_compliance"] == 1 and lost["lost_c"] == pytest.approx(88.25, abs=0.2)
+
+
+def test_hold_reads_the_plants_extremes_within_each_slot():
+    params = plan_with_pump(low=0.3, high=1.5)
+    trace = sweep_trace()
+    count = len(trace["samples"]["time_s"])
+    trace["samples"] |= {"vctrl_low_v": [0.9] * count, "vctrl_high_v": [0.9] * count}
+    assert model_runs.hold(trace, params)["held"]
+    trace["samples"]["vctrl_high_v"][700] = 1.52
+    lost = model_runs.hold(trace, params)
+    assert not lost["held"] and lost["lost_us"] == pytest.approx(700 * PERIOD * 1e6)
+    assert lost["sweep_vctrl_max_v"] == pytest.approx(1.52)
+    trace["samples"]["vctrl_high_v"] = trace["samples"]["vctrl_high_v"][:-1]
+    with pytest.raises(ValueError):
+        model_runs.hold(trace, params)
+
+
+def test_hold_needs_the_pumps_compliance():
+    with pytest.raises(ValueError, match="compliance"):
+        model_runs.hold(sweep_trace(), PlantParameters.from_json(PLAN))
 
 
 def test_hold_needs_the_whole_sweep():
@@ -220,7 +287,7 @@ def test_hold_needs_the_whole_sweep():
     for column in short["samples"].values():
         del column[1000:]
     with pytest.raises(ValueError):
-        model_runs.hold(short, PlantParameters.from_json(PLAN))
+        model_runs.hold(short, plan_with_pump())
 
 
 # STIMULUS
@@ -250,6 +317,71 @@ def test_margin_uses_the_trim_and_the_lock_point():
     assert found == pytest.approx(model.sampled_margin(params.loop_parameters(15, 8)))
     _, higher = model_runs.margin(params, 15, 15, 0.9)
     assert higher["bandwidth_mhz"] > 1.3 * found["bandwidth_mhz"]
+
+
+def test_margin_takes_the_pump_at_the_temperature():
+    # The pump runs at twice its current at 125 C, so the loop there is the corner's with twice the current.
+    params = plan_with_pump(hot_scale=2.0)
+    doubled = json.loads(PLAN.read_text())
+    doubled |= {key: [2 * value for value in doubled[key]] for key in ("icp_up_a", "icp_dn_a")}
+    _, hot = model_runs.margin(params, 15, 8, 0.9, 125.0, 32)
+    _, corner = model_runs.margin(params, 15, 8, 0.9)
+    assert hot == pytest.approx(model_runs.margin(PlantParameters.from_dict(doubled), 15, 8, 0.9)[1])
+    assert hot["bandwidth_mhz"] > 1.6 * corner["bandwidth_mhz"]
+    _, warm = model_runs.margin(params, 15, 8, 0.9, 76.0, 32)
+    assert corner["bandwidth_mhz"] < warm["bandwidth_mhz"] < hot["bandwidth_mhz"]
+
+
+def tracked(step_below_hz, step_above_hz, drift_hz):
+    """The plan's loop drifting by DRIFT_HZ from -40 to 125 C, with a tracking shift of STEP_BELOW_HZ a code
+    under the reset code and STEP_ABOVE_HZ over it."""
+    data = with_pump(json.loads(PLAN.read_text()))
+    data["oscillator"]["drift_ppm_c"] = -drift_hz / 4e9 / 165 * 1e6
+    codes = [0, 32, 63]
+    shifts = [32 * step_below_hz, 0.0, -31 * step_above_hz]
+    data["track"] = {"codes": codes, "vtrack_v": [0.27, 0.9, 1.53], "reset_code": 32,
+                     "shift_hz": {key: shifts for key in ("-40.0", "27.0", "125.0")}}
+    return PlantParameters.from_dict(data)
+
+
+@pytest.mark.parametrize("below, above, drift, ramp_us, steps", [
+    (10e6, 10e6, 200e6, 100, 20),      # 80 us of steps, so the least ramp
+    (10e6, 10e6, 300e6, 120, 30),
+    (10e6, 6e6, 300e6, 124, 31),       # the codes above fall short, so all 31 of them
+    (6e6, 10e6, 300e6, 128, 32),       # and below, all 32
+    (4.8e6, 4.8e6, 270e6, 128, 32),
+])
+def test_sweep_ramp_gives_each_needed_step_4_us(below, above, drift, ramp_us, steps):
+    ramp, needed = model_runs.sweep_ramp(tracked(below, above, drift))
+    assert (ramp * 1e6, needed) == (pytest.approx(ramp_us), steps)
+
+
+def test_sweep_ramp_without_tracking_is_the_least():
+    assert model_runs.sweep_ramp(PlantParameters.from_json(PLAN)) == (pytest.approx(100e-6), 0)
+
+
+def test_sweep_ends_read_the_start_the_turn_and_the_end():
+    params = plan_with_pump(hot_scale=2.0)
+    ends = model_runs.sweep_ends(sweep_trace(), params)
+    assert [ends[label]["temp_c"] for label in ("start", "turn", "end")] == pytest.approx([-40, 125, -40], abs=0.2)
+    assert ends["turn"]["icp_ua"] == pytest.approx(2 * ends["start"]["icp_ua"], rel=1e-3)
+    assert ends["turn"]["bandwidth_mhz"] > 1.6 * ends["start"]["bandwidth_mhz"]
+
+
+def test_figures_give_the_sweeps_bandwidth_and_vctrl_range():
+    params = plan_with_pump(hot_scale=2.0)
+    corner = trace(2000, 4e-6, 400, settled_s=6e-6)
+    swept = {"lock_and_relock": corner, "sweep_from_cold": sweep_trace(vctrl_peak=1.2) | {"unknown_steps": 0},
+             "sweep_from_hot": sweep_trace(vctrl_peak=0.7) | {"unknown_steps": 0}}
+    found = model_runs.figures(params, swept)
+    assert found["temp_hold"] == 1
+    assert (found["sweep_vctrl_min_v"], found["sweep_vctrl_max_v"]) == (pytest.approx(0.7, abs=1e-3),
+                                                                        pytest.approx(1.2, abs=1e-3))
+    assert found["sweep_bandwidth_max_mhz"] == pytest.approx(found["bandwidth_from_cold_at_turn_mhz"])
+    assert found["sweep_bandwidth_min_mhz"] == pytest.approx(found["bandwidth_from_hot_at_start_mhz"])
+    assert found["sweep_bandwidth_max_mhz"] > 1.6 * found["sweep_bandwidth_min_mhz"]
+    assert found["sweep_phase_margin_min_deg"] == min(value for key, value in found.items()
+                                                      if key.startswith("phase_margin_from_"))
 
 
 # RANGE ENDS

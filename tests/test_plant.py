@@ -477,3 +477,95 @@ def test_shift_table_must_span_the_measured_temperatures():
     del data["track"]["shift_hz"]["125.0"]
     with pytest.raises(ValueError, match="125"):
         PlantParameters.from_dict(data)
+
+
+# PUMP BY TEMPERATURE
+
+def pumped(data, cold=1.0, hot=1.0, cold_range=(0.3, 1.5), hot_range=(0.3, 1.5)):
+    """DATA with its pump at -40, 27 and 125 C, the currents and charges times COLD and HOT at the ends."""
+    data = copy.deepcopy(data)
+    charge = [1e-15 * trim for trim in range(16)]
+    data["zero_error_charge_c"] = charge
+    pump = {}
+    for key, scale, (low, high) in (("-40.0", cold, cold_range), ("27.0", 1.0, (0.3, 1.5)), ("125.0", hot, hot_range)):
+        pump[key] = {"icp_up_a": [scale * value for value in data["icp_up_a"]],
+                     "icp_dn_a": [scale * value for value in data["icp_dn_a"]],
+                     "zero_error_charge_c": [scale * value for value in charge],
+                     "compliance_v": [[low, high]] * 16}
+    return data | {"pump": pump}
+
+
+@pytest.mark.parametrize("cold, hot", [(0.5, 2.0), (2.0, 0.5)])
+def test_pump_is_linear_in_temperature(cold, hot):
+    params = PlantParameters.from_dict(pumped(PLAN_DATA, cold, hot, (0.2, 1.6), (0.4, 1.4)))
+    up, dn, charge = params.currents(8, 76.0)
+    middle = (1 + hot) / 2
+    assert (up, dn, charge) == pytest.approx((middle * 400e-6, middle * 400e-6, middle * 8e-15))
+    assert params.currents(8, -6.5)[0] == pytest.approx((1 + cold) / 2 * 400e-6)
+    assert params.currents(8)[0] == pytest.approx(400e-6)
+    assert params.compliance(8, 76.0) == pytest.approx((0.35, 1.45))
+    assert params.compliance(3, -6.5) == pytest.approx((0.25, 1.55))
+    with pytest.raises(ValueError):
+        params.currents(8, 126.0)
+
+
+@pytest.mark.parametrize("temperature, scale", [(27.0, 1.0), (125.0, 2.0), (-40.0, 0.5)])
+def test_plant_pumps_the_current_of_its_temperature(temperature, scale):
+    params = PlantParameters.from_dict(pumped(PLAN_DATA, 0.5, 2.0))
+    plant = Plant(params, vctrl=0.9)
+    # up alone from the reference edge to the end, with the divider held in restart
+    plant.step(0.0, 8e-9, Controls(15, 8, restart=1), [7.9e-9], temperature)
+    vc1, vctrl, _ = model.pump(params.r1_ohm, params.c1_f, params.c2_f, 0.9, 0.9, -scale * 400e-6, 0.1e-9)
+    assert plant.vctrl == pytest.approx(vctrl, abs=1e-9)
+
+
+def test_plant_counts_steps_off_the_curve():
+    data = copy.deepcopy(measured_data())
+    params = PlantParameters.from_dict(data)
+    plant = Plant(params, vctrl=0.45)
+    run(plant, Controls(15, 8, clear=1, restart=1), 10)
+    assert plant.running and plant.off_curve_steps == 0
+    plant.step(plant.time, plant.time + PERIOD, Controls(15, 8, restart=1), [plant.time + PERIOD])
+    plant.step(plant.time, plant.time + PERIOD, Controls(15, 8, restart=1), [])
+    # up pulls vctrl below the curve's 0.4 V within the second step
+    assert plant.vctrl < 0.4 and plant.off_curve_steps == 1
+    assert plant.first_off_curve[0] == pytest.approx(11 * PERIOD) and plant.first_off_curve[1] < 0.4
+
+
+def test_code_measured_only_at_the_corner_takes_the_drift_of_the_lock_band():
+    data = measured_data()
+    for key in ("-40.0", "125.0"):
+        for code in ("14", "16"):
+            data["curves"][key].pop(code)
+    # Code 14 runs 6 MHz above its shape at 27 C, so its curve there is its own, and at 125 C it moves by
+    # code 15's share.
+    data["curves"]["27.0"]["14"]["freq_hz"] = [value + 6e6 for value in data["curves"]["27.0"]["14"]["freq_hz"]]
+    params = PlantParameters.from_dict(data)
+    assert params.curve(14).frequency(0.9) == pytest.approx(4.034e9)
+    share = (4.0e9 - 98e6) / 4.0e9
+    assert params.curve(14, 125.0).frequency(0.9) == pytest.approx(4.034e9 * share)
+    assert params.curve(15, 125.0).frequency(0.9) == pytest.approx(4.0e9 - 98e6)
+    assert params.measured_range(14) == (0.4, 1.4)
+
+
+PUMP_GARBLED = {
+    "no compliance": lambda data: data["pump"]["125.0"].pop("compliance_v"),
+    "compliance upside down": lambda data: data["pump"]["125.0"].update(compliance_v=[[1.5, 0.3]] * 16),
+    "compliance beyond the rail": lambda data: data["pump"]["125.0"].update(compliance_v=[[0.3, 1.9]] * 16),
+    "short compliance": lambda data: data["pump"]["125.0"].update(compliance_v=[[0.3, 1.5]] * 15),
+    "text compliance": lambda data: data["pump"]["125.0"].update(compliance_v=[["low", "high"]] * 16),
+    "short currents": lambda data: data["pump"]["-40.0"].update(icp_up_a=[4e-4] * 15),
+    "nan charge": lambda data: data["pump"]["-40.0"]["zero_error_charge_c"].__setitem__(2, math.nan),
+    "no corner table": lambda data: data["pump"].pop("27.0"),
+    "corner table disagrees": lambda data: data["pump"]["27.0"]["icp_up_a"].__setitem__(8, 401e-6),
+    "temperature text": lambda data: data["pump"].update({"hot": data["pump"].pop("125.0")}),
+    "empty": lambda data: data.update(pump={}),
+}
+
+
+@pytest.mark.parametrize("name", sorted(PUMP_GARBLED))
+def test_garbled_pump_raises(name):
+    data = pumped(PLAN_DATA)
+    PUMP_GARBLED[name](data)
+    with pytest.raises(ValueError):
+        PlantParameters.from_dict(data)
