@@ -767,7 +767,8 @@ def characterise(folder, details=None, other_temperatures=True):
     if details is not None:
         details |= {"vctrl_lock_v": v_lock, "late_window_leading_s": leading, "late_window_lagging_s": lagging,
                     "restart_latencies_s": [float(value) for value in latencies], "divider_test_hz": frequency,
-                    "zero_error_charge_measured_c": {str(trim): charges[trim] for trim in trims}}
+                    "zero_error_charge_measured_c": {str(trim): charges[trim] for trim in trims},
+                    "run_cpu_s": dict(ngspice.CPU_SECONDS)}
     return {
         "corner": corner["name"], "vdd": vdd, "temp_c": corner_temp,
         "lock_band": band,

@@ -349,6 +349,7 @@ def model_bench(folder, corner):
 
     found, details, cpu = characterised(folder, other_temperatures=True)
     (Path(folder) / f"{corner['name']}.json").write_text(json.dumps(found, indent=1) + "\n")
+    (Path(folder) / f"{corner['name']}_details.json").write_text(json.dumps(details, indent=1) + "\n")
     figures = corner_figures(found, details["vctrl_lock_v"]) | range_figures(found) | track_figures(found) | \
         {"characterise_cpu_s": cpu}
     report(figures | model_runs.run(found, Path(folder) / "model_runs"))

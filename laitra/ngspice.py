@@ -3,7 +3,6 @@
 import os
 import re
 import subprocess
-import time
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +12,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FATAL = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                    r"unable to open|undefined parameter|could not find a valid modelname|no such vector|"
                    r"too (few|many) parameters for subcircuit|unknown subckt")
+
+
+CPU_SECONDS = {}  # run name -> CPU seconds of its ngspice process, for this process's runs
 
 
 class SimulationError(RuntimeError):
@@ -61,10 +63,13 @@ def run(name, body, control, folder=None, includes=()):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines))
     log = folder / f"{name}.log"
-    started = time.process_time()
+    before = os.times()
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
+    after = os.times()
+    CPU_SECONDS[name] = CPU_SECONDS.get(name, 0.0) + (after.children_user - before.children_user
+                                                      + after.children_system - before.children_system)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or (bad := FATAL.search(text)):
         where = bad.group(0) if done.returncode == 0 else f"exit code {done.returncode}"
