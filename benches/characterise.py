@@ -472,21 +472,24 @@ def pump_by_temperature(v_lock, vdd, folder, temperatures=(None,), swept=False):
     {temperature: {trim: (low, high)}} of their compliance about mid-rail follows as a second result.
     """
     states = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
-    control, sweeps = [], []
+    control, names = [], []
     for place, temp in enumerate(temperatures):
         control += [] if temp is None else [f"option temp={temp:g}"]
         for trim in range(TRIMS):
             control += trim_code(trim, vdd)
             for state, (up, dn) in states.items():
-                control += pump_state(up, dn, vdd) + ["op", f"let i{state}{trim}t{place} = i(vctrl)",
-                                                      f"print i{state}{trim}t{place}"]
+                names.append(f"i{state}{trim}t{place}")
+                control += pump_state(up, dn, vdd) + ["op", f"let {names[-1]} = i(vctrl)"]
         for trim in COMPLIANCE_TRIMS if swept else ():
             control += trim_code(trim, vdd)
             for state in ("up", "dn"):
-                name = f"compliance_t{place}_{trim}_{state}.txt"
                 control += pump_state(*states[state], vdd) + [
-                    f"dc vctrl 0 {vdd:g} {COMPLIANCE_STEP:g}", f"wrdata {name} i(vctrl)", "destroy all"]
-                sweeps.append(name)
+                    f"dc vctrl 0 {vdd:g} {COMPLIANCE_STEP:g}",
+                    f"wrdata compliance_t{place}_{trim}_{state}.txt i(vctrl)", "destroy"]
+    # Printed from each operating point's plot once every analysis is done, since ngspice's notes on stderr
+    # can cut into a line printed between them.
+    for number, name in enumerate(names, 1):
+        control += [f"setplot op{number}", f"print {name}"]
     values = ngspice.measures(ngspice.run("pump_trims", pump_deck(v_lock, vdd), control, folder))
 
     currents = {}

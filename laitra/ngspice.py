@@ -99,8 +99,11 @@ def read_wrdata(path, columns):
 
 
 def measures(log_text):
-    """{name: value} of every 'name = number' line of a log."""
+    """{name: value} of every 'name = number' line of a log.
+
+    A number run into other text, as when ngspice's notes on stderr cut into a printed line, is left out.
+    """
     found = {}
-    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\b", log_text):
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?=\s|$)", log_text):
         found[name.lower()] = float(value)
     return found
