@@ -563,3 +563,11 @@ def test_characterise_tables_the_pump_at_every_temperature(blocks, tmp_path):
     # Compliance from the trims 0, 8 and 15, linear between them
     assert pump["27.0"]["compliance_v"][4] == pytest.approx([0.24, 1.56])
     assert pump["125.0"]["compliance_v"][12] == pytest.approx([0.2 + 0.12 + 0.098, 1.48])
+
+
+def test_measures_leave_out_a_number_cut_into_by_a_note():
+    log = "iup8t0 = -5.478933375e-04\nioff9t1 = 1.99229521Note: Starting dynamic gmin stepping\n" \
+          "tfb2                =  1.234e-09 targ=  2.0e-09 trig=  7.66e-10\nvopen = 9.0e-01"
+    found = characterise.ngspice.measures(log)
+    assert found == {"iup8t0": pytest.approx(-5.478933375e-04), "tfb2": pytest.approx(1.234e-09),
+                     "vopen": pytest.approx(0.9)}
