@@ -98,9 +98,9 @@ Logic and model
 - **First DAC reading taken as a step.** The logic bench's DAC monitor logged the starting code as a change, so a wait for a settled code returned at once and the step checks saw nothing. The first entry is skipped and the quiet time is measured from the call.
 - **Register-mode case locked on the wrong band.** A tracking case in register mode left BAND at its reset value and locked on band 16 at 0.61 V rather than band 15. The case now writes BAND first.
 - **Malformed-input test changed a shared table.** A plant test that garbled a tracking table's codes changed the list that later tests shared. Each table is now its own copy.
-- **Hold lost from a cold lock at tt.** Once the hold was judged on the band's measured curve and the pump's compliance at the sweep's temperature, the sweep from a cold lock at tt (band 20, trim 15) failed. The DAC reaches code 0 and vctrl carries the rest of the drift, so it falls below the pump's low compliance (0.308 V) at 111.6 C, reaches 50 mV at 123 C, and the logic drops lock at 124.8 C. The tracking reach at tt is 98 MHz short of the 269 MHz drift (bench model at tt, schematic). Earlier runs held only because the model extrapolated the curve below 0.3 V and pumped full current there. The model is right, and the fix lies in the tracking reach or a lower drift.
-- **Loop bandwidth moves with temperature at a fixed trim.** The trim is chosen once at lock, but the pump's current at a given trim rises by about 53 % from -40 to 125 C (630 to 965 uA at trim 15 at tt). A lock at 125 C cooled to -40 C falls to 1.91 MHz at tt and 1.92 MHz at ss, and a cold lock heated to 125 C reaches 4.27 MHz with 47.0 deg of sampled margin at ss (bench model at tt and ss, schematic). A pump reference that stays flat over temperature, or a trim that follows the tracking DAC, would hold the bandwidth. Neither is built.
-- **Characterisation over its CPU budget.** With the band curves from rail to rail and the pump, its compliance and the zero-error charge at -40 and 125 C, the characterisation took 1557 CPU-s at tt and 1428 at ss against the bench's 10 CPU-minutes, on a machine running about ten simulations on 8 cores. The largest runs are the detector (412 s at tt), the divider start-up (331 s), the tracking table (234 s) and the lock band's neighbours (218 s). Not yet shortened.
+- **Hold lost from a cold lock at tt and ff.** Once the hold was judged on the band's measured curve and the pump's compliance at the sweep's temperature, the sweep from a cold lock at tt (band 20, trim 15) failed. The DAC reaches code 0 and vctrl carries the rest of the drift, so it falls below the pump's low compliance (0.308 V) at 111.6 C, reaches 50 mV at 123 C, and the logic drops lock at 124.8 C. The tracking reach at tt is 98 MHz short of the 269 MHz drift (bench model at tt, schematic). At ff the same sweep leaves the compliance (0.364 V) at 115.2 C with the DAC at code 0, and the reach is 92 MHz short. At ss the hold is met, with vctrl between 0.522 and 1.186 V. Earlier runs held only because the model extrapolated the curve below 0.3 V and pumped full current there. The model is right, and the fix lies in the tracking reach or a lower drift.
+- **Loop bandwidth moves with temperature at a fixed trim.** The trim is chosen once at lock, but the pump's current at a given trim rises by about 53 % from -40 to 125 C (630 to 965 uA at trim 15 at tt). A lock at 125 C cooled to -40 C falls to 1.91 MHz at tt, 1.92 MHz at ss and 1.99 MHz at ff, and a cold lock heated to 125 C reaches 4.27 MHz with 47.0 deg of sampled margin at ss (bench model at tt, ss and ff, schematic). A pump reference that stays flat over temperature, or a trim that follows the tracking DAC, would hold the bandwidth. Neither is built.
+- **Characterisation over its CPU budget.** With the band curves from rail to rail and the pump, its compliance and the zero-error charge at -40 and 125 C, the characterisation took 1557 CPU-s at tt, 1428 at ss and 1568 at ff against the bench's 10 CPU-minutes, on a machine running about ten simulations on 8 cores. The largest runs are the detector (412 s at tt), the divider start-up (331 s), the tracking table (234 s) and the lock band's neighbours (218 s). Not yet shortened.
 
 Temperature tracking
 --------------------
