@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from benches import loop  # noqa: E402
+from benches import deck as decks, loop  # noqa: E402
 from laitra import bands, ngspice, waves  # noqa: E402
 
 TARGET = 4.0e9
@@ -667,13 +667,13 @@ def corner_study(folder, corner, band, log):
 # bench's own track_figures reads the drift and the reach over all three temperatures from the reset code and both
 # ends, and the largest step from the model bench's table of codes at 27 C only, to keep the run count at 15.
 
-END_CODES = (0, loop.TRACK_RESET, loop.TRACK_CODES - 1)
+END_CODES = (0, decks.TRACK_RESET, decks.TRACK_CODES - 1)
 TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
 def track_study_figures(frequencies):
     """Drift, reach and step figures of loop.track_figures from {temperature: {DAC code: frequency Hz}}."""
-    reset = loop.TRACK_RESET
+    reset = decks.TRACK_RESET
     try:
         curves = {f"{temp:.1f}": {"0": {"freq_hz": [float(frequencies[temp][reset])]}} for temp in TEMPERATURES}
 
@@ -704,7 +704,7 @@ def band_study(folder, corner, band, log, table=True):
     def one(job):
         temp, dac = job
         found, cpu = simulate(folder / f"track_{temp:g}_{dac}", corner, temp, code,
-                              {"vtrack": loop.track_voltage(dac, vdd)})
+                              {"vtrack": decks.track_voltage(dac, vdd)})
         log(f"{corner}: DAC code {dac} at {temp:g} C: {found['frequency'] / 1e9:.5f} GHz, amplitude "
             f"{found['amplitude']:.3f} V, rail {found['rail_v']:.3f} V ({cpu:.0f} s CPU)")
         return found
@@ -715,7 +715,7 @@ def band_study(folder, corner, band, log, table=True):
 
 
 def band_report(corner, study):
-    reset = loop.TRACK_RESET
+    reset = decks.TRACK_RESET
     frequencies = study["frequencies"]
     spans = drift({temp: frequencies[temp][reset] for temp in TEMPERATURES})
     found = track_study_figures(frequencies)
