@@ -142,3 +142,58 @@ The first loop on transistors was read at a design review, with held-out runs of
      - The whole sequence from reset in the transistor loop would exceed the loop's CPU budget.
      - A register mode starts the logic armed with band, trim and DAC from registers, and cocotb runs the whole sequence around the model.
      - Bench ``loop`` prints ``cpu_s`` at every corner. Bench ``logic``: case ``register_mode``.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop with its logic, model and tracking path was read at the CI run of 9af6df8 and a clean-clone rerun of c883c0a, with runs of bench osc at -40 and 125 C at tt. The plan that followed was read once more, by hand and without circuit simulation. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - L12
+     - high
+     - When the core starts, the tracking slices draw about 2.3 pC from vtrack, which dipped to 0.10 V and recovered over about 600 ns through the string, so the loop acquired on a moving frequency and agree_peak read 38.1 % at tt.
+     - The string drives vtrack through a folded-cascode amplifier with a native input pair and a 46 kOhm zero resistor in its Miller branch. vtrack returns within one LSB 8 to 23 ns after a start in deck ``tdac_start`` (schematic, every corner). The loop's step waits until the error has settled.
+     - Deck ``tdac_start``: rows tdac_recovery and tdac_noise at every corner. Bench ``loop``: agree_settle, agree_peak and settled_before_step at every corner.
+   * - L13
+     - high
+     - temp_hold read 1 while vctrl reached 0.08 V in the sweeps, below the measured curve and the pump's compliance, where the model extrapolated.
+     - The band curves are measured from rail to rail, and a sweep holds only while the logic stays locked, no search starts and vctrl stays inside the curve and the pump's compliance at the sweep's temperature. The sweep takes 4 us a DAC step of the drift and at least 100 us. Bench model prints vctrl's range over both sweeps. With the curve enforced, the sweep from a cold lock leaves the compliance near 112 C at tt and 115 C at ff (bench model on the schematic characterisation), because the tracking reach of L14 is short, so temp_hold is pending.
+     - Bench ``model``: temp_hold with sweep_vctrl_min_v and sweep_vctrl_max_v at every corner. Tests in tests/test_plant.py and tests/test_model_runs.py in which a trace leaves the curve or the compliance.
+   * - L14
+     - high
+     - The locking band drifts by 231 to 270 MHz from -40 to 125 C, and six bits gave neither the reach nor a step under 5 MHz.
+     - The tail inverters' rail sits on two stacked lvt diodes, which brought the drift to 173 to 188 MHz (scripts/drift.py on the final core, schematic). Six bits still carry at most 130 to 151 MHz at 5 MHz a step, so the DAC has seven bits over the same span, reset at code 64.
+     - Bench ``model``: track_reach and track_step at every corner. Bench ``logic``: the tracking cases at codes 0, 64 and 127.
+   * - L15
+     - medium
+     - The detector and pump needed -150 ps of static offset at vctrl 1.4 V at tt, and the balance rows sat at a trim that the table never picks.
+     - The sink's gate comes from a twelfth-scale replica whose middle node an amplifier holds at vctrl, the drivers are doubled and each source switch has a small nfet beside it. The balance deck runs every trim of the table at 0.4 V, vdd/3, 2 vdd/3 and vdd - 0.4 V in one ngspice run.
+     - Deck ``cp_balance``: rows pump_balance_window_low and pump_balance_window_high at trims 3, 4, 8 and 15 and every corner, with the range ends printed. Bench ``model``: relock_range_ends.
+   * - L16
+     - medium
+     - CI took 53 minutes against 45, pfd_hold took over 600 CPU-s a corner, and a rerun on another machine timed out in benches loop, model and hold.
+     - Deck ``pfd_hold`` runs on a tightened truncation tolerance with steps up to 500 ps. Bench loop runs whole at tt and in its two runs at ss and ff, fixed in the configuration. Every time-out is at least three times the bench's wall time in the CI run named in the README.
+     - CPU time of every bench in the README, from the CI run.
+   * - L17
+     - medium
+     - Bench osc refused code 0 at tt and -40 C, and the kicked start at ff with high R and C settled only after 27 ns.
+     - Each tank's tail has a fixed floor of 0.75 mA beside its switched tails, which damps the amplitude loop through the squaring inverters. The input inverters of div16_tspc are twice as wide, so it divides at ss, -40 C and 1.71 V.
+     - Bench ``osc`` at every corner and at tt and -40 C, and the crossings of doc/crossings.rst (``make crossings``, outside CI).
+   * - L18
+     - medium
+     - The trim stays fixed through a sweep while the pump's current moves by about half with temperature, and the model kept the corner's current.
+     - The model takes the pump's current by trim, its compliance and its zero-error charge at -40 and 125 C, interpolated like the band curves, and prints the bandwidth and sampled margin at both ends of each sweep. The bandwidth at the sweep's ends reads 1.9 to 4.3 MHz (bench model on the schematic characterisation), so rows sweep_bandwidth_low and sweep_bandwidth_high are pending; a pump reference flat over temperature, or a trim that follows temperature, would close them.
+     - Bench ``model``: rows sweep_bandwidth_low and sweep_bandwidth_high at every corner.
+   * - L19
+     - medium
+     - A stiff vtrack removes the pole near 1.8 MHz that the string and the slices made, so the driver's noise reaches the core through the tracking gain.
+     - The driver's output noise is held to 80 nV/rtHz at 1 MHz. It reads 39 to 68 nV/rtHz over the corners and codes in deck ``tdac_start`` (schematic). vtrack joins the jitter's sources when the jitter estimate is built.
+     - Deck ``tdac_start``: row tdac_noise at every corner. The jitter estimate of bench ``model`` (pending).
