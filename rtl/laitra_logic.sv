@@ -16,7 +16,7 @@ module laitra_logic (
     output logic       osc_en,
     output logic [4:0] band,
     output logic [3:0] trim,
-    output logic [5:0] dac,
+    output logic [6:0] dac,
     output logic       preset,
     output logic       clear,
     output logic       restart,
@@ -35,7 +35,7 @@ module laitra_logic (
     logic       band_override;
     logic       clear_lost;
     logic [4:0] band_register;
-    logic [5:0] dac_register;
+    logic [6:0] dac_register;
     logic       low_now;
     logic       high_now;
     logic       track_run;

@@ -17,7 +17,7 @@ module registers (
     input  logic [4:0] band_now,
     input  logic [9:0] count_last,
     input  logic       void_last,
-    input  logic [5:0] dac_now,
+    input  logic [6:0] dac_now,
     input  logic       track_end,
 
     // controls
@@ -26,13 +26,13 @@ module registers (
     output logic       band_override,
     output logic       clear_lost,       // toggle
     output logic [4:0] band,
-    output logic [5:0] dac_register,
+    output logic [6:0] dac_register,
     output logic [3:0] trim
 );
     // RESET VALUES
     localparam logic [2:0]  CONTROL_RESET = 3'b001;        // enabled, search mode
     localparam logic [4:0]  BAND_RESET    = 5'd16;
-    localparam logic [5:0]  DAC_RESET     = 6'd32;
+    localparam logic [6:0]  DAC_RESET     = 7'd64;
     localparam logic [31:0] TRIM_RESET    = 32'hFFFF_8433; // group 7 in the top nibble, set from the corners' crossover
 
     logic [31:0] trim_table;  // byte k holds groups 2k and 2k + 1
@@ -56,7 +56,7 @@ module registers (
                         clear_lost <= ~clear_lost;
                 end
                 4'h1: band         <= wdata[4:0];
-                4'h2: dac_register <= wdata[5:0];
+                4'h2: dac_register <= wdata[6:0];
                 4'h4, 4'h5, 4'h6, 4'h7:
                     trim_table[{addr[1:0], 3'b000} +: 8] <= wdata;
                 default: ;
@@ -74,13 +74,13 @@ module registers (
         case (addr)
             4'h0:    rdata = {5'b0, band_override, direct, enable};
             4'h1:    rdata = {3'b0, band};
-            4'h2:    rdata = {2'b0, dac_register};
+            4'h2:    rdata = {1'b0, dac_register};
             4'h4, 4'h5, 4'h6, 4'h7:
                      rdata = trim_byte;
             4'h8:    rdata = {track_end, ref_lost, cal_fail, lock, state};
             4'h9:    rdata = {3'b0, band_now};
             4'hA:    rdata = {4'b0, trim};
-            4'hB:    rdata = {2'b0, dac_now};
+            4'hB:    rdata = {1'b0, dac_now};
             4'hC:    rdata = count_low;
             4'hD:    rdata = {void_last, 5'b0, count_high};
             default: rdata = 8'h00;

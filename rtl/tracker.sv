@@ -2,7 +2,7 @@
 
 // Background tracking of the DAC code from the vctrl window comparators.
 module tracker #(
-    parameter logic [5:0] RESET_CODE = 6'd32  // DAC_RESET of the registers
+    parameter logic [6:0] RESET_CODE = 7'd64  // DAC_RESET of the registers
 ) (
     input  logic       clk,            // logic clock
     input  logic       rst_n,
@@ -10,8 +10,8 @@ module tracker #(
     input  logic       high,           // vctrl above the window, synchronised
     input  logic       run,            // locked
     input  logic       load,           // take the code from the register
-    input  logic [5:0] dac_register,
-    output logic [5:0] dac,
+    input  logic [6:0] dac_register,
+    output logic [6:0] dac,
     output logic       track_end
 );
     localparam int HOLD_CYCLES = 125;  // 2 us
@@ -25,8 +25,8 @@ module tracker #(
     // FLAGS
     // A sample with both comparators set gives no direction and ends the run.
     assign flag      = low != high;
-    assign at_bottom = dac == 6'd0;
-    assign at_top    = dac == 6'd63;
+    assign at_bottom = dac == 7'd0;
+    assign at_top    = dac == 7'd127;
 
     // Reported only while locked, because vctrl leaves the window in every acquisition.
     assign track_end = run && ((low && at_bottom) || (high && at_top));
@@ -50,9 +50,9 @@ module tracker #(
             else if (held == 7'(HOLD_CYCLES - 1)) begin
                 held <= '0;
                 if (high && !at_top)
-                    dac <= dac + 6'd1;
+                    dac <= dac + 7'd1;
                 else if (low && !at_bottom)
-                    dac <= dac - 6'd1;
+                    dac <= dac - 7'd1;
             end else
                 held <= held + 7'd1;
         end

@@ -18,7 +18,7 @@ module loop_host #(
     output logic       restart_n,
     output logic       arm,
     output logic       lock,
-    output logic [5:0] dac
+    output logic [6:0] dac
 );
     localparam logic [3:0] CONTROL_ADDR   = 4'h0;
     localparam logic [3:0] BAND_ADDR      = 4'h1;
@@ -35,7 +35,7 @@ module loop_host #(
     logic       restart;
     logic       cal_fail;
     logic       ref_lost;
-    logic [5:0] dac_code;
+    logic [6:0] dac_code;
 
     laitra_logic logic_core (
         .rst_n,
@@ -66,10 +66,10 @@ module loop_host #(
     // d_cosim holds every output low through the operating point, so clear and restart leave as
     // their complements and the deck's bridge inverts them. The PFD and the divider then start in
     // reset, as the logic's own reset leaves them. The tracking DAC's top bit leaves the same way,
-    // so that the operating point finds the DAC at its reset code (100000), not at code 0.
+    // so that the operating point finds the DAC at its reset code (1000000), not at code 0.
     assign clear_n   = ~clear;
     assign restart_n = ~restart;
-    assign dac       = {~dac_code[5], dac_code[4:0]};
+    assign dac       = {~dac_code[6], dac_code[5:0]};
 
     // REGISTER WRITES
     // A write is held over reference falling edges until it reads back, so it waits out the

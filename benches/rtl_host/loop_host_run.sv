@@ -16,7 +16,7 @@ module loop_host_run #(
     logic       restart_n;
     logic       arm;
     logic       lock;
-    logic [5:0] dac;
+    logic [6:0] dac;
 
     loop_host #(.BAND(BAND)) host (
         .ref_clk,
