@@ -51,7 +51,7 @@ RELEASES = 8
 SPREAD_MARGIN = 1.05         # the oscillator's drift over the releases
 
 PROBE_A = 1e-6               # preset run, small against the divider's 45 uA
-TRACK_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)  # tracking table, the DAC's output taken as its nominal
+TRACK_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)  # tracking table, the DAC's output taken as its nominal
 
 
 # DATA

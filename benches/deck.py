@@ -31,12 +31,12 @@ BEHAVIOURAL = ROOT / "benches/behavioural/blocks.sp"
 
 
 # TRACKING DAC
-TRACK_CODES = 64
-TRACK_RESET = 32             # the DAC register's reset code, at which the bands are measured
+TRACK_CODES = 128
+TRACK_RESET = 64             # the DAC register's reset code, at which the bands are measured
 
 
 def track_voltage(code, vdd):
-    """vtrack of the tracking DAC's string at CODE: 0.15 vdd at code 0 to 0.85 vdd at code 63."""
+    """vtrack of the tracking DAC's string at CODE: 0.15 vdd at code 0 to 0.85 vdd at code 127."""
     if not 0 <= code < TRACK_CODES:
         raise ValueError(f"DAC code {code} lies outside 0 to {TRACK_CODES - 1}")
     return vdd * (0.15 + 0.70 * code / (TRACK_CODES - 1))

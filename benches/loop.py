@@ -43,9 +43,10 @@ LOGIC_DELAY = 0.75e-9
 HOST = ROOT / "benches/rtl_host/loop_host.sv"
 HOST_RUN = ROOT / "benches/rtl_host/loop_host_run.sv"
 LOGIC_OUTPUTS = ["en", "band4", "band3", "band2", "band1", "band0", "trim3", "trim2", "trim1", "trim0",
-                 "preset", "clear", "restart", "arm", "lock", "dac5", "dac4", "dac3", "dac2", "dac1", "dac0"]
+                 "preset", "clear", "restart", "arm", "lock", "dac6", "dac5", "dac4", "dac3", "dac2", "dac1",
+                 "dac0"]
 LOGIC_INPUTS = ["ref", "fb", "late", "win_low", "win_high"]
-INVERTED = ("clear", "restart", "dac5")  # leave the host as complements, see loop_host.sv
+INVERTED = ("clear", "restart", "dac6")  # leave the host as complements, see loop_host.sv
 
 
 # STIMULUS
@@ -174,7 +175,7 @@ def track_figures(found):
     """Drift of the lock band from -40 to 125 C at mid-rail, and the tracking DAC's reach and steps against it.
 
     The loop locks with the DAC at its reset code, so heating from a cold lock needs the reach towards code 0
-    and cooling from a hot lock the reach towards code 63, each at least the whole drift. The reach is the
+    and cooling from a hot lock the reach towards code 127, each at least the whole drift. The reach is the
     smaller over the measured temperatures, and the step the largest frequency change of one code.
     """
     try:
@@ -236,7 +237,7 @@ def loop_deck(band, v_lock, vdd, program=None):
     # The oscillator starts from rest when the logic enables it, and vctrl from the lock point.
     return "\n".join(clock + logic_bridges(program, vdd) + [
         f"vdd vdd 0 {vdd}", f"vddl vddl 0 {vdd}", "vss vss 0 0",
-        "xtop en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0",
+        "xtop en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac6 dac5 dac4 dac3 dac2 dac1 dac0",
         "+ preset clear restart arm fb late win_low win_high ref iout ibout qout qbout vctrl vtrack vdd vss laitra",
         "xloadi iout vddl vss serializer_clock_load",
         "xloadib ibout vddl vss serializer_clock_load",

@@ -24,7 +24,7 @@ END_MARGIN_V = 0.4                # lock point from the rail at either end of th
 LOCKED = 7
 SEARCH_STATES = (1, 2, 3, 4, 9)  # WAIT, SKIP, COUNT, DECIDE, FAIL
 RELOCK_LIMIT_US = 10.0            # least figure when a stop did not relock
-DAC_CODES = 64
+DAC_CODES = 128
 
 
 # TRACES

@@ -12,8 +12,8 @@ DIVIDE = 32
 TARGET_HZ = 4.0e9
 CODES = 32
 TRIMS = 16
-DAC_CODES = 64
-DAC_RESET = 32  # the logic's DAC register after reset
+DAC_CODES = 128
+DAC_RESET = 64  # the logic's DAC register after reset
 CACHE_SIZE = 4096
 SHIFT_TOLERANCE_HZ = 1e3  # shift allowed at the reset code, to which the table is relative
 

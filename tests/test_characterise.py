@@ -435,7 +435,7 @@ def test_characterise_gives_the_loop_the_pulses_currents(blocks, tmp_path):
 def test_characterise_tables_the_tracking_shift_at_every_temperature(blocks, tmp_path):
     found = characterise.characterise(tmp_path)
     track = found["track"]
-    assert track["codes"][0] == 0 and track["codes"][-1] == 63 and track["reset_code"] == 32
+    assert track["codes"][0] == 0 and track["codes"][-1] == 127 and track["reset_code"] == 64
     assert track["vtrack_v"][0] == pytest.approx(0.27) and track["vtrack_v"][-1] == pytest.approx(1.53)
     assert sorted(track["shift_hz"], key=float) == ["-40.0", "27.0", "125.0"]
     # Half of -110 MHz/V over the 1.26 V span, scaled by the drift at -40 C
@@ -448,17 +448,17 @@ def test_characterise_tables_the_tracking_shift_at_every_temperature(blocks, tmp
 def test_track_table_refuses_a_rising_band_and_a_missing_reset():
     voltages = [0.27, 0.9, 1.53]
     with pytest.raises(ValueError, match="fall"):
-        characterise.track_table([0, 32, 63], voltages, {27.0: [3.9e9, 4.0e9, 4.1e9]})
+        characterise.track_table([0, 64, 127], voltages, {27.0: [3.9e9, 4.0e9, 4.1e9]})
     with pytest.raises(ValueError, match="reset code"):
-        characterise.track_table([0, 31, 63], voltages, {27.0: [4.1e9, 4.0e9, 3.9e9]})
+        characterise.track_table([0, 63, 127], voltages, {27.0: [4.1e9, 4.0e9, 3.9e9]})
     with pytest.raises(ValueError):
-        characterise.track_table([0, 32, 63], voltages, {27.0: [4.1e9, np.nan, 3.9e9]})
+        characterise.track_table([0, 64, 127], voltages, {27.0: [4.1e9, np.nan, 3.9e9]})
     with pytest.raises(ValueError):
-        characterise.track_table([0, 32, 63], voltages[:2], {27.0: [4.1e9, 4.0e9, 3.9e9]})
+        characterise.track_table([0, 64, 127], voltages[:2], {27.0: [4.1e9, 4.0e9, 3.9e9]})
 
 
 def test_track_table_is_relative_to_the_reset_code_in_each_run():
-    table = characterise.track_table([0, 32, 63], [0.27, 0.9, 1.53], {27.0: [4.15e9, 4.0e9, 3.86e9],
+    table = characterise.track_table([0, 64, 127], [0.27, 0.9, 1.53], {27.0: [4.15e9, 4.0e9, 3.86e9],
                                                                      125.0: [4.0e9, 3.9e9, 3.75e9]})
     assert table["shift_hz"]["27.0"] == pytest.approx([150e6, 0.0, -140e6])
     assert table["shift_hz"]["125.0"] == pytest.approx([100e6, 0.0, -150e6])

@@ -412,7 +412,7 @@ def tracked_corner(cold_mid=4.08e9, hot_mid=3.88e9, down=(210e6, 200e6), up=(200
     curve = lambda mid: {"vctrl_v": [0.3, 0.9, 1.5], "freq_hz": [mid + 60e6, mid, mid - 60e6]}
     return {"lock_band": 14, "curves": {"-40.0": {"14": curve(cold_mid)}, "27.0": {"14": curve(4.0e9)},
                                         "125.0": {"14": curve(hot_mid)}},
-            "track": {"codes": [0, 32, 63], "vtrack_v": [0.27, 0.9, 1.53], "reset_code": 32,
+            "track": {"codes": [0, 64, 127], "vtrack_v": [0.27, 0.9, 1.53], "reset_code": 64,
                       "shift_hz": {"-40.0": [down[0], 0.0, -up[0]], "125.0": [down[1], 0.0, -up[1]]}}}
 
 
@@ -421,8 +421,8 @@ def test_track_figures_set_the_reach_against_the_drift():
     assert found["drift_mhz"] == pytest.approx(200)
     assert found["track_down_mhz"] == pytest.approx(200) and found["track_up_mhz"] == pytest.approx(190)
     assert found["track_margin_mhz"] == pytest.approx(-10)
-    # 210 MHz over the 32 codes below the reset is the largest step
-    assert found["track_step_max_mhz"] == pytest.approx(210 / 32)
+    # 210 MHz over the 64 codes below the reset is the largest step
+    assert found["track_step_max_mhz"] == pytest.approx(210 / 64)
 
 
 def test_track_figures_take_the_smaller_reach_in_either_order():

@@ -335,24 +335,25 @@ def test_steps_must_follow_on():
 
 # TRACKING DAC AND WINDOW COMPARATORS
 
-TRACK_CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+TRACK_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
 WINDOW = [0.6, 1.2]
 
 
 def track_table(step_hz=4e6, hot_step_hz=None):
-    """Shift of -STEP_HZ a code about code 32, at 27 C and below, and -HOT_STEP_HZ a code at 125 C."""
+    """Shift of -STEP_HZ a code about code 64, at 27 C and below, and -HOT_STEP_HZ a code at 125 C."""
     hot = step_hz if hot_step_hz is None else hot_step_hz
-    return {"codes": list(TRACK_CODES), "vtrack_v": [0.27 + 1.26 * code / 63 for code in TRACK_CODES], "reset_code": 32,
-            "shift_hz": {"-40.0": [-step_hz * (code - 32) for code in TRACK_CODES],
-                         "27.0": [-step_hz * (code - 32) for code in TRACK_CODES],
-                         "125.0": [-hot * (code - 32) for code in TRACK_CODES]}}
+    return {"codes": list(TRACK_CODES), "vtrack_v": [0.27 + 1.26 * code / 127 for code in TRACK_CODES],
+            "reset_code": 64,
+            "shift_hz": {"-40.0": [-step_hz * (code - 64) for code in TRACK_CODES],
+                         "27.0": [-step_hz * (code - 64) for code in TRACK_CODES],
+                         "125.0": [-hot * (code - 64) for code in TRACK_CODES]}}
 
 
 def tracked(**extra):
     return PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"track": track_table(), "window_v": WINDOW} | extra)
 
 
-@pytest.mark.parametrize("code, vctrl", [(24, 0.9 + 32e6 / 110e6), (40, 0.9 - 32e6 / 110e6), (32, 0.9)])
+@pytest.mark.parametrize("code, vctrl", [(56, 0.9 + 32e6 / 110e6), (72, 0.9 - 32e6 / 110e6), (64, 0.9)])
 def test_tracking_shift_moves_the_lock_point_by_shift_over_kvco(code, vctrl):
     controls = Controls(15, 8, dac=code)
     plant = released(tracked(), controls=controls)
@@ -364,17 +365,17 @@ def test_tracking_shift_moves_the_lock_point_by_shift_over_kvco(code, vctrl):
 
 def test_tracking_shift_is_linear_in_code_and_temperature():
     params = PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"track": track_table(4e6, 6e6)})
-    assert params.track.shift(36, 27.0) == pytest.approx(-16e6)
-    assert params.track.shift(60, 27.0) == pytest.approx(-112e6)
+    assert params.track.shift(68, 27.0) == pytest.approx(-16e6)
+    assert params.track.shift(92, 27.0) == pytest.approx(-112e6)
     # 76 C is halfway from 27 to 125 C: 5 MHz a code
-    assert params.track.shift(20, 76.0) == pytest.approx(60e6)
-    assert params.curve(15, 76.0, 20).frequency(0.9) - params.curve(15, 76.0).frequency(0.9) == pytest.approx(60e6)
-    assert params.curve(3, 125.0, 0).frequency(1.2) - params.curve(3, 125.0).frequency(1.2) == pytest.approx(192e6)
-    assert params.loop_parameters(15, 8, code=24).v0 == pytest.approx(0.9 + 32e6 / 110e6)
+    assert params.track.shift(52, 76.0) == pytest.approx(60e6)
+    assert params.curve(15, 76.0, 52).frequency(0.9) - params.curve(15, 76.0).frequency(0.9) == pytest.approx(60e6)
+    assert params.curve(3, 125.0, 32).frequency(1.2) - params.curve(3, 125.0).frequency(1.2) == pytest.approx(192e6)
+    assert params.loop_parameters(15, 8, code=56).v0 == pytest.approx(0.9 + 32e6 / 110e6)
 
 
 def test_without_track_the_dac_does_nothing():
-    assert PLAN.curve(15, code=0) == PLAN.curve(15, code=63) == PLAN.curve(15)
+    assert PLAN.curve(15, code=0) == PLAN.curve(15, code=127) == PLAN.curve(15)
     plant = released()
     run(plant, Controls(15, 8, dac=0), 1500)
     assert plant.vctrl == pytest.approx(0.9, abs=1e-6)
@@ -428,7 +429,7 @@ def test_without_window_the_comparators_never_set():
 
 def test_dac_code_out_of_range_raises():
     with pytest.raises(ValueError):
-        Controls(15, 8, dac=64)
+        Controls(15, 8, dac=128)
     with pytest.raises(ValueError):
         tracked().track.shift(-1, 27.0)
 
@@ -443,15 +444,15 @@ TRACK_GARBLED = {
     "track not a mapping": lambda data: data.update(track=[1, 2]),
     "no shift table": lambda data: data["track"].pop("shift_hz"),
     "no reset code": lambda data: data["track"].pop("reset_code"),
-    "codes stop short of 63": lambda data: data["track"].update(codes=TRACK_CODES[:-1] + [62]),
-    "codes out of order": lambda data: data["track"].update(codes=[0, 16, 8, 24, 32, 40, 48, 56, 63]),
+    "codes stop short of 127": lambda data: data["track"].update(codes=TRACK_CODES[:-1] + [126]),
+    "codes out of order": lambda data: data["track"].update(codes=[0, 32, 16, 48, 64, 80, 96, 112, 127]),
     "text code": lambda data: data["track"]["codes"].__setitem__(2, "16"),
     "short vtrack": lambda data: data["track"].update(vtrack_v=[0.9] * 8),
-    "reset code unmeasured": lambda data: data["track"].update(reset_code=33),
+    "reset code unmeasured": lambda data: data["track"].update(reset_code=65),
     "shift rising with code": lambda data: data["track"]["shift_hz"].update(
-        {"27.0": [4e6 * (code - 32) for code in TRACK_CODES]}),
+        {"27.0": [4e6 * (code - 64) for code in TRACK_CODES]}),
     "shift not relative to the reset code": lambda data: data["track"]["shift_hz"].update(
-        {"27.0": [-4e6 * (code - 31) for code in TRACK_CODES]}),
+        {"27.0": [-4e6 * (code - 63) for code in TRACK_CODES]}),
     "nan shift": lambda data: data["track"]["shift_hz"]["-40.0"].__setitem__(3, math.nan),
     "text temperature": lambda data: data["track"]["shift_hz"].update({"hot": [0.0] * 9}),
     "no shift at the corner temperature": lambda data: data["track"]["shift_hz"].pop("27.0")

@@ -10,7 +10,8 @@ DECK = ROOT / "benches/decks/tdac.sp"
 CASES = ROOT / "tests/cases"
 LIBRARY = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
 CELLS = ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
-CODE_STEP = 0.02
+CODE_STEP = 0.01
+IDEAL_LSB = 0.7 * 1.8 / 127
 CAPACITANCE = 1e-12
 
 
@@ -30,7 +31,7 @@ def run_deck(tmp_path, extra=0.005, rise=20e3, fall=40e3, dac="stub.sp"):
 
 
 def settle_ns(extra, ohms):
-    half = (63 * CODE_STEP + extra) / 63 / 2
+    half = (127 * CODE_STEP + extra) / 127 / 2
     return 1e9 * ohms * CAPACITANCE * math.log((CODE_STEP + extra) / half)
 
 
@@ -39,21 +40,21 @@ def settle_ns(extra, ohms):
 def test_ends_and_supply_current(tmp_path):
     figures = run_deck(tmp_path)
     assert figures["v0_v"] == pytest.approx(0.28, abs=1e-4)
-    assert figures["v63_v"] == pytest.approx(1.545, abs=1e-4)
+    assert figures["v127_v"] == pytest.approx(1.555, abs=1e-4)
     assert figures["v0_err_mv"] == pytest.approx(10, abs=0.1)
-    assert figures["v63_err_mv"] == pytest.approx(15, abs=0.1)
+    assert figures["v127_err_mv"] == pytest.approx(25, abs=0.1)
     assert figures["idd_ua"] == pytest.approx(45, abs=0.1)
 
 
-@pytest.mark.parametrize("extra, smallest, largest", [(0.005, 20, 25), (-0.005, 15, 20)])
+@pytest.mark.parametrize("extra, smallest, largest", [(0.005, 10, 15), (-0.005, 5, 10)])
 def test_steps_find_the_odd_step_either_way(tmp_path, extra, smallest, largest):
     figures = run_deck(tmp_path, extra=extra)
-    lsb = (63 * CODE_STEP + extra) / 63
-    assert figures["step_min_mv"] == pytest.approx(smallest, abs=0.01)
-    assert figures["step_max_mv"] == pytest.approx(largest, abs=0.01)
+    lsb = (127 * CODE_STEP + extra) / 127
+    assert figures["step_min_lsb"] == pytest.approx(1e-3 * smallest / IDEAL_LSB, abs=1e-3)
+    assert figures["step_max_lsb"] == pytest.approx(1e-3 * largest / IDEAL_LSB, abs=1e-3)
     assert figures["dnl_min_lsb"] == pytest.approx(1e-3 * smallest / lsb - 1, abs=1e-3)
     assert figures["dnl_max_lsb"] == pytest.approx(1e-3 * largest / lsb - 1, abs=1e-3)
-    assert figures["inl_lsb"] == pytest.approx(31 * abs(CODE_STEP - lsb) / lsb, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(63 * abs(CODE_STEP - lsb) / lsb, abs=1e-3)
 
 
 # SETTLING

@@ -14,7 +14,7 @@ BOLTZMANN = 1.380649e-23
 
 
 def by_code(zero, middle, top):
-    return f"(v(code0) > 0.9 ? {top} : (v(code5) > 0.9 ? {middle} : {zero}))"
+    return f"(v(code0) > 0.9 ? {top} : (v(code6) > 0.9 ? {middle} : {zero}))"
 
 
 def run_deck(tmp_path, ramps=("150n", "50n", "100n"), gains=(2, 1, 3), dac="stub.sp"):
@@ -41,9 +41,9 @@ def thermal_nv(ohms, kelvin=300.15):
 def test_recovery_is_read_at_one_lsb_of_a_ten_lsb_dip(tmp_path):
     figures = run_deck(tmp_path)
     assert figures["recover0_ns"] == pytest.approx(135, abs=0.5)
-    assert figures["recover32_ns"] == pytest.approx(45, abs=0.5)
-    assert figures["recover63_ns"] == pytest.approx(90, abs=0.5)
-    assert figures["dip_mv"] == pytest.approx(200, abs=1)
+    assert figures["recover64_ns"] == pytest.approx(45, abs=0.5)
+    assert figures["recover127_ns"] == pytest.approx(90, abs=0.5)
+    assert figures["dip_mv"] == pytest.approx(1e3 * 7 * 1.8 / 127, abs=0.5)
 
 
 @pytest.mark.parametrize("ramps, worst", [(("150n", "50n", "100n"), 135), (("100n", "50n", "150n"), 135),
@@ -64,7 +64,7 @@ def test_missing_dac_gives_no_figure(tmp_path):
 
 def test_noise_is_the_density_at_vtrack(tmp_path):
     figures = run_deck(tmp_path)
-    assert figures["noise32_nv"] == pytest.approx(thermal_nv(1e3), rel=1e-3)
+    assert figures["noise64_nv"] == pytest.approx(thermal_nv(1e3), rel=1e-3)
     assert figures["noise0_nv"] == pytest.approx(2 * thermal_nv(1e3), rel=1e-3)
 
 

@@ -2,16 +2,17 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include circuits/tdac.sp
-.param vdd=1.8 bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 start=200n fall=5n drop=0.8
+.param vdd=1.8 bit6=1 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0 start=200n fall=5n drop=0.8
 
 vdd vdd 0 {vdd} ac 1
+vc6 code6 0 {bit6*vdd}
 vc5 code5 0 {bit5*vdd}
 vc4 code4 0 {bit4*vdd}
 vc3 code3 0 {bit3*vdd}
 vc2 code2 0 {bit2*vdd}
 vc1 code1 0 {bit1*vdd}
 vc0 code0 0 {bit0*vdd}
-xdac code5 code4 code3 code2 code1 code0 vtrack vdd 0 tdac
+xdac code6 code5 code4 code3 code2 code1 code0 vtrack vdd 0 tdac
 
 * TANK COMMON MODE
 * Both nodes of both tanks fall together when the core starts. The oscillation is left out, and in a start of
@@ -47,22 +48,23 @@ cwroute vtrack 0 30f
 .control
 set num_threads=1
 
-* RECOVERY AT CODES 0, 32 AND 63
+* RECOVERY AT CODES 0, 64 AND 127
 * Times follow start=200n. The level is read just before the start and the run ends 600 ns after it. Every
 * value starts from -1, so a failed meas is caught below.
 set valid = 1
 set recover = "-1"
 set dipmax = "-1"
 set noisemax = "-1"
-foreach code 0 32 63
+foreach code 0 64 127
   set recover$code = "-1"
   set dip$code = "-1"
   set noise$code = "-1"
 end
-foreach code 0 32 63
-  let ones = ($code eq 63)
-  let top = ($code ge 32)
-  alterparam bit5=$&top
+foreach code 0 64 127
+  let ones = ($code eq 127)
+  let top = ($code ge 64)
+  alterparam bit6=$&top
+  alterparam bit5=$&ones
   alterparam bit4=$&ones
   alterparam bit3=$&ones
   alterparam bit2=$&ones
@@ -70,7 +72,7 @@ foreach code 0 32 63
   alterparam bit0=$&ones
   reset
   tran 0.1n 800n 0 0.5n
-  let lsb = 0.7*v(vdd)[0]/63
+  let lsb = 0.7*v(vdd)[0]/127
   let level = -1
   let final = -1
   meas tran level find v(vtrack) at=199n
@@ -98,10 +100,11 @@ end
 
 * NOISE AT 1 MHZ
 * Sparse solver, since KLU breaks .noise.
-foreach code 0 32 63
-  let ones = ($code eq 63)
-  let top = ($code ge 32)
-  alterparam bit5=$&top
+foreach code 0 64 127
+  let ones = ($code eq 127)
+  let top = ($code ge 64)
+  alterparam bit6=$&top
+  alterparam bit5=$&ones
   alterparam bit4=$&ones
   alterparam bit3=$&ones
   alterparam bit2=$&ones
@@ -115,22 +118,22 @@ foreach code 0 32 63
   set noisemax = "$&worst"
 end
 
-let ok = $valid*($recover0 ge 0)*($recover32 ge 0)*($recover63 ge 0)*($noise0 gt 0)*($noise32 gt 0)*($noise63 gt 0)
+let ok = $valid*($recover0 ge 0)*($recover64 ge 0)*($recover127 ge 0)*($noise0 gt 0)*($noise64 gt 0)*($noise127 gt 0)
 if ok
   let recover0_ns = $recover0
-  let recover32_ns = $recover32
-  let recover63_ns = $recover63
+  let recover64_ns = $recover64
+  let recover127_ns = $recover127
   let recover_ns = $recover
   let dip0_mv = $dip0
-  let dip32_mv = $dip32
-  let dip63_mv = $dip63
+  let dip64_mv = $dip64
+  let dip127_mv = $dip127
   let dip_mv = $dipmax
   let noise0_nv = $noise0
-  let noise32_nv = $noise32
-  let noise63_nv = $noise63
+  let noise64_nv = $noise64
+  let noise127_nv = $noise127
   let noise_nv = $noisemax
-  print recover0_ns recover32_ns recover63_ns recover_ns dip0_mv dip32_mv dip63_mv dip_mv
-  print noise0_nv noise32_nv noise63_nv noise_nv
+  print recover0_ns recover64_ns recover127_ns recover_ns dip0_mv dip64_mv dip127_mv dip_mv
+  print noise0_nv noise64_nv noise127_nv noise_nv
 else
   echo "tdac_start: a measurement failed, no figures"
 end
