@@ -195,7 +195,7 @@ def test_every_parameter_set_loads():
 
     sets = json.loads((harness.CASES_DIR / "logic_sets.json").read_text())
     loaded = {name: harness.load_set(name) for name in sets}
-    assert loaded["track"].track.shift(31, 27.0) == pytest.approx(4e6)
+    assert loaded["track"].track.shift(63, 27.0) == pytest.approx(2e6)
     assert loaded["track"].window_v == (0.6, 1.2) and loaded["track"].oscillator.drift_ppm_c == 0.0
     assert loaded["ramp"].oscillator.drift_ppm_c == -180.0 and loaded["ramp"].track.shift(0, -40.0) == pytest.approx(128e6)
     assert loaded["ramp_untracked"].track is None and loaded["ramp_untracked"].window_v == (0.6, 1.2)

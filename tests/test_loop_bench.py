@@ -129,7 +129,7 @@ def test_bridges_follow_the_host_ports():
 def test_bridges_invert_clear_restart_and_the_dac_top_bit():
     lines = loop.logic_bridges(Path("/run/loop_host.vvp"), 1.8)
     inverted = next(line for line in lines if line.startswith("adriveb"))
-    assert inverted == "adriveb [clear_d restart_d dac5_d] [clear_src restart_src dac5_src] drive_low"
+    assert inverted == "adriveb [clear_d restart_d dac6_d] [clear_src restart_src dac6_src] drive_low"
     assert ".model drive_low dac_bridge out_low=1.8 out_high=0" in "\n".join(lines)
     resistors = [line.split() for line in lines if line.startswith("r")]
     assert sorted(name for _, _, name, _ in resistors) == sorted(set(loop.LOGIC_OUTPUTS) - {"lock"})

@@ -47,7 +47,7 @@ CASES = [
     Case("track_short_flag", "i", "low then high each held 1.92 us step nothing, low held 2.08 us steps once"),
     Case("track_alternating", "i", "low and high taking turns every 1.5 us for 12 us step nothing"),
     Case("track_end_low", "j", "register mode from code 2 with low held: down to 0, held there, STATUS[7] set"),
-    Case("track_end_high", "j", "register mode from code 61 with high held: up to 63, held there, STATUS[7] set"),
+    Case("track_end_high", "j", "register mode from code 125 with high held: up to 127, held there, STATUS[7] set"),
     Case("track_only_locked", "k", "low held from enable: no step before lock, none over a relock, code kept"),
     Case("track_new_search", "k", "tracked code kept in lock over a DAC write, relock fails, new search from DAC"),
     Case("ramp_tracked", "l", "cold lock at -40 C, then 165 C in 100 us with tracking: lock held"),

@@ -31,9 +31,9 @@ def trim_reset():
     return int(found.group(1).replace("_", ""), 16)
 
 
-OUTPUTS = {"reg_rdata": 8, "osc_en": 1, "band": 5, "trim": 4, "dac": 6, "preset": 1, "clear": 1, "restart": 1,
+OUTPUTS = {"reg_rdata": 8, "osc_en": 1, "band": 5, "trim": 4, "dac": 7, "preset": 1, "clear": 1, "restart": 1,
            "arm": 1, "lock": 1, "cal_fail": 1, "ref_lost": 1}
-RESET_VALUES = {"reg_rdata": 0x01, "osc_en": 0, "band": 0, "trim": trim_reset() & 0xF, "dac": 32, "preset": 0, "clear": 1,
+RESET_VALUES = {"reg_rdata": 0x01, "osc_en": 0, "band": 0, "trim": trim_reset() & 0xF, "dac": 64, "preset": 0, "clear": 1,
                 "restart": 1, "arm": 0, "lock": 0, "cal_fail": 0, "ref_lost": 0}
 OFF_VALUES = {"osc_en": 0, "preset": 0, "clear": 1, "restart": 1, "arm": 0, "lock": 0}
 

@@ -390,21 +390,21 @@ async def registers(bench):
     record = bench.record
     await bench.start("plan", enable=False)
     table = trim_reset()
-    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x20, 0x3: 0, STATUS: 0x00, BAND_NOW: 16,
-              TRIM_NOW: table >> 16 & 0xF, DAC_NOW: 32, COUNT_LO: 0, COUNT_HI: 0, 0xE: 0, 0xF: 0}
+    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x40, 0x3: 0, STATUS: 0x00, BAND_NOW: 16,
+              TRIM_NOW: table >> 16 & 0xF, DAC_NOW: 64, COUNT_LO: 0, COUNT_HI: 0, 0xE: 0, 0xF: 0}
     resets |= {TRIM0 + index: table >> 8 * index & 0xFF for index in range(4)}
     found = {address: await bench.read(address) for address in resets}
     record.equal("reads after reset", found, resets)
 
     # Writable registers, with reserved bits
     patterns = {CONTROL: [(0x07, 0x07), (0xFE, 0x06), (0x01, 0x01)], BAND: [(0x15, 0x15), (0xEA, 0x0A)],
-                DAC: [(0x2A, 0x2A), (0xD5, 0x15)], TRIM0: [(0x5A, 0x5A), (0xA5, 0xA5)],
+                DAC: [(0x55, 0x55), (0xAA, 0x2A)], TRIM0: [(0x5A, 0x5A), (0xA5, 0xA5)],
                 TRIM0 + 1: [(0x3C, 0x3C)], TRIM0 + 2: [(0xC3, 0xC3)], TRIM0 + 3: [(0x96, 0x96)]}
     for address, pairs in patterns.items():
         for written, wanted in pairs:
             await bench.write(address, written)
             record.equal(f"register 0x{address:X} after writing 0x{written:02X}", await bench.read(address), wanted)
-    record.equal("dac and DAC_NOW follow DAC", (bench.level("dac"), await bench.read(DAC_NOW)), (0x15, 0x15))
+    record.equal("dac and DAC_NOW follow DAC", (bench.level("dac"), await bench.read(DAC_NOW)), (0x2A, 0x2A))
 
     # Reserved and read-only addresses ignore writes
     before = {address: await bench.read(address) for address in range(16)}
@@ -449,13 +449,13 @@ async def register_mode(bench):
     record = bench.record
     await bench.start("plan", enable=False)
     await bench.write(BAND, 15)
-    await bench.write(DAC, 0x2B)
+    await bench.write(DAC, 0x6B)
     await bench.write(TRIM0 + 1, 0xC5)   # group 3, band 15, is the high nibble
     await bench.write(CONTROL, 0x03)
     await bench.enable()
     await bench.until(lambda: bench.state == DIRECT, OFF_CYCLES, "DIRECT")
     await bench.periods(2)
-    wanted = {"band": 15, "trim": 0xC, "dac": 0x2B, "osc_en": 1, "arm": 1, "preset": 0, "restart": 1, "clear": 1}
+    wanted = {"band": 15, "trim": 0xC, "dac": 0x6B, "osc_en": 1, "arm": 1, "preset": 0, "restart": 1, "clear": 1}
     record.equal("outputs in DIRECT", {name: bench.level(name) for name in wanted}, wanted)
     direct_ps = bench.entered(DIRECT)
     await bench.until(lambda: bench.state == ACQUIRE, 40, "ACQUIRE")
@@ -614,7 +614,7 @@ async def until_quiet(bench, label, limit):
 async def lock_tracked(bench, set_name, label="cold lock"):
     await bench.start(set_name)
     await lock_then_settle(bench, label, {15})
-    bench.record.equal(f"{label}: DAC code in the window", bench.level("dac"), 32)
+    bench.record.equal(f"{label}: DAC code in the window", bench.level("dac"), 64)
 
 
 async def start_direct(bench, set_name, band, dac, window):
@@ -634,14 +634,14 @@ async def track_step_down(bench):
     await lock_tracked(bench, "track")
     record.equal("no step with vctrl in the window", dac_steps(bench, bench.entered(LOCKED)), [])
 
-    # vctrl at 0.9 V lies under the moved window until 17 steps of 36 mV have lifted it to 1.52 V.
+    # vctrl at 0.9 V lies under the moved window until 34 steps of 18 mV have lifted it to 1.52 V.
     moved_ps = bench.now_ps()
     bench.set_window(*WINDOW_ABOVE)
-    final = await until_quiet(bench, "window above vctrl", 25 * STEP_CYCLES)
-    check_steps(bench, "low held", dac_steps(bench, moved_ps), 32, -1, moved_ps)
-    record.equal("code where vctrl enters the window", final, 15)
+    final = await until_quiet(bench, "window above vctrl", 45 * STEP_CYCLES)
+    check_steps(bench, "low held", dac_steps(bench, moved_ps), 64, -1, moved_ps)
+    record.equal("code where vctrl enters the window", final, 30)
     record.within("vctrl at the end", round(bench.plant.vctrl, 3), WINDOW_ABOVE[0], WINDOW_ABOVE[1], " V")
-    record.equal("DAC_NOW and DAC", (await bench.read(DAC_NOW), await bench.read(DAC)), (15, 32))
+    record.equal("DAC_NOW and DAC", (await bench.read(DAC_NOW), await bench.read(DAC)), (30, 64))
     record.equal("lock held", (bench.state, bench.visited(set(range(10)) - {LOCKED}, moved_ps)), (LOCKED, []))
     bench.check_plant_lock("after tracking")
     bench.check_known()
@@ -649,14 +649,14 @@ async def track_step_down(bench):
 
 async def track_step_up(bench):
     record = bench.record
-    locked_ps = await start_direct(bench, "track", 15, 32, WINDOW_BELOW)
+    locked_ps = await start_direct(bench, "track", 15, 64, WINDOW_BELOW)
     record.equal("no step before lock with high set", dac_steps(bench, bench.enabled_ps, locked_ps), [])
 
-    # vctrl at 0.9 V lies over the window until 14 steps have brought it to 0.39 V.
-    final = await until_quiet(bench, "window below vctrl", 25 * STEP_CYCLES)
-    check_steps(bench, "high held", dac_steps(bench, locked_ps), 32, 1, locked_ps)
-    record.equal("code where vctrl enters the window", final, 46)
-    record.equal("DAC_NOW and DAC", (await bench.read(DAC_NOW), await bench.read(DAC)), (46, 32))
+    # vctrl at 0.9 V lies over the window until 28 steps have brought it to 0.39 V.
+    final = await until_quiet(bench, "window below vctrl", 45 * STEP_CYCLES)
+    check_steps(bench, "high held", dac_steps(bench, locked_ps), 64, 1, locked_ps)
+    record.equal("code where vctrl enters the window", final, 92)
+    record.equal("DAC_NOW and DAC", (await bench.read(DAC_NOW), await bench.read(DAC)), (92, 64))
     record.equal("lock held", bench.visited(set(range(10)) - {LOCKED}, locked_ps), [])
     bench.check_plant_lock("after tracking")
     bench.check_known()
@@ -679,8 +679,8 @@ async def track_short_flag(bench):
 
     long_ps = bench.now_ps()
     await flag_for(bench, WINDOW_ABOVE, 260, gap=SETTLED_CYCLES)
-    check_steps(bench, "one step after a flag of 2.08 us", dac_steps(bench, long_ps), 32, -1, long_ps)
-    record.equal("DAC code", bench.level("dac"), 31)
+    check_steps(bench, "one step after a flag of 2.08 us", dac_steps(bench, long_ps), 64, -1, long_ps)
+    record.equal("DAC code", bench.level("dac"), 63)
     bench.check_known()
 
 
@@ -720,13 +720,13 @@ async def track_end(bench, band, dac, window, direction, end):
 
 
 async def track_end_low(bench):
-    # Band 19 is 112 MHz slow and code 2 puts 120 MHz back, so the loop locks near 0.97 V.
+    # Band 19 is 112 MHz slow and code 2 puts 124 MHz back, so the loop locks near 1.01 V.
     await track_end(bench, 19, 2, WINDOW_ABOVE, -1, 0)
 
 
 async def track_end_high(bench):
-    # Band 11 is 112 MHz fast and code 61 takes 116 MHz off, so the loop locks near 0.86 V.
-    await track_end(bench, 11, 61, WINDOW_BELOW, 1, 63)
+    # Band 11 is 112 MHz fast and code 125 takes 122 MHz off, so the loop locks near 0.81 V.
+    await track_end(bench, 11, 125, WINDOW_BELOW, 1, 127)
 
 
 async def track_only_locked(bench):
@@ -738,10 +738,10 @@ async def track_only_locked(bench):
     locked_ps = bench.entered(LOCKED)
     record.equal("no step with low set through the search and acquisition", dac_steps(bench, 0, locked_ps), [])
 
-    # 3 steps lift vctrl from 0.9 to 1.01 V, into the window.
-    final = await until_quiet(bench, "after lock", 8 * STEP_CYCLES)
-    check_steps(bench, "low held from lock", dac_steps(bench, locked_ps), 32, -1, locked_ps)
-    record.equal("code where vctrl enters the window", final, 29)
+    # 6 steps lift vctrl from 0.9 to 1.01 V, into the window.
+    final = await until_quiet(bench, "after lock", 10 * STEP_CYCLES)
+    check_steps(bench, "low held from lock", dac_steps(bench, locked_ps), 64, -1, locked_ps)
+    record.equal("code where vctrl enters the window", final, 58)
 
     # A relock keeps the code and takes no step while acquiring.
     mark_ps = bench.now_ps()
@@ -750,7 +750,7 @@ async def track_only_locked(bench):
     await bench.until_lock(RELOCK_CYCLES, "relock after the reference's return")
     await bench.periods(STEP_CYCLES)
     record.check("relocked through RELEASE", bench.entered(RELEASE, mark_ps) is not None, "")
-    record.equal("code over the relock", (dac_steps(bench, mark_ps), bench.level("dac")), ([], 29))
+    record.equal("code over the relock", (dac_steps(bench, mark_ps), bench.level("dac")), ([], 58))
     bench.check_known()
 
 
@@ -758,12 +758,12 @@ async def track_new_search(bench):
     record = bench.record
     await lock_tracked(bench, "track_drift")
     bench.set_window(1.0, 1.6)
-    await until_quiet(bench, "window moved", 8 * STEP_CYCLES)
-    record.equal("tracked code", bench.level("dac"), 29)
-    await bench.write(DAC, 40)
+    await until_quiet(bench, "window moved", 10 * STEP_CYCLES)
+    record.equal("tracked code", bench.level("dac"), 58)
+    await bench.write(DAC, 80)
     await bench.periods(4)
     record.equal("DAC written in lock: code in use, DAC, DAC_NOW",
-                 (bench.level("dac"), await bench.read(DAC), await bench.read(DAC_NOW)), (29, 40, 29))
+                 (bench.level("dac"), await bench.read(DAC), await bench.read(DAC_NOW)), (58, 80, 58))
 
     # Six band steps fast: the relock runs with the tracked code and fails, and the new search starts from DAC.
     jump_ps = await jump(bench, 6)
@@ -775,9 +775,9 @@ async def track_new_search(bench):
     await bench.until_state((ACQUIRE, LOCKED, FAIL), SEARCH_CYCLES + 100, "new search ends")
     release_ps = bench.entered(RELEASE, search_ps)
     through = dac_steps(bench, search_ps - 1, release_ps)
-    record.equal("code through the new search", [(code, state) for _, code, state in through], [(40, WAIT)])
+    record.equal("code through the new search", [(code, state) for _, code, state in through], [(80, WAIT)])
     await bench.until_lock(COLD_LOCK_CYCLES, "lock after the new search")
-    record.equal("code at the new lock", bench.level("dac"), 40)
+    record.equal("code at the new lock", bench.level("dac"), 80)
     bench.check_known()
 
 
@@ -804,11 +804,11 @@ async def temperature_ramp(bench, set_name):
             lost_ps = bench.now_ps()
             lost_c = bench.temperature(lost_ps * 1e-12)
     codes = [code for _, code, _ in dac_steps(bench, start_ps, lost_ps)]
-    record.figure("dac_last", codes[-1] if codes else 32)
+    record.figure("dac_last", codes[-1] if codes else 64)
     if lost_c is not None:
         record.figure("lost_c", lost_c)
     record.check("DAC steps one code at a time, downward", all(later == earlier - 1 for earlier, later
-                                                             in zip([32] + codes, codes)), codes)
+                                                             in zip([64] + codes, codes)), codes)
     return lost_c, band, start_ps
 
 
@@ -818,9 +818,9 @@ async def ramp_tracked(bench):
     record.check("lock held through the ramp", lost_c is None, f"lost at {lost_c} C")
     record.equal("sequencer actions in the ramp", bench.visited(set(range(10)) - {LOCKED}, start_ps), [])
     record.equal("band kept", bench.level("band"), band)
-    # At 125 C band 17 runs 126 MHz under 4.0 GHz at mid-rail. Code 8 is the first that brings vctrl back
-    # over 0.6 V (to 0.63 V), and code 9 leaves it at 0.59 V.
-    record.equal("DAC code at 125 C", bench.level("dac"), 8)
+    # At 125 C band 17 runs 126 MHz under 4.0 GHz at mid-rail. Code 17 is the first that brings vctrl back
+    # over 0.6 V (to 0.61 V), and code 18 leaves it at 0.59 V.
+    record.equal("DAC code at 125 C", bench.level("dac"), 17)
     bench.check_plant_lock("at 125 C")
     bench.check_known()
 
