@@ -1,4 +1,4 @@
-.subckt laitra en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0
+.subckt laitra en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + preset clear restart arm fb late win_low win_high ref iout ibout qout qbout vctrl vtrack vdd vss
 
 * BIAS
@@ -22,6 +22,6 @@ xlpf vctrl vss lpf
 
 * TEMPERATURE TRACKING
 xvwin vctrl ref win_low win_high vdd vss vwin
-xtdac dac5 dac4 dac3 dac2 dac1 dac0 vtrack vdd vss tdac
+xtdac dac6 dac5 dac4 dac3 dac2 dac1 dac0 vtrack vdd vss tdac
 cwvtrack vtrack vss 30f $ estimated wire from tdac to the oscillator
 .ends laitra

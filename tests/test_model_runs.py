@@ -34,7 +34,7 @@ def trace(count, rise_s, settled_from, enable_s=0.0, **extra):
     ref, fb = comparisons(count, settled_from)
     samples = {"time_s": time_s, "lock": lock, "state": np.where(lock == 1, LOCKED, 6), "band": np.full(count, 15),
                "trim": np.full(count, 8), "vctrl_v": np.full(count, 0.9), "temp_c": np.full(count, 27.0),
-               "dac": np.full(count, 32), "track_end": np.zeros(count, int)}
+               "dac": np.full(count, 64), "track_end": np.zeros(count, int)}
     return {"samples": {key: value.tolist() for key, value in samples.items()},
             "comparisons": {"ref_s": ref.tolist(), "fb_s": fb.tolist()}, "enable_s": enable_s,
             "unknown_steps": 0} | extra
@@ -91,7 +91,7 @@ def test_cold_lock_without_lock_gives_the_run_length():
     lambda t: t["samples"]["lock"].__setitem__(5, 2),
     lambda t: t["samples"]["vctrl_v"].__setitem__(5, math.nan),
     lambda t: t["samples"]["band"].pop(),
-    lambda t: t["samples"]["dac"].__setitem__(5, 64),
+    lambda t: t["samples"]["dac"].__setitem__(5, 128),
     lambda t: t["samples"]["track_end"].__setitem__(5, 2),
     lambda t: t["samples"].pop("dac"),
     lambda t: t["comparisons"]["fb_s"].pop(),
@@ -145,7 +145,7 @@ def test_relock_sees_a_new_search():
 # TEMPERATURE
 
 def sweep_trace(lost_at=None, vctrl_peak=0.9, dac_swing=0):
-    """A sweep of 10 us each way; the DAC code moves from 32 by DAC_SWING at the turn and back."""
+    """A sweep of 10 us each way; the DAC code moves from 64 by DAC_SWING at the turn and back."""
     ramp = 10e-6
     sweep = Sweep(0.0, -40.0, 125.0, ramp)
     time_s = PERIOD * np.arange(round(2 * ramp / PERIOD) + 10)
@@ -155,10 +155,10 @@ def sweep_trace(lost_at=None, vctrl_peak=0.9, dac_swing=0):
     temp = [sweep(moment) for moment in time_s]
     rise = np.sin(np.pi * time_s / (2 * ramp)).clip(0)
     vctrl = 0.9 + (vctrl_peak - 0.9) * rise
-    dac = np.rint(32 + dac_swing * rise).astype(int)
+    dac = np.rint(64 + dac_swing * rise).astype(int)
     samples = {"time_s": time_s.tolist(), "lock": lock.tolist(), "state": np.where(lock, LOCKED, 5).tolist(),
                "band": [15] * time_s.size, "trim": [8] * time_s.size, "vctrl_v": vctrl.tolist(), "temp_c": temp,
-               "dac": dac.tolist(), "track_end": (np.abs(dac - 32) >= 31).astype(int).tolist()}
+               "dac": dac.tolist(), "track_end": (np.abs(dac - 64) >= 63).astype(int).tolist()}
     return {"samples": samples, "sweep": {"start_s": 0.0, "ramp_s": ramp, "first_c": -40.0, "second_c": 125.0}}
 
 
@@ -183,17 +183,17 @@ def test_hold_reports_where_lock_went():
     assert lost_back["lost_c"] == pytest.approx(42.5, abs=0.2) and lost_back["lost_us"] == pytest.approx(15.0, abs=0.01)
 
 
-@pytest.mark.parametrize("swing, low, high", [(-20, 12, 32), (25, 32, 57)])
+@pytest.mark.parametrize("swing, low, high", [(-20, 44, 64), (25, 64, 89)])
 def test_hold_gives_the_dac_codes_used(swing, low, high):
     held = model_runs.hold(sweep_trace(dac_swing=swing), PlantParameters.from_json(PLAN))
     assert (held["dac_min"], held["dac_max"], held["track_end"]) == (low, high, False)
-    assert model_runs.hold(sweep_trace(dac_swing=-32), PlantParameters.from_json(PLAN))["track_end"]
+    assert model_runs.hold(sweep_trace(dac_swing=-64), PlantParameters.from_json(PLAN))["track_end"]
 
 
 def test_hold_gives_the_dac_codes_until_the_loss():
-    # At 5 us the code has moved sin(pi/4) of 20 down, to 18, and the codes after the loss do not count.
+    # At 5 us the code has moved sin(pi/4) of 20 down, to 50, and the codes after the loss do not count.
     lost = model_runs.hold(sweep_trace(lost_at=5e-6, vctrl_peak=0.5, dac_swing=-20), PlantParameters.from_json(PLAN))
-    assert (lost["dac_min"], lost["dac_max"], lost["lost_dac"]) == (18, 32, 18)
+    assert (lost["dac_min"], lost["dac_max"], lost["lost_dac"]) == (50, 64, 50)
     assert lost["lost_vctrl_v"] == pytest.approx(0.9 - 0.4 * math.sin(math.pi / 4), abs=2e-3)
 
 
@@ -355,7 +355,7 @@ def test_offset_before_needs_a_whole_lock_window():
 
 def test_end_figures_count_the_dac_steps():
     traces = end_traces()
-    traces["relock_at_high_end"]["samples"]["dac"][400:] = [33] * 200
+    traces["relock_at_high_end"]["samples"]["dac"][400:] = [65] * 200
     assert model_runs.end_figures(bent_params(), traces)["dac_steps_at_ends"] == 1
 
 
@@ -386,7 +386,7 @@ def test_end_without_a_relock_fails():
     lambda t: t["relock_at_high_end"]["end"].__setitem__("band", True),
     lambda t: t["relock_at_high_end"]["end"].__setitem__("band", 40),
     lambda t: t["relock_at_low_end"]["samples"]["vctrl_v"].__setitem__(5, math.nan),
-    lambda t: t["relock_at_low_end"]["samples"]["dac"].__setitem__(5, 64),
+    lambda t: t["relock_at_low_end"]["samples"]["dac"].__setitem__(5, 128),
     lambda t: t["relock_at_low_end"]["comparisons"]["fb_s"].pop(),
     lambda t: t["relock_at_low_end"]["stops"][0].__setitem__("first_s", 0.1e-6),
 ])
@@ -442,15 +442,15 @@ def test_run_refuses_garbled_parameters(tmp_path):
 
 
 def test_sweeps_hold_lock_with_the_tracking_path(tmp_path, capsys):
-    # The tt corner of the model bench with a hand-made tracking path of 4.8 MHz a code (tests/cases/tt_track.py).
+    # The tt corner of the model bench with a hand-made tracking path of 2.4 MHz a code (tests/cases/tt_track.py).
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     params = json.loads(TT_TRACK.read_text())
     found = model_runs.run(params, tmp_path, phases=2)
     assert found["tracking_path"] == 1
     assert found["temp_hold"] == 1, {key: value for key, value in found.items() if "from" in key}
     # Heating from a cold lock needs the frequency raised, so the code falls, and cooling from hot raises it.
-    assert found["dac_min_from_cold"] < 20 and found["dac_max_from_cold"] == 32
-    assert found["dac_max_from_hot"] > 44 and found["dac_min_from_hot"] == 32
+    assert found["dac_min_from_cold"] < 40 and found["dac_max_from_cold"] == 64
+    assert found["dac_max_from_hot"] > 88 and found["dac_min_from_hot"] == 64
     assert "model_runs" not in capsys.readouterr().err
 
     # The window comparators are live, and each lock at an end is held for less than the tracker's 2 us.

@@ -4,17 +4,17 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 
-CODES = [0, 8, 16, 24, 32, 40, 48, 56, 63]
-RESET_CODE = 32
-STEP_HZ = 4.8e6        # frequency change a DAC code, 302 MHz over the 63 steps
+CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+RESET_CODE = 64
+STEP_HZ = 2.4e6        # frequency change a DAC code, 305 MHz over the 127 steps
 TEMPERATURES = ("-40.0", "27.0", "125.0")
 WINDOW_V = [0.6, 1.2]  # vdd/3 and 2 vdd/3 at 1.8 V
 
 
 def tracking(vdd):
-    """A tracking path as the plan states it: the DAC's output at vdd (0.15 + 0.70 code / 63), the same
+    """A tracking path as the plan states it: the DAC's output at vdd (0.15 + 0.70 code / 127), the same
     shift a code at every temperature, falling as the code rises."""
-    return {"codes": CODES, "vtrack_v": [round(vdd * (0.15 + 0.70 * code / 63), 4) for code in CODES],
+    return {"codes": CODES, "vtrack_v": [round(vdd * (0.15 + 0.70 * code / 127), 4) for code in CODES],
             "reset_code": RESET_CODE,
             "shift_hz": {temperature: [-STEP_HZ * (code - RESET_CODE) for code in CODES]
                          for temperature in TEMPERATURES}}

@@ -62,7 +62,7 @@ async def cold_lock_at_the_plan(dut):
 @cocotb.test()
 async def tracking_moves_the_plant(dut):
     # Register mode on band 15 with the window under vctrl, so high stays set and the DAC steps up.
-    # One step of 4 MHz moves the lock point 36 mV down (Kvco -110 MHz/V).
+    # One step of 2 MHz moves the lock point 18 mV down (Kvco -110 MHz/V).
     data = json.loads((CASES / "plan.json").read_text()) | json.loads((CASES / "track.json").read_text())
     params = PlantParameters.from_dict(data | {"window_v": [0.2, 0.4]})
     now_ps = get_sim_time("ps")
@@ -80,16 +80,16 @@ async def tracking_moves_the_plant(dut):
     await write_register(dut, CONTROL, 0x03)
     dut.en.value = 1
     await wait_for_lock(dut, 500)
-    assert int(dut.dac.value) == 32
+    assert int(dut.dac.value) == 64
 
     # The first step comes 2 us after lock, and the loop settles well before the next.
     for _ in range(STEP_CYCLES + 10):
         await FallingEdge(dut.ref_clk)
-        if int(dut.dac.value) != 32:
+        if int(dut.dac.value) != 64:
             break
-    assert int(dut.dac.value) == 33 and plant.controls.dac == 33
+    assert int(dut.dac.value) == 65 and plant.controls.dac == 65
     await wait_cycles(dut, STEP_CYCLES - 20)
-    assert int(dut.dac.value) == 33
-    assert plant.vctrl == pytest.approx(0.9 - 4e6 / 110e6, abs=3e-3)
+    assert int(dut.dac.value) == 65
+    assert plant.vctrl == pytest.approx(0.9 - 2e6 / 110e6, abs=3e-3)
     assert int(dut.win_high.value) == 1 and int(dut.win_low.value) == 0
     assert loop.unknown_steps == 0

@@ -575,7 +575,7 @@ async def ref_stop(bench, phase, stop_ns):
 STEP_CYCLES = 250             # reference cycles of a flag held for one DAC step (125 logic cycles)
 SYNC_CYCLES = 6               # window move to a flag seen by the logic: plant step, output delay, synchroniser
 WINDOW = (0.6, 1.2)
-WINDOW_ABOVE = (1.5, 1.7)     # vctrl of a lock near mid-rail sits under it, so low is set
+WINDOW_ABOVE = (1.51, 1.7)    # vctrl of a lock near mid-rail sits under it, so low is set
 WINDOW_BELOW = (0.2, 0.4)     # and over this one, so high is set
 SETTLED_CYCLES = 3 * STEP_CYCLES
 RAMP_S = 100e-6
@@ -818,9 +818,11 @@ async def ramp_tracked(bench):
     record.check("lock held through the ramp", lost_c is None, f"lost at {lost_c} C")
     record.equal("sequencer actions in the ramp", bench.visited(set(range(10)) - {LOCKED}, start_ps), [])
     record.equal("band kept", bench.level("band"), band)
+
+    # The tracker's 2 MHz every 2 us trails the ramp's 1.19 MHz/us, so the code is read once it stops moving.
     # At 125 C band 17 runs 126 MHz under 4.0 GHz at mid-rail. Code 17 is the first that brings vctrl back
     # over 0.6 V (to 0.61 V), and code 18 leaves it at 0.59 V.
-    record.equal("DAC code at 125 C", bench.level("dac"), 17)
+    record.equal("DAC code at 125 C", await until_quiet(bench, "at 125 C", 10 * STEP_CYCLES), 17)
     bench.check_plant_lock("at 125 C")
     bench.check_known()
 

@@ -94,7 +94,7 @@ async def smoke_reset_with_clocks_stopped(dut):
     assert (int(dut.osc_en.value), int(dut.clear.value), int(dut.restart.value)) == (0, 1, 1)
     assert (int(dut.preset.value), int(dut.arm.value), int(dut.lock.value)) == (0, 0, 0)
     assert (int(dut.cal_fail.value), int(dut.ref_lost.value)) == (0, 0)
-    assert int(dut.dac.value) == 32 and int(dut.trim.value) == trim_reset() & 0xF
+    assert int(dut.dac.value) == 64 and int(dut.trim.value) == trim_reset() & 0xF
     assert int(dut.reg_rdata.value) == 0x01
 
     # reference running, feedback stopped, then enabled with no feedback at all
@@ -117,18 +117,18 @@ async def smoke_registers(dut):
     await start(dut)
     assert await read(dut, CONTROL) == 0x01
     assert await read(dut, BAND) == 16
-    assert await read(dut, DAC) == 32
+    assert await read(dut, DAC) == 64
     for index in range(4):
         assert await read(dut, TRIM0 + index) == trim_reset() >> 8 * index & 0xFF
 
     await write(dut, BAND, 0x0B)
-    await write(dut, DAC, 0x15)
+    await write(dut, DAC, 0x55)
     for index, value in enumerate((0x21, 0x5A, 0xC3, 0x7E)):
         await write(dut, TRIM0 + index, value)
     assert await read(dut, BAND) == 0x0B
-    assert await read(dut, DAC) == 0x15
+    assert await read(dut, DAC) == 0x55
     assert [await read(dut, TRIM0 + index) for index in range(4)] == [0x21, 0x5A, 0xC3, 0x7E]
-    assert int(dut.dac.value) == 0x15
+    assert int(dut.dac.value) == 0x55
 
     # band 11 is group 2, the low nibble of TRIM1, and band 15 is group 3, its high nibble
     assert int(dut.band.value) == 11 and int(dut.trim.value) == 0xA

@@ -12,9 +12,9 @@ ref 125 MHz --> PFD --up/dn/hold--> CP --vctrl--+--> QVCO core + 2 coils --I--> 
                  |                             LPF        | I
                  |                                        v
                  +------ fb 125 MHz ---- div16_tspc <-- div2_cml (dummy input on Q)
-vctrl --> vwin (window comparators, clocked by ref) --win_low/win_high--> logic --dac[5:0]--> tdac --vtrack--> QVCO core
+vctrl --> vwin (window comparators, clocked by ref) --win_low/win_high--> logic --dac[6:0]--> tdac --vtrack--> QVCO core
 bias: beta multiplier --> every reference current
-logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], dac[5:0], preset, clear, restart, arm;
+logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], dac[6:0], preset, clear, restart, arm;
                         ref, fb, late, win_low, win_high --> logic
 ```
 
@@ -30,7 +30,7 @@ logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], dac[5:0], preset, c
 | lpf | circuits/lpf.sp | Passive second-order filter of res_high_po and cap_mim_m3_1 |
 | bias | circuits/bias.sp | Beta multiplier with start-up and enable |
 | vwin | circuits/vwin.sp | Two clocked comparators on vctrl against ladder taps at vdd/3 and 2 vdd/3 |
-| tdac | circuits/tdac.sp | 6-bit resistor-string DAC of res_high_po, fine bits moving every coarse tap and a three-level coarse tree, and a folded-cascode driver in unity gain that holds vtrack from 0.15 to 0.85 vdd against the tracking slices' start charge |
+| tdac | circuits/tdac.sp | 7-bit resistor-string DAC of res_high_po, four fine bits moving every coarse tap and a three-level coarse tree over eight taps, and a folded-cascode driver in unity gain that holds vtrack from 0.15 to 0.85 vdd against the tracking slices' start charge |
 | logic | rtl/*.sv | Sequencer, band search, band counter and watchdog on the feedback clock, lock detection, temperature tracking, registers and trim table |
 
 The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp) and the IP's top (circuits/laitra.sp), are include files, never cells. Sign of the loop: the oscillator's frequency falls as vctrl rises, so `up` sinks current from vctrl.
@@ -39,7 +39,7 @@ The levels above the leaf cells, the oscillator with its coils (circuits/qvco.sp
 
 circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the estimated wire loads between the dividers. It instantiates the cells and defines none of them, so a deck includes it after the cells, circuits/models/coil.sp and circuits/qvco.sp. The logic is outside it and drives the control pins, which are CMOS levels from vss to vdd. The serializer's clock loads are outside it too.
 
-    xpll en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac5 dac4 dac3 dac2 dac1 dac0
+    xpll en band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0 dac6 dac5 dac4 dac3 dac2 dac1 dac0
     + preset clear restart arm fb late win_low win_high ref iout ibout qout qbout vctrl vtrack vdd vss laitra
 
 | Port | Dir | From or to the logic | Meaning |
@@ -47,7 +47,7 @@ circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the
 | en | in | osc_en | enables the bias and so the oscillator, dividers and buffers |
 | band4 to band0 | in | band[4:0] | bank code, a higher code giving a lower frequency |
 | trim3 to trim0 | in | trim[3:0] | pump current trim |
-| dac5 to dac0 | in | dac[5:0] | tracking DAC code, a higher code giving a lower frequency |
+| dac6 to dac0 | in | dac[6:0] | tracking DAC code, a higher code giving a lower frequency |
 | preset | in | preset | holds the pump and pulls vctrl to mid-rail |
 | clear | in | clear | holds both PFD flip-flops and `late` in reset |
 | restart | in | restart | holds div16_tspc in restart, its first edge one reference period and the dividers' delay after the release |
@@ -78,7 +78,7 @@ While locked, the logic tracks temperature in the background. The window compara
 | no window done within 3 us (no feedback clock) | `cal_fail`, and the logic stops in FAIL until disabled |
 | code 0 counting below 255, or code 31 above 257 | `cal_fail`, and the logic still tries to lock on that code |
 | `en` or CONTROL.enable low | every state returns to OFF |
-| win_low or win_high held for 125 logic cycles (2 us) while locked | DAC one code toward the window's centre (win_high up, win_low down), count restarted, no step past 0 or 63 |
+| win_low or win_high held for 125 logic cycles (2 us) while locked | DAC one code toward the window's centre (win_high up, win_low down), count restarted, no step past 0 or 127 |
 
 In register mode (CONTROL.direct) the logic skips the wait, the preset and the search: it takes the band from BAND, the trim from the table and the DAC code from DAC, sets `arm`, holds restart and clear for 8 logic cycles while the oscillator starts, and then releases them as above. Bench `loop` starts the logic this way.
 
@@ -98,7 +98,7 @@ In register mode (CONTROL.direct) the logic skips the wait, the preset and the s
 | osc_en | out | 1 | 0 | bias and oscillator enable |
 | band | out | 5 | 0, then BAND | band code in use |
 | trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2] |
-| dac | out | 6 | 32 | tracking DAC code, from DAC on enable and at each new search, then tracked while locked |
+| dac | out | 7 | 64 | tracking DAC code, from DAC on enable and at each new search, then tracked while locked |
 | preset | out | 1 | 0 | pump held and vctrl preset to mid-rail |
 | clear | out | 1 | 1 | PFD flip-flops held in reset |
 | restart | out | 1 | 1 | divide-by-16 held in restart |
@@ -113,13 +113,13 @@ A register write needs `reg_addr`, `reg_wdata` and `reg_we` steady across one lo
 |---|---|---|---|
 | 0x0 | CONTROL | [0] enable, [1] direct (register mode), [2] band_override (search skipped, BAND used), [7] write 1 to clear `ref_lost` (reads 0) | 0x01 |
 | 0x1 | BAND | [4:0] band for band_override and register mode | 0x10 |
-| 0x2 | DAC | [5:0] tracking DAC code, taken on enable, at each new search and at the register-mode start | 0x20 |
+| 0x2 | DAC | [6:0] tracking DAC code, taken on enable, at each new search and at the register-mode start | 0x40 |
 | 0x3 | reserved | reads 0 | |
 | 0x4 to 0x7 | TRIM0 to TRIM3 | TRIMk [3:0] is the trim of group 2k and [7:4] of group 2k + 1, where the group is band[4:2] | see below |
-| 0x8 | STATUS | [3:0] state, [4] lock as the sequencer holds it, [5] cal_fail, [6] ref_lost, [7] track_end, the DAC at 0 with win_low or at 63 with win_high while locked (a level) | |
+| 0x8 | STATUS | [3:0] state, [4] lock as the sequencer holds it, [5] cal_fail, [6] ref_lost, [7] track_end, the DAC at 0 with win_low or at 127 with win_high while locked (a level) | |
 | 0x9 | BAND_NOW | [4:0] band in use | |
 | 0xA | TRIM_NOW | [3:0] trim in use | |
-| 0xB | DAC_NOW | [5:0] DAC code in use, the tracked code included | |
+| 0xB | DAC_NOW | [6:0] DAC code in use, the tracked code included | |
 | 0xC | COUNT_LO | [7:0] count of the last window | |
 | 0xD | COUNT_HI | [1:0] count bits 9:8, [7] the last window was void | |
 | 0xE, 0xF | reserved | read 0 | |
