@@ -11,7 +11,7 @@ xrlo1 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ quarter unit with xrlo2
 xrlo2 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo1
 xrlo3 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo1
 xrlo4 vss lo1 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo1
-xrlo5 lo1 lo2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2 kOhm, 218 kOhm and 8.3 uA in all at tt, which leaves the current for the driver
+xrlo5 lo1 lo2 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2 kOhm, 218 kOhm and 8.2 uA in all at tt, which leaves the current for the driver
 xrlo6 lo2 lo3 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo5
 xrlo7 lo3 lo4 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo5
 xrlo8 lo4 lo5 vss sky130_fd_pr__res_high_po w=1.41 l=4 $ as xrlo5
