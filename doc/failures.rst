@@ -129,3 +129,10 @@ Tracking DAC driver
 - **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns with the first driver. The final driver settles in 38 ns.
 - **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. The core's start still dips vtrack by 594 mV against 289 mV in the deck, because the tanks also swing, but the recovery is close: 27 ns from the fall in the core and 18 ns in the deck at tt.
 - **Settling read against a moving reference.** Deck ``tdac`` judged the 31 to 32 and 32 to 31 steps against vtrack at the end of the code's 250 ns slot. A stub DAC with a 1 us time constant, still moving at the slot's end, then gave a figure of 119 ns, and a DAC near the row's limit would read about 20 % short (estimate). Each step now starts from rest and is judged against the operating point at the new code, which the run's end must reach within a quarter LSB. The real DAC's worse-of-two figures moved by less than 0.1 ns at every corner.
+
+Seven-bit tracking DAC
+----------------------
+
+- **Half steps halve the tracking slew.** The tracker still takes one step after 2 us outside the window, so with half the frequency a code it follows at most half as fast. With the hand-made tt path of 2.4 MHz a code (tests/cases/tt_track.py), the model's sweep from -40 to 125 C in 100 us lost lock from cold in the model-runs test: vctrl ran to the rail and a new search followed. The same path held lock in a hand run with a 200 us sweep, and six bits at 4.8 MHz a code held it at 100 us. This is open. A tracker hold of about 1 us would restore the six-bit slew, but it would step the DAC inside the 1.5 us stops of the relock runs at the ends of the control range, and a sweep matched to the tracker's slew would change bench model.
+- **Test window on the edge of a step.** In logic case track_step_down, 33 steps of 2 MHz lift vctrl by exactly 0.6 V to the 1.5 V edge of the moved window, so low toggled there and the last step came 676 cycles after the one before, not 250. The case's upper window now starts at 1.51 V, which 34 steps cross with 8 mV to spare.
+- **Ramp case read the code before tracking caught up.** In logic case ramp_tracked the code read 20 at 125 C against the 17 that brings vctrl back into the window, because 2 MHz every 2 us trails the ramp's 1.19 MHz/us. Lock held through the ramp, and the code is now read once it stops moving.
