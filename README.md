@@ -247,6 +247,8 @@ Lock time is taken when the logic's `lock` is high and the lock definition holds
 
 temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, and the tracking path carries the drift: the DAC runs to code 0 from cold and to code 63 from hot at tt and ff, where vctrl then carries the rest inside the window (0.08 to 1.48 V over the sweeps at tt). The DAC's reach is short of the drift at every corner (rows track_reach and track_step, pending), so the hold at tt and ff leans on vctrl's own range.
 
+The figures above are of the six-bit DAC, and bench model has not been run with seven bits. With the seventh bit a code moves the oscillator by half as much, while the tracker still waits 2 us for each step, so it follows drift half as fast. On the tt corner of the model-runs test, with a hand-made path of 2.4 MHz a code, the 100 us sweep lost lock from cold at 98.6 C and from hot at -25.6 C, with vctrl at a rail and a new search each time (model). The same path held lock with a 200 us sweep in a hand run (model), running the DAC from code 64 to 0 from cold and to 127 from hot.
+
 The bench takes 10.3 and 10.7 CPU-minutes at tt and ff against its 10-minute budget, almost all of it the characterisation (570 to 620 s), which runs without device bypass.
 
 ### Relock at the ends of the control range
