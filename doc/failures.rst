@@ -147,3 +147,10 @@ I/Q bench
 
 - **Bench iq far over its CPU budget.** The first bench started the loaded deck from rest with the bias off, ran it until the bias had settled (up to 200 ns with 768 flip-flop transistors), and took its points from tightened truncation control. In a `signoff sim` run at tt with eight samples in parallel on a fully loaded machine, the band search alone took 529 to 550 CPU-s a sample. The largest step now sets 41 points a cycle, and the loaded run starts from the band run's mean tank state and a kick, so it settles within 10 ns and is read over two windows of 8 cycles. The mismatch samples leave out the run in the unwanted rotation, which no sampled row reads. With both tanks kicked, the nominal runs took 139, 223 and 140 CPU-s at tt, ss and ff (`signoff sim signoff/laitra.toml iq --corner CORNER --samples 0 -j 1` on branch iq, schematic), of which the unwanted rotation took 78 s at ss, and the 20 samples at tt took 88 to 251 s each, 2877 s in all, on a machine shared with five other simulations.
 - **A kick in the wanted rotation hid the reversed coupling.** With both tanks kicked a quarter period apart, the core with Q+ and Q- exchanged at its coupling gates stayed with Q lagging I at 3.85 GHz for the whole 30 ns at tt, its error still falling through 2.6 degrees at 28 ns, so the planted fault would have passed. The loaded run now kicks tank I alone and the coupling picks the rotation. The faulty core then runs with Q leading I (an error near 180 degrees) from 3 ns on, while the intact core settles with Q lagging as before (tt, 174 CPU-s, schematic).
+
+Seven-bit tracking DAC
+----------------------
+
+- **Half steps halve the tracking slew.** The tracker still takes one step after 2 us outside the window, so with half the frequency a code it follows at most half as fast. With the hand-made tt path of 2.4 MHz a code (tests/cases/tt_track.py), the model's sweep from -40 to 125 C in 100 us lost lock from cold in the model-runs test: vctrl ran to the rail and a new search followed. The same path held lock in a hand run with a 200 us sweep, and six bits at 4.8 MHz a code held it at 100 us. This is open. A tracker hold of about 1 us would restore the six-bit slew, but it would step the DAC inside the 1.5 us stops of the relock runs at the ends of the control range, and a sweep matched to the tracker's slew would change bench model.
+- **Test window on the edge of a step.** In logic case track_step_down, 33 steps of 2 MHz lift vctrl by exactly 0.6 V to the 1.5 V edge of the moved window, so low toggled there and the last step came 676 cycles after the one before, not 250. The case's upper window now starts at 1.51 V, which 34 steps cross with 8 mV to spare.
+- **Ramp case read the code before tracking caught up.** In logic case ramp_tracked the code read 20 at 125 C against the 17 that brings vctrl back into the window, because 2 MHz every 2 us trails the ramp's 1.19 MHz/us. Lock held through the ramp, and the code is now read once it stops moving.

@@ -668,7 +668,7 @@ def corner_study(folder, corner, band, log):
 # ends, and the largest step from the model bench's table of codes at 27 C only, to keep the run count at 15.
 
 END_CODES = (0, decks.TRACK_RESET, decks.TRACK_CODES - 1)
-TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+TABLE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 
 
 def track_study_figures(frequencies):

@@ -319,11 +319,11 @@ xrt st vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 # TRACKING REACH
 
-def tracking_runs(drift_hz=200e6, pull_hz=4e6, cold_scale=1.0):
+def tracking_runs(drift_hz=200e6, pull_hz=2e6, cold_scale=1.0):
     """Frequencies that fall by DRIFT_HZ from -40 to 125 C and by PULL_HZ a DAC code at 27 C."""
     reference = {-40.0: 4.1e9, 27.0: 4.1e9 - drift_hz / 2, 125.0: 4.1e9 - drift_hz}
     scale = {-40.0: cold_scale, 27.0: 1.0, 125.0: 1.0}
-    return {temp: {code: reference[temp] - scale[temp] * pull_hz * (code - 32)
+    return {temp: {code: reference[temp] - scale[temp] * pull_hz * (code - drift.decks.TRACK_RESET)
                    for code in (drift.TABLE_CODES if temp == 27.0 else drift.END_CODES)} for temp in reference}
 
 
@@ -331,9 +331,9 @@ def test_track_figures_read_drift_reach_and_step():
     found = drift.track_study_figures(tracking_runs())
     assert found["drift_mhz"] == pytest.approx(200)
     assert found["track_down_mhz"] == pytest.approx(128)
-    assert found["track_up_mhz"] == pytest.approx(124)
-    assert found["track_margin_mhz"] == pytest.approx(-76)
-    assert found["track_step_max_mhz"] == pytest.approx(4)
+    assert found["track_up_mhz"] == pytest.approx(126)
+    assert found["track_margin_mhz"] == pytest.approx(-74)
+    assert found["track_step_max_mhz"] == pytest.approx(2)
 
 
 def test_track_reach_takes_the_weaker_temperature_either_way():
@@ -341,18 +341,18 @@ def test_track_reach_takes_the_weaker_temperature_either_way():
     strong_cold = drift.track_study_figures(tracking_runs(cold_scale=2.0))
     assert weak_cold["track_down_mhz"] == pytest.approx(64)
     assert strong_cold["track_down_mhz"] == pytest.approx(128)
-    assert weak_cold["track_step_max_mhz"] == strong_cold["track_step_max_mhz"] == pytest.approx(4)
+    assert weak_cold["track_step_max_mhz"] == strong_cold["track_step_max_mhz"] == pytest.approx(2)
 
 
 def test_track_step_takes_the_steepest_code():
     runs = tracking_runs()
-    runs[27.0][8] += 24e6
+    runs[27.0][16] += 80e6
     assert drift.track_study_figures(runs)["track_step_max_mhz"] == pytest.approx(7)
 
 
 def test_track_figures_refuse_a_missing_or_garbled_run():
     runs = tracking_runs()
-    del runs[125.0][63]
+    del runs[125.0][127]
     with pytest.raises(ValueError):
         drift.track_study_figures(runs)
     runs = tracking_runs()
