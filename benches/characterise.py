@@ -624,7 +624,8 @@ def characterise(folder, details=None, other_temperatures=True):
     tracking = {"track": track_shifts(band, vdd, folder), "window_v": [vdd / 3, 2 * vdd / 3]} \
         if other_temperatures else {}
     i_up, i_dn = pump_currents(v_lock, vdd, folder)
-    r1, c1, c2 = deck.filter_values(v_lock, vdd, band, folder)
+    r1, c1, c2, feed_ohm, feed_f = deck.filter_values(v_lock, vdd, band, folder, feeds=True)
+    c2 += feed_f
     overlap, leading, lagging, hold, charges, slope = pfd_figures(v_lock, vdd, folder)
     gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
@@ -653,7 +654,7 @@ def characterise(folder, details=None, other_temperatures=True):
         "mid_rail_hz": {temperature_key(corner_temp): {str(code): float(value) for code, value in sorted(mid.items())}},
         "icp_up_a": up_loop, "icp_dn_a": dn_loop,
         "icp_up_op_a": [float(value) for value in i_up], "icp_dn_op_a": [float(value) for value in i_dn],
-        "r1_ohm": r1, "c1_f": c1, "c2_f": c2,
+        "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "feed_ohm": feed_ohm, "feed_f": feed_f,
         # The narrower side is the one the lock detector meets first.
         "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
         "zero_error_charge_c": by_trim(trims, extra),

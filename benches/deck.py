@@ -77,8 +77,10 @@ def supplies(vdd, enable=None):
                       "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias"])
 
 
-def filter_values(v_lock, vdd, band, folder):
+def filter_values(v_lock, vdd, band, folder, feeds=False):
     """R1, C1 and C2 seen from vctrl, with the held pump and the oscillator's varactor wells on it.
+
+    With FEEDS the varactor feeds' branch (R3, C3) follows, apart from C2.
 
     The admittance is Y = s*C2 + s*C1 / (1 + s*R1*C1). Its imaginary part at low frequency gives C1 + C2,
     and at high frequency, where R1 hides C1, its real part gives 1/R1 and its imaginary part C2.
@@ -98,16 +100,26 @@ def filter_values(v_lock, vdd, band, folder):
         raise ngspice.SimulationError("the filter run printed too few impedance points")
     frequency = np.array([float(row[0]) for row in rows])
     impedance = np.array([complex(float(row[1]), float(row[2])) for row in rows])
+    if feeds:
+        return filter_branches(frequency, 1 / impedance)
     return filter_fit(frequency, 1 / impedance)
 
 
 def filter_fit(frequency, admittance):
-    """R1, C1 and C2 seen by the pump, fitted to the admittance on vctrl by least squares.
+    """R1, C1 and C2 seen by the pump, with the varactor feeds' branch counted in C2.
+
+    The feeds' pole lies far above the loop's bandwidth, so the pump sees C3 as part of C2.
+    """
+    r1, c1, c2, _, c3 = filter_branches(frequency, admittance)
+    return r1, c1, c2 + c3
+
+
+def filter_branches(frequency, admittance):
+    """(R1, C1, C2, R3, C3) fitted to the admittance on vctrl by least squares.
 
     Y = s*C2 + s*C1 / (1 + s*R1*C1) + s*C3 / (1 + s*R3*C3). The last branch is the varactors' feed
-    resistors in series with their capacitance, whose pole lies far above the loop's bandwidth, so C3
-    is returned as part of C2. The two series branches fit equally well either way round, so the one
-    with the longer time constant is taken as R1 and C1.
+    resistors in series with their capacitance. The two series branches fit equally well either way
+    round, so the one with the longer time constant is taken as R1 and C1.
     """
     frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
     if frequency.size < 5 or frequency.shape != admittance.shape or not np.all(np.isfinite(admittance)):
@@ -138,8 +150,8 @@ def filter_fit(frequency, admittance):
     if np.max(np.abs(residual(best.x))) > 0.05:
         raise ngspice.SimulationError("the filter's admittance fits no R1, C1 and C2 within 5 %")
     r1, c1, c2, r3, c3 = (float(value) for value in np.exp(best.x))
-    (r1, c1), (_, c3) = zero_branch_first((r1, c1), (r3, c3))
-    return r1, c1, c2 + c3
+    (r1, c1), (r3, c3) = zero_branch_first((r1, c1), (r3, c3))
+    return r1, c1, c2, r3, c3
 
 
 def zero_branch_first(first, second):

@@ -19,7 +19,8 @@ from laitra import measure, model, ngspice, waves
 
 STEP_S = 0.5e-9
 STEP_CYCLE = 160             # first reference edge moved by the step
-LAST_CYCLE = 265             # reference edges simulated in all
+LAST_CYCLE = 255             # reference edges of the whole loop, the settling at tt and 32 cycles to spare
+SETTLING_LAST_CYCLE = 265    # the settling run, which is short, keeps the tail that ss needed
 # The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
 # transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
 SETTLE_CYCLES = 90           # least gap from the release to the step
@@ -32,6 +33,16 @@ WIRE_F = 20e-15
 RELEASE_CYCLE = 9            # reference edge that releases the divider and the PFD
 BEHAVIOURAL_LATENCY = 9.0e-9
 CLEAR_DELAY = 0.5e-9         # after the releasing reference edge
+
+# Settling run
+SETTLING_STANDINS = ROOT / "benches/behavioural/settling.sp"
+SETTLING_MAX_STEP = 20e-12   # the stand-in's 56 ps feedback edge; 100 ps moved its crossings by 12 ps rms
+
+# In-lock runs
+INLOCK_RELEASE = 26          # reference edge that releases restart and clear in register mode
+INLOCK_CYCLES = 10
+INLOCK_OFFSET_S = 100e-12    # first error of each run against the expected feedback edge, late and early
+INLOCK_GAP_MARGIN = 0.1      # of the two runs' applied gap, for the edges' own scatter
 
 # Logic in the deck
 BRIDGE_DELAY = 10e-12        # adc_bridge, at most one time step more
@@ -46,14 +57,37 @@ LOGIC_OUTPUTS = ["en", "band4", "band3", "band2", "band1", "band0", "trim3", "tr
                  "preset", "clear", "restart", "arm", "lock", "dac5", "dac4", "dac3", "dac2", "dac1", "dac0"]
 LOGIC_INPUTS = ["ref", "fb", "late", "win_low", "win_high"]
 INVERTED = ("clear", "restart", "dac5")  # leave the host as complements, see loop_host.sv
+# restart falls this long after the releasing reference edge
+RELEASE_LAG = LOGIC_DELAY + BRIDGE_DELAY + BRIDGE_EDGE / 2
+
+RUNS = {
+    "whole": "every analog block on transistors, with the logic in the deck",
+    "settling": "oscillator and dividers behavioural, fitted to this corner's band curve and divider delay; "
+                "PFD, pump, filter, bias and window comparators on transistors, with the logic in the deck",
+    "inlock": f"whole top on transistors, {INLOCK_CYCLES} reference cycles from the lock point, "
+              f"feedback started {INLOCK_OFFSET_S * 1e12:.0f} ps late in one run and early in the other",
+}
 
 
 # STIMULUS
 
-def reference_edges(step_s=STEP_S):
+def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE):
     """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads."""
-    cycles = np.arange(LAST_CYCLE + 1)
+    cycles = np.arange(last_cycle + 1)
     return 2e-9 + cycles * PERIOD - np.where(cycles >= STEP_CYCLE, step_s, 0.0)
+
+
+def inlock_edges(shift_s):
+    """Reference edges of an in-lock run, those after the releasing edge moved by SHIFT_S."""
+    cycles = np.arange(INLOCK_RELEASE + INLOCK_CYCLES + 1)
+    return 2e-9 + cycles * PERIOD + np.where(cycles > INLOCK_RELEASE, shift_s, 0.0)
+
+
+def inlock_shift(restart_latency_s, offset_s):
+    """Shift of the edges after the release that puts the expected first feedback edge OFFSET_S after its own."""
+    if not (np.isfinite(restart_latency_s) and PERIOD / 2 < restart_latency_s < 1.5 * PERIOD):
+        raise ValueError(f"a restart latency of {restart_latency_s:.4g} s is not about one period")
+    return RELEASE_LAG + restart_latency_s - PERIOD - offset_s
 
 
 def clock_pwl(rising, vdd):
@@ -212,11 +246,11 @@ def loop_parameters(found):
                                 zero_error_charge_v=found.get("zero_error_charge_v"))
 
 
-# WHOLE LOOP
+# DECKS
 
-def loop_deck(band, v_lock, vdd, program=None):
+def loop_deck(band, v_lock, vdd, program=None, edges=None):
     """The transistor deck around the top, or with PROGRAM None the behavioural stand-ins driven by sources."""
-    edges = reference_edges()
+    edges = reference_edges() if edges is None else edges
     clock = [f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}"]
     if program is None:
         # The divider is released so that its first edge meets the next reference edge. The PFD stays
@@ -245,21 +279,66 @@ def loop_deck(band, v_lock, vdd, program=None):
         f".ic v(vctrl)={v_lock} v(xtop.{FILTER_INNER})={v_lock}"])
 
 
+def standin_values(found):
+    """Instance parameters of the fitted oscillator and dividers: the lock band's curve, delay and feeds."""
+    curve = found["curves"][f"{float(found['temp_c']):.1f}"][str(found["lock_band"])]
+    vctrl, frequency = np.asarray(curve["vctrl_v"], float), np.asarray(curve["freq_hz"], float)
+    if vctrl.shape != (7,) or frequency.shape != vctrl.shape or not np.all(np.isfinite(np.r_[vctrl, frequency])):
+        raise ValueError("the stand-in takes the band's curve at seven finite vctrl levels")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) >= 0):
+        raise ValueError("the band's frequency must fall at every rising vctrl level")
+    values = [found["divider_delay_s"], found["feed_ohm"], found["feed_f"]]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise ValueError("the divider delay and the feeds' branch must be finite and positive")
+    points = [f"v{index}={level:.6g} f{index}={value:.9g}"
+              for index, (level, value) in enumerate(zip(vctrl, frequency), start=1)]
+    return " ".join(points + [f"delay={values[0]:.6g} rfeed={values[1]:.6g} cfeed={values[2]:.6g}"])
+
+
+def settling_deck(found, vdd, program, edges):
+    """The settling run's deck: the fitted stand-in, the corner's other blocks as in the top, and the logic.
+
+    The tracking DAC and the output buffers are left out, because they feed only the oscillator and the
+    serializer.
+    """
+    v_lock = found["vctrl_lock_v"]
+    return "\n".join([f"vrefsrc refsrc vss {clock_pwl(edges, vdd)}", f"rref refsrc ref {SOURCE_OHMS}"]
+                     + logic_bridges(program, vdd) + [
+        f"vdd vdd 0 {vdd}", "vss vss 0 0",
+        "xbias en itail ibias_div ibias_bufi ibias_bufq iref_cp vdd vss bias",
+        "xbufferloads ibias_bufi ibias_bufq vss buffer_bias_loads",
+        f"xoscdiv vctrl restart fb itail ibias_div vdd vss oscillator_divider_fitted {standin_values(found)}",
+        "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
+        "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
+        "xlpf vctrl vss lpf",
+        "xvwin vctrl ref win_low win_high vdd vss vwin",
+        f".ic v(vctrl)={v_lock} v({FILTER_INNER})={v_lock}"])
+
+
 def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE):
-    stop = reference_edges()[last_cycle] + PERIOD / 4
-    body = loop_deck(band, v_lock, vdd, program)
+    """Whole loop, or with PROGRAM None the behavioural loop driven by sources, to the reference's LAST_CYCLE."""
+    edges = reference_edges(last_cycle=last_cycle)
+    body = loop_deck(band, v_lock, vdd, program, edges)
     if program is None:
-        includes, columns, inner = [BEHAVIOURAL], ["ref", "fb", "vctrl", "zero", "restart"], FILTER_INNER
-    else:
-        includes = [COIL, OSCILLATOR, TOP, LOADS]
-        columns, inner = ["ref", "fb", "vctrl", "zero", "restart", "lock", "idd", "vtrack"], f"xtop.{FILTER_INNER}"
-    probes = " ".join({"idd": "i(vdd)", "zero": f"v({inner})"}.get(name, f"v({name})") for name in columns)
+        return simulate("loop", body, edges, folder, [BEHAVIOURAL], ["ref", "fb", "vctrl", "zero", "restart"],
+                        FILTER_INNER)
+    return simulate("loop", body, edges, folder, [COIL, OSCILLATOR, TOP, LOADS],
+                    ["ref", "fb", "vctrl", "zero", "restart", "lock", "idd", "vtrack"], f"xtop.{FILTER_INNER}")
+
+
+def simulate(name, body, edges, folder, includes, columns, inner, max_step=MAX_STEP):
+    """(waveforms, log text) of a loop deck run a quarter period past its last reference edge."""
+    stop = edges[-1] + PERIOD / 4
+    probes = " ".join({"idd": "i(vdd)", "zero": f"v({inner})"}.get(column, f"v({column})") for column in columns)
     # XSPICE devices lower trtol to 1 for the whole circuit, which took 40 % more time points in a short
     # run of the top. The default of 7 keeps the accuracy of the loop driven by sources.
-    control = ["set xtrtol=7", *SOLVER, f"tran 5p {stop:.6e} 0 {MAX_STEP:g}", f"wrdata loop.txt {probes}", "rusage time"]
-    text = ngspice.run("loop", body, control, folder, includes=includes)
-    return ngspice.read_wrdata(Path(folder) / "loop.txt", columns), text
+    control = ["set xtrtol=7", *SOLVER, f"tran 5p {stop:.6e} 0 {max_step:g}", f"wrdata {name}.txt {probes}",
+               "rusage time"]
+    text = ngspice.run(name, body, control, folder, includes=includes)
+    return ngspice.read_wrdata(Path(folder) / f"{name}.txt", columns), text
 
+
+# MEASUREMENTS
 
 def release_edge(ref_edges, restart_falls):
     """Index of the reference edge that released the divider, the last one before restart's only fall."""
@@ -293,6 +372,71 @@ def step_start(t_ref, error, step_time, time, vctrl, vc1):
             float(read_at))
 
 
+def settle_gap(error, index, cycles=OFFSET_CYCLES, final_cycles=measure.FINAL_CYCLES):
+    """(mean error over CYCLES up to INDEX, before the step, less the mean of the last FINAL_CYCLES) in seconds."""
+    error = np.asarray(error, float)
+    if error.ndim != 1 or not np.all(np.isfinite(error)):
+        raise ValueError("the errors must be finite, one a cycle")
+    if index + 1 < cycles or index + 1 + final_cycles > error.size:
+        raise ValueError(f"the gap needs {cycles} cycles up to the step and {final_cycles} after it")
+    return float(np.mean(error[index + 1 - cycles:index + 1]) - np.mean(error[-final_cycles:]))
+
+
+def edge_counts(ref_edges, fb_edges, first, cycles):
+    """Feedback edges within half a period of each of CYCLES reference edges from the one at index FIRST."""
+    ref = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    if ref.ndim != 1 or ref.size < 2 or not np.all(np.isfinite(ref)) or np.any(np.diff(ref) <= 0):
+        raise ValueError("the reference edges must be finite and rise strictly")
+    if fb.ndim != 1 or not np.all(np.isfinite(fb)):
+        raise ValueError("the feedback edges must be finite")
+    if first < 0 or cycles < 1 or first + cycles > ref.size:
+        raise ValueError(f"{cycles} reference edges from index {first} are not all in the run")
+    half = np.median(np.diff(ref)) / 2
+    return np.array([np.count_nonzero((fb >= edge - half) & (fb < edge + half))
+                     for edge in ref[first:first + cycles]])
+
+
+def held_vctrl(time, vctrl, vc1, c1, c2, at):
+    """vctrl once the filter's charge has shared out between C1 and C2, at time AT."""
+    time, vctrl, vc1 = (np.asarray(values, float) for values in (time, vctrl, vc1))
+    if time.ndim != 1 or vctrl.shape != time.shape or vc1.shape != time.shape or time.size < 2:
+        raise ValueError("vctrl and C1's voltage need one value a time point")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(vc1)) and c1 > 0 and c2 > 0):
+        raise ValueError("the voltages must be finite and both capacitances positive")
+    if not time[0] <= at <= time[-1]:
+        raise ValueError(f"{at:.4g} s lies outside the waveform")
+    return float((c1 * np.interp(at, time, vc1) + c2 * np.interp(at, time, vctrl)) / (c1 + c2))
+
+
+def correction(late, early, offset_s):
+    """The correction's figures from the run whose feedback started late and the one where it started early.
+
+    Each is (errors, held vctrl before the first comparison, after the last). The first errors must differ
+    by the applied 2 OFFSET_S. With the feedback late, up runs longer, which lowers vctrl and raises the
+    frequency, so the late run's vctrl must end below the early run's and the gap between their errors must
+    close.
+    """
+    (late_errors, late_before, late_after), (early_errors, early_before, early_after) = late, early
+    late_errors, early_errors = np.asarray(late_errors, float), np.asarray(early_errors, float)
+    if late_errors.ndim != 1 or late_errors.size < 2 or early_errors.shape != late_errors.shape:
+        raise ValueError("both runs need the same number of errors, two or more")
+    if not np.all(np.isfinite(np.r_[late_errors, early_errors, late_before, late_after, early_before, early_after])):
+        raise ValueError("the errors and the held vctrl must be finite")
+    if not offset_s > 0:
+        raise ValueError("the offset must be positive")
+    gap = late_errors - early_errors
+    if abs(gap[0] - 2 * offset_s) > INLOCK_GAP_MARGIN * 2 * offset_s:
+        raise ValueError(f"the runs' first errors differ by {gap[0] * 1e12:.1f} ps, not the applied "
+                         f"{2 * offset_s * 1e12:.0f} ps")
+    moved = (late_after - late_before) - (early_after - early_before)
+    right = moved < 0 and gap[-1] < gap[0]
+    return {"gap_start_ps": 1e12 * gap[0], "gap_end_ps": 1e12 * gap[-1], "correction_mv": 1e3 * moved,
+            "sign_ok": int(right)}
+
+
+# MODEL
+
 def unwind(params, vc1, vctrl, duration):
     """(C1 voltage, vctrl) that the filter held DURATION earlier, with no pump current in between."""
     # With no current the total charge stays and vctrl - vc1 decays exponentially, which runs backwards
@@ -301,7 +445,7 @@ def unwind(params, vc1, vctrl, duration):
     return vc1_before, vctrl_before
 
 
-def model_run(params, start_error, start_vctrl, start_vc1, quiet_s):
+def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=LAST_CYCLE):
     """Model errors from one cycle before the step to the last edge, from the transistor run's state there.
 
     The model starts quiet a period before its first comparison. The state was read QUIET_S into that
@@ -310,7 +454,7 @@ def model_run(params, start_error, start_vctrl, start_vc1, quiet_s):
     if not 0 <= quiet_s <= PERIOD:
         raise ValueError(f"the state must be read within the period before the first comparison, not {quiet_s:.3g} s")
     vc1, vctrl = unwind(params, start_vc1, start_vctrl, quiet_s)
-    response = model.step_response(params, STEP_S, cycles=LAST_CYCLE - STEP_CYCLE + 2, step_cycle=2,
+    response = model.step_response(params, STEP_S, cycles=last_cycle - STEP_CYCLE + 2, step_cycle=2,
                                    start_error_s=start_error, start_vctrl_v=vctrl, start_vc1_v=vc1)
     if response.slipped:
         raise ngspice.SimulationError("the model slipped a cycle")
@@ -329,6 +473,123 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def announce(run):
+    print(f"run {run}: {RUNS[run]}")
+
+
+# RUNS
+
+def step_run(table, text, vdd, params, folder, last_cycle, power=True):
+    """Figures of a run released by the logic and stepped at STEP_CYCLE, with the model from the cycle before.
+
+    A run that has not settled by its last edge prints no step figures, so that their rows fail while the
+    lock and power rows still get theirs.
+    """
+    wave = dict(zip(table, waves.rising_samples(*table.values())))
+    t, vctrl, vc1 = wave["time"], wave["vctrl"], wave["zero"]
+    ref_edges = measure.edges(t, wave["ref"], vdd)
+    if ref_edges.size != last_cycle + 1:
+        raise ngspice.SimulationError(f"{ref_edges.size} reference edges in the run, not {last_cycle + 1}")
+    release_index = release_edge(ref_edges, waves.crossings(t, wave["restart"], vdd / 2, "fall"))
+    if release_index + SETTLE_CYCLES > STEP_CYCLE:
+        raise ngspice.SimulationError(f"the loop was released at reference edge {release_index}, fewer than "
+                                      f"{SETTLE_CYCLES} cycles before the step at edge {STEP_CYCLE}")
+    released = ref_edges[release_index]
+    fb_edges = measure.edges(t, wave["fb"], vdd)
+    t_ref, error = measure.phase_errors(ref_edges, fb_edges[fb_edges > released])
+    locked, _ = measure.lock_state(ref_edges, fb_edges[fb_edges > released])
+
+    # MODEL FROM THE CYCLE BEFORE THE STEP
+    step_time = ref_edges[STEP_CYCLE]
+    index, start_error, start_vctrl, start_vc1, read_at = step_start(t_ref, error, step_time, t, vctrl, vc1)
+    response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_ref[index] - PERIOD), last_cycle)
+
+    write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
+              [(cycle, f"{time_:.6e}", f"{value:.6e}") for cycle, (time_, value) in enumerate(zip(t_ref, error))])
+    write_csv(Path(folder) / "model_errors.csv", ["cycle", "time_s", "error_s"],
+              [(cycle, f"{time_:.6e}", f"{value:.6e}")
+               for cycle, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
+    thin = max(1, t.size // 4000)
+    write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v", "vc1_v"],
+              [(f"{time_:.6e}", f"{value:.6f}", f"{inner:.6f}")
+               for time_, value, inner in zip(t[::thin], vctrl[::thin], vc1[::thin])])
+
+    before = error[max(0, index + 1 - OFFSET_CYCLES):index + 1]
+    figures = {"locked": int(locked), "release_cycle": release_index, "first_error_ps": 1e12 * error[0],
+               "offset_ps": 1e12 * np.mean(before), "final_offset_ps": 1e12 * np.mean(error[-measure.FINAL_CYCLES:]),
+               "settle_gap_ps": 1e12 * settle_gap(error, index),
+               "start_error_ps": 1e12 * start_error, "start_vctrl_v": start_vctrl, "start_vc1_v": start_vc1,
+               "cpu_s": ngspice.cpu_seconds(text)}
+    if "lock" in wave:
+        figures["logic_lock"] = int(wave["lock"][-1] > vdd / 2)
+    if power:
+        figures["power_mw"] = 1e3 * measure.mean_power(t, vdd, -wave["idd"], ref_edges[-33], PERIOD, 32)
+
+    # AGREEMENT
+    # Both runs from the cycle before the step, so that only the responses to the step are compared.
+    t_step, error_step = t_ref[index:], error[index:]
+    try:
+        settle = measure.settle_us(t_step, error_step, step_time, STEP_S)
+        model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
+    except measure.Unsettled as unsettled:
+        print(f"loop: no step figures: {unsettled}", file=sys.stderr)
+        return figures
+    peak = measure.peak_ps(t_step, error_step, step_time, sign=1)
+    model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
+    return figures | {"settle_us": settle, "peak_ps": peak, "model_settle_us": model_settle,
+                      "model_peak_ps": model_peak, "settle_error_pct": measure.error_pct(model_settle, settle),
+                      "peak_error_pct": measure.error_pct(model_peak, peak)}
+
+
+def inlock_run(found, vdd, folder, program, offset_s):
+    """(errors of the ten comparisons, held vctrl before the first and after the last, counts, power, CPU s)."""
+    shift = inlock_shift(found["restart_latency_s"], offset_s)
+    edges = inlock_edges(shift)
+    name = f"inlock_{'late' if offset_s > 0 else 'early'}"
+    body = loop_deck(found["lock_band"], found["vctrl_lock_v"], vdd, program, edges)
+    table, text = simulate(name, body, edges, folder, [COIL, OSCILLATOR, TOP, LOADS],
+                           ["ref", "fb", "vctrl", "zero", "restart", "idd"], f"xtop.{FILTER_INNER}")
+    t, ref, fb, vctrl, vc1, restart, idd = waves.rising_samples(*table.values())
+    ref_edges = measure.edges(t, ref, vdd)
+    if ref_edges.size != edges.size:
+        raise ngspice.SimulationError(f"{ref_edges.size} reference edges in run {name}, not {edges.size}")
+    release_index = release_edge(ref_edges, waves.crossings(t, restart, vdd / 2, "fall"))
+    if release_index != INLOCK_RELEASE:
+        raise ngspice.SimulationError(f"run {name} was released at reference edge {release_index}, "
+                                      f"not {INLOCK_RELEASE}")
+    fb_edges = measure.edges(t, fb, vdd)
+    fb_edges = fb_edges[fb_edges > ref_edges[release_index]]
+    counts = edge_counts(ref_edges, fb_edges, release_index + 1, INLOCK_CYCLES)
+    power = measure.mean_power(t, vdd, -idd, ref_edges[release_index + 2], PERIOD, INLOCK_CYCLES - 2)
+    cpu = ngspice.cpu_seconds(text)
+    if np.any(counts != 1):
+        return None, counts, power, cpu
+    _, error = measure.phase_errors(ref_edges[release_index + 1:], fb_edges)
+    first = min(ref_edges[release_index + 1], fb_edges[0])
+    before = held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], first - EDGE)
+    after = held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], ref_edges[-1] + PERIOD / 8)
+    return (error, before, after), counts, power, cpu
+
+
+def inlock_figures(found, vdd, folder, program):
+    """Count and correction of the two in-lock runs; inlock_ok is 1 when both are right.
+
+    A run with a missing or doubled feedback edge gives no correction, and inlock_ok is 0.
+    """
+    late = inlock_run(found, vdd, folder, program, INLOCK_OFFSET_S)
+    early = inlock_run(found, vdd, folder, program, -INLOCK_OFFSET_S)
+    counted = late[0] is not None and early[0] is not None
+    figures = {"inlock_count_late": int(late[1].sum()), "inlock_count_early": int(early[1].sum()),
+               "inlock_count_ok": int(counted)}
+    if counted:
+        figures |= {"inlock_first_error_late_ps": 1e12 * late[0][0][0],
+                    "inlock_first_error_early_ps": 1e12 * early[0][0][0]}
+        figures |= {f"inlock_{name}": value for name, value in correction(late[0], early[0], INLOCK_OFFSET_S).items()}
+    figures |= {"inlock_power_mw": 1e3 * late[2], "inlock_cpu_s": late[3] + early[3]}
+    figures["inlock_ok"] = int(counted and figures.get("inlock_sign_ok") == 1)
+    return figures
+
+
 def model_bench(folder, corner):
     """Cold lock, relock, margins and temperature hold of the logic around the plant, from this corner's blocks.
 
@@ -343,6 +604,16 @@ def model_bench(folder, corner):
     report(figures | model_runs.run(found, Path(folder) / "model_runs"))
 
 
+def two_run_corners(text):
+    """The corners named by --two-runs; tt is never among them, since lock_tt needs the whole loop."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    if not names or len(set(names)) != len(names) or not all(re.fullmatch(r"\w+", name) for name in names):
+        raise argparse.ArgumentTypeError(f"--two-runs takes corner names with commas between them, not {text!r}")
+    if "tt" in names:
+        raise argparse.ArgumentTypeError("tt always runs the whole loop")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     mode = parser.add_mutually_exclusive_group()
@@ -350,6 +621,8 @@ def main(argv=None):
                       help="characterise the corner and run the logic around the plant on its parameters")
     mode.add_argument("--behavioural", action="store_true",
                       help="close the loop on the behavioural stand-ins, driven by sources, with the plan's values")
+    mode.add_argument("--two-runs", type=two_run_corners, default=[], metavar="CORNERS",
+                      help="corners that take the settling run and the in-lock runs in place of the whole loop")
     args = parser.parse_args(argv)
     corner, folder = ngspice.corner(), ngspice.workdir()
     vdd = corner["vdd"]
@@ -357,6 +630,7 @@ def main(argv=None):
     if args.model:
         model_bench(folder, corner)
         return
+    started = cpu_seconds()
 
     # CORNER PARAMETERS
     if args.behavioural:
@@ -383,67 +657,37 @@ def main(argv=None):
     else:
         figures |= {"model_bandwidth_mhz": margin["bandwidth_mhz"],
                     "model_phase_margin_deg": margin["phase_margin_deg"]}
-
-    # WHOLE LOOP
-    program = None if args.behavioural else compile_logic(band, folder)
-    table, text = run_loop(band, v_lock, vdd, folder, program)
-    wave = dict(zip(table, waves.rising_samples(*table.values())))
-    t, vctrl, vc1 = wave["time"], wave["vctrl"], wave["zero"]
-    ref_edges = measure.edges(t, wave["ref"], vdd)
-    if ref_edges.size != LAST_CYCLE + 1:
-        raise ngspice.SimulationError(f"{ref_edges.size} reference edges in the run, not {LAST_CYCLE + 1}")
-    release_index = release_edge(ref_edges, waves.crossings(t, wave["restart"], vdd / 2, "fall"))
-    if release_index + SETTLE_CYCLES > STEP_CYCLE:
-        raise ngspice.SimulationError(f"the loop was released at reference edge {release_index}, fewer than "
-                                      f"{SETTLE_CYCLES} cycles before the step at edge {STEP_CYCLE}")
-    released = ref_edges[release_index]
-    fb_edges = measure.edges(t, wave["fb"], vdd)
-    t_ref, error = measure.phase_errors(ref_edges, fb_edges[fb_edges > released])
-    locked, _ = measure.lock_state(ref_edges, fb_edges[fb_edges > released])
-
-    # MODEL FROM THE CYCLE BEFORE THE STEP
-    step_time = ref_edges[STEP_CYCLE]
-    index, start_error, start_vctrl, start_vc1, read_at = step_start(t_ref, error, step_time, t, vctrl, vc1)
-    response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_ref[index] - PERIOD))
-
-    write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
-              [(cycle, f"{time_:.6e}", f"{value:.6e}") for cycle, (time_, value) in enumerate(zip(t_ref, error))])
-    write_csv(Path(folder) / "model_errors.csv", ["cycle", "time_s", "error_s"],
-              [(cycle, f"{time_:.6e}", f"{value:.6e}")
-               for cycle, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
-    thin = max(1, t.size // 4000)
-    write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v", "vc1_v"],
-              [(f"{time_:.6e}", f"{value:.6f}", f"{inner:.6f}")
-               for time_, value, inner in zip(t[::thin], vctrl[::thin], vc1[::thin])])
-
-    before = error[max(0, index + 1 - OFFSET_CYCLES):index + 1]
-    figures |= {"locked": int(locked), "release_cycle": release_index, "first_error_ps": 1e12 * error[0],
-                "offset_ps": 1e12 * np.mean(before), "final_offset_ps": 1e12 * np.mean(error[-measure.FINAL_CYCLES:]),
-                "start_error_ps": 1e12 * start_error, "start_vctrl_v": start_vctrl, "start_vc1_v": start_vc1,
-                "cpu_s": ngspice.cpu_seconds(text)}
-    # Behavioural blocks draw nothing from the supply and have no logic.
-    if not args.behavioural:
-        figures["logic_lock"] = int(wave["lock"][-1] > vdd / 2)
-        figures["power_mw"] = 1e3 * measure.mean_power(t, vdd, -wave["idd"], ref_edges[-33], PERIOD, 32)
-
-    # AGREEMENT
-    # Both runs from the cycle before the step, so that only the responses to the step are compared. A run
-    # that has not settled by its last edge prints no step figures, so that their rows fail while the lock
-    # and power rows still get theirs.
-    t_step, error_step = t_ref[index:], error[index:]
-    try:
-        settle = measure.settle_us(t_step, error_step, step_time, STEP_S)
-        model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
-    except measure.Unsettled as unsettled:
-        report(figures)
-        print(f"loop: no step figures: {unsettled}", file=sys.stderr)
-        return
-    peak = measure.peak_ps(t_step, error_step, step_time, sign=1)
-    model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
-    figures |= {"settle_us": settle, "peak_ps": peak, "model_settle_us": model_settle, "model_peak_ps": model_peak,
-                "settle_error_pct": measure.error_pct(model_settle, settle),
-                "peak_error_pct": measure.error_pct(model_peak, peak)}
     report(figures)
+
+    # BEHAVIOURAL LOOP
+    if args.behavioural:
+        table, text = run_loop(band, v_lock, vdd, folder)
+        report(step_run(table, text, vdd, params, folder, LAST_CYCLE, power=False))
+        return
+
+    program = compile_logic(band, folder)
+    if corner["name"] not in args.two_runs:
+        # WHOLE LOOP
+        announce("whole")
+        table, text = run_loop(band, v_lock, vdd, folder, program)
+        report(step_run(table, text, vdd, params, folder, LAST_CYCLE) | {"total_cpu_s": cpu_seconds() - started})
+        return
+
+    # SETTLING RUN
+    announce("settling")
+    edges = reference_edges(last_cycle=SETTLING_LAST_CYCLE)
+    table, text = simulate("settling", settling_deck(found, vdd, program, edges), edges, folder, [SETTLING_STANDINS],
+                           ["ref", "fb", "vctrl", "zero", "restart", "lock"], FILTER_INNER, SETTLING_MAX_STEP)
+    settling = step_run(table, text, vdd, params, folder, SETTLING_LAST_CYCLE, power=False)
+    settling["settling_locked"] = settling.pop("locked")
+    report(settling)
+
+    # IN-LOCK RUNS
+    announce("inlock")
+    inlock = inlock_figures(found, vdd, folder, program)
+    report(inlock)
+    print("locked: the settling run's lock, with the in-lock runs' count and sign")
+    report({"locked": int(settling["settling_locked"] and inlock["inlock_ok"]), "total_cpu_s": cpu_seconds() - started})
 
 
 if __name__ == "__main__":
