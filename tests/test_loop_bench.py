@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from benches import characterise, deck, loop, model_runs
-from laitra import model, ngspice
+from laitra import model, ngspice, waves
 
 
 def admittance(frequency, r1, c1, c2):
@@ -445,3 +445,253 @@ def test_track_figures_refuse_a_corner_without_the_table_or_the_ends():
     corner["track"]["shift_hz"]["-40.0"] = [1e6, 0.0]
     with pytest.raises(ValueError):
         loop.track_figures(corner)
+
+
+# SETTLING RUN
+
+SEVEN = {"vctrl_v": [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5],
+         "freq_hz": [4.09e9, 4.06e9, 4.03e9, 4.0e9, 3.97e9, 3.94e9, 3.91e9]}
+FITTED = {"temp_c": 125.0, "lock_band": 10, "vctrl_lock_v": 0.9, "curves": {"125.0": {"10": SEVEN}},
+          "divider_delay_s": 0.8e-9, "feed_ohm": 2.5e3, "feed_f": 1.1e-12}
+
+
+def test_standin_takes_the_lock_band_curve_delay_and_feeds():
+    words = dict(word.split("=") for word in loop.standin_values(FITTED).split())
+    assert [float(words[f"v{index}"]) for index in range(1, 8)] == SEVEN["vctrl_v"]
+    assert [float(words[f"f{index}"]) for index in range(1, 8)] == SEVEN["freq_hz"]
+    assert float(words["delay"]) == 0.8e-9 and float(words["rfeed"]) == 2.5e3 and float(words["cfeed"]) == 1.1e-12
+
+
+@pytest.mark.parametrize("change", [
+    {"curves": {"125.0": {"10": SEVEN | {"freq_hz": SEVEN["freq_hz"][::-1]}}}},
+    {"curves": {"125.0": {"10": SEVEN | {"vctrl_v": SEVEN["vctrl_v"][:6]}}}},
+    {"divider_delay_s": math.nan},
+    {"feed_f": 0.0},
+])
+def test_standin_refuses_a_garbled_corner(change):
+    with pytest.raises(ValueError):
+        loop.standin_values(FITTED | change)
+    with pytest.raises(KeyError):
+        loop.standin_values({key: value for key, value in FITTED.items() if key != "feed_ohm"})
+
+
+def standin_edges(tmp_path, vctrl):
+    """Rising feedback edges of the stand-in with vctrl held, restart falling at 10 ns."""
+    body = "\n".join([
+        f'.include "{loop.SETTLING_STANDINS}"', f'.include "{Path(__file__).parent / "cases/standin_diode.sp"}"',
+        "vdd vdd 0 1.8", "vss vss 0 0", f"vctrl vctrl 0 {vctrl}", "vrestart restart 0 pwl(0 1.8 9.975n 1.8 10.025n 0)",
+        "ibias vdd bias 50u", "itail vdd tail 50u", "cfb fb 0 5f",
+        f"xstandin vctrl restart fb tail bias vdd vss oscillator_divider_fitted {loop.standin_values(FITTED)}",
+        ".control", "set num_threads=1", "option method=trap", f"tran 5p 400n 0 {loop.SETTLING_MAX_STEP:g}",
+        "wrdata standin.txt v(fb)", ".endc", ".end"])
+    (tmp_path / "standin.sp").write_text("* stand-in\n" + body + "\n")
+    subprocess.run(["ngspice", "-b", "standin.sp"], cwd=tmp_path, capture_output=True, check=True)
+    table = ngspice.read_wrdata(tmp_path / "standin.txt", ["fb"])
+    return waves.crossings(table["time"], table["fb"], 0.9)
+
+
+@pytest.mark.parametrize("vctrl, frequency", [(1.0, 3.985e9), (0.4, 4.075e9)])
+def test_standin_runs_at_the_curve_frequency_from_its_restart_latency(tmp_path, vctrl, frequency):
+    edges = standin_edges(tmp_path, vctrl)
+    assert edges[0] == pytest.approx(10e-9 + 32 / frequency + 0.8e-9, abs=2e-12)
+    assert np.mean(np.diff(edges)) == pytest.approx(32 / frequency, abs=0.1e-12)
+    assert np.ptp(np.diff(edges)) < 2e-12
+
+
+def test_settling_deck_holds_the_standin_and_the_real_blocks():
+    text = loop.settling_deck(FITTED, 1.71, Path("/run/loop_host.vvp"), loop.reference_edges())
+    assert "oscillator_divider_fitted" in text
+    for cell in ("bias", "pfd", "cp", "lpf", "vwin"):
+        assert re.search(rf"(?m)^x\w+ .* {cell}$", text), cell
+    for cell in ("laitra", "qvco", "div2_cml", "div16_tspc", "tdac", "cml2cmos"):
+        assert not re.search(rf"(?m)^x\w+ .* {cell}\b", text), cell
+
+
+def test_whole_loop_deck_has_no_standin():
+    text = loop.loop_deck(15, 0.85, 1.8, Path("/run/loop_host.vvp"))
+    assert "fitted" not in text and "behavioural" not in text
+    assert re.search(r"(?m)^\+ .* laitra$", text)
+
+
+# IN-LOCK RUNS
+
+def test_inlock_edges_move_only_after_the_release():
+    edges = loop.inlock_edges(1.2e-9)
+    assert edges.size == loop.INLOCK_RELEASE + loop.INLOCK_CYCLES + 1
+    gaps = np.diff(edges)
+    assert gaps[loop.INLOCK_RELEASE] == pytest.approx(loop.PERIOD + 1.2e-9)
+    assert np.allclose(np.delete(gaps, loop.INLOCK_RELEASE), loop.PERIOD)
+
+
+def test_inlock_shift_places_the_feedback_late_or_early():
+    latency = 8.8e-9
+    expected = loop.inlock_edges(0.0)[loop.INLOCK_RELEASE] + loop.RELEASE_LAG + latency
+    for offset in (100e-12, -100e-12):
+        edges = loop.inlock_edges(loop.inlock_shift(latency, offset))
+        assert expected - edges[loop.INLOCK_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
+
+
+@pytest.mark.parametrize("latency", [math.nan, 0.5e-9, 16e-9])
+def test_inlock_shift_refuses_a_latency_that_is_not_a_period(latency):
+    with pytest.raises(ValueError):
+        loop.inlock_shift(latency, 100e-12)
+
+
+REF = 2e-9 + 8e-9 * np.arange(12)
+
+
+def test_edge_counts_find_one_edge_a_cycle():
+    assert loop.edge_counts(REF, REF[1:11] + 0.3e-9, 1, 10).tolist() == [1] * 10
+    assert loop.edge_counts(REF, REF[1:11] - 3.9e-9, 1, 10).tolist() == [1] * 10
+
+
+def test_edge_counts_show_a_missing_or_doubled_edge():
+    missing = np.delete(REF[1:11] + 0.3e-9, 4)
+    assert loop.edge_counts(REF, missing, 1, 10).tolist() == [1, 1, 1, 1, 0, 1, 1, 1, 1, 1]
+    doubled = np.sort(np.r_[REF[1:11] + 0.3e-9, REF[3] + 2e-9])
+    assert loop.edge_counts(REF, doubled, 1, 10).tolist() == [1, 1, 2, 1, 1, 1, 1, 1, 1, 1]
+    # a feedback edge over half a period late counts in the next cycle
+    late = REF[1:11] + 0.3e-9
+    late[5] += 4e-9
+    assert loop.edge_counts(REF, late, 1, 10).tolist() == [1, 1, 1, 1, 1, 0, 2, 1, 1, 1]
+
+
+@pytest.mark.parametrize("ref, fb, first, cycles", [
+    (REF, REF[1:11], 3, 10),
+    (REF[::-1], REF[1:11], 1, 10),
+    (np.r_[REF[:5], np.nan, REF[6:]], REF[1:11], 1, 10),
+    (REF, np.r_[REF[1:10], np.nan], 1, 10),
+    (REF, REF[1:11], -1, 10),
+])
+def test_edge_counts_refuse_garbled_edges(ref, fb, first, cycles):
+    with pytest.raises(ValueError):
+        loop.edge_counts(ref, fb, first, cycles)
+
+
+def test_held_vctrl_shares_the_charge():
+    time = np.array([0.0, 1e-9, 2e-9])
+    vctrl, vc1 = np.array([0.9, 1.0, 1.1]), np.array([0.8, 0.8, 0.8])
+    assert loop.held_vctrl(time, vctrl, vc1, 28e-12, 2e-12, 1e-9) == pytest.approx((28 * 0.8 + 2 * 1.0) / 30)
+    assert loop.held_vctrl(time, vctrl, vc1, 2e-12, 28e-12, 1e-9) == pytest.approx((2 * 0.8 + 28 * 1.0) / 30)
+    assert loop.held_vctrl(time, vctrl, vc1, 28e-12, 2e-12, 1.5e-9) == pytest.approx((28 * 0.8 + 2 * 1.05) / 30)
+
+
+def test_held_vctrl_refuses_garbled_input():
+    time = np.array([0.0, 1e-9, 2e-9])
+    with pytest.raises(ValueError):
+        loop.held_vctrl(time, [0.9, 1.0], [0.8, 0.8, 0.8], 28e-12, 2e-12, 1e-9)
+    with pytest.raises(ValueError):
+        loop.held_vctrl(time, [0.9, np.nan, 1.0], [0.8, 0.8, 0.8], 28e-12, 2e-12, 1e-9)
+    with pytest.raises(ValueError):
+        loop.held_vctrl(time, [0.9, 1.0, 1.1], [0.8, 0.8, 0.8], 28e-12, 2e-12, 3e-9)
+    with pytest.raises(ValueError):
+        loop.held_vctrl(time, [0.9, 1.0, 1.1], [0.8, 0.8, 0.8], 0.0, 2e-12, 1e-9)
+
+
+def inlock_pair(vctrl_late=-0.012, vctrl_early=0.008, gap_end=60e-12, offset=100e-12):
+    """(late, early) runs: errors that start 2 OFFSET apart and end GAP_END apart, and their held vctrl."""
+    common = np.linspace(30e-12, -10e-12, 10)
+    gap = np.linspace(2 * offset, gap_end, 10)
+    return ((common + gap / 2, 0.90, 0.90 + vctrl_late), (common - gap / 2, 0.90, 0.90 + vctrl_early))
+
+
+def test_correction_of_the_right_sign():
+    late, early = inlock_pair()
+    found = loop.correction(late, early, 100e-12)
+    assert found["sign_ok"] == 1
+    assert found["correction_mv"] == pytest.approx(-20.0)
+    assert found["gap_start_ps"] == pytest.approx(200.0) and found["gap_end_ps"] == pytest.approx(60.0)
+
+
+def test_correction_of_the_wrong_sign():
+    # vctrl rising in the late run, or the gap between the runs opening
+    late, early = inlock_pair(vctrl_late=0.012, vctrl_early=-0.008)
+    found = loop.correction(late, early, 100e-12)
+    assert found["sign_ok"] == 0 and found["correction_mv"] == pytest.approx(20.0)
+    late, early = inlock_pair(gap_end=260e-12)
+    assert loop.correction(late, early, 100e-12)["sign_ok"] == 0
+
+
+def test_correction_refuses_the_runs_swapped_or_an_offset_not_applied():
+    late, early = inlock_pair()
+    with pytest.raises(ValueError):
+        loop.correction(early, late, 100e-12)
+    with pytest.raises(ValueError):
+        loop.correction(late, early, 50e-12)
+
+
+def test_correction_refuses_garbled_runs():
+    late, early = inlock_pair()
+    with pytest.raises(ValueError):
+        loop.correction((late[0][:9], *late[1:]), early, 100e-12)
+    with pytest.raises(ValueError):
+        loop.correction((late[0], np.nan, late[2]), early, 100e-12)
+    broken = late[0].copy()
+    broken[4] = np.nan
+    with pytest.raises(ValueError):
+        loop.correction((broken, *late[1:]), early, 100e-12)
+
+
+def test_settle_gap_compares_the_cycles_before_the_step_with_the_end():
+    # sixteen cycles up to the step's index, against the last 32
+    error = np.r_[np.full(20, 80e-12), np.full(16, 30e-12), np.linspace(400e-12, 0, 40), np.full(32, -20e-12)]
+    assert loop.settle_gap(error, 35) == pytest.approx(50e-12)
+    assert loop.settle_gap(error, 19) == pytest.approx(100e-12)
+    flipped = np.r_[np.full(36, -20e-12), np.full(40, 0.0), np.full(32, 30e-12)]
+    assert loop.settle_gap(flipped, 35) == pytest.approx(-50e-12)
+
+
+def test_settle_gap_refuses_a_short_or_garbled_run():
+    with pytest.raises(ValueError):
+        loop.settle_gap(np.zeros(40), 29)
+    with pytest.raises(ValueError):
+        loop.settle_gap(np.zeros(100), 10)
+    broken = np.zeros(100)
+    broken[50] = np.nan
+    with pytest.raises(ValueError):
+        loop.settle_gap(broken, 29)
+
+
+# CORNERS OF THE TWO RUNS
+
+def test_two_runs_name_corners_but_never_tt():
+    assert loop.two_run_corners("ss,ff") == ["ss", "ff"]
+    for text in ("tt", "ss,tt", "", "ss,ss", "ss;ff"):
+        with pytest.raises(Exception):
+            loop.two_run_corners(text)
+
+
+@pytest.fixture
+def loop_corner(monkeypatch, tmp_path):
+    """A corner whose characterisation, logic and runs are replaced; the list records the runs made."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name, value in {"SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    made = []
+    monkeypatch.setattr(loop, "corner_parameters", lambda folder: (CORNER | {"restart_latency_s": 8.8e-9}, 1.0))
+    monkeypatch.setattr(loop, "compile_logic", lambda band, folder: Path("/run/loop_host.vvp"))
+    monkeypatch.setattr(loop, "run_loop", lambda *args: made.append("whole") or ({}, ""))
+    monkeypatch.setattr(loop, "simulate", lambda name, *args: made.append(name) or ({}, ""))
+    monkeypatch.setattr(loop, "settling_deck", lambda *args: "")
+    monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: {"locked": 1})
+    monkeypatch.setattr(loop, "inlock_figures", lambda *args: made.append("inlock") or {"inlock_ok": 0})
+    return made
+
+
+def test_tt_runs_the_whole_loop_whatever_the_flag(loop_corner, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    loop.main(["--two-runs", "ss,ff"])
+    printed = capsys.readouterr().out
+    assert loop_corner == ["whole"]
+    assert "run whole:" in printed and "locked = 1" in printed
+
+
+def test_named_corner_takes_both_runs_and_their_lock(loop_corner, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    loop.main(["--two-runs", "ss,ff"])
+    printed = capsys.readouterr().out
+    assert loop_corner == ["settling", "inlock"]
+    assert "run settling:" in printed and "run inlock:" in printed
+    assert "settling_locked = 1" in printed and "locked = 0" in printed.replace("settling_locked", "")

@@ -21,7 +21,9 @@ xdivider ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 * rate is the feedback frequency in units of 100 MHz, so that every node but the phase stays near a volt,
 * and 10 nF counts 1e8 cycles a second for each volt of rate.
 brate rate vss v = pwl(v(vctrl), {v1}, {f1}, {v2}, {f2}, {v3}, {f3}, {v4}, {f4}, {v5}, {f5}, {v6}, {f6}, {v7}, {f7}) / 3.2e9
-bcount vss phase i = v(rate) * (0.5 - 0.5 * tanh((v(restart) - v(vdd) / 2) / 0.05))
+* The count follows restart linearly over its whole swing, since a sharp threshold inside one time step
+* lost 15 ps of phase at the release.
+bcount vss phase i = v(rate) * max(0, min(1, 1 - v(restart) / v(vdd)))
 cphase phase vss 1e-8
 .ic v(phase)=-1
 
