@@ -18,9 +18,9 @@ from benches.deck import (BEHAVIOURAL, COIL, EDGE, FILTER_INNER, LOADS, MAX_STEP
 from laitra import measure, model, ngspice, waves
 
 STEP_S = 0.5e-9
-STEP_CYCLE = 160             # first reference edge moved by the step
-LAST_CYCLE = 255             # reference edges of the whole loop, the settling at tt and 32 cycles to spare
-SETTLING_LAST_CYCLE = 265    # the settling run, which is short, keeps the tail that ss needed
+STEP_CYCLE = 120             # first reference edge moved by the step
+LAST_CYCLE = 215             # reference edges of the whole loop, 0.42 us of settling at tt and 32 cycles to spare
+SETTLING_LAST_CYCLE = 225    # the settling run, 0.53 us of settling at ss
 # The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
 # transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
 SETTLE_CYCLES = 90           # least gap from the release to the step
