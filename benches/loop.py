@@ -20,7 +20,10 @@ from laitra import measure, model, ngspice, waves
 STEP_S = 0.5e-9
 STEP_CYCLE = 120             # first reference edge moved by the step
 LAST_CYCLE = 215             # reference edges of the whole loop, 0.42 us of settling at tt and 32 cycles to spare
-SETTLING_LAST_CYCLE = 225    # the settling run, 0.53 us of settling at ss
+# The settling run steps later than the whole loop. Its oscillator follows a fixed curve, yet at ss the error
+# was still 25 ps from its final value at edge 120, so that tail is the loop's own and not vtrack's.
+SETTLING_STEP_CYCLE = 160    # the same run is cheap enough to wait the tail out
+SETTLING_LAST_CYCLE = 265
 # The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
 # transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
 SETTLE_CYCLES = 90           # least gap from the release to the step
@@ -71,10 +74,10 @@ RUNS = {
 
 # STIMULUS
 
-def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE):
+def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE):
     """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads."""
     cycles = np.arange(last_cycle + 1)
-    return 2e-9 + cycles * PERIOD - np.where(cycles >= STEP_CYCLE, step_s, 0.0)
+    return 2e-9 + cycles * PERIOD - np.where(cycles >= step_cycle, step_s, 0.0)
 
 
 def inlock_edges(shift_s):
@@ -445,7 +448,7 @@ def unwind(params, vc1, vctrl, duration):
     return vc1_before, vctrl_before
 
 
-def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=LAST_CYCLE):
+def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE):
     """Model errors from one cycle before the step to the last edge, from the transistor run's state there.
 
     The model starts quiet a period before its first comparison. The state was read QUIET_S into that
@@ -454,7 +457,7 @@ def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=L
     if not 0 <= quiet_s <= PERIOD:
         raise ValueError(f"the state must be read within the period before the first comparison, not {quiet_s:.3g} s")
     vc1, vctrl = unwind(params, start_vc1, start_vctrl, quiet_s)
-    response = model.step_response(params, STEP_S, cycles=last_cycle - STEP_CYCLE + 2, step_cycle=2,
+    response = model.step_response(params, STEP_S, cycles=last_cycle - step_cycle + 2, step_cycle=2,
                                    start_error_s=start_error, start_vctrl_v=vctrl, start_vc1_v=vc1)
     if response.slipped:
         raise ngspice.SimulationError("the model slipped a cycle")
@@ -479,7 +482,7 @@ def announce(run):
 
 # RUNS
 
-def step_run(table, text, vdd, params, folder, last_cycle, power=True):
+def step_run(table, text, vdd, params, folder, last_cycle, power=True, step_cycle=STEP_CYCLE):
     """Figures of a run released by the logic and stepped at STEP_CYCLE, with the model from the cycle before.
 
     A run that has not settled by its last edge prints no step figures, so that their rows fail while the
@@ -491,18 +494,19 @@ def step_run(table, text, vdd, params, folder, last_cycle, power=True):
     if ref_edges.size != last_cycle + 1:
         raise ngspice.SimulationError(f"{ref_edges.size} reference edges in the run, not {last_cycle + 1}")
     release_index = release_edge(ref_edges, waves.crossings(t, wave["restart"], vdd / 2, "fall"))
-    if release_index + SETTLE_CYCLES > STEP_CYCLE:
+    if release_index + SETTLE_CYCLES > step_cycle:
         raise ngspice.SimulationError(f"the loop was released at reference edge {release_index}, fewer than "
-                                      f"{SETTLE_CYCLES} cycles before the step at edge {STEP_CYCLE}")
+                                      f"{SETTLE_CYCLES} cycles before the step at edge {step_cycle}")
     released = ref_edges[release_index]
     fb_edges = measure.edges(t, wave["fb"], vdd)
     t_ref, error = measure.phase_errors(ref_edges, fb_edges[fb_edges > released])
     locked, _ = measure.lock_state(ref_edges, fb_edges[fb_edges > released])
 
     # MODEL FROM THE CYCLE BEFORE THE STEP
-    step_time = ref_edges[STEP_CYCLE]
+    step_time = ref_edges[step_cycle]
     index, start_error, start_vctrl, start_vc1, read_at = step_start(t_ref, error, step_time, t, vctrl, vc1)
-    response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_ref[index] - PERIOD), last_cycle)
+    response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_ref[index] - PERIOD), last_cycle,
+                         step_cycle)
 
     write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
               [(cycle, f"{time_:.6e}", f"{value:.6e}") for cycle, (time_, value) in enumerate(zip(t_ref, error))])
@@ -675,10 +679,11 @@ def main(argv=None):
 
     # SETTLING RUN
     announce("settling")
-    edges = reference_edges(last_cycle=SETTLING_LAST_CYCLE)
+    edges = reference_edges(last_cycle=SETTLING_LAST_CYCLE, step_cycle=SETTLING_STEP_CYCLE)
     table, text = simulate("settling", settling_deck(found, vdd, program, edges), edges, folder, [SETTLING_STANDINS],
                            ["ref", "fb", "vctrl", "zero", "restart", "lock"], FILTER_INNER, SETTLING_MAX_STEP)
-    settling = step_run(table, text, vdd, params, folder, SETTLING_LAST_CYCLE, power=False)
+    settling = step_run(table, text, vdd, params, folder, SETTLING_LAST_CYCLE, power=False,
+                        step_cycle=SETTLING_STEP_CYCLE)
     settling["settling_locked"] = settling.pop("locked")
     report(settling)
 

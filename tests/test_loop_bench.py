@@ -62,6 +62,14 @@ def test_reference_steps_early_by_half_a_nanosecond():
     assert np.allclose(others, loop.PERIOD)
 
 
+@pytest.mark.parametrize("step_cycle", [loop.STEP_CYCLE, loop.SETTLING_STEP_CYCLE])
+def test_reference_steps_at_the_edge_it_is_given(step_cycle):
+    edges = loop.reference_edges(last_cycle=loop.SETTLING_LAST_CYCLE, step_cycle=step_cycle)
+    assert edges.size == loop.SETTLING_LAST_CYCLE + 1
+    gaps = np.diff(edges)
+    assert np.flatnonzero(gaps < loop.PERIOD - 0.25e-9).tolist() == [step_cycle - 1]
+
+
 def test_clock_pwl_rises_at_each_edge():
     text = loop.clock_pwl([2e-9, 10e-9], 1.8)
     numbers = [float(word) for word in text[4:-1].split()]
@@ -251,6 +259,12 @@ def test_model_run_steps_on_its_second_edge():
     assert response.error_s[0] == pytest.approx(0.6e-9, abs=1e-15)
     assert np.argmin(np.diff(response.time_s)) == 0
     assert response.step_time_s == pytest.approx(response.time_s[1])
+
+
+def test_model_run_covers_the_cycles_after_its_own_step():
+    response = loop.model_run(PLAN, 0.0, 0.85, 0.85, 0.5 * loop.PERIOD, loop.SETTLING_LAST_CYCLE,
+                              loop.SETTLING_STEP_CYCLE)
+    assert response.time_s.size == loop.SETTLING_LAST_CYCLE - loop.SETTLING_STEP_CYCLE + 2
 
 
 def test_model_run_refuses_a_reading_outside_the_first_period():
@@ -695,3 +709,14 @@ def test_named_corner_takes_both_runs_and_their_lock(loop_corner, monkeypatch, c
     assert loop_corner == ["settling", "inlock"]
     assert "run settling:" in printed and "run inlock:" in printed
     assert "settling_locked = 1" in printed and "locked = 0" in printed.replace("settling_locked", "")
+
+
+def test_settling_run_steps_at_its_own_edge(loop_corner, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    given = {}
+    monkeypatch.setattr(loop, "simulate", lambda name, body, edges, *args: given.update(edges=edges) or ({}, ""))
+    monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: given.update(kwargs) or {"locked": 1})
+    loop.main(["--two-runs", "ss,ff"])
+    assert given["step_cycle"] == loop.SETTLING_STEP_CYCLE
+    assert given["edges"].size == loop.SETTLING_LAST_CYCLE + 1
+    assert np.flatnonzero(np.diff(given["edges"]) < loop.PERIOD - 0.25e-9).tolist() == [loop.SETTLING_STEP_CYCLE - 1]
