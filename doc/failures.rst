@@ -77,6 +77,7 @@ Loop
 - **Mismatch counted twice in the model.** With the pulses' currents in the model, the charge left at zero error was still taken net of the operating points' mismatch over the overlap, while the model put the pulses' mismatch (dn 0.91 against up 0.84 of their currents at tt) over it. At tt the model then settled 56 ps late, outside the lock definition, and cold lock read 100 us. The charge is now taken net of the model's own currents, so that the model's whole charge at zero error is the measured one.
 - **Bandwidth below its row once the pulses' gain was in.** With the pump's pulses at 0.72 to 0.93 of their operating-point currents the model's bandwidth fell to 2.45 MHz at ss and 2.13 MHz at ff, and at ff even trim 15 gave only 2.33 MHz, because at the highest trims the gain falls further. R1 went from 8 to 10 kOhm and the trim table was set again from the three corners' characterisation with the new core (trims 3, 3, 4, 8, 15, 15, 15, 15 by band[4:2]); bench model at ff then gave 2.75 MHz and 59 degrees.
 - **Tracking DAC doubled the loop's run time.** With the tracking DAC's 126 transmission gates in the top, a 100 ns stretch of the whole loop at tt took the same 10 181 time points and 31 100 iterations but 52 s of matrix load against 29 s without it, and bench loop no longer finished within its 40 minutes. A binary tree over 64 taps needs 126 switches even with single devices, so the DAC now splits its code: code0 to code2 move every coarse tap of the string by series and bypass switches on each fine bit, and code3 to code5 select one of eight coarse taps through a tree of lvt nfets in the lower half and lvt pfets in the upper half. It has 48 MOSFETs in place of 276, and a 100 ns run of the DAC with its load took 3.5 s of matrix load against 20 s.
+- **Release tail outlasted the step in the settling run.** At ss the settling run stepped at edge 120, and the error over the 16 cycles before the step averaged -34.3 ps against a final -9.2 ps, 25.1 ps apart (`signoff sim signoff/laitra.toml loop --corner ss` at 0176187, schematic). That run has no tracking DAC and its oscillator follows a fixed curve, so the tail is the loop's own and not vtrack's. A fit to the errors after the release gives a time constant of about 90 reference cycles, where the model's response to the step decays in about 45. The settling run now steps at edge 160 and ends at edge 265, while the whole loop keeps edge 120.
 
 Logic and model
 ---------------
