@@ -401,7 +401,7 @@ def blocks(monkeypatch):
         return (currents, ranges) if swept else currents
 
     monkeypatch.setattr(characterise, "pump_by_temperature", by_temperature)
-    monkeypatch.setattr(characterise.deck, "filter_values", lambda *args: (8e3, 28e-12, 2e-12))
+    monkeypatch.setattr(characterise.deck, "filter_values", lambda *args, **options: (8e3, 28e-12, 2e-12, 30e3, 0.5e-12))
     charges = {8: 60e-15, 0: 20e-15, 15: -10e-15}
     others = {temp: {trim: charge + 1e-15 * temp for trim, charge in charges.items()} for temp in (-40.0, 125.0)}
     monkeypatch.setattr(characterise, "pfd_figures",
