@@ -160,7 +160,7 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L12
      - high
      - When the core starts, the tracking slices draw about 2.3 pC from vtrack, which dipped to 0.10 V and recovered over about 600 ns through the string, so the loop acquired on a moving frequency and agree_peak read 38.1 % at tt.
-     - The string drives vtrack through a folded-cascode amplifier with a native input pair and a 46 kOhm zero resistor in its Miller branch. vtrack returns within one LSB 8 to 23 ns after a start in deck ``tdac_start`` (schematic, every corner). The loop's step waits until the error has settled.
+     - The string drives vtrack through a folded-cascode amplifier with a native input pair and a 46 kOhm zero resistor in its Miller branch. vtrack returns within one LSB (about 10 mV with seven bits) 15 to 75 ns after a start in deck ``tdac_start`` (schematic, every corner, on the seven-bit branch before its merge). The loop's step waits until the error has settled.
      - Deck ``tdac_start``: rows tdac_recovery and tdac_noise at every corner. Bench ``loop``: agree_settle, agree_peak and settled_before_step at every corner.
    * - L13
      - high
@@ -195,5 +195,5 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L19
      - medium
      - A stiff vtrack removes the pole near 1.8 MHz that the string and the slices made, so the driver's noise reaches the core through the tracking gain.
-     - The driver's output noise is held to 80 nV/rtHz at 1 MHz. It reads 39 to 68 nV/rtHz over the corners and codes in deck ``tdac_start`` (schematic). vtrack joins the jitter's sources when the jitter estimate is built.
+     - The driver's output noise is held to 80 nV/rtHz at 1 MHz. It reads 40 to 68 nV/rtHz over the corners in deck ``tdac_start`` (schematic, seven bits). vtrack joins the jitter's sources when the jitter estimate is built.
      - Deck ``tdac_start``: row tdac_noise at every corner. The jitter estimate of bench ``model`` (pending).
