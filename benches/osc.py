@@ -69,13 +69,7 @@ class Unsettled(ValueError):
 
 def envelope(time, value, width=ENVELOPE_BIN):
     """(bin centres, half the peak-to-peak in each bin) over consecutive bins of WIDTH from the first sample."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value need the same length, two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("time and value must be finite")
-    if not np.all(np.diff(time) > 0):
-        raise ValueError("time must rise strictly")
+    time, value = waves.trace(time, value)
     if not width > 0:
         raise ValueError("the bin width must be positive")
     count = int((time[-1] - time[0]) // width)
@@ -159,13 +153,7 @@ def settled_pushing(earlier, later, agreement=PUSH_AGREEMENT, floor=PUSH_FLOOR_H
 
 def mean_current(time, current, start, stop):
     """Mean of CURRENT over START to STOP, by the trapezoidal rule on the simulator's own steps."""
-    time, current = np.asarray(time, float), np.asarray(current, float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise ValueError("time and current need the same length, two samples or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise ValueError("time and current must be finite")
-    if not np.all(np.diff(time) > 0):
-        raise ValueError("time must rise strictly")
+    time, current = waves.trace(time, current, "current")
     if not (time[0] <= start < stop <= time[-1]):
         raise ValueError(f"the window {start * 1e9:.1f} to {stop * 1e9:.1f} ns lies outside the trace")
     inside = (time > start) & (time < stop)

@@ -3,15 +3,21 @@
 import numpy as np
 
 
-def crossings(time, value, level, edge="rise"):
-    """Times at which VALUE crosses LEVEL on the given edge, by linear interpolation between samples."""
+def trace(time, value, name="value"):
+    """TIME and VALUE as float arrays, refused unless they form one finite trace on strictly rising time."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value need the same length, two samples or more")
+        raise ValueError(f"time and {name} need the same length, two samples or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise ValueError("time and value must be finite")
+        raise ValueError(f"time and {name} must be finite")
     if not np.all(np.diff(time) > 0):
         raise ValueError("time must rise strictly")
+    return time, value
+
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which VALUE crosses LEVEL on the given edge, by linear interpolation between samples."""
+    time, value = trace(time, value)
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge is rise or fall, not {edge!r}")
     above = value >= level

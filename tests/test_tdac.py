@@ -1,15 +1,13 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import stub_decks
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/decks/tdac.sp"
 CASES = ROOT / "tests/cases"
-LIBRARY = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
-CELLS = ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 CODE_STEP = 0.01
 IDEAL_LSB = 0.7 * 1.8 / 127
 CAPACITANCE = 1e-12
@@ -19,15 +17,7 @@ def run_deck(tmp_path, extra=0.005, rise=20e3, fall=40e3, dac="stub.sp"):
     """The deck on stand-in kit devices and a DAC stub, as {figure: value}."""
     stub = (CASES / "tdac_stub.sp").read_text()
     stub = stub.replace("EXTRA", repr(extra)).replace("RISE", repr(rise)).replace("FALL", repr(fall))
-    (tmp_path / "stub.sp").write_text(stub)
-    deck = DECK.read_text()
-    assert LIBRARY in deck and CELLS in deck and ".include circuits/tdac.sp" in deck
-    deck = deck.replace(LIBRARY, f".include {CASES / 'tdac_start_kit.sp'}").replace(CELLS, "")
-    deck = deck.replace(".include circuits/tdac.sp", f".include {dac}")
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(r"(?m)^(\w+_(?:v|mv|lsb|ns|ua)) = ([-+\d.eE]+)$", done.stdout)
-    return {name: float(value) for name, value in found}
+    return stub_decks.run(tmp_path, DECK, stub, dac, ("v", "mv", "lsb", "ns", "ua"))
 
 
 def settle_ns(extra, ohms):

@@ -1,15 +1,13 @@
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+import stub_decks
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/decks/tdac_start.sp"
 CASES = ROOT / "tests/cases"
-LIBRARY = ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
-CELLS = ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
 BOLTZMANN = 1.380649e-23
 
 
@@ -21,15 +19,7 @@ def run_deck(tmp_path, ramps=("150n", "50n", "100n"), gains=(2, 1, 3), dac="stub
     """The deck on stand-in kit devices and a DAC stub, as {figure: value}."""
     stub = (CASES / "tdac_start_stub.sp").read_text()
     stub = stub.replace("RAMP", by_code(*ramps)).replace("GAIN", by_code(*gains))
-    (tmp_path / "stub.sp").write_text(stub)
-    deck = DECK.read_text()
-    assert LIBRARY in deck and CELLS in deck and ".include circuits/tdac.sp" in deck
-    deck = deck.replace(LIBRARY, f".include {CASES / 'tdac_start_kit.sp'}").replace(CELLS, "")
-    deck = deck.replace(".include circuits/tdac.sp", f".include {dac}")
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(r"(?m)^(\w+_(?:ns|mv|nv)) = ([-+\d.eE]+)$", done.stdout)
-    return {name: float(value) for name, value in found}
+    return stub_decks.run(tmp_path, DECK, stub, dac, ("ns", "mv", "nv"))
 
 
 def thermal_nv(ohms, kelvin=300.15):
