@@ -310,8 +310,10 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 | loop | command, every block | whole transistor loop after a 0.5 ns reference step: locked, settling, peak, power, and the same figures from the linear model fed by the corner's blocks |
 | model | command, every block | the corner's blocks (band curves at -40, 27 and 125 C, pump by trim, filter, overlap, divider delay, zero-error charge), then the RTL around the event model: cold lock, relock at the natural lock point and at either end of the control range, bandwidth and phase margin at the trim the logic picked, temp_hold |
 | logic | command, no corners | self-checking cocotb bench of the RTL around the event model: failed checks, unknown outputs after reset, and each case's failed checks |
+| iq | command, cells qvco_core, cml2cmos and bias | I/Q error at the buffer outputs with whole flip-flop loads, at every corner and over 20 mismatch samples at tt (fixed seed), and the return from a start in the unwanted rotation |
+| flow | command, no corners | the logic through the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners: routing violations, worst setup and hold slack, and the logic's power |
 | loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the first loop; its model values are the first plan's, and no row uses it |
-| bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, and the static offset that the detector and pump need at zero error |
+| bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance, tdac, tdac_start, vwin | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, the static offset that the detector and pump need at zero error at every trim of the table and four vctrl levels, the tracking DAC's transfer and settling, its recovery from the core's start and its output noise, and the window comparators' offsets |
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
