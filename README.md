@@ -288,7 +288,7 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Yosys with `read_slang`, Verilator, GNU make, Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Yosys with `read_slang`, Verilator, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (bench flow), GNU make, Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
 
 The logic alone: `make rtl` (Icarus and Verilator) and `make synth` (Yosys, no latch, no warning).
 
