@@ -297,8 +297,9 @@ def standin_values(found):
     """Instance parameters of the fitted oscillator and dividers: the lock band's curve, delay and feeds."""
     curve = found["curves"][f"{float(found['temp_c']):.1f}"][str(found["lock_band"])]
     vctrl, frequency = np.asarray(curve["vctrl_v"], float), np.asarray(curve["freq_hz"], float)
-    if vctrl.shape != (7,) or frequency.shape != vctrl.shape or not np.all(np.isfinite(np.r_[vctrl, frequency])):
-        raise ValueError("the stand-in takes the band's curve at seven finite vctrl levels")
+    if vctrl.shape != (characterise.LEVELS,) or frequency.shape != vctrl.shape \
+            or not np.all(np.isfinite(np.r_[vctrl, frequency])):
+        raise ValueError(f"the stand-in takes the band's curve at {characterise.LEVELS} finite vctrl levels")
     if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) >= 0):
         raise ValueError("the band's frequency must fall at every rising vctrl level")
     values = [found["divider_delay_s"], found["feed_ohm"], found["feed_f"]]

@@ -463,22 +463,22 @@ def test_track_figures_refuse_a_corner_without_the_table_or_the_ends():
 
 # SETTLING RUN
 
-SEVEN = {"vctrl_v": [0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5],
-         "freq_hz": [4.09e9, 4.06e9, 4.03e9, 4.0e9, 3.97e9, 3.94e9, 3.91e9]}
-FITTED = {"temp_c": 125.0, "lock_band": 10, "vctrl_lock_v": 0.9, "curves": {"125.0": {"10": SEVEN}},
+LEVELS = [round(0.18 * index, 2) for index in range(11)]
+ELEVEN = {"vctrl_v": LEVELS, "freq_hz": [4.0e9 - 0.15e9 * (level - 0.9) for level in LEVELS]}
+FITTED = {"temp_c": 125.0, "lock_band": 10, "vctrl_lock_v": 0.9, "curves": {"125.0": {"10": ELEVEN}},
           "divider_delay_s": 0.8e-9, "feed_ohm": 2.5e3, "feed_f": 1.1e-12}
 
 
 def test_standin_takes_the_lock_band_curve_delay_and_feeds():
     words = dict(word.split("=") for word in loop.standin_values(FITTED).split())
-    assert [float(words[f"v{index}"]) for index in range(1, 8)] == SEVEN["vctrl_v"]
-    assert [float(words[f"f{index}"]) for index in range(1, 8)] == SEVEN["freq_hz"]
+    assert [float(words[f"v{index}"]) for index in range(1, 12)] == pytest.approx(ELEVEN["vctrl_v"])
+    assert [float(words[f"f{index}"]) for index in range(1, 12)] == pytest.approx(ELEVEN["freq_hz"])
     assert float(words["delay"]) == 0.8e-9 and float(words["rfeed"]) == 2.5e3 and float(words["cfeed"]) == 1.1e-12
 
 
 @pytest.mark.parametrize("change", [
-    {"curves": {"125.0": {"10": SEVEN | {"freq_hz": SEVEN["freq_hz"][::-1]}}}},
-    {"curves": {"125.0": {"10": SEVEN | {"vctrl_v": SEVEN["vctrl_v"][:6]}}}},
+    {"curves": {"125.0": {"10": ELEVEN | {"freq_hz": ELEVEN["freq_hz"][::-1]}}}},
+    {"curves": {"125.0": {"10": ELEVEN | {"vctrl_v": ELEVEN["vctrl_v"][:10]}}}},
     {"divider_delay_s": math.nan},
     {"feed_f": 0.0},
 ])

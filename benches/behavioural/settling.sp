@@ -3,12 +3,13 @@
 * and window comparators around it stay transistors.
 
 * OSCILLATOR AND DIVIDERS
-* The feedback frequency follows the lock band's curve against vctrl, taken at the DAC's reset code. The
+* The feedback frequency follows the lock band's curve against vctrl at the characterisation's eleven levels,
+* taken at the DAC's reset code. The
 * phase counts feedback cycles from -1 at restart's fall, so the first edge comes one divided period and one
 * divider delay later, as in the restart bench.
 .subckt oscillator_divider_fitted vctrl restart fb itail ibias vdd vss
-+ v1=0.3 v2=0.5 v3=0.7 v4=0.9 v5=1.1 v6=1.3 v7=1.5
-+ f1=4.09e9 f2=4.06e9 f3=4.03e9 f4=4.0e9 f5=3.97e9 f6=3.94e9 f7=3.91e9
++ v1=0 v2=0.18 v3=0.36 v4=0.54 v5=0.72 v6=0.9 v7=1.08 v8=1.26 v9=1.44 v10=1.62 v11=1.8
++ f1=4.135e+09 f2=4.108e+09 f3=4.081e+09 f4=4.054e+09 f5=4.027e+09 f6=4e+09 f7=3.973e+09 f8=3.946e+09 f9=3.919e+09 f10=3.892e+09 f11=3.865e+09
 + delay=0.5e-9 rfeed=2.5e3 cfeed=1.1e-12
 
 * LOADS
@@ -20,7 +21,7 @@ xdivider ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 * PHASE
 * rate is the feedback frequency in units of 100 MHz, so that every node but the phase stays near a volt,
 * and 10 nF counts 1e8 cycles a second for each volt of rate.
-brate rate vss v = pwl(v(vctrl), {v1}, {f1}, {v2}, {f2}, {v3}, {f3}, {v4}, {f4}, {v5}, {f5}, {v6}, {f6}, {v7}, {f7}) / 3.2e9
+brate rate vss v = pwl(v(vctrl), {v1}, {f1}, {v2}, {f2}, {v3}, {f3}, {v4}, {f4}, {v5}, {f5}, {v6}, {f6}, {v7}, {f7}, {v8}, {f8}, {v9}, {f9}, {v10}, {f10}, {v11}, {f11}) / 3.2e9
 * The count follows restart linearly over its whole swing, since a sharp threshold inside one time step
 * lost 15 ps of phase at the release.
 bcount vss phase i = v(rate) * max(0, min(1, 1 - v(restart) / v(vdd)))
