@@ -27,6 +27,7 @@ LOST_S = 1e-6                # reference stopped after the measuring window
 SOLVER = [*deck.SOLVER, "option trtol=1", "option reltol=1e-4"]
 MAX_STEP = 250e-12
 # The feedback clock is tanh of a sine of the oscillator's phase; this steepness gives 10 to 90 % in 0.8 EDGE.
+RAIL_GAP = 1e-6               # V, a curve level closer to a rail than this is taken as on it
 STEEPNESS = np.arctanh(0.8) * PERIOD / (np.pi * 0.8 * EDGE)
 
 # Oscillator's load on vctrl
@@ -170,7 +171,9 @@ def stand_in(curve, load, vdd):
     relative tolerance on it stays tight.
     """
     direct, resistance, fed = load
-    ends = [0.0, *curve.vctrl_v, vdd]
+    # The curve is held flat beyond its levels, and the rails are added only where it stops short of them.
+    levels = [float(level) for level in curve.vctrl_v]
+    ends = [0.0] * (levels[0] > RAIL_GAP) + levels + [vdd] * (levels[-1] < vdd - RAIL_GAP)
     table = ", ".join(f"{v:.6g}, {curve.frequency(v) - TARGET:.6g}" for v in ends)
     rate = f"1e-9*pwl(v(vctrl), {table})/{N_DIVIDE}"
     clock = (f"{vdd / 2:g}*(1+tanh({STEEPNESS:.6g}*sin({2 * np.pi:.12g}*((time-{FIRST_EDGE:g})/{PERIOD:g}"

@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import numpy as np
@@ -191,3 +192,18 @@ def test_measuring_window_lies_before_the_stop():
     stop = start + pump.MEASURE_CYCLES * PERIOD
     assert stop < edges[-1]
     assert back == pytest.approx(edges[-1] + PERIOD + pump.LOST_S)
+
+
+def rate_points(text):
+    table = re.search(r"pwl\(v\(vctrl\), ([^)]*)\)", text).group(1)
+    return [float(value) for value in table.split(",")[::2]]
+
+
+@pytest.mark.parametrize("levels, points", [
+    ([0.45, 0.85, 1.25], [0.0, 0.45, 0.85, 1.25, VDD]),
+    ([0.0, 0.9, VDD], [0.0, 0.9, VDD]),                   # rail to rail: no repeated abscissa
+    ([0.0, 0.9, 1.25], [0.0, 0.9, 1.25, VDD]),
+])
+def test_stand_in_adds_the_rails_only_where_the_curve_stops_short(levels, points):
+    curve = model.Curve(levels, [4.05e9, 4.0e9, 3.95e9])
+    assert rate_points(pump.stand_in(curve, (25e-15, 2.8e3, 1.1e-12), VDD)) == pytest.approx(points)
