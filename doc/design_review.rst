@@ -165,12 +165,12 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L13
      - high
      - temp_hold read 1 while vctrl reached 0.08 V in the sweeps, below the measured curve and the pump's compliance, where the model extrapolated.
-     - The band curves are measured from rail to rail, and a sweep holds only while the logic stays locked, no search starts and vctrl stays inside the curve and the pump's compliance at the sweep's temperature. The sweep takes 4 us a DAC step of the drift and at least 100 us. Bench model prints vctrl's range over both sweeps. With the curve enforced, the sweep from a cold lock leaves the compliance near 112 C at tt and 115 C at ff (bench model on the schematic characterisation), because the tracking reach of L14 is short, so temp_hold is pending.
+     - The band curves are measured from rail to rail, and a sweep holds only while the logic stays locked, no search starts and vctrl stays inside the curve and the pump's compliance at the sweep's temperature. The sweep takes 4 us a DAC step of the drift and at least 100 us. Bench model prints vctrl's range over both sweeps. With six bits the sweep from a cold lock left the compliance near 112 C at tt and 115 C at ff. With seven bits every sweep holds at every corner, vctrl staying within 0.55 to 1.30 V and inside the curve and the compliance (bench model on the schematic characterisation, CI run named in the README).
      - Bench ``model``: temp_hold with sweep_vctrl_min_v and sweep_vctrl_max_v at every corner. Tests in tests/test_plant.py and tests/test_model_runs.py in which a trace leaves the curve or the compliance.
    * - L14
      - high
      - The locking band drifts by 231 to 270 MHz from -40 to 125 C, and six bits gave neither the reach nor a step under 5 MHz.
-     - The tail inverters' rail sits on two stacked lvt diodes, which brought the drift to 173 to 188 MHz (scripts/drift.py on the final core, schematic). Six bits still carry at most 130 to 151 MHz at 5 MHz a step, so the DAC has seven bits over the same span, reset at code 64.
+     - The tail inverters' rail sits on two stacked lvt diodes, which brought the drift to 173 to 188 MHz (scripts/drift.py on the final core, schematic). Six bits still carry at most 130 to 151 MHz at 5 MHz a step, so the DAC has seven bits over the same span, reset at code 64. The largest step is now 3.2 to 3.4 MHz, while the reach towards the weaker end is still 2.6 to 17 MHz short of the drift (bench model, CI run named in the README), so track_reach is pending; tracking slices about 10 % wider would close it.
      - Bench ``model``: track_reach and track_step at every corner. Bench ``logic``: the tracking cases at codes 0, 64 and 127.
    * - L15
      - medium
@@ -190,7 +190,7 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L18
      - medium
      - The trim stays fixed through a sweep while the pump's current moves by about half with temperature, and the model kept the corner's current.
-     - The model takes the pump's current by trim, its compliance and its zero-error charge at -40 and 125 C, interpolated like the band curves, and prints the bandwidth and sampled margin at both ends of each sweep. The bandwidth at the sweep's ends reads 1.9 to 4.3 MHz (bench model on the schematic characterisation), so rows sweep_bandwidth_low and sweep_bandwidth_high are pending; a pump reference flat over temperature, or a trim that follows temperature, would close them.
+     - The model takes the pump's current by trim, its compliance and its zero-error charge at -40 and 125 C, interpolated like the band curves, and prints the bandwidth and sampled margin at both ends of each sweep. The bandwidth at the sweep's ends reads 1.4 to 3.8 MHz (bench model on the schematic characterisation, CI run named in the README), so rows sweep_bandwidth_low and sweep_bandwidth_high are pending; a pump reference flat over temperature, or a trim that follows temperature, would close them.
      - Bench ``model``: rows sweep_bandwidth_low and sweep_bandwidth_high at every corner.
    * - L19
      - medium
