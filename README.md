@@ -177,20 +177,23 @@ The table holds the specification's rows only. The project rows (block decks, re
 
 ## Oscillator and pump
 
-Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the CI run of 9af6df8, schematic netlists:
+Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the CI run named under the results table, schematic netlists:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band table, code 31 to code 0 (GHz) | 3.606 to 4.541 | 3.461 to 4.422 | 3.721 to 4.596 |
-| locking band, its frequency at mid-rail (GHz) | 15, 4.006 | 10, 4.009 | 20, 3.991 |
-| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -118.9, 7.6 | -150.4, 23.6 | -102.7, 13.3 |
-| start-up from rest (ns), differential amplitude (V) | 42.3, 1.23 | 58.6, 1.08 | 30.3, 1.32 |
-| I/Q lag of the tanks (deg) | 90.03 | 89.88 | 90.11 |
-| lowest envelope after a vctrl step and a supply step, of its settled value | 0.94 | 0.87 | 0.97 |
-| supply pushing at the lock point (MHz/V) | -249 | -172 | -236 |
-| reference spur (dBc) | -69.5 | -68.9 | -71.4 |
-| pump mismatch in lock (%), static offset (ps) | 0.43, 4.3 | 0.73, 9.4 | 0.02, -0.7 |
-| vctrl shift at a lost reference (mV) | 16.3 | 19.9 | 14.1 |
+| band table, code 31 to code 0 (GHz) | 3.575 to 4.437 | 3.458 to 4.366 | 3.690 to 4.501 |
+| locking band, its frequency at mid-rail (GHz) | 13, 4.002 | 10, 3.988 | 17, 4.009 |
+| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -103.4, 7.8 | -136.8, 21.7 | -90.8, 3.7 |
+| start-up from rest (ns), differential amplitude (V) | 47.9, 1.41 | 67.6, 1.20 | 34.0, 1.49 |
+| I/Q lag of the tanks (deg) | 90.00 | 89.88 | 90.10 |
+| core current (mA) | 7.32 | 6.11 | 8.24 |
+| lowest envelope after a vctrl step and a supply step, of its settled value | 0.96 | 0.96 | 0.98 |
+| supply pushing at the lock point (MHz/V) | -165 | -200 | -125 |
+| reference spur (dBc) | PUMP_SPUR |
+| pump mismatch in lock (%), static offset (ps) | PUMP_OFFSET |
+| vctrl shift at a lost reference (mV) | PUMP_LOST |
+
+The core's tails have a fixed floor of 0.75 mA a tank beside the switched pair, which damps the amplitude loop through the squaring inverters, so the envelope settles after a kick at every corner and at -40 C. The squaring inverters' rail sits on two stacked lvt diodes, which lowered the locking band's drift from -40 to 125 C from 270 to 174 MHz at tt (bench model before and after the change, schematic).
 
 The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held. At tt a supply ripple of 10 mV moves the oscillator by about 2.5 MHz until the loop takes it out. The short benches of every block at the crossings of corner, temperature and supply are recorded in doc/crossings.rst (`make crossings`, outside CI).
 
@@ -230,26 +233,29 @@ The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN
 
 Bench `model` is the same script stopping before the transistor deck. It characterises the corner on its netlists (the locking band and its neighbours against vctrl at -40, 27 and 125 C, codes 0 and 31, the pump by trim with its zero-error charge, R1, C1 and C2 seen from vctrl, the PFD's overlap, late window and hold delay, the dividers' restart latency, the preset and the start-up), writes the parameters as JSON and runs the RTL in Icarus around an event model of the loop (laitra/plant.py) under cocotb. The plant takes the sampled model's exact filter update between events, the band's frequency curve, preset, clear, restart, the PFD's hold and the latched `late`.
 
-| Figure (model, from the schematic characterisation of the CI run of 9af6df8) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
 |---|---|---|---|
-| cold lock from `en`, search included (us) | 12.56 | 12.56 | 12.59 |
-| relock with the code kept, worst of eight 1 us stops (us) | 0.66 | 0.68 | 0.66 |
-| band and trim that the logic picked, vctrl at lock (V) | 15, 8, 0.854 | 10, 4, 0.805 | 19, 15, 0.984 |
-| bandwidth (MHz), sampled phase margin (deg) | 2.98, 58.0 | 3.00, 54.0 | 3.22, 59.2 |
+| cold lock from `en`, search included (us) | 12.60 | 12.57 | 12.56 |
+| relock with the code kept, worst of eight 1 us stops (us) | 0.70 | 0.70 | 0.68 |
+| band and trim that the logic picked, vctrl at lock (V) | 13, 8, 0.764 | 9, 4, 0.848 | 17, 15, 0.895 |
+| Kvco at lock (MHz/V), pump current at lock (uA) | -99.0, 531 | -121.3, 395 | -89.6, 632 |
+| bandwidth (MHz), sampled phase margin (deg) | 2.39, 59.4 | 2.48, 56.7 | 2.26, 59.0 |
 | temp_hold | 1 | 1 | 1 |
-| drift of the locking band from -40 to 125 C at the lock point (MHz) | 270 | 231 | 237 |
-| tracking reach down, up (MHz); margin over the drift (MHz) | 192, 172; -98 | 202, 209; -29 | 171, 145; -92 |
-| largest DAC step (MHz) | 7.03 | 7.68 | 6.64 |
-| DAC codes reached in the sweeps from -40 C and from 125 C | 0 to 32, 32 to 63 | 6 to 32, 32 to 60 | 0 to 32, 32 to 63 |
-| CPU of characterisation, of the cocotb runs (s) | 595, 24 | 570, 22 | 620, 23 |
+| vctrl over both sweeps (V) | 0.58 to 1.24 | 0.55 to 1.19 | 0.61 to 1.30 |
+| bandwidth at the sweeps' ends, least and greatest (MHz) | 1.61, 2.96 | 1.59, 3.77 | 1.42, 3.67 |
+| drift of the locking band from -40 to 125 C at mid-rail (MHz) | 173.8 | 189.4 | 173.3 |
+| tracking reach down, up (MHz); margin over the drift (MHz) | 171.2, 178.1; -2.6 | 182.6, 194.1; -6.8 | 170.4, 156.1; -17.2 |
+| largest DAC step (MHz) | 3.24 | 3.45 | 3.19 |
+| DAC codes reached in the sweeps from -40 C and from 125 C | 22 to 64, 64 to 120 | 17 to 64, 64 to 115 | 17 to 64, 64 to 117 |
+| CPU of characterisation, of the cocotb runs (s) | 1805, 139 | 1764, 135 | 1886, 113 |
 
-Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay. It misses the 55 degree aim at ss by 1 degree since the characterisation lost device bypass (56.9 degrees before), and stands on the pending list.
+Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
-temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, and the tracking path carries the drift: the DAC runs to code 0 from cold and to code 63 from hot at tt and ff, where vctrl then carries the rest inside the window (0.08 to 1.48 V over the sweeps at tt). The DAC's reach is short of the drift at every corner (rows track_reach and track_step, pending), so the hold at tt and ff leans on vctrl's own range.
+The bandwidth at the trim that the logic picks misses its 2.4 MHz floor at tt and ff (row bandwidth, pending). The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, against -117 and -107 MHz/V for the core before the lower-drift rail, and the trim table was set for the older core. At ff the band falls in group 4, whose trim is already 15, so R1 or the pump's scale must rise with the table, and the table must be set again from the final core's measured gain.
 
-The figures above are of the six-bit DAC, and bench model has not been run with seven bits. With the seventh bit a code moves the oscillator by half as much, while the tracker still waits 2 us for each step, so it follows drift half as fast. On the tt corner of the model-runs test, with a hand-made path of 2.4 MHz a code, the 100 us sweep lost lock from cold at 98.6 C and from hot at -25.6 C, with vctrl at a rail and a new search each time (model). The same path held lock with a 200 us sweep in a hand run (model), running the DAC from code 64 to 0 from cold and to 127 from hot.
+temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.4 to 3.8 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending).
 
-The bench takes 10.3 and 10.7 CPU-minutes at tt and ff against its 10-minute budget, almost all of it the characterisation (570 to 620 s), which runs without device bypass.
+The bench takes 31 to 33 CPU-minutes a corner against its 10-minute budget, almost all of it the characterisation: the PFD runs at three temperatures (437 s at tt), the pump by trim at three temperatures (307 s), the dividers (269 s), the band curves (232 s) and the tracking table (213 s).
 
 ### Relock at the ends of the control range
 
@@ -257,18 +263,16 @@ The relock is also run with the lock point forced to each end of the control ran
 
 Each stop comes 1.5 us after the logic's own lock, not after the lock definition holds. After 2 us in lock with vctrl outside the window, the tracker would step the DAC and carry the lock point back towards mid-rail, and a lock point that never meets the lock definition would never be stopped. A relock of 10 us means that the lock definition did not hold within the window from the return to the next stop.
 
-| Figure (model, from the schematic characterisation of the CI run of 9af6df8) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
 |---|---|---|---|
-| relock at the low end, at the high end (us) | 0.67, 1.11 | 10, 10 | 0.67, 0.67 |
-| the logic's own relock, worse end (us) | 0.67 | 0.69 | 0.67 |
-| lock point, low and high end (V) | 0.402, 1.413 | 0.402, 1.328 | 0.401, 1.505 |
-| Kvco there, and at the natural lock point (MHz/V) | -105.6, -106.6; -117.4 | -120.1, -110.0; -134.4 | -90.0, -97.9; -106.6 |
-| static phase offset there (ps) | 48.2, -45.5 | 91.1, -91.6 | 31.6, -28.8 |
+| relock at the low end, at the high end (us) | 0.78, 0.69 | 0.72, 0.71 | 0.70, 10 |
+| the logic's own relock, worse end (us) | 0.69 | 0.71 | 0.71 |
+| lock point, low and high end (V) | 0.400, 1.401 | 0.401, 1.310 | 0.407, 1.489 |
+| Kvco there (MHz/V) | -90.8, -97.8 | -108.9, -109.9 | -82.8, -90.8 |
+| static phase offset there (ps) | 39.7, -3.4 | 25.7, 10.8 | -22.0, 55.6 |
 | DAC steps during the runs | 0 | 0 | 0 |
 
-Row relock_range_ends is met at tt and ff and missed at ss. The logic relocks within 0.69 us at both ends at every corner, but at ss the static phase offset at both ends lies outside the lock definition's 50 ps, so the lock definition never holds there. Kvco is not the cause, since at the ends it stays within 18 % of its value at the natural lock point. The band curves have seven levels from 0.3 V to vdd - 0.3 V, so the Kvco at an end is the mean slope of the outer segment, not the local slope that bench osc prints.
-
-The model's offset comes from the detector and pump's charge at zero error, measured within 0.15 V of the lock point and taken as linear in vctrl beyond it. A hand run of the balance deck at tt (schematic, trim 9, with device bypass) with vctrl held at 0.4, 0.846 and 1.4 V gave offsets of 55.8, 6.9 and -149.8 ps, so on transistors the low end agrees with the model and the high end is worse. The row therefore waits on a pump that stays balanced towards the ends of the range. That hand run was made at tt only.
+Row relock_range_ends is met at tt and ss and missed at ff. With the balanced pump the offsets at ss fell from 91 ps to 26 and 11 ps, inside the lock definition's 50 ps. At ff the high end, at 1.49 V, reads 55.6 ps, so the lock definition never holds there although the logic relocks within 0.71 us. The model takes the detector and pump's charge at zero error from the characterisation within 0.15 V of the lock point and as linear in vctrl beyond it, while deck cp_balance reads 6.6 to 16.3 ps at vdd - 0.4 V at ff over the table's trims, so the model's figure at that end is the one to check first.
 
 Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
