@@ -17,7 +17,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # TESTS
-test: pytest signoff
+# The suite and the sign-off run side by side, since the sign-off run sets the wall time.
+test: venv
+	$(MAKE) -j2 pytest signoff
 
 pytest: venv
 	$(PY) -m pytest -q tests

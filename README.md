@@ -300,7 +300,7 @@ Main job: the whole transistor loop at the typical corner, the results table and
 
     make all
 
-Tests: the pytest suite, then `signoff run` whole on every configuration in signoff/.
+Tests: the pytest suite and, beside it, `signoff run` whole on every configuration in signoff/.
 
     make test
 
