@@ -323,20 +323,21 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit 9af6df8 (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches loop and model give their own CPU figures, and bench logic its wall time.
+Time of each bench a corner in the clean-clone CI run of commit 680772b (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches osc, iq, pump, loop and model give their own CPU figures, and bench logic its wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc | 445 s | 436 s | 477 s |
-| loop (characterisation, transient CPU) | 396 s, 1403 s | 366 s, 1384 s | 407 s, 1534 s |
-| model (characterisation, cocotb CPU) | 595 s, 24 s | 570 s, 22 s | 620 s, 23 s |
-| pump | 176 s | 237 s | 191 s |
-| logic (no corner) | 28 s wall | | |
-| bias, divider, restart, buffer | 2, 44, 9, 12 s | 2, 45, 9, 14 s | 2, 44, 10, 16 s |
-| cp, pfd, pumpdir | 1, 102, 21 s | 1, 93, 20 s | 1, 106, 21 s |
-| hold, balance | 643, 81 s | 611, 77 s | 625, 81 s |
-| tdac, vwin | 7, 97 s | 7, 97 s | 8, 99 s |
+| osc (CPU) | 1163 s | 1095 s | 1187 s |
+| loop (characterisation, transient or the two runs, CPU) | LOOP_TT | LOOP_SS | LOOP_FF |
+| model (characterisation, cocotb CPU) | 1711 s, 120 s | 1660 s, 111 s | 1780 s, 115 s |
+| pump (CPU) | 621 s | 790 s | 580 s |
+| iq (CPU), and the 20 mismatch samples at tt (wall, in all) | 72 s; 1550 s | 85 s | 95 s |
+| logic, flow (no corner, wall) | 59 s, 606 s | | |
+| bias, divider, restart, buffer | 4, 113, 21, 35 s | 5, 118, 18, 27 s | 5, 99, 16, 29 s |
+| cp, pfd, pumpdir | 3, 226, 74 s | 2, 197, 82 s | 4, 258, 83 s |
+| hold, balance, filter | 366, 113, FILTER_TT s | 375, 109, FILTER_SS s | 368, 105, FILTER_FF s |
+| tdac, tdac_start, vwin | 55, 9, 238 s | 52, 9, 234 s | 46, 7, 261 s |
 
-Bench model is over its 10 CPU-minute budget at tt and ff, by 3 % and 7 %.
+Bench model is three times its 10 CPU-minute budget, and decks pfd, hold and vwin are over their 3 CPU-minutes a corner (signoff/pending).
 
 The whole `.ci/run` of that commit took 53 minutes of wall time on 8 cores, the planted faults included, over its 45-minute budget, and ended SIGNOFF OPEN with exit 0. The three loop runs, about 30 to 33 minutes each, start only after the shorter benches have taken the cores, and set the wall time.
