@@ -203,33 +203,31 @@ Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clo
 
 The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasts the 120th edge. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
 
-Figures from the `signoff run signoff/laitra.toml` that `.ci/run` made in a clean clone of commit 9af6df8 on 2026-12-22, schematic netlists, model where marked:
+Figures of the settling runs at ss and ff from the clean-clone CI run of 680772b (schematic netlists, model where marked), read from the run's own files with the bench's step_run:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| locked (lock definition on the last 32 cycles) | 1 | 1 | 1 |
-| the logic's own `lock` | 1 | 1 | 1 |
-| first error after the release (ps) | 865 | 1074 | 1061 |
-| offset before the step, at the end (ps) | 46.8, -21.1 | 238.7, -8.1 | -10.0, -16.7 |
-| settling, transistors / model (us) | 0.416 / 0.432 | 0.528 / 0.536 | 0.472 / 0.464 |
-| peak from the final value, transistors / model (ps) | 68.5 / 42.4 | 4.7 / 4.8 | 93.1 / 70.5 |
-| agree_settle, agree_peak (%) | 3.8, 38.1 | 1.5, 0.9 | 1.7, 24.2 |
-| band code, trim, vctrl at 4.0 GHz (V) | 15, 8, 0.854 | 10, 4, 0.806 | 19, 15, 0.984 |
-| Kvco at lock (MHz/V) | -117.4 | -134.4 | -106.6 |
-| Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | 574, 5.9, -12.2 | 447, 5.7, -12.0 | 794, 9.2, -26.4 |
-| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 10.03, 28.2, 2.16 | 12.04, 31.7, 2.43 | 8.35, 25.0, 1.93 |
-| overlap, divider delay (ps) | 433, 501 | 601, 831 | 340, 371 |
-| model bandwidth (MHz), sampled phase margin (deg) | 2.88, 60.0 | 2.82, 58.5 | 3.40, 60.1 |
-| power of the analog blocks (mW); the logic runs in Icarus and is not counted | 22.4 | 19.8 | 26.1 |
-| CPU of characterisation, of the transient (s) | 396, 1403 | 366, 1384 | 407, 1534 |
+| Figure | ss, settling run | ff, settling run |
+|---|---|---|
+| locked (lock definition on the last 32 cycles), the logic's own `lock` | 1, 1 | 1, 1 |
+| first error after the release (ps) | 1578 | 1133 |
+| offset before the step, at the end (ps) | -8.4, -2.4 | 5.4, -0.9 |
+| error before the step less its final value (ps) | -5.9 | 6.3 |
+| settling, transistors / model (us) | 0.520 / 0.520 | 0.584 / 0.520 |
+| peak from the final value, transistors / model (ps) | 56.9 / 75.2 | 94.1 / 90.1 |
+| agree_settle, agree_peak (%) | 0.0, 32.1 | 11.0, 4.2 |
+| band code, trim, vctrl at 4.0 GHz (V) | 9, 4, 0.848 | 17, 15, 0.896 |
+| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -121.3, 395, 28.0, -55.6 | see the run |
+| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 12.04, 31.7, 2.44 | 8.35, 25.0, 1.92 |
+| overlap, divider delay (ps) | 570, 802 | 311, 355 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.47, 57.0 | see the run |
+| CPU of characterisation, of the settling run (s) | 894, 1256 | see the run, 1205 |
 
-The whole bench took 30.0 CPU-minutes at tt in that run, at its 30-minute budget, and 32.4 at ff, with only the three loop runs left on the machine for most of it. The run has no device bypass, which halved it before but left vtrack about 0.1 V above the DAC's tap (doc/failures.rst).
+The whole loop at tt and the in-lock runs at ss and ff had not ended when this section was written; their figures are in that run's report and in the results table once it is rewritten from it.
 
-The loop is still settling when the step comes, most of all at ss (239 ps before the step). When the oscillator starts, the tanks' common mode falls and the tracking slices draw about 2.3 pC from vtrack, which dips to about 0.1 V and recovers through the DAC's output resistance over some 600 ns, so the frequency moves during the acquisition. A lower-impedance drive of vtrack would shorten it. The model starts from the transistor run's state one cycle before the step and agrees on settling within 4 %. agree_peak misses at tt and ff and stands on the pending list: the transistor loop undershoots further after the step than the model and settles to a static offset of -8 to -21 ps, where the model heads for about zero.
+At ss the transistor loop peaks 25 % less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. The balanced pump's pulses carry 28 % more charge one way than the other at ss (zero-error charge -55.6 fC against -12 fC with the pump before), which the model takes from the characterisation.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of 9af6df8"` from the files of that run (bench loop at tt), shows the phase error at each reference edge and vctrl: the release with its 0.86 ns first error, the swing to -2.2 ns while vtrack recovers from the oscillator's start, and the 0.5 ns step.
+The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of 9af6df8"` from the files of that run (bench loop at tt, before the tracking DAC's driver and the final core), shows the phase error at each reference edge and vctrl: the release with its 0.86 ns first error, the swing to -2.2 ns while vtrack recovers from the oscillator's start, and the 0.5 ns step.
 
 ## Model
 
