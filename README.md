@@ -215,15 +215,15 @@ Figures of the settling runs at ss and ff from the clean-clone CI run of 680772b
 | peak from the final value, transistors / model (ps) | 56.9 / 75.2 | 94.1 / 90.1 |
 | agree_settle, agree_peak (%) | 0.0, 32.1 | 11.0, 4.2 |
 | band code, trim, vctrl at 4.0 GHz (V) | 9, 4, 0.848 | 17, 15, 0.896 |
-| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -121.3, 395, 28.0, -55.6 | see the run |
+| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -121.3, 395, 28.0, -55.6 | -89.6, 632, 31.1, -54.9 |
 | R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 12.04, 31.7, 2.44 | 8.35, 25.0, 1.92 |
 | overlap, divider delay (ps) | 570, 802 | 311, 355 |
-| model bandwidth (MHz), sampled phase margin (deg) | 2.47, 57.0 | see the run |
-| CPU of characterisation, of the settling run (s) | 894, 1256 | see the run, 1205 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.47, 57.0 | 2.32, 57.7 |
+| CPU of the settling run (s) | 1256 | 1205 |
 
 The whole loop at tt and the in-lock runs at ss and ff had not ended when this section was written; their figures are in that run's report and in the results table once it is rewritten from it.
 
-At ss the transistor loop peaks 25 % less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. The balanced pump's pulses carry 28 % more charge one way than the other at ss (zero-error charge -55.6 fC against -12 fC with the pump before), which the model takes from the characterisation.
+At ss the transistor loop peaks 25 % less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. With the balanced pump the characterisation reads a mismatch of the pulses' charge of 28 to 31 % and a zero-error charge near -55 fC at ss and ff, against 5.7 to 9.2 % and -12 to -26 fC with the pump before (CI run of 9af6df8), and the model takes both.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
