@@ -220,8 +220,10 @@ Figures of the settling runs at ss and ff from the clean-clone CI run of 680772b
 | overlap, divider delay (ps) | 570, 802 | 311, 355 |
 | model bandwidth (MHz), sampled phase margin (deg) | 2.47, 57.0 | 2.32, 57.7 |
 | CPU of the settling run (s) | 1256 | 1205 |
+| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -18.9, 20.5 | 10 and 10, -34.9, 28.8 |
+| CPU of the two in-lock runs (s) | 1267 | 1310 |
 
-The whole loop at tt and the in-lock runs at ss and ff had not ended when this section was written; their figures are in that run's report and in the results table once it is rewritten from it.
+The whole loop at tt had not ended when this section was written; its figures are in that run's report and go into the results table when it is rewritten from it (`make results`).
 
 At ss the transistor loop peaks 25 % less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. With the balanced pump the characterisation reads a mismatch of the pulses' charge of 28 to 31 % and a zero-error charge near -55 fC at ss and ff, against 5.7 to 9.2 % and -12 to -26 fC with the pump before (CI run of 9af6df8), and the model takes both.
 
