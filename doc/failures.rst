@@ -89,7 +89,7 @@ Loop
 - **Release tail outlasted the step in the settling run.** At ss the settling run stepped at edge 120, and the error over the 16 cycles before the step averaged -34.3 ps against a final -9.2 ps, 25.1 ps apart (`signoff sim signoff/laitra.toml loop --corner ss` at 0176187, schematic). That run has no tracking DAC and its oscillator follows a fixed curve, so the tail is the loop's own and not vtrack's. A fit to the errors after the release gives a time constant of about 90 reference cycles, where the model's response to the step decays in about 45. The settling run now steps at edge 160 and ends at edge 265, while the whole loop keeps edge 120.
 - **Settling run refused the rail-to-rail curve.** The settling run's stand-in took the band's curve at seven levels, and the characterisation now measures eleven from vss to vdd, so bench loop stopped at ss and ff before its settling run with "the stand-in takes the band's curve at seven finite vctrl levels" (CI run of 02b0c3e). The stand-in's table now holds the characterisation's eleven levels.
 - **Pump bench repeated the rails.** The pump bench's stand-in added 0 V and vdd around the band curve's levels, which with a rail-to-rail curve repeated both ends, and ngspice stopped at every corner with "the abscissa of points must be monotonic" (CI run of 02b0c3e), so the reference spur went unmeasured. A rail is now added only where the curve stops short of it.
-- **Planted filter fault would have cost an hour of CI.** The exchanged C1 and C2 were caught by lock_cold, which reruns bench model at three corners on two cores in the fault's copy, about 35 minutes a corner once the characterisation grew (estimate from the CI run of 02b0c3e). Deck lpf_ac now reads C1 over C2 from the filter's admittance at vctrl at 1 kHz and 1 GHz (30.6 at ss, 0.03 with the fault, schematic), in seconds, and the fault is caught there.
+- **Planted filter fault would have cost an hour of CI.** The exchanged C1 and C2 were caught by lock_cold, which reruns bench model at three corners on two cores in the fault's copy, about 35 minutes a corner once the characterisation grew (estimate from the CI run of 02b0c3e). Deck lpf_ac now reads C1 over C2 from the filter's admittance (its row carries a reason, because signoff refuses a corner row whose deck never uses vdd) at vctrl at 1 kHz and 1 GHz (30.6 at ss, 0.03 with the fault, schematic), in seconds, and the fault is caught there.
 - **Bandwidth below its row with the final core.** The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, about 15 % under the core for which the trim table was set, so the bandwidth at the picked trim fell to 2.39 MHz at tt and 2.26 MHz at ff (bench model, CI run of 02b0c3e). At ff the band sits in a group whose trim is already 15. The table and R1 must be set again from the final core's measured gain. Open.
 
 Logic and model
