@@ -227,6 +227,28 @@ def nearest_code(found, target, codes=CODES):
     return code
 
 
+def next_codes(found, gap, target, codes=CODES):
+    """Codes to measure next, from GAP outwards to one past the code that the measured codes place at TARGET.
+
+    The measured ends give the bank's slope in 1/f^2 a code, so a core that runs well off the ends' guess (as in
+    the other rotation) is reached in one more round rather than one code a round. The codes are listed from
+    GAP outwards, so each step of the run is one code.
+    """
+    ordered = sorted(found)
+    low, high = ordered[0], ordered[-1]
+    if gap not in (low - 1, high + 1) or not 0 <= gap < codes:
+        raise ValueError(f"code {gap} is not next to the measured codes {low} to {high}")
+    if not (high > low and found[low] > found[high] > 0 and target > 0):
+        raise ValueError("two measured codes are needed, the frequency falling as the code rises")
+    slope = (found[high] ** -2 - found[low] ** -2) / (high - low)
+    placed = int(np.rint(low + (target ** -2 - found[low] ** -2) / slope))
+    if gap > high:
+        last = int(np.clip(placed + 1, gap, codes - 1))
+        return list(range(gap, last + 1))
+    first = int(np.clip(placed - 1, 0, gap))
+    return list(range(gap, first - 1, -1))
+
+
 # DECK
 
 def oscillator_line():
@@ -345,8 +367,8 @@ def lock_band(vdd, folder):
     """Code nearest 4.0 GHz: the bank's ends place a guess, then codes around it are measured settled.
 
     The ends are read while the frequency is still about 1 % high, which places the guess one code or so too
-    high, so two codes below it are measured and one above. A guess that is off by more gets one more code
-    a round, towards the target. The last band run's mean state over its last window is returned too.
+    high, so two codes below it are measured and one above. A guess that is off by more gets, in the next
+    round, the codes out to where the measured codes' slope places the target. The last band run's mean state over its last window is returned too.
     """
     ends, cpu = end_frequencies(vdd, folder)
     guess = predicted_code(ends[0], ends[CODES - 1], TARGET)
@@ -359,7 +381,7 @@ def lock_band(vdd, folder):
         try:
             return nearest_code(found, TARGET), state, cpu
         except Unmeasured as gap:
-            codes = [gap.code]
+            codes = next_codes(found, gap.code, TARGET)
     raise ngspice.SimulationError(f"no code nearest {TARGET:.4g} Hz after {SEARCH_ROUNDS} rounds of the search")
 
 

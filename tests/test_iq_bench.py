@@ -289,6 +289,33 @@ def test_nearest_code_refuses_bad_tables():
         iq.nearest_code({17: np.nan, 18: 4.0e9}, 4.0e9)
 
 
+def test_next_codes_reach_the_target_in_one_round():
+    codes = np.arange(32)
+    measured = {code: float(bank(code)) for code in (9, 10, 11, 12)}    # all above 4.0 GHz, whose code is 18
+    assert iq.next_codes(measured, 13, 4.0e9) == list(range(13, 20))
+    measured = {code: float(bank(code)) for code in (24, 25, 26)}       # all below it
+    assert iq.next_codes(measured, 23, 4.0e9) == list(range(23, 16, -1))
+    found = {code: float(bank(code)) for code in codes}
+    for start in ((9, 10, 11, 12), (24, 25, 26)):
+        measured = {code: found[code] for code in start}
+        gap = start[-1] + 1 if measured[start[-1]] > 4.0e9 else start[0] - 1
+        measured |= {code: found[code] for code in iq.next_codes(measured, gap, 4.0e9)}
+        assert iq.nearest_code(measured, 4.0e9) == 18
+
+
+def test_next_codes_stay_in_the_bank_and_refuse_bad_input():
+    measured = {code: float(bank(code)) for code in (27, 28, 29)}
+    assert iq.next_codes(measured, 30, 3.0e9) == [30, 31]
+    measured = {code: float(bank(code)) for code in (2, 3)}
+    assert iq.next_codes(measured, 1, 5.0e9) == [1, 0]
+    with pytest.raises(ValueError, match="not next"):
+        iq.next_codes({17: 4.03e9, 18: 4.005e9}, 20, 4.0e9)
+    with pytest.raises(ValueError, match="falling"):
+        iq.next_codes({17: 3.98e9, 18: 4.005e9}, 19, 4.0e9)
+    with pytest.raises(ValueError):
+        iq.next_codes({17: 4.03e9, 18: np.nan}, 19, 4.0e9)
+
+
 # DECK
 
 def test_unloaded_deck_is_the_loaded_deck_without_its_tail():
