@@ -17,7 +17,7 @@ Oscillator
 - **Varactor gain of the wrong sign at the low end.** Slices whose gates sat on higher ladder taps accumulated at low vctrl, and the taps could not reach 0.4 V because the PMOS threshold is 0.6 to 0.9 V. Each slice is now differential, with its gate AC-coupled to one tank node and its source and drain to the other, gates fed from vss, sources and drains from vctrl and the wells on vdd. No slice can accumulate, and Kvco is negative at 0.4 V, mid-rail and vdd - 0.4 V at every corner. Its spread (27 to 48 %) still misses the +-20 % aim.
 - **Oscillation stopped at code 0 and vctrl 0.4 V.** Varactor feeds of 5 and 10 kOhm loaded the tank enough that a kicked start died. The feeds are now 20 kOhm (sources) and 40 kOhm (gates).
 - **Oscillator bench over its CPU limit.** With the real loads the bench took 402 s at tt. A 7 ps largest step and shorter holds bring it to about 290 s. With 7 ps steps the trapezoidal rule reads frequencies about 10 MHz low.
-- **Oscillator bench first in the CI queue.** Bench osc took 1095 to 1187 CPU-s a corner in the CI run of 680772b, and it holds slots that the whole loop waits for. Every step of its runs is the 7 ps largest step, so only the cost of a step can fall without moving the figures. KLU gives the same waveforms (85 uV apart at most) in 15.3 s in place of 18.2 s for one code of the band table at tt (two hand runs of the CI deck side by side, schematic), and the bench now uses it. With it the bench took 908 CPU-s at tt and 818 CPU-s at ss (`signoff sim signoff/laitra.toml osc --corner tt`, and ss, on branch osc2, schematic, on a machine shared with other simulations). Its frequencies match the CI run's within 0.1 MHz and its gains within 0.8 MHz/V. Device bypass cut that run to 11.8 s but read the code 14 to 19 MHz low, so it stays off.
+- **Oscillator bench first in the CI queue.** Bench osc took 1095 to 1187 CPU-s a corner in the CI run of 680772b, and it holds slots that the whole loop waits for. Every step of its runs is the 7 ps largest step, so only the cost of a step can fall without moving the figures. KLU gives the same waveforms (85 uV apart at most) in 15.3 s in place of 18.2 s for one code of the band table at tt (two hand runs of the CI deck side by side, schematic), and the bench now uses it. With it the bench took 908 CPU-s at tt and 818 CPU-s at ss (`signoff sim signoff/laitra.toml osc --corner tt`, and ss, on branch osc2, schematic, on a machine shared with other simulations). Its frequencies match the CI run's within 0.1 MHz and its gains within 0.8 MHz/V. Device bypass cut the one-code run to 11.8 s but read that code 14 to 19 MHz low, so it stays off.
 - **Band table read before the bias settles.** The envelope is flat within a few nanoseconds of the kick, but the frequency still falls by 0.5 to 0.7 MHz/ns at the end of the first hold and by 1 to 1.4 MHz/ns at the end of the other two, at tt and ss (CI run of 680772b, schematic). Code 13 at tt, kicked and held at mid-rail, reads 4.0007 GHz after 30 ns and 3.9976 GHz after 150 ns, while the tracking varactors' gates (40 kOhm and 216 fF) recover and the open bank plates' bias sinks by about 20 mV (hand run of the table's deck, KLU, schematic). The table reads 4.0022 GHz for that point, so its frequencies are a few MHz high. Shorter holds would read higher still, and settled readings need about 100 ns a level, so the holds are kept.
 
 - **Lock band drifts by -272 MHz over temperature.** With vctrl and vtrack at mid-rail, band 16 runs at 4.109 GHz at -40 C and 3.837 GHz at 125 C at tt (-412 ppm/C), and from 4.069 to 3.856 GHz at ss (scripts/drift.py on the schematic core with its tracking slices). The fundamental current into each group of tank elements shows where the capacitance grows. At tt the PMOS pair gives 53 % of it, because its gates spend more of each cycle in inversion as the threshold falls, the varactors 35 % (their threshold falls by about 1.5 mV/C), and the NMOS pair and the squaring inverters' input taps about 7 % each. The bank, the MIM capacitors (the kit's model has no temperature coefficient) and res_high_po give under 1 %. The rail diode rises by 1.1 mV/C and holds the amplitude nearly flat, which is the wrong way: a rail held at its 27 C value removes 30 % of the drift at tt and 18 % at ss, while an amplitude held flat adds 15 % and 38 %. A rail of two stacked nfet_01v8_lvt diodes of 288/0.15 (about -0.5 mV/C) with 14/0.15 tails brings the drift to -148 MHz at tt and -152 MHz at ss, for 0.3 mA more supply, 5 to 7 % less pull, the band centre 27 to 32 MHz lower and 0.97 V of amplitude at 125 C at tt (1.17 V before). This rail is now in the core, with 12/0.15 tails and a tail floor (below).
