@@ -54,10 +54,10 @@ set vs = "$&supply"
 * 0.8 fC of one that follows another. The offset is where the charge crosses zero on the line through the
 * two, so the current it divides by is the one the loop sees, switching included. A failed meas leaves its 1 C
 * start and fails the rows.
-* Places: 0.47 vdd (trims 9 and 15), then 0.4 V, vdd/3, 2 vdd/3 and vdd - 0.4 V at the table's trims.
-foreach trim 9 15 3 4 8
+* Places: 0.47 vdd (trims 9 and 15), then 0.4 V, vdd/3, 2 vdd/3 and vdd - 0.4 V at the table's trims (2, 3, 9, 15).
+foreach trim 9 15 2 3
   foreach place 0 1 2 3 4
-    let wanted = ($trim eq 15) + ($trim eq 9)*($place eq 0) + ($trim lt 9)*($place gt 0)
+    let wanted = ($trim ge 9) + ($trim lt 9)*($place gt 0)
     if wanted
       let code = $trim
       let bit3 = floor(code/8)
