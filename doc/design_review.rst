@@ -95,7 +95,7 @@ The first loop on transistors was read at a design review, with held-out runs of
    * - L2
      - medium
      - C1/C2 of 8.4 caps the phase margin near 54 degrees, and fixed trim left the bandwidth between 2.39 and 3.44 MHz over corners.
-     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 of 13 at every corner. R1 of 10 kOhm and a pump at 12 times its DAC chosen from the measured Kvco and the pump's measured pulses' gain, and a trim table by band[4:2] (3, 3, 4, 8, 15, 15, 15, 15).
+     - C1 of 28 pF and a 0.9 pF C2 on vctrl, which with the varactor feeds give C1/C2 of 13 at every corner. R1 of 10 kOhm and a pump at 12 times its DAC chosen from the measured Kvco and the pump's measured pulses' gain, and a trim table by band[4:2] (3, 3, 4, 8, 15, 15, 15, 15). With the final core the table became 2, 2, 3, 9, 15, 15, 15, 15, R1 12 kOhm and C2 0.6 pF (doc/failures.rst, Loop).
      - Bench ``model``: ``bandwidth_mhz`` (row bandwidth) and ``phase_margin_deg`` of the sampled loop at every corner, in the CI run of 9af6df8. The phase margin reads 54.0 degrees at ss there, and is pending.
    * - L3
      - medium

@@ -92,7 +92,7 @@ Loop
 - **Settling run refused the rail-to-rail curve.** The settling run's stand-in took the band's curve at seven levels, and the characterisation now measures eleven from vss to vdd, so bench loop stopped at ss and ff before its settling run with "the stand-in takes the band's curve at seven finite vctrl levels" (CI run of 02b0c3e). The stand-in's table now holds the characterisation's eleven levels.
 - **Pump bench repeated the rails.** The pump bench's stand-in added 0 V and vdd around the band curve's levels, which with a rail-to-rail curve repeated both ends, and ngspice stopped at every corner with "the abscissa of points must be monotonic" (CI run of 02b0c3e), so the reference spur went unmeasured. A rail is now added only where the curve stops short of it.
 - **Planted filter fault would have cost an hour of CI.** The exchanged C1 and C2 were caught by lock_cold, which reruns bench model at three corners on two cores in the fault's copy, about 35 minutes a corner once the characterisation grew (estimate from the CI run of 02b0c3e). Deck lpf_ac now reads C1 over C2 from the filter's admittance (its row carries a reason, because signoff refuses a corner row whose deck never uses vdd) at vctrl at 1 kHz and 1 GHz (30.6 at ss, 0.03 with the fault, schematic), in seconds, and the fault is caught there.
-- **Bandwidth below its row with the final core.** The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, about 15 % under the core for which the trim table was set, so the bandwidth at the picked trim fell to 2.39 MHz at tt and 2.26 MHz at ff (bench model, CI run of 02b0c3e). At ff the band sits in a group whose trim is already 15. The table and R1 must be set again from the final core's measured gain. Open.
+- **Bandwidth below its row with the final core.** The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, about 15 % under the core for which the trim table was set, so the bandwidth at the picked trim fell to 2.39 MHz at tt and 2.26 MHz at ff (bench model, CI run of 02b0c3e). At ff the band sits in a group whose trim is already 15. R1 went from 10 to 12 kOhm, which lifts ff at trim 15 to 2.56 MHz, and the table to 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2]. At ss the larger R1 alone cost 3 degrees of phase margin (53.5 at trim 3), because the pole of R1 with C2 came down with it, so the filter's own C2 went from 0.9 to 0.6 pF. Bench model then read 2.89, 2.64 and 2.56 MHz with 59.3, 56.5 and 61.5 degrees at tt, ss and ff (`signoff sim signoff/laitra.toml model --corner CORNER` on branch bw, schematic). The choice was made on the sampled model's margins with the three corners' characterisation of the CI run of 680772b and R1 and C2 scaled.
 
 Logic and model
 ---------------

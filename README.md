@@ -132,12 +132,12 @@ A register write needs `reg_addr`, `reg_wdata` and `reg_we` steady across one lo
 | 3 | COUNT | | 8 | DIRECT (register mode start) |
 | 4 | DECIDE | | 9 | FAIL |
 
-The trim table's reset value holds the loop's bandwidth near 3.0 MHz at every corner. The band that the search picks tells the corner (about 9 at ss, 15 at tt and 20 at ff), so each corner's trim sits in the group of its own band and the groups between take values between them. The table was set from the measured Kvco, pump current and filter of each corner with the sampled model.
+The trim table's reset value holds the loop's bandwidth between 2.5 and 3.0 MHz at every corner. The band that the search picks tells the corner (about 9 at ss, 13 at tt and 17 at ff), so each corner's trim sits in the group of its own band and the groups between take values between them. The table was set from the measured Kvco, pump current and filter of each corner with the sampled model.
 
 | Group (band[4:2]) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Bands | 0-3 | 4-7 | 8-11 | 12-15 | 16-19 | 20-23 | 24-27 | 28-31 |
-| Trim | 3 | 3 | 4 | 8 | 15 | 15 | 15 | 15 |
+| Trim | 2 | 2 | 3 | 9 | 15 | 15 | 15 | 15 |
 
 ## Results
 
@@ -253,7 +253,7 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
-The bandwidth at the trim that the logic picks misses its 2.4 MHz floor at tt and ff (row bandwidth, pending). The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, against -117 and -107 MHz/V for the core before the lower-drift rail, and the trim table was set for the older core. At ff the band falls in group 4, whose trim is already 15, so R1 or the pump's scale must rise with the table, and the table must be set again from the final core's measured gain.
+The loop's bandwidth at the trim that the logic picks is 2.89, 2.64 and 2.56 MHz at tt, ss and ff, with 59.3, 56.5 and 61.5 degrees of phase margin (bench model on the schematic, `signoff sim signoff/laitra.toml model --corner CORNER` on branch bw). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 4 at trim 15, the table's top, so R1 carries the corner.
 
 temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.4 to 3.8 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending).
 
@@ -287,7 +287,7 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 - The PFD's hold sets 0.38 to 0.71 ns after dn rises alone (ff to ss, deck pfd_hold in the CI run of e7fce81, schematic), not after about 1 ns, because at the larger pump current a 1 ns hold would move vctrl by more than 25 mV at ss.
 - The logic has no hold output of its own. It arms the PFD's hold with `arm` and holds the pump with `preset` during the search.
 - The preset is asserted from the enable on, through the 1 us wait, so that vctrl settles during it. From a discharged filter it is still 28 to 111 mV short when the first window opens (event model on the corner parameters of the first bench model runs by hand, before the pump was rebalanced). No decision of the search changed because of it there, but a code that sits on the edge between two counts can flip.
-- The filter's own C2 is a 0.9 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
+- The filter's own C2 is a 0.6 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
 - After a release the first error is 0.86 to 1.07 ns over corners (bench loop in the CI run of 9af6df8, schematic), from the logic's clock-to-output and the dividers' delay, which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
