@@ -176,7 +176,7 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
      - medium
      - The detector and pump needed -150 ps of static offset at vctrl 1.4 V at tt, and the balance rows sat at a trim that the table never picks.
      - The sink's gate comes from a twelfth-scale replica whose middle node an amplifier holds at vctrl, the drivers are doubled and each source switch has a small nfet beside it. The balance deck runs every trim of the table at 0.4 V, vdd/3, 2 vdd/3 and vdd - 0.4 V in one ngspice run.
-     - Deck ``cp_balance``: rows pump_balance_window_low and pump_balance_window_high at trims 3, 4, 8 and 15 and every corner, with the range ends printed. Bench ``model``: relock_range_ends.
+     - Deck ``cp_balance``: rows pump_balance_window_low and pump_balance_window_high at the table's trims (2, 3, 9 and 15 since the table was set again for the final core) and every corner, with the range ends printed. Bench ``model``: relock_range_ends.
    * - L16
      - medium
      - CI took 53 minutes against 45, pfd_hold took over 600 CPU-s a corner, and a rerun on another machine timed out in benches loop, model and hold.
