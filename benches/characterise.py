@@ -26,13 +26,17 @@ END_CODES = (0, 31)
 # The charge at zero error creeps by about 0.1 fC a cycle after the first, under 0.2 ps of offset, so one
 # cycle settles the detector and the next is read.
 PFD_SETTLE = 2               # zero error, the last gives the overlap and the charge
-CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # the first in the main run, the others in short reruns
+CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # each in a short rerun, the first also the sweep's own trim
 CHARGE_CYCLES = 1
 LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
 SWEEP_SPACING = 2.5e-9
 CLOCK_HIGH = 1e-9
 LATE_SAMPLE = 0.8            # share of the spacing after the comparison's reference edge
-PFD_STEP = 5e-12
+# The zero-error charge moves by up to 1.6 % between 5 and 10 ps of maximum step, but the overlap, the late
+# window and the hold delay by under 3 ps and the pulses' gain by 0.2 %, so only the short charge runs keep the
+# finer step.
+PFD_STEP = 10e-12
+CHARGE_STEP = 5e-12
 MISSING = 2                  # reference edges left out while armed
 BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope
 
@@ -563,10 +567,12 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
     charge's slope against vctrl, {temperature: {trim: charge}} at TEMPERATURES).
 
     The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
-    leakage included. The other trims and temperatures rerun the zero-error cycles only.
+    leakage included. Every trim and temperature reruns the zero-error cycles alone.
     """
     reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
-    stop = feedback[-1] + PERIOD / 2
+    # The run stops a period after the first lone dn edge, since hold sets within a nanosecond of it and
+    # nothing later in the tail is read.
+    stop = hold_start + PERIOD
     first = reference[PFD_SETTLE - CHARGE_CYCLES]
     window = first - PERIOD / 4
     body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
@@ -578,9 +584,9 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
     control = list(deck.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
-                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold) i(vctrl)", "destroy all"]
-    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {PFD_STEP:g}"
-    for trim in CHARGE_TRIMS[1:]:
+                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold)", "destroy all"]
+    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {CHARGE_STEP:g}"
+    for trim in CHARGE_TRIMS:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
         control += [rerun, f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
     # The zero-error charge either side of the lock point, at the main trim
@@ -594,17 +600,16 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
         for trim in CHARGE_TRIMS:
             control += trim_code(trim, vdd) + [rerun, f"wrdata pfd_t{place}_trim{trim}.txt i(vctrl)", "destroy all"]
     ngspice.run("pfd", body, control, folder)
-    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold", "i"])
-    t, up, dn, late, hold, current = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"],
-                                                          table["hold"], table["i"])
+    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold"])
+    t, up, dn, late, hold = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"], table["hold"])
 
     level = vdd / 2
     overlap = reset_overlap(t, up, dn, level, first - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
     flags = np.interp(samples, t, late) > level
     leading, lagging = late_window(errors, flags.astype(int))
     delay = hold_delay(t, up, dn, hold, level, hold_start)
-    charges = {CHARGE_TRIMS[0]: cycle_charge(t, current, window, PERIOD, CHARGE_CYCLES)}
-    for trim in CHARGE_TRIMS[1:]:
+    charges = {}
+    for trim in CHARGE_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"pfd_trim{trim}.txt", ["i"])
         charges[trim] = cycle_charge(*waves.rising_samples(table["time"], table["i"]), window, PERIOD, CHARGE_CYCLES)
     at_levels = []
