@@ -643,7 +643,8 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     moves during the pulses as it does in the deck. The trims between GAIN_TRIMS are linear between them.
     """
     reference, feedback, late, early = gain_schedule()
-    stop = reference[-1] + PERIOD
+    # The early comparison's charge window is the last one read
+    stop = reference[early] + PERIOD
     body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
                       f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
                       f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
@@ -661,7 +662,7 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     for trim in GAIN_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"gain_trim{trim}.txt", ["i"])
         t, current = waves.rising_samples(table["time"], table["i"])
-        charge = [cycle_charge(t, current, edge - PERIOD / 4, PERIOD, 1) for edge in reference]
+        charge = [cycle_charge(t, current, edge - PERIOD / 4, PERIOD, 1) for edge in reference[:early + 1]]
         up, dn = pulse_gains(charge[late - 1], charge[late], charge[early - 1], charge[early],
                              GAIN_ERROR, i_up[trim], i_dn[trim])
         ups.append(up)
