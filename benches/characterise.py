@@ -53,15 +53,24 @@ COMPLIANCE_TRIMS = (0, deck.TRIM, TRIMS - 1)
 COMPLIANCE_STEP = 0.025
 COMPLIANCE_SHARE = 0.1       # allowed change of either current from its mid-rail value
 
-# Divider run: the oscillator starts from rest, then restart is released eight times, about an eighth of the
-# CML divider's period apart, because the latency depends on the divider's phase at the release.
+# Start-up run: the oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on
+# it, restart held. The final window gives its settled amplitude, and the tank's waveform is fitted over the
+# last 10 ns, since the frequency still rises by a few MHz over 20 ns there (tt).
 ENABLE_AT = 1e-9
-FIRST_RELEASE = 110e-9
+SETTLED_STOP = 110e-9
 FINAL_WINDOW = 20e-9
-RELEASE_GAP = 16e-9 + 62.5e-12
+FIT_WINDOW = 10e-9
+HARMONICS = 4
+FIT_SHARE = 0.03             # largest rms residual of the fit over the fitted amplitude
+
+# Divider run: the fitted waveform drives the tank nodes and restart is released eight times, an eighth of the
+# CML divider's period apart, because the latency depends on the divider's phase at the release.
+FIRST_RELEASE = 10e-9
+RELEASE_SPACING = 16e-9      # about, a whole number of CML periods
+RELEASE_STEP = 0.25          # tank cycles added to each spacing
 RELEASE_HOLD = 12e-9
 RELEASES = 8
-SPREAD_MARGIN = 1.05         # the oscillator's drift over the releases
+SPREAD_MARGIN = 1.05
 
 PROBE_A = 1e-6               # preset run, small against the divider's 45 uA
 TRACK_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)  # tracking table, the DAC's output taken as its nominal
@@ -672,46 +681,99 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
 
 # DIVIDERS AND START-UP
 
-def release_times():
-    return FIRST_RELEASE + RELEASE_GAP * np.arange(RELEASES)
+def release_times(frequency):
+    """Releases that step by RELEASE_STEP cycles of the tank at FREQUENCY against each other."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("the releases need a finite positive frequency")
+    cycles = 2 * round(RELEASE_SPACING * frequency / 2) + RELEASE_STEP
+    return FIRST_RELEASE + cycles / frequency * np.arange(RELEASES)
 
 
-def restart_pwl(vdd):
+def restart_pwl(vdd, frequency):
     points = [(0.0, vdd)]
-    for release in release_times():
+    for release in release_times(frequency):
         points += [(release - EDGE / 2, vdd), (release + EDGE / 2, 0.0),
                    (release + RELEASE_HOLD - EDGE / 2, 0.0), (release + RELEASE_HOLD + EDGE / 2, vdd)]
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def divider_and_startup(band, v_lock, vdd, folder):
-    """(restart latencies, oscillator frequency over the releases, start-up time) at the lock point.
+def tank_harmonics(time, value, frequency, start, stop, harmonics=HARMONICS):
+    """(mean, [cosine amplitudes], [sine amplitudes]) of harmonics 1 to HARMONICS at FREQUENCY, fitted by least
+    squares over the whole periods from START before STOP, the phases counted from time zero."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or value.shape != time.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("one finite reading is needed for each time point")
+    if not (np.isfinite(frequency) and frequency > 0 and harmonics >= 1):
+        raise ValueError("the fit needs a finite positive frequency and one harmonic or more")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    inside = (time >= start) & (time <= start + periods / frequency)
+    if periods < 4 or np.count_nonzero(inside) < 4 * harmonics * periods:
+        raise ValueError("the fit needs four whole periods or more, sampled finely enough for its harmonics")
+    phase = 2 * np.pi * frequency * time[inside]
+    columns = [np.ones(phase.size)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.stack(columns, axis=1)
+    found, *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
+    amplitude = np.hypot(found[1::2], found[2::2]).sum()
+    residual = np.sqrt(np.mean((basis @ found - value[inside]) ** 2))
+    if not amplitude > 0 or residual > FIT_SHARE * amplitude:
+        raise ValueError(f"the waveform leaves an rms residual of {residual * 1e3:.1f} mV beside its "
+                         f"{amplitude * 1e3:.1f} mV fit: it is not periodic at {frequency / 1e9:.4f} GHz")
+    return float(found[0]), [float(value) for value in found[1::2]], [float(value) for value in found[2::2]]
 
-    The oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on it,
-    and restart is released once it has settled.
+
+def harmonic_source(node, frequency, mean, cosines, sines):
+    terms = [f"{mean:.6e}"]
+    for order, (a, b) in enumerate(zip(cosines, sines), 1):
+        omega = 2 * np.pi * order * frequency
+        terms += [f"{a:+.6e}*cos({omega:.9e}*time)", f"{b:+.6e}*sin({omega:.9e}*time)"]
+    return f"b{node} {node} vss v={''.join(terms)}"
+
+
+def divider_and_startup(band, v_lock, vdd, folder):
+    """(restart latencies, oscillator frequency, start-up time) at the lock point.
+
+    The oscillator starts from rest with restart held. The divider's releases then run on its settled tank
+    waveform, from sources that repeat it, since the tank's own loads set that waveform and nothing behind
+    the CML divider reaches back to the tank.
     """
     enable = deck.level_pwl(ENABLE_AT, 0, vdd)
-    stop = release_times()[-1] + RELEASE_HOLD + 1e-9
+    tank = ("ip", "in", "qp", "qn")
     body = "\n".join([deck.supplies(vdd, enable), deck.tank_loads(), deck.code_sources("band", band, 5, vdd),
                       "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
                       f"vctrl vctrl vss {v_lock}", f"vtrack vtrack vss {deck.track_reset_v(vdd)}",
-                      f"vrestartsrc restartsrc vss {restart_pwl(vdd)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                      f"vrestartsrc restartsrc vss {vdd}", f"rrestart restartsrc restart {SOURCE_OHMS}",
                       "xdiv16 op on restart fb vdd vss div16_tspc",
                       "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
-    control = list(deck.SOLVER) + [f"tran 5p {stop:.6e} 0 {deck.MAX_STEP:g}",
-                                   "wrdata divider.txt v(ip,in) v(restart) v(fb)"]
-    ngspice.run("divider", body, control, folder, includes=[deck.COIL, deck.OSCILLATOR, deck.LOADS])
-    table = ngspice.read_wrdata(Path(folder) / "divider.txt", ["i", "restart", "fb"])
-    t, i_diff, restart, fb = waves.rising_samples(table["time"], table["i"], table["restart"], table["fb"])
+    # A stop on the step's 10 ps grid ended in a time step too small at the last point, so it lies off it.
+    control = list(deck.SOLVER) + [f"tran 5p {SETTLED_STOP + 1e-9 + deck.MAX_STEP / 4:.6e} 0 {deck.MAX_STEP:g}",
+                                   "wrdata startup.txt " + " ".join(f"v({node})" for node in tank)]
+    ngspice.run("startup", body, control, folder, includes=[deck.COIL, deck.OSCILLATOR, deck.LOADS])
+    table = ngspice.read_wrdata(Path(folder) / "startup.txt", list(tank))
+    t, *nodes = waves.rising_samples(table["time"], *(table[node] for node in tank))
+    i_diff = nodes[0] - nodes[1]
 
     enabled = ENABLE_AT + EDGE / 2
-    settled = FIRST_RELEASE - FINAL_WINDOW
-    before = t <= FIRST_RELEASE
-    startup, _ = bands.startup_time(t[before], i_diff[before], enabled, settled)
+    settled = SETTLED_STOP - FINAL_WINDOW
+    startup, _ = bands.startup_time(t, i_diff, enabled, settled)
     if startup > settled - enabled - 10e-9:
-        raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the first release")
-    osc.sustained(t, i_diff, settled, stop, f"band {band}")
-    frequency = waves.frequency(t, i_diff, 0.0, start=settled, stop=stop)
+        raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the final window")
+    osc.sustained(t, i_diff, settled, SETTLED_STOP, f"band {band}")
+    fitted = SETTLED_STOP - FIT_WINDOW
+    frequency = waves.frequency(t, i_diff, 0.0, start=fitted, stop=SETTLED_STOP)
+    sources = [harmonic_source(node, frequency, *tank_harmonics(t, value, frequency, fitted, SETTLED_STOP))
+               for node, value in zip(tank, nodes)]
+
+    stop = release_times(frequency)[-1] + RELEASE_HOLD + 1e-9
+    body = "\n".join([deck.supplies(vdd), *sources, "xdiv ip in qp qn op on ibias_div vdd vss div2_cml",
+                      f"vrestartsrc restartsrc vss {restart_pwl(vdd, frequency)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                      "xdiv16 op on restart fb vdd vss div16_tspc",
+                      "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
+    control = list(deck.SOLVER) + [f"tran 5p {stop:.6e} 0 {deck.MAX_STEP:g}", "wrdata divider.txt v(restart) v(fb)"]
+    ngspice.run("divider", body, control, folder)
+    table = ngspice.read_wrdata(Path(folder) / "divider.txt", ["restart", "fb"])
+    t, restart, fb = waves.rising_samples(table["time"], table["restart"], table["fb"])
     latencies = restart_latencies(t, restart, fb, vdd / 2)
     if latencies.size != RELEASES:
         raise ngspice.SimulationError(f"{latencies.size} restart releases seen, not {RELEASES}")

@@ -312,6 +312,86 @@ def test_restart_latencies_refuse_a_restart_that_never_falls():
         characterise.restart_latencies(TIME, np.full(TIME.size, VDD), pulses([(13e-9, 17e-9)]), VDD / 2)
 
 
+# TANK SOURCES
+
+TANK_HZ = 3.998e9
+TANK_TIME = np.sort(np.random.default_rng(3).uniform(0, 30e-9, 20000))
+
+
+def tank(time, delay=0.0):
+    phase = 2 * np.pi * TANK_HZ * (time - delay)
+    return 1.2 + 0.3 * np.cos(phase) - 0.2 * np.sin(phase) + 0.02 * np.sin(2 * phase) + 0.05 * np.cos(3 * phase)
+
+
+def test_tank_harmonics_recover_a_known_waveform():
+    mean, cosines, sines = characterise.tank_harmonics(TANK_TIME, tank(TANK_TIME), TANK_HZ, 10e-9, 30e-9)
+    assert mean == pytest.approx(1.2, abs=1e-6)
+    assert cosines == pytest.approx([0.3, 0.0, 0.05, 0.0], abs=1e-6)
+    assert sines == pytest.approx([-0.2, 0.02, 0.0, 0.0], abs=1e-6)
+
+
+def test_tank_harmonics_keep_a_quarter_period_lag():
+    time = TANK_TIME
+    lagging = np.sin(2 * np.pi * TANK_HZ * (time - 0.25 / TANK_HZ))
+    _, cosines, sines = characterise.tank_harmonics(time, lagging, TANK_HZ, 10e-9, 30e-9)
+    assert cosines[0] == pytest.approx(-1.0, abs=1e-6) and sines[0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tank_harmonics_do_not_depend_on_the_sample_order():
+    order = np.random.default_rng(5).permutation(TANK_TIME.size)
+    forward = characterise.tank_harmonics(TANK_TIME, tank(TANK_TIME), TANK_HZ, 10e-9, 30e-9)
+    shuffled = characterise.tank_harmonics(TANK_TIME[order], tank(TANK_TIME)[order], TANK_HZ, 10e-9, 30e-9)
+    assert shuffled[0] == pytest.approx(forward[0])
+    assert shuffled[1] == pytest.approx(forward[1]) and shuffled[2] == pytest.approx(forward[2])
+
+
+def test_harmonic_source_repeats_the_fitted_waveform():
+    fit = characterise.tank_harmonics(TANK_TIME, tank(TANK_TIME, delay=40e-12), TANK_HZ, 10e-9, 30e-9)
+    line = characterise.harmonic_source("ip", TANK_HZ, *fit)
+    assert line.startswith("bip ip vss v=")
+    expression = line.split("v=", 1)[1]
+    later = np.linspace(50e-9, 52e-9, 400)
+    value = eval(expression, {"cos": np.cos, "sin": np.sin, "time": later})
+    assert value == pytest.approx(tank(later, delay=40e-12), abs=1e-5)
+
+
+@pytest.mark.parametrize("change", ["nan", "frequency", "short", "other_tone", "coarse"])
+def test_tank_harmonics_refuse_garbled_input(change):
+    time, value, frequency, start = TANK_TIME, tank(TANK_TIME), TANK_HZ, 10e-9
+    if change == "nan":
+        value = value.copy()
+        value[5000] = np.nan
+    elif change == "frequency":
+        frequency = 0.0
+    elif change == "short":
+        start = 29.5e-9
+    elif change == "other_tone":
+        value = tank(time) + 0.2 * np.sin(2 * np.pi * 1.3 * TANK_HZ * time)
+    else:
+        time, value = time[::40], value[::40]
+    with pytest.raises(ValueError):
+        characterise.tank_harmonics(time, value, frequency, start, 30e-9)
+
+
+@pytest.mark.parametrize("frequency", [4.0e9, 3.9956e9, 4.21e9])
+def test_releases_step_by_an_eighth_of_the_cml_period(frequency):
+    times = characterise.release_times(frequency)
+    assert times.size == 8 and times[0] == pytest.approx(10e-9)
+    assert np.diff(times) == pytest.approx(np.full(7, np.diff(times)[0])) and 15.5e-9 < np.diff(times)[0] < 16.5e-9
+    phases = np.sort((times - times[0]) * frequency % 2)
+    assert phases == pytest.approx(np.arange(8) / 4, abs=1e-6)
+
+
+def test_releases_at_4_ghz_are_a_quarter_cycle_past_64():
+    assert np.diff(characterise.release_times(4e9)) == pytest.approx(np.full(7, 16.0625e-9))
+
+
+def test_releases_refuse_a_garbled_frequency():
+    for frequency in (0.0, -4e9, np.nan):
+        with pytest.raises(ValueError):
+            characterise.release_times(frequency)
+
+
 # PRESET
 
 def test_thevenin_of_a_divider():
