@@ -115,6 +115,10 @@ Logic and model
 - **Hold lost from a cold lock at tt and ff.** Once the hold was judged on the band's measured curve and the pump's compliance at the sweep's temperature, the sweep from a cold lock at tt (band 20, trim 15) failed. The DAC reaches code 0 and vctrl carries the rest of the drift, so it falls below the pump's low compliance (0.308 V) at 111.6 C, reaches 50 mV at 123 C, and the logic drops lock at 124.8 C. The tracking reach at tt is 98 MHz short of the 269 MHz drift (bench model at tt, schematic). At ff the same sweep leaves the compliance (0.364 V) at 115.2 C with the DAC at code 0, and the reach is 92 MHz short. At ss the hold is met, with vctrl between 0.522 and 1.186 V. Earlier runs held only because the model extrapolated the curve below 0.3 V and pumped full current there. The model is right, and the fix lies in the tracking reach or a lower drift.
 - **Loop bandwidth moves with temperature at a fixed trim.** The trim is chosen once at lock, but the pump's current at a given trim rises by about 53 % from -40 to 125 C (630 to 965 uA at trim 15 at tt). A lock at 125 C cooled to -40 C falls to 1.91 MHz at tt, 1.92 MHz at ss and 1.99 MHz at ff, and a cold lock heated to 125 C reaches 4.27 MHz with 47.0 deg of sampled margin at ss (bench model at tt, ss and ff, schematic). A pump reference that stays flat over temperature, or a trim that follows the tracking DAC, would hold the bandwidth. Neither is built.
 - **Characterisation over its CPU budget.** With the band curves from rail to rail and the pump, its compliance and the zero-error charge at -40 and 125 C, the characterisation took 1557 CPU-s at tt, 1428 at ss and 1568 at ff against the bench's 10 CPU-minutes, on a machine running about ten simulations on 8 cores. The largest runs are the detector (412 s at tt), the divider start-up (331 s), the tracking table (234 s) and the lock band's neighbours (218 s). Not yet shortened.
+- **Detector sweep stopped at a 20 ps step.** With a 20 ps largest step the PFD sweep stopped at 129 ns with a time step too small at the pump's presetb node (hand run at tt, schematic). The sweep runs at 10 ps, where the overlap, the late window and the hold delay stay within 3 ps of the 5 ps run. The zero-error charges moved by up to 1.6 % and their slope by 6 % at 10 ps, and by 0.5 % and 1.7 % at 7 ps, so they keep their 5 ps reruns.
+- **Start-up run stopped at its last point.** A start-up run of the core that ended at 111 ns, on its 10 ps step's grid, stopped with a time step too small at exactly that time. It now ends 2.5 ps later.
+- **Restart releases covered three quarters of the CML period.** The eight releases were 16.0625 ns apart, a quarter tank cycle past 64 cycles at 4 GHz. The core started from enable still drifted from 3995 to 3999 MHz over them at tt, so each stepped by about 0.22 of a cycle and they covered 76 % of the period, which leaves the halfway latency up to 60 ps from the mean over all phases. The releases now run on sources fitted to the settled tank, and each steps by exactly a quarter cycle at the fitted frequency. The divider delay reads 554.8 ps against 555.3 ps before (tt, schematic).
+- **Pump has two operating points at tt.** In the pump deck with trim 8 and up held on, an `op` at vctrl 1.025 V falls back to gmin stepping and gives 673.7 uA, while a `dc` sweep of vctrl from 0 V that converges without gmin stepping gives 650.2 uA there, 3.5 % less (hand runs at tt, schematic). Which one a run reaches depends on the solver's path. After one `option` command in the control block the sweep failed to converge at 41 of its 73 points, fell back to gmin stepping at each and stayed on the first, and after two it converged at every point on the second. The characterisation's operating points and compliance sweeps are on the first, and most of the compliance sweeps' CPU time is that gmin stepping. Not traced.
 
 Temperature tracking
 --------------------
