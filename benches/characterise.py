@@ -26,6 +26,8 @@ END_CODES = (0, 31)
 # The charge at zero error creeps by about 0.1 fC a cycle after the first, under 0.2 ps of offset, so one
 # cycle settles the detector and the next is read.
 PFD_SETTLE = 2               # zero error, the last gives the overlap and the charge
+FIRST_EDGE = 0.5e-9          # first comparison, the runs starting from their operating point
+CHARGE_MARGIN = 0.2e-9       # rerun past the charge window
 CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # each in a short rerun, the first also the sweep's own trim
 CHARGE_CYCLES = 1
 LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
@@ -551,7 +553,7 @@ def pfd_schedule():
     short. A comparison sets late within about a nanosecond of its second edge, and the next one moves it only
     at its own second edge, so the spacing changes neither the window nor its reading.
     """
-    settle = 2e-9 + PERIOD * np.arange(PFD_SETTLE)
+    settle = FIRST_EDGE + PERIOD * np.arange(PFD_SETTLE)
     errors = np.concatenate([LATE_ERRORS, -LATE_ERRORS])
     sweep = settle[-1] + PERIOD + SWEEP_SPACING * np.arange(errors.size)
     tail = sweep[-1] + PERIOD * np.arange(1, 4 + MISSING + 1)
@@ -594,7 +596,7 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
     control = list(deck.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
                                    "wrdata pfd.txt v(up) v(dn) v(late) v(hold)", "destroy all"]
-    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {CHARGE_STEP:g}"
+    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + CHARGE_MARGIN:.6e} 0 {CHARGE_STEP:g}"
     for trim in CHARGE_TRIMS:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
         control += [rerun, f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
@@ -639,7 +641,7 @@ def gain_schedule():
     """(reference edges, feedback edges, index of the late comparison, index of the early one)."""
     late = GAIN_SETTLE
     early = late + 1 + GAIN_BETWEEN
-    reference = 2e-9 + PERIOD * np.arange(early + 2)
+    reference = FIRST_EDGE + PERIOD * np.arange(early + 2)
     errors = np.zeros(reference.size)
     errors[late], errors[early] = GAIN_ERROR, -GAIN_ERROR
     return reference, reference + errors, late, early
@@ -671,7 +673,8 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     for trim in GAIN_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"gain_trim{trim}.txt", ["i"])
         t, current = waves.rising_samples(table["time"], table["i"])
-        charge = [cycle_charge(t, current, edge - PERIOD / 4, PERIOD, 1) for edge in reference[:early + 1]]
+        charge = {index: cycle_charge(t, current, reference[index] - PERIOD / 4, PERIOD, 1)
+                  for index in (late - 1, late, early - 1, early)}
         up, dn = pulse_gains(charge[late - 1], charge[late], charge[early - 1], charge[early],
                              GAIN_ERROR, i_up[trim], i_dn[trim])
         ups.append(up)
