@@ -119,6 +119,7 @@ Logic and model
 - **Start-up run stopped at its last point.** A start-up run of the core that ended at 111 ns, on its 10 ps step's grid, stopped with a time step too small at exactly that time. It now ends 2.5 ps later.
 - **Restart releases covered three quarters of the CML period.** The eight releases were 16.0625 ns apart, a quarter tank cycle past 64 cycles at 4 GHz. The core started from enable still drifted from 3995 to 3999 MHz over them at tt, so each stepped by about 0.22 of a cycle and they covered 76 % of the period, which leaves the halfway latency up to 60 ps from the mean over all phases. The releases now run on sources fitted to the settled tank, and each steps by exactly a quarter cycle at the fitted frequency. The divider delay reads 554.8 ps against 555.3 ps before (tt, schematic).
 - **Pump has two operating points at tt.** In the pump deck with trim 8 and up held on, an `op` at vctrl 1.025 V falls back to gmin stepping and gives 673.7 uA, while a `dc` sweep of vctrl from 0 V that converges without gmin stepping gives 650.2 uA there, 3.5 % less (hand runs at tt, schematic). Which one a run reaches depends on the solver's path. After one `option` command in the control block the sweep failed to converge at 41 of its 73 points, fell back to gmin stepping at each and stayed on the first, and after two it converged at every point on the second. The characterisation's operating points and compliance sweeps are on the first, and most of the compliance sweeps' CPU time is that gmin stepping. Not traced.
+- **Characterisation still over its budget after the first cuts.** The detector's sweep at 10 ps, stopped after the hold test, the shorter pump-gain run and the divider's releases on fitted sources took the characterisation at tt from 1566 to 1314 CPU-s for bench model and from 911 to 648 CPU-s for bench loop's corner-only set (`signoff sim signoff/laitra.toml model --corner tt` and hand runs of the same function on its netlists, schematic, with other simulations on the machine). The detector went from 471 to 263 s, the pump-gain run from 116 to 68 s and the divider from 218 to 161 s in bench model. The rest is bound by the oscillator runs (about 500 s at the 10 ps step and the holds that the frequency readings need), the pump's compliance sweeps (about 320 s, mostly the gmin stepping above) and the detector's 5 ps charge reruns. Open.
 
 Temperature tracking
 --------------------
