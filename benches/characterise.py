@@ -26,13 +26,19 @@ END_CODES = (0, 31)
 # The charge at zero error creeps by about 0.1 fC a cycle after the first, under 0.2 ps of offset, so one
 # cycle settles the detector and the next is read.
 PFD_SETTLE = 2               # zero error, the last gives the overlap and the charge
-CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # the first in the main run, the others in short reruns
+FIRST_EDGE = 0.5e-9          # first comparison, the runs starting from their operating point
+CHARGE_MARGIN = 0.2e-9       # rerun past the charge window
+CHARGE_TRIMS = (deck.TRIM, 0, TRIMS - 1)  # each in a short rerun, the first also the sweep's own trim
 CHARGE_CYCLES = 1
 LATE_ERRORS = np.arange(100e-12, 501e-12, 20e-12)
 SWEEP_SPACING = 2.5e-9
 CLOCK_HIGH = 1e-9
 LATE_SAMPLE = 0.8            # share of the spacing after the comparison's reference edge
-PFD_STEP = 5e-12
+# The zero-error charge moves by up to 1.6 % between 5 and 10 ps of maximum step, but the overlap, the late
+# window and the hold delay by under 3 ps and the pulses' gain by 0.2 %, so only the short charge runs keep the
+# finer step.
+PFD_STEP = 10e-12
+CHARGE_STEP = 5e-12
 MISSING = 2                  # reference edges left out while armed
 BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope
 
@@ -49,15 +55,24 @@ COMPLIANCE_TRIMS = (0, deck.TRIM, TRIMS - 1)
 COMPLIANCE_STEP = 0.025
 COMPLIANCE_SHARE = 0.1       # allowed change of either current from its mid-rail value
 
-# Divider run: the oscillator starts from rest, then restart is released eight times, about an eighth of the
-# CML divider's period apart, because the latency depends on the divider's phase at the release.
+# Start-up run: the oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on
+# it, restart held. The final window gives its settled amplitude, and the tank's waveform is fitted over the
+# last 10 ns, since the frequency still rises by a few MHz over 20 ns there (tt).
 ENABLE_AT = 1e-9
-FIRST_RELEASE = 110e-9
+SETTLED_STOP = 110e-9
 FINAL_WINDOW = 20e-9
-RELEASE_GAP = 16e-9 + 62.5e-12
+FIT_WINDOW = 10e-9
+HARMONICS = 4
+FIT_SHARE = 0.03             # largest rms residual of the fit over the fitted amplitude
+
+# Divider run: the fitted waveform drives the tank nodes and restart is released eight times, an eighth of the
+# CML divider's period apart, because the latency depends on the divider's phase at the release.
+FIRST_RELEASE = 10e-9
+RELEASE_SPACING = 16e-9      # about, a whole number of CML periods
+RELEASE_STEP = 0.25          # tank cycles added to each spacing
 RELEASE_HOLD = 12e-9
 RELEASES = 8
-SPREAD_MARGIN = 1.05         # the oscillator's drift over the releases
+SPREAD_MARGIN = 1.05
 
 PROBE_A = 1e-6               # preset run, small against the divider's 45 uA
 TRACK_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)  # tracking table, the DAC's output taken as its nominal
@@ -538,7 +553,7 @@ def pfd_schedule():
     short. A comparison sets late within about a nanosecond of its second edge, and the next one moves it only
     at its own second edge, so the spacing changes neither the window nor its reading.
     """
-    settle = 2e-9 + PERIOD * np.arange(PFD_SETTLE)
+    settle = FIRST_EDGE + PERIOD * np.arange(PFD_SETTLE)
     errors = np.concatenate([LATE_ERRORS, -LATE_ERRORS])
     sweep = settle[-1] + PERIOD + SWEEP_SPACING * np.arange(errors.size)
     tail = sweep[-1] + PERIOD * np.arange(1, 4 + MISSING + 1)
@@ -563,10 +578,12 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
     charge's slope against vctrl, {temperature: {trim: charge}} at TEMPERATURES).
 
     The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
-    leakage included. The other trims and temperatures rerun the zero-error cycles only.
+    leakage included. Every trim and temperature reruns the zero-error cycles alone.
     """
     reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
-    stop = feedback[-1] + PERIOD / 2
+    # The run stops a period after the first lone dn edge, since hold sets within a nanosecond of it and
+    # nothing later in the tail is read.
+    stop = hold_start + PERIOD
     first = reference[PFD_SETTLE - CHARGE_CYCLES]
     window = first - PERIOD / 4
     body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
@@ -578,9 +595,9 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
     control = list(deck.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
-                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold) i(vctrl)", "destroy all"]
-    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + 1e-9:.6e} 0 {PFD_STEP:g}"
-    for trim in CHARGE_TRIMS[1:]:
+                                   "wrdata pfd.txt v(up) v(dn) v(late) v(hold)", "destroy all"]
+    rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + CHARGE_MARGIN:.6e} 0 {CHARGE_STEP:g}"
+    for trim in CHARGE_TRIMS:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
         control += [rerun, f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
     # The zero-error charge either side of the lock point, at the main trim
@@ -594,17 +611,16 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
         for trim in CHARGE_TRIMS:
             control += trim_code(trim, vdd) + [rerun, f"wrdata pfd_t{place}_trim{trim}.txt i(vctrl)", "destroy all"]
     ngspice.run("pfd", body, control, folder)
-    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold", "i"])
-    t, up, dn, late, hold, current = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"],
-                                                          table["hold"], table["i"])
+    table = ngspice.read_wrdata(Path(folder) / "pfd.txt", ["up", "dn", "late", "hold"])
+    t, up, dn, late, hold = waves.rising_samples(table["time"], table["up"], table["dn"], table["late"], table["hold"])
 
     level = vdd / 2
     overlap = reset_overlap(t, up, dn, level, first - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
     flags = np.interp(samples, t, late) > level
     leading, lagging = late_window(errors, flags.astype(int))
     delay = hold_delay(t, up, dn, hold, level, hold_start)
-    charges = {CHARGE_TRIMS[0]: cycle_charge(t, current, window, PERIOD, CHARGE_CYCLES)}
-    for trim in CHARGE_TRIMS[1:]:
+    charges = {}
+    for trim in CHARGE_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"pfd_trim{trim}.txt", ["i"])
         charges[trim] = cycle_charge(*waves.rising_samples(table["time"], table["i"]), window, PERIOD, CHARGE_CYCLES)
     at_levels = []
@@ -625,7 +641,7 @@ def gain_schedule():
     """(reference edges, feedback edges, index of the late comparison, index of the early one)."""
     late = GAIN_SETTLE
     early = late + 1 + GAIN_BETWEEN
-    reference = 2e-9 + PERIOD * np.arange(early + 2)
+    reference = FIRST_EDGE + PERIOD * np.arange(early + 2)
     errors = np.zeros(reference.size)
     errors[late], errors[early] = GAIN_ERROR, -GAIN_ERROR
     return reference, reference + errors, late, early
@@ -638,7 +654,8 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     moves during the pulses as it does in the deck. The trims between GAIN_TRIMS are linear between them.
     """
     reference, feedback, late, early = gain_schedule()
-    stop = reference[-1] + PERIOD
+    # The early comparison's charge window is the last one read
+    stop = reference[early] + PERIOD
     body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
                       f"vrefsrc refsrc vss {clock_pwl(reference, CLOCK_HIGH, vdd)}", f"rref refsrc ref {SOURCE_OHMS}",
                       f"vfbsrc fbsrc vss {clock_pwl(feedback, CLOCK_HIGH, vdd)}", f"rfb fbsrc fb {SOURCE_OHMS}",
@@ -656,7 +673,8 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
     for trim in GAIN_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"gain_trim{trim}.txt", ["i"])
         t, current = waves.rising_samples(table["time"], table["i"])
-        charge = [cycle_charge(t, current, edge - PERIOD / 4, PERIOD, 1) for edge in reference]
+        charge = {index: cycle_charge(t, current, reference[index] - PERIOD / 4, PERIOD, 1)
+                  for index in (late - 1, late, early - 1, early)}
         up, dn = pulse_gains(charge[late - 1], charge[late], charge[early - 1], charge[early],
                              GAIN_ERROR, i_up[trim], i_dn[trim])
         ups.append(up)
@@ -666,46 +684,99 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
 
 # DIVIDERS AND START-UP
 
-def release_times():
-    return FIRST_RELEASE + RELEASE_GAP * np.arange(RELEASES)
+def release_times(frequency):
+    """Releases that step by RELEASE_STEP cycles of the tank at FREQUENCY against each other."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("the releases need a finite positive frequency")
+    cycles = 2 * round(RELEASE_SPACING * frequency / 2) + RELEASE_STEP
+    return FIRST_RELEASE + cycles / frequency * np.arange(RELEASES)
 
 
-def restart_pwl(vdd):
+def restart_pwl(vdd, frequency):
     points = [(0.0, vdd)]
-    for release in release_times():
+    for release in release_times(frequency):
         points += [(release - EDGE / 2, vdd), (release + EDGE / 2, 0.0),
                    (release + RELEASE_HOLD - EDGE / 2, 0.0), (release + RELEASE_HOLD + EDGE / 2, vdd)]
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def divider_and_startup(band, v_lock, vdd, folder):
-    """(restart latencies, oscillator frequency over the releases, start-up time) at the lock point.
+def tank_harmonics(time, value, frequency, start, stop, harmonics=HARMONICS):
+    """(mean, [cosine amplitudes], [sine amplitudes]) of harmonics 1 to HARMONICS at FREQUENCY, fitted by least
+    squares over the whole periods from START before STOP, the phases counted from time zero."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or value.shape != time.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("one finite reading is needed for each time point")
+    if not (np.isfinite(frequency) and frequency > 0 and harmonics >= 1):
+        raise ValueError("the fit needs a finite positive frequency and one harmonic or more")
+    periods = int(np.floor((stop - start) * frequency + 1e-9))
+    inside = (time >= start) & (time <= start + periods / frequency)
+    if periods < 4 or np.count_nonzero(inside) < 4 * harmonics * periods:
+        raise ValueError("the fit needs four whole periods or more, sampled finely enough for its harmonics")
+    phase = 2 * np.pi * frequency * time[inside]
+    columns = [np.ones(phase.size)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    basis = np.stack(columns, axis=1)
+    found, *_ = np.linalg.lstsq(basis, value[inside], rcond=None)
+    amplitude = np.hypot(found[1::2], found[2::2]).sum()
+    residual = np.sqrt(np.mean((basis @ found - value[inside]) ** 2))
+    if not amplitude > 0 or residual > FIT_SHARE * amplitude:
+        raise ValueError(f"the waveform leaves an rms residual of {residual * 1e3:.1f} mV beside its "
+                         f"{amplitude * 1e3:.1f} mV fit: it is not periodic at {frequency / 1e9:.4f} GHz")
+    return float(found[0]), [float(value) for value in found[1::2]], [float(value) for value in found[2::2]]
 
-    The oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on it,
-    and restart is released once it has settled.
+
+def harmonic_source(node, frequency, mean, cosines, sines):
+    terms = [f"{mean:.6e}"]
+    for order, (a, b) in enumerate(zip(cosines, sines), 1):
+        omega = 2 * np.pi * order * frequency
+        terms += [f"{a:+.6e}*cos({omega:.9e}*time)", f"{b:+.6e}*sin({omega:.9e}*time)"]
+    return f"b{node} {node} vss v={''.join(terms)}"
+
+
+def divider_and_startup(band, v_lock, vdd, folder):
+    """(restart latencies, oscillator frequency, start-up time) at the lock point.
+
+    The oscillator starts from rest with restart held. The divider's releases then run on its settled tank
+    waveform, from sources that repeat it, since the tank's own loads set that waveform and nothing behind
+    the CML divider reaches back to the tank.
     """
     enable = deck.level_pwl(ENABLE_AT, 0, vdd)
-    stop = release_times()[-1] + RELEASE_HOLD + 1e-9
+    tank = ("ip", "in", "qp", "qn")
     body = "\n".join([deck.supplies(vdd, enable), deck.tank_loads(), deck.code_sources("band", band, 5, vdd),
                       "xosc ip in qp qn vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss qvco",
                       f"vctrl vctrl vss {v_lock}", f"vtrack vtrack vss {deck.track_reset_v(vdd)}",
-                      f"vrestartsrc restartsrc vss {restart_pwl(vdd)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                      f"vrestartsrc restartsrc vss {vdd}", f"rrestart restartsrc restart {SOURCE_OHMS}",
                       "xdiv16 op on restart fb vdd vss div16_tspc",
                       "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
-    control = list(deck.SOLVER) + [f"tran 5p {stop:.6e} 0 {deck.MAX_STEP:g}",
-                                   "wrdata divider.txt v(ip,in) v(restart) v(fb)"]
-    ngspice.run("divider", body, control, folder, includes=[deck.COIL, deck.OSCILLATOR, deck.LOADS])
-    table = ngspice.read_wrdata(Path(folder) / "divider.txt", ["i", "restart", "fb"])
-    t, i_diff, restart, fb = waves.rising_samples(table["time"], table["i"], table["restart"], table["fb"])
+    # A stop on the step's 10 ps grid ended in a time step too small at the last point, so it lies off it.
+    control = list(deck.SOLVER) + [f"tran 5p {SETTLED_STOP + 1e-9 + deck.MAX_STEP / 4:.6e} 0 {deck.MAX_STEP:g}",
+                                   "wrdata startup.txt " + " ".join(f"v({node})" for node in tank)]
+    ngspice.run("startup", body, control, folder, includes=[deck.COIL, deck.OSCILLATOR, deck.LOADS])
+    table = ngspice.read_wrdata(Path(folder) / "startup.txt", list(tank))
+    t, *nodes = waves.rising_samples(table["time"], *(table[node] for node in tank))
+    i_diff = nodes[0] - nodes[1]
 
     enabled = ENABLE_AT + EDGE / 2
-    settled = FIRST_RELEASE - FINAL_WINDOW
-    before = t <= FIRST_RELEASE
-    startup, _ = bands.startup_time(t[before], i_diff[before], enabled, settled)
+    settled = SETTLED_STOP - FINAL_WINDOW
+    startup, _ = bands.startup_time(t, i_diff, enabled, settled)
     if startup > settled - enabled - 10e-9:
-        raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the first release")
-    osc.sustained(t, i_diff, settled, stop, f"band {band}")
-    frequency = waves.frequency(t, i_diff, 0.0, start=settled, stop=stop)
+        raise ngspice.SimulationError(f"the start-up takes {startup * 1e9:.0f} ns, too close to the final window")
+    osc.sustained(t, i_diff, settled, SETTLED_STOP, f"band {band}")
+    fitted = SETTLED_STOP - FIT_WINDOW
+    frequency = waves.frequency(t, i_diff, 0.0, start=fitted, stop=SETTLED_STOP)
+    sources = [harmonic_source(node, frequency, *tank_harmonics(t, value, frequency, fitted, SETTLED_STOP))
+               for node, value in zip(tank, nodes)]
+
+    stop = release_times(frequency)[-1] + RELEASE_HOLD + 1e-9
+    body = "\n".join([deck.supplies(vdd), *sources, "xdiv ip in qp qn op on ibias_div vdd vss div2_cml",
+                      f"vrestartsrc restartsrc vss {restart_pwl(vdd, frequency)}", f"rrestart restartsrc restart {SOURCE_OHMS}",
+                      "xdiv16 op on restart fb vdd vss div16_tspc",
+                      "xpfd vss fb vss vdd up upb dn dnb late hold vdd vss pfd"])
+    control = list(deck.SOLVER) + [f"tran 5p {stop:.6e} 0 {deck.MAX_STEP:g}", "wrdata divider.txt v(restart) v(fb)"]
+    ngspice.run("divider", body, control, folder)
+    table = ngspice.read_wrdata(Path(folder) / "divider.txt", ["restart", "fb"])
+    t, restart, fb = waves.rising_samples(table["time"], table["restart"], table["fb"])
     latencies = restart_latencies(t, restart, fb, vdd / 2)
     if latencies.size != RELEASES:
         raise ngspice.SimulationError(f"{latencies.size} restart releases seen, not {RELEASES}")
