@@ -160,6 +160,17 @@ def read_figures(folder):
 
 # FLOW
 
+# A make above this one (make -j2 test) hands its job flags down, and the stock flow's floorplan rules then race
+# ahead of synthesis and stop, so the flow runs serially and its tools take NUM_CORES threads instead.
+MAKE_VARIABLES = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment(base):
+    # Yosys's abc hangs where TMPDIR is long and TERM unset.
+    environment = {key: value for key, value in base.items() if key not in MAKE_VARIABLES}
+    return environment | {"TMPDIR": "/tmp", "NUM_CORES": str(CORES)}
+
+
 def run_flow(folder):
     for name in ("results", "logs", "reports", "objects"):
         shutil.rmtree(folder / name, ignore_errors=True)
@@ -167,8 +178,7 @@ def run_flow(folder):
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
 
-    # Yosys's abc hangs where TMPDIR is long and TERM unset.
-    environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES))
+    environment = flow_environment(os.environ)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}"]
     log_path = folder / "flow.log"
     with open(log_path, "w") as log:

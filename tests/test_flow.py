@@ -206,3 +206,14 @@ def test_failed_flow_step_fails(tmp_path, monkeypatch, capsys):
     assert "make exit 2" in printed.err
     assert "GPL-0302" in printed.err
     assert printed.out == ""
+
+
+def test_flow_environment_drops_the_outer_make_flags():
+    outer = {"MAKEFLAGS": "-j2 --jobserver-auth=3,4", "MFLAGS": "-j2", "MAKELEVEL": "1", "MAKEOVERRIDES": "",
+             "PATH": "/usr/bin", "TMPDIR": "/a/very/long/path"}
+    environment = flow.flow_environment(outer)
+    assert not set(flow.MAKE_VARIABLES) & set(environment)
+    assert environment["PATH"] == "/usr/bin"
+    assert environment["TMPDIR"] == "/tmp"
+    assert environment["NUM_CORES"] == str(flow.CORES)
+    assert outer["MAKEFLAGS"] == "-j2 --jobserver-auth=3,4"
