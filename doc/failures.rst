@@ -141,6 +141,7 @@ Logic flow
 - **Count crossing timed as synchronous.** The exception on the band counter's count named its registers as ``counter.count[*]``, which matches nothing in OpenSTA because the bit index is followed by Yosys's cell suffix, so only ``void_flag`` was covered. The flow then timed the count against the logic clock at the feedback clock's nearest edge and ended at -2.79 ns of setup and -1.34 ns of hold. The pattern is now ``counter.count[*``, and every pattern in the SDC goes through a check that stops the flow when it matches nothing.
 - **Pin beside a grid via.** With the stock 1 um between die and core, the met3 pin of ``win_low`` sat next to a VDD via at the core's right edge, and the router kept that spacing fault through 27 iterations (345 s of routing) before clearing it. A 10 um ring (die 185 um, core 165 um) keeps the pins off the grid, and routing took 92 s with no fault after iteration 4.
 - **Controls late through the divided clock.** The trim outputs met their 2 ns budget before the next reference edge by only 0.10 ns at the slow corner. The logic clock arrived 2.8 ns after the reference, 1.03 ns of it in the toggle flip-flop, a dfrtp_1 that the resizer leaves alone because it drives a clock. A floorplan step replaces it with dfrtp_4, and the worst setup slack rose to 0.27 ns.
+- **Flow stopped before synthesis under make test.** `make test` runs the suite and the sign-off side by side with `-j2`, and the make of the stock flow, started from bench flow, joined that job server. Its floorplan rules then asked for 2_1_floorplan.sdc before synthesis had written anything, and the flow stopped within a second, so the flow rows went unmeasured in the clean-clone CI run of ceac480. Bench flow now drops the outer make's variables (MAKEFLAGS, MFLAGS, MAKELEVEL, MAKEOVERRIDES) and the flow runs serially with its tools on NUM_CORES threads. Under MAKEFLAGS=-j2 it then read 0 violations, 0.30 ns of setup and 0.10 ns of hold slack and 2.68 mW (`signoff sim signoff/laitra.toml flow`, 5944e84).
 
 Tracking DAC driver
 -------------------
