@@ -15,9 +15,6 @@ BUFFER = ROOT / "circuits/cml2cmos.sp"
 CODES = 32
 TARGET = 4.0e9
 MAX_STEP = 7e-12             # 36 points a 4 GHz cycle
-# KLU gives the same waveforms as the default solver in about 15 % less CPU, since every step here is
-# the largest allowed one.
-SOLVER = ["option method=trap", "option klu"]
 EDGE = 100e-12
 KICK_S = 0.2e-9
 DELTA_V = 0.05               # half the vctrl difference of a gain point
@@ -274,7 +271,7 @@ def band_table(vdd, folder):
     levels = [0.4, vdd / 2, vdd - 0.4]
     source, stop = pwl(levels, FIRST_HOLD, HOLD)
     body = deck(vdd, None, source, 0) + "\n" + kick()
-    control = list(SOLVER)
+    control = ["option method=trap"]
     for code in range(CODES):
         control += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += [f"tran 5p {stop:g} 0 {MAX_STEP:g}", f"wrdata osc_table_{code}.txt v(ip,in) v(qp,qn)",
@@ -302,7 +299,7 @@ def startup_and_gain(vdd, code, folder):
     source, stop = pwl(levels, START_HOLD, HOLD)
     enable = f"pulse(0 {vdd} {ENABLE_AT:g} {EDGE:g} {EDGE:g} 1 2)"
     body = deck(vdd, enable, source, code)
-    control = [*SOLVER, f"tran 5p {stop:g} 0 {MAX_STEP:g}",
+    control = ["option method=trap", f"tran 5p {stop:g} 0 {MAX_STEP:g}",
                "wrdata osc_start.txt v(ip,in) v(qp,qn) i(vcore)", "rusage time"]
     text = ngspice.run("osc_start", body, control, folder, includes=includes())
     table = ngspice.read_wrdata(folder / "osc_start.txt", ["i", "q", "core"])
@@ -330,7 +327,7 @@ def disturbance(vdd, codes, folder):
     vctrl, stop = pwl([low, high, low, low, low], DISTURB_FIRST_HOLD, DISTURB_HOLD)
     supply, _ = pwl([vdd, vdd, vdd, vdd * (1 - SUPPLY_DROP), vdd], DISTURB_FIRST_HOLD, DISTURB_HOLD)
     body = deck(vdd, None, vctrl, 0, supply=supply) + "\n" + kick()
-    control = list(SOLVER)
+    control = ["option method=trap"]
     for code in codes:
         control += [f"alter vband{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
         control += [f"tran 5p {stop:g} 0 {MAX_STEP:g}", f"wrdata osc_disturb_{code}.txt v(ip,in) v(qp,qn)",
@@ -356,7 +353,7 @@ def pushing(vdd, code, vctrl, folder):
     """Supply pushing at CODE and VCTRL, from runs at vdd - PUSH_STEP_V and vdd + PUSH_STEP_V."""
     supplies = [vdd - PUSH_STEP_V, vdd + PUSH_STEP_V]
     body = deck(vdd, None, f"{vctrl:.6g}", code, supply=f"{supplies[0]:.6g}") + "\n" + kick()
-    control = list(SOLVER)
+    control = ["option method=trap"]
     for number, supply in enumerate(supplies):
         control += [f"alter vdd dc={supply:.6g}", f"tran 5p {PUSH_HOLD:g} 0 {MAX_STEP:g}",
                     f"wrdata osc_push_{number}.txt v(ip,in) v(qp,qn)", "destroy all"]
