@@ -26,6 +26,8 @@ Oscillator
 - **A 1 mA floor left the core at 8.83 mA.** With the stacked rail, 14 um tails and a 1 mA floor, the core drew 8.83 mA at ff against its 9 mA budget, because the floor and the rail's mirror both scale with itail. Tails of 12 um and a 0.75 mA floor give 7.96 mA in the same run, and bench osc at ff reads 8.24 mA (`signoff sim signoff/laitra.toml osc --corner ff`, schematic).
 - **Start-up slower with the floor.** The floor's gates add about 1 pF to itail, so the core starts from rest in 67 ns at ss in place of 59 ns. Bench osc refuses a start-up later than 79 ns, so at ss and ss_passives_low the margin is about 12 ns.
 
+- **Bench osc stalled at ff with KLU.** With KLU in every osc run, the supply-pushing run at ff stopped advancing about 15 minutes into the clean-clone CI run of ceac480 and the bench ran into its 60-minute time-out, so band_low, band_high, band_overlap and envelope_hold went unmeasured at ff. Only tt and ss had been run with KLU. The osc runs are back on the default solver, the one every earlier CI run used.
+
 Dividers and buffers
 --------------------
 
