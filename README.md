@@ -229,7 +229,7 @@ At ss the transistor loop peaks 25 % less far than the model after the step, whi
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of 9af6df8"` from the files of that run (bench loop at tt, before the tracking DAC's driver and the final core), shows the phase error at each reference edge and vctrl: the release with its 0.86 ns first error, the swing to -2.2 ns while vtrack recovers from the oscillator's start, and the 0.5 ns step.
+The plot, made by `make plots LOOP_TT=build/signoff/loop_tt/spec/loop/tt LOOP_RUN="signoff sim at d483c99"` from the files of `signoff sim signoff/laitra.toml loop --corner tt --out build/signoff/loop_tt` at d483c99 (schematic), shows the phase error at each reference edge and vctrl: the release with its 1.19 ns first error, the undershoot to about -180 ps and its slow tail, and the 0.5 ns step. The tail decays with about the filter zero's time constant (R1 C1, some 45 reference cycles), so the error 16 cycles before the step is still 21 ps from the mean of the last 32 cycles, and settled_before_step misses at tt. That run took 273 CPU-s of characterisation and 2168 CPU-s of transient, 2437 CPU-s in all, with at most six other simulations on the machine part of the time.
 
 ## Model
 
