@@ -25,6 +25,7 @@ cwdnb dnb 0 10f
 .option method=trap
 .control
 set num_threads=1
+save v(up) v(dn) v(late) v(hold) i(vdd)
 
 * ZERO ERROR: OVERLAP, LATE AND SUPPLY
 tran 2p 42n
@@ -42,31 +43,33 @@ let pfd_ua = -isup*1e6
 print overlap_ps late_0 hold_0 pfd_ua
 
 * LATE AGAINST THE WINDOW
+* late is read after the second comparison, the first from a settled state. From there to 42 ns it stays at its
+* level for every skew, so these runs end at 16 ns on the same 2 ps step.
 alterparam skew=150p
 reset
-tran 2p 42n
-meas tran latev find v(late) at=40n
+tran 2p 16n
+meas tran latev find v(late) at=15n
 let late_p150 = latev gt 0.9
 print late_p150
 
 alterparam skew=-150p
 reset
-tran 2p 42n
-meas tran latev find v(late) at=40n
+tran 2p 16n
+meas tran latev find v(late) at=15n
 let late_m150 = latev gt 0.9
 print late_m150
 
 alterparam skew=400p
 reset
-tran 2p 42n
-meas tran latev find v(late) at=40n
+tran 2p 16n
+meas tran latev find v(late) at=15n
 let late_p400 = latev gt 0.9
 print late_p400
 
 alterparam skew=-400p
 reset
-tran 2p 42n
-meas tran latev find v(late) at=40n
+tran 2p 16n
+meas tran latev find v(late) at=15n
 let late_m400 = latev gt 0.9
 print late_m400
 .endc
