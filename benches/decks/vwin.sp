@@ -43,17 +43,23 @@ foreach side low high
     set before = 1
     set edge = fall
     set back = rise
+    set ends = gt
   else
     let centre = 2*$vs/3
     set before = 0
     set edge = rise
     set back = fall
+    set ends = lt
   end
   set centre = "$&centre"
   alterparam centre=$centre
   alterparam span=60m
   reset
+* The run stops just after the output returns on the falling ramp, because nothing later is read.
+  stop when time gt 2.3u when v($side) $ends $half
   tran 50p 4.2u
+  delete all
+  save v(vdd) v(pin) v(clk) v(low) v(high) i(vsense) i(vdd)
   let vstart = -1
   let tup = -1
   let tdown = -1
