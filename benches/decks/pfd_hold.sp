@@ -51,6 +51,7 @@ cvar var 0 1.1p
 .option method=trap trtol=0.5
 .control
 set num_threads=1
+save v(vctrl) v(hold) v(up) v(dn) v(vdd)
 
 * ARMED, EIGHT STOP PHASES AT TRIM 8 AND AT TRIM 15
 * The shift is taken from 25.5 ns, before the last reference edge, to 150 ns after the stop, because each pump
