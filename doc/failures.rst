@@ -56,6 +56,8 @@ Detector, pump, filter and bias
 - **Pump lost charge at the bottom of its range at 12 times the DAC.** With the old replica buffer the dump node sat 0.13 V above vctrl at 0.4 V, and a 1 ns up pulse there lost 11 % of its charge while the sink node was pulled down. The buffer's tails and pairs are doubled, which keeps 94 % at tt. A wider sink did not help, because the loss came from the sink's output resistance.
 - **Hold shift read before C2 had settled.** With a 0.9 pF C2 on vctrl, the charge of the missing edge lands on C2 and drains into C1 over about 20 ns. Read 40 ns after the stop, the deck showed 27.6 mV at ss where the settled shift is about 14 mV. The deck now reads the shift 150 ns after the stop.
 - **Late window too short.** With three buffers `late` tripped below 170 ps. A fourth buffer puts the threshold near 250 ps.
+- **Detector deck over its CPU time.** Deck ``pfd_window`` took 197 to 258 s a corner in the CI run of 680772b (eight runs at once), because each of its four late runs ran 42 ns on the 2 ps step. late holds its level from the second comparison on, within 6 mV of its rail from 11 to 42 ns at all four skews (hand run at tt, schematic), so the late runs now end at 16 ns on the same step and read late at 15 ns. The deck then took 51.7, 50.6 and 58.7 CPU-s at tt, ss and ff against 108.7, 105.1 and 103.5 s before, with the same figures at every corner (`signoff sim signoff/laitra.toml pfd` on branch decks, schematic, with other simulations on the machine).
+- **Hold deck still over its CPU time.** Deck ``pfd_hold`` took 366 to 375 s a corner in the CI run of 680772b. Its 16 stops each run 196 ns of a circuit with 2077 equations, about 1980 points and 9500 iterations, and about 25 of the points sit at each edge of the feedback clock, which keeps running after the stop. In hand runs of the trim 8 stop at 27.5 ns (tt, schematic) trtol=1 cut the iterations by 18 % and moved the shift by 0.024 mV, a largest step of 1 or 2 ns cut them by 4 to 5 % and moved it by 0.008 to 0.012 mV, and device bypass cut the run's time by about a third but moved the shift by 0.29 mV. Only the vectors that the measurements read are now saved, which leaves the figures unchanged and took the deck from 202.8 to 157.6 CPU-s at tt. A stop needs about 4 CPU-s to meet the budget, so the deck stays over it. Open.
 
 Loop
 ----
@@ -136,6 +138,7 @@ Temperature tracking
 - **Slow pmos latch.** The low comparator at its first sizing took 1.2 ns at 10 mV of overdrive at tt, because the cross-coupled pfets' sources sit near 1 V with their wells on vdd. Wider devices gave 0.6 ns.
 - **Spur read from the solver's tolerance.** At ss the pump bench's ripple fundamental read 0.15, 0.42 and 0.27 mV with 250, 20 and 5 ps step limits, because the remainder of the up and dn charges lies below the default reltol of the pulse charge. With reltol 1e-4 and trtol 1 the limits of 250 and 60 ps agree within 1 %, and trtol 1 also removed a 55 mV ripple that trap's ringing made.
 - **vtrack dips when the core starts.** When the oscillator starts, the tanks' common mode falls from 1.8 to about 1.04 V, and the tracking slices' MIM capacitors draw about 2.3 pC from vtrack. In bench loop at tt (CI run of 9af6df8) it dips to 0.10 V at 126 ns and recovers through the DAC's output resistance, to 0.76 V at 400 ns, 0.89 V at 700 ns and 0.907 V at 1 us, so the loop acquires while the frequency is still moving. A string of a quarter of the resistance (units of w=2.82, l=2) brought it to 0.87 V at 400 ns in a hand run of the loop deck at tt with `xmu=0.45`, against 0.73 V with the present string in the same deck (xmu=0.49). The tree's switches then dominate, so a faster drive needs them widened too. A lower-impedance drive of vtrack, or a DAC held at low impedance while the core starts, would shorten it.
+- **Window deck over its CPU time.** Deck ``vwin`` took 234 to 261 s a corner in the CI run of 680772b. Most of it is the two 4.2 us ramps on the 50 ps step. A 250 ps largest step moved the low comparator's deciding edge on the rising ramp by four clock cycles and its hysteresis from 2.5 to 0.06 mV (hand run at tt, schematic), and the ramp's span and rate fix its length. The held-level runs cannot end sooner either. At the low trip point the supply current over five periods wanders between 27.8 and 29.8 uA through the 400 ns, and at the high trip point the kickback still falls from 0.443 to 0.438 fC after 100 ns. Each ramp run now stops at the first point after the output returns on the falling ramp, since nothing later is read. The deck then took 107.7, 85.9 and 93.9 CPU-s at tt, ss and ff against 133.4, 108.6 and 106.2 s before, with the same figures (`signoff sim signoff/laitra.toml vwin` on branch decks, schematic, with other simulations on the machine). It stays over the budget. Open.
 
 Logic flow
 ----------
