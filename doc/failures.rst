@@ -57,7 +57,7 @@ Detector, pump, filter and bias
 - **Hold shift read before C2 had settled.** With a 0.9 pF C2 on vctrl, the charge of the missing edge lands on C2 and drains into C1 over about 20 ns. Read 40 ns after the stop, the deck showed 27.6 mV at ss where the settled shift is about 14 mV. The deck now reads the shift 150 ns after the stop.
 - **Late window too short.** With three buffers `late` tripped below 170 ps. A fourth buffer puts the threshold near 250 ps.
 - **Detector deck over its CPU time.** Deck ``pfd_window`` took 197 to 258 s a corner in the CI run of 680772b (eight runs at once), because each of its four late runs ran 42 ns on the 2 ps step. late holds its level from the second comparison on, within 6 mV of its rail from 11 to 42 ns at all four skews (hand run at tt, schematic), so the late runs now end at 16 ns on the same step and read late at 15 ns. The deck then took 51.7, 50.6 and 58.7 CPU-s at tt, ss and ff against 108.7, 105.1 and 103.5 s before, with the same figures at every corner (`signoff sim signoff/laitra.toml pfd` on branch decks, schematic, with other simulations on the machine).
-- **Hold deck still over its CPU time.** Deck ``pfd_hold`` took 366 to 375 s a corner in the CI run of 680772b. Its 16 stops each run 196 ns of a circuit with 2077 equations, about 1980 points and 9500 iterations, and about 25 of the points sit at each edge of the feedback clock, which keeps running after the stop. In hand runs of the trim 8 stop at 27.5 ns (tt, schematic) trtol=1 cut the iterations by 18 % and moved the shift by 0.024 mV, a largest step of 1 or 2 ns cut them by 4 to 5 % and moved it by 0.008 to 0.012 mV, and device bypass cut the run's time by about a third but moved the shift by 0.29 mV. Only the vectors that the measurements read are now saved, which leaves the figures unchanged and took the deck from 202.8 to 157.6 CPU-s at tt. A stop needs about 4 CPU-s to meet the budget, so the deck stays over it. Open.
+- **Hold deck still over its CPU time.** Deck ``pfd_hold`` took 366 to 375 s a corner in the CI run of 680772b. Its 16 stops each run 196 ns of a circuit with 2077 equations, about 1980 points and 9500 iterations, and about 25 of the points sit at each edge of the feedback clock, which keeps running after the stop. In hand runs of the trim 8 stop at 27.5 ns (tt, schematic) trtol=1 cut the iterations by 18 % and moved the shift by 0.024 mV, a largest step of 1 or 2 ns cut them by 4 to 5 % and moved it by 0.008 to 0.012 mV, and device bypass cut the run's time by about a third but moved the shift by 0.29 mV. Only the vectors that the measurements read are now saved, which leaves the figures unchanged. The deck then took 157.6, 141.3 and 148.8 CPU-s at tt, ss and ff against 202.8, 159.6 and 196.8 s before (`signoff sim signoff/laitra.toml hold` on branch decks, schematic, with other simulations on the machine). A stop needs about 4 CPU-s to meet the budget, so the deck stays over it. Open.
 
 Loop
 ----
