@@ -43,8 +43,7 @@ let pfd_ua = -isup*1e6
 print overlap_ps late_0 hold_0 pfd_ua
 
 * LATE AGAINST THE WINDOW
-* late is read after the second comparison, the first from a settled state. From there to 42 ns it stays at its
-* level for every skew, so these runs end at 16 ns on the same 2 ps step.
+* late holds its level from the second comparison on, so these runs end at 16 ns and read it at 15 ns.
 alterparam skew=150p
 reset
 tran 2p 16n
