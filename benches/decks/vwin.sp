@@ -58,6 +58,7 @@ foreach side low high
 * The run stops just after the output returns on the falling ramp, because nothing later is read.
   stop when time gt 2.3u when v($side) $ends $half
   tran 50p 4.2u
+* delete also clears the save list, so it is given again.
   delete all
   save v(vdd) v(pin) v(clk) v(low) v(high) i(vsense) i(vdd)
   let vstart = -1
