@@ -96,6 +96,12 @@ def inlock_shift(restart_latency_s, offset_s):
     return RELEASE_LAG + restart_latency_s - PERIOD - offset_s
 
 
+def inlock_schedule(restart_latency_s):
+    """Reference edges of the in-lock run, feedback INLOCK_OFFSET_S late in the first half and early in the second."""
+    return inlock_edges(inlock_shift(restart_latency_s, INLOCK_OFFSET_S),
+                        inlock_shift(restart_latency_s, -INLOCK_OFFSET_S))
+
+
 def clock_pwl(rising, vdd):
     points = [(0.0, 0.0)]
     for edge in rising:
@@ -565,8 +571,7 @@ def step_run(table, text, vdd, params, folder, last_cycle, power=True, step_cycl
 def inlock_run(found, vdd, folder, program):
     """(errors, held vctrl before the first comparison and after the last) of each half of the in-lock run, or
     None for both when a feedback edge is missing or doubled, and the halves' edge counts, power and CPU s."""
-    edges = inlock_edges(inlock_shift(found["restart_latency_s"], INLOCK_OFFSET_S),
-                         inlock_shift(found["restart_latency_s"], -INLOCK_OFFSET_S))
+    edges = inlock_schedule(found["restart_latency_s"])
     body = loop_deck(found["lock_band"], found["vctrl_lock_v"], vdd, program, edges)
     table, text = simulate("inlock", body, edges, folder, [COIL, OSCILLATOR, TOP, LOADS],
                            ["ref", "fb", "vctrl", "zero", "restart", "idd"], f"xtop.{FILTER_INNER}")

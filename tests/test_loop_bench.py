@@ -540,7 +540,7 @@ def test_inlock_edges_move_each_half_by_its_own_shift():
 def test_inlock_edges_late_half_then_early_half():
     # expected feedback edges run on at one period from the release
     latency = 8.8e-9
-    edges = loop.inlock_edges(loop.inlock_shift(latency, 100e-12), loop.inlock_shift(latency, -100e-12))
+    edges = loop.inlock_schedule(latency)
     assert edges.size == loop.INLOCK_RELEASE + 2 * loop.INLOCK_CYCLES + 1
     expected = edges[loop.INLOCK_RELEASE] + loop.RELEASE_LAG + latency + loop.PERIOD * np.arange(20)
     late = expected - edges[loop.INLOCK_RELEASE + 1:]
