@@ -41,11 +41,11 @@ CLEAR_DELAY = 0.5e-9         # after the releasing reference edge
 SETTLING_STANDINS = ROOT / "benches/behavioural/settling.sp"
 SETTLING_MAX_STEP = 20e-12   # the stand-in's 56 ps feedback edge; 100 ps moved its crossings by 12 ps rms
 
-# In-lock run
+# In-lock runs
 INLOCK_RELEASE = 26          # reference edge that releases restart and clear in register mode
-INLOCK_CYCLES = 10           # comparisons in each half, feedback late and then early
-INLOCK_OFFSET_S = 100e-12    # feedback against its expected edge, late in the first half and early in the second
-INLOCK_GAP_MARGIN = 0.1      # of the applied 2 INLOCK_OFFSET_S, for the edges' own scatter
+INLOCK_CYCLES = 10
+INLOCK_OFFSET_S = 100e-12    # first error of each run against the expected feedback edge, late and early
+INLOCK_GAP_MARGIN = 0.1      # of the two runs' applied gap, for the edges' own scatter
 
 # Logic in the deck
 BRIDGE_DELAY = 10e-12        # adc_bridge, at most one time step more
@@ -68,8 +68,8 @@ RUNS = {
     "whole": "every analog block on transistors, with the logic in the deck",
     "settling": "oscillator and dividers behavioural, fitted to this corner's band curve and divider delay; "
                 "PFD, pump, filter, bias and window comparators on transistors, with the logic in the deck",
-    "inlock": f"whole top on transistors from the lock point, feedback {INLOCK_OFFSET_S * 1e12:.0f} ps late for "
-              f"{INLOCK_CYCLES} reference cycles and then early for {INLOCK_CYCLES}",
+    "inlock": f"whole top on transistors, {INLOCK_CYCLES} reference cycles from the lock point, "
+              f"feedback started {INLOCK_OFFSET_S * 1e12:.0f} ps late in one run and early in the other",
 }
 
 
@@ -81,12 +81,10 @@ def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE)
     return 2e-9 + cycles * PERIOD - np.where(cycles >= step_cycle, step_s, 0.0)
 
 
-def inlock_edges(late_shift_s, early_shift_s):
-    """Reference edges of the in-lock run: the first half after the release moved by LATE_SHIFT_S, the second by
-    EARLY_SHIFT_S."""
-    cycles = np.arange(INLOCK_RELEASE + 2 * INLOCK_CYCLES + 1)
-    shift = np.where(cycles > INLOCK_RELEASE + INLOCK_CYCLES, early_shift_s, late_shift_s)
-    return 2e-9 + cycles * PERIOD + np.where(cycles > INLOCK_RELEASE, shift, 0.0)
+def inlock_edges(shift_s):
+    """Reference edges of an in-lock run, those after the releasing edge moved by SHIFT_S."""
+    cycles = np.arange(INLOCK_RELEASE + INLOCK_CYCLES + 1)
+    return 2e-9 + cycles * PERIOD + np.where(cycles > INLOCK_RELEASE, shift_s, 0.0)
 
 
 def inlock_shift(restart_latency_s, offset_s):
@@ -94,12 +92,6 @@ def inlock_shift(restart_latency_s, offset_s):
     if not (np.isfinite(restart_latency_s) and PERIOD / 2 < restart_latency_s < 1.5 * PERIOD):
         raise ValueError(f"a restart latency of {restart_latency_s:.4g} s is not about one period")
     return RELEASE_LAG + restart_latency_s - PERIOD - offset_s
-
-
-def inlock_schedule(restart_latency_s):
-    """Reference edges of the in-lock run, feedback INLOCK_OFFSET_S late in the first half and early in the second."""
-    return inlock_edges(inlock_shift(restart_latency_s, INLOCK_OFFSET_S),
-                        inlock_shift(restart_latency_s, -INLOCK_OFFSET_S))
 
 
 def clock_pwl(rising, vdd):
@@ -433,28 +425,25 @@ def held_vctrl(time, vctrl, vc1, c1, c2, at):
 
 
 def correction(late, early, offset_s):
-    """The correction's figures from the half of the in-lock run with the feedback late and the half after it.
+    """The correction's figures from the run whose feedback started late and the one where it started early.
 
-    Each is (errors, held vctrl before the first comparison, after the last). Across the two halves the
-    reference moves 2 OFFSET_S later, so the error from the late half's last comparison to the early half's
-    first must fall by that much more than it did over the cycle before. With the feedback late, up runs
-    longer, which lowers vctrl and raises the frequency, so vctrl must fall by more in the late half than in
-    the early one, and the gap between the halves' errors must close.
+    Each is (errors, held vctrl before the first comparison, after the last). The first errors must differ
+    by the applied 2 OFFSET_S. With the feedback late, up runs longer, which lowers vctrl and raises the
+    frequency, so the late run's vctrl must end below the early run's and the gap between their errors must
+    close.
     """
     (late_errors, late_before, late_after), (early_errors, early_before, early_after) = late, early
     late_errors, early_errors = np.asarray(late_errors, float), np.asarray(early_errors, float)
     if late_errors.ndim != 1 or late_errors.size < 2 or early_errors.shape != late_errors.shape:
-        raise ValueError("both halves need the same number of errors, two or more")
+        raise ValueError("both runs need the same number of errors, two or more")
     if not np.all(np.isfinite(np.r_[late_errors, early_errors, late_before, late_after, early_before, early_after])):
         raise ValueError("the errors and the held vctrl must be finite")
     if not offset_s > 0:
         raise ValueError("the offset must be positive")
-    # The loop's own drift over the cycle across the halves is taken as that of the cycle before.
-    applied = 2 * late_errors[-1] - late_errors[-2] - early_errors[0]
-    if abs(applied - 2 * offset_s) > INLOCK_GAP_MARGIN * 2 * offset_s:
-        raise ValueError(f"the error fell by {applied * 1e12:.1f} ps across the halves, not the applied "
-                         f"{2 * offset_s * 1e12:.0f} ps")
     gap = late_errors - early_errors
+    if abs(gap[0] - 2 * offset_s) > INLOCK_GAP_MARGIN * 2 * offset_s:
+        raise ValueError(f"the runs' first errors differ by {gap[0] * 1e12:.1f} ps, not the applied "
+                         f"{2 * offset_s * 1e12:.0f} ps")
     moved = (late_after - late_before) - (early_after - early_before)
     right = moved < 0 and gap[-1] < gap[0]
     return {"gap_start_ps": 1e12 * gap[0], "gap_end_ps": 1e12 * gap[-1], "correction_mv": 1e3 * moved,
@@ -568,61 +557,51 @@ def step_run(table, text, vdd, params, folder, last_cycle, power=True, step_cycl
                       "peak_error_pct": measure.error_pct(model_peak, peak)}
 
 
-def inlock_run(found, vdd, folder, program):
-    """(errors, held vctrl before the first comparison and after the last) of each half of the in-lock run, or
-    None for both when a feedback edge is missing or doubled, and the halves' edge counts, power and CPU s."""
-    edges = inlock_schedule(found["restart_latency_s"])
+def inlock_run(found, vdd, folder, program, offset_s):
+    """(errors of the ten comparisons, held vctrl before the first and after the last, counts, power, CPU s)."""
+    shift = inlock_shift(found["restart_latency_s"], offset_s)
+    edges = inlock_edges(shift)
+    name = f"inlock_{'late' if offset_s > 0 else 'early'}"
     body = loop_deck(found["lock_band"], found["vctrl_lock_v"], vdd, program, edges)
-    table, text = simulate("inlock", body, edges, folder, [COIL, OSCILLATOR, TOP, LOADS],
+    table, text = simulate(name, body, edges, folder, [COIL, OSCILLATOR, TOP, LOADS],
                            ["ref", "fb", "vctrl", "zero", "restart", "idd"], f"xtop.{FILTER_INNER}")
     t, ref, fb, vctrl, vc1, restart, idd = waves.rising_samples(*table.values())
     ref_edges = measure.edges(t, ref, vdd)
     if ref_edges.size != edges.size:
-        raise ngspice.SimulationError(f"{ref_edges.size} reference edges in the in-lock run, not {edges.size}")
+        raise ngspice.SimulationError(f"{ref_edges.size} reference edges in run {name}, not {edges.size}")
     release_index = release_edge(ref_edges, waves.crossings(t, restart, vdd / 2, "fall"))
     if release_index != INLOCK_RELEASE:
-        raise ngspice.SimulationError(f"the in-lock run was released at reference edge {release_index}, "
+        raise ngspice.SimulationError(f"run {name} was released at reference edge {release_index}, "
                                       f"not {INLOCK_RELEASE}")
     fb_edges = measure.edges(t, fb, vdd)
     fb_edges = fb_edges[fb_edges > ref_edges[release_index]]
-    firsts = (release_index + 1, release_index + 1 + INLOCK_CYCLES)
-    counts = [edge_counts(ref_edges, fb_edges, first, INLOCK_CYCLES) for first in firsts]
+    counts = edge_counts(ref_edges, fb_edges, release_index + 1, INLOCK_CYCLES)
     power = measure.mean_power(t, vdd, -idd, ref_edges[release_index + 2], PERIOD, INLOCK_CYCLES - 2)
     cpu = ngspice.cpu_seconds(text)
-    if any(np.any(count != 1) for count in counts):
+    if np.any(counts != 1):
         return None, counts, power, cpu
     _, error = measure.phase_errors(ref_edges[release_index + 1:], fb_edges)
-    if error.size != 2 * INLOCK_CYCLES:
-        raise ngspice.SimulationError(f"{error.size} comparisons in the in-lock run, not {2 * INLOCK_CYCLES}")
-
-    # HALVES
-    # Each half is held from just before its first edge, reference or feedback, to an eighth of a period
-    # after its last reference edge.
-    halves = []
-    for number, first in enumerate(firsts):
-        errors = error[number * INLOCK_CYCLES:(number + 1) * INLOCK_CYCLES]
-        start = min(ref_edges[first], ref_edges[first] + errors[0])
-        stop = ref_edges[first + INLOCK_CYCLES - 1] + PERIOD / 8
-        halves.append((errors, held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], start - EDGE),
-                       held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], stop)))
-    return halves, counts, power, cpu
+    first = min(ref_edges[release_index + 1], fb_edges[0])
+    before = held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], first - EDGE)
+    after = held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], ref_edges[-1] + PERIOD / 8)
+    return (error, before, after), counts, power, cpu
 
 
 def inlock_figures(found, vdd, folder, program):
-    """Counts and correction of the in-lock run's halves; inlock_ok is 1 when both are right.
+    """Count and correction of the two in-lock runs; inlock_ok is 1 when both are right.
 
-    A half with a missing or doubled feedback edge gives no correction, and inlock_ok is 0.
+    A run with a missing or doubled feedback edge gives no correction, and inlock_ok is 0.
     """
-    halves, counts, power, cpu = inlock_run(found, vdd, folder, program)
-    counted = halves is not None
-    figures = {"inlock_count_late": int(counts[0].sum()), "inlock_count_early": int(counts[1].sum()),
+    late = inlock_run(found, vdd, folder, program, INLOCK_OFFSET_S)
+    early = inlock_run(found, vdd, folder, program, -INLOCK_OFFSET_S)
+    counted = late[0] is not None and early[0] is not None
+    figures = {"inlock_count_late": int(late[1].sum()), "inlock_count_early": int(early[1].sum()),
                "inlock_count_ok": int(counted)}
     if counted:
-        late, early = halves
-        figures |= {"inlock_first_error_late_ps": 1e12 * late[0][0],
-                    "inlock_first_error_early_ps": 1e12 * early[0][0]}
-        figures |= {f"inlock_{name}": value for name, value in correction(late, early, INLOCK_OFFSET_S).items()}
-    figures |= {"inlock_power_mw": 1e3 * power, "inlock_cpu_s": cpu}
+        figures |= {"inlock_first_error_late_ps": 1e12 * late[0][0][0],
+                    "inlock_first_error_early_ps": 1e12 * early[0][0][0]}
+        figures |= {f"inlock_{name}": value for name, value in correction(late[0], early[0], INLOCK_OFFSET_S).items()}
+    figures |= {"inlock_power_mw": 1e3 * late[2], "inlock_cpu_s": late[3] + early[3]}
     figures["inlock_ok"] = int(counted and figures.get("inlock_sign_ok") == 1)
     return figures
 
@@ -661,7 +640,7 @@ def main(argv=None):
     mode.add_argument("--behavioural", action="store_true",
                       help="close the loop on the behavioural stand-ins, driven by sources, with the plan's values")
     mode.add_argument("--two-runs", type=two_run_corners, default=[], metavar="CORNERS",
-                      help="corners that take the settling run and the in-lock run in place of the whole loop")
+                      help="corners that take the settling run and the in-lock runs in place of the whole loop")
     args = parser.parse_args(argv)
     corner, folder = ngspice.corner(), ngspice.workdir()
     vdd = corner["vdd"]
@@ -722,11 +701,11 @@ def main(argv=None):
     settling["settling_locked"] = settling.pop("locked")
     report(settling)
 
-    # IN-LOCK RUN
+    # IN-LOCK RUNS
     announce("inlock")
     inlock = inlock_figures(found, vdd, folder, program)
     report(inlock)
-    print("locked: the settling run's lock, with the in-lock run's counts and sign")
+    print("locked: the settling run's lock, with the in-lock runs' count and sign")
     report({"locked": int(settling["settling_locked"] and inlock["inlock_ok"]), "total_cpu_s": cpu_seconds() - started})
 
 

@@ -527,26 +527,22 @@ def test_whole_loop_deck_has_no_standin():
     assert re.search(r"(?m)^\+ .* laitra$", text)
 
 
-# IN-LOCK RUN
+# IN-LOCK RUNS
 
-def test_inlock_edges_move_each_half_by_its_own_shift():
-    edges = loop.inlock_edges(1.2e-9, 1.5e-9)
-    assert edges.size == 47
-    shifts = edges - (2e-9 + loop.PERIOD * np.arange(47))
-    assert np.allclose(shifts, np.r_[np.zeros(27), np.full(10, 1.2e-9), np.full(10, 1.5e-9)], rtol=0, atol=1e-15)
-    assert np.allclose(loop.inlock_edges(0.0, 0.0)[:27], edges[:27], rtol=0, atol=1e-15)
-
-
-def test_inlock_edges_late_half_then_early_half():
-    # expected feedback edges run on at one period from the release
-    latency = 8.8e-9
-    edges = loop.inlock_schedule(latency)
-    assert edges.size == loop.INLOCK_RELEASE + 2 * loop.INLOCK_CYCLES + 1
-    expected = edges[loop.INLOCK_RELEASE] + loop.RELEASE_LAG + latency + loop.PERIOD * np.arange(20)
-    late = expected - edges[loop.INLOCK_RELEASE + 1:]
-    assert np.allclose(late, np.r_[np.full(10, 100e-12), np.full(10, -100e-12)], rtol=0, atol=1e-15)
+def test_inlock_edges_move_only_after_the_release():
+    edges = loop.inlock_edges(1.2e-9)
+    assert edges.size == loop.INLOCK_RELEASE + loop.INLOCK_CYCLES + 1
     gaps = np.diff(edges)
-    assert gaps[loop.INLOCK_RELEASE + loop.INLOCK_CYCLES] == pytest.approx(loop.PERIOD + 200e-12)
+    assert gaps[loop.INLOCK_RELEASE] == pytest.approx(loop.PERIOD + 1.2e-9)
+    assert np.allclose(np.delete(gaps, loop.INLOCK_RELEASE), loop.PERIOD)
+
+
+def test_inlock_shift_places_the_feedback_late_or_early():
+    latency = 8.8e-9
+    expected = loop.inlock_edges(0.0)[loop.INLOCK_RELEASE] + loop.RELEASE_LAG + latency
+    for offset in (100e-12, -100e-12):
+        edges = loop.inlock_edges(loop.inlock_shift(latency, offset))
+        assert expected - edges[loop.INLOCK_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
 
 
 @pytest.mark.parametrize("latency", [math.nan, 0.5e-9, 16e-9])
@@ -606,13 +602,11 @@ def test_held_vctrl_refuses_garbled_input():
         loop.held_vctrl(time, [0.9, 1.0, 1.1], [0.8, 0.8, 0.8], 0.0, 2e-12, 1e-9)
 
 
-def inlock_pair(vctrl_late=-0.012, vctrl_early=0.008, early_end=-60e-12, moved=200e-12):
-    """(late, early) halves: late errors from 100 to 40 ps, then the reference MOVED later and the early errors
-    running to EARLY_END, each with its held vctrl."""
-    late = np.linspace(100e-12, 40e-12, 10)
-    early = np.linspace(2 * late[-1] - late[-2] - moved, early_end, 10)
-    middle = 0.90 + vctrl_late
-    return (late, 0.90, middle), (early, middle, middle + vctrl_early)
+def inlock_pair(vctrl_late=-0.012, vctrl_early=0.008, gap_end=60e-12, offset=100e-12):
+    """(late, early) runs: errors that start 2 OFFSET apart and end GAP_END apart, and their held vctrl."""
+    common = np.linspace(30e-12, -10e-12, 10)
+    gap = np.linspace(2 * offset, gap_end, 10)
+    return ((common + gap / 2, 0.90, 0.90 + vctrl_late), (common - gap / 2, 0.90, 0.90 + vctrl_early))
 
 
 def test_correction_of_the_right_sign():
@@ -620,8 +614,7 @@ def test_correction_of_the_right_sign():
     found = loop.correction(late, early, 100e-12)
     assert found["sign_ok"] == 1
     assert found["correction_mv"] == pytest.approx(-20.0)
-    assert found["gap_start_ps"] == pytest.approx(100 + 200 - 40 + 20 / 3)
-    assert found["gap_end_ps"] == pytest.approx(100.0)
+    assert found["gap_start_ps"] == pytest.approx(200.0) and found["gap_end_ps"] == pytest.approx(60.0)
 
 
 def test_correction_of_the_wrong_sign():
@@ -629,20 +622,16 @@ def test_correction_of_the_wrong_sign():
     late, early = inlock_pair(vctrl_late=0.012, vctrl_early=-0.008)
     found = loop.correction(late, early, 100e-12)
     assert found["sign_ok"] == 0 and found["correction_mv"] == pytest.approx(20.0)
-    late, early = inlock_pair(early_end=-300e-12)
+    late, early = inlock_pair(gap_end=260e-12)
     assert loop.correction(late, early, 100e-12)["sign_ok"] == 0
 
 
-def test_correction_refuses_the_halves_swapped_or_an_offset_not_applied():
+def test_correction_refuses_the_runs_swapped_or_an_offset_not_applied():
     late, early = inlock_pair()
     with pytest.raises(ValueError):
         loop.correction(early, late, 100e-12)
     with pytest.raises(ValueError):
         loop.correction(late, early, 50e-12)
-    for moved in (0.0, 100e-12, 400e-12, -200e-12):
-        with pytest.raises(ValueError):
-            loop.correction(*inlock_pair(moved=moved), 100e-12)
-    assert loop.correction(*inlock_pair(moved=215e-12), 100e-12)["sign_ok"] == 1
 
 
 def test_correction_refuses_garbled_runs():
@@ -655,36 +644,6 @@ def test_correction_refuses_garbled_runs():
     broken[4] = np.nan
     with pytest.raises(ValueError):
         loop.correction((broken, *late[1:]), early, 100e-12)
-
-
-@pytest.fixture
-def inlock_halves(monkeypatch):
-    """inlock_figures on a replaced run that returns the halves of inlock_pair and the given counts."""
-    def figures(counts=(np.ones(10, int), np.ones(10, int))):
-        halves = None if any(np.any(count != 1) for count in counts) else inlock_pair()
-        monkeypatch.setattr(loop, "inlock_run", lambda *args: (halves, list(counts), 0.021, 900.0))
-        return loop.inlock_figures(CORNER, 1.8, None, None)
-    return figures
-
-
-def test_inlock_figures_take_each_half_in_order(inlock_halves):
-    found = inlock_halves()
-    assert found["inlock_count_late"] == 10 and found["inlock_count_early"] == 10
-    assert found["inlock_first_error_late_ps"] == pytest.approx(100.0)
-    assert found["inlock_first_error_early_ps"] == pytest.approx(40 - 20 / 3 - 200)
-    assert found["inlock_correction_mv"] == pytest.approx(-20.0)
-    assert found["inlock_power_mw"] == pytest.approx(21.0) and found["inlock_cpu_s"] == 900.0
-    assert found["inlock_ok"] == 1 and found["inlock_count_ok"] == 1
-
-
-def test_inlock_figures_fail_a_half_with_a_missing_edge(inlock_halves):
-    missing = np.ones(10, int)
-    missing[3] = 0
-    for counts in ((np.ones(10, int), missing), (missing, np.ones(10, int))):
-        found = inlock_halves(counts)
-        assert found["inlock_ok"] == 0 and found["inlock_count_ok"] == 0
-        assert (found["inlock_count_late"], found["inlock_count_early"]) == tuple(int(c.sum()) for c in counts)
-        assert "inlock_correction_mv" not in found
 
 
 def test_settle_gap_compares_the_cycles_before_the_step_with_the_end():

@@ -201,7 +201,7 @@ The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held
 
 Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 120th edge, and the run ends at the 215th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm into a 20 fF wire load. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
 
-The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasts the 120th edge. One in-lock run of the whole top on transistors follows. From the release at the 26th edge the reference is placed against the feedback's expected edges so that the feedback comes 100 ps late for 10 comparisons, and the next 10 reference edges come 200 ps later, so the feedback is 100 ps early against them. The early half starts from the state the late half left, and its correction therefore differs from that of a run started at the lock point. The error must fall by the applied 200 ps across the halves within 10 %, with the loop's own drift over that cycle taken as that of the cycle before. At ss and ff, lock_corners takes the settling run's lock with the in-lock run's edge counts in both halves and its correction sign, and the agreement rows and settled_before_step take the settling run.
+The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasts the 120th edge. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
 
 Figures of the settling runs at ss and ff from the clean-clone CI run of 680772b (schematic netlists, model where marked), read from the run's own files with the bench's step_run:
 
