@@ -92,7 +92,8 @@ Loop
 - **Tracking DAC doubled the loop's run time.** With the tracking DAC's 126 transmission gates in the top, a 100 ns stretch of the whole loop at tt took the same 10 181 time points and 31 100 iterations but 52 s of matrix load against 29 s without it, and bench loop no longer finished within its 40 minutes. A binary tree over 64 taps needs 126 switches even with single devices, so the DAC now splits its code: code0 to code2 move every coarse tap of the string by series and bypass switches on each fine bit, and code3 to code5 select one of eight coarse taps through a tree of lvt nfets in the lower half and lvt pfets in the upper half. It has 48 MOSFETs in place of 276, and a 100 ns run of the DAC with its load took 3.5 s of matrix load against 20 s.
 - **Release tail outlasted the step in the settling run.** At ss the settling run stepped at edge 120, and the error over the 16 cycles before the step averaged -34.3 ps against a final -9.2 ps, 25.1 ps apart (`signoff sim signoff/laitra.toml loop --corner ss` at 0176187, schematic). That run has no tracking DAC and its oscillator follows a fixed curve, so the tail is the loop's own and not vtrack's. A fit to the errors after the release gives a time constant of about 90 reference cycles, where the model's response to the step decays in about 45. The settling run now steps at edge 160 and ends at edge 265, while the whole loop keeps edge 120.
 - **Settling run refused the rail-to-rail curve.** The settling run's stand-in took the band's curve at seven levels, and the characterisation now measures eleven from vss to vdd, so bench loop stopped at ss and ff before its settling run with "the stand-in takes the band's curve at seven finite vctrl levels" (CI run of 02b0c3e). The stand-in's table now holds the characterisation's eleven levels.
-- **One in-lock run could not replace the two.** To save the second in-lock run's CPU, one run kept the feedback 100 ps late against its expected edge for 10 comparisons after the release and then moved the reference 200 ps later for 10 more. At ss the release leaves the loop moving: over the late half the error grew from 211 to 347 ps and the held vctrl rose by 17.5 mV, so after the move the feedback was still 211 ps late and the early half never saw an early edge. Its vctrl fell by 41.6 mV, the correction read +59.1 mV and the in-lock check failed, which set lock_corners to 0 (`signoff sim signoff/laitra.toml loop --corner ss` at 44f4a32, schematic, 333 CPU-s for the in-lock run). At ff the same run passed with 10 and 10 edges and -10.4 mV. In two runs the release's own transient is common to both and drops out of their difference, so the bench keeps the two runs.
+- **One in-lock run could not replace the two.** To save the second in-lock run's CPU, one run kept the feedback 100 ps late against its expected edge for 10 comparisons after the release and then moved the reference 200 ps later for 10 more. At ss the release leaves the loop moving: over the late half the error grew from 211 to 347 ps and the held vctrl rose by 17.5 mV, so after the move the feedback was still 211 ps late and the early half never saw an early edge. Its vctrl fell by 41.6 mV, the correction read +59.1 mV and the in-lock check failed, which set lock_corners to 0 (`signoff sim signoff/laitra.toml loop --corner ss` at 95100cf, schematic, 333 CPU-s for the in-lock run). At ff the same run passed with 10 and 10 edges and -10.4 mV. In two runs the release's own transient is common to both and drops out of their difference, so the bench keeps the two runs.
+- **Settling run with a 30 ps step.** With the settling run's largest time step at 30 ps in place of 20 ps, the ff run ended 11.2 ps from its final error and printed no step figures, and settled_before_step moved from 2.2 to 11.1 ps. At ss agree_peak moved from 46.3 to 63.9 % and the peak from 50.5 to 44.9 ps (`signoff sim signoff/laitra.toml loop --corner CORNER` at 5670282 with the step changed, schematic). The stand-in's own test also failed, with 3.5 ps of scatter in its period against the 2 ps allowed. The step stays at 20 ps.
 - **Pump bench repeated the rails.** The pump bench's stand-in added 0 V and vdd around the band curve's levels, which with a rail-to-rail curve repeated both ends, and ngspice stopped at every corner with "the abscissa of points must be monotonic" (CI run of 02b0c3e), so the reference spur went unmeasured. A rail is now added only where the curve stops short of it.
 - **Planted filter fault would have cost an hour of CI.** The exchanged C1 and C2 were caught by lock_cold, which reruns bench model at three corners on two cores in the fault's copy, about 35 minutes a corner once the characterisation grew (estimate from the CI run of 02b0c3e). Deck lpf_ac now reads C1 over C2 from the filter's admittance (its row carries a reason, because signoff refuses a corner row whose deck never uses vdd) at vctrl at 1 kHz and 1 GHz (30.6 at ss, 0.03 with the fault, schematic), in seconds, and the fault is caught there.
 - **Bandwidth below its row with the final core.** The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, about 15 % under the core for which the trim table was set, so the bandwidth at the picked trim fell to 2.39 MHz at tt and 2.26 MHz at ff (bench model, CI run of 02b0c3e). At ff the band sits in a group whose trim is already 15. R1 went from 10 to 12 kOhm, which lifts ff at trim 15 to 2.56 MHz, and the table to 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2]. At ss the larger R1 alone cost 3 degrees of phase margin (53.5 at trim 3), because the pole of R1 with C2 came down with it, so the filter's own C2 went from 0.9 to 0.6 pF. Bench model then read 2.89, 2.64 and 2.56 MHz with 59.3, 56.5 and 61.5 degrees at tt, ss and ff (`signoff sim signoff/laitra.toml model --corner CORNER` on branch bw, schematic). The choice was made on the sampled model's margins with the three corners' characterisation of the CI run of 680772b and R1 and C2 scaled.
