@@ -180,7 +180,7 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L16
      - medium
      - CI took 53 minutes against 45, pfd_hold took over 600 CPU-s a corner, and a rerun on another machine timed out in benches loop, model and hold.
-     - Deck ``pfd_hold`` runs on a tightened truncation tolerance with steps up to 500 ps. Bench loop runs whole at tt and in its two runs at ss and ff, fixed in the configuration. Every time-out is at least three times the bench's wall time in the CI run named in the README.
+     - Deck ``pfd_hold`` runs on a tightened truncation tolerance with steps up to 500 ps and saves only what it reads, and decks ``pfd_window`` and ``vwin`` stop once their last reading is taken (57 to 62 s and 86 to 103 s a corner). Bench loop runs whole at tt and in its two runs at ss and ff, fixed in the configuration. The clean-clone CI run of 0f1fdaf took 55.6 minutes and 233.7 CPU-minutes, with bench loop at tt starting 11.7 minutes in and taking 39.2, so ci_time, model_cpu and short_decks_cpu (deck ``pfd_hold``, 191 to 211 s) stay on the pending list. Every time-out is at least three times the bench's wall time in that run.
      - CPU time of every bench in the README, from the CI run.
    * - L17
      - medium

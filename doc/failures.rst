@@ -95,6 +95,7 @@ Loop
 - **Release tail outlasted the step in the settling run.** At ss the settling run stepped at edge 120, and the error over the 16 cycles before the step averaged -34.3 ps against a final -9.2 ps, 25.1 ps apart (`signoff sim signoff/laitra.toml loop --corner ss` at 0176187, schematic). That run has no tracking DAC and its oscillator follows a fixed curve, so the tail is the loop's own and not vtrack's. A fit to the errors after the release gives a time constant of about 90 reference cycles, where the model's response to the step decays in about 45. The settling run now steps at edge 160 and ends at edge 265, while the whole loop keeps edge 120.
 - **Settling run refused the rail-to-rail curve.** The settling run's stand-in took the band's curve at seven levels, and the characterisation now measures eleven from vss to vdd, so bench loop stopped at ss and ff before its settling run with "the stand-in takes the band's curve at seven finite vctrl levels" (CI run of 02b0c3e). The stand-in's table now holds the characterisation's eleven levels.
 - **One in-lock run could not replace the two.** To save the second in-lock run's CPU, one run kept the feedback 100 ps late against its expected edge for 10 comparisons after the release and then moved the reference 200 ps later for 10 more. At ss the release leaves the loop moving: over the late half the error grew from 211 to 347 ps and the held vctrl rose by 17.5 mV, so after the move the feedback was still 211 ps late and the early half never saw an early edge. Its vctrl fell by 41.6 mV, the correction read +59.1 mV and the in-lock check failed, which set lock_corners to 0 (`signoff sim signoff/laitra.toml loop --corner ss` at 95100cf, schematic, 333 CPU-s for the in-lock run). At ff the same run passed with 10 and 10 edges and -10.4 mV. In two runs the release's own transient is common to both and drops out of their difference, so the bench keeps the two runs.
+- **CI past its 120 minutes.** The clean-clone CI run of ceac480 took 118 minutes on the machine of that run, and the run that was to land d483c99 there had not ended after 7200 s. signoff starts runs in the order of the locked rows, so bench loop at tt waited 23 minutes for osc, model, pump and the 20 iq samples, and with eight runs at once each run there took about twice its CPU time alone (4406 CPU-s for a transient of 2168 CPU-s in a run alone at d483c99). The whole loop cannot be shortened without moving its figures: the release tail decays with R1 C1 and is still 21 ps from its final value at the step. Decks pfd_window and vwin now stop once their last reading is taken and deck pfd_hold saves only what it reads, with every printed figure unchanged at every corner. On a machine where eight runs at once take about 1.3 times their time alone, the clean-clone run of 0f1fdaf took 55.6 minutes, with bench loop at tt starting 11.7 minutes in and ending 39.2 minutes later.
 - **Settling run with a 30 ps step.** With the settling run's largest time step at 30 ps in place of 20 ps, the ff run ended 11.2 ps from its final error and printed no step figures, and settled_before_step moved from 2.2 to 11.1 ps. At ss agree_peak moved from 46.3 to 63.9 % and the peak from 50.5 to 44.9 ps (`signoff sim signoff/laitra.toml loop --corner CORNER` at 5670282 with the step changed, schematic). The stand-in's own test also failed, with 3.5 ps of scatter in its period against the 2 ps allowed. The step stays at 20 ps.
 - **Pump bench repeated the rails.** The pump bench's stand-in added 0 V and vdd around the band curve's levels, which with a rail-to-rail curve repeated both ends, and ngspice stopped at every corner with "the abscissa of points must be monotonic" (CI run of 02b0c3e), so the reference spur went unmeasured. A rail is now added only where the curve stops short of it.
 - **Planted filter fault would have cost an hour of CI.** The exchanged C1 and C2 were caught by lock_cold, which reruns bench model at three corners on two cores in the fault's copy, about 35 minutes a corner once the characterisation grew (estimate from the CI run of 02b0c3e). Deck lpf_ac now reads C1 over C2 from the filter's admittance (its row carries a reason, because signoff refuses a corner row whose deck never uses vdd) at vctrl at 1 kHz and 1 GHz (30.6 at ss, 0.03 with the fault, schematic), in seconds, and the fault is caught there.

@@ -146,29 +146,29 @@ Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| band_low | max 3.9 GHz | 3.721 GHz | schematic | CI signoff run of 9af6df8, bench osc at ff | met |
-| band_high | min 4.1 GHz | 4.422 GHz | schematic | CI signoff run of 9af6df8, bench osc at ss | met |
-| band_overlap | min 30 % | 291.1 % | schematic | CI signoff run of 9af6df8, bench osc at ss | met |
-| lock_cold | max 20 us | 12.59 us | model | CI signoff run of 9af6df8, bench model at ff | met |
-| lock_relock | max 2 us | 0.68 us | model | CI signoff run of 9af6df8, bench model at ss | met |
-| bandwidth | min 2.4 max 3.6 MHz | 2.978 MHz | model | CI signoff run of 9af6df8, bench model at tt | met |
-| temp_hold | min 1  | 1 | model | CI signoff run of 9af6df8, bench model at tt | met |
+| band_low | max 3.9 GHz | 3.69 GHz | schematic | clean-clone CI run of 0f1fdaf, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.366 GHz | schematic | clean-clone CI run of 0f1fdaf, bench osc at ss | met |
+| band_overlap | min 30 % | 247.6 % | schematic | clean-clone CI run of 0f1fdaf, bench osc at ss | met |
+| lock_cold | max 20 us | 12.58 us | model | clean-clone CI run of 0f1fdaf, bench model at tt | met |
+| lock_relock | max 2 us | 0.696 us | model | clean-clone CI run of 0f1fdaf, bench model at ss | met |
+| bandwidth | min 2.4 max 3.6 MHz | 2.559 MHz | model | clean-clone CI run of 0f1fdaf, bench model at ff | met |
+| temp_hold | min 1  | 1 | model | clean-clone CI run of 0f1fdaf, bench model at tt | met |
 | jitter | max 1.5 ps | not measured | model | none | pending |
-| ref_spur | max -40 dBc | -68.92 dBc | schematic | CI signoff run of 9af6df8, bench pump at ss | met |
-| iq_error | max 4 deg | not measured | schematic | none | pending |
-| iq_error_corners | max 4 deg | not measured | schematic | none | pending |
-| power | max 45 mW | 22.38 mW | schematic | CI signoff run of 9af6df8, bench loop at tt | met |
-| lock_tt | min 1  | 1 | schematic | CI signoff run of 9af6df8, bench loop at tt | met |
-| lock_corners | min 1  | 1 | schematic | CI signoff run of 9af6df8, bench loop at tt | met |
-| agree_settle | max 20 % | 3.846 % | model and schematic | CI signoff run of 9af6df8, bench loop at tt | met |
-| agree_peak | max 20 % | 38.13 % | model and schematic | CI signoff run of 9af6df8, bench loop at tt | pending |
-| logic_bench | max 0  | 0 | RTL | CI signoff run of 9af6df8, bench logic at tt | met |
-| logic_reset | max 0  | 0 | RTL | CI signoff run of 9af6df8, bench logic at tt | met |
-| flow_routed | max 0  | not measured | flow | none | pending |
-| flow_setup | min 0 ns | not measured | flow | none | pending |
-| flow_hold | min 0 ns | not measured | flow | none | pending |
+| ref_spur | max -40 dBc | -68.75 dBc | schematic | clean-clone CI run of 0f1fdaf, bench pump at ss | met |
+| iq_error | max 4 deg | 3.618 deg | schematic | clean-clone CI run of 0f1fdaf, bench iq at tt sample 19 | met |
+| iq_error_corners | max 4 deg | 0.09645 deg | schematic | clean-clone CI run of 0f1fdaf, bench iq at ss | met |
+| power | max 45 mW | 24.72 mW | schematic | clean-clone CI run of 0f1fdaf, bench loop at tt | met |
+| lock_tt | min 1  | 1 | schematic | clean-clone CI run of 0f1fdaf, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | clean-clone CI run of 0f1fdaf, bench loop at tt | met |
+| agree_settle | max 20 % | 13.7 % | model and schematic | clean-clone CI run of 0f1fdaf, bench loop at ff | met |
+| agree_peak | max 20 % | 46.32 % | model and schematic | clean-clone CI run of 0f1fdaf, bench loop at ss | pending |
+| logic_bench | max 0  | 0 | RTL | clean-clone CI run of 0f1fdaf, bench logic at tt | met |
+| logic_reset | max 0  | 0 | RTL | clean-clone CI run of 0f1fdaf, bench logic at tt | met |
+| flow_routed | max 0  | 0 | flow | clean-clone CI run of 0f1fdaf, bench flow at tt | met |
+| flow_setup | min 0 ns | 0.3 ns | flow | clean-clone CI run of 0f1fdaf, bench flow at tt | met |
+| flow_hold | min 0 ns | 0.1 ns | flow | clean-clone CI run of 0f1fdaf, bench flow at tt | met |
 | pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
-| phase_margin | min 55 deg | 54 deg | model | CI signoff run of 9af6df8, bench model at ss | stretch, not met |
+| phase_margin | min 55 deg | 56.46 deg | model | clean-clone CI run of 0f1fdaf, bench model at ss | stretch, met |
 
 Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
@@ -189,9 +189,9 @@ Bench `osc` runs the core with its coils and buffers alone, and bench `pump` run
 | core current (mA) | 7.32 | 6.11 | 8.24 |
 | lowest envelope after a vctrl step and a supply step, of its settled value | 0.96 | 0.96 | 0.98 |
 | supply pushing at the lock point (MHz/V) | -165 | -200 | -125 |
-| reference spur (dBc) | PUMP_SPUR |
-| pump mismatch in lock (%), static offset (ps) | PUMP_OFFSET |
-| vctrl shift at a lost reference (mV) | PUMP_LOST |
+| reference spur (dBc) | -83.5 | -68.8 | -74.3 |
+| pump mismatch in lock (%), static offset (ps) | -0.08, 12.4 | -0.35, 19.9 | 0.37, 12.0 |
+| vctrl shift at a lost reference (mV) | 15.0 | 18.4 | 13.4 |
 
 The core's tails have a fixed floor of 0.75 mA a tank beside the switched pair, which damps the amplitude loop through the squaring inverters, so the envelope settles after a kick at every corner and at -40 C. The squaring inverters' rail sits on two stacked lvt diodes, which lowered the locking band's drift from -40 to 125 C from 270 to 174 MHz at tt (bench model before and after the change, schematic).
 
@@ -203,29 +203,31 @@ Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clo
 
 The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasts the 120th edge. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
 
-Figures of the settling runs at ss and ff from the clean-clone CI run of 680772b (schematic netlists, model where marked), read from the run's own files with the bench's step_run:
+Figures of the settling runs at ss and ff from the clean-clone CI run of 0f1fdaf (schematic netlists, model where marked):
 
 | Figure | ss, settling run | ff, settling run |
 |---|---|---|
 | locked (lock definition on the last 32 cycles), the logic's own `lock` | 1, 1 | 1, 1 |
-| first error after the release (ps) | 1578 | 1133 |
-| offset before the step, at the end (ps) | -8.4, -2.4 | 5.4, -0.9 |
-| error before the step less its final value (ps) | -5.9 | 6.3 |
-| settling, transistors / model (us) | 0.520 / 0.520 | 0.584 / 0.520 |
-| peak from the final value, transistors / model (ps) | 56.9 / 75.2 | 94.1 / 90.1 |
-| agree_settle, agree_peak (%) | 0.0, 32.1 | 11.0, 4.2 |
-| band code, trim, vctrl at 4.0 GHz (V) | 9, 4, 0.848 | 17, 15, 0.896 |
-| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -121.3, 395, 28.0, -55.6 | -89.6, 632, 31.1, -54.9 |
-| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 12.04, 31.7, 2.44 | 8.35, 25.0, 1.92 |
-| overlap, divider delay (ps) | 570, 802 | 311, 355 |
-| model bandwidth (MHz), sampled phase margin (deg) | 2.47, 57.0 | 2.32, 57.7 |
-| CPU of the settling run (s) | 1256 | 1205 |
-| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -18.9, 20.5 | 10 and 10, -34.9, 28.8 |
-| CPU of the two in-lock runs (s) | 1267 | 1310 |
+| first error after the release (ps) | 1594 | 1116 |
+| offset before the step, at the end (ps) | -14.5, -6.1 | -2.4, -4.6 |
+| error before the step less its final value (ps) | -8.4 | 2.2 |
+| settling, transistors / model (us) | 0.512 / 0.496 | 0.584 / 0.504 |
+| peak from the final value, transistors / model (ps) | 50.5 / 73.9 | 75.9 / 71.5 |
+| agree_settle, agree_peak (%) | 3.1, 46.3 | 13.7, 5.8 |
+| band code, trim, vctrl at 4.0 GHz (V) | 9, 3, 0.848 | 17, 15, 0.895 |
+| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -121.3, 355, 29.1, -53.0 | -89.6, 611, 36.1, -62.5 |
+| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 14.42, 31.7, 2.11 | 10.00, 25.0, 1.66 |
+| overlap, divider delay (ps) | 570, 817 | 311, 338 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.63, 56.8 | 2.65, 60.0 |
+| CPU of the characterisation, of the settling run (s) | 325, 471 | 370, 500 |
+| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -23.1, 20.4 | 10 and 10, -31.6, 28.8 |
+| CPU of the two in-lock runs (s) | 681 | 682 |
 
-The whole loop at tt had not ended when this section was written; its figures are in that run's report and go into the results table when it is rewritten from it (`make results`).
+The in-lock runs place the first feedback edge from the characterised restart latency, which is 110 ps short at ss and 255 ps long at ff against the whole top in these runs (first errors of 210.5 and 10.6 ps at ss, -154.7 and -354.7 ps at ff, where 100 and -100 ps were aimed at). At ff both runs therefore start with the feedback early. The count and the sign of the correction, which lock_corners reads, come from the difference of the two runs, which is 200 ps at both corners.
 
-At ss the transistor loop peaks 25 % less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. With the balanced pump the characterisation reads a mismatch of the pulses' charge of 28 to 31 % and a zero-error charge near -55 fC at ss and ff, against 5.7 to 9.2 % and -12 to -26 fC with the pump before (CI run of 9af6df8), and the model takes both.
+The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 12 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 1192 ps, the offset over the 16 cycles before the step -45.3 ps and over the last 32 cycles -24.3 ps. After the step the error settled in 0.496 us against the model's 0.456 us (agree_settle 8.1 %) and peaked 67.6 ps from its final value against the model's 65.9 ps (agree_peak 2.6 %). The model read 2.92 MHz of bandwidth and 60.1 degrees of sampled phase margin on that run's characterisation. The error before the step is still 21.0 ps from its final value, just outside settled_before_step (see the plot below).
+
+At ss the transistor loop peaks about a third less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. With the balanced pump the characterisation reads a mismatch of the pulses' charge of 29 to 36 % and a zero-error charge of -53 to -62 fC at ss and ff, against 5.7 to 9.2 % and -12 to -26 fC with the pump before (CI run of 9af6df8), and the model takes both.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -237,27 +239,27 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 
 | Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
 |---|---|---|---|
-| cold lock from `en`, search included (us) | 12.60 | 12.57 | 12.56 |
-| relock with the code kept, worst of eight 1 us stops (us) | 0.70 | 0.70 | 0.68 |
-| band and trim that the logic picked, vctrl at lock (V) | 13, 8, 0.764 | 9, 4, 0.848 | 17, 15, 0.895 |
-| Kvco at lock (MHz/V), pump current at lock (uA) | -99.0, 531 | -121.3, 395 | -89.6, 632 |
-| bandwidth (MHz), sampled phase margin (deg) | 2.39, 59.4 | 2.48, 56.7 | 2.26, 59.0 |
+| cold lock from `en`, search included (us) | 12.58 | 12.56 | 12.55 |
+| relock with the code kept, worst of eight 1 us stops (us) | 0.68 | 0.70 | 0.68 |
+| band and trim that the logic picked, vctrl at lock (V) | 13, 9, 0.764 | 9, 3, 0.848 | 17, 15, 0.895 |
+| Kvco at lock (MHz/V), pump current at lock (uA) | -99.0, 550 | -121.3, 355 | -89.6, 611 |
+| bandwidth (MHz), sampled phase margin (deg) | 2.89, 59.3 | 2.64, 56.5 | 2.56, 61.6 |
 | temp_hold | 1 | 1 | 1 |
-| vctrl over both sweeps (V) | 0.58 to 1.24 | 0.55 to 1.19 | 0.61 to 1.30 |
-| bandwidth at the sweeps' ends, least and greatest (MHz) | 1.61, 2.96 | 1.59, 3.77 | 1.42, 3.67 |
+| vctrl over both sweeps (V) | 0.57 to 1.25 | 0.55 to 1.20 | 0.61 to 1.31 |
+| bandwidth at the sweeps' ends, least and greatest (MHz) | 1.71, 3.55 | 1.68, 4.23 | 1.48, 4.16 |
 | drift of the locking band from -40 to 125 C at mid-rail (MHz) | 173.8 | 189.4 | 173.3 |
 | tracking reach down, up (MHz); margin over the drift (MHz) | 171.2, 178.1; -2.6 | 182.6, 194.1; -6.8 | 170.4, 156.1; -17.2 |
 | largest DAC step (MHz) | 3.24 | 3.45 | 3.19 |
-| DAC codes reached in the sweeps from -40 C and from 125 C | 22 to 64, 64 to 120 | 17 to 64, 64 to 115 | 17 to 64, 64 to 117 |
-| CPU of characterisation, of the cocotb runs (s) | 1805, 139 | 1764, 135 | 1886, 113 |
+| DAC codes reached in the sweeps from -40 C and from 125 C | 22 to 64, 64 to 110 | 17 to 64, 64 to 115 | 17 to 64, 64 to 117 |
+| CPU of characterisation, of the cocotb runs (s) | 724, 71 | 722, 67 | 766, 72 |
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
-The loop's bandwidth at the trim that the logic picks is 2.89, 2.64 and 2.56 MHz at tt, ss and ff, with 59.3, 56.5 and 61.5 degrees of phase margin (bench model on the schematic, `signoff sim signoff/laitra.toml model --corner CORNER` on branch bw). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 4 at trim 15, the table's top, so R1 carries the corner.
+The loop's bandwidth at the trim that the logic picks is 2.89, 2.64 and 2.56 MHz at tt, ss and ff, with 59.3, 56.5 and 61.6 degrees of phase margin (bench model on the schematic, CI run named under the results table). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 4 at trim 15, the table's top, so R1 carries the corner.
 
-temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.4 to 3.8 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending).
+temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.48 to 4.23 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending).
 
-The bench takes 31 to 33 CPU-minutes a corner against its 10-minute budget, almost all of it the characterisation: the PFD runs at three temperatures (437 s at tt), the pump by trim at three temperatures (307 s), the dividers (269 s), the band curves (232 s) and the tracking table (213 s).
+The bench took 13.2 to 14.0 CPU-minutes a corner in the CI run named under the results table against its 10-minute budget (signoff/pending), almost all of it the characterisation (722 to 766 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
 
 ### Relock at the ends of the control range
 
@@ -267,14 +269,14 @@ Each stop comes 1.5 us after the logic's own lock, not after the lock definition
 
 | Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
 |---|---|---|---|
-| relock at the low end, at the high end (us) | 0.78, 0.69 | 0.72, 0.71 | 0.70, 10 |
-| the logic's own relock, worse end (us) | 0.69 | 0.71 | 0.71 |
-| lock point, low and high end (V) | 0.400, 1.401 | 0.401, 1.310 | 0.407, 1.489 |
+| relock at the low end, at the high end (us) | 0.69, 0.67 | 0.70, 0.69 | 0.67, 10 |
+| the logic's own relock, worse end (us) | 0.69 | 0.70 | 0.69 |
+| lock point, low and high end (V) | 0.400, 1.401 | 0.401, 1.310 | 0.408, 1.489 |
 | Kvco there (MHz/V) | -90.8, -97.8 | -108.9, -109.9 | -82.8, -90.8 |
-| static phase offset there (ps) | 39.7, -3.4 | 25.7, 10.8 | -22.0, 55.6 |
+| static phase offset there (ps) | 39.3, -2.8 | 24.9, 7.9 | -21.9, 57.5 |
 | DAC steps during the runs | 0 | 0 | 0 |
 
-Row relock_range_ends is met at tt and ss and missed at ff. With the balanced pump the offsets at ss fell from 91 ps to 26 and 11 ps, inside the lock definition's 50 ps. At ff the high end, at 1.49 V, reads 55.6 ps, so the lock definition never holds there although the logic relocks within 0.71 us. The model takes the detector and pump's charge at zero error from the characterisation within 0.15 V of the lock point and as linear in vctrl beyond it, while deck cp_balance reads 6.6 to 16.3 ps at vdd - 0.4 V at ff over the table's trims, so the model's figure at that end is the one to check first.
+Row relock_range_ends is met at tt and ss and missed at ff. With the balanced pump the offsets at ss fell from 91 ps to 25 and 8 ps, inside the lock definition's 50 ps. At ff the high end, at 1.49 V, reads 57.5 ps, so the lock definition never holds there although the logic relocks within 0.69 us. The model takes the detector and pump's charge at zero error from the characterisation within 0.15 V of the lock point and as linear in vctrl beyond it, while deck cp_balance reads 6.6 to 16.3 ps at vdd - 0.4 V at ff over the table's trims, so the model's figure at that end is the one to check first.
 
 Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
@@ -290,7 +292,7 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 - The filter's own C2 is a 0.6 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
-- After a release the first error is 0.86 to 1.07 ns over corners (bench loop in the CI run of 9af6df8, schematic), from the logic's clock-to-output and the dividers' delay, which pulls vctrl below the pump's compliance for a few cycles. The step of the agreement rows therefore comes at the 160th reference edge, 134 cycles after the release.
+- After a release the first error is 1.19 ns at tt in the whole loop and 1.59 and 1.12 ns at ss and ff in the settling runs (CI run of 0f1fdaf, schematic), from the logic's clock-to-output and the dividers' restart latency, which pulls vctrl below the pump's compliance for a few cycles. The whole loop at tt steps at the 120th reference edge, 94 cycles after the release, and the settling runs at the 160th.
 
 ## Running it
 
@@ -323,21 +325,21 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit 680772b (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches osc, iq, pump, loop and model give their own CPU figures, and bench logic its wall time.
+Time of each bench a corner in the clean-clone CI run of commit 0f1fdaf (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches osc, iq, pump, loop and model give their own CPU figures, and benches logic and flow their wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc (CPU) | 1163 s | 1095 s | 1187 s |
-| loop (characterisation, transient or the two runs, CPU) | LOOP_TT | LOOP_SS | LOOP_FF |
-| model (characterisation, cocotb CPU) | 1711 s, 120 s | 1660 s, 111 s | 1780 s, 115 s |
-| pump (CPU) | 621 s | 790 s | 580 s |
-| iq (CPU), and the 20 mismatch samples at tt (wall, in all) | 72 s; 1550 s | 85 s | 95 s |
-| logic, flow (no corner, wall) | 59 s, 606 s | | |
-| bias, divider, restart, buffer | 4, 113, 21, 35 s | 5, 118, 18, 27 s | 5, 99, 16, 29 s |
-| cp, pfd, pumpdir | 3, 226, 74 s | 2, 197, 82 s | 4, 258, 83 s |
-| hold, balance, filter | 366, 113, FILTER_TT s | 375, 109, FILTER_SS s | 368, 105, FILTER_FF s |
-| tdac, tdac_start, vwin | 55, 9, 238 s | 52, 9, 234 s | 46, 7, 261 s |
+| osc (CPU) | 541 s | 512 s | 550 s |
+| loop (characterisation, then the whole loop or the settling and in-lock runs, CPU) | 347 s, 1973 s | 325 s, 471 and 681 s | 370 s, 500 and 682 s |
+| model (characterisation, cocotb CPU) | 724 s, 71 s | 722 s, 67 s | 766 s, 72 s |
+| pump (CPU) | 276 s | 365 s | 297 s |
+| iq (CPU), and the 20 mismatch samples at tt (CPU in all, wall from the first to the last) | 49 s; 828 s, 5.7 min | 58 s | 66 s |
+| logic, flow (no corner, wall) | 31 s, 330 s | | |
+| bias, divider, restart, buffer | 2, 62, 11, 17 s | 2, 60, 11, 16 s | 3, 65, 12, 17 s |
+| cp, pfd, pumpdir | 3, 59, 36 s | 2, 57, 30 s | 3, 62, 35 s |
+| hold, balance, filter | 193, 60, 0.3 s | 191, 46, 0.3 s | 211, 60, 0.3 s |
+| tdac, tdac_start, vwin | 24, 4, 103 s | 22, 5, 86 s | 26, 4, 92 s |
 
-Bench model is three times its 10 CPU-minute budget, and decks pfd, hold and vwin are over their 3 CPU-minutes a corner (signoff/pending).
+Bench model is 13 to 14 CPU-minutes a corner against its 10, the whole loop at tt 38.6 CPU-minutes against its 25, and deck hold 191 to 211 s a corner against 3 CPU-minutes (signoff/pending). Decks pfd and vwin are within their budget since they stop once their last reading is taken.
 
-The whole `.ci/run` of that commit took 53 minutes of wall time on 8 cores, the planted faults included, over its 45-minute budget, and ended SIGNOFF OPEN with exit 0. The three loop runs, about 30 to 33 minutes each, start only after the shorter benches have taken the cores, and set the wall time.
+The whole `.ci/run` of that commit took 55.6 minutes of wall time on 8 cores (233.7 CPU-minutes of user time), the suite and the planted faults included, against its 45-minute budget and its aim of 30 minutes and 150 CPU-minutes, and ended SIGNOFF OPEN with exit 0. Bench loop at tt sets the wall time: signoff starts the runs in the order of the locked rows, so it started 11.7 minutes into the sign-off run, after osc, model, pump and the iq samples, and ended 39.2 minutes later. Every time-out is at least three times its bench's wall time in that run (loop 300 minutes, model 120, osc 60, pump 50, flow 35, iq 15, decks 30).
