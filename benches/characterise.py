@@ -9,10 +9,10 @@ import numpy as np
 
 from benches import deck, osc
 from laitra import bands, ngspice, waves
+from laitra.plant import RESTART_CYCLES
 
 TARGET = deck.TARGET
 PERIOD = deck.PERIOD
-N_DIVIDE = deck.N_DIVIDE
 EDGE = deck.EDGE
 SOURCE_OHMS = deck.SOURCE_OHMS
 TEMPERATURES = (-40.0, 27.0, 125.0)  # with the corner's own, if it is another
@@ -319,6 +319,17 @@ def random_phase_latency(latencies, period):
     if spread < period / 2:
         raise ValueError(f"the latencies spread over {spread * 1e12:.0f} ps, too little of the period")
     return float((latencies.min() + latencies.max()) / 2)
+
+
+def divider_delay(latency, frequency):
+    """Divider delay from the restart latency at the oscillator's FREQUENCY, less its RESTART_CYCLES."""
+    if not (np.isfinite(latency) and np.isfinite(frequency) and frequency > 0):
+        raise ValueError("the delay needs a finite latency and a finite positive frequency")
+    delay = latency - RESTART_CYCLES / frequency
+    if not 0 < delay < latency:
+        raise ValueError(f"a restart latency of {latency * 1e9:.3f} ns leaves no divider delay after "
+                         f"{RESTART_CYCLES} cycles at {frequency / 1e9:.4f} GHz")
+    return float(delay)
 
 
 def thevenin(v_open, v_probed, current):
@@ -859,7 +870,7 @@ def characterise(folder, details=None, other_temperatures=True):
         "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
         "zero_error_charge_c": kept_charge(charges, up_loop, dn_loop),
         "zero_error_charge_slope_f": slope, "zero_error_charge_v": v_lock,
-        "divider_delay_s": latency - N_DIVIDE / frequency, "restart_latency_s": latency,
+        "divider_delay_s": divider_delay(latency, frequency), "restart_latency_s": latency,
         "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
         "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
     } | tracking | ({"pump": pump} if pump else {})

@@ -9,6 +9,7 @@ import numpy as np
 from laitra import measure, model
 
 DIVIDE = 32
+RESTART_CYCLES = 28  # oscillator cycles from restart falling to the first feedback edge, before the delays
 TARGET_HZ = 4.0e9
 CODES = 32
 TRIMS = 16
@@ -326,7 +327,7 @@ class PlantParameters:
             late_window_s=_number(data, "late_window_s", 0.0, strict=True),
             hold_delay_s=_number(data, "hold_delay_s", 0.0, strict=True),
             divider_delay_s=_number(data, "divider_delay_s", 0.0),
-            restart_latency_s=_number(data, "restart_latency_s", DIVIDE / TARGET_HZ),
+            restart_latency_s=_number(data, "restart_latency_s", RESTART_CYCLES / TARGET_HZ),
             preset_v=_number(data, "preset_v", 0.0), preset_ohm=_number(data, "preset_ohm", 0.0, strict=True),
             startup_s=_number(data, "startup_s", 0.0), source=str(data.get("source", "")),
             zero_error_charge_c=_charges(data, "zero_error_charge_c"),
@@ -355,8 +356,8 @@ class PlantParameters:
 
     @property
     def restart_extra_s(self):
-        """Restart falling to the first feedback edge, less the 32 oscillator cycles."""
-        return self.restart_latency_s - DIVIDE / TARGET_HZ
+        """Restart falling to the first feedback edge, less the RESTART_CYCLES oscillator cycles."""
+        return self.restart_latency_s - RESTART_CYCLES / TARGET_HZ
 
     @property
     def temperatures(self):
@@ -545,7 +546,8 @@ class Plant:
     Between events the pump current is constant and the filter's update is exact. The oscillator is
     linearised about each interval's mean vctrl on the band's curve, and its crossing of the divider's
     target is found by Newton steps on that piece. A feedback edge follows a crossing by the divider
-    delay, and the first edge after restart falls comes 32 oscillator cycles and restart_extra_s after it.
+    delay, and the first edge after restart falls comes RESTART_CYCLES oscillator cycles and restart_extra_s
+    after it.
 
     The PFD is tri-state: up is set by a reference edge, dn by a feedback edge, and both reset one
     overlap after the later of the two. At that reset `late` takes |t_fb - t_ref| > late_window_s.
@@ -685,7 +687,7 @@ class Plant:
             self.counting, self.recount_at = False, None
             self.pending.clear()
         elif before.restart:
-            self.counting, self.phase, self.first_edge = True, 0.0, True
+            self.counting, self.phase, self.first_edge = True, float(DIVIDE - RESTART_CYCLES), True
         if controls.clear:
             self.up_at = self.dn_at = self.reset_at = self.hold_at = None
             self.hold = False

@@ -449,6 +449,17 @@ def test_random_phase_latency_refuses_garbled_input():
         characterise.random_phase_latency([8.3e-9, 8.6e-9], 0.0)
 
 
+@pytest.mark.parametrize("frequency, delay", [(4.0e9, 0.55e-9), (4.2e9, 0.88333333e-9)])
+def test_divider_delay_is_the_latency_past_28_cycles(frequency, delay):
+    assert characterise.divider_delay(7.55e-9, frequency) == pytest.approx(delay, abs=1e-15)
+
+
+@pytest.mark.parametrize("latency, frequency", [(6.9e-9, 4.0e9), (np.nan, 4.0e9), (7.55e-9, 0.0), (7.55e-9, -4e9)])
+def test_divider_delay_refuses_a_latency_without_one(latency, frequency):
+    with pytest.raises(ValueError):
+        characterise.divider_delay(latency, frequency)
+
+
 # TEMPERATURE CURVES
 
 def bank(code, temp, vctrl):

@@ -507,7 +507,7 @@ def standin_edges(tmp_path, vctrl):
 @pytest.mark.parametrize("vctrl, frequency", [(1.0, 3.985e9), (0.4, 4.075e9)])
 def test_standin_runs_at_the_curve_frequency_from_its_restart_latency(tmp_path, vctrl, frequency):
     edges = standin_edges(tmp_path, vctrl)
-    assert edges[0] == pytest.approx(10e-9 + 32 / frequency + 0.8e-9, abs=2e-12)
+    assert edges[0] == pytest.approx(10e-9 + 28 / frequency + 0.8e-9, abs=2e-12)
     assert np.mean(np.diff(edges)) == pytest.approx(32 / frequency, abs=0.1e-12)
     assert np.ptp(np.diff(edges)) < 2e-12
 

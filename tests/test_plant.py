@@ -8,7 +8,7 @@ import pytest
 from scipy.linalg import expm
 
 from laitra import measure, model
-from laitra.plant import DIVIDE, Controls, Plant, PlantParameters
+from laitra.plant import DIVIDE, RESTART_CYCLES, Controls, Plant, PlantParameters
 
 PERIOD = 8e-9
 PLAN_FILE = Path(__file__).parent / "cases" / "plan.json"
@@ -126,7 +126,7 @@ def test_first_error_after_release_matches_the_model_start():
     fb_edges, _ = run(plant, LOCKED, 300)
     times, errors = measure.phase_errors((np.arange(11, 311)) * PERIOD, fb_edges)
     # Restart falls on the reference edge, so the first error is the latency less a period at 4.0 GHz less 5.5 MHz
-    assert errors[0] == pytest.approx(32 / (4e9 - 5.5e6) + PLAN.restart_extra_s - PERIOD, abs=1e-15)
+    assert errors[0] == pytest.approx(28 / (4e9 - 5.5e6) + PLAN.restart_extra_s - PERIOD, abs=1e-15)
 
     params = PLAN.loop_parameters(15, 8)
     response = model.step_response(params, step_s=0.0, cycles=300, start_error_s=errors[0], start_vctrl_v=0.95)
@@ -167,14 +167,14 @@ def test_restart_latency(band, vctrl):
     plant.step(plant.time, release, controls)
     found = plant.step(release, release + 20e-9, Controls(band, 8, clear=1))
     frequency = PLAN.curve(band).frequency(vctrl)
-    assert found.fb_edges[0] - release == pytest.approx(DIVIDE / frequency + PLAN.restart_extra_s, abs=1e-15)
+    assert found.fb_edges[0] - release == pytest.approx(RESTART_CYCLES / frequency + PLAN.restart_extra_s, abs=1e-15)
     assert found.fb_edges[1] - found.fb_edges[0] == pytest.approx(DIVIDE / frequency, abs=1e-15)
 
 
 def test_oscillator_starts_after_its_delay():
     plant = Plant(PLAN, vctrl=0.9)
     found = plant.step(0.0, 100e-9, Controls(15, 8, clear=1))
-    assert found.fb_edges[0] == pytest.approx(PLAN.startup_s + 8e-9 + PLAN.restart_extra_s, abs=1e-15)
+    assert found.fb_edges[0] == pytest.approx(PLAN.startup_s + 7e-9 + PLAN.restart_extra_s, abs=1e-15)
     stopped = plant.step(100e-9, 200e-9, Controls(15, 8, osc_en=0, clear=1))
     assert stopped.fb_edges == [] and plant.frequency == 0.0
 
@@ -304,7 +304,7 @@ GARBLED = {
     "nan current": lambda data: data["icp_dn_a"].__setitem__(3, math.nan),
     "bent curve": lambda data: data["curves"]["27.0"]["15"]["freq_hz"].__setitem__(4, 5e9),
     "curve and line": lambda data: data.update(oscillator=PLAN_DATA["oscillator"]),
-    "latency under 32 cycles": lambda data: data.update(restart_latency_s=7.9e-9),
+    "latency under 28 cycles": lambda data: data.update(restart_latency_s=6.9e-9),
     "missing window": lambda data: data.pop("late_window_s"),
     "text for a number": lambda data: data.update(c2_f="1.9p"),
     "nan charge": lambda data: data.update(zero_error_charge_c=[0.0] * 7 + [math.nan] + [0.0] * 8),
