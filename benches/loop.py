@@ -18,15 +18,18 @@ from benches.deck import (BEHAVIOURAL, COIL, EDGE, FILTER_INNER, LOADS, MAX_STEP
 from laitra import measure, model, ngspice, waves
 
 STEP_S = 0.5e-9
+# At tt the whole loop settled 0.49 us after the step and 34 cycles before its last edge, which leaves the final
+# offset its 32 cycles (bench loop at 2e9be32, schematic).
 STEP_CYCLE = 96              # first reference edge moved by the step
-LAST_CYCLE = 191             # reference edges of the whole loop, 0.42 us of settling at tt and 32 cycles to spare
+LAST_CYCLE = 191             # reference edges of the whole loop
 # The settling run steps later than the whole loop. Its oscillator follows a fixed curve, yet at ss the error
 # was still 25 ps from its final value at edge 120, so that tail is the loop's own and not vtrack's.
 SETTLING_STEP_CYCLE = 160    # the same run is cheap enough to wait the tail out
 SETTLING_LAST_CYCLE = 265
-# The logic releases the loop at edge 26 with about 1.3 ns of error, and the slow tail of the release
-# transient (C1 through R1) takes about 90 cycles to come within 10 ps of the final error.
-SETTLE_CYCLES = 70           # least gap from the release to the step
+# The logic releases the loop at edge 26 with 0.19 ns of error at tt, which grows to 0.48 ns over the next ten
+# cycles. The slow tail of the release transient (C1 through R1) comes within 10 ps of the final error 57 cycles
+# after the release (bench loop at 2e9be32, schematic).
+SETTLE_CYCLES = 60           # least gap from the release to the step
 OFFSET_CYCLES = 16           # static phase offset, averaged before the step
 # Wire load on every driven pin. The drive's 200 Ohm into a few femtofarads of gate rang under the
 # trapezoidal rule and stopped the run at a reference edge.

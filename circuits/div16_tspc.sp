@@ -16,7 +16,7 @@ cwsn sn vss 2f
 
 * RESTART
 * The clock is held high during restart and each stage is held in a static state that suits
-* its own clock, so nothing fights. Stage 2 starts low and the others high, a count of two, so
+* its own clock, so nothing fights. Stage 2 starts low and the others high, two counts in, so
 * the first output edge comes two input cycles early and every later period is 16.
 xprs restartb restart vdd vdd sky130_fd_pr__pfet_01v8 w=0.55 l=0.15 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xnrs restartb restart vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
