@@ -44,7 +44,7 @@ The benches are ``osc`` and every deck bench of signoff/laitra.toml, a list that
 Results
 -------
 
-A bench is met when every row of laitra.toml that it feeds holds at the crossing. The table holds runs of two trees. The osc run at ff_passives_high and the bias, divider and restart runs are on the final core, commit 4eb006d, whose circuits are those of commit cc01e28 (stacked rail, tail floor and the wider div16_tspc input stage), made by ``scripts/crossings.py --parallel 1 --crossing ff_passives_high --bench osc`` and ``scripts/crossings.py --parallel 1 --bench bias --bench divider --bench restart``. The other rows come from the earlier run of commit c9b423e. The buffer, cp, pfd, pumpdir, hold and balance decks hold neither qvco_core nor div16_tspc, and none of their cells has changed since, so their rows stand. The osc rows at slow_cold, fast_hot_low and ss_passives_low are those of the core before the stacked rail and the floor and were not rerun. CPU times are those of each ``signoff sim`` run with its ngspice (wait4), on a machine shared with other jobs.
+A bench is met when every row of laitra.toml that it feeds holds at the crossing. The table holds runs of three trees. The osc run at ff_passives_high and the bias run are on the final core, commit 4eb006d, whose circuits are those of commit cc01e28 (stacked rail, tail floor and the wider div16_tspc input stage), made by ``scripts/crossings.py --parallel 1 --crossing ff_passives_high --bench osc`` and ``scripts/crossings.py --parallel 1 --bench bias --bench divider --bench restart``. The divider and restart runs are on the circuits of commit 1370c32, where div16_tspc leaves restart two counts in, made by ``scripts/crossings.py --parallel 1 --bench restart --bench divider`` and, for restart against its restated row, ``scripts/crossings.py --parallel 1 --bench restart``. The other rows come from the earlier run of commit c9b423e. The buffer, cp, pfd, pumpdir, hold and balance decks hold neither qvco_core nor div16_tspc, and none of their cells has changed since, so their rows stand. The osc rows at slow_cold, fast_hot_low and ss_passives_low are those of the core before the stacked rail and the floor and were not rerun. CPU times are those of each ``signoff sim`` run with its ngspice (wait4), on a machine shared with other jobs.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +72,13 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 40
+     - 19
      - ``signoff sim signoff/laitra.toml divider --corner ss --at temp=-40 --at vdd=1.71``
    * - slow_cold
      - restart
-     - restart_latency 8.975 ns
+     - restart_latency 7.971 ns
      - met
-     - 19
+     - 9
      - ``signoff sim signoff/laitra.toml restart --corner ss --at temp=-40 --at vdd=1.71``
    * - slow_cold
      - buffer
@@ -132,13 +132,13 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 121
+     - 45
      - ``signoff sim signoff/laitra.toml divider --corner ff --at temp=125 --at vdd=1.71``
    * - fast_hot_low
      - restart
-     - restart_latency 8.39 ns
+     - restart_latency 7.389 ns
      - met
-     - 25
+     - 10
      - ``signoff sim signoff/laitra.toml restart --corner ff --at temp=125 --at vdd=1.71``
    * - fast_hot_low
      - buffer
@@ -192,13 +192,13 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 98
+     - 36
      - ``signoff sim build/crossings/crossings.toml divider --corner ss_rc_low``
    * - ss_passives_low
      - restart
-     - restart_latency 8.765 ns
+     - restart_latency 7.759 ns
      - met
-     - 28
+     - 9
      - ``signoff sim build/crossings/crossings.toml restart --corner ss_rc_low``
    * - ss_passives_low
      - buffer
@@ -252,13 +252,13 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 132
+     - 53
      - ``signoff sim build/crossings/crossings.toml divider --corner ff_rc_high``
    * - ff_passives_high
      - restart
-     - restart_latency 8.346 ns
+     - restart_latency 7.345 ns
      - met
-     - 27
+     - 10
      - ``signoff sim build/crossings/crossings.toml restart --corner ff_rc_high``
    * - ff_passives_high
      - buffer
