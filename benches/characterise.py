@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from benches import deck, osc
-from laitra import bands, ngspice, waves
+from benches.model_runs import END_MARGIN_V
+from laitra import bands, model, ngspice, waves
 
 TARGET = deck.TARGET
 PERIOD = deck.PERIOD
@@ -40,7 +41,7 @@ LATE_SAMPLE = 0.8            # share of the spacing after the comparison's refer
 PFD_STEP = 10e-12
 CHARGE_STEP = 5e-12
 MISSING = 2                  # reference edges left out while armed
-BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope
+BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope there
 
 # Pump gain run: the detector and pump into the fitted filter, one error of each sign. The gain is the
 # charge per second of error as the loop meets it, with vctrl moving during the pulse and the dump behind
@@ -213,14 +214,28 @@ def compliance(voltages, up, dn, centre, share=COMPLIANCE_SHARE):
     return float(low), float(high)
 
 
-def charge_slope(voltages, charges):
-    """Change of the zero-error charge per volt of vctrl, from two held levels in either order."""
+def charge_levels(v_lock, vdd):
+    """The held vctrl levels of the zero-error charge table: the range-end runs' lock points and the lock point
+    with BALANCE_SWING either side of it."""
+    levels = np.array([END_MARGIN_V, v_lock - BALANCE_SWING, v_lock, v_lock + BALANCE_SWING, vdd - END_MARGIN_V])
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise ValueError(f"the lock point at {v_lock:g} V leaves no room for {BALANCE_SWING:g} V either side "
+                         f"within {END_MARGIN_V:g} V of the rails")
+    return [float(level) for level in levels]
+
+
+def charge_table(voltages, charges):
+    """The zero-error charge against vctrl from held levels in any order, as the plant reads it."""
     voltages, charges = np.asarray(voltages, float), np.asarray(charges, float)
-    if voltages.shape != (2,) or charges.shape != (2,) or not np.all(np.isfinite(np.r_[voltages, charges])):
-        raise ValueError("the slope needs two finite levels with one charge each")
-    if voltages[0] == voltages[1]:
-        raise ValueError("the two levels must differ")
-    return float((charges[1] - charges[0]) / (voltages[1] - voltages[0]))
+    if voltages.ndim != 1 or voltages.size < 2 or charges.shape != voltages.shape:
+        raise ValueError("the charge table needs two levels or more with one charge each")
+    if not np.all(np.isfinite(np.r_[voltages, charges])):
+        raise ValueError("the charge table's levels and charges must be finite")
+    order = np.argsort(voltages)
+    if np.any(np.diff(voltages[order]) <= 0):
+        raise ValueError("the charge table's levels must differ")
+    return {"vctrl_v": [float(value) for value in voltages[order]],
+            "charge_c": [float(value) for value in charges[order]]}
 
 
 def pulse_gains(zero, late, zero_before_early, early, error, i_up, i_dn):
@@ -575,7 +590,7 @@ def clock_pwl(rising, high, vdd):
 
 def pfd_figures(v_lock, vdd, folder, temperatures=()):
     """(overlap, late window leading, late window lagging, hold delay, {trim: charge at zero error}, the
-    charge's slope against vctrl, {temperature: {trim: charge}} at TEMPERATURES).
+    main trim's charge against vctrl as a charge_table, {temperature: {trim: charge}} at TEMPERATURES).
 
     The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
     leakage included. Every trim and temperature reruns the zero-error cycles alone.
@@ -600,8 +615,9 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
     for trim in CHARGE_TRIMS:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
         control += [rerun, f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
-    # The zero-error charge either side of the lock point, at the main trim
-    levels = (v_lock - BALANCE_SWING, v_lock + BALANCE_SWING)
+    # Zero-error charge across the control range at the main trim; the lock point is the trim rerun's
+    low, below, _, above, high = charge_levels(v_lock, vdd)
+    levels = [low, below, above, high]
     control += [f"alter vtrim{bit} dc={vdd if CHARGE_TRIMS[0] >> bit & 1 else 0}" for bit in range(4)]
     for side, level in enumerate(levels):
         control += [f"alter vctrl dc={level:.6f}", rerun, f"wrdata pfd_level{side}.txt i(vctrl)", "destroy all"]
@@ -634,7 +650,8 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
             table = ngspice.read_wrdata(Path(folder) / f"pfd_t{place}_trim{trim}.txt", ["i"])
             by_temperature.setdefault(temp, {})[trim] = cycle_charge(
                 *waves.rising_samples(table["time"], table["i"]), window, PERIOD, CHARGE_CYCLES)
-    return overlap, leading, lagging, delay, charges, charge_slope(levels, at_levels), by_temperature
+    shape = charge_table(levels + [v_lock], at_levels + [charges[CHARGE_TRIMS[0]]])
+    return overlap, leading, lagging, delay, charges, shape, by_temperature
 
 
 def gain_schedule():
@@ -809,7 +826,7 @@ def characterise(folder, details=None, other_temperatures=True):
     i_up, i_dn = currents[corner_temp]
     r1, c1, c2, feed_ohm, feed_f = deck.filter_values(v_lock, vdd, band, folder, feeds=True)
     c2 += feed_f
-    overlap, leading, lagging, hold, charges, slope, other_charges = pfd_figures(v_lock, vdd, folder, others)
+    overlap, leading, lagging, hold, charges, charge_shape, other_charges = pfd_figures(v_lock, vdd, folder, others)
     gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
     preset_v, preset_ohm = preset_source(vdd, folder)
@@ -858,7 +875,7 @@ def characterise(folder, details=None, other_temperatures=True):
         # The narrower side is the one the lock detector meets first.
         "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
         "zero_error_charge_c": kept_charge(charges, up_loop, dn_loop),
-        "zero_error_charge_slope_f": slope, "zero_error_charge_v": v_lock,
+        "zero_error_charge_table": charge_shape, "zero_error_charge_v": v_lock,
         "divider_delay_s": latency - N_DIVIDE / frequency, "restart_latency_s": latency,
         "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
         "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
@@ -886,6 +903,7 @@ def main(argv=None):
     path.write_text(json.dumps(found, indent=1) + "\n")
     path.with_name(f"{path.stem}_details.json").write_text(json.dumps(details | {"cpu_s": cpu}, indent=1) + "\n")
     mid = found["mid_rail_hz"][temperature_key(found["temp_c"])]
+    shape = model.ChargeTable(**found["zero_error_charge_table"])
     figures = {
         "lock_band": found["lock_band"], "f_lock_mid_ghz": mid[str(found["lock_band"])] / 1e9,
         "vctrl_lock_v": details["vctrl_lock_v"],
@@ -894,7 +912,9 @@ def main(argv=None):
         "icp_up_trim8_ua": 1e6 * found["icp_up_a"][8], "icp_dn_trim8_ua": 1e6 * found["icp_dn_a"][8],
         "pulse_gain_up_trim8": found["icp_up_a"][8] / found["icp_up_op_a"][8],
         "pulse_gain_dn_trim8": found["icp_dn_a"][8] / found["icp_dn_op_a"][8],
-        "zero_error_charge_slope_fc_v": found["zero_error_charge_slope_f"] * 1e15,
+        "zero_error_charge_slope_fc_v": shape.slope(details["vctrl_lock_v"]) * 1e15,
+        "zero_error_charge_low_end_fc": shape.charge_c[0] * 1e15,
+        "zero_error_charge_high_end_fc": shape.charge_c[-1] * 1e15,
         "r1_kohm": found["r1_ohm"] / 1e3, "c1_pf": found["c1_f"] * 1e12, "c2_pf": found["c2_f"] * 1e12,
         "overlap_ps": found["overlap_s"] * 1e12, "late_window_ps": found["late_window_s"] * 1e12,
         "zero_error_charge_trim8_fc": found["zero_error_charge_c"][8] * 1e15,

@@ -252,12 +252,18 @@ def loop_parameters(found):
     i_up, i_dn = found["icp_up_a"][found["trim"]], found["icp_dn_a"][found["trim"]]
     # Older corner files have no charge table and are taken as free of it.
     charge = found.get("zero_error_charge_c", [0.0] * len(found["icp_up_a"]))[found["trim"]]
+    if "zero_error_charge_slope_f" in found:
+        raise ValueError("zero_error_charge_table has replaced zero_error_charge_slope_f: characterise again")
+    table = found.get("zero_error_charge_table")
+    if table is not None:
+        if not isinstance(table, dict) or not {"vctrl_v", "charge_c"} <= table.keys():
+            raise ValueError("zero_error_charge_table needs vctrl_v and charge_c")
+        table = model.ChargeTable(table["vctrl_v"], table["charge_c"])
     return model.LoopParameters(icp_a=i_up, mismatch=i_dn / i_up - 1, r1_ohm=found["r1_ohm"], c1_f=found["c1_f"],
                                 c2_f=found["c2_f"], curve=model.Curve(curve["vctrl_v"], curve["freq_hz"]),
                                 v0=found["vctrl_lock_v"], overlap_s=found["overlap_s"],
                                 divider_delay_s=found["divider_delay_s"], zero_error_charge_c=charge,
-                                zero_error_charge_slope_f=found.get("zero_error_charge_slope_f", 0.0),
-                                zero_error_charge_v=found.get("zero_error_charge_v"))
+                                zero_error_charge_table=table, zero_error_charge_v=found.get("zero_error_charge_v"))
 
 
 # DECKS

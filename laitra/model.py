@@ -61,6 +61,63 @@ class Curve:
         return vctrl[index] + slope * (frequency - freq[index])
 
 
+# DETECTOR CHARGE
+
+@dataclass(frozen=True)
+class ChargeTable:
+    """The detector and pump's charge at zero error against vctrl, straight between the points.
+
+    Beyond the end points the charge is held at the end values, since the pump leaves its compliance there and a
+    straight extension of the end segments overstated the charge at the ends of the control range.
+    """
+
+    vctrl_v: tuple
+    charge_c: tuple
+
+    def __post_init__(self):
+        try:
+            vctrl = [float(value) for value in self.vctrl_v]
+            charge = [float(value) for value in self.charge_c]
+        except (TypeError, ValueError) as error:
+            raise ValueError(f"a charge table needs one number a point: {error}") from None
+        if len(vctrl) != len(charge) or len(vctrl) < 2:
+            raise ValueError("a charge table needs two points or more, one charge for each vctrl")
+        if not all(math.isfinite(value) for value in vctrl + charge):
+            raise ValueError("a charge table holds a value that is not finite")
+        if any(later <= earlier for earlier, later in zip(vctrl, vctrl[1:])):
+            raise ValueError("the charge table's vctrl points must rise strictly")
+        object.__setattr__(self, "vctrl_v", tuple(vctrl))
+        object.__setattr__(self, "charge_c", tuple(charge))
+
+    def _segment(self, index):
+        v0, v1 = self.vctrl_v[index], self.vctrl_v[index + 1]
+        return (self.charge_c[index + 1] - self.charge_c[index]) / (v1 - v0)
+
+    def charge(self, vctrl):
+        points = self.vctrl_v
+        if vctrl <= points[0]:
+            return self.charge_c[0]
+        if vctrl >= points[-1]:
+            return self.charge_c[-1]
+        index = bisect.bisect_right(points, vctrl) - 1
+        return self.charge_c[index] + self._segment(index) * (vctrl - points[index])
+
+    def slope(self, vctrl):
+        """Change of the charge per volt at VCTRL, zero beyond the ends.
+
+        At an inner point it is the mean of the two segments' slopes, and between the points it is linear, so
+        that it moves smoothly with the operating point rather than jumping at a point.
+        """
+        points = self.vctrl_v
+        if vctrl < points[0] or vctrl > points[-1]:
+            return 0.0
+        segments = [self._segment(index) for index in range(len(points) - 1)]
+        at_points = [segments[0]] + [(left + right) / 2 for left, right in zip(segments, segments[1:])] + [segments[-1]]
+        index = min(bisect.bisect_right(points, vctrl) - 1, len(points) - 2)
+        share = (vctrl - points[index]) / (points[index + 1] - points[index])
+        return at_points[index] + share * (at_points[index + 1] - at_points[index])
+
+
 # LOOP PARAMETERS
 
 @dataclass(frozen=True, kw_only=True)
@@ -79,14 +136,17 @@ class LoopParameters:
     mismatch: float = 0.0  # dn current over up current, less one
     divider_delay_s: float = 0.0
     zero_error_charge_c: float = 0.0  # into vctrl at every comparison, positive in dn's direction
-    zero_error_charge_slope_f: float = 0.0  # its change per volt of vctrl away from zero_error_charge_v
+    zero_error_charge_table: ChargeTable | None = None  # its change with vctrl, read from zero_error_charge_v
     zero_error_charge_v: float | None = None  # where zero_error_charge_c holds, v0 when not given
 
     def __post_init__(self):
         if self.curve is not None and not isinstance(self.curve, Curve):
             object.__setattr__(self, "curve", Curve(*self.curve))
+        table = self.zero_error_charge_table
+        if table is not None and not isinstance(table, ChargeTable):
+            object.__setattr__(self, "zero_error_charge_table", ChargeTable(*table))
         for name, value in vars(self).items():
-            if name != "curve" and value is not None and not math.isfinite(value):
+            if name not in ("curve", "zero_error_charge_table") and value is not None and not math.isfinite(value):
                 raise ValueError(f"{name} must be finite")
         if (self.kvco_hz_v is None) == (self.curve is None):
             raise ValueError("give either kvco_hz_v or a curve")
@@ -116,8 +176,17 @@ class LoopParameters:
 
     def zero_error_charge(self, vctrl):
         """The detector and pump's own charge at a comparison that begins with vctrl at VCTRL."""
+        table = self.zero_error_charge_table
+        if table is None:
+            return self.zero_error_charge_c
         centre = self.v0 if self.zero_error_charge_v is None else self.zero_error_charge_v
-        return self.zero_error_charge_c + self.zero_error_charge_slope_f * (vctrl - centre)
+        return self.zero_error_charge_c + table.charge(vctrl) - table.charge(centre)
+
+    @property
+    def zero_error_charge_slope_f(self):
+        """Change of the detector's own charge per volt of vctrl at v0."""
+        table = self.zero_error_charge_table
+        return 0.0 if table is None else table.slope(self.v0)
 
     @property
     def gain_hz_v(self):

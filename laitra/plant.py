@@ -60,6 +60,26 @@ def _charges(data, key):
     return tuple(values.tolist())
 
 
+def _charge_table(data, vdd):
+    if "zero_error_charge_slope_f" in data:
+        raise ValueError("zero_error_charge_table has replaced zero_error_charge_slope_f: characterise again")
+    if "zero_error_charge_table" not in data:
+        # Corners characterised before the table was measured carry neither key and are taken as free of it.
+        if "zero_error_charge_v" in data:
+            raise ValueError("zero_error_charge_v needs a zero_error_charge_table")
+        return None, 0.0
+    table = data["zero_error_charge_table"]
+    if not isinstance(table, dict) or not {"vctrl_v", "charge_c"} <= table.keys():
+        raise ValueError("zero_error_charge_table needs vctrl_v and charge_c")
+    found = model.ChargeTable(table["vctrl_v"], table["charge_c"])
+    if not (0 <= found.vctrl_v[0] and found.vctrl_v[-1] <= vdd):
+        raise ValueError("zero_error_charge_table's vctrl points must lie between the rails")
+    centre = _number(data, "zero_error_charge_v", 0.0)
+    if not found.vctrl_v[0] <= centre <= found.vctrl_v[-1]:
+        raise ValueError(f"zero_error_charge_v at {centre:g} V lies outside its table")
+    return found, centre
+
+
 def _finite_list(values, length, name):
     try:
         found = [float(value) for value in values]
@@ -255,7 +275,7 @@ class PlantParameters:
     startup_s: float
     source: str = ""
     zero_error_charge_c: tuple = (0.0,) * TRIMS  # by trim, into vctrl at each comparison
-    zero_error_charge_slope_f: float = 0.0  # its change per volt of vctrl away from zero_error_charge_v
+    zero_error_charge_table: model.ChargeTable | None = None  # its change with vctrl, read from zero_error_charge_v
     zero_error_charge_v: float = 0.0
     track: Tracking | None = None
     window_v: tuple | None = None  # (low, high) thresholds on vctrl
@@ -330,10 +350,7 @@ class PlantParameters:
             preset_v=_number(data, "preset_v", 0.0), preset_ohm=_number(data, "preset_ohm", 0.0, strict=True),
             startup_s=_number(data, "startup_s", 0.0), source=str(data.get("source", "")),
             zero_error_charge_c=_charges(data, "zero_error_charge_c"),
-            # Corners characterised before the slope was measured carry neither key and are taken as free of it.
-            **({"zero_error_charge_slope_f": _number(data, "zero_error_charge_slope_f"),
-                "zero_error_charge_v": _number(data, "zero_error_charge_v", 0.0)}
-               if "zero_error_charge_slope_f" in data or "zero_error_charge_v" in data else {}),
+            **dict(zip(("zero_error_charge_table", "zero_error_charge_v"), _charge_table(data, vdd))),
             track=Tracking.from_dict(data["track"], vdd) if "track" in data else None,
             window_v=_window(data["window_v"], vdd) if "window_v" in data else None,
             pump=_pump(data["pump"], vdd) if "pump" in data else None)
@@ -487,7 +504,7 @@ class PlantParameters:
                                     c1_f=self.c1_f, c2_f=self.c2_f, n=DIVIDE, f_ref_hz=TARGET_HZ / DIVIDE,
                                     v0=v_lock, overlap_s=self.overlap_s, divider_delay_s=self.divider_delay_s,
                                     zero_error_charge_c=charge,
-                                    zero_error_charge_slope_f=self.zero_error_charge_slope_f,
+                                    zero_error_charge_table=self.zero_error_charge_table,
                                     zero_error_charge_v=self.zero_error_charge_v)
 
 
@@ -550,9 +567,9 @@ class Plant:
     The PFD is tri-state: up is set by a reference edge, dn by a feedback edge, and both reset one
     overlap after the later of the two. At that reset `late` takes |t_fb - t_ref| > late_window_s.
     Each reset also puts the detector's own charge at zero error (zero_error_charge_c at the trim, moved
-    by zero_error_charge_slope_f for each volt that vctrl began the comparison away from
-    zero_error_charge_v) onto C2, unless preset holds the pump. While armed, dn alone for hold_delay_s sets the hold, which stops the pump until the next
-    reference edge or until arm falls. Preset holds the pump and pulls vctrl through preset_ohm to
+    by the change along zero_error_charge_table from zero_error_charge_v to the vctrl that the comparison
+    began with) onto C2, unless preset holds the pump. While armed, dn alone for hold_delay_s sets the
+    hold, which stops the pump until the next reference edge or until arm falls. Preset holds the pump and pulls vctrl through preset_ohm to
     preset_v. Clear holds the PFD in reset and clears `late`. vctrl is clamped to the rails.
 
     The window comparators take vctrl against window_v at every reference rising edge, whatever the
@@ -734,8 +751,10 @@ class Plant:
     def _reset(self, changes):
         self.comparisons.append((self.up_at, self.dn_at))
         if not self.controls.preset:
-            charge = (self.pump[2][self.controls.trim]
-                      + self.params.zero_error_charge_slope_f * (self.begins - self.params.zero_error_charge_v))
+            charge = self.pump[2][self.controls.trim]
+            table = self.params.zero_error_charge_table
+            if table is not None:
+                charge += table.charge(self.begins) - table.charge(self.params.zero_error_charge_v)
             self.vctrl = min(max(self.vctrl + charge / self.params.c2_f, 0.0), self.params.vdd)
             self._extremes()
         late = abs(self.dn_at - self.up_at) > self.params.late_window_s
