@@ -569,8 +569,8 @@ class Plant:
     Each reset also puts the detector's own charge at zero error (zero_error_charge_c at the trim, moved
     by the change along zero_error_charge_table from zero_error_charge_v to the vctrl that the comparison
     began with) onto C2, unless preset holds the pump. While armed, dn alone for hold_delay_s sets the
-    hold, which stops the pump until the next reference edge or until arm falls. Preset holds the pump and pulls vctrl through preset_ohm to
-    preset_v. Clear holds the PFD in reset and clears `late`. vctrl is clamped to the rails.
+    hold, which stops the pump until the next reference edge or until arm falls. Preset holds the pump
+    and pulls vctrl through preset_ohm to preset_v. Clear holds the PFD in reset and clears `late`. vctrl is clamped to the rails.
 
     The window comparators take vctrl against window_v at every reference rising edge, whatever the
     controls, and hold their outputs (`low`, `high`) until the next one. The DAC code shifts the
