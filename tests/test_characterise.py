@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import characterise
+from benches import characterise, model_runs
 
 VDD = 1.8
 TIME = np.arange(0, 40e-9, 1e-12)
@@ -254,16 +254,29 @@ def test_charge_by_trim_refuses_gaps_and_garbled_charges(trims, charges):
 
 # DIVIDERS
 
-def test_charge_slope_in_either_order():
-    assert characterise.charge_slope([0.8, 1.1], [10e-15, -20e-15]) == pytest.approx(-100e-15)
-    assert characterise.charge_slope([1.1, 0.8], [-20e-15, 10e-15]) == pytest.approx(-100e-15)
+def test_charge_levels_reach_the_range_ends_and_straddle_the_lock_point():
+    assert characterise.charge_levels(0.9, 1.8) == pytest.approx([0.4, 0.75, 0.9, 1.05, 1.4])
+    assert characterise.charge_levels(0.9, 1.8)[0] == model_runs.END_MARGIN_V
+
+
+@pytest.mark.parametrize("v_lock, vdd", [(0.5, 1.8), (1.3, 1.8), (np.nan, 1.8), (0.9, 1.0)])
+def test_charge_levels_refuse_a_lock_point_near_the_ends(v_lock, vdd):
+    with pytest.raises(ValueError):
+        characterise.charge_levels(v_lock, vdd)
+
+
+def test_charge_table_in_either_order():
+    table = {"vctrl_v": [0.4, 0.9, 1.4], "charge_c": [-30e-15, 5e-15, 20e-15]}
+    assert characterise.charge_table([0.4, 1.4, 0.9], [-30e-15, 20e-15, 5e-15]) == table
+    assert characterise.charge_table([1.4, 0.9, 0.4], [20e-15, 5e-15, -30e-15]) == table
 
 
 @pytest.mark.parametrize("voltages, charges", [([0.9, 0.9], [1e-15, 2e-15]), ([0.8], [1e-15]),
-                                               ([0.8, 1.0], [1e-15, np.nan]), ([0.8, 1.0, 1.2], [0, 0, 0])])
-def test_charge_slope_refuses_garbled_levels(voltages, charges):
+                                               ([0.8, 1.0], [1e-15, np.nan]), ([0.8, 1.0, 1.2], [0, 0]),
+                                               ([[0.8, 1.0]], [[0, 0]]), ([0.8, np.inf], [0, 0])])
+def test_charge_table_refuses_garbled_levels(voltages, charges):
     with pytest.raises(ValueError):
-        characterise.charge_slope(voltages, charges)
+        characterise.charge_table(voltages, charges)
 
 
 def test_pulse_gains_read_each_side_against_its_current():
@@ -457,6 +470,9 @@ def bank(code, temp, vctrl):
     return (mid - 110e6 * (vctrl - 0.9)) * (1 - 400e-6 * (temp - 27.0))
 
 
+CHARGE_SHAPE = {"vctrl_v": [0.4, 0.75, 0.9, 1.05, 1.4], "charge_c": [-70e-15, -35e-15, -20e-15, -5e-15, 30e-15]}
+
+
 @pytest.fixture
 def blocks(monkeypatch):
     """Block runs replaced by fixed answers; the list holds the names of the oscillator runs."""
@@ -486,8 +502,8 @@ def blocks(monkeypatch):
     others = {temp: {trim: charge + 1e-15 * temp for trim, charge in charges.items()} for temp in (-40.0, 125.0)}
     monkeypatch.setattr(characterise, "pfd_figures",
                         lambda v_lock, vdd, folder, temperatures=(): (0.5e-9, 250e-12, 260e-12, 1e-9, charges,
-                                                                      -100e-15, {temp: others[temp]
-                                                                                 for temp in temperatures}))
+                                                                      CHARGE_SHAPE, {temp: others[temp]
+                                                                                     for temp in temperatures}))
     gains = ([0.8 + 0.01 * trim for trim in range(16)], [0.9] * 16)
     monkeypatch.setattr(characterise, "pump_gains", lambda *args: gains)
     monkeypatch.setattr(characterise, "divider_and_startup", lambda *args: (latencies, 4e9, 50e-9))
@@ -521,7 +537,7 @@ def test_characterise_gives_the_loop_the_pulses_currents(blocks, tmp_path):
     assert found["icp_up_op_a"][4] == pytest.approx(450e-6) and found["icp_dn_op_a"][4] == pytest.approx(451e-6)
     assert found["icp_up_a"][4] == pytest.approx(0.84 * 450e-6)
     assert found["icp_dn_a"][4] == pytest.approx(0.9 * 451e-6)
-    assert found["zero_error_charge_slope_f"] == pytest.approx(-100e-15)
+    assert found["zero_error_charge_table"] == CHARGE_SHAPE and "zero_error_charge_slope_f" not in found
     assert found["zero_error_charge_v"] == details["vctrl_lock_v"]
 
 
@@ -651,3 +667,31 @@ def test_measures_leave_out_a_number_cut_into_by_a_note():
     found = characterise.ngspice.measures(log)
     assert found == {"iup8t0": pytest.approx(-5.478933375e-04), "tfb2": pytest.approx(1.234e-09),
                      "vopen": pytest.approx(0.9)}
+
+
+def test_pfd_figures_table_each_level_with_its_own_rerun(monkeypatch, tmp_path):
+    # Each rerun's vctrl source carries a current of 1 uA a volt, so its charge names the level it ran at
+    runs = {}
+    monkeypatch.setattr(characterise.ngspice, "run",
+                        lambda name, body, control, folder, **options: runs.setdefault(name, control) and "")
+    monkeypatch.setattr(characterise, "reset_overlap", lambda *args: 0.3e-9)
+    monkeypatch.setattr(characterise, "late_window", lambda *args: (250e-12, 260e-12))
+    monkeypatch.setattr(characterise, "hold_delay", lambda *args: 1e-9)
+
+    def read_wrdata(path, columns):
+        time = np.linspace(0, 20e-9, 201)
+        if path.name == "pfd.txt":
+            return {"time": time} | {column: np.zeros(time.size) for column in columns}
+        level = v_lock = 0.95
+        for line in runs["pfd"][:runs["pfd"].index(f"wrdata {path.name} i(vctrl)")]:
+            if line.startswith("alter vctrl dc="):
+                level = float(line.split("=")[1])
+        extra = 0.5e-6 if path.name == "pfd_trim8.txt" and level == v_lock else 0.0
+        return {"time": time, "i": np.full(time.size, 1e-6 * level + extra)}
+
+    monkeypatch.setattr(characterise.ngspice, "read_wrdata", read_wrdata)
+    *_, charges, shape, _ = characterise.pfd_figures(0.95, 1.8, tmp_path)
+    assert shape["vctrl_v"] == pytest.approx([0.4, 0.8, 0.95, 1.1, 1.4])
+    # In fC, since pytest.approx would pass any charge within its default 1e-12
+    assert np.array(shape["charge_c"]) * 1e15 == pytest.approx([3.2, 6.4, 11.6, 8.8, 11.2])
+    assert charges[8] * 1e15 == pytest.approx(11.6)

@@ -303,6 +303,25 @@ def test_loop_parameters_take_the_charge_at_the_logic_trim():
         loop.loop_parameters(CORNER | {"zero_error_charge_c": [math.nan] * 16})
 
 
+def test_loop_parameters_take_the_charge_table_about_its_centre():
+    table = {"vctrl_v": [0.4, 0.85, 1.4], "charge_c": [-45e-15, 0.0, 11e-15]}
+    params = loop.loop_parameters(CORNER | {"zero_error_charge_table": table, "zero_error_charge_v": 0.85,
+                                            "zero_error_charge_c": [2e-15] * 16})
+    # In fC, since pytest.approx would pass any charge within its default 1e-12
+    assert params.zero_error_charge(0.4) * 1e15 == pytest.approx(-43)
+    assert params.zero_error_charge(1.4) * 1e15 == pytest.approx(13)
+    assert params.zero_error_charge_slope_f * 1e15 == pytest.approx((100 + 20) / 2)
+
+
+@pytest.mark.parametrize("change", [{"zero_error_charge_slope_f": -1e-13, "zero_error_charge_v": 0.85},
+                                    {"zero_error_charge_table": {"vctrl_v": [0.4, 1.4]}},
+                                    {"zero_error_charge_table": {"vctrl_v": [0.4, 1.4], "charge_c": [0.0, math.nan]}},
+                                    {"zero_error_charge_table": [0.4, 1.4]}])
+def test_loop_parameters_refuse_a_slope_or_a_garbled_charge_table(change):
+    with pytest.raises(ValueError):
+        loop.loop_parameters(CORNER | change)
+
+
 def test_loop_parameters_refuse_a_missing_band():
     with pytest.raises(KeyError):
         loop.loop_parameters(CORNER | {"lock_band": 14})

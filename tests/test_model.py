@@ -30,6 +30,11 @@ def figures(params, step_s=0.5e-9, cycles=600):
             measure.peak_ps(run.time_s, run.error_s, run.step_time_s))
 
 
+def fc(value):
+    # pytest.approx would pass any charge within its default 1e-12, so charges are compared in fC
+    return value * 1e15
+
+
 # FILTER AND OSCILLATOR
 
 @pytest.mark.parametrize("current", [0.0, -400e-6, 408e-6])
@@ -164,24 +169,45 @@ def test_detector_charge_sets_the_static_offset(charge):
     assert np.mean(run.error_s[-32:]) == pytest.approx(charge / PLAN.icp_a, rel=0.01)
 
 
+def straight_table(slope, centre=PLAN.v0):
+    return model.ChargeTable([centre - 0.5, centre, centre + 0.5], [-0.5 * slope, 0.0, 0.5 * slope])
+
+
 @pytest.mark.parametrize("slope", [200e-15, -200e-15])
 def test_detector_charge_follows_the_vctrl_it_begins_with(slope):
     # The offset holds vctrl 0.1 V above v0, where the detector's charge is 0.1 V times the slope
-    params = dataclasses.replace(PLAN, f_free_hz=4.011e9, zero_error_charge_slope_f=slope)
+    params = dataclasses.replace(PLAN, f_free_hz=4.011e9, zero_error_charge_table=straight_table(slope))
     run = step_response(params, step_s=0.0, cycles=900)
     assert not run.slipped
     assert run.vctrl_v[-1] == pytest.approx(PLAN.v0 + 0.1, abs=1e-3)
     assert np.mean(run.error_s[-32:]) == pytest.approx(0.1 * slope / PLAN.icp_a, rel=0.02)
-    # Taken about another centre, the charge moves by the slope times the distance
+    # Taken about another centre, the charge moves by the table's change from it
     moved = dataclasses.replace(params, zero_error_charge_v=PLAN.v0 + 0.1)
     assert moved.zero_error_charge(PLAN.v0 + 0.1) == 0.0
-    assert params.zero_error_charge(PLAN.v0 - 0.05) == pytest.approx(-0.05 * slope)
+    assert fc(params.zero_error_charge(PLAN.v0 - 0.05)) == pytest.approx(fc(-0.05 * slope))
+
+
+def test_detector_charge_follows_the_bend_of_its_table():
+    # 200 fC/V up to 50 mV above v0 and 600 fC/V beyond, so 0.1 V above v0 holds 40 fC, not the 20 fC of a line
+    table = model.ChargeTable([PLAN.v0 - 0.5, PLAN.v0, PLAN.v0 + 0.05, PLAN.v0 + 0.5],
+                              [-100e-15, 0.0, 10e-15, 280e-15])
+    params = dataclasses.replace(PLAN, f_free_hz=4.011e9, zero_error_charge_c=5e-15, zero_error_charge_table=table)
+    assert fc(params.zero_error_charge(PLAN.v0 + 0.1)) == pytest.approx(45)
+    run = step_response(params, step_s=0.0, cycles=900)
+    assert not run.slipped
+    assert np.mean(run.error_s[-32:]) == pytest.approx(45e-15 / PLAN.icp_a, rel=0.02)
+
+
+def test_detector_charge_slope_comes_from_the_table_at_v0():
+    assert PLAN.zero_error_charge_slope_f == 0.0
+    params = dataclasses.replace(PLAN, zero_error_charge_table=straight_table(-80e-15))
+    assert fc(params.zero_error_charge_slope_f) == pytest.approx(-80)
 
 
 def test_detector_charge_falling_with_vctrl_ends_the_integration():
     # A charge that falls as vctrl rises is a conductance from vctrl, so the open-loop gain stops growing
     # at low frequency, while near the crossover it changes little
-    leaky = dataclasses.replace(PLAN, zero_error_charge_slope_f=-100e-15)
+    leaky = dataclasses.replace(PLAN, zero_error_charge_table=straight_table(-100e-15))
     low = 2 * np.pi * 1e3
     assert abs(sampled_open_loop(leaky, low)) < 0.2 * abs(sampled_open_loop(PLAN, low))
     plain, margin = sampled_margin(PLAN), sampled_margin(leaky)
@@ -225,10 +251,44 @@ def test_model_run_reads_as_locked():
 @pytest.mark.parametrize("change", [{"icp_a": 0.0}, {"kvco_hz_v": 0.0}, {"c1_f": -1e-12}, {"r1_ohm": math.nan},
                                     {"overlap_s": 3e-9}, {"divider_delay_s": -1e-12}, {"f_free_hz": -1.0},
                                     {"f_free_hz": math.inf}, {"v0": math.nan}, {"mismatch": -1.0},
-                                    {"zero_error_charge_c": math.nan}, {"zero_error_charge_c": -math.inf}])
+                                    {"zero_error_charge_c": math.nan}, {"zero_error_charge_c": -math.inf},
+                                    {"zero_error_charge_table": ([0.4, 1.4], [0.0])},
+                                    {"zero_error_charge_v": math.nan}])
 def test_bad_parameters_raise(change):
     with pytest.raises(ValueError):
         dataclasses.replace(PLAN, **change)
+
+
+# CHARGE TABLE
+
+TABLE = model.ChargeTable([0.4, 0.75, 0.9, 1.05, 1.5], [-40e-15, -10e-15, 0.0, 6e-15, 50e-15])
+
+
+def test_charge_table_is_straight_between_its_points_and_flat_beyond():
+    assert TABLE.charge(0.9) == 0.0
+    assert fc(TABLE.charge(0.6)) == pytest.approx(-40 + 0.2 / 0.35 * 30)
+    assert fc(TABLE.charge(1.4)) == pytest.approx(6 + 0.35 / 0.45 * 44)
+    assert (TABLE.charge(0.1), TABLE.charge(1.8)) == (-40e-15, 50e-15)
+
+
+def test_charge_table_slope_is_the_mean_of_both_sides_at_a_point():
+    # The sides differ both ways round: 40 then 97.8 fC/V about 1.05 V, 66.7 then 40 fC/V about 0.9 V
+    assert fc(TABLE.slope(1.05)) == pytest.approx((40 + 97.78) / 2, rel=1e-3)
+    assert fc(TABLE.slope(0.75)) == pytest.approx((85.71 + 66.67) / 2, rel=1e-3)
+    assert fc(TABLE.slope(0.9)) == pytest.approx((66.67 + 40) / 2, rel=1e-3)
+    assert fc(TABLE.slope(0.825)) == pytest.approx(fc(TABLE.slope(0.75) + TABLE.slope(0.9)) / 2)
+    assert fc(TABLE.slope(0.4)) == pytest.approx(85.71, rel=1e-3)
+    assert TABLE.slope(0.3) == TABLE.slope(1.6) == 0.0
+    falling = model.ChargeTable([0.5, 1.0, 1.5], [20e-15, 0.0, -20e-15])
+    assert fc(falling.slope(1.0)) == pytest.approx(-40)
+
+
+@pytest.mark.parametrize("vctrl, charge", [([0.4], [0.0]), ([0.4, 0.9], [0.0]), ([0.9, 0.4], [0.0, 1e-15]),
+                                           ([0.4, 0.4], [0.0, 1e-15]), ([0.4, math.nan], [0.0, 1e-15]),
+                                           ([0.4, 0.9], [0.0, math.inf]), ([0.4, 0.9], "20f")])
+def test_garbled_charge_table_raises(vctrl, charge):
+    with pytest.raises(ValueError):
+        model.ChargeTable(vctrl, charge)
 
 
 # OSCILLATOR CURVE

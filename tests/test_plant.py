@@ -103,17 +103,46 @@ def test_detector_charge_sets_the_static_offset(charge):
 @pytest.mark.parametrize("slope", [200e-15, -200e-15])
 def test_detector_charge_follows_vctrl(slope):
     v_lock = PLAN.loop_parameters(15, 8).v0
-    data = copy.deepcopy(PLAN_DATA) | {"zero_error_charge_slope_f": slope, "zero_error_charge_v": v_lock - 0.1}
+    table = {"vctrl_v": [0.4, v_lock - 0.1, 1.4], "charge_c": [(0.5 - v_lock) * slope, 0.0, (1.5 - v_lock) * slope]}
+    data = copy.deepcopy(PLAN_DATA) | {"zero_error_charge_table": table, "zero_error_charge_v": v_lock - 0.1}
     params = PlantParameters.from_dict(data)
     plant = released(params)
     run(plant, LOCKED, 900)
     assert np.mean(plant.errors[-16:]) == pytest.approx(0.1 * slope / params.icp_up_a[8], rel=0.03)
-    assert params.loop_parameters(15, 8).zero_error_charge(v_lock) == pytest.approx(0.1 * slope)
+    # pytest.approx would pass any charge within its default 1e-12, so the charges are compared in fC
+    assert params.loop_parameters(15, 8).zero_error_charge(v_lock) * 1e15 == pytest.approx(0.1 * slope * 1e15)
+    assert params.loop_parameters(15, 8).zero_error_charge_slope_f * 1e15 == pytest.approx(slope * 1e15)
 
 
-def test_detector_charge_slope_needs_its_centre():
-    with pytest.raises(ValueError, match="zero_error_charge_v"):
-        PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | {"zero_error_charge_slope_f": 1e-13})
+def test_detector_charge_table_moves_every_trim_alike():
+    # The trim's own charge at the centre, plus the table's change from the centre; flat beyond the table
+    data = copy.deepcopy(PLAN_DATA) | {"zero_error_charge_c": [1e-15 * trim for trim in range(16)],
+                                       "zero_error_charge_table": {"vctrl_v": [0.4, 0.9, 1.4],
+                                                                   "charge_c": [-30e-15, 10e-15, 60e-15]},
+                                       "zero_error_charge_v": 0.9}
+    params = PlantParameters.from_dict(data)
+    assert params.loop_parameters(15, 3).zero_error_charge(1.2) * 1e15 == pytest.approx(33)
+    assert params.loop_parameters(15, 12).zero_error_charge(0.65) * 1e15 == pytest.approx(-8)
+    assert params.loop_parameters(15, 12).zero_error_charge(1.7) * 1e15 == pytest.approx(62)
+
+
+CHARGE_TABLE = {"vctrl_v": [0.4, 0.9, 1.4], "charge_c": [-30e-15, 0.0, 20e-15]}
+
+
+@pytest.mark.parametrize("change", [
+    {"zero_error_charge_table": CHARGE_TABLE},
+    {"zero_error_charge_v": 0.9},
+    {"zero_error_charge_slope_f": 1e-13, "zero_error_charge_v": 0.9},
+    {"zero_error_charge_table": CHARGE_TABLE, "zero_error_charge_v": 1.5},
+    {"zero_error_charge_table": CHARGE_TABLE | {"charge_c": [0.0, 1e-15]}, "zero_error_charge_v": 0.9},
+    {"zero_error_charge_table": CHARGE_TABLE | {"vctrl_v": [0.4, 1.4, 0.9]}, "zero_error_charge_v": 0.9},
+    {"zero_error_charge_table": CHARGE_TABLE | {"vctrl_v": [-0.1, 0.9, 1.4]}, "zero_error_charge_v": 0.9},
+    {"zero_error_charge_table": {"vctrl_v": [0.4, 0.9, 1.4]}, "zero_error_charge_v": 0.9},
+    {"zero_error_charge_table": [[0.4, 0.0], [1.4, 0.0]], "zero_error_charge_v": 0.9},
+])
+def test_detector_charge_table_needs_its_centre_and_sound_points(change):
+    with pytest.raises(ValueError):
+        PlantParameters.from_dict(copy.deepcopy(PLAN_DATA) | change)
 
 
 def test_missing_charge_table_reads_as_none():
