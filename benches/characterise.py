@@ -41,7 +41,7 @@ LATE_SAMPLE = 0.8            # share of the spacing after the comparison's refer
 PFD_STEP = 10e-12
 CHARGE_STEP = 5e-12
 MISSING = 2                  # reference edges left out while armed
-BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope there
+BALANCE_SWING = 0.15         # V either side of the lock point, for the zero-error charge's slope
 
 # Pump gain run: the detector and pump into the fitted filter, one error of each sign. The gain is the
 # charge per second of error as the loop meets it, with vctrl moving during the pulse and the dump behind
@@ -615,7 +615,7 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
     for trim in CHARGE_TRIMS:
         control += [f"alter vtrim{bit} dc={vdd if trim >> bit & 1 else 0}" for bit in range(4)]
         control += [rerun, f"wrdata pfd_trim{trim}.txt i(vctrl)", "destroy all"]
-    # Zero-error charge across the control range at the main trim; the lock point is the trim rerun's
+    # Zero-error charge across the control range at the main trim, whose rerun above gives the lock point
     low, below, _, above, high = charge_levels(v_lock, vdd)
     levels = [low, below, above, high]
     control += [f"alter vtrim{bit} dc={vdd if CHARGE_TRIMS[0] >> bit & 1 else 0}" for bit in range(4)]

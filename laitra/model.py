@@ -67,8 +67,8 @@ class Curve:
 class ChargeTable:
     """The detector and pump's charge at zero error against vctrl, straight between the points.
 
-    Beyond the end points the charge is held at the end values, since the pump leaves its compliance there and a
-    straight extension of the end segments overstated the charge at the ends of the control range.
+    Beyond the end points the charge is held at the end values rather than extended, since the pump nears the
+    end of its compliance there.
     """
 
     vctrl_v: tuple
