@@ -241,8 +241,8 @@ def test_charge_by_trim_is_linear_between_the_measured_trims():
     found = characterise.by_trim([8, 0, 15], [80e-15, 40e-15, 30e-15])
     assert len(found) == 16
     assert found[0] == 40e-15 and found[8] == 80e-15 and found[15] == 30e-15
-    assert found[4] == pytest.approx(60e-15)
-    assert found[12] == pytest.approx(80e-15 - 4 / 7 * 50e-15)
+    assert found[4] == pytest.approx(60e-15, abs=1e-20)
+    assert found[12] == pytest.approx(80e-15 - 4 / 7 * 50e-15, abs=1e-20)
 
 
 @pytest.mark.parametrize("trims, charges", [([0, 8], [1e-15, 2e-15]), ([0, 8, 8, 15], [1e-15] * 4),
@@ -526,9 +526,10 @@ def test_characterise_keeps_the_charge_beyond_the_mismatch(blocks, tmp_path):
     charge = found["zero_error_charge_c"]
     # The loop's dn less up over the 0.5 ns overlap is what the model adds itself: at trim 8 the pulses give
     # 0.9 of 451 uA against 0.88 of 450 uA, 9.9 uA or 4.95 fC
-    assert charge[8] == pytest.approx(55.05e-15) and charge[0] == pytest.approx(-2.95e-15)
-    assert charge[15] == pytest.approx(-20.8e-15)
-    assert charge[4] == pytest.approx(26.05e-15)
+    assert charge[8] == pytest.approx(55.05e-15, abs=1e-20) and charge[0] == pytest.approx(-2.95e-15, abs=1e-20)
+    # At trim 15 up's 0.95 of 450 uA exceeds dn's 0.9 of 451 uA, so the model's own term is -10.8 fC
+    assert charge[15] == pytest.approx(0.8e-15, abs=1e-20)
+    assert charge[4] == pytest.approx(26.05e-15, abs=1e-20)
 
 
 def test_characterise_gives_the_loop_the_pulses_currents(blocks, tmp_path):
@@ -655,7 +656,7 @@ def test_characterise_tables_the_pump_at_every_temperature(blocks, tmp_path):
     assert pump["-40.0"]["icp_dn_a"][4] == pytest.approx(0.9 * 451e-6 * 0.799)
     # The charge measured at -40 C is 40 fC lower at every trim, less the loop's own dn - up over the overlap.
     up, dn = pump["-40.0"]["icp_up_a"][8], pump["-40.0"]["icp_dn_a"][8]
-    assert pump["-40.0"]["zero_error_charge_c"][8] == pytest.approx(20e-15 - (dn - up) * 0.5e-9)
+    assert pump["-40.0"]["zero_error_charge_c"][8] == pytest.approx(20e-15 - (dn - up) * 0.5e-9, abs=1e-20)
     # Compliance from the trims 0, 8 and 15, linear between them
     assert pump["27.0"]["compliance_v"][4] == pytest.approx([0.24, 1.56])
     assert pump["125.0"]["compliance_v"][12] == pytest.approx([0.2 + 0.12 + 0.098, 1.48])

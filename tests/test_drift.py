@@ -170,7 +170,7 @@ def test_capacitance_shares_leave_the_coil_out():
     cold = {"varactor": 30e-15, "pairs": 180e-15, "coil": -500e-15}
     hot = {"varactor": 33e-15, "pairs": 189e-15, "coil": -512e-15}
     shares, total = drift.capacitance_shares(cold, hot)
-    assert total == pytest.approx(12e-15)
+    assert total == pytest.approx(12e-15, abs=1e-20)
     assert shares == pytest.approx({"varactor": 25.0, "pairs": 75.0})
 
 

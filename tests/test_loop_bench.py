@@ -148,7 +148,7 @@ def test_every_driven_pin_and_the_reference_carry_a_wire_load():
     lines = loop.logic_bridges(Path("/run/loop_host.vvp"), 1.8)
     loads = [line.split() for line in lines if line.startswith("cw")]
     assert sorted(node for _, node, _, _ in loads) == sorted({"ref", *loop.LOGIC_OUTPUTS} - {"lock"})
-    assert all(ground == "vss" and float(value) == pytest.approx(20e-15) for _, _, ground, value in loads)
+    assert all(ground == "vss" and float(value) == pytest.approx(20e-15, abs=1e-20) for _, _, ground, value in loads)
 
 
 def test_bridges_take_no_default_delay():

@@ -530,7 +530,7 @@ def test_pump_is_linear_in_temperature(cold, hot):
     params = PlantParameters.from_dict(pumped(PLAN_DATA, cold, hot, (0.2, 1.6), (0.4, 1.4)))
     up, dn, charge = params.currents(8, 76.0)
     middle = (1 + hot) / 2
-    assert (up, dn, charge) == pytest.approx((middle * 400e-6, middle * 400e-6, middle * 8e-15))
+    assert (up, dn, charge) == pytest.approx((middle * 400e-6, middle * 400e-6, middle * 8e-15), abs=1e-20)
     assert params.currents(8, -6.5)[0] == pytest.approx((1 + cold) / 2 * 400e-6)
     assert params.currents(8)[0] == pytest.approx(400e-6)
     assert params.compliance(8, 76.0) == pytest.approx((0.35, 1.45))
