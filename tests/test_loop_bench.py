@@ -148,7 +148,7 @@ def test_every_driven_pin_and_the_reference_carry_a_wire_load():
     lines = loop.logic_bridges(Path("/run/loop_host.vvp"), 1.8)
     loads = [line.split() for line in lines if line.startswith("cw")]
     assert sorted(node for _, node, _, _ in loads) == sorted({"ref", *loop.LOGIC_OUTPUTS} - {"lock"})
-    assert all(ground == "vss" and float(value) == pytest.approx(20e-15) for _, _, ground, value in loads)
+    assert all(ground == "vss" and float(value) == pytest.approx(20e-15, abs=1e-20) for _, _, ground, value in loads)
 
 
 def test_bridges_take_no_default_delay():
@@ -301,6 +301,25 @@ def test_loop_parameters_take_the_charge_at_the_logic_trim():
     assert params.zero_error_charge_c == charges[CORNER["trim"]]
     with pytest.raises(ValueError):
         loop.loop_parameters(CORNER | {"zero_error_charge_c": [math.nan] * 16})
+
+
+def test_loop_parameters_take_the_charge_table_about_its_centre():
+    table = {"vctrl_v": [0.4, 0.85, 1.4], "charge_c": [-45e-15, 0.0, 11e-15]}
+    params = loop.loop_parameters(CORNER | {"zero_error_charge_table": table, "zero_error_charge_v": 0.85,
+                                            "zero_error_charge_c": [2e-15] * 16})
+    # In fC, since pytest.approx would pass any charge within its default 1e-12
+    assert params.zero_error_charge(0.4) * 1e15 == pytest.approx(-43)
+    assert params.zero_error_charge(1.4) * 1e15 == pytest.approx(13)
+    assert params.zero_error_charge_slope_f * 1e15 == pytest.approx((100 + 20) / 2)
+
+
+@pytest.mark.parametrize("change", [{"zero_error_charge_slope_f": -1e-13, "zero_error_charge_v": 0.85},
+                                    {"zero_error_charge_table": {"vctrl_v": [0.4, 1.4]}},
+                                    {"zero_error_charge_table": {"vctrl_v": [0.4, 1.4], "charge_c": [0.0, math.nan]}},
+                                    {"zero_error_charge_table": [0.4, 1.4]}])
+def test_loop_parameters_refuse_a_slope_or_a_garbled_charge_table(change):
+    with pytest.raises(ValueError):
+        loop.loop_parameters(CORNER | change)
 
 
 def test_loop_parameters_refuse_a_missing_band():
