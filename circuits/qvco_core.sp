@@ -132,26 +132,26 @@ xrgq4 gvq4 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrsq4 svq4 vctrl vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * TRACKING VARACTORS TANK I
-* The same slice as on vctrl at twice the width, so that the 6-bit DAC's 1.26 V span moves the band by
-* about 340 MHz at tt, the drift from -40 to 125 C plus the search's residual either side of code 32.
-xvti1 sti1 gti1 sti1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6 $ six slices a tank, about 57 MHz/V each at mid-span
-xvti2 sti2 gti2 sti2 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvti3 sti3 gti3 sti3 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvti4 sti4 gti4 sti4 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvti5 sti5 gti5 sti5 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvti6 sti6 gti6 sti6 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xcgti1 ip gti1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4 $ 216 fF, ten times the slice as on vctrl
-xcsti1 in sti1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgti2 ip gti2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcsti2 in sti2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgti3 ip gti3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcsti3 in sti3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgti4 in gti4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcsti4 ip sti4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgti5 in gti5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcsti5 ip sti5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgti6 in gti6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcsti6 ip sti6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+* The slice as on vctrl, 22 um wide, so that the DAC's 0.70 vdd span carries the lock band's drift
+* from -40 to 125 C towards either end from code 64 at every corner, at under 5 MHz a code.
+xvti1 sti1 gti1 sti1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4 $ 18 fell 17.2 MHz short of the drift at ff (CI run of 0f1fdaf), 22 clears it by 5.5 MHz (branch track_wide), bench model on the schematic
+xvti2 sti2 gti2 sti2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvti3 sti3 gti3 sti3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvti4 sti4 gti4 sti4 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvti5 sti5 gti5 sti5 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvti6 sti6 gti6 sti6 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xcgti1 ip gti1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ 264 fF, ten times the slice as on vctrl
+xcsti1 in sti1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgti2 ip gti2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsti2 in sti2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgti3 ip gti3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsti3 in sti3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgti4 in gti4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsti4 ip sti4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgti5 in gti5 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsti5 ip sti5 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgti6 in gti6 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcsti6 ip sti6 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xrgti1 gti1 vss vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm as on vctrl
 xrsti1 sti1 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 20 kohm, the DAC steps every 2 us at most
 xrgti2 gti2 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
@@ -166,24 +166,24 @@ xrgti6 gti6 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrsti6 sti6 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * TRACKING VARACTORS TANK Q
-xvtq1 stq1 gtq1 stq1 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvtq2 stq2 gtq2 stq2 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvtq3 stq3 gtq3 stq3 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvtq4 stq4 gtq4 stq4 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvtq5 stq5 gtq5 stq5 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xvtq6 stq6 gtq6 stq6 vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
-xcgtq1 qp gtq1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcstq1 qn stq1 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgtq2 qp gtq2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcstq2 qn stq2 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgtq3 qp gtq3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcstq3 qn stq3 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgtq4 qn gtq4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcstq4 qp stq4 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgtq5 qn gtq5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcstq5 qp stq5 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcgtq6 qn gtq6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcstq6 qp stq6 sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+xvtq1 stq1 gtq1 stq1 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvtq2 stq2 gtq2 stq2 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvtq3 stq3 gtq3 stq3 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvtq4 stq4 gtq4 stq4 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvtq5 stq5 gtq5 stq5 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xvtq6 stq6 gtq6 stq6 vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
+xcgtq1 qp gtq1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcstq1 qn stq1 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgtq2 qp gtq2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcstq2 qn stq2 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgtq3 qp gtq3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcstq3 qn stq3 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgtq4 qn gtq4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcstq4 qp stq4 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgtq5 qn gtq5 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcstq5 qp stq5 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcgtq6 qn gtq6 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcstq6 qp stq6 sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
 xrgtq1 gtq1 vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrstq1 stq1 vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 xrgtq2 gtq2 vss vss sky130_fd_pr__res_high_po w=0.35 l=43

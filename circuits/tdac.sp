@@ -276,8 +276,8 @@ xo0 nlo sel6b tap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xo1 nhi sel6b tap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xm4
 
 * DRIVER
-* A two-stage amplifier in unity gain drives vtrack, because the tracking slices draw about 2.3 pC when the
-* core starts. Its input pair is native, so the tail stays in saturation at 0.15 vdd, and the folded cascode
+* A two-stage amplifier in unity gain drives vtrack, because the tracking slices draw about 2.8 pC when the
+* core starts (264 fF coupling capacitors, scaled from 2.3 pC at 216 fF). Its input pair is native, so the tail stays in saturation at 0.15 vdd, and the folded cascode
 * keeps the pair out of triode at 0.85 vdd.
 
 * BIAS

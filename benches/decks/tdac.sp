@@ -39,9 +39,9 @@ xdac code6 code5 code4 code3 code2 code1 code0 vtrack vdd 0 tdac
 * core and of the route to it. The tanks sit at the running core's common mode.
 vtank tank 0 {vdd-0.8}
 .subckt slice vtrack tank vdd vss
-xcg tank gate sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcs tank source sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xv source gate source vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xcg tank gate sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcs tank source sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xv source gate source vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
 xrg gate vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrs source vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 .ends slice

@@ -23,9 +23,9 @@ vtank tank 0 pwl(0 {vdd} {start} {vdd} {start+fall} {vdd-drop})
 * The core's twelve slices with their coupling capacitors, gate feeds and 20 kOhm feeds, then the wire of the
 * core and of the route to it.
 .subckt slice vtrack tank vdd vss
-xcg tank gate sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xcs tank source sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
-xv source gate source vdd sky130_fd_pr__pfet_01v8 w=18 l=0.25 nf=4 ad=2.61 as=2.61 pd=21.6 ps=21.6
+xcg tank gate sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xcs tank source sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5
+xv source gate source vdd sky130_fd_pr__pfet_01v8 w=22 l=0.25 nf=4 ad=3.19 as=3.19 pd=26.4 ps=26.4
 xrg gate vss vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrs source vtrack vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 .ends slice
