@@ -33,7 +33,7 @@ module registers (
     localparam logic [2:0]  CONTROL_RESET = 3'b001;        // enabled, search mode
     localparam logic [4:0]  BAND_RESET    = 5'd16;
     localparam logic [6:0]  DAC_RESET     = 7'd64;
-    localparam logic [31:0] TRIM_RESET    = 32'hFFFF_9322; // group 7 in the top nibble, set from the corners' crossover
+    localparam logic [31:0] TRIM_RESET    = 32'hFFFF_F932; // group 7 in the top nibble, set from the corners' crossover
 
     logic [31:0] trim_table;  // byte k holds groups 2k and 2k + 1
     logic [7:0]  trim_byte;
