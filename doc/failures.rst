@@ -146,7 +146,7 @@ Temperature tracking
 - **Window deck over its CPU time.** Deck ``vwin`` took 234 to 261 s a corner in the CI run of 680772b. Most of it is the two 4.2 us ramps on the 50 ps step. A 250 ps largest step moved the low comparator's deciding edge on the rising ramp by four clock cycles and its hysteresis from 2.5 to 0.06 mV (hand run at tt, schematic), and the ramp's span and rate fix its length. The held-level runs cannot end sooner either. At the low trip point the supply current over five periods wanders between 27.8 and 29.8 uA through the 400 ns, and at the high trip point the kickback still falls from 0.443 to 0.438 fC after 100 ns. Each ramp run now stops at the first point after the output returns on the falling ramp, since nothing later is read. The deck then took 107.7, 85.9 and 93.9 CPU-s at tt, ss and ff against 133.4, 108.6 and 106.2 s before, with the same figures (`signoff sim signoff/laitra.toml vwin` on branch decks, schematic, with other simulations on the machine). It stays over the budget. Open.
 - **Tracking reach short of the drift with 18 um slices.** The reach from code 64 towards the weaker end fell 2.6, 6.8 and 17.2 MHz short of the lock band's drift at tt, ss and ff (bench model, CI run of 0f1fdaf, schematic). At ff the weak side is code 127 at 125 C, where the slices are nearly all in inversion. Widening the slices adds less than their width to the margin, because their own capacitance also grows with temperature: at 22 um the drift at ff rose from 173.3 to 185.3 MHz while the reach went from 156.1 to 190.8 MHz, and 24 um gave 16.7 MHz of margin with a largest step of 4.18 MHz (a copy of the branch). The slices are now 22 um (nf=4) with 264 fF coupling capacitors, and track_reach reads +19.2, +15.0 and +5.5 MHz with largest steps of 3.89, 4.10 and 3.85 MHz at tt, ss and ff (`signoff sim signoff/laitra.toml model --corner CORNER` on branch track_wide, schematic).
 - **Wider tracking slices moved the lock band out of its trim group.** The added capacitance moves the lock band down by three or four codes (12 to 9 at tt, 9 to 6 at ss, 17 to 13 at ff). With the table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], ff then locked at trim 9 and its bandwidth fell to 2.02 MHz. The table is now 2, 3, 9, 15, 15, 15, 15, 15, which keeps every corner at its former trim. Bench model reads 2.78, 2.40 and 2.65 MHz with 59.7, 57.9 and 61.5 degrees at tt, ss and ff (same runs). At ss the bandwidth is only 3 kHz above its row, because the lock point fell from 0.848 to 0.736 V and the pump gives 323 uA there against 355 uA before.
-- **Relock at the ends of the control range lost at ss.** The model takes the pump's zero-error charge as a line fitted within 0.15 V of the lock point. At the new ss lock point (0.736 V) its slope is +37.6 fC/V against -6.4 fC/V at 0.848 V before, so the model's static offset at vdd - 0.4 V grew from 7.9 to 75.3 ps, past the lock definition's 50 ps, and only one of eight relocks there succeeded (relock_range_ends 10 us, 0.70 us before). Deck balance reads -7.7 ps at that level at trim 3 at ss (CI run of 0f1fdaf), so the line makes the miss, not the pump. At ff the row now reads 0.69 us (10 us before) with a static offset of 50.1 ps at the high end, on the edge of the same limit. A charge measured at the ends of the control range and interpolated, in place of the line, would remove this. Open.
+- **Relock at the ends of the control range lost at ss.** With the zero-error charge taken as a line through the lock point, the new ss lock point (0.736 V) gave a slope of +37.6 fC/V against -6.4 fC/V at 0.848 V before, so the model's static offset at vdd - 0.4 V grew from 7.9 to 75.3 ps and relock_range_ends read 10 us (0.70 us before). Deck balance reads -7.7 ps at that level at trim 3 (CI run of 0f1fdaf), so the line made the miss, not the pump. With the charge measured at the range ends (the zero-error charge table above), the offsets read -7.4 and -27.3 ps and the row 0.90 us at ss, and 1.1 and 11.1 ps with 0.69 us at ff (bench model on branch track_wide rebased on that table, schematic).
 - **DAC noise above its scaled row at ss.** The row on vtrack's noise was set through a tracking gain of about 270 MHz/V. The 22 um slices raise the gain at mid-span by up to 21 % (x1.212 at ff and 27 C, the bench model runs above against the CI run), so the row is now 66 nV/rtHz. Deck tdac_start reads 51.5, 68.0 and 39.8 nV/rtHz at tt, ss and ff (67.8 at ss with 18 um slices), since the driver's own noise sets it and the load barely moves it at 1 MHz. The row misses at ss by 2 nV/rtHz. Open for the DAC's driver.
 
 Logic flow
