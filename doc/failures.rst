@@ -180,7 +180,7 @@ Seven-bit tracking DAC
 Bias over temperature
 ---------------------
 
-- **A flat pump reference missed pump_current at ss and ff.** The beta multiplier's current goes as 1/(mu R^2) and rose by 50 % from -40 to 125 C at tt, and the pump's current with it, so the loop's bandwidth in the temperature sweeps of bench model left 2.4 to 3.6 MHz. We tried a low-threshold xmn2 of sixteen units over an n-diffusion resistor (res_generic_nd, w=2, l=83), which sets the current mostly by the threshold difference over the resistor. The current then stays within 3.5 % of its 27 C value from -40 to 125 C at tt, ss and ff, and reads 51.2 uA at tt against 51.1 uA (hand operating points of the cell, schematic). The specification's corners pair heat with high R and cold with low R, and the old coefficient cancelled the resistor's spread there. With a flat current the spread shows. pump_current read 591.4 uA at ss and 767.5 uA at ff against 607 to 741 uA, while bias_current held at 44.4 and 58.5 uA (`signoff sim signoff/laitra.toml cp` and `bias`, schematic). The n-diffusion resistor has the least spread of the kit's resistors (10 %), so a flat reference set by any of them misses pump_current. The attempt is commit 9ab3975, and the cell is back on the high_po beta multiplier.
-- **What the flat reference gained.** The oscillator's tail current (itail) comes from the same cell and was flat as well. In the same bench model runs the lock band drifted by 137.8 MHz from -40 to 125 C at tt against 173.8 MHz before, and track_reach read 27.8, 17.6 and 21.6 MHz at tt, ss and ff against -2.6, -6.8 and -17.2 MHz. relock_range_ends read 0.67 us at ff against 10 us. At the four crossings the bias current ran from 45.5 to 57.0 uA against 34.2 to 83.1 uA, and pump_current from 579 to 755 uA against 440 to 1081 uA (`scripts/crossings.py --parallel 1 --bench bias --bench cp`, schematic). A flat tail current with the pump left on the old reference was not tried.
-- **A flat pump did not hold the sweep bandwidth from a hot lock.** The trim is picked by band group. At tt a lock at 125 C picks band 10 (trim 3) and a lock at -40 C picks band 15 (trim 9), so a hot lock had enough bandwidth only while the pump's current rose with heat. With the flat reference, bench model read sweep_bandwidth_low 2.01, 2.14 and 1.88 MHz at tt, ss and ff against 1.71, 1.68 and 1.48 MHz before, and sweep_bandwidth_high 3.21, 3.24 and 3.99 MHz against 3.55, 4.23 and 4.16 MHz. Before the runs we had scaled the pump tables of the CI run's corner files to a current flat at its 27 C value and evaluated the model's margins at the ends of that run's sweep traces, which gave 2.09, 2.04 and 1.80 MHz from a hot lock (an estimate with no cocotb run). A bias cell alone cannot close both rows, because the trim table reads process from the band code and cannot tell a hot lock from a slow corner.
-- **The bias deck's compliance sweep found a false point with the diffusion resistor.** Run after the deck's transient, the dc sweep of the second copy settled at 565 uA (tt), with 547 uA in the resistor's junction diode at 0.1 V of reverse bias. The same diode alone carries picoamperes there, and an operating point taken before any transient gives 51.2 uA. compliance_pct read 12.8 % at tt and 29.3 % at ss against 2.5 % before. No row reads it, and the figure is not used.
+- **A flat pump reference missed pump_current at ss and ff.** The beta multiplier's current goes as 1/(mu R^2) and rose by 50 % from -40 to 125 C at tt, and the pump's current with it, so the loop's bandwidth in the temperature sweeps of bench model left 2.4 to 3.6 MHz. We tried a low-threshold xmn2 of sixteen units over an n-diffusion resistor (res_generic_nd, w=2, l=83), which sets the current mostly by the threshold difference over the resistor. The current then stays within 3.5 % of its 27 C value from -40 to 125 C at tt, ss and ff, and reads 51.2 uA at tt against 51.1 uA (hand operating points of the cell, schematic). The specification's corners pair heat with high R and cold with low R, and the old coefficient cancelled the resistor's spread there. With a flat current the spread shows. pump_current read 591.4 uA at ss and 767.5 uA at ff against 607 to 741 uA, while bias_current held at 44.4 and 58.5 uA (`signoff sim signoff/laitra.toml cp` and `bias`, schematic). The n-diffusion resistor has the least spread of the kit's resistors (10 %), so a flat reference on any of them would miss pump_current as well. The attempt is commit 9ab3975, and the cell is back on the high_po beta multiplier.
+- **What the flat reference gained.** The oscillator's tail current (itail) comes from the same cell and was flat as well. In the same bench model runs the lock band drifted by 137.8 MHz from -40 to 125 C at tt against 173.8 MHz in the CI run, and track_reach read 27.8, 17.6 and 21.6 MHz at tt, ss and ff against -2.6, -6.8 and -17.2 MHz. relock_range_ends read 0.67 us at ff against 10 us. At the four crossings the bias current ran from 45.5 to 57.0 uA against 34.2 to 83.1 uA, and pump_current from 579 to 755 uA against 440 to 1081 uA (`scripts/crossings.py --parallel 1 --bench bias --bench cp`, schematic). A flat tail current with the pump left on the old reference was not tried.
+- **A flat pump did not hold the sweep bandwidth from a hot lock.** The trim is picked by band group. At tt a lock at 125 C picks band 10 (trim 3) and a lock at -40 C picks band 15 (trim 9), so a hot lock had enough bandwidth only while the pump's current rose with heat. With the flat reference, bench model read sweep_bandwidth_low 2.01, 2.14 and 1.88 MHz at tt, ss and ff against 1.71, 1.68 and 1.48 MHz in the CI run of 0f1fdaf, and sweep_bandwidth_high 3.21, 3.24 and 3.99 MHz against 3.55, 4.23 and 4.16 MHz, so only the high row at tt and ss closed (`signoff sim signoff/laitra.toml model` on commit 7642220, schematic, about 13 CPU-minutes a corner). Before the runs we had scaled the pump tables of the CI run's corner files to a current flat at its 27 C value and evaluated the model's margins at the ends of that run's sweep traces, which gave 2.09, 2.04 and 1.80 MHz from a hot lock (an estimate with no cocotb run). A bias cell alone cannot close both rows, because the trim table reads process from the band code and cannot tell a hot lock from a slow corner.
+- **The bias deck's compliance sweep found a false point with the diffusion resistor.** Run after the deck's transient, the dc sweep of the second copy settled at 565 uA (tt), with 547 uA in the resistor's junction diode at 0.1 V of reverse bias. The same diode alone carries picoamperes there, and an operating point taken before any transient gives 51.2 uA. compliance_pct read 12.8 % at tt and 29.3 % at ss against 1.7 % and 2.5 % with the high_po resistor. No row reads it, and the figure is not used.
