@@ -8,11 +8,8 @@ xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * BETA MULTIPLIER
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=1.45 pd=11.5 ps=11.5 $ unit nmos
-* A low-threshold xmn2 sets the current mostly by the threshold difference over xr1, which moves little with
-* temperature, in place of 1/(mu R^2), which rose 50 % from -40 to 125 C at tt. The n-diffusion resistor's
-* positive coefficient cancels the rest, and it has the least process spread of the kit's resistors (10 %).
-xmn2 vbp vbn vsrc vss sky130_fd_pr__nfet_01v8_lvt w=160 l=1 nf=32 ad=23.2 as=23.2 pd=185.6 ps=185.6 $ sixteen units, with four the current fell 5 % from 27 to 125 C
-xr1 vsrc vss vss sky130_fd_pr__res_generic_nd w=2 l=83 $ 51.2 uA at tt and within 3 % of it from -40 to 125 C (hand operating points, schematic)
+xmn2 vbp vbn vsrc vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=46.4 ps=46.4 $ four units, K = 4
+xr1 vsrc vss vss sky130_fd_pr__res_high_po w=2 l=9.6 $ sets 50 uA
 xmp1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=93 ps=93 $ same unit as every output
 xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=93 ps=93 $ matches xmp1
 
