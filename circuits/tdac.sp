@@ -277,8 +277,8 @@ xo1 nhi sel6b tap vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 
 * DRIVER
 * A two-stage amplifier in unity gain drives vtrack, because the tracking slices draw about 2.8 pC when the
-* core starts (264 fF coupling capacitors, scaled from 2.3 pC at 216 fF). Its input pair is native, so the tail stays in saturation at 0.15 vdd, and the folded cascode
-* keeps the pair out of triode at 0.85 vdd.
+* core starts (264 fF coupling capacitors, scaled from 2.3 pC at 216 fF). Its input pair is native, so the
+* tail stays in saturation at 0.15 vdd, and the folded cascode keeps the pair out of triode at 0.85 vdd.
 
 * BIAS
 xbp cascode cascode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds xf1 and xf2 near 0.25 V; a narrower diode left the pair in triode at the top code when fast and hot
@@ -286,20 +286,21 @@ xrb cascode bias vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 190 kOhm, 2 uA at 
 xbn bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long, the reference that the tail, sinks and output mirror
 
 * INPUT STAGE
-xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9.4 uA at tt, whose share in the pair sets its gm, the crossover and the noise
+xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14.1 uA at tt, half as much again as at w=8, so the pair's gm divides the sinks' noise further
 xin1 fold1 vtrack tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ native, its threshold near 0 V works from 0.15 to 0.85 vdd; the longest length the model bins, wide for the noise
 xin2 fold2 tap tail vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xin1
-xf1 fold1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6.6 uA, long so that its noise stays below the pair's
+xf1 fold1 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.2 uA at tt, long so that its noise stays below the pair's
 xf2 fold2 gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xf1
-xc1 gate cascode fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode in weak inversion, lvt for the headroom of xf1
-xc2 drive cascode fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xc1
-xs1 gate bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA through each cascode
-xs2 drive bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xs1
+xc1 gate cascode fold1 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode in weak inversion, lvt for the headroom of xf1; narrower than w=4 to hold the folding nodes up at the sinks' lower current, for the pair's headroom at the top code
+xc2 drive cascode fold2 vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xc1
+xs1 gate bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.2 uA at tt through each cascode; long and at a lower current, since at w=2 l=2 the sinks led the noise
+xs2 drive bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xs1
 
 * OUTPUT STAGE
 * The Miller capacitor pulls drive down with vtrack, so the output device answers the start at once. The zero
-* resistor puts the crossover between 9 and 44 MHz with at least 77 degrees of margin into the slices' feeds,
-* and it shortens the overshoot after the start, which with 28 kOhm lasted about 60 ns at ss.
+* resistor puts the crossover between 8 and 40 MHz with at least 81 degrees of margin into the slices' feeds
+* (loop broken at xin1's gate, codes 0, 64 and 127 at tt, ss and ff, hand ac runs on the schematic), and it
+* shortens the overshoot after the start, which with 28 kOhm lasted about 60 ns at ss.
 xout vtrack drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=5.8 pd=44 ps=44 $ sources the start's 200 uA peak; standard threshold so that drive sits near 0.8 V, inside the cascode's range
 xsink vtrack bias vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 14 uA at tt
 xcc vtrack zero sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pF, which with the pair's gm sets the crossover
