@@ -149,7 +149,7 @@ Temperature tracking
 - **Tracking reach short of the drift with 18 um slices.** The reach from code 64 towards the weaker end fell 2.6, 6.8 and 17.2 MHz short of the lock band's drift at tt, ss and ff (bench model, CI run of 0f1fdaf, schematic). At ff the weak side is code 127 at 125 C, where the slices are nearly all in inversion. Widening the slices adds less than their width to the margin, because their own capacitance also grows with temperature: at 22 um the drift at ff rose from 173.3 to 185.3 MHz while the reach went from 156.1 to 190.8 MHz, and 24 um gave 16.7 MHz of margin with a largest step of 4.18 MHz (a copy of the branch). The slices are now 22 um (nf=4) with 264 fF coupling capacitors, and track_reach reads +19.2, +15.0 and +5.5 MHz with largest steps of 3.89, 4.10 and 3.85 MHz at tt, ss and ff (`signoff sim signoff/laitra.toml model --corner CORNER` on branch track_wide, schematic).
 - **Wider tracking slices moved the lock band out of its trim group.** The added capacitance moves the lock band down by three or four codes (12 to 9 at tt, 9 to 6 at ss, 17 to 13 at ff). With the table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], ff then locked at trim 9 and its bandwidth fell to 2.02 MHz. The table is now 2, 3, 9, 15, 15, 15, 15, 15, which keeps every corner at its former trim. Bench model reads 2.78, 2.40 and 2.65 MHz with 59.7, 57.9 and 61.5 degrees at tt, ss and ff (same runs). At ss the bandwidth is only 3 kHz above its row, because the lock point fell from 0.848 to 0.736 V and the pump gives 323 uA there against 355 uA before.
 - **Relock at the ends of the control range lost at ss.** With the zero-error charge taken as a line through the lock point, the new ss lock point (0.736 V) gave a slope of +37.6 fC/V against -6.4 fC/V at 0.848 V before, so the model's static offset at vdd - 0.4 V grew from 7.9 to 75.3 ps and relock_range_ends read 10 us (0.70 us before). Deck balance reads -7.7 ps at that level at trim 3 (CI run of 0f1fdaf), so the line made the miss, not the pump. With the charge measured at the range ends (the zero-error charge table above), the offsets read -7.4 and -27.3 ps and the row 0.90 us at ss, and 1.1 and 11.1 ps with 0.69 us at ff (bench model on branch track_wide rebased on that table, schematic).
-- **DAC noise above its scaled row at ss.** The row on vtrack's noise was set through a tracking gain of about 270 MHz/V. The 22 um slices raise the gain at mid-span by up to 21 % (x1.212 at ff and 27 C, the bench model runs above against the CI run), so the row is now 66 nV/rtHz. Deck tdac_start reads 51.5, 68.0 and 39.8 nV/rtHz at tt, ss and ff (67.8 at ss with 18 um slices), since the driver's own noise sets it and the load barely moves it at 1 MHz. The row misses at ss by 2 nV/rtHz. Open for the DAC's driver.
+- **DAC noise above its scaled row at ss.** The row on vtrack's noise was set through a tracking gain of about 270 MHz/V. The 22 um slices raise the gain at mid-span by up to 21 % (x1.212 at ff and 27 C, the bench model runs above against the CI run), so the row is now 66 nV/rtHz. Deck tdac_start reads 51.5, 68.0 and 39.8 nV/rtHz at tt, ss and ff (67.8 at ss with 18 um slices), since the driver's own noise sets it and the load barely moves it at 1 MHz. The row missed at ss by 2 nV/rtHz until the driver's folding sinks were changed (Tracking DAC driver below).
 
 Logic flow
 ----------
@@ -170,6 +170,7 @@ Tracking DAC driver
 - **Load of deck tdac was not the core's.** The deck fed sixteen feeds into 12.5 fF each, while the core has twelve slices behind 216 fF coupling capacitors, about 2.9 pF in all. The deck now carries the core's slices, which moved the 31 to 32 settling at tt from 37 to 46 ns with the first driver. The final driver settles in 38 ns.
 - **Start of the core is faster than first modelled.** In a start from rest at tt the tanks' common mode first rises by about 70 mV and then falls by 0.94 V within about 5 ns, so deck ``tdac_start`` drops the slices' tank side by 0.8 V in 5 ns. The core's start still dips vtrack by 594 mV against 289 mV in the deck, because the tanks also swing, but the recovery is close: 27 ns from the fall in the core and 18 ns in the deck at tt.
 - **Settling read against a moving reference.** Deck ``tdac`` judged the 31 to 32 and 32 to 31 steps against vtrack at the end of the code's 250 ns slot. A stub DAC with a 1 us time constant, still moving at the slot's end, then gave a figure of 119 ns, and a DAC near the row's limit would read about 20 % short (estimate). Each step now starts from rest and is judged against the operating point at the new code, which the run's end must reach within a quarter LSB. The real DAC's worse-of-two figures moved by less than 0.1 ns at every corner.
+- **Folding sinks set the driver's noise.** With the wider tracking slices, deck ``tdac_start`` read 68.0 nV/rtHz at ss (code 64) against the 66 nV/rtHz row. A `.noise` run with each device's share at that code (hand run of the deck's netlist, schematic) put 37.2 nV/rtHz on the string's tap resistance and 15.8 on the switches, and in the driver 27.8 and 29.1 on the two folding sinks (2 uA each at w=2 l=2), 22.2 on each native input device and 11.4 to 11.9 on the folding devices. The sinks are now w=2 l=4 at 1.2 uA and the tail w=12 at 14.1 uA (tt), so the sinks make less noise and the pair's gm divides it further. With the cascodes kept at w=4 this lowered the folding nodes at ff, 125 C and 1.71 V, where the pair's drain-source voltage at code 127 fell from 115 to 100 mV (hand op run, no row covers it), so the cascodes are now w=3 and it reads 110 mV. The row then reads 44.3, 58.5 and 34.3 nV/rtHz at tt, ss and ff, the supply current 41.6, 36.2 and 51.1 uA (38.5, 33.6 and 47.2 before), the settling at ss 94.0 ns (93.6) and the recovery at ss 88.5 ns (92.9) (`signoff sim signoff/laitra.toml tdac_start` and ``tdac`` at each corner on branch tdac_quiet, schematic). At ff, 125 C and 1.71 V the noise at code 127 reads 66.8 nV/rtHz against 67.5 before, but the loop gain there fell from 58.2 to 55.7 dB and the crossover from 11.3 to 7.4 MHz (hand runs).
 
 I/Q bench
 ---------
