@@ -50,7 +50,7 @@ circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the
 | dac6 to dac0 | in | dac[6:0] | tracking DAC code, a higher code giving a lower frequency |
 | preset | in | preset | holds the pump and pulls vctrl to mid-rail |
 | clear | in | clear | holds both PFD flip-flops and `late` in reset |
-| restart | in | restart | holds div16_tspc in restart, its first edge one reference period and the dividers' delay after the release |
+| restart | in | restart | holds div16_tspc in restart, two counts into its cycle, so that its first edge comes one reference period less two input cycles, and the dividers' delay, after the release |
 | arm | in | arm | arms the PFD's hold on a missing reference edge |
 | fb | out | fb_clk | 125 MHz feedback from div16_tspc |
 | late | out | late | lock-window flag, latched once a comparison |
@@ -132,12 +132,12 @@ A register write needs `reg_addr`, `reg_wdata` and `reg_we` steady across one lo
 | 3 | COUNT | | 8 | DIRECT (register mode start) |
 | 4 | DECIDE | | 9 | FAIL |
 
-The trim table's reset value holds the loop's bandwidth between 2.5 and 3.0 MHz at every corner. The band that the search picks tells the corner (about 9 at ss, 13 at tt and 17 at ff), so each corner's trim sits in the group of its own band and the groups between take values between them. The table was set from the measured Kvco, pump current and filter of each corner with the sampled model.
+The trim table's reset value holds the loop's bandwidth between 2.5 and 3.0 MHz at every corner. The band that the search picks tells the corner (about 6 at ss, 9 at tt and 13 at ff), so each corner's trim sits in the group of its own band and the groups between take values between them. The table was set from the measured Kvco, pump current and filter of each corner with the sampled model.
 
 | Group (band[4:2]) | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Bands | 0-3 | 4-7 | 8-11 | 12-15 | 16-19 | 20-23 | 24-27 | 28-31 |
-| Trim | 2 | 2 | 3 | 9 | 15 | 15 | 15 | 15 |
+| Trim | 2 | 3 | 9 | 15 | 15 | 15 | 15 | 15 |
 
 ## Results
 
