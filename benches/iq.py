@@ -42,7 +42,9 @@ KICK_AT = 0.2e-9
 SEARCH_KICK_AMPS = 10e-3
 ENDS_STOP = 16e-9
 ENDS_WINDOW = 4e-9
-NEAR_HOLDS = (24e-9, 8e-9, 4e-9)         # first hold, later holds, measuring window at the end of each
+# A code step that toggles band3 kicks the frequency up by 80 to 100 MHz, which decays over about 10 ns, so the
+# codes run from the highest down and each later hold is 12 ns.
+NEAR_HOLDS = (24e-9, 12e-9, 4e-9)        # first hold, later holds, measuring window at the end of each
 SEARCH_ROUNDS = 4
 
 # SETTLED START
@@ -327,6 +329,7 @@ def end_frequencies(vdd, folder):
 def band_frequencies(vdd, codes, folder, name):
     """Mid-rail frequency of each code at the end of its hold, in one kicked run without the flip-flops."""
     first_hold, hold, window = NEAR_HOLDS
+    codes = sorted(codes, reverse=True)
     ends = first_hold + hold * np.arange(len(codes))
     bits = {}
     for bit in range(5):

@@ -413,3 +413,29 @@ def test_state_means_need_cycles():
         iq.state_means(wave, 10 * PERIOD, 11 * PERIOD)
     with pytest.raises(ngspice.SimulationError):
         iq.state_means(wave | {"i": np.zeros_like(time)}, 0.0, 40 * PERIOD)
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("codes", [[7, 6, 5, 8], [8, 5, 7, 6]])
+def test_band_run_steps_codes_from_the_highest_down(monkeypatch, tmp_path, codes):
+    bodies = []
+
+    def capture(name, body, control, folder, includes=()):
+        bodies.append(body)
+        raise Stop
+
+    monkeypatch.setattr(iq.ngspice, "run", capture)
+    with pytest.raises(Stop):
+        iq.band_frequencies(VDD, codes, tmp_path, "band")
+    first_hold, hold, _ = iq.NEAR_HOLDS
+    levels = {}
+    for bit in range(5):
+        line = next(line for line in bodies[0].splitlines() if line.startswith(f"vband{bit} "))
+        points = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+        times, values = points[0::2], points[1::2]
+        levels[bit] = [np.interp(first_hold + k * hold - 1e-9, times, values) for k in range(len(codes))]
+    held = [sum(1 << bit for bit in range(5) if levels[bit][k] > VDD / 2) for k in range(len(codes))]
+    assert held == [8, 7, 6, 5]
