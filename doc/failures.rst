@@ -178,6 +178,7 @@ I/Q bench
 - **Bench iq far over its CPU budget.** The first bench started the loaded deck from rest with the bias off, ran it until the bias had settled (up to 200 ns with 768 flip-flop transistors), and took its points from tightened truncation control. In a `signoff sim` run at tt with eight samples in parallel on a fully loaded machine, the band search alone took 529 to 550 CPU-s a sample. The largest step now sets 41 points a cycle, and the loaded run starts from the band run's mean tank state and a kick, so it settles within 10 ns and is read over two windows of 8 cycles. The mismatch samples leave out the run in the unwanted rotation, which no sampled row reads. With both tanks kicked, the nominal runs took 139, 223 and 140 CPU-s at tt, ss and ff (`signoff sim signoff/laitra.toml iq --corner CORNER --samples 0 -j 1` on branch iq, schematic), of which the unwanted rotation took 78 s at ss, and the 20 samples at tt took 88 to 251 s each, 2877 s in all, on a machine shared with five other simulations.
 - **A kick in the wanted rotation hid the reversed coupling.** With both tanks kicked a quarter period apart, the core with Q+ and Q- exchanged at its coupling gates stayed with Q lagging I at 3.85 GHz for the whole 30 ns at tt, its error still falling through 2.6 degrees at 28 ns, so the planted fault would have passed. The loaded run now kicks tank I alone and the coupling picks the rotation. The faulty core then runs with Q leading I (an error near 180 degrees) from 3 ns on, while the intact core settles with Q lagging as before (tt, 174 CPU-s, schematic).
 - **The coupling fault was not caught at ff.** With Q+ and Q- exchanged at the coupling gates, the core runs in the other rotation, about 90 MHz above the intact core's code, so the band search, which measured one more code a round, ended after four rounds at ff without a nearest code and bench iq stopped there. The fault's run gave no figure at ff, and signoff counts that as not caught. The search now measures, in its next round, every code out to where the measured codes' slope in 1/f^2 places 4.0 GHz. The faulty core at ff then takes code 18 after two rounds and reads 179.97 degrees (`signoff sim signoff/laitra.toml iq --corner ff --samples 0` on a patched copy, schematic, 240 CPU-s).
+- **Band search read a code still settling at ss and ff.** With the 22 um tracking slices, bench iq's band run at ss measured codes 7, 6, 5 and 8 in that order, 8 ns each, and read code 8 at 4.015 GHz against 3.991 GHz for code 7, so the run stopped because the frequency did not fall at every code (clean-clone CI run of 5aca582, and ff alike). A step that toggles band3 kicks the frequency up by 80 to 100 MHz, and it decays over about 10 ns with a tail (hand run of the same deck at ss: 4.080 GHz 0 to 4 ns after the step from 5 to 8, 3.983 GHz 12 to 16 ns after, 3.968 GHz 36 to 40 ns after). The codes now run from the highest down, one code a step where they are contiguous, with 12 ns holds, and `signoff sim signoff/laitra.toml iq --samples 0` reads band 7 at 3.993 GHz at ss and band 14 at 4.015 GHz at ff (51 and 58 CPU-s, schematic).
 
 Seven-bit tracking DAC
 ----------------------
