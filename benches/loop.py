@@ -18,10 +18,12 @@ from benches.deck import (BEHAVIOURAL, COIL, EDGE, FILTER_INNER, LOADS, MAX_STEP
 from laitra import measure, model, ngspice, waves
 
 STEP_S = 0.5e-9
-# At tt the whole loop settled 0.49 us after the step and 34 cycles before its last edge, which leaves the final
-# offset its 32 cycles (bench loop at 2e9be32, schematic).
-STEP_CYCLE = 96              # first reference edge moved by the step
-LAST_CYCLE = 191             # reference edges of the whole loop
+# With the step at edge 96 the 16 cycles before it were still 15.7 ps from the final error at tt, on a tail that
+# falls by a quarter every 4 cycles, so edge 104 leaves about 9 ps (estimate from that run's trace). The loop
+# settled 0.51 us after the step, which leaves the final offset its 32 cycles (clean-clone CI run of 5aca582,
+# schematic).
+STEP_CYCLE = 104             # first reference edge moved by the step
+LAST_CYCLE = 199             # reference edges of the whole loop
 # The settling run steps later than the whole loop. Its oscillator follows a fixed curve, yet at ss the error
 # was still 25 ps from its final value at edge 120, so that tail is the loop's own and not vtrack's.
 SETTLING_STEP_CYCLE = 160    # the same run is cheap enough to wait the tail out
