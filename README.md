@@ -181,19 +181,19 @@ Bench `osc` runs the core with its coils and buffers alone, and bench `pump` run
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band table, code 31 to code 0 (GHz) | 3.575 to 4.437 | 3.458 to 4.366 | 3.690 to 4.501 |
-| locking band, its frequency at mid-rail (GHz) | 13, 4.002 | 10, 3.988 | 17, 4.009 |
-| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -103.4, 7.8 | -136.8, 21.7 | -90.8, 3.7 |
-| start-up from rest (ns), differential amplitude (V) | 47.9, 1.41 | 67.6, 1.20 | 34.0, 1.49 |
-| I/Q lag of the tanks (deg) | 90.00 | 89.88 | 90.10 |
-| core current (mA) | 7.32 | 6.11 | 8.24 |
-| lowest envelope after a vctrl step and a supply step, of its settled value | 0.96 | 0.96 | 0.98 |
-| supply pushing at the lock point (MHz/V) | -165 | -200 | -125 |
-| reference spur (dBc) | -83.5 | -68.8 | -74.3 |
-| pump mismatch in lock (%), static offset (ps) | -0.08, 12.4 | -0.35, 19.9 | 0.37, 12.0 |
-| vctrl shift at a lost reference (mV) | 15.0 | 18.4 | 13.4 |
+| band table, code 31 to code 0 (GHz) | 3.515 to 4.328 | 3.399 to 4.254 | 3.627 to 4.392 |
+| band nearest 4.0 GHz at mid-rail, its frequency (GHz) | 10, 3.992 | 6, 4.007 | 14, 3.990 |
+| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -112.4, 16.1 | -156.0, 27.4 | -93.7, 5.4 |
+| start-up from rest (ns), differential amplitude (V) | 48.1, 1.41 | 67.1, 1.22 | 34.0, 1.49 |
+| I/Q lag of the tanks (deg) | 90.00 | 89.90 | 90.10 |
+| core current (mA) | 7.33 | 6.07 | 8.21 |
+| lowest envelope after a vctrl step and a supply step, of its settled value | 0.96 | 0.95 | 0.98 |
+| supply pushing at the lock point (MHz/V) | -190 | -213 | -150 |
+| reference spur (dBc) | -78.3 | -65.6 | -76.8 |
+| pump mismatch in lock (%), static offset (ps) | -0.06, 15.9 | -0.31, 20.1 | 0.36, 13.0 |
+| vctrl shift at a lost reference (mV) | 15.8 | 19.4 | 13.6 |
 
-The core's tails have a fixed floor of 0.75 mA a tank beside the switched pair, which damps the amplitude loop through the squaring inverters, so the envelope settles after a kick at every corner and at -40 C. The squaring inverters' rail sits on two stacked lvt diodes, which lowered the locking band's drift from -40 to 125 C from 270 to 174 MHz at tt (bench model before and after the change, schematic).
+The core's tails have a fixed floor of 0.75 mA a tank beside the switched pair, which damps the amplitude loop through the squaring inverters, so the envelope settles after a kick at every corner and at -40 C. The squaring inverters' rail sits on two stacked lvt diodes, which lowered the locking band's drift from -40 to 125 C from 270 to 174 MHz at tt (bench model before and after the change, schematic). Each tank's six tracking slices are 22 um wide, so that the tracking DAC's reach covers that drift at every corner. Their capacitance moved the bands down, so the locking band is three or four codes lower than with 18 um slices, and the Kvco spread at tt rose from 7.8 to 16.1 % (bench osc at tt before and after the change, schematic).
 
 The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held. At tt a supply ripple of 10 mV moves the oscillator by about 2.5 MHz until the loop takes it out. The short benches of every block at the crossings of corner, temperature and supply are recorded in doc/crossings.rst (`make crossings`, outside CI).
 
