@@ -163,6 +163,7 @@ module laitra_logic (
         .count_last,
         .void_last,
         .dac_now(dac),
+        .track_load,
         .track_end,
         .enable,
         .direct,

@@ -8,7 +8,7 @@ from cocotb.triggers import FallingEdge, Timer
 OUTPUTS = ("reg_rdata", "osc_en", "band", "trim", "dac", "preset", "clear", "restart", "arm",
            "lock", "cal_fail", "ref_lost")
 
-CONTROL, BAND, DAC, TRIM0, STATUS, BAND_NOW, TRIM_NOW, COUNT_LO, COUNT_HI = 0, 1, 2, 4, 8, 9, 10, 12, 13
+CONTROL, BAND, DAC, FOLLOW, TRIM0, STATUS, BAND_NOW, TRIM_NOW, COUNT_LO, COUNT_HI = 0, 1, 2, 3, 4, 8, 9, 10, 12, 13
 OFF, ACQUIRE, LOCKED, FAIL = 0, 6, 7, 9
 
 REF_PERIOD_NS = 8
@@ -138,7 +138,7 @@ async def smoke_registers(dut):
     await Timer(2 * REF_PERIOD_NS, "ns")
     assert await read(dut, BAND_NOW) == 15
     assert int(dut.trim.value) == 0x5
-    assert await read(dut, 0x3) == 0 and await read(dut, 0xF) == 0
+    assert await read(dut, FOLLOW) == 0x06 and await read(dut, 0xF) == 0
 
 
 async def search(dut, lock_band):
