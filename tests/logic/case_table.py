@@ -52,6 +52,11 @@ CASES = [
     Case("track_new_search", "k", "tracked code kept in lock over a DAC write, relock fails, new search from DAC"),
     Case("ramp_tracked", "l", "cold lock at -40 C, then 165 C in 100 us with tracking: lock held"),
     Case("ramp_untracked", "m", "the same ramp with no tracking varactors: lock lost"),
+    Case("trim_follow_down", "n", "register mode, trim 12, window above vctrl: one trim step down every 4 codes, 4 at code 30"),
+    Case("trim_follow_up", "n", "register mode, trim 3, window below vctrl: one trim step up every 4 codes, 10 at code 92"),
+    Case("trim_clamp_low", "o", "trim 5 tracked down 34 codes: held at 0 from code 44"),
+    Case("trim_clamp_high", "o", "FOLLOW at 2 codes a step, trim 9 tracked up from code 70: held at 15 from code 82"),
+    Case("trim_follow_off", "p", "FOLLOW off: trim 12 kept over 34 codes down, and a FOLLOW write in lock ignored"),
 ] + [
     Case(f"ref_stop_{phase}_{stop}ns", f"stop_{phase}", f"reference stopped for {stop} ns {about}")
     for phase, about in STOP_PHASES.items() for stop in STOP_NS

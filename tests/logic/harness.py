@@ -38,7 +38,8 @@ RESET_VALUES = {"reg_rdata": 0x01, "osc_en": 0, "band": 0, "trim": trim_reset() 
 OFF_VALUES = {"osc_en": 0, "preset": 0, "clear": 1, "restart": 1, "arm": 0, "lock": 0}
 
 # Registers
-CONTROL, BAND, DAC, TRIM0, STATUS, BAND_NOW, TRIM_NOW, DAC_NOW, COUNT_LO, COUNT_HI = 0, 1, 2, 4, 8, 9, 10, 11, 12, 13
+CONTROL, BAND, DAC, FOLLOW, TRIM0, STATUS, BAND_NOW, TRIM_NOW, DAC_NOW, COUNT_LO, COUNT_HI = (
+    0, 1, 2, 3, 4, 8, 9, 10, 11, 12, 13)
 
 # States
 OFF, WAIT, SKIP, COUNT, DECIDE, RELEASE, ACQUIRE, LOCKED, DIRECT, FAIL = range(10)
@@ -161,6 +162,7 @@ class Bench:
         self.window_times = []  # [rise_ps, fall_ps]
         self.fb_edges = []     # feedback rising edges, ps
         self.dacs = []         # (time_ps, dac, state) at each change of the DAC code
+        self.trims = []        # (time_ps, trim, dac, state) at each change of the trim
         self.enabled_ps = None
 
     # Start
@@ -278,9 +280,11 @@ class Bench:
         while True:
             await FallingEdge(dut.ref_clk)
             state, now = self.state, get_sim_time("ps")
-            dac = self.level("dac")
+            dac, trim = self.level("dac"), self.level("trim")
             if not self.dacs or dac != self.dacs[-1][1]:
                 self.dacs.append((now, dac, state))
+            if not self.trims or trim != self.trims[-1][1]:
+                self.trims.append((now, trim, dac, state))
             if state != last:
                 self.states.append((now, state, self.level("band")))
                 if last == WAIT and state == SKIP:

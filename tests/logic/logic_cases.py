@@ -3,7 +3,7 @@ from cocotb.triggers import Timer
 
 from case_table import STOP_NS, STOP_PHASES
 from harness import (trim_reset, ACQUIRE, BAND, BAND_NOW, COLD_LOCK_CYCLES, CONTROL, COUNT, COUNT_HI, COUNT_LO, DAC, DAC_NOW,
-                     DECIDE, DIRECT, FAIL, LOCKED, OFF, OFF_CYCLES, OFF_VALUES, OUTPUTS, PERIOD_PS, RELEASE,
+                     DECIDE, DIRECT, FAIL, FOLLOW, LOCKED, OFF, OFF_CYCLES, OFF_VALUES, OUTPUTS, PERIOD_PS, RELEASE,
                      RELOCK_CYCLES, RESET_VALUES, SEARCH_CYCLES, SKIP, STATUS, TRIM0, TRIM_NOW, WAIT, case)
 
 LOCK_HOLD_CYCLES = 200   # in lock before a disturbance
@@ -13,6 +13,7 @@ HOLD_LIMIT_V = 0.025
 LOSS_CYCLES = 100        # lock lost after an oscillator jump
 STOP_LOCK_NS = 100       # lock cleared after the last reference edge
 SEARCHING = (WAIT, SKIP, COUNT, DECIDE)
+FOLLOW_RESET = 0x06      # trim follow on, 4 codes a step
 
 
 # COMMON SEQUENCES
@@ -390,7 +391,7 @@ async def registers(bench):
     record = bench.record
     await bench.start("plan", enable=False)
     table = trim_reset()
-    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x40, 0x3: 0, STATUS: 0x00, BAND_NOW: 16,
+    resets = {CONTROL: 0x01, BAND: 0x10, DAC: 0x40, FOLLOW: FOLLOW_RESET, STATUS: 0x00, BAND_NOW: 16,
               TRIM_NOW: table >> 16 & 0xF, DAC_NOW: 64, COUNT_LO: 0, COUNT_HI: 0, 0xE: 0, 0xF: 0}
     resets |= {TRIM0 + index: table >> 8 * index & 0xFF for index in range(4)}
     found = {address: await bench.read(address) for address in resets}
@@ -398,7 +399,7 @@ async def registers(bench):
 
     # Writable registers, with reserved bits
     patterns = {CONTROL: [(0x07, 0x07), (0xFE, 0x06), (0x01, 0x01)], BAND: [(0x15, 0x15), (0xEA, 0x0A)],
-                DAC: [(0x55, 0x55), (0xAA, 0x2A)], TRIM0: [(0x5A, 0x5A), (0xA5, 0xA5)],
+                DAC: [(0x55, 0x55), (0xAA, 0x2A)], FOLLOW: [(0x05, 0x05), (0xFA, 0x02)], TRIM0: [(0x5A, 0x5A), (0xA5, 0xA5)],
                 TRIM0 + 1: [(0x3C, 0x3C)], TRIM0 + 2: [(0xC3, 0xC3)], TRIM0 + 3: [(0x96, 0x96)]}
     for address, pairs in patterns.items():
         for written, wanted in pairs:
@@ -408,11 +409,11 @@ async def registers(bench):
 
     # Reserved and read-only addresses ignore writes
     before = {address: await bench.read(address) for address in range(16)}
-    for address in (0x3, 0x8, 0x9, 0xA, 0xB, 0xC, 0xD, 0xE, 0xF):
+    for address in (0x8, 0x9, 0xA, 0xB, 0xC, 0xD, 0xE, 0xF):
         await bench.write(address, 0xFF)
     after = {address: await bench.read(address) for address in range(16)}
     record.equal("writes to reserved and read-only addresses", after, before)
-    record.equal("reserved addresses read 0", [after[address] for address in (0x3, 0xE, 0xF)], [0, 0, 0])
+    record.equal("reserved addresses read 0", [after[address] for address in (0xE, 0xF)], [0, 0])
 
     # Trim by band[4:2]
     table = [0x3C, 0xA5, 0x71, 0xE6]
@@ -617,12 +618,15 @@ async def lock_tracked(bench, set_name, label="cold lock"):
     bench.record.equal(f"{label}: DAC code in the window", bench.level("dac"), 64)
 
 
-async def start_direct(bench, set_name, band, dac, window):
-    """Register mode on BAND and DAC with the window at WINDOW from the start; returns the time of LOCKED."""
+async def start_direct(bench, set_name, band, dac, window, writes=()):
+    """Register mode on BAND and DAC with the window at WINDOW from the start, after the (address, data)
+    WRITES; returns the time of LOCKED."""
     await bench.start(set_name, enable=False)
     bench.set_window(*window)
     await bench.write(BAND, band)
     await bench.write(DAC, dac)
+    for address, data in writes:
+        await bench.write(address, data)
     await bench.write(CONTROL, 0x03)
     await bench.enable()
     await bench.until_lock(RELOCK_CYCLES, "lock in register mode")
@@ -835,6 +839,98 @@ async def ramp_untracked(bench):
     bench.check_known()
 
 
+# TRIM FOLLOWING THE DAC
+
+FOLLOW_BAND = 15     # group 3, the high nibble of TRIM1
+
+
+def followed(entry, start, code, codes_a_step):
+    """Trim at a DAC code: ENTRY moved one step every CODES_A_STEP codes from START, towards the entry, within 0 to 15."""
+    steps = abs(code - start) // codes_a_step
+    return min(max(entry + (steps if code > start else -steps), 0), 15)
+
+
+def first_code_at(bench, wanted):
+    """DAC code at the first change to trim WANTED in lock."""
+    return next((dac for time, trim, dac, _ in bench.trims if time > bench.entered(LOCKED) and trim == wanted), None)
+
+
+async def trim_follow(bench, entry, dac, window, follow=FOLLOW_RESET):
+    """Register mode on band 15 with ENTRY in its group and FOLLOW written, tracked from DAC until vctrl
+    enters WINDOW. Checks the trim at each DAC step by the rule and returns (final code, TRIM_NOW)."""
+    record = bench.record
+    direction = 1 if window == WINDOW_BELOW else -1
+    codes_a_step, on = 1 << (follow & 3), bool(follow & 4)
+    writes = [(TRIM0 + 1, entry << 4 | 0x5), (FOLLOW, follow)]
+    locked_ps = await start_direct(bench, "track", FOLLOW_BAND, dac, window, writes)
+    record.equal("trim at lock", bench.level("trim"), entry)
+    code = await until_quiet(bench, "tracked code", 45 * STEP_CYCLES)
+
+    steps = dac_steps(bench, locked_ps)
+    check_steps(bench, "tracking", steps, dac, direction, locked_ps)
+    first_ps = steps[0][0] if steps else bench.now_ps()
+    record.equal("trim changes from enable to the first DAC step",
+                 [change for change in bench.trims if bench.enabled_ps < change[0] < first_ps], [])
+
+    # The monitor samples the trim and the code at the same edge, so each trim change in lock has a DAC step's time.
+    found = [(step, next(trim for time, trim, _, _ in reversed(bench.trims) if time <= step_ps))
+             for step_ps, step, _ in steps]
+    wanted = [(step, followed(entry, dac, step, codes_a_step) if on else entry) for _, step, _ in steps]
+    record.equal("trim at each DAC step", found, wanted)
+    step_times = {time for time, _, _ in steps}
+    record.equal("trim changes in lock away from a DAC step",
+                 [change for change in bench.trims if change[0] > locked_ps and change[0] not in step_times], [])
+    moves = [later[1] - earlier[1] for earlier, later in zip(bench.trims, bench.trims[1:]) if later[0] > locked_ps]
+    record.equal("trim moves in lock", sorted(set(moves)), [direction] if on and moves else [])
+
+    trim = await bench.read(TRIM_NOW)
+    record.equal("TRIM_NOW and trim", trim, bench.level("trim"))
+    record.equal("lock held", bench.visited(set(range(10)) - {LOCKED}, locked_ps), [])
+    bench.check_plant_lock("after tracking")
+    bench.check_known()
+    return code, trim
+
+
+async def trim_follow_down(bench):
+    # 34 codes down from 64, 4 codes a step: 12 - 8
+    code, trim = await trim_follow(bench, 12, 64, WINDOW_ABOVE)
+    bench.record.equal("code and trim at the end", (code, trim), (30, 4))
+
+
+async def trim_follow_up(bench):
+    # 28 codes up from 64: 3 + 7
+    code, trim = await trim_follow(bench, 3, 64, WINDOW_BELOW)
+    bench.record.equal("code and trim at the end", (code, trim), (92, 10))
+
+
+async def trim_clamp_low(bench):
+    # 5 - 8 held at 0, reached at code 44
+    code, trim = await trim_follow(bench, 5, 64, WINDOW_ABOVE)
+    bench.record.equal("code and trim at the end", (code, trim), (30, 0))
+    bench.record.equal("first code at trim 0", first_code_at(bench, 0), 44)
+
+
+async def trim_clamp_high(bench):
+    # From code 70 at 2 codes a step: 9 + 6 at code 82, then held at 15
+    code, trim = await trim_follow(bench, 9, 70, WINDOW_BELOW, follow=0x05)
+    bench.record.check("code at the end past 82", code > 82, f"code {code}")
+    bench.record.equal("trim at the end", trim, 15)
+    bench.record.equal("first code at trim 15", first_code_at(bench, 15), 82)
+
+
+async def trim_follow_off(bench):
+    record = bench.record
+    code, trim = await trim_follow(bench, 12, 64, WINDOW_ABOVE, follow=0x02)
+    record.equal("code and trim at the end", (code, trim), (30, 12))
+
+    # FOLLOW is taken with the DAC code, so a write in lock leaves the trim alone until the next load.
+    await bench.write(FOLLOW, FOLLOW_RESET)
+    await bench.periods(8)
+    record.equal("FOLLOW and trim after a write in lock", (await bench.read(FOLLOW), bench.level("trim")),
+                 (FOLLOW_RESET, 12))
+    bench.check_known()
+
+
 # TESTS
 
 def _stop_case(phase, stop_ns):
@@ -850,7 +946,8 @@ CASE_FUNCTIONS = {name: function for name, function in list(globals().items())
                               "lock_loss_relock", "lock_loss_search", "en_drop", "registers", "register_mode",
                               "track_step_down", "track_step_up", "track_short_flag", "track_alternating",
                               "track_end_low", "track_end_high", "track_only_locked", "track_new_search",
-                              "ramp_tracked", "ramp_untracked"}}
+                              "ramp_tracked", "ramp_untracked", "trim_follow_down", "trim_follow_up",
+                              "trim_clamp_low", "trim_clamp_high", "trim_follow_off"}}
 for _phase in STOP_PHASES:
     for _stop in STOP_NS:
         CASE_FUNCTIONS[f"ref_stop_{_phase}_{_stop}ns"] = _stop_case(_phase, _stop)
