@@ -64,7 +64,7 @@ circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the
 
 ## Logic
 
-The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (1053 generic cells with 201 flip-flops in `make synth` of this commit), and `make rtl` compiles it in Icarus and lints it with Verilator.
+The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (1243 generic cells with 216 flip-flops in `make synth` of this commit), and `make rtl` compiles it in Icarus and lints it with Verilator.
 
 After `en`, the logic enables the bias and the oscillator, presets vctrl to mid-rail with the pump held, and waits 1 us. The band search then sets one bit at a time from the MSB, skips 8 feedback cycles, counts feedback edges over 256 reference cycles and keeps the bit when the count is above 256. It stores the counts of c, the highest code still too fast, and of c + 1, and chooses the one nearer 256 (c + 1 on a tie). When c is 0, code 0 is counted in a sixth window. The pump is then released with the PFD cleared and the divide-by-16 in restart, both released on the next logic clock edge. Lock is declared after 64 consecutive reference cycles with `late` clear, and `arm` is then set.
 
@@ -97,7 +97,7 @@ In register mode (CONTROL.direct) the logic skips the wait, the preset and the s
 | reg_rdata | out | 8 | register at reg_addr | combinational read |
 | osc_en | out | 1 | 0 | bias and oscillator enable |
 | band | out | 5 | 0, then BAND | band code in use |
-| trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2] |
+| trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2], moved with the tracked DAC code (FOLLOW) |
 | dac | out | 7 | 64 | tracking DAC code, from DAC on enable and at each new search, then tracked while locked |
 | preset | out | 1 | 0 | pump held and vctrl preset to mid-rail |
 | clear | out | 1 | 1 | PFD flip-flops held in reset |
@@ -114,11 +114,11 @@ A register write needs `reg_addr`, `reg_wdata` and `reg_we` steady across one lo
 | 0x0 | CONTROL | [0] enable, [1] direct (register mode), [2] band_override (search skipped, BAND used), [7] write 1 to clear `ref_lost` (reads 0) | 0x01 |
 | 0x1 | BAND | [4:0] band for band_override and register mode | 0x10 |
 | 0x2 | DAC | [6:0] tracking DAC code, taken on enable, at each new search and at the register-mode start | 0x40 |
-| 0x3 | reserved | reads 0 | |
+| 0x3 | FOLLOW | [1:0] scale, one trim step every 2^scale DAC codes, [2] trim follows the DAC, both taken with the DAC code | 0x06 |
 | 0x4 to 0x7 | TRIM0 to TRIM3 | TRIMk [3:0] is the trim of group 2k and [7:4] of group 2k + 1, where the group is band[4:2] | see below |
 | 0x8 | STATUS | [3:0] state, [4] lock as the sequencer holds it, [5] cal_fail, [6] ref_lost, [7] track_end, the DAC at 0 with win_low or at 127 with win_high while locked (a level) | |
 | 0x9 | BAND_NOW | [4:0] band in use | |
-| 0xA | TRIM_NOW | [3:0] trim in use | |
+| 0xA | TRIM_NOW | [3:0] trim in use, the follow's steps included | |
 | 0xB | DAC_NOW | [6:0] DAC code in use, the tracked code included | |
 | 0xC | COUNT_LO | [7:0] count of the last window | |
 | 0xD | COUNT_HI | [1:0] count bits 9:8, [7] the last window was void | |
@@ -138,6 +138,10 @@ The trim table's reset value holds the loop's bandwidth between 2.5 and 3.0 MHz 
 |---|---|---|---|---|---|---|---|---|
 | Bands | 0-3 | 4-7 | 8-11 | 12-15 | 16-19 | 20-23 | 24-27 | 28-31 |
 | Trim | 2 | 3 | 9 | 15 | 15 | 15 | 15 | 15 |
+
+While locked, the trim follows the tracking DAC, because the pump's current at a fixed trim rises by about 53 % from -40 to 125 C while the tracked code falls as the die heats. The logic keeps the code it last took from DAC and moves the trim one step from the table's entry for every four codes that the DAC has moved since, down as the code falls and up as it rises, held within 0 and 15. The steps are rounded towards the entry, so the trim at lock is the entry and a drift of up to three codes leaves it there. The DAC moves one code at a time and only while locked, so the trim moves by one step at most every 2 us and holds through acquisition and a relock. FOLLOW is taken with the DAC code, on enable, at each new search and at the register-mode start, so a write in lock takes effect only at the next of these.
+
+Four codes a step was chosen with the sampled model at the start, turn and end of the temperature sweeps in the bench model runs before the follow (schematic), with the trim changed and the code, vctrl and temperature of each point kept. A trim step moves the bandwidth there by about 0.11 MHz at -40 C and 0.17 MHz at 125 C. A hot lock (trim 3) cooled to -40 C had the DAC 43 to 53 codes up and needs trim 10 or 11 for 2.4 MHz, so at most about 5 codes a step. A cold lock (trim 15) heated to 125 C had it 39 to 42 codes down and needs trim 12 or less at ss and 10 at tt and ff for 3.6 MHz, so at most about 8. At two codes a step the heated loop reaches trim 0 and 1.8 MHz, and at eight the cooled one stays at 2.1 to 2.2 MHz.
 
 ## Results
 
