@@ -47,7 +47,7 @@ module registers (
     logic [1:0]  scale_now;
     logic [6:0]  dac_start;     // code the tracker last took from DAC
     logic [3:0]  table_trim;
-    logic        colder;
+    logic        above;
     logic [6:0]  distance;
     logic [6:0]  steps;
     logic [7:0]  raised;
@@ -93,12 +93,12 @@ module registers (
             {follow_now, scale_now} <= {follow_on, follow_scale};
         end
 
-    assign colder   = dac_now > dac_start;
-    assign distance = colder ? dac_now - dac_start : dac_start - dac_now;
+    assign above    = dac_now > dac_start;
+    assign distance = above ? dac_now - dac_start : dac_start - dac_now;
     assign steps    = follow_now ? distance >> scale_now : 7'd0;
     assign raised   = {4'b0, table_trim} + {1'b0, steps};
 
-    assign trim = colder                        ? (raised > 8'd15 ? 4'd15 : raised[3:0])
+    assign trim = above                       ? (raised > 8'd15 ? 4'd15 : raised[3:0])
                 : steps >= {3'b0, table_trim} ? 4'd0
                 :                               table_trim - steps[3:0];
 
