@@ -51,6 +51,7 @@ module registers (
     logic [6:0]  distance;
     logic [6:0]  steps;
     logic [7:0]  raised;
+    logic [3:0]  trim_next;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n)
@@ -84,6 +85,7 @@ module registers (
     // The pump gains current as the die heats and the tracked code falls, so the trim drops one step every
     // 2^scale codes below the code last loaded and rises likewise above it, rounded towards the table's entry.
     // FOLLOW is taken with the code, because a write in lock would move the trim by several steps at once.
+    // The trim is registered, one logic cycle behind the band, to keep the sums off the path to the pump.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             dac_start               <= DAC_RESET;
@@ -98,9 +100,15 @@ module registers (
     assign steps    = follow_now ? distance >> scale_now : 7'd0;
     assign raised   = {4'b0, table_trim} + {1'b0, steps};
 
-    assign trim = above                       ? (raised > 8'd15 ? 4'd15 : raised[3:0])
-                : steps >= {3'b0, table_trim} ? 4'd0
-                :                               table_trim - steps[3:0];
+    assign trim_next = above                       ? (raised > 8'd15 ? 4'd15 : raised[3:0])
+                     : steps >= {3'b0, table_trim} ? 4'd0
+                     :                               table_trim - steps[3:0];
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            trim <= TRIM_RESET[3:0];
+        else
+            trim <= trim_next;
 
     // READS
     assign {count_high, count_low} = count_last;

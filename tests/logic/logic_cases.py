@@ -842,6 +842,7 @@ async def ramp_untracked(bench):
 # TRIM FOLLOWING THE DAC
 
 FOLLOW_BAND = 15     # group 3, the high nibble of TRIM1
+TRIM_LAG_PS = 2 * PERIOD_PS  # the trim register, one logic cycle behind the code
 
 
 def followed(entry, start, code, codes_a_step):
@@ -872,13 +873,14 @@ async def trim_follow(bench, entry, dac, window, follow=FOLLOW_RESET):
     record.equal("trim changes from enable to the first DAC step",
                  [change for change in bench.trims if bench.enabled_ps < change[0] < first_ps], [])
 
-    # The monitor samples the trim and the code at the same edge, so each trim change in lock has a DAC step's time.
-    found = [(step, next(trim for time, trim, _, _ in reversed(bench.trims) if time <= step_ps))
+    # The monitor samples the trim and the code at the same edges, so each trim change in lock comes exactly
+    # one logic cycle after a DAC step.
+    found = [(step, next(trim for time, trim, _, _ in reversed(bench.trims) if time <= step_ps + TRIM_LAG_PS))
              for step_ps, step, _ in steps]
     wanted = [(step, followed(entry, dac, step, codes_a_step) if on else entry) for _, step, _ in steps]
-    record.equal("trim at each DAC step", found, wanted)
-    step_times = {time for time, _, _ in steps}
-    record.equal("trim changes in lock away from a DAC step",
+    record.equal("trim one logic cycle after each DAC step", found, wanted)
+    step_times = {time + TRIM_LAG_PS for time, _, _ in steps}
+    record.equal("trim changes in lock not one logic cycle after a DAC step",
                  [change for change in bench.trims if change[0] > locked_ps and change[0] not in step_times], [])
     moves = [later[1] - earlier[1] for earlier, later in zip(bench.trims, bench.trims[1:]) if later[0] > locked_ps]
     record.equal("trim moves in lock", sorted(set(moves)), [direction] if on and moves else [])

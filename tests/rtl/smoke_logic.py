@@ -133,10 +133,11 @@ async def smoke_registers(dut):
     # band 11 is group 2, the low nibble of TRIM1, and band 15 is group 3, its high nibble
     assert int(dut.band.value) == 11 and int(dut.trim.value) == 0xA
     assert await read(dut, TRIM_NOW) == 0xA
-    # while off, the band in use follows BAND one logic cycle later
+    # while off, the band in use follows BAND one logic cycle later, and the trim one more
     await write(dut, BAND, 0x0F)
     await Timer(2 * REF_PERIOD_NS, "ns")
     assert await read(dut, BAND_NOW) == 15
+    await Timer(2 * REF_PERIOD_NS, "ns")
     assert int(dut.trim.value) == 0x5
     assert await read(dut, FOLLOW) == 0x06 and await read(dut, 0xF) == 0
 

@@ -97,7 +97,7 @@ In register mode (CONTROL.direct) the logic skips the wait, the preset and the s
 | reg_rdata | out | 8 | register at reg_addr | combinational read |
 | osc_en | out | 1 | 0 | bias and oscillator enable |
 | band | out | 5 | 0, then BAND | band code in use |
-| trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2], moved with the tracked DAC code (FOLLOW) |
+| trim | out | 4 | table entry | pump trim, the trim table's entry for band[4:2] moved with the tracked DAC code (FOLLOW), from a register one logic cycle behind `band` and `dac` |
 | dac | out | 7 | 64 | tracking DAC code, from DAC on enable and at each new search, then tracked while locked |
 | preset | out | 1 | 0 | pump held and vctrl preset to mid-rail |
 | clear | out | 1 | 1 | PFD flip-flops held in reset |
