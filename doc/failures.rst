@@ -124,7 +124,7 @@ Logic and model
 - **Register-mode case locked on the wrong band.** A tracking case in register mode left BAND at its reset value and locked on band 16 at 0.61 V rather than band 15. The case now writes BAND first.
 - **Malformed-input test changed a shared table.** A plant test that garbled a tracking table's codes changed the list that later tests shared. Each table is now its own copy.
 - **Hold lost from a cold lock at tt and ff.** Once the hold was judged on the band's measured curve and the pump's compliance at the sweep's temperature, the sweep from a cold lock at tt (band 20, trim 15) failed. The DAC reaches code 0 and vctrl carries the rest of the drift, so it falls below the pump's low compliance (0.308 V) at 111.6 C, reaches 50 mV at 123 C, and the logic drops lock at 124.8 C. The tracking reach at tt is 98 MHz short of the 269 MHz drift (bench model at tt, schematic). At ff the same sweep leaves the compliance (0.364 V) at 115.2 C with the DAC at code 0, and the reach is 92 MHz short. At ss the hold is met, with vctrl between 0.522 and 1.186 V. Earlier runs held only because the model extrapolated the curve below 0.3 V and pumped full current there. The model is right, and the fix lies in the tracking reach or a lower drift.
-- **Loop bandwidth moves with temperature at a fixed trim.** The trim is chosen once at lock, but the pump's current at a given trim rises by about 53 % from -40 to 125 C (630 to 965 uA at trim 15 at tt). A lock at 125 C cooled to -40 C falls to 1.91 MHz at tt, 1.92 MHz at ss and 1.99 MHz at ff, and a cold lock heated to 125 C reaches 4.27 MHz with 47.0 deg of sampled margin at ss (bench model at tt, ss and ff, schematic). A pump reference that stays flat over temperature, or a trim that follows the tracking DAC, would hold the bandwidth. Neither is built.
+- **Loop bandwidth moves with temperature at a fixed trim.** The trim is chosen once at lock, but the pump's current at a given trim rises by about 53 % from -40 to 125 C (630 to 965 uA at trim 15 at tt). A lock at 125 C cooled to -40 C falls to 1.91 MHz at tt, 1.92 MHz at ss and 1.99 MHz at ff, and a cold lock heated to 125 C reaches 4.27 MHz with 47.0 deg of sampled margin at ss (bench model at tt, ss and ff, schematic). A pump reference that stays flat over temperature was tried and dropped (section Bias over temperature), and the trim now follows the tracking DAC (section Trim following the DAC).
 - **Characterisation over its CPU budget.** With the band curves from rail to rail and the pump, its compliance and the zero-error charge at -40 and 125 C, the characterisation took 1557 CPU-s at tt, 1428 at ss and 1568 at ff against the bench's 10 CPU-minutes, on a machine running about ten simulations on 8 cores. The largest runs are the detector (412 s at tt), the divider start-up (331 s), the tracking table (234 s) and the lock band's neighbours (218 s). Not yet shortened.
 - **Detector sweep stopped at a 20 ps step.** With a 20 ps largest step the PFD sweep stopped at 129 ns with a time step too small at the pump's presetb node (hand run at tt, schematic). The sweep runs at 10 ps, where the overlap, the late window and the hold delay stay within 3 ps of the 5 ps run. The zero-error charges moved by up to 1.6 % and their slope by 6 % at 10 ps, and by 0.5 % and 1.7 % at 7 ps, so they keep their 5 ps reruns.
 - **Start-up run stopped at its last point.** A start-up run of the core that ended at 111 ns, on its 10 ps step's grid, stopped with a time step too small at exactly that time. It now ends 2.5 ps later.
@@ -193,3 +193,10 @@ Bias over temperature
 - **What the flat reference gained.** The oscillator's tail current (itail) comes from the same cell and was flat as well. In the same bench model runs the lock band drifted by 137.8 MHz from -40 to 125 C at tt against 173.8 MHz in the CI run, and track_reach read 27.8, 17.6 and 21.6 MHz at tt, ss and ff against -2.6, -6.8 and -17.2 MHz. relock_range_ends read 0.67 us at ff against 10 us. At the four crossings the bias current ran from 45.5 to 57.0 uA against 34.2 to 83.1 uA, and pump_current from 579 to 755 uA against 440 to 1081 uA (`scripts/crossings.py --parallel 1 --bench bias --bench cp`, schematic). A flat tail current with the pump left on the old reference was not tried.
 - **A flat pump did not hold the sweep bandwidth from a hot lock.** The trim is picked by band group. At tt a lock at 125 C picks band 10 (trim 3) and a lock at -40 C picks band 15 (trim 9), so a hot lock had enough bandwidth only while the pump's current rose with heat. With the flat reference, bench model read sweep_bandwidth_low 2.01, 2.14 and 1.88 MHz at tt, ss and ff against 1.71, 1.68 and 1.48 MHz in the CI run of 0f1fdaf, and sweep_bandwidth_high 3.21, 3.24 and 3.99 MHz against 3.55, 4.23 and 4.16 MHz, so only the high row at tt and ss closed (`signoff sim signoff/laitra.toml model` on commit 7642220, schematic, about 13 CPU-minutes a corner). Before the runs we had scaled the pump tables of the CI run's corner files to a current flat at its 27 C value and evaluated the model's margins at the ends of that run's sweep traces, which gave 2.09, 2.04 and 1.80 MHz from a hot lock (an estimate with no cocotb run). A bias cell alone cannot close both rows, because the trim table reads process from the band code and cannot tell a hot lock from a slow corner.
 - **The bias deck's compliance sweep found a false point with the diffusion resistor.** Run after the deck's transient, the dc sweep of the second copy settled at 565 uA (tt), with 547 uA in the resistor's junction diode at 0.1 V of reverse bias. The same diode alone carries picoamperes there, and an operating point taken before any transient gives 51.2 uA. compliance_pct read 12.8 % at tt and 29.3 % at ss against 1.7 % and 2.5 % with the high_po resistor. No row reads it, and the figure is not used.
+
+Trim following the DAC
+----------------------
+
+- **Icarus refused the trim's part selects.** The first follow computed the trim in an ``always_comb`` block, and `make rtl` printed Icarus's "sorry: constant selects in always_* processes are not fully supported" for ``raised[3:0]`` and ``steps[3:0]``, which the RTL test refuses. The sums are now continuous assignments.
+- **Trim checks read the change record as samples.** The logic bench keeps one entry a trim change, and the first follow cases looked the trim up only at the times of DAC steps, so most steps read no trim. The cases now take the last change at or before each step. trim_clamp_high then found the reset trim of 15 (band 16 before the search) as the first code at 15, and it now looks only after LOCKED.
+- **The follow's sums sat on the path to the pump.** The trim was combinational from the band and the table, and bench flow had found the trim outputs only 0.10 ns inside their 2 ns budget before the next reference edge (section Logic flow). A subtraction, a shift, an addition and a clamp after the table's multiplexer would have added to that path. The trim now comes from a register one logic cycle behind `band` and `dac`. Through a search the pump is held in preset, and at the release clear and restart hold the detector for that cycle, so the lag reaches no comparison.
