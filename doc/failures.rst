@@ -197,6 +197,7 @@ Bias over temperature
 Trim following the DAC
 ----------------------
 
+- **Sweep bandwidth at a fixed trim.** A hot lock cooled to -40 C fell to 1.63, 1.55 and 1.53 MHz at tt, ss and ff, and a cold lock heated to 125 C rose to 4.27, 3.87 and 4.24 MHz (bench model in the clean-clone CI run of 5aca582, schematic), because the pump's current at a fixed trim rises by about 53 % over the range. The trim now moves one step every four DAC codes from the code at lock, and the same bench reads 2.58 to 2.89, 2.40 to 2.62 and 2.42 to 2.74 MHz (`signoff sim signoff/laitra.toml model` at 07d8c7b, 12.3, 11.2 and 11.3 CPU-minutes).
 - **Icarus refused the trim's part selects.** The first follow computed the trim in an ``always_comb`` block, and `make rtl` printed Icarus's "sorry: constant selects in always_* processes are not fully supported" for ``raised[3:0]`` and ``steps[3:0]``, which the RTL test refuses. The sums are now continuous assignments.
 - **Trim checks read the change record as samples.** The logic bench keeps one entry a trim change, and the first follow cases looked the trim up only at the times of DAC steps, so most steps read no trim. The cases now take the last change at or before each step. trim_clamp_high then found the reset trim of 15 (band 16 before the search) as the first code at 15, and it now looks only after LOCKED.
 - **The follow's sums sat on the path to the pump.** The trim was combinational from the band and the table, and bench flow had found the trim outputs only 0.10 ns inside their 2 ns budget before the next reference edge (section Logic flow). A subtraction, a shift, an addition and a clamp after the table's multiplexer would have added to that path. The trim now comes from a register one logic cycle behind `band` and `dac`. Through a search the pump is held in preset, and at the release clear and restart hold the detector for that cycle, so the lag reaches no comparison.

@@ -143,6 +143,14 @@ While locked, the trim follows the tracking DAC, because the pump's current at a
 
 Four codes a step was chosen with the sampled model at the start, turn and end of the temperature sweeps in the bench model runs before the follow (schematic), with the trim changed and the code, vctrl and temperature of each point kept. A trim step moves the bandwidth there by about 0.11 MHz at -40 C and 0.17 MHz at 125 C. A hot lock (trim 3) cooled to -40 C had the DAC 43 to 53 codes up and needs trim 10 or 11 for 2.4 MHz, so at most about 5 codes a step. A cold lock (trim 15) heated to 125 C had it 39 to 42 codes down and needs trim 12 or less at ss and 10 at tt and ff for 3.6 MHz, so at most about 8. At two codes a step the heated loop reaches trim 0 and 1.8 MHz, and at eight the cooled one stays at 2.1 to 2.2 MHz.
 
+| Bandwidth at the sweeps' start, turn and end (model, schematic) | tt | ss | ff |
+|---|---|---|---|
+| least, fixed trim and with the follow (MHz) | 1.63, 2.58 | 1.55, 2.40 | 1.53, 2.42 |
+| greatest, fixed trim and with the follow (MHz) | 4.27, 2.89 | 3.87, 2.62 | 4.24, 2.74 |
+| least sampled phase margin there, fixed trim and with the follow (deg) | 53.5, 59.3 | 49.2, 56.6 | 58.2, 61.4 |
+
+The fixed trim's figures come from bench model in the clean-clone CI run of 5aca582 and the follow's from `signoff sim signoff/laitra.toml model --corner tt --out build/signoff/tf_model_tt` (and ss, ff) at 07d8c7b. Every other row of the bench reads the same in both. The least figure at ss is the start of the sweep from a hot lock, where the trim is still the table's 3, so it sits 0.003 MHz inside the row and only the table can move it. The rows read only these three points. Between them the trim trails the code by up to three codes, and the sampled model on the earlier sweep traces dips to about 2.1 MHz there.
+
 ## Results
 
 Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (no layout is extracted yet), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending.
@@ -261,7 +269,7 @@ Lock time is taken when the logic's `lock` is high and the lock definition holds
 
 The loop's bandwidth at the trim that the logic picks is 2.89, 2.64 and 2.56 MHz at tt, ss and ff, with 59.3, 56.5 and 61.6 degrees of phase margin (bench model on the schematic, CI run named under the results table). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 4 at trim 15, the table's top, so R1 carries the corner.
 
-temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.48 to 4.23 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending).
+temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.48 to 4.23 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending). With the trim following the DAC they run from 2.40 to 2.89 MHz (section Logic).
 
 The bench took 13.2 to 14.0 CPU-minutes a corner in the CI run named under the results table against its 10-minute budget (signoff/pending), almost all of it the characterisation (722 to 766 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
 
