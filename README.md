@@ -151,6 +151,8 @@ Four codes a step was chosen with the sampled model at the start, turn and end o
 
 The fixed trim's figures come from bench model in the clean-clone CI run of 5aca582 and the follow's from `signoff sim signoff/laitra.toml model --corner tt --out build/signoff/tf_model_tt` (and ss, ff) at 07d8c7b. Every other row of the bench reads the same in both. The least figure at ss is the start of the sweep from a hot lock, where the trim is still the table's 3, so it sits 0.003 MHz inside the row and only the table can move it. The rows read only these three points. Between them the trim trails the code by up to three codes, and the sampled model on the earlier sweep traces dips to about 2.1 MHz there.
 
+The registered trim leaves the outputs' path shorter than before. Bench flow at 07d8c7b (`signoff sim signoff/laitra.toml flow --out build/signoff/tf_flow`) reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW, against 0.28 ns, 0.12 ns and 2.67 mW in the clean-clone CI run of 5aca582.
+
 ## Results
 
 Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (no layout is extracted yet), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending.
