@@ -64,7 +64,7 @@ circuits/laitra.sp holds `.subckt laitra`, every analog block of the IP with the
 
 ## Logic
 
-The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (1243 generic cells with 216 flip-flops in `make synth` of this commit), and `make rtl` compiles it in Icarus and lints it with Verilator.
+The logic (module `laitra_logic`, rtl/) runs on a 62.5 MHz clock that a toggle flip-flop makes from the reference, so every logic clock edge is a reference rising edge and every control changes just after one. The band counter and the watchdog run on the feedback clock. Every flip-flop is reset asynchronously by `rst_n`, and each of the three clock domains releases its reset through its own two-flop synchroniser, so the outputs take their reset values with either clock stopped. `make synth` runs Yosys (`read_slang`) on it with every warning fatal and fails on any latch (1244 generic cells with 220 flip-flops in `make synth` of this commit), and `make rtl` compiles it in Icarus and lints it with Verilator.
 
 After `en`, the logic enables the bias and the oscillator, presets vctrl to mid-rail with the pump held, and waits 1 us. The band search then sets one bit at a time from the MSB, skips 8 feedback cycles, counts feedback edges over 256 reference cycles and keeps the bit when the count is above 256. It stores the counts of c, the highest code still too fast, and of c + 1, and chooses the one nearer 256 (c + 1 on a tie). When c is 0, code 0 is counted in a sixth window. The pump is then released with the PFD cleared and the divide-by-16 in restart, both released on the next logic clock edge. Lock is declared after 64 consecutive reference cycles with `late` clear, and `arm` is then set.
 
