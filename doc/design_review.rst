@@ -170,13 +170,13 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L14
      - high
      - The locking band drifts by 231 to 270 MHz from -40 to 125 C, and six bits gave neither the reach nor a step under 5 MHz.
-     - The tail inverters' rail sits on two stacked lvt diodes, which brought the drift to 173 to 188 MHz (scripts/drift.py on the final core, schematic). Six bits still carry at most 130 to 151 MHz at 5 MHz a step, so the DAC has seven bits over the same span, reset at code 64. The largest step is now 3.2 to 3.4 MHz, while the reach towards the weaker end is still 2.6 to 17 MHz short of the drift (bench model, CI run named in the README), so track_reach is pending; tracking slices about 10 % wider would close it.
+     - The tail inverters' rail sits on two stacked lvt diodes, which brought the drift to 173 to 188 MHz (scripts/drift.py on the final core, schematic). Six bits still carry at most 130 to 151 MHz at 5 MHz a step, so the DAC has seven bits over the same span, reset at code 64. The tracking slices are 22 um wide in place of 18 um, which carries the drift with 5.5 to 19.2 MHz to spare and a largest step of 3.85 to 4.10 MHz (bench model, CI run named in the README). Their capacitance moved the lock band down by three or four codes, and the trim table moved one group with it.
      - Bench ``model``: track_reach and track_step at every corner. Bench ``logic``: the tracking cases at codes 0, 64 and 127.
    * - L15
      - medium
      - The detector and pump needed -150 ps of static offset at vctrl 1.4 V at tt, and the balance rows sat at a trim that the table never picks.
      - The sink's gate comes from a twelfth-scale replica whose middle node an amplifier holds at vctrl, the drivers are doubled and each source switch has a small nfet beside it. The balance deck runs every trim of the table at 0.4 V, vdd/3, 2 vdd/3 and vdd - 0.4 V in one ngspice run.
-     - Deck ``cp_balance``: rows pump_balance_window_low and pump_balance_window_high at the table's trims (2, 3, 9 and 15 since the table was set again for the final core) and every corner, with the range ends printed. Bench ``model``: relock_range_ends.
+     - Deck ``cp_balance``: rows pump_balance_window_low and pump_balance_window_high at the table's trims (2, 3, 9 and 15) and every corner, with the range ends printed. Bench ``model``: relock_range_ends, with the zero-error charge measured at the range ends.
    * - L16
      - medium
      - CI took 53 minutes against 45, pfd_hold took over 600 CPU-s a corner, and a rerun on another machine timed out in benches loop, model and hold.
@@ -190,10 +190,10 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L18
      - medium
      - The trim stays fixed through a sweep while the pump's current moves by about half with temperature, and the model kept the corner's current.
-     - The model takes the pump's current by trim, its compliance and its zero-error charge at -40 and 125 C, interpolated like the band curves, and prints the bandwidth and sampled margin at both ends of each sweep. The bandwidth at the sweep's ends reads 1.4 to 3.8 MHz (bench model on the schematic characterisation, CI run named in the README), so rows sweep_bandwidth_low and sweep_bandwidth_high are pending; a pump reference flat over temperature, or a trim that follows temperature, would close them.
-     - Bench ``model``: rows sweep_bandwidth_low and sweep_bandwidth_high at every corner.
+     - The model takes the pump's current by trim, its compliance and its zero-error charge at -40 and 125 C, interpolated like the band curves, and prints the bandwidth and sampled margin at the start, turn and end of each sweep. A flat pump reference was tried and dropped (doc/failures.rst). While locked, the trim follows the tracking DAC, one step for every four codes since the code was loaded, so the bandwidth there reads 2.40 to 2.89 MHz at every corner (bench model, CI run named in the README).
+     - Bench ``model``: rows sweep_bandwidth_low and sweep_bandwidth_high at every corner. Bench ``logic``: the trim follow cases each way, at both clamps and with FOLLOW off.
    * - L19
      - medium
      - A stiff vtrack removes the pole near 1.8 MHz that the string and the slices made, so the driver's noise reaches the core through the tracking gain.
-     - The driver's output noise is held to 80 nV/rtHz at 1 MHz. It reads 40 to 68 nV/rtHz over the corners in deck ``tdac_start`` (schematic, seven bits). vtrack joins the jitter's sources when the jitter estimate is built.
+     - The driver's output noise is held to 66 nV/rtHz at 1 MHz, the 80 nV/rtHz first set scaled down by the 21 % rise of the tracking gain that the 22 um slices give. The driver's folding sinks are longer and run at 1.2 uA, and its tail at 14.1 uA, so deck ``tdac_start`` reads 34 to 59 nV/rtHz over the corners (schematic). vtrack joins the jitter's sources when the jitter estimate is built.
      - Deck ``tdac_start``: row tdac_noise at every corner. The jitter estimate of bench ``model`` (pending).

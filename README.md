@@ -253,25 +253,25 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 
 | Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
 |---|---|---|---|
-| cold lock from `en`, search included (us) | 12.58 | 12.56 | 12.55 |
-| relock with the code kept, worst of eight 1 us stops (us) | 0.68 | 0.70 | 0.68 |
-| band and trim that the logic picked, vctrl at lock (V) | 13, 9, 0.764 | 9, 3, 0.848 | 17, 15, 0.895 |
-| Kvco at lock (MHz/V), pump current at lock (uA) | -99.0, 550 | -121.3, 355 | -89.6, 611 |
-| bandwidth (MHz), sampled phase margin (deg) | 2.89, 59.3 | 2.64, 56.5 | 2.56, 61.6 |
+| cold lock from `en`, search included (us) | 12.55 | 12.96 | 12.66 |
+| relock with the code kept, worst of eight 1 us stops (us) | 0.85 | 0.74 | 0.82 |
+| band and trim that the logic picked, vctrl at lock (V) | 9, 9, 0.907 | 6, 3, 0.736 | 13, 15, 0.923 |
+| Kvco at lock (MHz/V), pump current at lock (uA) | -100.0, 521 | -119.2, 323 | -89.7, 634 |
+| bandwidth (MHz), sampled phase margin (deg) | 2.78, 59.7 | 2.40, 57.9 | 2.65, 61.5 |
 | temp_hold | 1 | 1 | 1 |
-| vctrl over both sweeps (V) | 0.57 to 1.25 | 0.55 to 1.20 | 0.61 to 1.31 |
-| bandwidth at the sweeps' ends, least and greatest (MHz) | 1.71, 3.55 | 1.68, 4.23 | 1.48, 4.16 |
-| drift of the locking band from -40 to 125 C at mid-rail (MHz) | 173.8 | 189.4 | 173.3 |
-| tracking reach down, up (MHz); margin over the drift (MHz) | 171.2, 178.1; -2.6 | 182.6, 194.1; -6.8 | 170.4, 156.1; -17.2 |
-| largest DAC step (MHz) | 3.24 | 3.45 | 3.19 |
-| DAC codes reached in the sweeps from -40 C and from 125 C | 22 to 64, 64 to 110 | 17 to 64, 64 to 115 | 17 to 64, 64 to 117 |
+| vctrl over both sweeps (V) | 0.58 to 1.26 | 0.55 to 1.21 | 0.61 to 1.32 |
+| bandwidth at the sweeps' ends, least and greatest (MHz) | 2.58, 2.89 | 2.40, 2.62 | 2.42, 2.74 |
+| drift of the locking band from -40 to 125 C at mid-rail (MHz) | 185.7 | 203.1 | 185.3 |
+| tracking reach down, up (MHz); margin over the drift (MHz) | 204.9, 213.6; 19.2 | 218.2, 232.0; 15.0 | 205.9, 190.8; 5.5 |
+| largest DAC step (MHz) | 3.89 | 4.10 | 3.85 |
+| DAC codes reached in the sweeps from -40 C and from 125 C | 24 to 64, 64 to 109 | 22 to 64, 64 to 107 | 23 to 64, 64 to 109 |
 | CPU of characterisation, of the cocotb runs (s) | 724, 71 | 722, 67 | 766, 72 |
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
-The loop's bandwidth at the trim that the logic picks is 2.89, 2.64 and 2.56 MHz at tt, ss and ff, with 59.3, 56.5 and 61.6 degrees of phase margin (bench model on the schematic, CI run named under the results table). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 4 at trim 15, the table's top, so R1 carries the corner.
+The loop's bandwidth at the trim that the logic picks is 2.78, 2.40 and 2.65 MHz at tt, ss and ff, with 59.7, 57.9 and 61.5 degrees of phase margin (bench model on the schematic, CI run named under the results table). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 3, 9, 15, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 3 at trim 15, the table's top, so R1 carries the corner. At ss the bandwidth sits 3 kHz inside its row, because the 22 um slices moved the lock point from 0.848 to 0.736 V, where the pump's current at trim 3 is lower; trim 4 there is the next step (about 8 % more current).
 
-temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 256 us each way (4 us for each of the 64 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is still 2.6 to 17.2 MHz short of the drift (row track_reach, pending), which vctrl carries inside the window. The pump's current at a fixed trim moves by about half from -40 to 125 C, so the bandwidth at the sweeps' ends runs from 1.48 to 4.23 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, pending). With the trim following the DAC they run from 2.40 to 2.89 MHz (section Logic).
+temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 228 to 244 us each way (4 us for each of the 57 to 61 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is 5.5 to 19.2 MHz more than the drift (row track_reach). The pump's current at a fixed trim moves by about half from -40 to 125 C, and with the trim following the DAC the bandwidth at the sweeps' start, turn and end runs from 2.40 to 2.89 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, section Logic).
 
 The bench took 13.2 to 14.0 CPU-minutes a corner in the CI run named under the results table against its 10-minute budget (signoff/pending), almost all of it the characterisation (722 to 766 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
 
@@ -283,14 +283,14 @@ Each stop comes 1.5 us after the logic's own lock, not after the lock definition
 
 | Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
 |---|---|---|---|
-| relock at the low end, at the high end (us) | 0.69, 0.67 | 0.70, 0.69 | 0.67, 10 |
-| the logic's own relock, worse end (us) | 0.69 | 0.70 | 0.69 |
-| lock point, low and high end (V) | 0.400, 1.401 | 0.401, 1.310 | 0.408, 1.489 |
-| Kvco there (MHz/V) | -90.8, -97.8 | -108.9, -109.9 | -82.8, -90.8 |
-| static phase offset there (ps) | 39.3, -2.8 | 24.9, 7.9 | -21.9, 57.5 |
+| relock at the low end, at the high end (us) | 0.79, 0.80 | 0.64, 0.67 | 0.84, 0.87 |
+| the logic's own relock, worse end (us) | 0.65 | 0.59 | 0.69 |
+| lock point, low and high end (V) | 0.402, 1.401 | 0.399, 1.315 | 0.397, 1.487 |
+| Kvco there (MHz/V) | -91.5, -98.1 | -108.1, -108.4 | -83.0, -90.3 |
+| static phase offset there (ps) | -4.7, -2.1 | -6.2, -27.4 | 1.1, 11.1 |
 | DAC steps during the runs | 0 | 0 | 0 |
 
-Row relock_range_ends is met at tt and ss and missed at ff. With the balanced pump the offsets at ss fell from 91 ps to 25 and 8 ps, inside the lock definition's 50 ps. At ff the high end, at 1.49 V, reads 57.5 ps, so the lock definition never holds there although the logic relocks within 0.69 us. The model takes the detector and pump's charge at zero error from the characterisation within 0.15 V of the lock point and as linear in vctrl beyond it, while deck cp_balance reads 6.6 to 16.3 ps at vdd - 0.4 V at ff over the table's trims, so the model's figure at that end is the one to check first.
+Row relock_range_ends is met at every corner. The model takes the detector and pump's charge at zero error as a table measured at 0.4 V, 0.15 V either side of the lock point and vdd - 0.4 V at the main trim, straight between the points, where it took a line through the lock point before and read 57.5 ps at the high end at ff. At tt and ff the offsets at the ends lie within 11.1 ps of zero, near deck cp_balance's figures at the trims picked. At ss the high end reads -27.4 ps against cp_balance's -2.7 ps at trim 3, because the table's shape comes from the main trim and the change from the lock point grows with the trim (doc/failures.rst).
 
 Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
