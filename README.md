@@ -217,31 +217,31 @@ Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clo
 
 The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasts the 120th edge. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
 
-Figures of the settling runs at ss and ff from the clean-clone CI run of 0f1fdaf (schematic netlists, model where marked):
+Figures of the settling runs at ss and ff from the CI run named under the results table (schematic netlists, model where marked):
 
 | Figure | ss, settling run | ff, settling run |
 |---|---|---|
 | locked (lock definition on the last 32 cycles), the logic's own `lock` | 1, 1 | 1, 1 |
-| first error after the release (ps) | 1594 | 1116 |
-| offset before the step, at the end (ps) | -14.5, -6.1 | -2.4, -4.6 |
-| error before the step less its final value (ps) | -8.4 | 2.2 |
-| settling, transistors / model (us) | 0.512 / 0.496 | 0.584 / 0.504 |
-| peak from the final value, transistors / model (ps) | 50.5 / 73.9 | 75.9 / 71.5 |
-| agree_settle, agree_peak (%) | 3.1, 46.3 | 13.7, 5.8 |
-| band code, trim, vctrl at 4.0 GHz (V) | 9, 3, 0.848 | 17, 15, 0.895 |
-| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -121.3, 355, 29.1, -53.0 | -89.6, 611, 36.1, -62.5 |
+| first error after the release (ps) | 587 | 148 |
+| offset before the step, at the end (ps) | -6.7, -10.5 | 5.7, -3.5 |
+| error before the step less its final value (ps) | 3.9 | 9.2 |
+| settling, transistors / model (us) | 0.552 / 0.496 | 0.576 / 0.512 |
+| peak from the final value, transistors / model (ps) | 45.5 / 82.3 | 74.7 / 74.0 |
+| agree_settle, agree_peak (%) | 10.1, 81.0 | 11.1, 1.0 |
+| band code, trim, vctrl at 4.0 GHz (V) | 6, 3, 0.737 | 13, 15, 0.923 |
+| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -119.2, 323, 33.8, -59.3 | -89.7, 634, 32.7, -56.8 |
 | R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 14.42, 31.7, 2.11 | 10.00, 25.0, 1.66 |
-| overlap, divider delay (ps) | 570, 817 | 311, 338 |
-| model bandwidth (MHz), sampled phase margin (deg) | 2.63, 56.8 | 2.65, 60.0 |
-| CPU of the characterisation, of the settling run (s) | 325, 471 | 370, 500 |
-| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -23.1, 20.4 | 10 and 10, -31.6, 28.8 |
-| CPU of the two in-lock runs (s) | 681 | 682 |
+| overlap, divider delay (ps) | 570, 813 | 311, 369 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.49, 55.5 | 2.73, 60.1 |
+| CPU of the characterisation, of the settling run (s) | 328, 408 | 381, 424 |
+| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -23.4, 20.4 | 10 and 10, -23.7, 28.8 |
+| CPU of the two in-lock runs (s) | 572 | 670 |
 
-The in-lock runs place the first feedback edge from the characterised restart latency, which is 110 ps short at ss and 255 ps long at ff against the whole top in these runs (first errors of 210.5 and 10.6 ps at ss, -154.7 and -354.7 ps at ff, where 100 and -100 ps were aimed at). At ff both runs therefore start with the feedback early. The count and the sign of the correction, which lock_corners reads, come from the difference of the two runs, which is 200 ps at both corners.
+The in-lock runs place the first feedback edge from the characterised restart latency, and start 88.4 and -111.4 ps from their reference edges at ss and 212.9 and 12.8 ps at ff, where 100 and -100 ps were aimed at. At ff both runs therefore start with the feedback late. The count and the sign of the correction, which lock_corners reads, come from the difference of the two runs, which is 200 ps at both corners.
 
 The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 12 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 1192 ps, the offset over the 16 cycles before the step -45.3 ps and over the last 32 cycles -24.3 ps. After the step the error settled in 0.496 us against the model's 0.456 us (agree_settle 8.1 %) and peaked 67.6 ps from its final value against the model's 65.9 ps (agree_peak 2.6 %). The model read 2.92 MHz of bandwidth and 60.1 degrees of sampled phase margin on that run's characterisation. The error before the step is still 21.0 ps from its final value, just outside settled_before_step (see the plot below).
 
-At ss the transistor loop peaks about a third less far than the model after the step, while the two settle together, so agree_peak misses there and stands on the pending list. With the balanced pump the characterisation reads a mismatch of the pulses' charge of 29 to 36 % and a zero-error charge of -53 to -62 fC at ss and ff, against 5.7 to 9.2 % and -12 to -26 fC with the pump before (CI run of 9af6df8), and the model takes both.
+At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. In a study of the sampled model alone on the characterisation and errors of a settling run at ss at 2e9be32, with the 18 um slices (Python, no circuit simulation), about 1.3 times the up pulses' current at trim 3 matched the first cycles after the step, which points at the pulses' gain measured at 300 ps of error (0.72 of the operating-point current at ss) as reading low for the longer pulses there. The characterisation reads a mismatch of the pulses' charge of 33 to 34 % and a zero-error charge of -57 to -59 fC at ss and ff, and the model takes both.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
