@@ -160,7 +160,7 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L12
      - high
      - When the core starts, the tracking slices draw about 2.3 pC from vtrack, which dipped to 0.10 V and recovered over about 600 ns through the string, so the loop acquired on a moving frequency and agree_peak read 38.1 % at tt.
-     - The string drives vtrack through a folded-cascode amplifier with a native input pair and a 46 kOhm zero resistor in its Miller branch. vtrack returns within one LSB (about 10 mV with seven bits) 15 to 75 ns after a start in deck ``tdac_start`` (schematic, every corner, on the seven-bit branch before its merge). The loop's step waits until the error has settled.
+     - The string drives vtrack through a folded-cascode amplifier with a native input pair and a 46 kOhm zero resistor in its Miller branch. vtrack returns within one LSB (about 10 mV with seven bits) 27 to 89 ns after a start in deck ``tdac_start`` with the 22 um slices (schematic, every corner). div16_tspc leaves restart two counts into its cycle, so the release's first error fell from 1.19 ns to 237 ps at tt, and the whole loop steps at edge 104, 3.4 ps from its final error (CI run named in the README). agree_peak still misses at ss (pending).
      - Deck ``tdac_start``: rows tdac_recovery and tdac_noise at every corner. Bench ``loop``: agree_settle, agree_peak and settled_before_step at every corner.
    * - L13
      - high
@@ -180,7 +180,7 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
    * - L16
      - medium
      - CI took 53 minutes against 45, pfd_hold took over 600 CPU-s a corner, and a rerun on another machine timed out in benches loop, model and hold.
-     - Deck ``pfd_hold`` runs on a tightened truncation tolerance with steps up to 500 ps and saves only what it reads, and decks ``pfd_window`` and ``vwin`` stop once their last reading is taken (57 to 62 s and 86 to 103 s a corner). Bench loop runs whole at tt and in its two runs at ss and ff, fixed in the configuration. The clean-clone CI run of 0f1fdaf took 55.6 minutes and 233.7 CPU-minutes, with bench loop at tt starting 11.7 minutes in and taking 39.2, so ci_time, model_cpu and short_decks_cpu (deck ``pfd_hold``, 191 to 211 s) stay on the pending list. Every time-out is at least three times the bench's wall time in that run.
+     - Deck ``pfd_hold`` runs on a tightened truncation tolerance with steps up to 500 ps and saves only what it reads, and decks ``pfd_window`` and ``vwin`` stop once their last reading is taken. Bench loop runs whole at tt and in its two runs at ss and ff, fixed in the configuration, and the whole loop steps at edge 104 and ends at edge 199. The clean-clone CI run of e02d7d6 took 51.1 minutes and 219.6 CPU-minutes, with bench loop at tt starting 11.1 minutes in and taking 35.4, so ci_time, model_cpu and short_decks_cpu (deck ``pfd_hold``, 176 to 189 s) stay on the pending list. Every time-out is at least three times the bench's wall time in that run.
      - CPU time of every bench in the README, from the CI run.
    * - L17
      - medium

@@ -151,7 +151,7 @@ Four codes a step was chosen with the sampled model at the start, turn and end o
 
 The fixed trim's figures come from bench model in the clean-clone CI run of 5aca582 and the follow's from `signoff sim signoff/laitra.toml model --corner tt --out build/signoff/tf_model_tt` (and ss, ff) at 07d8c7b. Every other row of the bench reads the same in both. The least figure at ss is the start of the sweep from a hot lock, where the trim is still the table's 3, so it sits 0.003 MHz inside the row and only the table can move it. The rows read only these three points. Between them the trim trails the code by up to three codes, and the sampled model on the earlier sweep traces dips to about 2.1 MHz there.
 
-The registered trim leaves the outputs' path shorter than before. Bench flow at 07d8c7b (`signoff sim signoff/laitra.toml flow --out build/signoff/tf_flow`) reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW, against 0.28 ns, 0.12 ns and 2.67 mW in the clean-clone CI run of 5aca582.
+The registered trim leaves the outputs' path shorter than before. In the CI run named under the results table bench flow reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW of logic power, beside the analog top's 24.7 mW at tt (bench loop). Bench flow at 07d8c7b (`signoff sim signoff/laitra.toml flow --out build/signoff/tf_flow`) reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW, against 0.28 ns, 0.12 ns and 2.67 mW in the clean-clone CI run of 5aca582.
 
 ## Results
 
@@ -160,29 +160,29 @@ Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| band_low | max 3.9 GHz | 3.69 GHz | schematic | clean-clone CI run of 0f1fdaf, bench osc at ff | met |
-| band_high | min 4.1 GHz | 4.366 GHz | schematic | clean-clone CI run of 0f1fdaf, bench osc at ss | met |
-| band_overlap | min 30 % | 247.6 % | schematic | clean-clone CI run of 0f1fdaf, bench osc at ss | met |
-| lock_cold | max 20 us | 12.58 us | model | clean-clone CI run of 0f1fdaf, bench model at tt | met |
-| lock_relock | max 2 us | 0.696 us | model | clean-clone CI run of 0f1fdaf, bench model at ss | met |
-| bandwidth | min 2.4 max 3.6 MHz | 2.559 MHz | model | clean-clone CI run of 0f1fdaf, bench model at ff | met |
-| temp_hold | min 1  | 1 | model | clean-clone CI run of 0f1fdaf, bench model at tt | met |
+| band_low | max 3.9 GHz | 3.627 GHz | schematic | clean-clone CI run of e02d7d6, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.254 GHz | schematic | clean-clone CI run of e02d7d6, bench osc at ss | met |
+| band_overlap | min 30 % | 255.2 % | schematic | clean-clone CI run of e02d7d6, bench osc at ss | met |
+| lock_cold | max 20 us | 12.96 us | model | clean-clone CI run of e02d7d6, bench model at ss | met |
+| lock_relock | max 2 us | 0.848 us | model | clean-clone CI run of e02d7d6, bench model at tt | met |
+| bandwidth | min 2.4 max 3.6 MHz | 2.403 MHz | model | clean-clone CI run of e02d7d6, bench model at ss | met |
+| temp_hold | min 1  | 1 | model | clean-clone CI run of e02d7d6, bench model at tt | met |
 | jitter | max 1.5 ps | not measured | model | none | pending |
-| ref_spur | max -40 dBc | -68.75 dBc | schematic | clean-clone CI run of 0f1fdaf, bench pump at ss | met |
-| iq_error | max 4 deg | 3.618 deg | schematic | clean-clone CI run of 0f1fdaf, bench iq at tt sample 19 | met |
-| iq_error_corners | max 4 deg | 0.09645 deg | schematic | clean-clone CI run of 0f1fdaf, bench iq at ss | met |
-| power | max 45 mW | 24.72 mW | schematic | clean-clone CI run of 0f1fdaf, bench loop at tt | met |
-| lock_tt | min 1  | 1 | schematic | clean-clone CI run of 0f1fdaf, bench loop at tt | met |
-| lock_corners | min 1  | 1 | schematic | clean-clone CI run of 0f1fdaf, bench loop at tt | met |
-| agree_settle | max 20 % | 13.7 % | model and schematic | clean-clone CI run of 0f1fdaf, bench loop at ff | met |
-| agree_peak | max 20 % | 46.32 % | model and schematic | clean-clone CI run of 0f1fdaf, bench loop at ss | pending |
-| logic_bench | max 0  | 0 | RTL | clean-clone CI run of 0f1fdaf, bench logic at tt | met |
-| logic_reset | max 0  | 0 | RTL | clean-clone CI run of 0f1fdaf, bench logic at tt | met |
-| flow_routed | max 0  | 0 | flow | clean-clone CI run of 0f1fdaf, bench flow at tt | met |
-| flow_setup | min 0 ns | 0.3 ns | flow | clean-clone CI run of 0f1fdaf, bench flow at tt | met |
-| flow_hold | min 0 ns | 0.1 ns | flow | clean-clone CI run of 0f1fdaf, bench flow at tt | met |
+| ref_spur | max -40 dBc | -65.61 dBc | schematic | clean-clone CI run of e02d7d6, bench pump at ss | met |
+| iq_error | max 4 deg | 3.644 deg | schematic | clean-clone CI run of e02d7d6, bench iq at tt sample 19 | met |
+| iq_error_corners | max 4 deg | 0.1068 deg | schematic | clean-clone CI run of e02d7d6, bench iq at ss | met |
+| power | max 45 mW | 24.72 mW | schematic | clean-clone CI run of e02d7d6, bench loop at tt | met |
+| lock_tt | min 1  | 1 | schematic | clean-clone CI run of e02d7d6, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | clean-clone CI run of e02d7d6, bench loop at tt | met |
+| agree_settle | max 20 % | 11.11 % | model and schematic | clean-clone CI run of e02d7d6, bench loop at ff | met |
+| agree_peak | max 20 % | 81.01 % | model and schematic | clean-clone CI run of e02d7d6, bench loop at ss | pending |
+| logic_bench | max 0  | 0 | RTL | clean-clone CI run of e02d7d6, bench logic at tt | met |
+| logic_reset | max 0  | 0 | RTL | clean-clone CI run of e02d7d6, bench logic at tt | met |
+| flow_routed | max 0  | 0 | flow | clean-clone CI run of e02d7d6, bench flow at tt | met |
+| flow_setup | min 0 ns | 0.48 ns | flow | clean-clone CI run of e02d7d6, bench flow at tt | met |
+| flow_hold | min 0 ns | 0.11 ns | flow | clean-clone CI run of e02d7d6, bench flow at tt | met |
 | pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
-| phase_margin | min 55 deg | 56.46 deg | model | clean-clone CI run of 0f1fdaf, bench model at ss | stretch, met |
+| phase_margin | min 55 deg | 57.86 deg | model | clean-clone CI run of e02d7d6, bench model at ss | stretch, met |
 
 Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
@@ -213,9 +213,9 @@ The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held
 
 ## Loop on transistors
 
-Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 120th edge, and the run ends at the 215th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm into a 20 fF wire load. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
+Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 104th edge, and the run ends at the 199th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm into a 20 fF wire load. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
 
-The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasts the 120th edge. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
+The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasted the 120th edge with the earlier restart state. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
 
 Figures of the settling runs at ss and ff from the CI run named under the results table (schematic netlists, model where marked):
 
@@ -239,13 +239,13 @@ Figures of the settling runs at ss and ff from the CI run named under the result
 
 The in-lock runs place the first feedback edge from the characterised restart latency, and start 88.4 and -111.4 ps from their reference edges at ss and 212.9 and 12.8 ps at ff, where 100 and -100 ps were aimed at. At ff both runs therefore start with the feedback late. The count and the sign of the correction, which lock_corners reads, come from the difference of the two runs, which is 200 ps at both corners.
 
-The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 12 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 1192 ps, the offset over the 16 cycles before the step -45.3 ps and over the last 32 cycles -24.3 ps. After the step the error settled in 0.496 us against the model's 0.456 us (agree_settle 8.1 %) and peaked 67.6 ps from its final value against the model's 65.9 ps (agree_peak 2.6 %). The model read 2.92 MHz of bandwidth and 60.1 degrees of sampled phase margin on that run's characterisation. The error before the step is still 21.0 ps from its final value, just outside settled_before_step (see the plot below).
+The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 9 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 237 ps, the offset over the 16 cycles before the step -26.9 ps and over the last 32 cycles -23.5 ps, so the error before the step was 3.4 ps from its final value (settled_before_step). After the step the error settled in 0.512 us against the model's 0.456 us (agree_settle 10.9 %) and peaked 60.7 ps from its final value against the model's 71.2 ps (agree_peak 17.4 %). The model read 2.82 MHz of bandwidth and 59.0 degrees of sampled phase margin on that run's characterisation.
 
 At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. In a study of the sampled model alone on the characterisation and errors of a settling run at ss at 2e9be32, with the 18 um slices (Python, no circuit simulation), about 1.3 times the up pulses' current at trim 3 matched the first cycles after the step, which points at the pulses' gain measured at 300 ps of error (0.72 of the operating-point current at ss) as reading low for the longer pulses there. The characterisation reads a mismatch of the pulses' charge of 33 to 34 % and a zero-error charge of -57 to -59 fC at ss and ff, and the model takes both.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/loop_tt/spec/loop/tt LOOP_RUN="signoff sim at d483c99"` from the files of `signoff sim signoff/laitra.toml loop --corner tt --out build/signoff/loop_tt` at d483c99 (schematic), shows the phase error at each reference edge and vctrl: the release with its 1.19 ns first error, the undershoot to about -180 ps and its slow tail, and the 0.5 ns step. The tail decays with about the filter zero's time constant (R1 C1, some 45 reference cycles), so the error 16 cycles before the step is still 21 ps from the mean of the last 32 cycles, and settled_before_step misses at tt. That run took 273 CPU-s of characterisation and 2168 CPU-s of transient, 2437 CPU-s in all, with at most six other simulations on the machine part of the time.
+The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="clean-clone CI run of e02d7d6"` from the files of that run's bench loop at tt (schematic), shows the phase error at each reference edge and vctrl: the release with its 237 ps first error, which grows to about 420 ps before the loop turns it, the undershoot to about -75 ps and its tail, and the 0.5 ns step. div16_tspc leaves restart two counts into its cycle, so its first edge comes two input cycles earlier than a full count, so the release's first error is about a fifth and its undershoot less than half of those with the earlier restart state (1.19 ns and -180 ps in the CI run of 0f1fdaf).
 
 ## Model
 
@@ -259,13 +259,13 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 | Kvco at lock (MHz/V), pump current at lock (uA) | -100.0, 521 | -119.2, 323 | -89.7, 634 |
 | bandwidth (MHz), sampled phase margin (deg) | 2.78, 59.7 | 2.40, 57.9 | 2.65, 61.5 |
 | temp_hold | 1 | 1 | 1 |
-| vctrl over both sweeps (V) | 0.58 to 1.26 | 0.55 to 1.21 | 0.61 to 1.32 |
+| vctrl over both sweeps (V) | 0.58 to 1.25 | 0.55 to 1.19 | 0.61 to 1.32 |
 | bandwidth at the sweeps' ends, least and greatest (MHz) | 2.58, 2.89 | 2.40, 2.62 | 2.42, 2.74 |
 | drift of the locking band from -40 to 125 C at mid-rail (MHz) | 185.7 | 203.1 | 185.3 |
 | tracking reach down, up (MHz); margin over the drift (MHz) | 204.9, 213.6; 19.2 | 218.2, 232.0; 15.0 | 205.9, 190.8; 5.5 |
 | largest DAC step (MHz) | 3.89 | 4.10 | 3.85 |
 | DAC codes reached in the sweeps from -40 C and from 125 C | 24 to 64, 64 to 109 | 22 to 64, 64 to 107 | 23 to 64, 64 to 109 |
-| CPU of characterisation, of the cocotb runs (s) | 724, 71 | 722, 67 | 766, 72 |
+| CPU of characterisation, of the cocotb runs (s) | 673, 61 | 666, 59 | 731, 64 |
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
@@ -273,7 +273,7 @@ The loop's bandwidth at the trim that the logic picks is 2.78, 2.40 and 2.65 MHz
 
 temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 228 to 244 us each way (4 us for each of the 57 to 61 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is 5.5 to 19.2 MHz more than the drift (row track_reach). The pump's current at a fixed trim moves by about half from -40 to 125 C, and with the trim following the DAC the bandwidth at the sweeps' start, turn and end runs from 2.40 to 2.89 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, section Logic).
 
-The bench took 13.2 to 14.0 CPU-minutes a corner in the CI run named under the results table against its 10-minute budget (signoff/pending), almost all of it the characterisation (722 to 766 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
+The bench took 12.2 to 13.3 CPU-minutes a corner in the CI run named under the results table against its 10-minute budget (signoff/pending), almost all of it the characterisation (666 to 731 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
 
 ### Relock at the ends of the control range
 
@@ -292,7 +292,7 @@ Each stop comes 1.5 us after the logic's own lock, not after the lock definition
 
 Row relock_range_ends is met at every corner. The model takes the detector and pump's charge at zero error as a table measured at 0.4 V, 0.15 V either side of the lock point and vdd - 0.4 V at the main trim, straight between the points, where it took a line through the lock point before and read 57.5 ps at the high end at ff. At tt and ff the offsets at the ends lie within 11.1 ps of zero, near deck cp_balance's figures at the trims picked. At ss the high end reads -27.4 ps against cp_balance's -2.7 ps at trim 3, because the table's shape comes from the main trim and the change from the lock point grows with the trim (doc/failures.rst).
 
-Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 22 s of wall time (57 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
+Bench `logic` runs 60 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 41 s of wall time (110 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
 ## Where the design departs from its plan
 
@@ -306,7 +306,7 @@ Bench `logic` runs 45 cases of the RTL around the same plant (tests/logic/, para
 - The filter's own C2 is a 0.6 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
-- After a release the first error is 1.19 ns at tt in the whole loop and 1.59 and 1.12 ns at ss and ff in the settling runs (CI run of 0f1fdaf, schematic), from the logic's clock-to-output and the dividers' restart latency, which pulls vctrl below the pump's compliance for a few cycles. The whole loop at tt steps at the 120th reference edge, 94 cycles after the release, and the settling runs at the 160th.
+- div16_tspc leaves restart with its second stage low, two counts into its cycle, so the first feedback edge comes one reference period less two input cycles, and the dividers' delay, after restart falls (restart_latency 7.33 to 7.97 ns over the corners and crossings). The logic's clock-to-output of 0.75 ns then lands the first edge near its reference edge: the first error after a release is 237 ps at tt in the whole loop and 587 and 148 ps at ss and ff in the settling runs (CI run named under the results table, schematic), against 1.19, 1.59 and 1.12 ns with a full count.
 
 ## Running it
 
@@ -339,21 +339,21 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit 0f1fdaf (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches osc, iq, pump, loop and model give their own CPU figures, and benches logic and flow their wall time.
+Time of each bench a corner in the clean-clone CI run of commit e02d7d6 (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches osc, iq, pump, loop and model give their own CPU figures, and benches logic and flow their wall time.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| osc (CPU) | 541 s | 512 s | 550 s |
-| loop (characterisation, then the whole loop or the settling and in-lock runs, CPU) | 347 s, 1973 s | 325 s, 471 and 681 s | 370 s, 500 and 682 s |
-| model (characterisation, cocotb CPU) | 724 s, 71 s | 722 s, 67 s | 766 s, 72 s |
-| pump (CPU) | 276 s | 365 s | 297 s |
-| iq (CPU), and the 20 mismatch samples at tt (CPU in all, wall from the first to the last) | 49 s; 828 s, 5.7 min | 58 s | 66 s |
-| logic, flow (no corner, wall) | 31 s, 330 s | | |
-| bias, divider, restart, buffer | 2, 62, 11, 17 s | 2, 60, 11, 16 s | 3, 65, 12, 17 s |
-| cp, pfd, pumpdir | 3, 59, 36 s | 2, 57, 30 s | 3, 62, 35 s |
-| hold, balance, filter | 193, 60, 0.3 s | 191, 46, 0.3 s | 211, 60, 0.3 s |
-| tdac, tdac_start, vwin | 24, 4, 103 s | 22, 5, 86 s | 26, 4, 92 s |
+| osc (CPU) | 501 s | 489 s | 526 s |
+| loop (characterisation, then the whole loop or the settling and in-lock runs, CPU) | 339 s, 1754 s | 328 s, 408 and 572 s | 381 s, 424 and 670 s |
+| model (characterisation, cocotb CPU) | 673 s, 61 s | 666 s, 59 s | 731 s, 64 s |
+| pump (CPU) | 245 s | 318 s | 276 s |
+| iq (CPU), and the 20 mismatch samples at tt (CPU in all, wall from the first to the last) | 36 s; 809 s, 5.5 min | 45 s | 60 s |
+| logic, flow (no corner, wall) | 41 s, 365 s | | |
+| bias, divider, restart, buffer | 3, 58, 10, 15 s | 3, 56, 10, 14 s | 3, 60, 12, 14 s |
+| cp, pfd, pumpdir | 2, 69, 33 s | 2, 70, 35 s | 3, 68, 35 s |
+| hold, balance, filter | 186, 58, 0.3 s | 176, 50, 0.3 s | 189, 50, 0.3 s |
+| tdac, tdac_start, vwin | 21, 4, 86 s | 21, 4, 83 s | 23, 4, 85 s |
 
-Bench model is 13 to 14 CPU-minutes a corner against its 10, the whole loop at tt 38.6 CPU-minutes against its 25, and deck hold 191 to 211 s a corner against 3 CPU-minutes (signoff/pending). Decks pfd and vwin are within their budget since they stop once their last reading is taken.
+Bench model is 12.2 to 13.3 CPU-minutes a corner against its 10, the whole loop at tt 34.8 CPU-minutes against its 25, and deck hold 176 to 189 s a corner against 3 CPU-minutes (signoff/pending). Every other short deck is within its budget.
 
-The whole `.ci/run` of that commit took 55.6 minutes of wall time on 8 cores (233.7 CPU-minutes of user time), the suite and the planted faults included, against its 45-minute budget and its aim of 30 minutes and 150 CPU-minutes, and ended SIGNOFF OPEN with exit 0. Bench loop at tt sets the wall time: signoff starts the runs in the order of the locked rows, so it started 11.7 minutes into the sign-off run, after osc, model, pump and the iq samples, and ended 39.2 minutes later. Every time-out is at least three times its bench's wall time in that run (loop 300 minutes, model 120, osc 60, pump 50, flow 35, iq 15, decks 30).
+The whole `.ci/run` of that commit took 51.1 minutes of wall time on 8 cores (219.6 CPU-minutes of user time), the suite and the planted faults included, against its 45-minute budget and its aim of 30 minutes and 150 CPU-minutes, and ended SIGNOFF OPEN with exit 0. Bench loop at tt sets the wall time: signoff starts the runs in the order of the locked rows, so it started 11.1 minutes into the sign-off run, after osc, model, pump and the iq samples, and ended 35.4 minutes later. Its transient took 1754 CPU-s, against 1973 CPU-s in the CI run of 0f1fdaf, which stepped at edge 120 and ended at edge 215. Every time-out is at least three times its bench's wall time in that run (loop 300 minutes, model 120, osc 60, pump 50, flow 35, iq 15, decks 30).
