@@ -241,7 +241,7 @@ The in-lock runs place the first feedback edge from the characterised restart la
 
 The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 9 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 237 ps, the offset over the 16 cycles before the step -26.9 ps and over the last 32 cycles -23.5 ps, so the error before the step was 3.4 ps from its final value (settled_before_step). After the step the error settled in 0.512 us against the model's 0.456 us (agree_settle 10.9 %) and peaked 60.7 ps from its final value against the model's 71.2 ps (agree_peak 17.4 %). The model read 2.82 MHz of bandwidth and 59.0 degrees of sampled phase margin on that run's characterisation.
 
-At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. In a study of the sampled model alone on the characterisation and errors of a settling run at ss at 2e9be32, with the 18 um slices (Python, no circuit simulation), about 1.3 times the up pulses' current at trim 3 matched the first cycles after the step, which points at the pulses' gain measured at 300 ps of error (0.72 of the operating-point current at ss) as reading low for the longer pulses there. The characterisation reads a mismatch of the pulses' charge of 33 to 34 % and a zero-error charge of -57 to -59 fC at ss and ff, and the model takes both.
+At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. In a study of the sampled model alone on the characterisation and errors of a settling run at ss at 2e9be32, with the 18 um slices (Python, no circuit simulation), about 1.3 times the up pulses' current at trim 3 matched the first cycles after the step. Hand runs of the characterisation's pump-gain deck at ss and trim 3 (netlists of the CI run named under the results table, schematic) give 361, 318 and 326 uA of charge for each second of error at 100, 300 and 500 ps of error, within 13 % of one another and of the model's 323 uA, so the pulses' gain on a held filter does not explain it. Not traced. The characterisation reads a mismatch of the pulses' charge of 33 to 34 % and a zero-error charge of -57 to -59 fC at ss and ff, and the model takes both.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
