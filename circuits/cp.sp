@@ -34,12 +34,13 @@ xmk1 mb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmk2 nrep mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmk1
 xmpt mptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ 7 uA at trim 8, an eighth of the dac diode
 xcc nrep rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF miller across the replica sink, a 50 mV step of vctrl settles in about 30 ns
+xcng nrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the sink's gate against the switches' edges, 3.5 ps less offset at trim 3
 * The copy's middle node follows vctrl through a low-pass. Followed directly, the slew of vctrl after a phase step
 * put xcc's current (about 15 % of the copy's at 6 mV/ns) through xnr, and the sink took twelve times that, so at ss
 * a 300 ps up pulse into the filter grew from 89 to 190 fC over four cycles of falling vctrl and a dn pulse from 119
 * to 197 fC. The match itself only needs the slow vctrl of lock and of the temperature sweeps.
-xrsn vctrl vsense vss sky130_fd_pr__res_high_po w=0.35 l=175 $ 175 kOhm, with xcsn about 175 ns
-xcsn vsense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, after which the same pulses read 88 to 87 fC and 115 to 124 fC
+xrsn vctrl vsense vss sky130_fd_pr__res_xhigh_po w=0.35 l=263 $ 1.9 MOhm, about 0.5 uS beside C2 so the filter fit is not moved
+xcsn vsense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ with the pair's gates about 200 ns, after which the same pulses read 91 to 93 fC and 115 to 127 fC
 
 * PUMP SOURCES
 xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=48 ad=87 as=87 pd=648 ps=648 $ twelve dac units, 675 uA at trim 8, long for output resistance
