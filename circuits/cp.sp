@@ -40,7 +40,7 @@ xcng nrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the sink's gate
 * a 300 ps up pulse into the filter grew from 89 to 190 fC over four cycles of falling vctrl and a dn pulse from 119
 * to 197 fC. The match itself only needs the slow vctrl of lock and of the temperature sweeps.
 xrsn vctrl vsense vss sky130_fd_pr__res_xhigh_po w=0.35 l=263 $ 1.9 MOhm, about 0.5 uS beside C2 so the filter fit is not moved
-xcsn vsense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ with the pair's gates about 200 ns, after which the same pulses read 91 to 93 fC and 115 to 127 fC
+xcsn vsense vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ with the pair's gates about 370 ns
 
 * PUMP SOURCES
 xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=48 ad=87 as=87 pd=648 ps=648 $ twelve dac units, 675 uA at trim 8, long for output resistance
