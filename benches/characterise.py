@@ -55,6 +55,10 @@ GAIN_TRIMS = (0, TRIMS - 1)  # the gain is linear in the trim within 0.15 % at t
 COMPLIANCE_TRIMS = (0, deck.TRIM, TRIMS - 1)
 COMPLIANCE_STEP = 0.025
 COMPLIANCE_SHARE = 0.1       # allowed change of either current from its mid-rail value
+# The currents are flat within 2 % over most of the range and every point costs gmin stepping, so a first
+# sweep at four steps finds where they leave the limit and only the coarse intervals there are swept again.
+COMPLIANCE_COARSE = 4
+COMPLIANCE_GUARD = 0.02      # a coarse interval with an end this close to the limit is swept again
 
 # Start-up run: the oscillator starts from rest on the enable edge with the dividers and the PFD's clock pins on
 # it, restart held. The final window gives its settled amplitude, and the tank's waveform is fitted over the
@@ -512,20 +516,23 @@ def pump_by_temperature(v_lock, vdd, folder, temperatures=(None,), swept=False):
     With SWEPT, vctrl is also swept from rail to rail with up and then dn held on at COMPLIANCE_TRIMS, and
     {temperature: {trim: (low, high)}} of their compliance about mid-rail follows as a second result.
     """
-    states = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
+    states = {"up": (1, 0), "dn": (0, 1)}
+    coarse = compliance_levels(vdd)[::COMPLIANCE_COARSE]
     control, names = [], []
     for place, temp in enumerate(temperatures):
         control += [] if temp is None else [f"option temp={temp:g}"]
         for trim in range(TRIMS):
             control += trim_code(trim, vdd)
-            for state, (up, dn) in states.items():
+            # The idle current, a few nanoamperes at most, moves by under a femtoampere with the trim, so it
+            # is read at the first trim only.
+            for state, (up, dn) in (({"off": (0, 0)} if trim == 0 else {}) | states).items():
                 names.append(f"i{state}{trim}t{place}")
                 control += pump_state(up, dn, vdd) + ["op", f"let {names[-1]} = i(vctrl)"]
         for trim in COMPLIANCE_TRIMS if swept else ():
             control += trim_code(trim, vdd)
-            for state in ("up", "dn"):
+            for state in states:
                 control += pump_state(*states[state], vdd) + [
-                    f"dc vctrl 0 {vdd:g} {COMPLIANCE_STEP:g}",
+                    f"dc vctrl 0 {coarse[-1]:.4f} {COMPLIANCE_COARSE * COMPLIANCE_STEP:g}",
                     f"wrdata compliance_t{place}_{trim}_{state}.txt i(vctrl)", "destroy"]
     # Printed from each operating point's plot once every analysis is done, since ngspice's notes on stderr
     # can cut into a line printed between them.
@@ -536,25 +543,125 @@ def pump_by_temperature(v_lock, vdd, folder, temperatures=(None,), swept=False):
     currents = {}
     for place, temp in enumerate(temperatures):
         try:
+            off = np.full(TRIMS, values[f"ioff0t{place}"])
             table = {state: [values[f"i{state}{trim}t{place}"] for trim in range(TRIMS)] for state in states}
         except KeyError as missing:
             raise ngspice.SimulationError(f"the pump run printed no {missing.args[0]}") from None
-        currents[temp] = pump_magnitudes(table["off"], table["up"], table["dn"])
+        currents[temp] = pump_magnitudes(off, table["up"], table["dn"])
     if len(temperatures) > 1 and np.allclose(currents[temperatures[0]][0], currents[temperatures[-1]][0], rtol=1e-4):
         raise ngspice.SimulationError("the pump's current is the same at every temperature: the temperature "
                                       "override did not act")
     if not swept:
         return currents
 
+    # COMPLIANCE AT THE FINE STEP
+    sweeps, added = {}, {}
+    for place in range(len(temperatures)):
+        for trim in COMPLIANCE_TRIMS:
+            for state in states:
+                key = (place, trim, state)
+                sweeps[key] = read_sweep(Path(folder) / f"compliance_t{place}_{trim}_{state}.txt", coarse)
+                # up sinks from vctrl, so the source's current is negative
+                current = sweeps[key][1] * (-1 if state == "up" else 1)
+                added[key] = compliance_refinements(coarse, current, vdd / 2, compliance_levels(vdd))
+    control = []
+    for place, temp in enumerate(temperatures):
+        control += [] if temp is None else [f"option temp={temp:g}"]
+        for trim in COMPLIANCE_TRIMS:
+            control += trim_code(trim, vdd)
+            for state in states:
+                control += pump_state(*states[state], vdd)
+                for number, run in enumerate(added[place, trim, state]):
+                    control += [f"dc vctrl {run[0]:.4f} {run[-1]:.4f} {COMPLIANCE_STEP:g}",
+                                f"wrdata compliance_t{place}_{trim}_{state}_{number}.txt i(vctrl)", "destroy"]
+    ngspice.run("pump_compliance", pump_deck(v_lock, vdd), control, folder)
+
     ranges = {}
     for place, temp in enumerate(temperatures):
         for trim in COMPLIANCE_TRIMS:
-            tables = [ngspice.read_wrdata(Path(folder) / f"compliance_t{place}_{trim}_{state}.txt", ["i"])
-                      for state in ("up", "dn")]
-            # up sinks from vctrl, so the source's current is negative
-            ranges.setdefault(temp, {})[trim] = compliance(tables[0]["time"], -tables[0]["i"], tables[1]["i"],
-                                                           vdd / 2)
+            ends = []
+            for state in states:
+                levels, current = sweeps[place, trim, state]
+                for number, run in enumerate(added[place, trim, state]):
+                    more = read_sweep(Path(folder) / f"compliance_t{place}_{trim}_{state}_{number}.txt", run)
+                    levels, current = np.r_[levels, more[0]], np.r_[current, more[1]]
+                order = np.argsort(levels)
+                current = current[order] * (-1 if state == "up" else 1)
+                ends.append(compliance(levels[order], current, current, vdd / 2))
+            ranges.setdefault(temp, {})[trim] = (max(low for low, _ in ends), min(high for _, high in ends))
     return currents, ranges
+
+
+def compliance_levels(vdd):
+    """The compliance sweep's levels, from 0 V up to the supply at COMPLIANCE_STEP."""
+    if not (np.isfinite(vdd) and vdd > 2 * COMPLIANCE_COARSE * COMPLIANCE_STEP):
+        raise ValueError(f"a supply of {vdd:g} V leaves no compliance sweep")
+    return np.round(COMPLIANCE_STEP * np.arange(int(vdd / COMPLIANCE_STEP + 1e-6) + 1), 9)
+
+
+def compliance_refinements(levels, current, centre, fine, share=COMPLIANCE_SHARE, guard=COMPLIANCE_GUARD):
+    """Runs of neighbouring levels of the fine grid FINE to sweep after a coarse sweep of a pump current at
+    LEVELS (every COMPLIANCE_COARSE-th level of FINE), so that compliance() reads the same ends as from the
+    whole fine sweep.
+
+    Swept again are the coarse interval that holds CENTRE, where the reference current is read, every interval
+    on the way out from the centre with an end within GUARD of leaving SHARE, up to the first at which the
+    current leaves it, and the fine levels past the last coarse one when the current stays within SHARE up to it.
+    """
+    levels, current, fine = (np.asarray(values, float) for values in (levels, current, fine))
+    if levels.ndim != 1 or levels.size < 3 or current.shape != levels.shape or fine.ndim != 1:
+        raise ValueError("the coarse sweep needs three levels or more with one current each")
+    if not all(np.all(np.isfinite(values)) for values in (levels, current, fine)):
+        raise ValueError("the coarse levels and currents must be finite")
+    spacing = COMPLIANCE_COARSE * COMPLIANCE_STEP
+    if levels[0] != fine[0] or not np.allclose(np.diff(levels), spacing, rtol=0, atol=1e-9):
+        raise ValueError(f"the coarse levels must start the fine grid and rise by {spacing:g} V")
+    if not levels[0] < centre < levels[-1] or fine[-1] - levels[-1] > spacing - COMPLIANCE_STEP / 2:
+        raise ValueError("the coarse levels must reach past the centre to within one coarse step of the grid's end")
+    wanted = set()
+
+    def between(low, high):
+        wanted.update(float(level) for level in fine[(fine > low + 1e-9) & (fine < high - 1e-9)])
+
+    above = int(np.searchsorted(levels, centre))
+    if levels[above] != centre:
+        between(levels[above - 1], levels[above])
+    middle = float(np.interp(centre, levels, current))
+    if not middle > 0:
+        raise ValueError("the current must be a positive magnitude at the centre")
+    excess = np.abs(current / middle - 1) - share
+    for direction in (1, -1):
+        place, previous = (above if direction == 1 else above - 1), (centre, -share)
+        while 0 <= place < levels.size:
+            if max(excess[place], previous[1]) > -guard:
+                between(*sorted((previous[0], levels[place])))
+            if excess[place] > 0:
+                break
+            previous = (levels[place], excess[place])
+            place += direction
+        else:
+            if direction == 1:
+                between(levels[-1], fine[-1] + COMPLIANCE_STEP)
+    return runs_of(sorted(wanted))
+
+
+def runs_of(levels):
+    """Rising LEVELS grouped into runs that lie COMPLIANCE_STEP apart."""
+    runs = []
+    for level in levels:
+        if runs and abs(level - runs[-1][-1] - COMPLIANCE_STEP) < 1e-9:
+            runs[-1].append(level)
+        else:
+            runs.append([level])
+    return runs
+
+
+def read_sweep(path, levels):
+    """(levels, current) of a vctrl sweep's wrdata file, which must hold exactly LEVELS."""
+    table = ngspice.read_wrdata(path, ["i"])
+    if table["time"].shape != np.shape(levels) or not np.allclose(table["time"], levels, rtol=0, atol=1e-6):
+        raise ngspice.SimulationError(f"{path} does not hold the levels {levels[0]:g} to {levels[-1]:g} V")
+    return table["time"], table["i"]
 
 
 def preset_source(vdd, folder):

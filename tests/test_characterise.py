@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -654,6 +656,179 @@ def test_compliance_refuses_a_centre_outside_the_sweep():
     flat = np.full(SWEPT.size, 500e-6)
     with pytest.raises(ValueError):
         characterise.compliance(SWEPT, flat, flat, 1.9)
+
+
+def test_compliance_levels_stop_at_the_last_step_below_the_supply():
+    assert characterise.compliance_levels(1.8) == pytest.approx(SWEPT)
+    assert characterise.compliance_levels(1.71)[-1] == pytest.approx(1.7)
+    assert characterise.compliance_levels(1.89).size == 76
+    for vdd in (np.nan, 0.1):
+        with pytest.raises(ValueError):
+            characterise.compliance_levels(vdd)
+
+
+def bowed(level, vdd=1.8, share=0.5):
+    """A current flat at 400 uA within SHARE V of both rails' ends, falling as a parabola to zero at 0 V below
+    and at vdd above, so that a straight line between coarse levels misses where it loses 10 %."""
+    low = np.clip((share - level) / share, 0.0, 1.0) ** 2
+    high = np.clip((level - vdd + share) / share, 0.0, 1.0) ** 2
+    return 400e-6 * (1 - np.maximum(low, high))
+
+
+def refined(current, vdd):
+    """The levels of the coarse sweep and its refinements, and compliance() read from them."""
+    fine = characterise.compliance_levels(vdd)
+    coarse = fine[::characterise.COMPLIANCE_COARSE]
+    runs = characterise.compliance_refinements(coarse, current(coarse), vdd / 2, fine)
+    levels = np.sort(np.r_[coarse, [level for run in runs for level in run]])
+    return runs, levels, characterise.compliance(levels, current(levels), current(levels), vdd / 2)
+
+
+def test_compliance_refinements_read_the_ends_of_the_whole_fine_sweep():
+    runs, levels, found = refined(bowed, 1.8)
+    # 10 % lost at 0.5 - 0.5 sqrt(0.1) = 0.342 V, between 0.325 and 0.35 V on the 25 mV grid
+    assert runs == [pytest.approx([0.325, 0.35, 0.375]), pytest.approx([1.425, 1.45, 1.475])]
+    whole = characterise.compliance(SWEPT, bowed(SWEPT), bowed(SWEPT), 0.9)
+    assert found == pytest.approx(whole, abs=1e-12) and whole[0] == pytest.approx(0.3423, abs=1e-4)
+    assert whole[1] == pytest.approx(1.8 - whole[0], abs=1e-9)
+    coarse = SWEPT[::characterise.COMPLIANCE_COARSE]
+    assert characterise.compliance(coarse, bowed(coarse), bowed(coarse), 0.9)[0] == pytest.approx(0.35)
+
+
+def test_compliance_refinements_take_the_centre_and_the_end_off_the_coarse_grid():
+    def flat(level):
+        return np.full(np.shape(level), 400e-6)
+
+    runs, levels, found = refined(flat, 1.89)
+    # The centre, 0.945 V, lies between 0.9 and 1.0 V, and the grid runs on to 1.875 V past the last coarse 1.8 V
+    assert runs == [pytest.approx([0.925, 0.95, 0.975]), pytest.approx([1.825, 1.85, 1.875])]
+    assert found == (0.0, pytest.approx(1.875))
+
+
+def test_compliance_refinements_sweep_again_an_interval_just_inside_the_limit():
+    # 9 % low at 0.4 V, 30 % low at 0.3 V: the fine levels below 0.4 V could already be past the limit
+    def current(level):
+        return 400e-6 * np.interp(level, [0.0, 0.3, 0.4, 0.5, 1.8], [0.0, 0.7, 0.91, 1.0, 1.0])
+
+    runs, _, found = refined(current, 1.8)
+    assert runs == [pytest.approx([0.325, 0.35, 0.375]), pytest.approx([0.425, 0.45, 0.475])]
+    assert found == pytest.approx(characterise.compliance(SWEPT, current(SWEPT), current(SWEPT), 0.9))
+
+
+@pytest.mark.parametrize("change", [
+    lambda levels, current, fine: (levels[1:], current[1:], fine),
+    lambda levels, current, fine: (levels + 0.01, current, fine),
+    lambda levels, current, fine: (levels, np.where(levels > 1.0, np.nan, current), fine),
+    lambda levels, current, fine: (levels, -current, fine),
+    lambda levels, current, fine: (levels, current[:-1], fine),
+    lambda levels, current, fine: (levels[:-5], current[:-5], fine),
+])
+def test_compliance_refinements_refuse_garbled_sweeps(change):
+    fine = characterise.compliance_levels(1.8)
+    coarse = fine[::characterise.COMPLIANCE_COARSE]
+    with pytest.raises(ValueError):
+        characterise.compliance_refinements(*change(coarse, bowed(coarse), fine), 0.9)
+
+
+def test_runs_of_group_neighbouring_levels():
+    assert characterise.runs_of([0.1, 0.125, 0.15, 0.5, 0.525]) == [pytest.approx([0.1, 0.125, 0.15]),
+                                                                   pytest.approx([0.5, 0.525])]
+    assert characterise.runs_of([]) == []
+
+
+def test_read_sweep_needs_exactly_its_levels(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("0.1 -1e-4\n0.125 -2e-4\n")
+    levels, current = characterise.read_sweep(path, [0.1, 0.125])
+    assert levels == pytest.approx([0.1, 0.125]) and current == pytest.approx([-1e-4, -2e-4])
+    for wanted in ([0.1, 0.125, 0.15], [0.1, 0.15]):
+        with pytest.raises(characterise.ngspice.SimulationError):
+            characterise.read_sweep(path, wanted)
+    with pytest.raises(characterise.ngspice.SimulationError):
+        characterise.read_sweep(tmp_path / "missing.txt", [0.1])
+
+
+def fake_pump(runs, vdd, shares=(0.5, 0.5), trim_scale=1 / 15):
+    """An ngspice.run that plays the pump deck: up and dn each 400 uA times 1 + TRIM_SCALE trim, 0.3 % more a
+    degree, bowed() with SHARES (up, dn) and 1 nA idle into vctrl, logging each run's control block in RUNS."""
+    def run(name, body, control, folder, includes=()):
+        runs[name] = control
+        temp, trim, up, dn, lets, printed, sweep = 27.0, 0, 0, 0, {}, [], None
+
+        def into_vctrl(level):
+            scale = (1 + trim_scale * trim) * (1 + 3e-3 * (temp - 27))
+            return 1e-9 - up * scale * bowed(level, vdd, shares[0]) + dn * scale * bowed(level, vdd, shares[1])
+
+        for line in control:
+            words = line.split()
+            if line.startswith("option temp="):
+                temp = float(line.split("=")[1])
+            elif line.startswith("alter vtrim"):
+                bit = int(words[1][-1])
+                trim = trim & ~(1 << bit) | (float(line.split("=")[1]) > vdd / 2) << bit
+            elif words[:2] in (["alter", "vup"], ["alter", "vdn"]):
+                if words[1] == "vup":
+                    up = float(line.split("=")[1]) > vdd / 2
+                else:
+                    dn = float(line.split("=")[1]) > vdd / 2
+            elif line == "op":
+                sweep = into_vctrl(0.9)
+            elif words[0] == "let":
+                lets[words[1]] = sweep
+            elif words[0] == "dc":
+                first, last, step = (float(word) for word in words[2:])
+                levels = first + step * np.arange(int(round((last - first) / step)) + 1)
+                sweep = np.column_stack([levels, into_vctrl(levels)])
+            elif words[0] == "wrdata":
+                np.savetxt(Path(folder) / words[1], sweep)
+            elif words[0] == "print":
+                printed.append(f"{words[1]} = {lets[words[1]]:.10e}")
+        return "\n".join(printed)
+    return run
+
+
+def test_pump_by_temperature_reads_the_currents_and_the_refined_compliance(monkeypatch, tmp_path):
+    runs = {}
+    monkeypatch.setattr(characterise.ngspice, "run", fake_pump(runs, 1.8))
+    currents, ranges = characterise.pump_by_temperature(0.9, 1.8, tmp_path, [27.0, -40.0, 125.0], swept=True)
+    up, dn = currents[125.0]
+    # 400 uA times 1 + 8/15 at trim 8 and 1.294 at 125 C, the 1 nA idle current taken off both
+    assert up[8] == pytest.approx(400e-6 * (1 + 8 / 15) * 1.294, rel=1e-9)
+    assert dn[0] == pytest.approx(400e-6 * 1.294, rel=1e-9) and dn[15] == pytest.approx(2 * dn[0], rel=1e-9)
+    whole = characterise.compliance(SWEPT, bowed(SWEPT), bowed(SWEPT), 0.9)
+    assert ranges[-40.0][15] == pytest.approx(whole, abs=1e-6) and whole[0] == pytest.approx(0.3423, abs=1e-4)
+    # Three fine levels at either end for each current, after 19 coarse ones
+    fine = [line for line in runs["pump_compliance"] if line.startswith("dc ")]
+    assert len(fine) == 3 * 3 * 2 * 2 and all(line.endswith(" 0.025") for line in fine)
+    assert sum(line.startswith("dc vctrl 0 1.8000 0.1") for line in runs["pump_trims"]) == 18
+    # One idle operating point a temperature, up and dn at every trim
+    assert sum(line == "op" for line in runs["pump_trims"]) == 3 * (1 + 2 * 16)
+
+
+@pytest.mark.parametrize("shares", [(0.5, 0.7), (0.7, 0.5)])
+def test_pump_compliance_is_the_narrower_current_in_either_order(monkeypatch, tmp_path, shares):
+    monkeypatch.setattr(characterise.ngspice, "run", fake_pump({}, 1.8, shares))
+    _, ranges = characterise.pump_by_temperature(0.9, 1.8, tmp_path, [27.0, -40.0, 125.0], swept=True)
+    low = 0.7 * (1 - np.sqrt(0.1))
+    assert ranges[27.0][0] == pytest.approx((low, 1.8 - low), abs=2e-3)
+    narrow = bowed(SWEPT, share=0.7)
+    assert ranges[27.0][0] == pytest.approx(characterise.compliance(SWEPT, narrow, narrow, 0.9), abs=1e-6)
+
+
+def test_pump_by_temperature_refuses_a_sweep_that_misses_its_levels(monkeypatch, tmp_path):
+    runs = {}
+    playing = fake_pump(runs, 1.8)
+
+    def short(name, body, control, folder, includes=()):
+        text = playing(name, body, control, folder)
+        if name == "pump_compliance":
+            path = tmp_path / "compliance_t1_8_dn_0.txt"
+            path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
+        return text
+
+    monkeypatch.setattr(characterise.ngspice, "run", short)
+    with pytest.raises(characterise.ngspice.SimulationError, match="compliance_t1_8_dn_0"):
+        characterise.pump_by_temperature(0.9, 1.8, tmp_path, [27.0, -40.0, 125.0], swept=True)
 
 
 def test_characterise_tables_the_pump_at_every_temperature(blocks, tmp_path):
