@@ -727,7 +727,10 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
                       "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vpreset preset vss 0", f"vctrl vctrl vss {v_lock}"])
-    control = list(deck.SOLVER) + [f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
+    # Every run here starts from an operating point that needs gmin stepping. Steps of 100 in place of 10 take
+    # a quarter of the iterations and reach the same point (trim 8's charge at tt agreed to nine digits in a
+    # hand run of its rerun, schematic).
+    control = list(deck.SOLVER) + ["option gminfactor=100", f"tran 1p {stop:.6e} 0 {PFD_STEP:g}",
                                    "wrdata pfd.txt v(up) v(dn) v(late) v(hold)", "destroy all"]
     rerun = f"tran 1p {window + CHARGE_CYCLES * PERIOD + CHARGE_MARGIN:.6e} 0 {CHARGE_STEP:g}"
     for trim in CHARGE_TRIMS:

@@ -132,6 +132,8 @@ Logic and model
 - **Restart releases covered three quarters of the CML period.** The eight releases were 16.0625 ns apart, a quarter tank cycle past 64 cycles at 4 GHz. The core started from enable still drifted from 3995 to 3999 MHz over them at tt, so each stepped by about 0.22 of a cycle and they covered 76 % of the period, which leaves the halfway latency up to 60 ps from the mean over all phases. The releases now run on sources fitted to the settled tank, and each steps by exactly a quarter cycle at the fitted frequency. The divider delay reads 554.8 ps against 555.3 ps before (tt, schematic).
 - **Pump has two operating points at tt.** In the pump deck with trim 8 and up held on, an `op` at vctrl 1.025 V falls back to gmin stepping and gives 673.7 uA, while a `dc` sweep of vctrl from 0 V that converges without gmin stepping gives 650.2 uA there, 3.5 % less (hand runs at tt, schematic). Which one a run reaches depends on the solver's path. After one `option` command in the control block the sweep failed to converge at 41 of its 73 points, fell back to gmin stepping at each and stayed on the first, and after two it converged at every point on the second. The characterisation's operating points and compliance sweeps are on the first, and most of the compliance sweeps' CPU time is that gmin stepping. Not traced.
 - **Characterisation still over its budget after the first cuts.** The detector's sweep at 10 ps, stopped after the hold test, the shorter pump-gain run and the divider's releases on fitted sources took the characterisation at tt from 1566 to 1314 CPU-s for bench model and from 911 to 648 CPU-s for bench loop's corner-only set (`signoff sim signoff/laitra.toml model --corner tt` and hand runs of the same function on its netlists, schematic, with other simulations on the machine). The detector went from 471 to 263 s, the pump-gain run from 116 to 68 s and the divider from 218 to 161 s in bench model. The rest is bound by the oscillator runs (about 500 s at the 10 ps step and the holds that the frequency readings need), the pump's compliance sweeps (about 320 s, mostly the gmin stepping above) and the detector's 5 ps charge reruns. Open.
+- **Charge reruns on a step set by the truncation error.** To shorten the detector's 5 ps charge reruns, we tried a largest step of 10 or 20 ps with trtol at 0.5 or 1, so that the quiet part of each period would run on long steps. Against reruns at a 1 ps step, the fixed 5 ps step reads the zero-error charge within 0.1 fC at trims 0, 8 and 15, at 0.4 and 1.4 V and at -40 and 125 C. With trtol at 0.5 and 20 ps the charge was off by up to 0.42 fC, and with a 10 ps largest step by up to 0.66 fC, in a third to a half of the CPU time (hand runs of single reruns of bench model's detector deck at tt, schematic). The charge is the small difference of the up and dn pulses' charges, and its error did not fall steadily with the tolerance. The reruns keep the fixed 5 ps step.
+- **Pump-gain run stopped at its last point.** Stopped at the end of the early comparison's charge window plus 0.2 ns (46.7 ns) in place of a period after that comparison, the pump-gain run ended with a time step too small at exactly that time at tt and ss, as the start-up run once did. The saving was about 1 CPU-s, so the run keeps its old stop, and so does the detector's sweep.
 - **Zero-error charge extrapolated to the ends of the control range.** The model and the plant took the detector and pump's charge at zero error as a straight line through the lock point, with the slope read 150 mV either side of it. The charge is not straight. At ff and the main trim it reads -7.4 and +7.3 fC either side of the lock point (0.895 V), a slope of 48.9 fC/V, but -2.7 fC at 0.4 V and +3.6 fC at 1.49 V. The line put 29 fC more into each comparison at 1.49 V than at the lock point, where the measurement gives 0.9 fC more, so the model settled 57.5 ps late there, outside the lock definition, and relock_range_ends read 10 us at ff in the clean-clone CI run of 0f1fdaf. In the same run deck cp_balance read 6.6 ps at 1.49 V at trim 15, the trim the logic picks at ff. The characterisation now also measures the main trim's charge at 0.4 V and vdd - 0.4 V, where the range-end runs lock, in the detector run's short reruns. The model and the plant take the five levels as a table, straight between them and held at the end values beyond. Each trim's and temperature's charge at the lock point is moved by the table's change from the lock point, and the sampled margin uses the table's slope at its operating point, which at the lock point is the old slope. Bench model (`signoff sim signoff/laitra.toml model` at ff, tt and ss, schematic) then reads relock_range_ends as 0.69 us at ff, 0.67 us at tt and 0.82 us at ss (0.69 and 0.70 us before at tt and ss).
 - **Zero-error charge shape taken from one trim.** With the table above, bench model's static offset at 0.4 V and vdd - 0.4 V reads +1.2 and +11.5 ps at ff (trim 15) and -4.9 and -2.2 ps at tt (trim 9), near cp_balance's -2.4 and +6.6 ps and -3.3 and +0.8 ps at those trims. At ss the logic picks trim 3, and the model reads -6.1 and -25.0 ps against cp_balance's +0.7 and -2.7 ps. The main trim's change from the lock point to 1.31 V is -16.3 fC at ss, while hand runs of the detector run on the same netlists read -5.7 fC at trim 0 and -23.6 fC at trim 15, so the change grows with the trim and the main trim's shape overstates it at trim 3. These hand runs had no `ngbehavior=hsa`, and their trim 8 charge at the lock point reads 10.6 fC against 11.0 fC under signoff. Tables at trims 0 and 15 as well, interpolated by trim like the charge at the lock point, would bring trim 3 to about -9.7 fC at 1.31 V, for eight more reruns of the detector run. Open.
 
