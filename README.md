@@ -151,7 +151,7 @@ Four codes a step was chosen with the sampled model at the start, turn and end o
 
 The fixed trim's figures come from bench model in the clean-clone CI run of 5aca582 and the follow's from `signoff sim signoff/laitra.toml model --corner tt --out build/signoff/tf_model_tt` (and ss, ff) at 07d8c7b. Every other row of the bench reads the same in both. The least figure at ss is the start of the sweep from a hot lock, where the trim is still the table's 3, so it sits 0.003 MHz inside the row and only the table can move it. The rows read only these three points. Between them the trim trails the code by up to three codes, and the sampled model on the earlier sweep traces dips to about 2.1 MHz there.
 
-The registered trim leaves the outputs' path shorter than before. In the CI run named under the results table bench flow reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW of logic power, beside the analog top's 24.7 mW at tt (bench loop). Bench flow at 07d8c7b (`signoff sim signoff/laitra.toml flow --out build/signoff/tf_flow`) reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW, against 0.28 ns, 0.12 ns and 2.67 mW in the clean-clone CI run of 5aca582.
+The registered trim leaves the outputs' path shorter than before. In the clean-clone CI run of e02d7d6 bench flow reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW of logic power, beside the analog top's 24.7 mW at tt (bench loop). Bench flow at 07d8c7b (`signoff sim signoff/laitra.toml flow --out build/signoff/tf_flow`) reads no routing violation, 0.48 ns of setup and 0.11 ns of hold slack and 3.31 mW, against 0.28 ns, 0.12 ns and 2.67 mW in the clean-clone CI run of 5aca582.
 
 ## Results
 
@@ -191,7 +191,7 @@ The table holds the specification's rows only. The project rows (block decks, re
 
 ## Oscillator and pump
 
-Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the CI run named under the results table, schematic netlists:
+Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the clean-clone CI run of e02d7d6, schematic netlists:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -217,7 +217,7 @@ Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clo
 
 The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasted the 120th edge with the earlier restart state. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
 
-Figures of the settling runs at ss and ff from the CI run named under the results table (schematic netlists, model where marked):
+Figures of the settling runs at ss and ff from the clean-clone CI run of e02d7d6 (schematic netlists, model where marked):
 
 | Figure | ss, settling run | ff, settling run |
 |---|---|---|
@@ -241,7 +241,7 @@ The in-lock runs place the first feedback edge from the characterised restart la
 
 The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 9 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 237 ps, the offset over the 16 cycles before the step -26.9 ps and over the last 32 cycles -23.5 ps, so the error before the step was 3.4 ps from its final value (settled_before_step). After the step the error settled in 0.512 us against the model's 0.456 us (agree_settle 10.9 %) and peaked 60.7 ps from its final value against the model's 71.2 ps (agree_peak 17.4 %). The model read 2.82 MHz of bandwidth and 59.0 degrees of sampled phase margin on that run's characterisation.
 
-At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. In a study of the sampled model alone on the characterisation and errors of a settling run at ss at 2e9be32, with the 18 um slices (Python, no circuit simulation), about 1.3 times the up pulses' current at trim 3 matched the first cycles after the step. Hand runs of the characterisation's pump-gain deck at ss and trim 3 (netlists of the CI run named under the results table, schematic) give 361, 318 and 326 uA of charge for each second of error at 100, 300 and 500 ps of error, within 13 % of one another and of the model's 323 uA, so the pulses' gain on a held filter does not explain it. Not traced. The characterisation reads a mismatch of the pulses' charge of 33 to 34 % and a zero-error charge of -57 to -59 fC at ss and ff, and the model takes both.
+At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. The cause is in the pump. Its current match holds the replica's middle node at vctrl, and while vctrl slews the match's Miller capacitor draws about 15 % of the replica's current through the replica's sink, which the main sink copies twelve times. In short pump runs at ss with the fitted filter four 300 ps up pulses in a row put 89, 124, 160 and 190 fC into vctrl, against 108 fC each with vctrl held (hand runs on the netlists of the clean-clone CI run of e02d7d6, schematic). A low-pass of about 370 ns on the match's vctrl input met agree_peak and agree_settle at every corner in bench loop runs and met pump_balance_trim15, but it slowed bench pump's lock run at ss about five times, so it is not in the pump yet (doc/failures.rst, Detector, pump, filter and bias).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -251,7 +251,7 @@ The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN
 
 Bench `model` is the same script stopping before the transistor deck. It characterises the corner on its netlists (the locking band and its neighbours against vctrl at -40, 27 and 125 C, codes 0 and 31, the pump by trim with its zero-error charge, R1, C1 and C2 seen from vctrl, the PFD's overlap, late window and hold delay, the dividers' restart latency, the preset and the start-up), writes the parameters as JSON and runs the RTL in Icarus around an event model of the loop (laitra/plant.py) under cocotb. The plant takes the sampled model's exact filter update between events, the band's frequency curve, preset, clear, restart, the PFD's hold and the latched `late`.
 
-| Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the clean-clone CI run of e02d7d6) | tt | ss | ff |
 |---|---|---|---|
 | cold lock from `en`, search included (us) | 12.55 | 12.96 | 12.66 |
 | relock with the code kept, worst of eight 1 us stops (us) | 0.85 | 0.74 | 0.82 |
@@ -269,11 +269,11 @@ Bench `model` is the same script stopping before the transistor deck. It charact
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
-The loop's bandwidth at the trim that the logic picks is 2.78, 2.40 and 2.65 MHz at tt, ss and ff, with 59.7, 57.9 and 61.5 degrees of phase margin (bench model on the schematic, CI run named under the results table). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 3, 9, 15, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 3 at trim 15, the table's top, so R1 carries the corner. At ss the bandwidth sits 3 kHz inside its row, because the 22 um slices moved the lock point from 0.848 to 0.736 V, where the pump's current at trim 3 is lower; trim 4 there is the next step (about 8 % more current).
+The loop's bandwidth at the trim that the logic picks is 2.78, 2.40 and 2.65 MHz at tt, ss and ff, with 59.7, 57.9 and 61.5 degrees of phase margin (bench model on the schematic, clean-clone CI run of e02d7d6). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 3, 9, 15, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 3 at trim 15, the table's top, so R1 carries the corner. At ss the bandwidth sits 3 kHz inside its row, because the 22 um slices moved the lock point from 0.848 to 0.736 V, where the pump's current at trim 3 is lower; trim 4 there is the next step (about 8 % more current).
 
 temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 228 to 244 us each way (4 us for each of the 57 to 61 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is 5.5 to 19.2 MHz more than the drift (row track_reach). The pump's current at a fixed trim moves by about half from -40 to 125 C, and with the trim following the DAC the bandwidth at the sweeps' start, turn and end runs from 2.40 to 2.89 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, section Logic).
 
-The bench took 12.2 to 13.3 CPU-minutes a corner in the CI run named under the results table against its 10-minute budget (signoff/pending), almost all of it the characterisation (666 to 731 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
+The bench took 12.2 to 13.3 CPU-minutes a corner in the clean-clone CI run of e02d7d6 against its 10-minute budget (signoff/pending), almost all of it the characterisation (666 to 731 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
 
 ### Relock at the ends of the control range
 
@@ -281,7 +281,7 @@ The relock is also run with the lock point forced to each end of the control ran
 
 Each stop comes 1.5 us after the logic's own lock, not after the lock definition holds. After 2 us in lock with vctrl outside the window, the tracker would step the DAC and carry the lock point back towards mid-rail, and a lock point that never meets the lock definition would never be stopped. A relock of 10 us means that the lock definition did not hold within the window from the return to the next stop.
 
-| Figure (model, from the schematic characterisation of the CI run named under the results table) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the clean-clone CI run of e02d7d6) | tt | ss | ff |
 |---|---|---|---|
 | relock at the low end, at the high end (us) | 0.79, 0.80 | 0.64, 0.67 | 0.84, 0.87 |
 | the logic's own relock, worse end (us) | 0.65 | 0.59 | 0.69 |
@@ -306,7 +306,7 @@ Bench `logic` runs 60 cases of the RTL around the same plant (tests/logic/, para
 - The filter's own C2 is a 0.6 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
-- div16_tspc leaves restart with its second stage low, two counts into its cycle, so the first feedback edge comes one reference period less two input cycles, and the dividers' delay, after restart falls (restart_latency 7.33 to 7.97 ns over the corners and crossings). The logic's clock-to-output of 0.75 ns then lands the first edge near its reference edge: the first error after a release is 237 ps at tt in the whole loop and 587 and 148 ps at ss and ff in the settling runs (CI run named under the results table, schematic), against 1.19, 1.59 and 1.12 ns with a full count.
+- div16_tspc leaves restart with its second stage low, two counts into its cycle, so the first feedback edge comes one reference period less two input cycles, and the dividers' delay, after restart falls (restart_latency 7.33 to 7.97 ns over the corners and crossings). The logic's clock-to-output of 0.75 ns then lands the first edge near its reference edge: the first error after a release is 237 ps at tt in the whole loop and 587 and 148 ps at ss and ff in the settling runs (clean-clone CI run of e02d7d6, schematic), against 1.19, 1.59 and 1.12 ns with a full count.
 
 ## Running it
 
