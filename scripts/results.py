@@ -11,18 +11,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 
-# Where each bench's figure comes from
-SOURCES = {
-    "osc": "schematic",
-    "loop": "schematic",
-    "iq": "schematic",
-    "pump": "schematic",
-    "model": "model",
-    "pn": "model estimate",
-    "logic": "RTL",
-    "flow": "flow",
-}
-MIXED = {"agree_settle": "model and schematic", "agree_peak": "model and schematic"}
+# Benches whose figures come from the model or the logic rather than from a netlist's own run
+KINDS = {"model": "model", "pn": "model estimate", "logic": "RTL", "flow": "flow"}
+MIXED = {"agree_settle": "model and {netlist}", "agree_peak": "model and {netlist}"}
+NETLISTS = {"schematic": "schematic", "extracted": "extracted layout", "layout": "extracted layout"}
+
+
+def source(name, bench, netlists):
+    """What a row's figure comes from: the netlists that its runs simulated, as the run's values name them."""
+    if not netlists:
+        return "unknown"
+    netlist = " and ".join(NETLISTS.get(item, item) for item in sorted(netlists))
+    if name in MIXED:
+        return MIXED[name].format(netlist=netlist)
+    if bench in KINDS:
+        return f"{KINDS[bench]} on the {netlist}"
+    return netlist
 
 
 def limits(path):
@@ -41,10 +45,12 @@ def pending_keys(path):
 
 def table(report, values, rows, pending, run_name):
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    worst = {}
+    worst, netlists = {}, {}
     for row in values:
         name = row["row"]
         worst.setdefault(name, []).append((float(row["value"]), row["where"]))
+        if row.get("netlist"):
+            netlists.setdefault(name, set()).add(row["netlist"])
     lines = ["| Row | Limit | Figure | From | Run | Status |", "|---|---|---|---|---|---|"]
     for name, row in rows.items():
         bound = " ".join(part for part in (f"min {row['min']:g}" if "min" in row else "",
@@ -58,12 +64,12 @@ def table(report, values, rows, pending, run_name):
             run = f"{run_name}, bench {row['figure'].split('.')[0]} at {where}"
         else:
             figure, run = "not measured", "none"
-        source = MIXED.get(name, SOURCES.get(row["figure"].split(".")[0], "unknown"))
+        origin = source(name, row["figure"].split(".")[0], netlists.get(name))
         if row.get("stretch"):
             status = "stretch, " + ("not measured" if not found else "met" if _within(row, value) else "not met")
         else:
             status = {"pass": "met"}.get(items.get(name, {}).get("status"), "pending")
-        lines.append(f"| {name} | {bound} {unit} | {figure} | {source} | {run} | {status} |")
+        lines.append(f"| {name} | {bound} {unit} | {figure} | {origin} | {run} | {status} |")
     return "\n".join(lines)
 
 
