@@ -277,20 +277,5 @@ xsq0 aq0 band0 bq0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.6
 xraq0 aq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 xrbq0 bq0 h0 vss sky130_fd_pr__res_high_po w=0.35 l=43
 
-* WIRE LOADS
-cwip ip vss 15f
-cwin in vss 15f
-cwqp qp vss 15f
-cwqn qn vss 15f
-cwsi si vss 5f
-cwsq sq vss 5f
-cwgi1 gi1 vss 3f
-cwgi2 gi2 vss 3f
-cwgq1 gq1 vss 3f
-cwgq2 gq2 vss 3f
-cwrail rail vss 5f
-cwmrail mrail vss 5f
-cwvctrl vctrl vss 20f
-cwvtrack vtrack vss 20f
 
 .ends qvco_core

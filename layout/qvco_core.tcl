@@ -85,7 +85,7 @@ proc hwire {layer y x0 x1 {width 0.3}} {
     rect $layer $x0 [expr {$y - $width / 2.0}] $x1 [expr {$y + $width / 2.0}]
 }
 
-proc vwire {layer x y0 y1 {width 0.4}} {
+proc vwire {layer x y0 y1 {width 0.5}} {
     rect $layer [expr {$x - $width / 2.0}] $y0 [expr {$x + $width / 2.0}] $y1
 }
 
@@ -183,17 +183,15 @@ proc mos {inst model w l nf cx cy {gate_exit right}} {
         for {set k 0} {$k <= $nf} {incr k} {
             set x [lindex $xs $k]
             set y [expr {$k % 2 ? $yd : $ys}]
-            rect metal1 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+            rect metal1 [expr {$x - 0.145}] [expr {max($y - 0.25, $bot)}] [expr {$x + 0.145}] [expr {min($y + 0.25, $top)}]
             via1 $x $y
         }
         hwire metal2 $ys [expr {$xfirst - 0.13}] [expr {$xlast + 0.13}] $hs
         hwire metal2 $yd [expr {$xfirst - 0.13}] [expr {$xlast + 0.13}] $hs
     } else {
-        # one finger too narrow for two straps: source leaves left, drain right
+        # one finger too narrow for two straps: the caller reaches each strip on its own
         set ys $cy
         set yd $cy
-        via1 $xfirst $cy
-        via1 $xlast $cy
     }
 
     # body tap on the guard ring
@@ -338,7 +336,7 @@ proc draw_tracks {} {
             }
         }
         lassign [dict get $::tracks $name] x layer
-        set width [expr {$layer eq "metal4" ? 0.6 : 0.4}]
+        set width [expr {$layer eq "metal4" ? 0.6 : 0.5}]
         vwire $layer $x [expr {$lo - 0.3}] [expr {$hi + 0.3}] $width
     }
     set ::uses {}
@@ -588,6 +586,205 @@ proc plate_drop {c x l ybar} {
     via2 $x $ybar
 }
 
+# SHARED PARTS
+# Rail bias and trip replica on the left of the tanks' common axis, band inverters and bank dividers on the
+# right. Their stubs reach the spine tracks, which run straight through from tank I to tank Q.
+proc mlink_left {m term name net} {
+    switch $term {
+        S { link $name $net [dict get $m ys] [lindex [dict get $m xs] 0] }
+        D { link $name $net [dict get $m yd] [lindex [dict get $m xs] 0] }
+        G { link $name $net [dict get $m yg] [dict get $m xg] }
+        B {
+            body [dict get $m xbl] [dict get $m yb]
+            link $name $net [dict get $m yb] [dict get $m xbl]
+        }
+    }
+}
+
+proc shared {y} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set nlvt sky130_fd_pr__nfet_01v8_lvt
+    set plvt sky130_fd_pr__pfet_01v8_lvt
+    set right $::column_right
+
+    # rail bias
+    set m [mos_row mref ref_n $nfet $y]
+    mlink $m D itail itail
+    mlink $m G itail itail
+    mlink $m S vss vss
+    mlink $m B vss vss
+    set m [mos_row mmirror ref_n $nfet [next $m]]
+    mlink $m D L1 pm
+    mlink $m G itail itail
+    mlink $m S vss vss
+    mlink $m B vss vss
+    set m [mos_row mmirrorp mir_p $pfet [next $m]]
+    mlink $m D L1 pm
+    mlink $m G L1 pm
+    mlink $m S vdd vdd
+    mlink $m B vdd vdd
+    # the 80-finger rail source is drawn as four devices of 20 fingers
+    foreach part {a b c d} {
+        set m [mos mrailp$part $pfet [expr {[sz rail_p w] / 4.0}] [sz rail_p l] [expr {[sz rail_p nf] / 4}] R:$right B:[next $m]]
+        mlink $m D rail rail
+        mlink $m G L1 pm
+        mlink $m S vdd vdd
+        mlink $m B vdd vdd
+    }
+    # each rail diode is drawn as two devices of half the fingers
+    foreach part {a b} {
+        set m [mos mrailn$part $nlvt [expr {[sz rail_n w] / 2.0}] [sz rail_n l] [expr {[sz rail_n nf] / 2}] R:$right B:[next $m]]
+        mlink $m D rail rail
+        mlink $m G rail rail
+        mlink $m S L2 mrail
+        mlink $m B vss vss
+    }
+    foreach part {a b} {
+        set m [mos mraillow$part $nlvt [expr {[sz rail_n w] / 2.0}] [sz rail_n l] [expr {[sz rail_n nf] / 2}] R:$right B:[next $m]]
+        mlink $m D L2 mrail
+        mlink $m G L2 mrail
+        mlink $m S vss vss
+        mlink $m B vss vss
+    }
+
+    # trip replica
+    set m [mos_row mrepp rep_p $plvt [expr {[next $m] + 0.6}]]
+    mlink $m D trep trep
+    mlink $m G trep trep
+    mlink $m S rail rail
+    mlink $m B rail rail
+    set m [mos_row mrepn rep_n $nlvt [next $m]]
+    mlink $m D trep trep
+    mlink $m G trep trep
+    mlink $m S vss vss
+    mlink $m B vss vss
+    set top_left [dict get $m y1]
+
+    # band inverters and the dividers that bias the open plates
+    set left [expr {-$right}]
+    foreach bit {4 3 2 1 0} {
+        set m [mos invp$bit $pfet [sz band_p w] [sz band_p l] [sz band_p nf] L:$left B:$y left]
+        mlink_left $m D B.L1 nb$bit
+        mlink_left $m G band$bit band$bit
+        mlink_left $m S B.vdd vdd
+        mlink_left $m B B.vdd vdd
+        set m [mos invn$bit $nfet [sz band_n w] [sz band_n l] [sz band_n nf] L:$left B:[next $m] left]
+        # one narrow finger: the drain leaves left, the source drops to the guard ring's strap
+        set xs [dict get $m xs]
+        rect metal1 [expr {[lindex $xs end] - 0.115}] [dict get $m yb] [expr {[lindex $xs end] + 0.115}] [dict get $m bot]
+        rect metal1 [expr {[lindex $xs 0] - 0.145}] [dict get $m bot] [expr {[lindex $xs 0] + 0.145}] [dict get $m top]
+        via1 [lindex $xs 0] [dict get $m ys]
+        link B.L1 nb$bit [dict get $m ys] [lindex $xs 0]
+        mlink_left $m G band$bit band$bit
+        mlink_left $m B B.vss vss
+        set r [res rhalfup$bit [sz r_half l] L:$left B:[next $m] left]
+        link B.L1 nb$bit [dict get $r ya] [dict get $r xa]
+        link B.h$bit h$bit [dict get $r yb] [dict get $r xb]
+        set r [res rhalfdn$bit [sz r_half l] L:$left B:[next $r] left]
+        link B.h$bit h$bit [dict get $r ya] [dict get $r xa]
+        link B.vss vss [dict get $r yb] [dict get $r xb]
+        set y [expr {[next $r] + 0.6}]
+    }
+    return [expr {max($top_left, $y)}]
+}
+
+# COUPLING
+# The four wires between the tanks have equal length: 2 G vertically and a + e across, where a and e are
+# the distances of the X and cin tracks from the axis. The two wires into tank I detour by a sideways.
+proc coupling {g} {
+    set a [expr {-[txy X]}]
+    set e [expr {-[txy cin]}]
+    set d $a
+    set wires [list \
+        [list qp [list -$a -$g] [list -$a -3] [list [expr {-$e - $d}] -3] [list [expr {-$e - $d}] 1] [list -$e 1] [list -$e $g]] \
+        [list qn [list $a -$g] [list $a -2] [list [expr {$e + $d}] -2] [list [expr {$e + $d}] 2] [list $e 2] [list $e $g]] \
+        [list in [list $a $g] [list $a 0] [list -$e 0] [list -$e -$g]] \
+        [list ip [list -$a $g] [list -$a -1] [list $e -1] [list $e -$g]]]
+    foreach wire $wires {
+        set points [lrange $wire 1 end]
+        set length 0.0
+        for {set i 1} {$i < [llength $points]} {incr i} {
+            lassign [lindex $points [expr {$i - 1}]] x0 y0
+            lassign [lindex $points $i] x1 y1
+            set length [expr {$length + abs($x1 - $x0) + abs($y1 - $y0)}]
+            if {$x0 == $x1} {
+                vwire metal4 $x0 [expr {min($y0, $y1) - 0.25}] [expr {max($y0, $y1) + 0.25}]
+            } else {
+                hwire metal2 $y0 [expr {min($x0, $x1) - 0.2}] [expr {max($x0, $x1) + 0.2}]
+                via2 $x0 $y0
+                via3 $x0 $y0
+                via2 $x1 $y1
+                via3 $x1 $y1
+            }
+        }
+        lappend lengths [format %.3f $length]
+    }
+    if {[llength [lsort -unique $lengths]] != 1} { error "coupling wires differ: $lengths" }
+
+    # the lag resistors' inputs are metal3 in the tanks
+    foreach x [list -$e $e] {
+        via3 $x [expr {$g + 0.3}]
+        via3 $x [expr {-$g - 0.3}]
+        vwire metal4 $x [expr {$g - 0.2}] [expr {$g + 0.55}]
+        vwire metal4 $x [expr {-$g - 0.55}] [expr {-$g + 0.2}]
+    }
+}
+
+# TOP
+proc pin {name index layer x y} {
+    box [q [expr {$x - 0.15}]]um [q [expr {$y - 0.15}]]um [q [expr {$x + 0.15}]]um [q [expr {$y + 0.15}]]um
+    label $name c $layer
+    port make $index
+}
+
+proc top {} {
+    set y [shared 4.0]
+    set g [expr {ceil($y + 2.0)}]
+    getcell qvco_tank child 0 0 parent 0 ${g}um
+    getcell qvco_tank v child 0 0 parent 0 -${g}um
+
+    # spine and centre tracks through the shared region
+    set through {vss vdd rail vctrl vtrack itail h4 h3 h2 h1 h0}
+    foreach name $through {
+        vwire metal3 [txy $name] [expr {-$g - 0.2}] [expr {$g + 0.2}]
+        vwire metal3 [txy B.$name] [expr {-$g - 0.2}] [expr {$g + 0.2}]
+    }
+    foreach name {band4 band3 band2 band1 band0 vddc trep} {
+        vwire metal3 [txy $name] [expr {-$g - 0.2}] [expr {$g + 0.2}]
+    }
+    use L1 pm 4.0
+    use L2 mrail 4.0
+    draw_tracks
+
+    # each net drawn on both sides is joined below the coupling wires
+    set yb [expr {-$g + 1.0}]
+    foreach name $through {
+        hwire metal2 $yb [expr {[txy $name] - 0.2}] [expr {[txy B.$name] + 0.2}]
+        via2 [txy $name] $yb
+        via2 [txy B.$name] $yb
+        set yb [expr {$yb + 0.8}]
+    }
+    hwire metal2 $yb [expr {[txy vdd] - 0.2}] [expr {[txy vddc] + 0.2}]
+    via2 [txy vdd] $yb
+    via2 [txy vddc] $yb
+
+    coupling $g
+
+    # ports in the schematic's order
+    set a [expr {-[txy X]}]
+    pin ip 1 metal4 -$a [expr {$g - 2.0}]
+    pin in 2 metal4 $a [expr {$g - 2.0}]
+    pin qp 3 metal4 -$a [expr {-$g + 2.0}]
+    pin qn 4 metal4 $a [expr {-$g + 2.0}]
+    set yp [expr {$yb + 1.5}]
+    set index 5
+    foreach name {vctrl vtrack band4 band3 band2 band1 band0 itail vdd vss} {
+        pin $name $index metal3 [txy $name] $yp
+        incr index
+    }
+}
+
 # BUILD
 # Cells are created in memory first, so that a stale .mag in the working folder is never read.
 if {![info exists skipbuild]} {
@@ -597,4 +794,10 @@ if {![info exists skipbuild]} {
     cellname create qvco_tank
     load qvco_tank
     tank $bands $bridges $ytop
+    cellname create qvco_core
+    load qvco_core
+    top
+    select top cell
+    gds write $out/qvco_core.gds
+    puts "qvco_core: [file join $out qvco_core.gds]"
 }
