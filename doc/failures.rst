@@ -206,3 +206,8 @@ Trim following the DAC
 - **Icarus refused the trim's part selects.** The first follow computed the trim in an ``always_comb`` block, and `make rtl` printed Icarus's "sorry: constant selects in always_* processes are not fully supported" for ``raised[3:0]`` and ``steps[3:0]``, which the RTL test refuses. The sums are now continuous assignments.
 - **Trim checks read the change record as samples.** The logic bench keeps one entry a trim change, and the first follow cases looked the trim up only at the times of DAC steps, so most steps read no trim. The cases now take the last change at or before each step. trim_clamp_high then found the reset trim of 15 (band 16 before the search) as the first code at 15, and it now looks only after LOCKED.
 - **The follow's sums sat on the path to the pump.** The trim was combinational from the band and the table, and bench flow had found the trim outputs only 0.10 ns inside their 2 ns budget before the next reference edge (section Logic flow). A subtraction, a shift, an addition and a clamp after the table's multiplexer would have added to that path. The trim now comes from a register one logic cycle behind `band` and `dac`. Through a search the pump is held in preset, and at the release clear and restart hold the detector for that cycle, so the lag reaches no comparison.
+
+Layout
+------
+
+- **Common-source nodes split in LVS.** Netgen reported the schematic's si and sq as unmatched nets. Each half of a tank carried its common-source node on its own track, and nothing joined the two halves, so the halves' floor and tail devices were not in parallel. A metal2 bar across the tank, between the coupling pair and the NMOS pair, now joins the two tracks, and LVS matches (`signoff run signoff/qvco_core.toml --only drc,lvs,pex`).

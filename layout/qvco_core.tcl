@@ -409,6 +409,7 @@ proc half {} {
     mlink $m G L1 cx
     mlink $m S L2 s
     set bridges [list [expr {[dict get $m y1] + 0.7}] [expr {[dict get $m y1] + 1.7}]]
+    set join [expr {[dict get $m y1] + 2.6}]
     set m [mos_row mpairn pair_n $nlvt [expr {[next $m] + 2.0}]]
     mlink $m D X X
     mlink $m G Y Y
@@ -472,11 +473,11 @@ proc half {} {
     use X X 0.3
     foreach name {vss rail trip} { use $name $name [expr {$y + 3.0}] }
     draw_tracks
-    return [list $bands $bridges $y]
+    return [list $bands $bridges $join $y]
 }
 
 # TANK
-proc tank {bands bridges ytop} {
+proc tank {bands bridges join ytop} {
     set pfet sky130_fd_pr__pfet_01v8
     set nfet sky130_fd_pr__nfet_01v8
     getcell qvco_half child 0 0 parent 0 0
@@ -492,6 +493,11 @@ proc tank {bands bridges ytop} {
             via3 [txy Y] $y
         }
     }
+
+    # common source of both halves
+    hwire metal2 $join [expr {[txy L2] - 0.2}] [expr {[txy B.L2] + 0.2}]
+    via2 [txy L2] $join
+    via2 [txy B.L2] $join
 
     # centre column: each slice pair and each band switch sits between the halves that it joins
     set cx 2.0
@@ -790,10 +796,10 @@ proc top {} {
 if {![info exists skipbuild]} {
     cellname create qvco_half
     load qvco_half
-    lassign [half] bands bridges ytop
+    lassign [half] bands bridges join ytop
     cellname create qvco_tank
     load qvco_tank
-    tank $bands $bridges $ytop
+    tank $bands $bridges $join $ytop
     cellname create qvco_core
     load qvco_core
     top
