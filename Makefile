@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff loop-tt plots results clean
+.PHONY: all venv test pytest signoff loop-tt plots results gds layout-png clean
 
 all: loop-tt results plots
 
@@ -24,7 +24,7 @@ test: venv
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	cat signoff/pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
@@ -41,6 +41,21 @@ LOOP_RUN ?= signoff sim signoff/laitra.toml loop --corner tt
 plots: venv
 	$(PY) scripts/plot_lock.py $(LOOP_TT)/errors.csv $(LOOP_TT)/vctrl.csv doc/lock_tt.png \
 	    --title "Whole loop on transistors at tt (schematic), $(LOOP_RUN)"
+
+# LAYOUT
+# The script starts from an empty GDS, because Magic in batch goes on after a Tcl error.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/gds/qvco_core.gds
+
+build/gds/qvco_core.gds: layout/qvco_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qvco_core.tcl </dev/null
+	test -s $@
+
+layout-png: build/gds/qvco_core.gds
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name KLayout's Python"; exit 1)
+	$(PYTHON_EXE) scripts/plot_layout.py $< doc/qvco_core_layout.png
 
 # STUDIES, OUTSIDE CI
 # The short benches at the crossings of corner, temperature and supply, recorded in doc/crossings.rst, and

@@ -1,5 +1,3 @@
-"""Render the oscillator core's GDS to a PNG for the documentation."""
-
 import argparse
 import sys
 
@@ -28,7 +26,6 @@ def main(argv=None):
     parser.add_argument("--width", type=int, default=900)
     parser.add_argument("--height", type=int, default=1400)
     parser.add_argument("--window", type=float, nargs=4, metavar=("X0", "Y0", "X1", "Y1"))
-    parser.add_argument("--title", default="")
     args = parser.parse_args(argv)
 
     view = lay.LayoutView()
