@@ -212,3 +212,4 @@ Layout
 
 - **Common-source nodes split in LVS.** Netgen reported the schematic's si and sq as unmatched nets. Each half of a tank carried its common-source node on its own track, and nothing joined the two halves, so the halves' floor and tail devices were not in parallel. A metal2 bar across the tank, between the coupling pair and the NMOS pair, now joins the two tracks, and LVS matches (`signoff run signoff/qvco_core.toml --only drc,lvs,pex`).
 - **Extracted core runs 0.75 GHz low.** With the drawn core in place of the schematic, the band table at tt spans 3.118 to 3.580 GHz and code 0 runs at 3.546 GHz at mid-rail, so no band reaches 4.0 GHz. The schematic spans 3.515 to 4.328 GHz at tt (clean-clone CI run of e02d7d6). The extracted figures come from the band-table run of `signoff sim signoff/laitra.toml osc --corner tt` (3050 CPU-s on a machine shared with other simulations), read with the bench's own functions from its waveform files. The extraction gives each tank node about 325 fF of wiring (`signoff run signoff/qvco_core.toml --only drc,lvs,pex`) against the 15 fF that the schematic's wire loads assumed, and the coil's 3 nH then needs about 420 fF less on each node to bring code 0 back to its schematic frequency. Each half tank is 317 um tall, and its node track runs that height in metal4 with a 1 um metal4 strap from every MIM's top plate across the track column. Of ip's 325 fF, 76 fF is to vss, 25 fF to in, 23 fF to vdd and about 100 fF to the varactor slices' inner nodes. This is not fixed yet. The tank must be drawn far more compactly, with the capacitors beside the pairs and short node straps.
+- **Bench osc over its time-out on the extracted core.** `signoff sim signoff/laitra.toml osc --corner tt` on the drawn core stopped at the bench's 60 minutes, during its envelope runs. The band table took 3050 CPU-s and the start-up and gain run 523 CPU-s (ngspice's own counts, on a machine shared with other simulations), against about 290 s for the whole bench on the schematic. The extracted netlist adds about 1300 coupling capacitors to the core. The start-up run, read with the bench's own functions, gives at code 0 a start-up of 52.2 ns, 1.31 V of differential amplitude, Q lagging I by 89.3 degrees, 7.19 mA and Kvco of -90.6, -79.1 and -62.8 MHz/V at 0.4 V, mid-rail and vdd - 0.4 V. Not fixed yet. A compact tank will have fewer wiring capacitors, and the bench's time-out must be set from its run on the extracted core.
