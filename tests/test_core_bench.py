@@ -178,3 +178,13 @@ def test_nearer_code_stays_inside_the_bank():
 
 def test_dac_reset_level():
     assert core.track_level(1.8) == pytest.approx(1.8 * (0.15 + 0.70 * 64 / 127))
+
+
+# RANGE ENDS
+
+def test_range_ends_are_bench_osc_table_corners():
+    from benches import edges
+    assert edges.points(1.89) == [(0, 0.4), (31, pytest.approx(1.49))]
+    control = "\n".join(edges.control(1.71))
+    assert "alter vctrl dc=0.4\n" in control and "alter vctrl dc=1.31\n" in control
+    assert control.index("edges_0.txt") < control.index("edges_31.txt")
