@@ -297,6 +297,62 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - 77
      - ``signoff sim build/crossings/crossings.toml balance --corner ff_rc_high``
 
+Range of the extracted core
+---------------------------
+
+The extracted core must keep at least 100 MHz of range beyond 3.90 and 4.10 GHz at every corner and crossing, so the top of its range (code 0 at vctrl 0.4 V) must reach 4.20 GHz and the bottom (code 31 at vdd - 0.4 V) must stay at or under 3.80 GHz. Bench edges of signoff/qvco_core.toml reads these two points with bench osc's deck, kick and loads on the extracted layout of the drawn core. Each point is held for 20 ns from the kick at its own vctrl and read over the last 3 ns, where bench osc reaches vdd - 0.4 V after two vctrl steps. The runs below are ``signoff sim signoff/qvco_core.toml edges`` with the options given, at commit ff58b66 (layout of commit 6c2ccb8), with the CPU time that the bench prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Options
+     - Top (GHz)
+     - Bottom (GHz)
+     - CPU (s)
+   * - tt
+     - ``--corner tt``
+     - 3.580
+     - 3.122
+     - 93
+   * - ss
+     - ``--corner ss``
+     - 3.528
+     - 3.027
+     - 90
+   * - ff
+     - ``--corner ff``
+     - 3.615
+     - 3.195
+     - 117
+   * - ff at 125 C
+     - ``--corner ff --at temp=125``
+     - 3.493
+     - 3.103
+     - 107
+   * - fast_hot_low
+     - ``--corner ff --at temp=125 --at vdd=1.71``
+     - 3.512
+     - 3.122
+     - 77
+   * - tt at 125 C
+     - ``--corner tt --at temp=125``
+     - 3.505
+     - 3.063
+     - 100
+   * - tt at -40 C
+     - ``--corner tt --at temp=-40``
+     - 3.626
+     - 3.159
+     - 93
+   * - slow_cold
+     - ``--corner ss --at temp=-40``
+     - 3.669
+     - 3.136
+     - 95
+
+The bottom holds everywhere, and the top misses 4.20 GHz everywhere, by 531 MHz at slow_cold to 707 MHz at ff, 125 C and 1.89 V. No band reaches 4.0 GHz, so the loop cannot lock on this layout. The schematic's top at ff, 125 C and 1.89 V is 4.218 GHz (hand run of the same deck). The cause is the extracted wiring, about 400 fF a tank node (Design failures, section Layout). Bench osc of signoff/laitra.toml was not run on the extracted core. Its qvco_core has no layout key in this tree, and on the extracted netlist, which runs about eight times slower than the schematic, it would take some three CPU-hours a run (an estimate from the edges deck's cost). The two passive crossings were not run on it either.
+
 What stops working
 ------------------
 
