@@ -267,7 +267,8 @@ def test_cells_meter_every_tank_node_of_the_drawn_core():
     text, ports, meters = drift.cells({})
     assert {"ip", "in", "qp", "qn", "vctrl"} <= set(ports)
     groups = {group for group, _ in meters}
-    assert {"varactor", "pairs_p", "pairs_n", "coupling", "bank", "inverters", "fixed", "coil"} <= groups
+    # the drawn core carries no ideal wire loads, so no group "fixed"
+    assert {"varactor", "pairs_p", "pairs_n", "coupling", "bank", "inverters", "coil"} <= groups
     assert all((group, node) in meters for group in groups - {"coil"} for node in ("ip", "in", "qp", "qn"))
 
 
