@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv test pytest signoff loop-tt plots results gds layout-png clean
+.PHONY: all venv test pytest signoff pending loop-tt plots results gds layout-png clean
 
 all: loop-tt results plots
 
@@ -19,14 +19,21 @@ $(VENV)/.done: requirements.txt
 # TESTS
 # The suite and the sign-off run side by side, since the sign-off run sets the wall time.
 test: venv
-	$(MAKE) -j2 pytest signoff
+	$(MAKE) -j3 pytest signoff
 
 pytest: venv
 	$(PY) -m pytest -q tests
 
-signoff: venv gds
+# The configurations run side by side, since the core's own benches are short beside the loop's.
+RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff: $(RUNS)
+
+signoff-%: venv gds pending
+	signoff run signoff/$*.toml
+
+pending:
 	cat signoff/pending
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # MAIN JOB
 loop-tt: venv

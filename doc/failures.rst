@@ -212,7 +212,7 @@ Layout
 
 - **Common-source nodes split in LVS.** Netgen reported the schematic's si and sq as unmatched nets. Each half of a tank carried its common-source node on its own track, and nothing joined the two halves, so the halves' floor and tail devices were not in parallel. A metal2 bar across the tank, between the coupling pair and the NMOS pair, now joins the two tracks, and LVS matches (`signoff run signoff/qvco_core.toml --only drc,lvs,pex`).
 - **Extracted core runs 0.75 GHz low.** With the drawn core in place of the schematic, the band table at tt spans 3.118 to 3.580 GHz and code 0 runs at 3.546 GHz at mid-rail, so no band reaches 4.0 GHz. The schematic spans 3.515 to 4.328 GHz at tt (clean-clone CI run of e02d7d6). The extracted figures come from the band-table run of `signoff sim signoff/laitra.toml osc --corner tt` (3050 CPU-s on a machine shared with other simulations), read with the bench's own functions from its waveform files. The extraction gives each tank node about 325 fF of wiring (`signoff run signoff/qvco_core.toml --only drc,lvs,pex`) against the 15 fF that the schematic's wire loads assumed, and the coil's 3 nH then needs about 420 fF less on each node to bring code 0 back to its schematic frequency. Each half tank is 317 um tall, and its node track runs that height in metal4 with a 1 um metal4 strap from every MIM's top plate across the track column. Of ip's 325 fF, 76 fF is to vss, 25 fF to in, 23 fF to vdd and about 100 fF to the varactor slices' inner nodes. This is not fixed yet. The tank must be drawn far more compactly, with the capacitors beside the pairs and short node straps.
-- **Bench osc over its time-out on the extracted core.** `signoff sim signoff/laitra.toml osc --corner tt` on the drawn core stopped at the bench's 60 minutes, during its envelope runs. The band table took 3050 CPU-s and the start-up and gain run 523 CPU-s (ngspice's own counts, on a machine shared with other simulations), against about 290 s for the whole bench on the schematic. The extracted netlist adds about 1300 coupling capacitors to the core. The start-up run, read with the bench's own functions, gives at code 0 a start-up of 52.2 ns, 1.31 V of differential amplitude, Q lagging I by 89.3 degrees, 7.19 mA and Kvco of -90.6, -79.1 and -62.8 MHz/V at 0.4 V, mid-rail and vdd - 0.4 V. Not fixed yet. A compact tank will have fewer wiring capacitors, and the bench's time-out must be set from its run on the extracted core.
+- **Bench osc over its time-out on the extracted core.** `signoff sim signoff/laitra.toml osc --corner tt` on the drawn core stopped at the bench's 60 minutes, during its envelope runs. The band table took 3050 CPU-s and the start-up and gain run 523 CPU-s (ngspice's own counts, on a machine shared with other simulations), against about 290 s for the whole bench on the schematic. The extracted netlist adds about 1300 coupling capacitors to the core. The start-up run, read with the bench's own functions, gives at code 0 a start-up of 52.2 ns, 1.31 V of differential amplitude, Q lagging I by 89.3 degrees, 7.19 mA and Kvco of -90.6, -79.1 and -62.8 MHz/V at 0.4 V, mid-rail and vdd - 0.4 V. Not fixed yet. A compact tank will have fewer wiring capacitors, and the bench's time-out must be set from its run on the extracted core. Until the tank is redrawn, the layout key stays out of laitra.toml, so the loop's benches run on the schematic with the estimated wires from the core's ports to the coils (circuits/qvco.sp), and the drawn core is signed off alone in qvco_core.toml.
 - **Range far below 4.0 GHz on the extracted core.** Bench edges at ff, 125 C and 1.89 V reads 3.493 GHz at code 0 and vctrl 0.4 V and 3.103 GHz at code 31 and vdd - 0.4 V (`signoff sim signoff/qvco_core.toml edges --corner ff --at temp=125` at ff58b66, extracted layout), where the same deck on the schematic reads 4.218 and 3.512 GHz (hand run at ff, 125 C and 1.89 V on circuits/qvco_core.sp, which no longer holds its wire loads). No band reaches 4.0 GHz at any corner or crossing that was run (Crossings, section Range of the extracted core). Magic extracts 5.48 pF of wiring in the core. Each tank node carries 325 fF of it (76 fF to vss, 25 fF to the other node of its tank, 23 fF to vdd, 10 fF to each node of the other tank, 11.5 fF to its common-source node and 13 fF to each tracking MIM's bottom plate), and the bottom plates of the bank, varactor and tracking MIMs carry 14 to 42 fF each. Hand runs of the edges deck at ff, 125 C and 1.89 V on the extracted netlist with wire capacitors taken out read 4.165 GHz at code 0 with none of them, 3.811 GHz with only those off the tank nodes and 3.770 GHz with only those on the tank nodes. Each half adds about 20 % to the tank's capacitance at the top of the range, about 400 fF a node in all against about 970 fF without wiring. Code 0 needs 31 % less capacitance to reach 4.20 GHz, more than the fixed parts of the banks, the couplings or the device sizes can give up. The fix is open and lies with the layout: the tank nets on the top metals and short, the MIM bottom plates away from the substrate and from the tank wires, then a retrim of the fixed tank capacitance on the new extraction.
 - **Quadrature error at code 0 on the extracted core.** Bench core reads 0.777 deg at tt, 1.832 deg at ss and 0.351 deg at ff, all at code 0 near 3.5 GHz (`signoff sim signoff/qvco_core.toml core --corner tt`, and ss, ff, at af1e3d9, extracted layout). The schematic started from rest at code 0 reads 0.23 deg at ss (hand run of bench core's start deck, 4.214 GHz). The extracted wiring is mirror-symmetric between the tanks within 0.1 fF on every node compared (tank nodes, common-source nodes, coupling gates, inverter inputs and tail gates), and the capacitances that the symmetry between the tanks pairs up (ip to qp against in to qp, in to qn against ip to qn) differ by 0.1 fF at most. At ss the extracted netlist without its wire capacitors reads 0.20 deg at code 0 (4.162 GHz), and the schematic reads 0.16 deg at code 31 (3.452 GHz), so neither the extracted devices nor the lower frequency and the loads' response to it account for the error (hand runs of bench core's start deck). It comes with the wiring, and its cause within the wiring is not traced. The fix is open.
 - **Bench core over its CPU budget on the extracted core.** Bench core took 575, 442 and 562 CPU-s at tt, ss and ff in the runs above, against 3 CPU-minutes, and 67 CPU-s at tt on the schematic. The extraction splits each device into its fingers (794 instances in place of 224), and the edges deck took 75 CPU-s on the extracted netlist without its wire capacitors against 8 CPU-s on the schematic (hand runs at ff and 125 C), so the device count, not the wiring, sets the cost. The start from rest takes up to 67 ns at ss on the schematic and the two windows of 96 cycles take about 55 ns at 3.5 GHz, so the run cannot be much shorter. A netlist with each device's fingers merged back into one instance, given to signoff as the cell's `extracted` netlist, is the candidate fix. The bench's time-out is 30 minutes, three times the 10-minute wall time at tt.
