@@ -706,17 +706,18 @@ def clock_pwl(rising, high, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def pfd_figures(v_lock, vdd, folder, temperatures=()):
+def pfd_figures(v_lock, vdd, folder, temperatures=(), window=True):
     """(overlap, late window leading, late window lagging, hold delay, {trim: charge at zero error}, the
     main trim's charge against vctrl as a charge_table, {temperature: {trim: charge}} at TEMPERATURES).
 
     The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
-    leakage included. Every trim and temperature reruns the zero-error cycles alone.
+    leakage included. Every trim and temperature reruns the zero-error cycles alone. Without WINDOW the
+    first run stops after the zero-error cycles, and the late window and hold delay are None.
     """
     reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
     # The run stops a period after the first lone dn edge, since hold sets within a nanosecond of it and
     # nothing later in the tail is read.
-    stop = hold_start + PERIOD
+    stop = hold_start + PERIOD if window else reference[PFD_SETTLE - 1] + PERIOD / 2
     first = reference[PFD_SETTLE - CHARGE_CYCLES]
     window = first - PERIOD / 4
     body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
@@ -753,9 +754,11 @@ def pfd_figures(v_lock, vdd, folder, temperatures=()):
 
     level = vdd / 2
     overlap = reset_overlap(t, up, dn, level, first - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
-    flags = np.interp(samples, t, late) > level
-    leading, lagging = late_window(errors, flags.astype(int))
-    delay = hold_delay(t, up, dn, hold, level, hold_start)
+    leading = lagging = delay = None
+    if window:
+        flags = np.interp(samples, t, late) > level
+        leading, lagging = late_window(errors, flags.astype(int))
+        delay = hold_delay(t, up, dn, hold, level, hold_start)
     charges = {}
     for trim in CHARGE_TRIMS:
         table = ngspice.read_wrdata(Path(folder) / f"pfd_trim{trim}.txt", ["i"])
@@ -923,12 +926,13 @@ def divider_and_startup(band, v_lock, vdd, folder):
 
 # CORNER
 
-def characterise(folder, details=None, other_temperatures=True):
+def characterise(folder, details=None, other_temperatures=True, plant=True):
     """Block parameters of the corner that signoff sets, as the plant reads them.
 
     DETAILS, a dict, receives the figures behind them that the plant does not read. With OTHER_TEMPERATURES
     false the oscillator curves and the pump are left out at -40 and 125 C, which the plant's temperature
-    sweeps need but a run at the corner's temperature does not.
+    sweeps need but a run at the corner's temperature does not. With PLANT false the late window, the hold
+    delay and the preset, which only the plant reads, are left out too.
     """
     corner = ngspice.corner()
     vdd, corner_temp = corner["vdd"], corner["temp"]
@@ -947,10 +951,15 @@ def characterise(folder, details=None, other_temperatures=True):
     i_up, i_dn = currents[corner_temp]
     r1, c1, c2, feed_ohm, feed_f = deck.filter_values(v_lock, vdd, band, folder, feeds=True)
     c2 += feed_f
-    overlap, leading, lagging, hold, charges, charge_shape, other_charges = pfd_figures(v_lock, vdd, folder, others)
+    overlap, leading, lagging, hold, charges, charge_shape, other_charges = \
+        pfd_figures(v_lock, vdd, folder, others) if plant else pfd_figures(v_lock, vdd, folder, others, window=False)
     gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
-    preset_v, preset_ohm = preset_source(vdd, folder)
+    preset = {}
+    if plant:
+        preset_v, preset_ohm = preset_source(vdd, folder)
+        preset = {"preset_v": preset_v, "preset_ohm": preset_ohm, "late_window_s": min(leading, lagging),
+                  "hold_delay_s": hold}
     latency = random_phase_latency(latencies, 2 / frequency)
 
     # The loop's currents are the charge per second of error, the operating points scaled by the pulses' gain,
@@ -994,13 +1003,13 @@ def characterise(folder, details=None, other_temperatures=True):
         "icp_up_op_a": [float(value) for value in i_up], "icp_dn_op_a": [float(value) for value in i_dn],
         "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "feed_ohm": feed_ohm, "feed_f": feed_f,
         # The narrower side is the one the lock detector meets first.
-        "overlap_s": overlap, "late_window_s": min(leading, lagging), "hold_delay_s": hold,
+        "overlap_s": overlap,
         "zero_error_charge_c": kept_charge(charges, up_loop, dn_loop),
         "zero_error_charge_table": charge_shape, "zero_error_charge_v": v_lock,
         "divider_delay_s": divider_delay(latency, frequency), "restart_latency_s": latency,
-        "preset_v": preset_v, "preset_ohm": preset_ohm, "startup_s": startup,
+        "startup_s": startup,
         "source": f"schematic, benches.characterise on the signoff netlists at {corner['name']}",
-    } | tracking | ({"pump": pump} if pump else {})
+    } | preset | tracking | ({"pump": pump} if pump else {})
 
 
 def main(argv=None):

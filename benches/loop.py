@@ -27,7 +27,10 @@ LAST_CYCLE = 199             # reference edges of the whole loop
 # The settling run steps later than the whole loop. Its oscillator follows a fixed curve, yet at ss the error
 # was still 25 ps from its final value at edge 120, so that tail is the loop's own and not vtrack's.
 SETTLING_STEP_CYCLE = 160    # the same run is cheap enough to wait the tail out
-SETTLING_LAST_CYCLE = 265
+# The step back comes as many edges after the first step as the first step had before the run ended, so that
+# each step keeps the whole span that settled it (0.55 and 0.58 us at ss and ff, then 32 cycles of lock).
+SETTLING_BACK_CYCLE = 265
+SETTLING_LAST_CYCLE = 370
 # The logic releases the loop at edge 26 with 0.19 ns of error at tt, which grows to 0.48 ns over the next ten
 # cycles. The slow tail of the release transient (C1 through R1) comes within 10 ps of the final error 57 cycles
 # after the release (bench loop at 2e9be32, schematic).
@@ -50,7 +53,7 @@ SETTLING_MAX_STEP = 20e-12   # the stand-in's 56 ps feedback edge; 100 ps moved 
 INLOCK_RELEASE = 26          # reference edge that releases restart and clear in register mode
 INLOCK_CYCLES = 10
 INLOCK_OFFSET_S = 100e-12    # first error of each run against the expected feedback edge, late and early
-INLOCK_GAP_MARGIN = 0.1      # of the two runs' applied gap, for the edges' own scatter
+INLOCK_GAP_MARGIN = 0.1      # of the aimed 2 INLOCK_OFFSET_S, for the edges' own scatter
 
 # Logic in the deck
 BRIDGE_DELAY = 10e-12        # adc_bridge, at most one time step more
@@ -72,18 +75,30 @@ RELEASE_LAG = LOGIC_DELAY + BRIDGE_DELAY + BRIDGE_EDGE / 2
 RUNS = {
     "whole": "every analog block on transistors, with the logic in the deck",
     "settling": "oscillator and dividers behavioural, fitted to this corner's band curve and divider delay; "
-                "PFD, pump, filter, bias and window comparators on transistors, with the logic in the deck",
+                "PFD, pump, filter, bias and window comparators on transistors, with the logic in the deck; "
+                f"the reference {STEP_S * 1e9:g} ns earlier from edge {SETTLING_STEP_CYCLE} and back from edge "
+                f"{SETTLING_BACK_CYCLE}",
     "inlock": f"whole top on transistors, {INLOCK_CYCLES} reference cycles from the lock point, "
-              f"feedback started {INLOCK_OFFSET_S * 1e12:.0f} ps late in one run and early in the other",
+              f"feedback started {INLOCK_OFFSET_S * 1e12:.0f} ps late in one run and early in the other, "
+              "the early run placed from the late run's own first feedback edge",
 }
 
 
 # STIMULUS
 
-def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE):
-    """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads."""
+def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE, back_cycle=None):
+    """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads, and
+    from BACK_CYCLE on they are back on their first grid."""
     cycles = np.arange(last_cycle + 1)
-    return 2e-9 + cycles * PERIOD - np.where(cycles >= step_cycle, step_s, 0.0)
+    moved = (cycles >= step_cycle) & (cycles < (last_cycle + 1 if back_cycle is None else back_cycle))
+    if back_cycle is not None and not step_cycle < back_cycle <= last_cycle:
+        raise ValueError(f"the step back at edge {back_cycle} must follow the step at {step_cycle} within the run")
+    return 2e-9 + cycles * PERIOD - np.where(moved, step_s, 0.0)
+
+
+def settling_steps():
+    """(reference edge, step) of the settling run's step and of its step back."""
+    return ((SETTLING_STEP_CYCLE, STEP_S), (SETTLING_BACK_CYCLE, -STEP_S))
 
 
 def inlock_edges(shift_s):
@@ -96,7 +111,15 @@ def inlock_shift(restart_latency_s, offset_s):
     """Shift of the edges after the release that puts the expected first feedback edge OFFSET_S after its own."""
     if not (np.isfinite(restart_latency_s) and PERIOD / 2 < restart_latency_s < 1.5 * PERIOD):
         raise ValueError(f"a restart latency of {restart_latency_s:.4g} s is not about one period")
-    return RELEASE_LAG + restart_latency_s - PERIOD - offset_s
+    return placed_shift(RELEASE_LAG + restart_latency_s, offset_s)
+
+
+def placed_shift(reach_s, offset_s):
+    """Shift of the edges after the release that puts the first feedback edge OFFSET_S after its reference edge,
+    REACH_S being the time from the releasing reference edge to the first feedback edge."""
+    if not (np.isfinite(reach_s) and PERIOD / 2 < reach_s < 2 * PERIOD):
+        raise ValueError(f"{reach_s:.4g} s from the releasing edge to the first feedback edge is not about a period")
+    return reach_s - PERIOD - offset_s
 
 
 def clock_pwl(rising, vdd):
@@ -182,22 +205,23 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def characterised(folder, other_temperatures):
+def characterised(folder, other_temperatures, plant=True):
     """(corner parameters, details, CPU seconds) from benches.characterise."""
-    # characterise builds on this module's decks, so it is imported only once this module is loaded.
-
     details = {}
     started = cpu_seconds()
-    found = characterise.characterise(folder, details, other_temperatures=other_temperatures)
+    found = characterise.characterise(folder, details, other_temperatures=other_temperatures, plant=plant)
     return found, details, cpu_seconds() - started
 
 
 def corner_parameters(folder):
     """(block parameters of the corner with the logic's trim and the vctrl of 4.0 GHz, CPU seconds).
 
-    The loop runs at the corner's temperature only, so the curves at -40 and 125 C are left out.
+    The loop runs at the corner's temperature only, so the curves at -40 and 125 C are left out, as are
+    the late window, hold delay and preset, which only the plant reads.
     """
-    found, details, cpu = characterised(folder, other_temperatures=False)
+    found, details, cpu = characterised(folder, other_temperatures=False, plant=False)
+    runs = ", ".join(f"{name} {seconds:.1f}" for name, seconds in details.get("run_cpu_s", {}).items())
+    print(f"characterisation CPU by run (s): {runs}")
     band, trim = logic_start(found["lock_band"], folder)
     if band != found["lock_band"]:
         raise ngspice.SimulationError(f"the logic started on band {band}, not {found['lock_band']}")
@@ -435,11 +459,11 @@ def held_vctrl(time, vctrl, vc1, c1, c2, at):
     return float((c1 * np.interp(at, time, vc1) + c2 * np.interp(at, time, vctrl)) / (c1 + c2))
 
 
-def correction(late, early, offset_s):
+def correction(late, early, gap_s):
     """The correction's figures from the run whose feedback started late and the one where it started early.
 
     Each is (errors, held vctrl before the first comparison, after the last). The first errors must differ
-    by the applied 2 OFFSET_S. With the feedback late, up runs longer, which lowers vctrl and raises the
+    by the applied GAP_S. With the feedback late, up runs longer, which lowers vctrl and raises the
     frequency, so the late run's vctrl must end below the early run's and the gap between their errors must
     close.
     """
@@ -449,12 +473,12 @@ def correction(late, early, offset_s):
         raise ValueError("both runs need the same number of errors, two or more")
     if not np.all(np.isfinite(np.r_[late_errors, early_errors, late_before, late_after, early_before, early_after])):
         raise ValueError("the errors and the held vctrl must be finite")
-    if not offset_s > 0:
-        raise ValueError("the offset must be positive")
+    if not gap_s > 0:
+        raise ValueError("the applied gap must be positive")
     gap = late_errors - early_errors
-    if abs(gap[0] - 2 * offset_s) > INLOCK_GAP_MARGIN * 2 * offset_s:
+    if abs(gap[0] - gap_s) > INLOCK_GAP_MARGIN * 2 * INLOCK_OFFSET_S:
         raise ValueError(f"the runs' first errors differ by {gap[0] * 1e12:.1f} ps, not the applied "
-                         f"{2 * offset_s * 1e12:.0f} ps")
+                         f"{gap_s * 1e12:.1f} ps")
     moved = (late_after - late_before) - (early_after - early_before)
     right = moved < 0 and gap[-1] < gap[0]
     return {"gap_start_ps": 1e12 * gap[0], "gap_end_ps": 1e12 * gap[-1], "correction_mv": 1e3 * moved,
@@ -471,7 +495,8 @@ def unwind(params, vc1, vctrl, duration):
     return vc1_before, vctrl_before
 
 
-def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE):
+def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE,
+              step_s=STEP_S):
     """Model errors from one cycle before the step to the last edge, from the transistor run's state there.
 
     The model starts quiet a period before its first comparison. The state was read QUIET_S into that
@@ -480,11 +505,24 @@ def model_run(params, start_error, start_vctrl, start_vc1, quiet_s, last_cycle=L
     if not 0 <= quiet_s <= PERIOD:
         raise ValueError(f"the state must be read within the period before the first comparison, not {quiet_s:.3g} s")
     vc1, vctrl = unwind(params, start_vc1, start_vctrl, quiet_s)
-    response = model.step_response(params, STEP_S, cycles=last_cycle - step_cycle + 2, step_cycle=2,
+    response = model.step_response(params, step_s, cycles=last_cycle - step_cycle + 2, step_cycle=2,
                                    start_error_s=start_error, start_vctrl_v=vctrl, start_vc1_v=vc1)
     if response.slipped:
         raise ngspice.SimulationError("the model slipped a cycle")
     return response
+
+
+def peak_sign(step_s):
+    """+1 for a step that moves the reference earlier, so that the error jumps positive, -1 for one back."""
+    if not (np.isfinite(step_s) and step_s != 0):
+        raise ValueError(f"a step of {step_s!r} s has no sign")
+    return 1 if step_s > 0 else -1
+
+
+def step_response_figures(time, error, step_time, step_s):
+    """(settling in us, peak in ps) of one response, the peak taken against the step's own sign."""
+    settle = measure.settle_us(time, error, step_time, step_s)
+    return settle, measure.peak_ps(time, error, step_time, sign=peak_sign(step_s))
 
 
 def write_csv(path, header, rows):
@@ -505,73 +543,98 @@ def announce(run):
 
 # RUNS
 
-def step_run(table, text, vdd, params, folder, last_cycle, power=True, step_cycle=STEP_CYCLE):
-    """Figures of a run released by the logic and stepped at STEP_CYCLE, with the model from the cycle before.
+def step_run(table, text, vdd, params, folder, last_cycle, power=True, steps=((STEP_CYCLE, STEP_S),)):
+    """Figures of a run released by the logic and stepped at each of STEPS (reference edge, step), with the
+    model started afresh from the transistor run's state one cycle before each step.
 
-    A run that has not settled by its last edge prints no step figures, so that their rows fail while the
-    lock and power rows still get theirs.
+    Each step is read up to the edge before the next one. The run-wide figures come first, then each step's
+    under the same names. A run in which a step has not settled before the next step or the last edge prints
+    no agreement figures, so that their rows fail while the lock and power rows still get theirs.
     """
     wave = dict(zip(table, waves.rising_samples(*table.values())))
     t, vctrl, vc1 = wave["time"], wave["vctrl"], wave["zero"]
     ref_edges = measure.edges(t, wave["ref"], vdd)
     if ref_edges.size != last_cycle + 1:
         raise ngspice.SimulationError(f"{ref_edges.size} reference edges in the run, not {last_cycle + 1}")
+    cycles = [cycle for cycle, _ in steps]
+    if any(later <= earlier for earlier, later in zip(cycles, cycles[1:])) or not 0 < cycles[0] <= cycles[-1] < last_cycle:
+        raise ValueError(f"the steps at edges {cycles} must rise within the run's {last_cycle} edges")
     release_index = release_edge(ref_edges, waves.crossings(t, wave["restart"], vdd / 2, "fall"))
-    if release_index + SETTLE_CYCLES > step_cycle:
+    if release_index + SETTLE_CYCLES > cycles[0]:
         raise ngspice.SimulationError(f"the loop was released at reference edge {release_index}, fewer than "
-                                      f"{SETTLE_CYCLES} cycles before the step at edge {step_cycle}")
+                                      f"{SETTLE_CYCLES} cycles before the step at edge {cycles[0]}")
     released = ref_edges[release_index]
     fb_edges = measure.edges(t, wave["fb"], vdd)
-    t_ref, error = measure.phase_errors(ref_edges, fb_edges[fb_edges > released])
-    locked, _ = measure.lock_state(ref_edges, fb_edges[fb_edges > released])
-
-    # MODEL FROM THE CYCLE BEFORE THE STEP
-    step_time = ref_edges[step_cycle]
-    index, start_error, start_vctrl, start_vc1, read_at = step_start(t_ref, error, step_time, t, vctrl, vc1)
-    response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_ref[index] - PERIOD), last_cycle,
-                         step_cycle)
+    fb_edges = fb_edges[fb_edges > released]
+    t_ref, error = measure.phase_errors(ref_edges, fb_edges)
+    ends = [ref_edges[cycle] - PERIOD / 2 for cycle in cycles[1:]] + [np.inf]
+    locked = all(measure.lock_state(ref_edges[ref_edges < end], fb_edges[fb_edges < end])[0] for end in ends)
 
     write_csv(Path(folder) / "errors.csv", ["cycle", "time_s", "error_s"],
               [(cycle, f"{time_:.6e}", f"{value:.6e}") for cycle, (time_, value) in enumerate(zip(t_ref, error))])
-    write_csv(Path(folder) / "model_errors.csv", ["cycle", "time_s", "error_s"],
-              [(cycle, f"{time_:.6e}", f"{value:.6e}")
-               for cycle, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
     thin = max(1, t.size // 4000)
     write_csv(Path(folder) / "vctrl.csv", ["time_s", "vctrl_v", "vc1_v"],
               [(f"{time_:.6e}", f"{value:.6f}", f"{inner:.6f}")
                for time_, value, inner in zip(t[::thin], vctrl[::thin], vc1[::thin])])
 
-    before = error[max(0, index + 1 - OFFSET_CYCLES):index + 1]
     figures = {"locked": int(locked), "release_cycle": release_index, "first_error_ps": 1e12 * error[0],
-               "offset_ps": 1e12 * np.mean(before), "final_offset_ps": 1e12 * np.mean(error[-measure.FINAL_CYCLES:]),
-               "settle_gap_ps": 1e12 * settle_gap(error, index),
-               "start_error_ps": 1e12 * start_error, "start_vctrl_v": start_vctrl, "start_vc1_v": start_vc1,
-               "cpu_s": ngspice.cpu_seconds(text)}
+               "final_offset_ps": 1e12 * np.mean(error[-measure.FINAL_CYCLES:]), "cpu_s": ngspice.cpu_seconds(text)}
     if "lock" in wave:
         figures["logic_lock"] = int(wave["lock"][-1] > vdd / 2)
     if power:
         figures["power_mw"] = 1e3 * measure.mean_power(t, vdd, -wave["idd"], ref_edges[-33], PERIOD, 32)
 
-    # AGREEMENT
-    # Both runs from the cycle before the step, so that only the responses to the step are compared.
-    t_step, error_step = t_ref[index:], error[index:]
-    try:
-        settle = measure.settle_us(t_step, error_step, step_time, STEP_S)
-        model_settle = measure.settle_us(response.time_s, response.error_s, response.step_time_s, STEP_S)
-    except measure.Unsettled as unsettled:
-        print(f"loop: no step figures: {unsettled}", file=sys.stderr)
-        return figures
-    peak = measure.peak_ps(t_step, error_step, step_time, sign=1)
-    model_peak = measure.peak_ps(response.time_s, response.error_s, response.step_time_s, sign=1)
-    return figures | {"settle_us": settle, "peak_ps": peak, "model_settle_us": model_settle,
-                      "model_peak_ps": model_peak, "settle_error_pct": measure.error_pct(model_settle, settle),
-                      "peak_error_pct": measure.error_pct(model_peak, peak)}
+    # EACH STEP
+    each, agreement = [], []
+    for number, ((cycle, step_s), end) in enumerate(zip(steps, ends), 1):
+        inside = t_ref < end
+        t_span, error_span = t_ref[inside], error[inside]
+        last = last_cycle if end == np.inf else cycles[number] - 1
+        step_time = ref_edges[cycle]
+        index, start_error, start_vctrl, start_vc1, read_at = step_start(t_span, error_span, step_time, t, vctrl,
+                                                                         vc1)
+        response = model_run(params, start_error, start_vctrl, start_vc1, read_at - (t_span[index] - PERIOD), last,
+                             cycle, step_s)
+        name = "model_errors.csv" if number == 1 else f"model_errors_{number}.csv"
+        write_csv(Path(folder) / name, ["cycle", "time_s", "error_s"],
+                  [(cycle, f"{time_:.6e}", f"{value:.6e}")
+                   for cycle, (time_, value) in enumerate(zip(response.time_s, response.error_s))])
+        before = error_span[max(0, index + 1 - OFFSET_CYCLES):index + 1]
+        each.append({"offset_ps": 1e12 * np.mean(before), "settle_gap_ps": 1e12 * settle_gap(error_span, index),
+                     "start_error_ps": 1e12 * start_error, "start_vctrl_v": start_vctrl, "start_vc1_v": start_vc1})
+
+        # AGREEMENT
+        # Both runs from the cycle before the step, so that only the responses to the step are compared.
+        try:
+            settle, peak = step_response_figures(t_span[index:], error_span[index:], step_time, step_s)
+            model_settle, model_peak = step_response_figures(response.time_s, response.error_s,
+                                                             response.step_time_s, step_s)
+        except measure.Unsettled as unsettled:
+            print(f"loop: no step figures: step {number} at edge {cycle}: {unsettled}", file=sys.stderr)
+            agreement = None
+            continue
+        if agreement is not None:
+            agreement.append({"settle_us": settle, "peak_ps": peak, "model_settle_us": model_settle,
+                              "model_peak_ps": model_peak, "settle_error_pct": measure.error_pct(model_settle, settle),
+                              "peak_error_pct": measure.error_pct(model_peak, peak)})
+    return figures, [found | (agreement[place] if agreement else {}) for place, found in enumerate(each)]
 
 
-def inlock_run(found, vdd, folder, program, offset_s):
-    """(errors of the ten comparisons, held vctrl before the first and after the last, counts, power, CPU s)."""
-    shift = inlock_shift(found["restart_latency_s"], offset_s)
-    edges = inlock_edges(shift)
+def report_steps(steps, figures):
+    """Each step's figures under the same names, after a line that names the step."""
+    if len(steps) > 1:
+        print("each step's figures follow under the same names, and every one is judged")
+    for (cycle, step_s), found in zip(steps, figures):
+        way = "earlier" if step_s > 0 else "later"
+        print(f"step at edge {cycle}: reference {abs(step_s) * 1e12:.0f} ps {way}")
+        report(found)
+
+
+def inlock_run(found, vdd, folder, program, offset_s, shift_s):
+    """(errors of the ten comparisons, held vctrl before the first and after the last), counts, power, CPU s
+    and the time from the releasing reference edge to the first feedback edge, of a run whose edges after
+    the release are moved by SHIFT_S."""
+    edges = inlock_edges(shift_s)
     name = f"inlock_{'late' if offset_s > 0 else 'early'}"
     body = loop_deck(found["lock_band"], found["vctrl_lock_v"], vdd, program, edges)
     table, text = simulate(name, body, edges, folder, [COIL, OSCILLATOR, TOP, LOADS],
@@ -586,34 +649,69 @@ def inlock_run(found, vdd, folder, program, offset_s):
                                       f"not {INLOCK_RELEASE}")
     fb_edges = measure.edges(t, fb, vdd)
     fb_edges = fb_edges[fb_edges > ref_edges[release_index]]
+    if fb_edges.size == 0:
+        raise ngspice.SimulationError(f"run {name} has no feedback edge after the release")
+    reach = fb_edges[0] - ref_edges[release_index]
     counts = edge_counts(ref_edges, fb_edges, release_index + 1, INLOCK_CYCLES)
     power = measure.mean_power(t, vdd, -idd, ref_edges[release_index + 2], PERIOD, INLOCK_CYCLES - 2)
     cpu = ngspice.cpu_seconds(text)
     if np.any(counts != 1):
-        return None, counts, power, cpu
+        return None, counts, power, cpu, reach
     _, error = measure.phase_errors(ref_edges[release_index + 1:], fb_edges)
     first = min(ref_edges[release_index + 1], fb_edges[0])
     before = held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], first - EDGE)
     after = held_vctrl(t, vctrl, vc1, found["c1_f"], found["c2_f"], ref_edges[-1] + PERIOD / 8)
-    return (error, before, after), counts, power, cpu
+    return (error, before, after), counts, power, cpu, reach
+
+
+def on_own_side(first_error_s, offset_s):
+    """Whether a run's first error lies on the side of zero that OFFSET_S aims at, by half the aim or more."""
+    if not (np.isfinite(first_error_s) and np.isfinite(offset_s) and offset_s != 0):
+        raise ValueError("the first error and the aim must be finite, the aim not zero")
+    return bool(first_error_s * np.sign(offset_s) >= abs(offset_s) / 2)
 
 
 def inlock_figures(found, vdd, folder, program):
     """Count and correction of the two in-lock runs; inlock_ok is 1 when both are right.
 
-    A run with a missing or doubled feedback edge gives no correction, and inlock_ok is 0.
+    The late run is placed from the characterised restart latency. Every run is the same up to its first
+    feedback edge, so the early run is placed from the late run's own time from the release to that edge,
+    and the late run is made again from it when it did not start late. A run with a missing or doubled
+    feedback edge gives no correction, and a run that starts on the wrong side of zero, or less than half
+    its aim from it, sets inlock_ok to 0.
     """
-    late = inlock_run(found, vdd, folder, program, INLOCK_OFFSET_S)
-    early = inlock_run(found, vdd, folder, program, -INLOCK_OFFSET_S)
+    late_shift = inlock_shift(found["restart_latency_s"], INLOCK_OFFSET_S)
+    late = inlock_run(found, vdd, folder, program, INLOCK_OFFSET_S, late_shift)
+    cpu, runs = late[3], 1
+    reach = late[4]
+    if late[0] is None or not on_own_side(late[0][0][0], INLOCK_OFFSET_S):
+        late_shift = placed_shift(reach, INLOCK_OFFSET_S)
+        late = inlock_run(found, vdd, folder, program, INLOCK_OFFSET_S, late_shift)
+        cpu, runs = cpu + late[3], runs + 1
+    early_shift = placed_shift(reach, -INLOCK_OFFSET_S)
+    early = inlock_run(found, vdd, folder, program, -INLOCK_OFFSET_S, early_shift)
+    cpu, runs = cpu + early[3], runs + 1
+
     counted = late[0] is not None and early[0] is not None
     figures = {"inlock_count_late": int(late[1].sum()), "inlock_count_early": int(early[1].sum()),
-               "inlock_count_ok": int(counted)}
+               "inlock_count_ok": int(counted), "inlock_reach_ns": 1e9 * reach,
+               "inlock_reach_late_ns": 1e9 * late[4], "inlock_reach_early_ns": 1e9 * early[4]}
+    sides = False
     if counted:
-        figures |= {"inlock_first_error_late_ps": 1e12 * late[0][0][0],
-                    "inlock_first_error_early_ps": 1e12 * early[0][0][0]}
-        figures |= {f"inlock_{name}": value for name, value in correction(late[0], early[0], INLOCK_OFFSET_S).items()}
-    figures |= {"inlock_power_mw": 1e3 * late[2], "inlock_cpu_s": late[3] + early[3]}
-    figures["inlock_ok"] = int(counted and figures.get("inlock_sign_ok") == 1)
+        first_late, first_early = late[0][0][0], early[0][0][0]
+        sides = on_own_side(first_late, INLOCK_OFFSET_S) and on_own_side(first_early, -INLOCK_OFFSET_S)
+        figures |= {"inlock_first_late_ps": 1e12 * first_late, "inlock_first_early_ps": 1e12 * first_early,
+                    "inlock_sides_ok": int(sides)}
+    if sides:
+        # Both runs reach their first feedback edge alike, so the gap between their first errors is the
+        # difference of their shifts.
+        figures |= {f"inlock_{name}": value
+                    for name, value in correction(late[0], early[0], early_shift - late_shift).items()}
+    elif counted:
+        print("loop: an in-lock run started on the wrong side of zero, or under half its aim from it",
+              file=sys.stderr)
+    figures |= {"inlock_power_mw": 1e3 * late[2], "inlock_runs": runs, "inlock_cpu_s": cpu}
+    figures["inlock_ok"] = int(counted and sides and figures.get("inlock_sign_ok") == 1)
     return figures
 
 
@@ -691,7 +789,9 @@ def main(argv=None):
     # BEHAVIOURAL LOOP
     if args.behavioural:
         table, text = run_loop(band, v_lock, vdd, folder)
-        report(step_run(table, text, vdd, params, folder, LAST_CYCLE, power=False))
+        figures, steps = step_run(table, text, vdd, params, folder, LAST_CYCLE, power=False)
+        report(figures)
+        report_steps(((STEP_CYCLE, STEP_S),), steps)
         return
 
     program = compile_logic(band, folder)
@@ -699,24 +799,29 @@ def main(argv=None):
         # WHOLE LOOP
         announce("whole")
         table, text = run_loop(band, v_lock, vdd, folder, program)
-        report(step_run(table, text, vdd, params, folder, LAST_CYCLE) | {"total_cpu_s": cpu_seconds() - started})
+        figures, steps = step_run(table, text, vdd, params, folder, LAST_CYCLE)
+        report(figures)
+        report_steps(((STEP_CYCLE, STEP_S),), steps)
+        report({"total_cpu_s": cpu_seconds() - started})
         return
 
     # SETTLING RUN
     announce("settling")
-    edges = reference_edges(last_cycle=SETTLING_LAST_CYCLE, step_cycle=SETTLING_STEP_CYCLE)
+    steps = settling_steps()
+    edges = reference_edges(last_cycle=SETTLING_LAST_CYCLE, step_cycle=steps[0][0], back_cycle=steps[1][0])
     table, text = simulate("settling", settling_deck(found, vdd, program, edges), edges, folder, [SETTLING_STANDINS],
                            ["ref", "fb", "vctrl", "zero", "restart", "lock"], FILTER_INNER, SETTLING_MAX_STEP)
-    settling = step_run(table, text, vdd, params, folder, SETTLING_LAST_CYCLE, power=False,
-                        step_cycle=SETTLING_STEP_CYCLE)
+    settling, each = step_run(table, text, vdd, params, folder, SETTLING_LAST_CYCLE, power=False, steps=steps)
     settling["settling_locked"] = settling.pop("locked")
     report(settling)
+    report_steps(steps, each)
 
     # IN-LOCK RUNS
     announce("inlock")
     inlock = inlock_figures(found, vdd, folder, program)
     report(inlock)
-    print("locked: the settling run's lock, with the in-lock runs' count and sign")
+    print("locked: the settling run's lock before the step back and at its end, with the in-lock runs' count, "
+          "sign and sides")
     report({"locked": int(settling["settling_locked"] and inlock["inlock_ok"]), "total_cpu_s": cpu_seconds() - started})
 
 

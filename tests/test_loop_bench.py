@@ -70,6 +70,23 @@ def test_reference_steps_at_the_edge_it_is_given(step_cycle):
     assert np.flatnonzero(gaps < loop.PERIOD - 0.25e-9).tolist() == [step_cycle - 1]
 
 
+def test_reference_steps_back_onto_its_first_grid():
+    edges = loop.reference_edges(last_cycle=loop.SETTLING_LAST_CYCLE, step_cycle=loop.SETTLING_STEP_CYCLE,
+                                 back_cycle=loop.SETTLING_BACK_CYCLE)
+    plain = 2e-9 + loop.PERIOD * np.arange(loop.SETTLING_LAST_CYCLE + 1)
+    moved = plain - edges
+    assert np.allclose(moved[loop.SETTLING_STEP_CYCLE:loop.SETTLING_BACK_CYCLE], 0.5e-9, rtol=0, atol=1e-15)
+    assert np.allclose(np.delete(moved, np.s_[loop.SETTLING_STEP_CYCLE:loop.SETTLING_BACK_CYCLE]), 0.0,
+                       rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("back_cycle", [loop.SETTLING_STEP_CYCLE, loop.SETTLING_LAST_CYCLE + 1])
+def test_reference_refuses_a_step_back_outside_the_run(back_cycle):
+    with pytest.raises(ValueError):
+        loop.reference_edges(last_cycle=loop.SETTLING_LAST_CYCLE, step_cycle=loop.SETTLING_STEP_CYCLE,
+                             back_cycle=back_cycle)
+
+
 def test_clock_pwl_rises_at_each_edge():
     text = loop.clock_pwl([2e-9, 10e-9], 1.8)
     numbers = [float(word) for word in text[4:-1].split()]
@@ -330,20 +347,20 @@ def test_loop_parameters_refuse_a_missing_band():
 def test_loop_leaves_the_temperature_curves_out(monkeypatch, tmp_path):
     asked = []
 
-    def fake(folder, details, other_temperatures=True):
-        asked.append(other_temperatures)
+    def fake(folder, details, other_temperatures=True, plant=True):
+        asked.append((other_temperatures, plant))
         details["vctrl_lock_v"] = 0.85
         return {"lock_band": 15}
 
     monkeypatch.setattr(characterise, "characterise", fake)
     monkeypatch.setattr(loop, "logic_start", lambda band, folder: (band, 9))
     found, cpu = loop.corner_parameters(tmp_path)
-    assert asked == [False]
+    assert asked == [(False, False)]
     assert found == {"lock_band": 15, "trim": 9, "vctrl_lock_v": 0.85} and cpu >= 0
 
 
 def test_loop_refuses_a_logic_on_another_band(monkeypatch, tmp_path):
-    monkeypatch.setattr(characterise, "characterise", lambda folder, details, other_temperatures: {"lock_band": 15})
+    monkeypatch.setattr(characterise, "characterise", lambda folder, details, other_temperatures, plant: {"lock_band": 15})
     monkeypatch.setattr(loop, "logic_start", lambda band, folder: (16, 9))
     with pytest.raises(ngspice.SimulationError):
         loop.corner_parameters(tmp_path)
@@ -374,8 +391,8 @@ def model_corner(monkeypatch, tmp_path):
         monkeypatch.setenv(name, value)
     asked = []
 
-    def fake(folder, details, other_temperatures=True):
-        asked.append(other_temperatures)
+    def fake(folder, details, other_temperatures=True, plant=True):
+        asked.append(other_temperatures and plant)
         details["vctrl_lock_v"] = 0.85
         found = {key: value for key, value in CORNER.items() if key not in ("trim", "vctrl_lock_v")}
         tracked = tracked_corner()
@@ -630,7 +647,7 @@ def inlock_pair(vctrl_late=-0.012, vctrl_early=0.008, gap_end=60e-12, offset=100
 
 def test_correction_of_the_right_sign():
     late, early = inlock_pair()
-    found = loop.correction(late, early, 100e-12)
+    found = loop.correction(late, early, 200e-12)
     assert found["sign_ok"] == 1
     assert found["correction_mv"] == pytest.approx(-20.0)
     assert found["gap_start_ps"] == pytest.approx(200.0) and found["gap_end_ps"] == pytest.approx(60.0)
@@ -639,30 +656,41 @@ def test_correction_of_the_right_sign():
 def test_correction_of_the_wrong_sign():
     # vctrl rising in the late run, or the gap between the runs opening
     late, early = inlock_pair(vctrl_late=0.012, vctrl_early=-0.008)
-    found = loop.correction(late, early, 100e-12)
+    found = loop.correction(late, early, 200e-12)
     assert found["sign_ok"] == 0 and found["correction_mv"] == pytest.approx(20.0)
     late, early = inlock_pair(gap_end=260e-12)
-    assert loop.correction(late, early, 100e-12)["sign_ok"] == 0
+    assert loop.correction(late, early, 200e-12)["sign_ok"] == 0
 
 
-def test_correction_refuses_the_runs_swapped_or_an_offset_not_applied():
+def test_correction_refuses_the_runs_swapped_or_a_gap_not_applied():
     late, early = inlock_pair()
     with pytest.raises(ValueError):
-        loop.correction(early, late, 100e-12)
+        loop.correction(early, late, 200e-12)
     with pytest.raises(ValueError):
-        loop.correction(late, early, 50e-12)
+        loop.correction(late, early, 100e-12)
+    with pytest.raises(ValueError):
+        loop.correction(late, early, 0.0)
+
+
+def test_correction_takes_an_uneven_gap_as_applied():
+    # the late run 213 ps late, the early one 100 ps early
+    late, early = inlock_pair(offset=156.5e-12)
+    found = loop.correction(late, early, 313e-12)
+    assert found["gap_start_ps"] == pytest.approx(313.0) and found["sign_ok"] == 1
+    with pytest.raises(ValueError):
+        loop.correction(late, early, 200e-12)
 
 
 def test_correction_refuses_garbled_runs():
     late, early = inlock_pair()
     with pytest.raises(ValueError):
-        loop.correction((late[0][:9], *late[1:]), early, 100e-12)
+        loop.correction((late[0][:9], *late[1:]), early, 200e-12)
     with pytest.raises(ValueError):
-        loop.correction((late[0], np.nan, late[2]), early, 100e-12)
+        loop.correction((late[0], np.nan, late[2]), early, 200e-12)
     broken = late[0].copy()
     broken[4] = np.nan
     with pytest.raises(ValueError):
-        loop.correction((broken, *late[1:]), early, 100e-12)
+        loop.correction((broken, *late[1:]), early, 200e-12)
 
 
 def test_settle_gap_compares_the_cycles_before_the_step_with_the_end():
@@ -708,7 +736,7 @@ def loop_corner(monkeypatch, tmp_path):
     monkeypatch.setattr(loop, "run_loop", lambda *args: made.append("whole") or ({}, ""))
     monkeypatch.setattr(loop, "simulate", lambda name, *args: made.append(name) or ({}, ""))
     monkeypatch.setattr(loop, "settling_deck", lambda *args: "")
-    monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: {"locked": 1})
+    monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: ({"locked": 1}, [{}] * len(kwargs.get("steps", [0]))))
     monkeypatch.setattr(loop, "inlock_figures", lambda *args: made.append("inlock") or {"inlock_ok": 0})
     return made
 
@@ -734,8 +762,192 @@ def test_settling_run_steps_at_its_own_edge(loop_corner, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss")
     given = {}
     monkeypatch.setattr(loop, "simulate", lambda name, body, edges, *args: given.update(edges=edges) or ({}, ""))
-    monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: given.update(kwargs) or {"locked": 1})
+    monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: given.update(kwargs) or ({"locked": 1}, [{}, {}]))
     loop.main(["--two-runs", "ss,ff"])
-    assert given["step_cycle"] == loop.SETTLING_STEP_CYCLE
+    assert given["steps"] == ((loop.SETTLING_STEP_CYCLE, 0.5e-9), (loop.SETTLING_BACK_CYCLE, -0.5e-9))
     assert given["edges"].size == loop.SETTLING_LAST_CYCLE + 1
-    assert np.flatnonzero(np.diff(given["edges"]) < loop.PERIOD - 0.25e-9).tolist() == [loop.SETTLING_STEP_CYCLE - 1]
+    gaps = np.diff(given["edges"])
+    assert np.flatnonzero(gaps < loop.PERIOD - 0.25e-9).tolist() == [loop.SETTLING_STEP_CYCLE - 1]
+    assert np.flatnonzero(gaps > loop.PERIOD + 0.25e-9).tolist() == [loop.SETTLING_BACK_CYCLE - 1]
+
+
+# STEP FIGURES
+
+FINAL = -10e-12
+# relative to the final error, one value a cycle from the step on
+AFTER_EARLIER = [500e-12, 300e-12, 100e-12, -60e-12, -30e-12, -8e-12]
+AFTER_LATER = [-500e-12, -250e-12, 0.0, 45e-12, 20e-12, 15e-12, 5e-12]
+
+
+def stepped(after, settled=40):
+    """(reference times, errors) from the cycle before a step at index 1, then a settled tail."""
+    error = FINAL + np.r_[0.0, after, np.zeros(settled)]
+    return 2e-9 + loop.PERIOD * np.arange(error.size), error
+
+
+def test_peak_of_a_step_earlier_is_its_undershoot():
+    time, error = stepped(AFTER_EARLIER)
+    settle, peak = loop.step_response_figures(time, error, time[1], 0.5e-9)
+    assert peak == pytest.approx(60.0)
+    assert settle == pytest.approx(5 * loop.PERIOD * 1e6)
+
+
+def test_peak_of_a_step_back_is_its_overshoot():
+    time, error = stepped(AFTER_LATER)
+    settle, peak = loop.step_response_figures(time, error, time[1], -0.5e-9)
+    assert peak == pytest.approx(45.0)
+    assert settle == pytest.approx(6 * loop.PERIOD * 1e6)
+
+
+@pytest.mark.parametrize("after, step_s", [(AFTER_EARLIER, -0.5e-9), (AFTER_LATER, 0.5e-9)])
+def test_peak_against_the_wrong_sign_reads_the_jump(after, step_s):
+    time, error = stepped(after)
+    assert loop.step_response_figures(time, error, time[1], step_s)[1] == pytest.approx(500.0)
+
+
+@pytest.mark.parametrize("step_s", [0.0, math.nan])
+def test_peak_sign_needs_a_step(step_s):
+    with pytest.raises(ValueError):
+        loop.peak_sign(step_s)
+
+
+def test_unsettled_step_raises():
+    time, error = stepped(AFTER_EARLIER, settled=40)
+    error[-1] += 50e-12
+    with pytest.raises(Exception):
+        loop.step_response_figures(time, error, time[1], 0.5e-9)
+
+
+def stepped_run(vdd=1.8, release=26):
+    """Waveforms of a settling run released at edge RELEASE, stepped and stepped back at the settling run's edges."""
+    steps = loop.settling_steps()
+    ref = loop.reference_edges(last_cycle=loop.SETTLING_LAST_CYCLE, step_cycle=steps[0][0], back_cycle=steps[1][0])
+    error = np.full(ref.size, FINAL)
+    for (cycle, _), after in zip(steps, (AFTER_EARLIER, AFTER_LATER)):
+        error[cycle:cycle + len(after)] += after
+    error[release + 1:release + 4] += [150e-12, 60e-12, 20e-12]
+    fb = ref[release + 1:] + error[release + 1:]
+
+    def clock(edges):
+        points = np.sort(np.r_[edges - 1e-12, edges + 1e-12, edges + loop.PERIOD / 2 - 1e-12,
+                               edges + loop.PERIOD / 2 + 1e-12])
+        return points, np.r_[0.0, vdd, vdd, 0.0][np.arange(points.size) % 4]
+
+    time = np.unique(np.r_[0.0, clock(ref)[0], clock(fb)[0], ref[-1] + loop.PERIOD / 4])
+    table = {"time": time}
+    for name, edges in (("ref", ref), ("fb", fb)):
+        points, levels = clock(edges)
+        table[name] = np.interp(time, np.r_[0.0, points], np.r_[0.0, levels])
+    fall = ref[release] + loop.RELEASE_LAG
+    table["vctrl"] = np.full(time.size, 0.85)
+    table["zero"] = np.full(time.size, 0.85)
+    table["restart"] = np.where(time < fall, vdd, 0.0)
+    return table, steps
+
+
+LOG = "Total analysis time (seconds) = 408.5\n"
+
+
+def test_step_run_reads_each_step_with_its_own_sign(tmp_path):
+    table, steps = stepped_run()
+    figures, each = loop.step_run(table, LOG, 1.8, PLAN, tmp_path, loop.SETTLING_LAST_CYCLE, power=False, steps=steps)
+    assert figures["locked"] == 1 and figures["release_cycle"] == 26
+    assert figures["final_offset_ps"] == pytest.approx(-10.0, abs=1e-3)
+    assert [found["peak_ps"] for found in each] == pytest.approx([60.0, 45.0], abs=0.01)
+    assert [found["settle_us"] for found in each] == pytest.approx([0.040, 0.048], abs=1e-4)
+    assert [found["settle_gap_ps"] for found in each] == pytest.approx([0.0, 0.0], abs=1e-3)
+    assert [found["start_error_ps"] for found in each] == pytest.approx([-10.0, -10.0], abs=1e-3)
+    for found in each:
+        assert found["model_peak_ps"] > 0 and found["peak_error_pct"] >= 0
+    assert (tmp_path / "model_errors.csv").exists() and (tmp_path / "model_errors_2.csv").exists()
+
+
+def test_step_run_prints_no_agreement_when_the_step_back_has_not_settled(tmp_path, capsys):
+    table, steps = stepped_run()
+    # the last edge left 30 ps off
+    fb = table["fb"]
+    late = table["time"] > table["time"][-1] - loop.PERIOD * 0.75
+    table["fb"] = np.where(late, np.interp(table["time"] - 30e-12, table["time"], fb), fb)
+    figures, each = loop.step_run(table, LOG, 1.8, PLAN, tmp_path, loop.SETTLING_LAST_CYCLE, power=False, steps=steps)
+    assert all("peak_error_pct" not in found and "settle_error_pct" not in found for found in each)
+    assert all("settle_gap_ps" in found for found in each)
+    assert "step 2" in capsys.readouterr().err
+
+
+def test_steps_print_under_the_same_names(capsys):
+    loop.report_steps(loop.settling_steps(), [{"peak_error_pct": 12.5}, {"peak_error_pct": 31.0}])
+    lines = capsys.readouterr().out.splitlines()
+    assert [line for line in lines if line.startswith("peak_error_pct")] == ["peak_error_pct = 12.5",
+                                                                            "peak_error_pct = 31"]
+    assert "step at edge 160: reference 500 ps earlier" in lines
+    assert "step at edge 265: reference 500 ps later" in lines
+
+
+# IN-LOCK PLACEMENT
+
+@pytest.mark.parametrize("first, offset, side", [(88.4e-12, 100e-12, True), (12.8e-12, -100e-12, False),
+                                                 (-111.4e-12, -100e-12, True), (212.9e-12, 100e-12, True),
+                                                 (49e-12, 100e-12, False), (-49e-12, -100e-12, False),
+                                                 (-60e-12, 100e-12, False)])
+def test_on_own_side_by_half_the_aim(first, offset, side):
+    assert loop.on_own_side(first, offset) is side
+
+
+def test_on_own_side_refuses_garbled_input():
+    for first, offset in ((math.nan, 100e-12), (50e-12, 0.0)):
+        with pytest.raises(ValueError):
+            loop.on_own_side(first, offset)
+
+
+def test_placed_shift_puts_the_first_edge_at_its_offset():
+    reach = 9.2e-9
+    for offset in (100e-12, -100e-12):
+        shift = loop.placed_shift(reach, offset)
+        edges = loop.inlock_edges(shift)
+        first = edges[loop.INLOCK_RELEASE] + reach
+        assert first - edges[loop.INLOCK_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
+    for reach in (math.nan, 3e-9, 17e-9):
+        with pytest.raises(ValueError):
+            loop.placed_shift(reach, 100e-12)
+
+
+def fake_inlock(reach, made):
+    """An in-lock run whose first feedback edge comes REACH after the releasing edge, errors closing by 10 %."""
+    def run(found, vdd, folder, program, offset_s, shift_s):
+        first = reach - loop.PERIOD - shift_s
+        errors = first * 0.9 ** np.arange(loop.INLOCK_CYCLES)
+        made.append((offset_s, first))
+        held = -0.01 if first > 0 else 0.01
+        return (errors, 0.9, 0.9 + held), np.ones(loop.INLOCK_CYCLES, int), 20e-3, 100.0, reach
+    return run
+
+
+@pytest.mark.parametrize("bias, runs", [(112.9e-12, 2), (-11.6e-12, 2), (-160e-12, 3)])
+def test_inlock_runs_start_on_their_own_sides(monkeypatch, bias, runs):
+    latency = 8.8e-9
+    made = []
+    monkeypatch.setattr(loop, "inlock_run", fake_inlock(loop.RELEASE_LAG + latency + bias, made))
+    figures = loop.inlock_figures({"restart_latency_s": latency}, 1.8, None, None)
+    assert [offset > 0 for offset, _ in made] == [True] * (runs - 1) + [False]
+    assert figures["inlock_runs"] == runs and figures["inlock_cpu_s"] == pytest.approx(100.0 * runs)
+    assert figures["inlock_first_early_ps"] == pytest.approx(-100.0, abs=1e-6)
+    late = 100.0 + bias * 1e12 if runs == 2 else 100.0
+    assert figures["inlock_first_late_ps"] == pytest.approx(late, abs=1e-6)
+    assert figures["inlock_gap_start_ps"] == pytest.approx(late + 100.0, abs=1e-6)
+    assert figures["inlock_sides_ok"] == 1 and figures["inlock_ok"] == 1
+
+
+def test_inlock_fails_a_run_on_the_wrong_side(monkeypatch):
+    made = []
+    run = fake_inlock(loop.RELEASE_LAG + 8.8e-9, made)
+
+    def drifting(found, vdd, folder, program, offset_s, shift_s):
+        errors, counts, power, cpu, reach = run(found, vdd, folder, program, offset_s, shift_s)
+        if offset_s < 0:
+            errors = (errors[0] + 80e-12, *errors[1:])
+        return errors, counts, power, cpu, reach
+
+    monkeypatch.setattr(loop, "inlock_run", drifting)
+    figures = loop.inlock_figures({"restart_latency_s": 8.8e-9}, 1.8, None, None)
+    assert figures["inlock_first_early_ps"] == pytest.approx(-20.0, abs=1e-6)
+    assert figures["inlock_sides_ok"] == 0 and figures["inlock_ok"] == 0
