@@ -86,14 +86,17 @@ RUNS = {
 
 # STIMULUS
 
-def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE, back_cycle=None):
+def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE, back_cycle=None, release_shift=0.0):
     """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads, and
-    from BACK_CYCLE on they are back on their first grid."""
+    from BACK_CYCLE on they are back on their first grid. Every edge after the release at INLOCK_RELEASE is
+    moved later by RELEASE_SHIFT."""
     cycles = np.arange(last_cycle + 1)
     moved = (cycles >= step_cycle) & (cycles < (last_cycle + 1 if back_cycle is None else back_cycle))
     if back_cycle is not None and not step_cycle < back_cycle <= last_cycle:
         raise ValueError(f"the step back at edge {back_cycle} must follow the step at {step_cycle} within the run")
-    return 2e-9 + cycles * PERIOD - np.where(moved, step_s, 0.0)
+    if not (np.isfinite(release_shift) and abs(release_shift) < PERIOD / 2):
+        raise ValueError(f"a shift of {release_shift!r} s after the release is not within half a period")
+    return 2e-9 + cycles * PERIOD - np.where(moved, step_s, 0.0) + np.where(cycles > INLOCK_RELEASE, release_shift, 0.0)
 
 
 def settling_steps():
@@ -365,9 +368,9 @@ def settling_deck(found, vdd, program, edges):
         f".ic v(vctrl)={v_lock} v({FILTER_INNER})={v_lock}"])
 
 
-def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE):
+def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE, release_shift=0.0):
     """Whole loop, or with PROGRAM None the behavioural loop driven by sources, to the reference's LAST_CYCLE."""
-    edges = reference_edges(last_cycle=last_cycle)
+    edges = reference_edges(last_cycle=last_cycle, release_shift=release_shift)
     body = loop_deck(band, v_lock, vdd, program, edges)
     if program is None:
         return simulate("loop", body, edges, folder, [BEHAVIOURAL], ["ref", "fb", "vctrl", "zero", "restart"],
