@@ -706,18 +706,18 @@ def clock_pwl(rising, high, vdd):
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
 
 
-def pfd_figures(v_lock, vdd, folder, temperatures=(), window=True):
+def pfd_figures(v_lock, vdd, folder, temperatures=(), plant=True):
     """(overlap, late window leading, late window lagging, hold delay, {trim: charge at zero error}, the
     main trim's charge against vctrl as a charge_table, {temperature: {trim: charge}} at TEMPERATURES).
 
     The charge is what the PFD and pump put into vctrl over a whole period of zero error, switching and
-    leakage included. Every trim and temperature reruns the zero-error cycles alone. Without WINDOW the
+    leakage included. Every trim and temperature reruns the zero-error cycles alone. Without PLANT the
     first run stops after the zero-error cycles, and the late window and hold delay are None.
     """
     reference, feedback, samples, errors, arm_at, hold_start = pfd_schedule()
     # The run stops a period after the first lone dn edge, since hold sets within a nanosecond of it and
     # nothing later in the tail is read.
-    stop = hold_start + PERIOD if window else reference[PFD_SETTLE - 1] + PERIOD / 2
+    stop = hold_start + PERIOD if plant else reference[PFD_SETTLE - 1] + PERIOD / 2
     first = reference[PFD_SETTLE - CHARGE_CYCLES]
     window = first - PERIOD / 4
     body = "\n".join([deck.supplies(vdd), deck.code_sources("trim", CHARGE_TRIMS[0], 4, vdd),
@@ -755,7 +755,7 @@ def pfd_figures(v_lock, vdd, folder, temperatures=(), window=True):
     level = vdd / 2
     overlap = reset_overlap(t, up, dn, level, first - PERIOD / 4, reference[PFD_SETTLE - 1] + PERIOD / 4)
     leading = lagging = delay = None
-    if window:
+    if plant:
         flags = np.interp(samples, t, late) > level
         leading, lagging = late_window(errors, flags.astype(int))
         delay = hold_delay(t, up, dn, hold, level, hold_start)
@@ -951,8 +951,8 @@ def characterise(folder, details=None, other_temperatures=True, plant=True):
     i_up, i_dn = currents[corner_temp]
     r1, c1, c2, feed_ohm, feed_f = deck.filter_values(v_lock, vdd, band, folder, feeds=True)
     c2 += feed_f
-    overlap, leading, lagging, hold, charges, charge_shape, other_charges = \
-        pfd_figures(v_lock, vdd, folder, others) if plant else pfd_figures(v_lock, vdd, folder, others, window=False)
+    overlap, leading, lagging, hold, charges, charge_shape, other_charges = pfd_figures(v_lock, vdd, folder, others,
+                                                                                        plant)
     gain_up, gain_dn = pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder)
     latencies, frequency, startup = divider_and_startup(band, v_lock, vdd, folder)
     preset = {}

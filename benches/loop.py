@@ -18,12 +18,12 @@ from benches.deck import (BEHAVIOURAL, COIL, EDGE, FILTER_INNER, LOADS, MAX_STEP
 from laitra import measure, model, ngspice, waves
 
 STEP_S = 0.5e-9
-# With the step at edge 96 the 16 cycles before it were still 15.7 ps from the final error at tt, on a tail that
-# falls by a quarter every 4 cycles, so edge 104 leaves about 9 ps (estimate from that run's trace). The loop
-# settled 0.51 us after the step, which leaves the final offset its 32 cycles (clean-clone CI run of 5aca582,
-# schematic).
-STEP_CYCLE = 104             # first reference edge moved by the step
-LAST_CYCLE = 199             # reference edges of the whole loop
+# The whole loop starts near lock, with the reference after the release placed on the expected first feedback
+# edge. Released 188 and 346 ps late, the 16 cycles before a step at edge 96 were 7.1 and 15.7 ps from the final
+# error, about in proportion (bench loop at 2e9be32 and the clean-clone CI run of 5aca582, schematic), so the
+# step comes at edge 92. The loop settled 0.51 us after the step, which leaves the final offset its 32 cycles.
+STEP_CYCLE = 92              # first reference edge moved by the step
+LAST_CYCLE = 187             # reference edges of the whole loop
 # The settling run steps later than the whole loop. Its oscillator follows a fixed curve, yet at ss the error
 # was still 25 ps from its final value at edge 120, so that tail is the loop's own and not vtrack's.
 SETTLING_STEP_CYCLE = 160    # the same run is cheap enough to wait the tail out
@@ -49,8 +49,11 @@ CLEAR_DELAY = 0.5e-9         # after the releasing reference edge
 SETTLING_STANDINS = ROOT / "benches/behavioural/settling.sp"
 SETTLING_MAX_STEP = 20e-12   # the stand-in's 56 ps feedback edge; 100 ps moved its crossings by 12 ps rms
 
+# Register-mode start, whole loop and in-lock runs
+LOGIC_RELEASE = 26           # reference edge that releases restart and clear in register mode
+WHOLE_OFFSET_S = 0.0         # first error of the whole loop against the expected feedback edge
+
 # In-lock runs
-INLOCK_RELEASE = 26          # reference edge that releases restart and clear in register mode
 INLOCK_CYCLES = 10
 INLOCK_OFFSET_S = 100e-12    # first error of each run against the expected feedback edge, late and early
 INLOCK_GAP_MARGIN = 0.1      # of the aimed 2 INLOCK_OFFSET_S, for the edges' own scatter
@@ -73,7 +76,8 @@ INVERTED = ("clear", "restart", "dac6")  # leave the host as complements, see lo
 RELEASE_LAG = LOGIC_DELAY + BRIDGE_DELAY + BRIDGE_EDGE / 2
 
 RUNS = {
-    "whole": "every analog block on transistors, with the logic in the deck",
+    "whole": "every analog block on transistors, with the logic in the deck, started near lock with the "
+             "reference after the release placed on the expected first feedback edge",
     "settling": "oscillator and dividers behavioural, fitted to this corner's band curve and divider delay; "
                 "PFD, pump, filter, bias and window comparators on transistors, with the logic in the deck; "
                 f"the reference {STEP_S * 1e9:g} ns earlier from edge {SETTLING_STEP_CYCLE} and back from edge "
@@ -88,15 +92,14 @@ RUNS = {
 
 def reference_edges(step_s=STEP_S, last_cycle=LAST_CYCLE, step_cycle=STEP_CYCLE, back_cycle=None, release_shift=0.0):
     """Rising edges of the reference; from STEP_CYCLE on they come step_s early, so the reference leads, and
-    from BACK_CYCLE on they are back on their first grid. Every edge after the release at INLOCK_RELEASE is
-    moved later by RELEASE_SHIFT."""
+    from BACK_CYCLE on they are back on their grid. Every edge after LOGIC_RELEASE is RELEASE_SHIFT later."""
     cycles = np.arange(last_cycle + 1)
     moved = (cycles >= step_cycle) & (cycles < (last_cycle + 1 if back_cycle is None else back_cycle))
     if back_cycle is not None and not step_cycle < back_cycle <= last_cycle:
         raise ValueError(f"the step back at edge {back_cycle} must follow the step at {step_cycle} within the run")
     if not (np.isfinite(release_shift) and abs(release_shift) < PERIOD / 2):
         raise ValueError(f"a shift of {release_shift!r} s after the release is not within half a period")
-    return 2e-9 + cycles * PERIOD - np.where(moved, step_s, 0.0) + np.where(cycles > INLOCK_RELEASE, release_shift, 0.0)
+    return 2e-9 + cycles * PERIOD - np.where(moved, step_s, 0.0) + np.where(cycles > LOGIC_RELEASE, release_shift, 0.0)
 
 
 def settling_steps():
@@ -106,11 +109,11 @@ def settling_steps():
 
 def inlock_edges(shift_s):
     """Reference edges of an in-lock run, those after the releasing edge moved by SHIFT_S."""
-    cycles = np.arange(INLOCK_RELEASE + INLOCK_CYCLES + 1)
-    return 2e-9 + cycles * PERIOD + np.where(cycles > INLOCK_RELEASE, shift_s, 0.0)
+    cycles = np.arange(LOGIC_RELEASE + INLOCK_CYCLES + 1)
+    return 2e-9 + cycles * PERIOD + np.where(cycles > LOGIC_RELEASE, shift_s, 0.0)
 
 
-def inlock_shift(restart_latency_s, offset_s):
+def latency_shift(restart_latency_s, offset_s):
     """Shift of the edges after the release that puts the expected first feedback edge OFFSET_S after its own."""
     if not (np.isfinite(restart_latency_s) and PERIOD / 2 < restart_latency_s < 1.5 * PERIOD):
         raise ValueError(f"a restart latency of {restart_latency_s:.4g} s is not about one period")
@@ -647,9 +650,9 @@ def inlock_run(found, vdd, folder, program, offset_s, shift_s):
     if ref_edges.size != edges.size:
         raise ngspice.SimulationError(f"{ref_edges.size} reference edges in run {name}, not {edges.size}")
     release_index = release_edge(ref_edges, waves.crossings(t, restart, vdd / 2, "fall"))
-    if release_index != INLOCK_RELEASE:
+    if release_index != LOGIC_RELEASE:
         raise ngspice.SimulationError(f"run {name} was released at reference edge {release_index}, "
-                                      f"not {INLOCK_RELEASE}")
+                                      f"not {LOGIC_RELEASE}")
     fb_edges = measure.edges(t, fb, vdd)
     fb_edges = fb_edges[fb_edges > ref_edges[release_index]]
     if fb_edges.size == 0:
@@ -683,7 +686,7 @@ def inlock_figures(found, vdd, folder, program):
     feedback edge gives no correction, and a run that starts on the wrong side of zero, or less than half
     its aim from it, sets inlock_ok to 0.
     """
-    late_shift = inlock_shift(found["restart_latency_s"], INLOCK_OFFSET_S)
+    late_shift = latency_shift(found["restart_latency_s"], INLOCK_OFFSET_S)
     late = inlock_run(found, vdd, folder, program, INLOCK_OFFSET_S, late_shift)
     cpu, runs = late[3], 1
     reach = late[4]
@@ -801,7 +804,9 @@ def main(argv=None):
     if corner["name"] not in args.two_runs:
         # WHOLE LOOP
         announce("whole")
-        table, text = run_loop(band, v_lock, vdd, folder, program)
+        shift = latency_shift(found["restart_latency_s"], WHOLE_OFFSET_S)
+        report({"release_shift_ps": 1e12 * shift})
+        table, text = run_loop(band, v_lock, vdd, folder, program, release_shift=shift)
         figures, steps = step_run(table, text, vdd, params, folder, LAST_CYCLE)
         report(figures)
         report_steps(((STEP_CYCLE, STEP_S),), steps)

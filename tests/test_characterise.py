@@ -514,9 +514,9 @@ def blocks(monkeypatch):
     charges = {8: 60e-15, 0: 20e-15, 15: -10e-15}
     others = {temp: {trim: charge + 1e-15 * temp for trim, charge in charges.items()} for temp in (-40.0, 125.0)}
     monkeypatch.setattr(characterise, "pfd_figures",
-                        lambda v_lock, vdd, folder, temperatures=(): (0.5e-9, 250e-12, 260e-12, 1e-9, charges,
-                                                                      CHARGE_SHAPE, {temp: others[temp]
-                                                                                     for temp in temperatures}))
+                        lambda v_lock, vdd, folder, temperatures=(), plant=True: (
+                            0.5e-9, *((250e-12, 260e-12, 1e-9) if plant else (None, None, None)), charges,
+                            CHARGE_SHAPE, {temp: others[temp] for temp in temperatures}))
     gains = ([0.8 + 0.01 * trim for trim in range(16)], [0.9] * 16)
     monkeypatch.setattr(characterise, "pump_gains", lambda *args: gains)
     monkeypatch.setattr(characterise, "divider_and_startup", lambda *args: (latencies, 4e9, 50e-9))
@@ -532,6 +532,19 @@ def test_characterise_measures_both_ends_of_the_temperature_range(blocks, tmp_pa
     assert "band_temperatures" in blocks
     cold, hot = (found["curves"][key][str(found["lock_band"])]["freq_hz"] for key in ("-40.0", "125.0"))
     assert cold[3] > hot[3]
+
+
+def test_characterise_for_the_loop_leaves_the_plant_figures_out(blocks, monkeypatch, tmp_path):
+    def refused(*args):
+        raise AssertionError("the preset is the plant's alone")
+
+    monkeypatch.setattr(characterise, "preset_source", refused)
+    found = characterise.characterise(tmp_path, plant=False)
+    assert not {"preset_v", "preset_ohm", "late_window_s", "hold_delay_s"} & found.keys()
+    assert found["overlap_s"] == pytest.approx(0.5e-9)
+    monkeypatch.setattr(characterise, "preset_source", lambda *args: (0.9, 11e3))
+    full = characterise.characterise(tmp_path)
+    assert full["preset_v"] == pytest.approx(0.9) and full["late_window_s"] == pytest.approx(250e-12) and full["hold_delay_s"] == pytest.approx(1e-9)
 
 
 def test_characterise_keeps_the_charge_beyond_the_mismatch(blocks, tmp_path):
@@ -854,6 +867,35 @@ def test_measures_leave_out_a_number_cut_into_by_a_note():
     found = characterise.ngspice.measures(log)
     assert found == {"iup8t0": pytest.approx(-5.478933375e-04), "tfb2": pytest.approx(1.234e-09),
                      "vopen": pytest.approx(0.9)}
+
+
+@pytest.mark.parametrize("plant", [True, False])
+def test_pfd_figures_for_the_loop_stop_before_the_window(monkeypatch, tmp_path, plant):
+    runs = {}
+    monkeypatch.setattr(characterise.ngspice, "run",
+                        lambda name, body, control, folder, **options: runs.setdefault(name, control) and "")
+    monkeypatch.setattr(characterise, "reset_overlap", lambda *args: 0.3e-9)
+    read = []
+
+    def window(*args):
+        read.append("window")
+        return 250e-12, 260e-12
+
+    monkeypatch.setattr(characterise, "late_window", window)
+    monkeypatch.setattr(characterise, "hold_delay", lambda *args: read.append("hold") or 1e-9)
+    time = np.linspace(0, 400e-9, 401)
+    monkeypatch.setattr(characterise.ngspice, "read_wrdata",
+                        lambda path, columns: {"time": time} | {column: np.zeros(time.size) for column in columns})
+    found = characterise.pfd_figures(0.95, 1.8, tmp_path, plant=plant)
+    reference, _, _, _, _, hold_start = characterise.pfd_schedule()
+    stop = float(runs["pfd"][[line.startswith("tran ") for line in runs["pfd"]].index(True)].split()[2])
+    if plant:
+        assert found[1:4] == (250e-12, 260e-12, 1e-9) and read == ["window", "hold"]
+        assert stop == pytest.approx(hold_start + characterise.PERIOD, rel=1e-6)
+    else:
+        assert found[1:4] == (None, None, None) and read == []
+        assert stop == pytest.approx(reference[characterise.PFD_SETTLE - 1] + characterise.PERIOD / 2, rel=1e-6)
+        assert stop < hold_start
 
 
 def test_pfd_figures_table_each_level_with_its_own_rerun(monkeypatch, tmp_path):

@@ -80,6 +80,21 @@ def test_reference_steps_back_onto_its_first_grid():
                        rtol=0, atol=1e-15)
 
 
+def test_reference_moves_as_a_whole_after_the_release():
+    shift = 237e-12
+    moved = loop.reference_edges(release_shift=shift) - loop.reference_edges()
+    assert np.allclose(moved[:loop.LOGIC_RELEASE + 1], 0.0, rtol=0, atol=1e-15)
+    assert np.allclose(moved[loop.LOGIC_RELEASE + 1:], shift, rtol=0, atol=1e-15)
+    gaps = np.diff(loop.reference_edges(release_shift=shift))
+    assert np.flatnonzero(gaps < loop.PERIOD - 0.25e-9).tolist() == [loop.STEP_CYCLE - 1]
+
+
+@pytest.mark.parametrize("shift", [math.nan, 4.1e-9, -4.1e-9])
+def test_reference_refuses_a_shift_past_half_a_period(shift):
+    with pytest.raises(ValueError):
+        loop.reference_edges(release_shift=shift)
+
+
 @pytest.mark.parametrize("back_cycle", [loop.SETTLING_STEP_CYCLE, loop.SETTLING_LAST_CYCLE + 1])
 def test_reference_refuses_a_step_back_outside_the_run(back_cycle):
     with pytest.raises(ValueError):
@@ -567,24 +582,24 @@ def test_whole_loop_deck_has_no_standin():
 
 def test_inlock_edges_move_only_after_the_release():
     edges = loop.inlock_edges(1.2e-9)
-    assert edges.size == loop.INLOCK_RELEASE + loop.INLOCK_CYCLES + 1
+    assert edges.size == loop.LOGIC_RELEASE + loop.INLOCK_CYCLES + 1
     gaps = np.diff(edges)
-    assert gaps[loop.INLOCK_RELEASE] == pytest.approx(loop.PERIOD + 1.2e-9)
-    assert np.allclose(np.delete(gaps, loop.INLOCK_RELEASE), loop.PERIOD)
+    assert gaps[loop.LOGIC_RELEASE] == pytest.approx(loop.PERIOD + 1.2e-9)
+    assert np.allclose(np.delete(gaps, loop.LOGIC_RELEASE), loop.PERIOD)
 
 
 def test_inlock_shift_places_the_feedback_late_or_early():
     latency = 8.8e-9
-    expected = loop.inlock_edges(0.0)[loop.INLOCK_RELEASE] + loop.RELEASE_LAG + latency
+    expected = loop.inlock_edges(0.0)[loop.LOGIC_RELEASE] + loop.RELEASE_LAG + latency
     for offset in (100e-12, -100e-12):
-        edges = loop.inlock_edges(loop.inlock_shift(latency, offset))
-        assert expected - edges[loop.INLOCK_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
+        edges = loop.inlock_edges(loop.latency_shift(latency, offset))
+        assert expected - edges[loop.LOGIC_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
 
 
 @pytest.mark.parametrize("latency", [math.nan, 0.5e-9, 16e-9])
 def test_inlock_shift_refuses_a_latency_that_is_not_a_period(latency):
     with pytest.raises(ValueError):
-        loop.inlock_shift(latency, 100e-12)
+        loop.latency_shift(latency, 100e-12)
 
 
 REF = 2e-9 + 8e-9 * np.arange(12)
@@ -733,7 +748,7 @@ def loop_corner(monkeypatch, tmp_path):
     made = []
     monkeypatch.setattr(loop, "corner_parameters", lambda folder: (CORNER | {"restart_latency_s": 8.8e-9}, 1.0))
     monkeypatch.setattr(loop, "compile_logic", lambda band, folder: Path("/run/loop_host.vvp"))
-    monkeypatch.setattr(loop, "run_loop", lambda *args: made.append("whole") or ({}, ""))
+    monkeypatch.setattr(loop, "run_loop", lambda *args, **kwargs: made.append("whole") or ({}, ""))
     monkeypatch.setattr(loop, "simulate", lambda name, *args: made.append(name) or ({}, ""))
     monkeypatch.setattr(loop, "settling_deck", lambda *args: "")
     monkeypatch.setattr(loop, "step_run", lambda *args, **kwargs: ({"locked": 1}, [{}] * len(kwargs.get("steps", [0]))))
@@ -747,6 +762,18 @@ def test_tt_runs_the_whole_loop_whatever_the_flag(loop_corner, monkeypatch, caps
     printed = capsys.readouterr().out
     assert loop_corner == ["whole"]
     assert "run whole:" in printed and "locked = 1" in printed
+
+
+def test_whole_loop_meets_its_first_feedback_edge(loop_corner, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    given = {}
+    monkeypatch.setattr(loop, "run_loop", lambda *args, **kwargs: given.update(kwargs) or ({}, ""))
+    loop.main([])
+    edges = loop.reference_edges(release_shift=given["release_shift"])
+    first = edges[loop.LOGIC_RELEASE] + loop.RELEASE_LAG + 8.8e-9
+    assert first - edges[loop.LOGIC_RELEASE + 1] == pytest.approx(0.0, abs=1e-15)
+    assert given["release_shift"] == pytest.approx(loop.RELEASE_LAG + 0.8e-9)
+    assert f"release_shift_ps = {1e12 * given['release_shift']:.6g}" in capsys.readouterr().out
 
 
 def test_named_corner_takes_both_runs_and_their_lock(loop_corner, monkeypatch, capsys):
@@ -904,8 +931,8 @@ def test_placed_shift_puts_the_first_edge_at_its_offset():
     for offset in (100e-12, -100e-12):
         shift = loop.placed_shift(reach, offset)
         edges = loop.inlock_edges(shift)
-        first = edges[loop.INLOCK_RELEASE] + reach
-        assert first - edges[loop.INLOCK_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
+        first = edges[loop.LOGIC_RELEASE] + reach
+        assert first - edges[loop.LOGIC_RELEASE + 1] == pytest.approx(offset, abs=1e-15)
     for reach in (math.nan, 3e-9, 17e-9):
         with pytest.raises(ValueError):
             loop.placed_shift(reach, 100e-12)
