@@ -213,9 +213,9 @@ The supply pushing is read from runs at vdd plus and minus 25 mV with vctrl held
 
 ## Loop on transistors
 
-Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The reference moves 0.5 ns earlier at the 104th edge, and the run ends at the 199th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm into a 20 fF wire load. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
+Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clock-path loads on the four buffer outputs, and the RTL drives every control through ngspice's d_cosim in Icarus. A bench-only host (benches/rtl_host/loop_host.sv) resets the logic and starts it in register mode on the corner's locking band, so the logic enables the oscillator, holds restart and clear for 8 logic cycles, releases them at the 26th reference edge and declares lock itself. The whole loop starts near lock. vctrl and C1 start at the lock voltage of the corner's measured curve, the band and the DAC code come from the registers, and every reference edge after the release is moved so that the expected first feedback edge (the logic's clock-to-output and the characterised restart latency after the releasing edge) meets its reference edge, where it came 237 ps late before. The reference moves 0.5 ns earlier at the 92nd edge, and the run ends at the 187th. Every control leaves the logic through a bridge with 0.75 ns of delay, the clock-to-output of the kit cells that make and use the logic clock at tt, and 200 Ohm into a 20 fF wire load. Before the deck, the same script characterises the corner's blocks (benches/characterise.py), and the sampled model is started from the transistor run's phase error, vctrl and filter node one cycle before the step, with the measured Kvco curve, pump currents at the logic's trim, zero-error charge, overlap and divider delay.
 
-The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge and ends at the 265th, because at ss the release's own tail outlasted the 120th edge with the earlier restart state. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. At ss and ff, lock_corners takes the settling run's lock with the in-lock runs' cycle count and correction sign, and the agreement rows and settled_before_step take the settling run.
+The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge, because at ss the release's own tail outlasted the 120th edge with the earlier restart state. The reference steps back 0.5 ns later at the 265th edge and the run ends at the 370th, so that each step keeps 105 cycles. Both steps are read under the same names, each against its own sign, so every agreement row takes the worse of the two. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. The late run is placed from the characterised restart latency. Every run is the same up to its first feedback edge, so the early run is placed from the late run's own time from the release to that edge, and the late run is made again from it if it did not start late. Each run must start on its own side of zero by at least half its aim, and both first errors are printed. At ss and ff, lock_corners takes the settling run's lock at both steps with the in-lock runs' cycle count, sides and correction sign, and the agreement rows and settled_before_step take the settling run.
 
 Figures of the settling runs at ss and ff from the clean-clone CI run of e02d7d6 (schematic netlists, model where marked):
 
@@ -356,4 +356,4 @@ Time of each bench a corner in the clean-clone CI run of commit e02d7d6 (8 cores
 
 Bench model is 12.2 to 13.3 CPU-minutes a corner against its 10, the whole loop at tt 34.8 CPU-minutes against its 25, and deck hold 176 to 189 s a corner against 3 CPU-minutes (signoff/pending). Every other short deck is within its budget.
 
-The whole `.ci/run` of that commit took 51.1 minutes of wall time on 8 cores (219.6 CPU-minutes of user time), the suite and the planted faults included, against its 45-minute budget and its aim of 30 minutes and 150 CPU-minutes, and ended SIGNOFF OPEN with exit 0. Bench loop at tt sets the wall time: signoff starts the runs in the order of the locked rows, so it started 11.1 minutes into the sign-off run, after osc, model, pump and the iq samples, and ended 35.4 minutes later. Its transient took 1754 CPU-s, against 1973 CPU-s in the CI run of 0f1fdaf, which stepped at edge 120 and ended at edge 215. Every time-out is at least three times its bench's wall time in that run (loop 300 minutes, model 120, osc 60, pump 50, flow 35, iq 15, decks 30).
+The whole `.ci/run` of that commit took 51.1 minutes of wall time on 8 cores (219.6 CPU-minutes of user time), the suite and the planted faults included, against its 45-minute budget and its aim of 30 minutes and 150 CPU-minutes, and ended SIGNOFF OPEN with exit 0. Bench loop at tt sets the wall time: signoff starts the runs in the order of the locked rows, so it started 11.1 minutes into the sign-off run, after osc, model, pump and the iq samples, and ended 35.4 minutes later. Its transient took 1754 CPU-s, against 1973 CPU-s in the CI run of 0f1fdaf, which stepped at edge 120 and ended at edge 215. Every time-out is at least three times its bench's wall time in that run and in the clean-clone CI run of 4a2167c, where the whole loop at tt took 36.4 minutes and bench model 12.1 to 13.1 minutes a corner, and none is past the 110 minutes that CI's 120 can hold (loop 110 minutes, model 60, osc 60, pump 50, flow 35, iq 20, decks 30).
