@@ -102,6 +102,7 @@ Loop
 - **Bandwidth below its row with the final core.** The final core's gain at lock is -99 MHz/V at tt and -90 MHz/V at ff, about 15 % under the core for which the trim table was set, so the bandwidth at the picked trim fell to 2.39 MHz at tt and 2.26 MHz at ff (bench model, CI run of 02b0c3e). At ff the band sits in a group whose trim is already 15. R1 went from 10 to 12 kOhm, which lifts ff at trim 15 to 2.56 MHz, and the table to 2, 2, 3, 9, 15, 15, 15, 15 by band[4:2]. At ss the larger R1 alone cost 3 degrees of phase margin (53.5 at trim 3), because the pole of R1 with C2 came down with it, so the filter's own C2 went from 0.9 to 0.6 pF. Bench model then read 2.89, 2.64 and 2.56 MHz with 59.3, 56.5 and 61.5 degrees at tt, ss and ff (`signoff sim signoff/laitra.toml model --corner CORNER` on branch bw, schematic). The choice was made on the sampled model's margins with the three corners' characterisation of the CI run of 680772b and R1 and C2 scaled.
 - **Release error's tail at the step.** The first feedback edge after the release came 1.19 ns after its reference edge at tt, because restart falls 0.75 ns after the releasing edge and the dividers took one reference period and their own delay from there. The undershoot that followed (-181 ps at edge 58) decayed with R1 C1, so with the step at edge 120 the 16 cycles before it were still 21.0 ps from the final error (clean-clone CI run of 97011e6, schematic). div16_tspc now leaves restart with stage 2 low, two counts in, and its first edge comes two input cycles (1.00 ns) earlier at tt, ss and ff. The first error is 0.19 ns, the undershoot -67 ps and the gap +3.0 ps with the step at edge 120. The whole loop now steps at edge 96 and ends at edge 191, which reads -7.1 ps and took 2060 CPU-s against 2307 CPU-s for the run to edge 215 beside it (`signoff sim signoff/laitra.toml loop --corner tt` at 2e9be32 and 43f9d90, schematic).
 - **Less margin before the step with the wider slices.** With the 22 um tracking slices the lock band at tt moved from 12 to 9, and the whole loop's first error after the release was 346 ps against 188 ps with the earlier slices, so with the step at edge 96 the 16 cycles before it were 15.7 ps from the final error against 7.1 ps before (clean-clone CI run of 5aca582, schematic). The tail there falls by about a quarter every 4 cycles, so the step now comes at edge 104 and the run ends at edge 199.
+- **Loop's characterisation read a late window that its run no longer held.** Bench loop leaves out the figures that only the plant reads, so its PFD run stops after the zero-error cycles. The flag that skips the late window shared its name with the charge window's start time inside the same function, which overwrote it, so the window was still read from the shortened run and both ss and ff stopped with "late does not change over the errors of sign +1" (`signoff sim signoff/laitra.toml loop --corner CORNER` at bf15c8f). The flag has its own name now, and a test runs the PFD figures both ways.
 - **Plant and characterisation counted 32 cycles from restart.** Both took the first feedback edge after restart as 32 oscillator cycles and the divider delay later. With the new restart state the characterisation read 7.558 ns of restart latency at tt, which leaves -0.442 ns of divider delay, and the sampled model refuses a negative delay, the plant a latency under 32 cycles and the settling run's stand-in a delay that is not positive. All three now count 28 cycles, and the divider delay reads 550.4 ps at tt against 554.8 ps before.
 
 Logic and model
