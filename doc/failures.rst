@@ -103,7 +103,7 @@ Loop
 - **Release error's tail at the step.** The first feedback edge after the release came 1.19 ns after its reference edge at tt, because restart falls 0.75 ns after the releasing edge and the dividers took one reference period and their own delay from there. The undershoot that followed (-181 ps at edge 58) decayed with R1 C1, so with the step at edge 120 the 16 cycles before it were still 21.0 ps from the final error (clean-clone CI run of 97011e6, schematic). div16_tspc now leaves restart with stage 2 low, two counts in, and its first edge comes two input cycles (1.00 ns) earlier at tt, ss and ff. The first error is 0.19 ns, the undershoot -67 ps and the gap +3.0 ps with the step at edge 120. The whole loop now steps at edge 96 and ends at edge 191, which reads -7.1 ps and took 2060 CPU-s against 2307 CPU-s for the run to edge 215 beside it (`signoff sim signoff/laitra.toml loop --corner tt` at 2e9be32 and 43f9d90, schematic).
 - **Less margin before the step with the wider slices.** With the 22 um tracking slices the lock band at tt moved from 12 to 9, and the whole loop's first error after the release was 346 ps against 188 ps with the earlier slices, so with the step at edge 96 the 16 cycles before it were 15.7 ps from the final error against 7.1 ps before (clean-clone CI run of 5aca582, schematic). The tail there falls by about a quarter every 4 cycles, so the step now comes at edge 104 and the run ends at edge 199.
 - **Loop's characterisation read a late window that its run no longer held.** Bench loop leaves out the figures that only the plant reads, so its PFD run stops after the zero-error cycles. The flag that skips the late window shared its name with the charge window's start time inside the same function, which overwrote it, so the window was still read from the shortened run and both ss and ff stopped with "late does not change over the errors of sign +1" (`signoff sim signoff/laitra.toml loop --corner CORNER` at bf15c8f). The flag has its own name now, and a test runs the PFD figures both ways.
-- **Step back at ss left a slow tail.** The settling run at ss now steps back 0.5 ns later at edge 265. After the step back the error overshot to +49 ps and decayed with about 84 cycles of time constant, against about 21 cycles after the step earlier, whose tail lies on the side of dn pulses. The run ended at +18.5 ps against -8.0 ps before the step back, so settled_before_step read -26.5 ps on that step, and the transistors overshot by 30.7 ps against the model's 86.6 ps, agree_peak 181.7 % (`signoff sim signoff/laitra.toml loop --corner ss` at 998cfd4, schematic). This is the up pulses' smaller charge per second of error (L30, 33.8 % at ss) and the current match's slew (L20). It stays open with the pump.
+- **Step back at ss left a slow tail.** The settling run at ss now steps back 0.5 ns later at edge 265. After the step back the error overshot to +49 ps and decayed with a time constant of about 84 cycles, against about 21 after the step earlier, whose tail lies on the side of dn pulses (estimates from that run's errors). The run ended at +18.5 ps against -8.0 ps before the step back, so settled_before_step read -26.5 ps on that step, and the transistors overshot by 30.7 ps against the model's 86.6 ps, agree_peak 181.7 % (`signoff sim signoff/laitra.toml loop --corner ss` at 998cfd4, schematic). This is the up pulses' smaller charge per second of error (L30, 33.8 % at ss) and the current match's slew (L20). It stays open with the pump.
 - **Whole loop started on the expected first edge.** At tt the reference after the release was placed from the characterised restart latency (336 ps of shift), and the first error read -99.4 ps against 0 aimed at. The error still rose to +246 ps within 9 cycles, because the oscillator runs slow just after the release, then undershot to -24 ps and stood 7.7 ps from its final value before the step at edge 92 (`signoff sim signoff/laitra.toml loop --corner tt` at 998cfd4, schematic). The frequency offset at the release, not the first error, now sets the release transient.
 - **Plant and characterisation counted 32 cycles from restart.** Both took the first feedback edge after restart as 32 oscillator cycles and the divider delay later. With the new restart state the characterisation read 7.558 ns of restart latency at tt, which leaves -0.442 ns of divider delay, and the sampled model refuses a negative delay, the plant a latency under 32 cycles and the settling run's stand-in a delay that is not positive. All three now count 28 cycles, and the divider delay reads 550.4 ps at tt against 554.8 ps before.
 
