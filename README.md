@@ -241,7 +241,7 @@ The in-lock runs place the first feedback edge from the characterised restart la
 
 The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 9 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 237 ps, the offset over the 16 cycles before the step -26.9 ps and over the last 32 cycles -23.5 ps, so the error before the step was 3.4 ps from its final value (settled_before_step). After the step the error settled in 0.512 us against the model's 0.456 us (agree_settle 10.9 %) and peaked 60.7 ps from its final value against the model's 71.2 ps (agree_peak 17.4 %). The model read 2.82 MHz of bandwidth and 59.0 degrees of sampled phase margin on that run's characterisation.
 
-With the whole loop started near lock and the settling runs stepped back, `signoff sim signoff/laitra.toml loop --corner CORNER` at 998cfd4 (schematic, pump of main, a shared machine) read the following. At tt the shift of 336 ps left a first error of -99.4 ps, the error before the step at edge 92 was 7.7 ps from its final value, the loop settled in 0.504 us against the model's 0.448 us (agree_settle 11.1 %) and peaked 56.7 ps against 68.2 ps (agree_peak 20.4 %), with lock, the logic's `lock` and 24.7 mW. The transient took 2167 CPU-s and the whole bench 2515 CPU-s. At ss agree_settle read 10.3 and 6.9 % and agree_peak 81.9 and 181.7 % on the step and the step back, settled_before_step 4.2 and -26.5 ps, and the in-lock runs started 88.4 and -99.8 ps from their reference edges, in 1835 CPU-s in all. At ff the settling run read agree_settle 11.3 and 7.0 %, agree_peak 1.0 and 12.3 % and settled_before_step 9.5 and -14.0 ps.
+With the whole loop started near lock and the settling runs stepped back, `signoff sim signoff/laitra.toml loop --corner CORNER` at 998cfd4 (schematic, pump of main, a shared machine) read the following. At tt the shift of 336 ps left a first error of -99.4 ps, the error before the step at edge 92 was 7.7 ps from its final value, the loop settled in 0.504 us against the model's 0.448 us (agree_settle 11.1 %) and peaked 56.7 ps against 68.2 ps (agree_peak 20.4 %), with lock, the logic's `lock` and 24.7 mW. The transient took 2167 CPU-s and the whole bench 2515 CPU-s. At ss agree_settle read 10.3 and 6.9 % and agree_peak 81.9 and 181.7 % on the step and the step back, settled_before_step 4.2 and -26.5 ps, and the in-lock runs started 88.4 and -99.8 ps from their reference edges, in 1835 CPU-s in all. At ff the settling run read agree_settle 11.3 and 7.0 %, agree_peak 1.0 and 12.3 % and settled_before_step 9.5 and -14.0 ps, and the in-lock runs started 212.9 and -100.0 ps from their reference edges, in 2124 CPU-s in all.
 
 At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. The cause is in the pump. Its current match holds the replica's middle node at vctrl, and while vctrl slews the match's Miller capacitor draws about 15 % of the replica's current through the replica's sink, which the main sink copies twelve times. In short pump runs at ss with the fitted filter four 300 ps up pulses in a row put 89, 124, 160 and 190 fC into vctrl, against 108 fC each with vctrl held (hand runs on the netlists of the clean-clone CI run of e02d7d6, schematic). A low-pass of about 370 ns on the match's vctrl input met agree_peak and agree_settle at every corner in bench loop runs and met pump_balance_trim15, but it slowed bench pump's lock run at ss about five times, so it is not in the pump yet (doc/failures.rst, Detector, pump, filter and bias).
 
