@@ -24,16 +24,23 @@ xprn rsrc vdd rep vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xnrs rep vdd rsnk vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one twelfth of xsu, held on
 xnr rsnk nrep vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one of the sink's twelve fingers
 xma1 ma rep mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold pair works down to 0.4 V
-xma2 nrep vctrl mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xma1
+xma2 nrep vsense mtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xma1
 xml1 ma ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror load, low threshold keeps xma1 saturated at vdd - 0.4 V
 xml2 nrep ma vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xml1
 xmt mtail iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 6 uA, an eighth of the reference
 xmb1 mb rep mptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ low threshold pair works up to vdd - 0.4 V
-xmb2 nrep vctrl mptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xmb1
+xmb2 nrep vsense mptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=1.16 pd=10.3 ps=10.3 $ as xmb1
 xmk1 mb mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xmk2 nrep mb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xmk1
 xmpt mptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=6.25 l=2 ad=1.81 as=1.81 pd=13.08 ps=13.08 $ 7 uA at trim 8, an eighth of the dac diode
 xcc nrep rep sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF miller across the replica sink, a 50 mV step of vctrl settles in about 30 ns
+xcng nrep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the sink's gate against the switches' edges, 3.5 ps less offset at trim 3
+* The copy's middle node follows vctrl through a low-pass. Followed directly, the slew of vctrl after a phase step
+* put xcc's current (about 15 % of the copy's at 6 mV/ns) through xnr, and the sink took twelve times that, so at ss
+* four 300 ps up pulses into the filter grew from 89 to 190 fC. xcc moved to vss instead rang by 60 to 70 % after a
+* 50 mV step of vctrl even at 10 and 20 pF, because rep is a cascoded node and needs the Miller split.
+xrsn vctrl vsense vss sky130_fd_pr__res_xhigh_po w=0.35 l=263 $ 1.9 MOhm, about 0.5 uS beside C2 so the filter fit is not moved
+xcsn vsense vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ with the pair's gates about 370 ns
 
 * PUMP SOURCES
 xsrc psrc dac vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=2 nf=48 ad=87 as=87 pd=648 ps=648 $ twelve dac units, 675 uA at trim 8, long for output resistance
@@ -86,7 +93,11 @@ xpa2 dump dump ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=
 xpl1 pa pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 xpl2 dump pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xpl1
 xpt ptail dac vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=4 ad=7.25 as=7.25 pd=54 ps=54 $ 56 uA at trim 8
-xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=19.6 l=19.6 $ 0.75 pF, holds the dump through switching
+* While only one side is switched to vctrl, the other side's whole current lands on the dump, which the buffer's
+* tails cannot absorb. With 0.75 pF the dump moved by 190 mV in a 300 ps pulse at ss, and the idle side's switch node
+* then shared that step with vctrl when it switched in, so dn pulses grew over four in a row and the pulses' gain
+* differed by sign.
+xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, dump moves about 40 mV in a 300 ps pulse at trim 3
 
 * PRESET
 xpinv preset vss vss vdd vdd presetb sky130_fd_sc_hd__inv_1 $ minimum inverter
