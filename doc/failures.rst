@@ -59,7 +59,7 @@ Detector, pump, filter and bias
 - **Detector deck over its CPU time.** Deck ``pfd_window`` took 197 to 258 s a corner in the CI run of 680772b (eight runs at once), because each of its four late runs ran 42 ns on the 2 ps step. late holds its level from the second comparison on, within 6 mV of its rail from 11 to 42 ns at all four skews (hand run at tt, schematic), so the late runs now end at 16 ns on the same step and read late at 15 ns. The deck then took 51.7, 50.6 and 58.7 CPU-s at tt, ss and ff against 108.7, 105.1 and 103.5 s before, with the same figures at every corner (`signoff sim signoff/laitra.toml pfd` on branch decks, schematic, with other simulations on the machine).
 - **Hold deck still over its CPU time.** Deck ``pfd_hold`` took 366 to 375 s a corner in the CI run of 680772b. Its 16 stops each run 196 ns of a circuit with 2077 equations, about 1980 points and 9500 iterations, and about 25 of the points sit at each edge of the feedback clock, which keeps running after the stop. In hand runs of the trim 8 stop at 27.5 ns (tt, schematic) trtol=1 cut the iterations by 18 % and moved the shift by 0.024 mV, a largest step of 1 or 2 ns cut them by 4 to 5 % and moved it by 0.008 to 0.012 mV, and device bypass cut the run's time by about a third but moved the shift by 0.29 mV. Only the vectors that the measurements read are now saved, which leaves the figures unchanged. The deck then took 157.6, 141.3 and 148.8 CPU-s at tt, ss and ff against 202.8, 159.6 and 196.8 s before (`signoff sim signoff/laitra.toml hold` on branch decks, schematic, with other simulations on the machine). A stop needs about 4 CPU-s to meet the budget, so the deck stays over it. Open.
 - **Dump moved during a lone pulse.** While only one side is switched to vctrl, the other side's whole current lands on the dump, which the buffer's tails cannot absorb. With 0.75 pF the dump moved by 190 mV in a 300 ps pulse at ss, and the idle side's inner node shared that step with vctrl when it switched in, so dn pulses grew over four in a row. The dump capacitor is now 4 pF, and the dump moves by about 40 mV.
-- **Pulses' gain depended on the error's sign.** With vctrl free on the fitted filter, the charge of a 300 ps pulse was 32 to 34 % larger for dn than for up at every corner (bench loop's characterisation, direct sense), against a static mismatch of 0.4 %. With the sense low-pass (Current match copied vctrl's slew into the sink, section Logic and model) deck ``cp_slew`` reads 13.7 % at ss and 20.1 % at tt (`signoff sim signoff/laitra.toml slew` on branch pump, schematic). A hand run of the deck at ss (trim 3, 0.737 V) with an ammeter in the drains of each side's vctrl switches traced the rest. In the late comparison the sink took 119.3 fC more from vctrl than at zero error, but the source also gave 26.5 fC more, while in the early comparison the source gave 103.5 fC more and the sink 1.3 fC less. The up pulse pulls vctrl about 160 mV down on C2 before dn turns on. The source's inner node (about 0.45 pF, mostly the 600 um source's drain) follows vctrl through the pfet switch, which is in triode, and the small nfet beside it, so it settles about 60 mV lower than at zero error and that charge goes into vctrl. The sink's inner node shares charge with vctrl in the same way in the early comparison (about 17 fC), but its switch then turns off earlier from the higher node and takes it back. A 200 fF MIM capacitor on the sink's inner node lowered both pulses and left the asymmetry at 21.4 % at tt (hand run). Open. A switch whose gate low level holds the source's node at a fixed voltage, or a source of less drain capacitance, are the next candidates.
+- **Pulses' gain depended on the error's sign.** With vctrl free on the fitted filter, the charge of a 300 ps pulse was 32 to 34 % larger for dn than for up at every corner (bench loop's characterisation, direct sense), against a static mismatch of 0.4 %. With the sense low-pass (Current match copied vctrl's slew into the sink, section Logic and model) deck ``cp_slew`` reads 13.7 % at ss, 20.1 % at tt and 29.1 % at ff (`signoff sim signoff/laitra.toml slew` on branch pump, schematic). A hand run of the deck at ss (trim 3, 0.737 V) with an ammeter in the drains of each side's vctrl switches traced the rest. In the late comparison the sink took 119.3 fC more from vctrl than at zero error, but the source also gave 26.5 fC more, while in the early comparison the source gave 103.5 fC more and the sink 1.3 fC less. The up pulse pulls vctrl about 160 mV down on C2 before dn turns on. The source's inner node (about 0.45 pF, mostly the 600 um source's drain) follows vctrl through the pfet switch, which is in triode, and the small nfet beside it, so it settles about 60 mV lower than at zero error and that charge goes into vctrl. The sink's inner node shares charge with vctrl in the same way in the early comparison (about 17 fC), but its switch then turns off earlier from the higher node and takes it back. A 200 fF MIM capacitor on the sink's inner node lowered both pulses and left the asymmetry at 21.4 % at tt. Without the small nfets beside the source's switches it read 1.6 % at ss and 2.7 % at tt, with every pulse within 3.1 % of the first, but deck ``cp_balance`` then read +19.2 to +20.9 ps at vdd/3 at tt over trims 2, 3, 9 and 15, against 20 ps (hand runs of the decks' netlists, schematic). Open. The nfets stay until the offset's slope against vctrl is held another way.
 - **Bench pump's lock run slow with the sense low-pass.** The lock run at ss took 1048 CPU-s and the bench 1167 CPU-s, against 318 s for the whole bench with the direct sense (`signoff sim signoff/laitra.toml pump --corner ss` on branch pump, schematic). The sense node already starts at its operating point (0.7371 V at ss), because the operating point carries the .ic of vctrl through the resistor, so an .ic of its own does not apply. In hand runs of the first 100 ns at ss the run took 88 CPU-s and 4346 time points, 84 CPU-s with an ideal 1.9 MOhm resistor in place of the kit's res_xhigh_po, and 28 CPU-s and 3028 points with the direct sense. The cost is in the iterations at each point, not in the resistor's model. Not traced.
 
 Loop
@@ -123,7 +123,7 @@ Logic and model
 - **Preset not settled when the first window opens.** From a discharged filter, the 1 us wait leaves vctrl 28 to 111 mV short of the preset over the corners. The first decision is far from 4.0 GHz, so no choice changed, but a longer wait or a stronger preset would remove the hazard.
 - **Logic bench hold check over 25 mV.** With the trim table moved to trim 9 at band 15, the plan's parameter set (1 ns hold delay) moved vctrl by 26.3 mV in the 100 ns stop in lock. The built PFD holds after 0.54 ns at tt, so the set now carries that delay. A trial with every loop figure taken from the tt characterisation (the larger C1 and the preset through 14.4 kOhm) picked code 16 in place of 15 in the 100 ns stop between windows, where code 15 sits at exactly 256 counts. The preset settles more slowly with the larger C1, and that trial set was not kept.
 - **Model peak after the step at ss.** After the 0.5 ns step the transistor loop corrected more slowly and undershot less than the model (70 against 103 ps), so agree_peak read 47 % at ss. Two causes were found in the pump, read from the charge per comparison in the loop run (C1 and C2 times their voltages, one reference period apart). First, the charge per second of error is only 0.80 of the operating-point current at every corner: while up runs alone the source's current goes into the dump node, which the replica buffer cannot hold, so the dump rises by about 155 mV in 400 ps and the source's drain charge spills back into vctrl when dn turns on. Second, the charge at zero error falls by about 100 fC for each volt that vctrl rises at ss. Part of it is the replica buffer's offset, which runs from +72 mV at 0.4 V to -136 mV at 1.3 V at ss; the rest is not traced. That is a conductance of about 12 uS from vctrl, which damps the loop. The characterisation now measures the pulses' gain with the detector and pump into the fitted filter (errors of plus and minus 300 ps) and the zero-error charge 150 mV either side of the lock point, and the model takes both. agree_peak then reads 5.3 % at ss and 1.8 % at tt (bench loop on the schematic, before the tracking path). The pump itself is unchanged. In short pump decks at ss with vctrl held, a 6 pF dump capacitor took the pulses' gain from 0.89 to 0.94, and lvt mirror loads with longer channels in the buffer cut its offset at 1.3 V from -136 to -27 mV but the zero-error charge's slope only from about -93 to -73 fC/V.
-- **Current match copied vctrl's slew into the sink.** After the 22 um slices and the charge table, agree_peak read 81.0 % at ss: the settling run corrected faster than the model in the first cycles after the step and undershot by 45.5 ps against 82.3 ps (clean-clone CI run of e02d7d6). Replaying that run's errors through the model's pump and filter left vctrl 45 to 79 mV above the run's, and short pump runs at ss with the fitted filter showed why: four 300 ps up pulses in a row put 89, 124, 160 and 190 fC into vctrl and four dn pulses 119, 158, 184 and 197 fC, while the same pulses into a held vctrl gave 108 fC each. The amplifier of the current match holds the copy's middle node at vctrl, and while vctrl slews the Miller capacitor across the copy's sink takes about 6 uA (15 % of the copy's current at 6 mV/ns) through that sink, which the main sink copies twelve times. The dump then fell 150 mV under vctrl. Three fixes were run at ss (hand runs of the pump and `signoff sim signoff/laitra.toml loop --corner ss` on branch pump_gate, schematic). A 175 kOhm low-pass on the sink's gate gave agree_peak 2.0 % but moved every balance offset by +2.5 ps (pump_balance 22.1 ps), and with 1 pF more on the gate the release tail left settled_before_step at -34 ps. A 175 kOhm and 1 pF low-pass on the amplifier's vctrl input gave 12.1 % and 8.2 % but loaded vctrl enough to move the filter fit's R1 from 14.42 to 13.55 kOhm, and the bandwidth to 2.35 MHz. Sensing the dump instead of vctrl closed a positive loop through the buffer and latched. The input now takes vctrl through 1.9 MOhm of res_xhigh_po and about 190 fF (about 370 ns), so the branch beside C2 is about 0.5 uS and the fit moves by under 1 %, and 1 pF on nrep lowers the balance offsets by about 3.5 ps. With about 200 ns the settling run at ss read agree_peak 14.2 % but agree_settle 30.6 %, with about 110 ns 26.0 % and 4.8 %, and with 370 ns 6.1 % and 4.9 %. With about 200 ns the same four pulses read 91, 89, 90 and 93 fC up and 115 to 127 fC dn (hand run). With 370 ns the settling runs read agree_peak and agree_settle 6.1 and 4.9 % at ss and 6.1 and 5.9 % at ff, the whole loop 11.3 and 0.0 % at tt, and every balance row was met, pump_balance_trim15 at 18.1 ps (commit b66d68f, schematic). Bench model then read sweep_bandwidth_low 2.397 MHz at ff against 2.42 before. In the clean-clone CI run of daf1d42 bench pump's lock run at ss (trim 15) had not ended after 20 minutes against about 5 minutes before, and a hand run of its first 100 ns took 87 CPU-s, so the run would have passed its time-out. Only ss was slow, which points at the high-impedance sense node with the pair's gate-drain capacitance to nrep, not traced. The low-pass is back in the pump, with its run time open (Bench pump's lock run slow with the sense low-pass, section Detector, pump, filter and bias). Deck ``cp_slew`` now reads the fourth of four 300 ps pulses within -5.5 and +5.3 % of the first at ss and -3.6 and +7.2 % at tt (`signoff sim signoff/laitra.toml slew` on branch pump, schematic).
+- **Current match copied vctrl's slew into the sink.** After the 22 um slices and the charge table, agree_peak read 81.0 % at ss: the settling run corrected faster than the model in the first cycles after the step and undershot by 45.5 ps against 82.3 ps (clean-clone CI run of e02d7d6). Replaying that run's errors through the model's pump and filter left vctrl 45 to 79 mV above the run's, and short pump runs at ss with the fitted filter showed why: four 300 ps up pulses in a row put 89, 124, 160 and 190 fC into vctrl and four dn pulses 119, 158, 184 and 197 fC, while the same pulses into a held vctrl gave 108 fC each. The amplifier of the current match holds the copy's middle node at vctrl, and while vctrl slews the Miller capacitor across the copy's sink takes about 6 uA (15 % of the copy's current at 6 mV/ns) through that sink, which the main sink copies twelve times. The dump then fell 150 mV under vctrl. Three fixes were run at ss (hand runs of the pump and `signoff sim signoff/laitra.toml loop --corner ss` on branch pump_gate, schematic). A 175 kOhm low-pass on the sink's gate gave agree_peak 2.0 % but moved every balance offset by +2.5 ps (pump_balance 22.1 ps), and with 1 pF more on the gate the release tail left settled_before_step at -34 ps. A 175 kOhm and 1 pF low-pass on the amplifier's vctrl input gave 12.1 % and 8.2 % but loaded vctrl enough to move the filter fit's R1 from 14.42 to 13.55 kOhm, and the bandwidth to 2.35 MHz. Sensing the dump instead of vctrl closed a positive loop through the buffer and latched. The input now takes vctrl through 1.9 MOhm of res_xhigh_po and about 190 fF (about 370 ns), so the branch beside C2 is about 0.5 uS and the fit moves by under 1 %, and 1 pF on nrep lowers the balance offsets by about 3.5 ps. With about 200 ns the settling run at ss read agree_peak 14.2 % but agree_settle 30.6 %, with about 110 ns 26.0 % and 4.8 %, and with 370 ns 6.1 % and 4.9 %. With about 200 ns the same four pulses read 91, 89, 90 and 93 fC up and 115 to 127 fC dn (hand run). With 370 ns the settling runs read agree_peak and agree_settle 6.1 and 4.9 % at ss and 6.1 and 5.9 % at ff, the whole loop 11.3 and 0.0 % at tt, and every balance row was met, pump_balance_trim15 at 18.1 ps (commit b66d68f, schematic). Bench model then read sweep_bandwidth_low 2.397 MHz at ff against 2.42 before. In the clean-clone CI run of daf1d42 bench pump's lock run at ss (trim 15) had not ended after 20 minutes against about 5 minutes before, and a hand run of its first 100 ns took 87 CPU-s, so the run would have passed its time-out. Only ss was slow, which points at the high-impedance sense node with the pair's gate-drain capacitance to nrep, not traced. The low-pass is back in the pump, with its run time open (Bench pump's lock run slow with the sense low-pass, section Detector, pump, filter and bias). Deck ``cp_slew`` now reads the fourth of four 300 ps pulses within -5.5 and +5.3 % of the first at ss, -3.6 and +7.2 % at tt and -2.5 and +7.1 % at ff (`signoff sim signoff/laitra.toml slew` on branch pump, schematic).
 
 - **First DAC reading taken as a step.** The logic bench's DAC monitor logged the starting code as a change, so a wait for a settled code returned at once and the step checks saw nothing. The first entry is skipped and the quiet time is measured from the call.
 - **Register-mode case locked on the wrong band.** A tracking case in register mode left BAND at its reset value and locked on band 16 at 0.61 V rather than band 15. The case now writes BAND first.
