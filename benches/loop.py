@@ -274,11 +274,14 @@ def track_figures(found):
     if not shifts or any(values.shape != codes.shape for values in shifts) or codes.size < 2:
         raise ValueError("the tracking table needs one shift a code at every temperature")
     drift = cold[len(cold) // 2] - hot[len(hot) // 2]
+    if not drift > 0:
+        raise ValueError(f"the lock band gains {-drift / 1e6:.3g} MHz from -40 to 125 C, where it must lose some")
     down = min(values[0] for values in shifts)
     up = min(-values[-1] for values in shifts)
     step = max(np.max(np.abs(np.diff(values)) / np.diff(codes)) for values in shifts)
     return {"drift_mhz": drift / 1e6, "track_down_mhz": down / 1e6, "track_up_mhz": up / 1e6,
-            "track_margin_mhz": (min(down, up) - drift) / 1e6, "track_step_max_mhz": step / 1e6}
+            "track_margin_mhz": (min(down, up) - drift) / 1e6, "track_spare_pct": 100 * (min(down, up) / drift - 1),
+            "track_step_max_mhz": step / 1e6}
 
 
 def loop_parameters(found):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.model_settings import CASE_VARIABLE, COLD_C, HOT_C, SAMPLE_KEYS
-from laitra import measure, model
+from laitra import measure, model, trims
 from laitra.ngspice import SimulationError
 from laitra.plant import DIVIDE, TARGET_HZ, PlantParameters
 
@@ -366,6 +366,12 @@ def figures(params, traces):
         found |= {"sweep_bandwidth_min_mhz": min(end["bandwidth_mhz"] for end in ends),
                   "sweep_bandwidth_max_mhz": max(end["bandwidth_mhz"] for end in ends),
                   "sweep_phase_margin_min_deg": min(end["phase_margin_deg"] for end in ends)}
+
+    # LOCKS OVER TEMPERATURE
+    if "trim_picked" in found and "bandwidth_mhz" in found and ends:
+        logic = trims.TrimLogic.from_rtl()
+        given = [found["bandwidth_mhz"]] + [end["bandwidth_mhz"] for end in ends]
+        found |= trims.centring(params, logic, found["trim_picked"], given)
     found["unknown_steps"] = sum(trace["unknown_steps"] for trace in traces.values())
     found["off_curve_steps"] = sum(trace.get("off_curve_steps", 0) for trace in traces.values())
     return found

@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from laitra import model
 from laitra.plant import CODES, DAC_CODES, DAC_RESET, DIVIDE, TARGET_HZ, TRIMS
@@ -8,6 +10,13 @@ GROUPS = 8
 GROUP_CODES = CODES // GROUPS
 COUNT_S = 256 * DIVIDE / TARGET_HZ   # one search window, 256 reference cycles
 COUNT_TARGET = 256
+REGISTERS_SV = Path(__file__).resolve().parent.parent / "rtl" / "registers.sv"
+
+# AIMS
+LOCK_TEMPERATURES = (-40.0, 0.0, 27.0, 60.0, 90.0, 125.0)
+BANDWIDTH_AIM_MHZ = (2.6, 3.4)  # centred inside the bandwidth rows' 2.4 to 3.6 MHz
+SPARE_LEAST = 0.15              # share of current kept each way at the corner's trim
+TRACK_SPARE_LEAST = 0.10        # tracking reach over the drift, less one
 
 
 # TRIM LOGIC
@@ -40,6 +49,18 @@ class TrimLogic:
             raise ValueError("the trim table is four register bytes")
         table = [int(words[group // 2]) >> 4 * (group % 2) & 0xF for group in range(GROUPS)]
         return cls(tuple(table), interpolate=bool(follow & 8), follow=bool(follow & 4), codes_a_step=1 << (follow & 3))
+
+    @classmethod
+    def from_rtl(cls, path=REGISTERS_SV):
+        """The logic's reset table and FOLLOW, as the register block sets them."""
+        text = Path(path).read_text()
+        table = re.search(r"TRIM_RESET\s*=\s*32'h([0-9A-Fa-f_]+)\s*;", text)
+        follow = re.search(r"FOLLOW_RESET\s*=\s*(\d+)'b([01_]+)\s*;", text)
+        if not table or not follow:
+            raise ValueError(f"{path} sets no TRIM_RESET or FOLLOW_RESET")
+        value = int(table.group(1).replace("_", ""), 16)
+        words = [value >> 8 * index & 0xFF for index in range(GROUPS // 2)]
+        return cls.from_registers(words, int(follow.group(2).replace("_", ""), 2))
 
     def entry(self, band):
         if not 0 <= band < CODES or int(band) != band:
@@ -160,3 +181,29 @@ def trim_spare(params, trim, temperature=None):
     """(share of current above trim 0, share below trim 15) at TRIM, each as current over current less one."""
     current = params.currents(trim, temperature)[0]
     return current / params.currents(0, temperature)[0] - 1, params.currents(TRIMS - 1, temperature)[0] / current - 1
+
+
+# CENTRING
+
+def temperature_label(temperature):
+    return f"m{-temperature:g}" if temperature < 0 else f"{temperature:g}"
+
+
+def centring(params, logic, trim, bandwidths, temperatures=LOCK_TEMPERATURES):
+    """Figures of the locks at TEMPERATURES on the bands that the search picks there, the trim's spare at the
+    corner and the margins of every bandwidth (those given and the locks') to BANDWIDTH_AIM_MHZ."""
+    found, values = {}, list(bandwidths)
+    for temperature in temperatures:
+        lock = lock_at(params, logic, temperature)
+        label = temperature_label(temperature)
+        found |= {f"lock_{label}c_band": lock["band"], f"lock_{label}c_trim": lock["trim"],
+                  f"lock_{label}c_bandwidth_mhz": lock["bandwidth_mhz"],
+                  f"lock_{label}c_phase_margin_deg": lock["phase_margin_deg"]}
+        values.append(lock["bandwidth_mhz"])
+    locks = [found[f"lock_{temperature_label(temperature)}c_bandwidth_mhz"] for temperature in temperatures]
+    down, up = trim_spare(params, trim)
+    low, high = BANDWIDTH_AIM_MHZ
+    return found | {"lock_bandwidth_min_mhz": min(locks), "lock_bandwidth_max_mhz": max(locks),
+                    "bandwidth_margin_low_mhz": min(values) - low, "bandwidth_margin_high_mhz": high - max(values),
+                    "trim_spare_down_pct": 100 * down, "trim_spare_up_pct": 100 * up,
+                    "trim_spare_margin_pct": 100 * (min(down, up) - SPARE_LEAST)}

@@ -12,10 +12,10 @@ if str(ROOT) not in sys.path:
 from laitra import trims  # noqa: E402
 from laitra.plant import DAC_RESET, TRIMS, PlantParameters  # noqa: E402
 
-LOCK_TEMPERATURES = (-40.0, 0.0, 27.0, 60.0, 90.0, 125.0)
+LOCK_TEMPERATURES = trims.LOCK_TEMPERATURES
 COLD_C, HOT_C = -40.0, 125.0
-CENTRE = (2.6, 3.4)         # MHz, the bandwidth's aim at every lock and sweep point
-SPARE = 0.15                # current kept each way at the corner's trim
+CENTRE = trims.BANDWIDTH_AIM_MHZ
+SPARE = trims.SPARE_LEAST
 MARGIN_DEG = 55.0
 RATIO_LEAST = 12.0          # C1 over C2 with the varactor feeds
 PENALTY = 100.0             # MHz of cost for each degree of margin or trim of spare missing

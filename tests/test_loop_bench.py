@@ -486,6 +486,7 @@ def test_track_figures_set_the_reach_against_the_drift():
     assert found["drift_mhz"] == pytest.approx(200)
     assert found["track_down_mhz"] == pytest.approx(200) and found["track_up_mhz"] == pytest.approx(190)
     assert found["track_margin_mhz"] == pytest.approx(-10)
+    assert found["track_spare_pct"] == pytest.approx(-5)
     # 210 MHz over the 64 codes below the reset is the largest step
     assert found["track_step_max_mhz"] == pytest.approx(210 / 64)
 
@@ -495,6 +496,14 @@ def test_track_figures_take_the_smaller_reach_in_either_order():
     other = loop.track_figures(tracked_corner(down=(200e6, 150e6), up=(180e6, 220e6)))
     assert one["track_down_mhz"] == other["track_down_mhz"] == pytest.approx(150)
     assert one["track_up_mhz"] == other["track_up_mhz"] == pytest.approx(180)
+
+
+def test_track_spare_is_the_reach_over_the_drift():
+    found = loop.track_figures(tracked_corner(down=(230e6, 240e6), up=(250e6, 220e6)))
+    assert found["track_spare_pct"] == pytest.approx(10)
+    # A band that gains frequency as it heats has no drift for the reach to carry.
+    with pytest.raises(ValueError):
+        loop.track_figures(tracked_corner(cold_mid=3.88e9, hot_mid=4.08e9))
 
 
 def test_track_figures_refuse_a_corner_without_the_table_or_the_ends():
