@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it at the worst corner and reported only faults that they could show. A second reading of the plan later added cases S1 to S3. Each case stays in this table with the run or test that covers it, or the part that it waits for.
+The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it at the worst corner and reported only faults that they could show. A second reading of the plan later added cases S1 to S3, and a reading of the finished corners added L20 to L31. Each case stays in this table with the run or test that covers it, or the part that it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,63 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
      - A stiff vtrack removes the pole near 1.8 MHz that the string and the slices made, so the driver's noise reaches the core through the tracking gain.
      - The driver's output noise is held to 66 nV/rtHz at 1 MHz, the 80 nV/rtHz first set scaled down by the 21 % rise of the tracking gain that the 22 um slices give. The driver's folding sinks are longer and run at 1.2 uA, and its tail at 14.1 uA, so deck ``tdac_start`` reads 34 to 59 nV/rtHz over the corners (schematic). vtrack joins the jitter's sources when the jitter estimate is built.
      - Deck ``tdac_start``: row tdac_noise at every corner. The jitter estimate of bench ``model`` (pending).
+   * - L20
+     - high
+     - The current match's 1 pF Miller capacitor takes about 6 uA while vctrl slews at 6 mV/ns, and the main sink copies it twelve times, so the transistor loop corrects faster than the model after a step.
+     - The match senses vctrl through a 1.9 MOhm res_xhigh_po and an 8 um MIM (about 370 ns), with 4 pF on the dump. The sense node already starts at its operating point in bench pump's lock run, which still takes about three times the CPU per time point at ss (pump_cpu, pending).
+     - Deck ``cp_slew``: rows pump_slew_up and pump_slew_dn at every corner (-5.5 to +7.2 % in signoff sim runs, schematic). Bench ``loop``: agree_peak and agree_settle on the new pump in the next CI run.
+   * - L21
+     - high
+     - The bandwidth at ss sits at its floor and ff at trim 15, and neighbouring table entries differ by 1.46x and 1.32x.
+     - Bench ``model`` prints the lock band, trim and bandwidth for locks at -40, 0, 27, 60, 90 and 125 C, the trim's spare each way and the bandwidth and tracking margins. A filter of 15.6 kOhm, 50 pF and 0.3 pF with an interpolated table was tried on the schematic and left out, because sweep_bandwidth_low fell to 2.21 MHz at tt and the trim's spare to 9.6 % at ss. The table must be set from the extracted core, which does not reach 4.0 GHz yet.
+     - Open. Bench ``model``: the printed margins at every corner.
+   * - L22
+     - high
+     - The mismatch samples' mean and three standard deviations of the I/Q error reach -4.97 deg, and the extracted core adds an error of its own.
+     - Bench ``core`` reads the extracted core's own error from rest (0.35 to 1.83 deg at code 0 near 3.5 GHz, since no band reaches 4.0 GHz). The buffers' matching and the signed row are taken by the noise and quadrature work.
+     - Bench ``core``: rows core_iq and core_iq_budget (pending) at every corner.
+   * - L23
+     - medium
+     - The 0.75 mA tail floor is an unshaped fixed-bias tail.
+     - Taken by the noise and quadrature work, with bench pn.
+     - Open (bench_pn pending).
+   * - L24
+     - medium
+     - No circuit fault moves a row of the model.
+     - Taken by the noise and quadrature work, with a lean model bench.
+     - Open.
+   * - L25
+     - medium
+     - The loop's rows stood late in the lock, and the CI took 53 minutes and 227 CPU-minutes.
+     - The lock now lists the loop's rows first. The tt loop starts near lock, with the reference edges after the release moved so that the first feedback edge meets its reference edge, and steps at edge 92. Both configurations are signed off side by side. The loop, model and pump benches are still over their budgets (loop_cpu, model_cpu, pump_cpu, ci_time, pending).
+     - CPU time of every bench in the README, from the CI run.
+   * - L26
+     - medium
+     - A tracking step leaves 40 to 60 ps of phase transient that no bench prints.
+     - Taken by the noise and quadrature work.
+     - Open.
+   * - L27
+     - low
+     - At ff both in-lock runs started late.
+     - The late run is placed from the characterised restart latency and run again if it did not start late, and the early run from the late run's measured time to its first feedback edge. Both first errors are printed (88.4 and -99.9 ps at ss, 212.9 and -100.0 ps at ff in signoff sim runs, schematic).
+     - Bench ``loop``: lock_corners at ss and ff.
+   * - L28
+     - medium
+     - With the layout key, the coupling fault patching the schematic alone would not reach bench iq.
+     - The coupling fault patches circuits/qvco_core.sp and layout/qvco_core.tcl alike, and LVS still matches in the patched copy. The loop's benches stay on the schematic until the core is redrawn, so the fault is caught there today.
+     - The coupling fault's entry failing iq_error_corners.
+   * - L29
+     - medium
+     - The impulse-sensitivity kicks of bench pn and bench model are not in the budget.
+     - Taken by the noise and quadrature work.
+     - Open.
+   * - L30
+     - medium
+     - The pulses' charge is 32 to 34 % larger for dn than for up at 300 ps, and bench loop took the step's sign as fixed.
+     - The peak takes its sign from the step, with a test of each sign, and the settling runs at ss and ff step back at edge 265 with both steps read. The asymmetry was traced to the source's inner node, which follows vctrl through the triode pfet switch and the nfet beside it after an up pulse. Removing those nfets brought it to 1.6 and 2.7 % at ss and tt but moved pump_balance_window_low out of its row at tt, so it is not in.
+     - Deck ``cp_slew``: row pump_gain_sign (13.7 to 29.1 %, pending). Bench ``loop``: settled_before_step on the step back at ss (pending).
+   * - L31
+     - medium
+     - The range's top is thinnest at ff, 125 C and 1.89 V, and the layout adds capacitance.
+     - The drawn core adds about 400 fF a tank node, half on the tank nets and half on the MIM bottom plates, and its range tops out at 3.49 to 3.67 GHz over the corners and crossings run (bench ``edges``, extracted layout). The tank must be redrawn compactly before the fixed capacitance is retrimmed.
+     - Bench ``edges`` of qvco_core.toml and doc/crossings.rst (extracted_range, pending).
