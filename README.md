@@ -296,6 +296,22 @@ Row relock_range_ends is met at every corner. The model takes the detector and p
 
 Bench `logic` runs 60 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 41 s of wall time (110 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
+## Drawn core
+
+layout/qvco_core.tcl draws qvco_core in Magic from the kit's device generators (MOS devices, cap_mim_m3_1 and res_high_po), without the coils. A half tank is drawn once and mirrored about the tank's axis, tank Q is a copy of tank I, and the rail bias, trip replica, band inverters and bank dividers sit between the tanks. The four coupling wires between the tanks have equal length. `make gds` builds build/gds/qvco_core.gds, and `make layout-png` draws doc/qvco_core_layout.png from it with KLayout's Python module (`$PYTHON_EXE`).
+
+signoff/qvco_core.toml signs off the core alone: DRC in the kit's KLayout deck and Magic's rules, LVS, extraction with capacitance only, bench `core` (the I/Q error of the extracted core with its coils, started from rest at the band nearest 4.0 GHz) and bench `edges` (the top and bottom of the range, with no row). The planted fault layout_gate puts the coupling gates on the tank's opposite node in the script and must fail LVS.
+
+| Figure | Value | Run |
+|---|---|---|
+| size | 165 x 951 um (157,220 um2) | `signoff run signoff/qvco_core.toml --only drc,lvs,pex` |
+| DRC, LVS | clean, matched (224 devices, 14 ports) | same |
+| wiring capacitance in all, on each tank node | 5.48 pF, about 325 fF | same |
+| top and bottom of the range at tt, ss, ff (GHz) | 3.580 and 3.122, 3.528 and 3.027, 3.615 and 3.195 | bench edges, extracted layout |
+| I/Q error from rest at tt, ss, ff (deg) | 0.777, 1.832, 0.351 (at code 0, near 3.5 GHz) | bench core, extracted layout |
+
+The drawn core does not reach 4.0 GHz yet. The half tank is 317 um tall, and its node tracks run its height beside the capacitor columns, so the wiring adds about 400 fF to each tank node against about 970 fF of devices at the top of the range (doc/failures.rst, Layout). The tank must be drawn compactly, with short node straps on the top metals, before the fixed capacitance is retrimmed on the new extraction. Until then the benches of laitra.toml run on the schematic, with estimated wires from the core's ports to the coils and the loop in circuits/qvco.sp, and the extracted core stays in its own configuration (qvco_core_in_loop and extracted_range in signoff/pending).
+
 ## Where the design departs from its plan
 
 - The varactor slices are differential across each tank, with their wells on vdd, gates fed from vss and sources and drains from vctrl. Slices with their wells on vctrl and gates on a bias ladder accumulated at the low end of vctrl and gave Kvco of the wrong sign there. The frequency still falls as vctrl rises.
@@ -312,7 +328,7 @@ Bench `logic` runs 60 cases of the RTL around the same plant (tests/logic/, para
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Yosys with `read_slang`, Verilator, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (bench flow), GNU make, Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine), ngspice with XSPICE and its Icarus bridge (d_cosim, ivlng), Icarus Verilog, Yosys with `read_slang`, Verilator, OpenROAD with OpenSTA and the OpenROAD flow scripts under `$FLOW_HOME` (bench flow), GNU make, Magic, Netgen and KLayout (the drawn core), Python 3.11 or newer and the SKY130 PDK under `$PDK_ROOT`. Only SIGNOFF PASS is signed off. Python packages (numpy, scipy, control, cocotb, matplotlib, pytest) are installed into `.venv` by the make targets.
 
 The logic alone: `make rtl` (Icarus and Verilator) and `make synth` (Yosys, no latch, no warning).
 
@@ -320,7 +336,7 @@ Main job: the whole transistor loop at the typical corner, the results table and
 
     make all
 
-Tests: the pytest suite and, beside it, `signoff run` whole on every configuration in signoff/.
+Tests: the pytest suite and, beside it, `signoff run` whole on every configuration in signoff/, side by side, after `make gds`.
 
     make test
 
@@ -336,8 +352,11 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 | logic | command, no corners | self-checking cocotb bench of the RTL around the event model: failed checks, unknown outputs after reset, and each case's failed checks |
 | iq | command, cells qvco_core, cml2cmos and bias | I/Q error at the buffer outputs with whole flip-flop loads, at every corner and over 20 mismatch samples at tt (fixed seed), and the return from a start in the unwanted rotation |
 | flow | command, no corners | the logic through the stock OpenROAD flow on sky130hd at the slow and fast Liberty corners: routing violations, worst setup and hold slack, and the logic's power |
+| core | command, cell qvco_core (qvco_core.toml) | I/Q error of the extracted core with its coils, started from rest at the band nearest 4.0 GHz and mid-rail vctrl |
+| edges | command, cell qvco_core (qvco_core.toml) | top and bottom of the extracted core's range, code 0 at vctrl 0.4 V and code 31 at vdd - 0.4 V; no row uses it |
 | loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the first loop; its model values are the first plan's, and no row uses it |
 | bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance, tdac, tdac_start, vwin | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, the static offset that the detector and pump need at zero error at every trim of the table and four vctrl levels, the tracking DAC's transfer and settling, its recovery from the core's start and its output noise, and the window comparators' offsets |
+| slew | deck benches/decks/cp_slew.sp | the charge of four successive 300 ps pulses each way with vctrl free on the filter, and the first dn pulse's charge against the first up pulse's |
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
