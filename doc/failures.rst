@@ -212,6 +212,7 @@ Trim following the DAC
 - **Icarus refused the trim's part selects.** The first follow computed the trim in an ``always_comb`` block, and `make rtl` printed Icarus's "sorry: constant selects in always_* processes are not fully supported" for ``raised[3:0]`` and ``steps[3:0]``, which the RTL test refuses. The sums are now continuous assignments.
 - **Trim checks read the change record as samples.** The logic bench keeps one entry a trim change, and the first follow cases looked the trim up only at the times of DAC steps, so most steps read no trim. The cases now take the last change at or before each step. trim_clamp_high then found the reset trim of 15 (band 16 before the search) as the first code at 15, and it now looks only after LOCKED.
 - **The follow's sums sat on the path to the pump.** The trim was combinational from the band and the table, and bench flow had found the trim outputs only 0.10 ns inside their 2 ns budget before the next reference edge (section Logic flow). A subtraction, a shift, an addition and a clamp after the table's multiplexer would have added to that path. The trim now comes from a register one logic cycle behind `band` and `dac`. Through a search the pump is held in preset, and at the release clear and restart hold the detector for that cycle, so the lag reaches no comparison.
+- **A centred loop, first attempt.** With R1 at 12 kOhm ff needs trim 15, the top of the pump's range, and ss sits 3 kHz inside 2.4 MHz. A filter of R1 15.6 kOhm, C1 50 pF and an own C2 of 0.3 pF with the trim interpolated between groups by band[1:0] was tried on the schematic, the core without its ideal wire loads (bench model at tt, ss and ff in signoff sim runs). The table that scripts/trim_table.py chose from those runs (2, 2, 1, 8, 15, 15, 15, 15) left sweep_bandwidth_low at 2.21 MHz at tt against 2.4, the locks from -40 to 125 C at 2.37 to 2.83 MHz at tt against the 2.6 MHz aim, and 9.6 % of current to spare at ss against 15 %. The loop is about 15 % too strong for that core, and the chooser puts R1 near 13 kOhm, which no transistor run has tried. The halved C2 was not run through deck pfd_hold, bench pump or bench loop. The filter and table stay as they were, since the table must be set from the extracted core, which does not reach 4.0 GHz yet (section Layout). Bench model now prints the locks over temperature, the trim's spare each way and the bandwidth and tracking margins.
 
 Layout
 ------
