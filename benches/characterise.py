@@ -12,6 +12,10 @@ from benches.model_runs import END_MARGIN_V
 from laitra import bands, model, ngspice, waves
 from laitra.plant import RESTART_CYCLES
 
+# The pump's current match senses vctrl through a 1.9 MOhm low-pass. Without a start value there, the operating point
+# wandered far enough for the kit resistor's model to overflow at tt and ss, so it starts at vctrl's lock voltage.
+PUMP_SENSE = "xcp.vsense"
+
 TARGET = deck.TARGET
 PERIOD = deck.PERIOD
 EDGE = deck.EDGE
@@ -804,7 +808,8 @@ def pump_gains(r1, c1, c2, v_lock, vdd, i_up, i_dn, folder):
                       "xpfd ref fb arm clear up upb dn dnb late hold vdd vss pfd",
                       "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
                       "vmeter vctrl filt 0", f"c2 filt vss {c2:.6e}", f"r1 filt zero {r1:.6e}",
-                      f"c1 zero vss {c1:.6e}", f".ic v(filt)={v_lock:.6f} v(zero)={v_lock:.6f}"])
+                      f"c1 zero vss {c1:.6e}",
+                      f".ic v(filt)={v_lock:.6f} v(zero)={v_lock:.6f} v({PUMP_SENSE})={v_lock:.6f}"])
     control = list(deck.SOLVER)
     for trim in GAIN_TRIMS:
         control += trim_code(trim, vdd)

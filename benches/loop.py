@@ -334,7 +334,7 @@ def loop_deck(band, v_lock, vdd, program=None, edges=None):
         "xloadib ibout vddl vss serializer_clock_load",
         "xloadq qout vddl vss serializer_clock_load",
         "xloadqb qbout vddl vss serializer_clock_load",
-        f".ic v(vctrl)={v_lock} v(xtop.{FILTER_INNER})={v_lock}"])
+        f".ic v(vctrl)={v_lock} v(xtop.{FILTER_INNER})={v_lock} v(xtop.{characterise.PUMP_SENSE})={v_lock}"])
 
 
 def standin_values(found):
@@ -371,7 +371,7 @@ def settling_deck(found, vdd, program, edges):
         "xcp up upb dn dnb trim3 trim2 trim1 trim0 hold preset iref_cp vctrl vdd vss cp",
         "xlpf vctrl vss lpf",
         "xvwin vctrl ref win_low win_high vdd vss vwin",
-        f".ic v(vctrl)={v_lock} v({FILTER_INNER})={v_lock}"])
+        f".ic v(vctrl)={v_lock} v({FILTER_INNER})={v_lock} v({characterise.PUMP_SENSE})={v_lock}"])
 
 
 def run_loop(band, v_lock, vdd, folder, program=None, last_cycle=LAST_CYCLE, release_shift=0.0):

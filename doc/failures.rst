@@ -61,6 +61,7 @@ Detector, pump, filter and bias
 - **Dump moved during a lone pulse.** While only one side is switched to vctrl, the other side's whole current lands on the dump, which the buffer's tails cannot absorb. With 0.75 pF the dump moved by 190 mV in a 300 ps pulse at ss, and the idle side's inner node shared that step with vctrl when it switched in, so dn pulses grew over four in a row. The dump capacitor is now 4 pF, and the dump moves by about 40 mV.
 - **Pulses' gain depended on the error's sign.** With vctrl free on the fitted filter, the charge of a 300 ps pulse was 32 to 34 % larger for dn than for up at every corner (bench loop's characterisation, direct sense), against a static mismatch of 0.4 %. With the sense low-pass (Current match copied vctrl's slew into the sink, section Logic and model) deck ``cp_slew`` reads 13.7 % at ss, 20.1 % at tt and 29.1 % at ff (`signoff sim signoff/laitra.toml slew` on branch pump, schematic). A hand run of the deck at ss (trim 3, 0.737 V) with an ammeter in the drains of each side's vctrl switches traced the rest. In the late comparison the sink took 119.3 fC more from vctrl than at zero error, but the source also gave 26.5 fC more, while in the early comparison the source gave 103.5 fC more and the sink 1.3 fC less. The up pulse pulls vctrl about 160 mV down on C2 before dn turns on. The source's inner node (about 0.45 pF, mostly the 600 um source's drain) follows vctrl through the pfet switch, which is in triode, and the small nfet beside it, so it settles about 60 mV lower than at zero error and that charge goes into vctrl. The sink's inner node shares charge with vctrl in the same way in the early comparison (about 17 fC), but its switch then turns off earlier from the higher node and takes it back. A 200 fF MIM capacitor on the sink's inner node lowered both pulses and left the asymmetry at 21.4 % at tt. Without the small nfets beside the source's switches it read 1.6 % at ss and 2.7 % at tt, with every pulse within 3.1 % of the first, but deck ``cp_balance`` then read +19.2 to +20.9 ps at vdd/3 at tt over trims 2, 3, 9 and 15, against 20 ps (hand runs of the decks' netlists, schematic). Open. The nfets stay until the offset's slope against vctrl is held another way.
 - **Bench pump's lock run slow with the sense low-pass.** The lock run at ss took 1048 CPU-s and the bench 1167 CPU-s, against 318 s for the whole bench with the direct sense (`signoff sim signoff/laitra.toml pump --corner ss` on branch pump, schematic). The sense node already starts at its operating point (0.7371 V at ss), because the operating point carries the .ic of vctrl through the resistor, so an .ic of its own does not apply. In hand runs of the first 100 ns at ss the run took 88 CPU-s and 4346 time points, 84 CPU-s with an ideal 1.9 MOhm resistor in place of the kit's res_xhigh_po, and 28 CPU-s and 3028 points with the direct sense. The cost is in the iterations at each point, not in the resistor's model. Not traced.
+- **The sense node's start broke the loop's characterisation.** In the clean-clone CI run of d1bb0c6, the first with the sense low-pass, bench loop and bench model stopped at tt and ss in the characterisation's pump-gain run, where ngspice printed "out of range for ^" in the sense resistor's model while it searched for the operating point, and went on with gmin stepping. The deck started vctrl and the filter at the lock voltage but left the sense node free. It now starts at the same voltage in that deck and in the loop's own decks, and the tt and ss decks of that run printed no error with it (hand runs of the decks).
 
 Loop
 ----
