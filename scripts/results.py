@@ -19,6 +19,8 @@ NETLISTS = {"schematic": "schematic", "extracted": "extracted layout", "layout":
 
 def source(name, bench, netlists):
     """What a row's figure comes from: the netlists that its runs simulated, as the run's values name them."""
+    if bench in ("logic", "flow") or (not netlists and bench in KINDS):
+        return KINDS[bench]
     if not netlists:
         return "unknown"
     netlist = " and ".join(NETLISTS.get(item, item) for item in sorted(netlists))

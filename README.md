@@ -155,36 +155,36 @@ The registered trim leaves the outputs' path shorter than before. In the clean-c
 
 ## Results
 
-Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (no layout is extracted yet), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending.
+Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (the drawn core is signed off alone in qvco_core.toml, section Drawn core), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending. That run ended SIGNOFF FAIL because signoff/pending still named settled_before_step, which the run met, and not agree_settle, which it missed at ss. Both rows have been corrected since, and no simulation changed with them.
 
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| band_low | max 3.9 GHz | 3.627 GHz | schematic | clean-clone CI run of e02d7d6, bench osc at ff | met |
-| band_high | min 4.1 GHz | 4.254 GHz | schematic | clean-clone CI run of e02d7d6, bench osc at ss | met |
-| band_overlap | min 30 % | 255.2 % | schematic | clean-clone CI run of e02d7d6, bench osc at ss | met |
-| lock_cold | max 20 us | 12.96 us | model | clean-clone CI run of e02d7d6, bench model at ss | met |
-| lock_relock | max 2 us | 0.848 us | model | clean-clone CI run of e02d7d6, bench model at tt | met |
-| bandwidth | min 2.4 max 3.6 MHz | 2.403 MHz | model | clean-clone CI run of e02d7d6, bench model at ss | met |
-| temp_hold | min 1  | 1 | model | clean-clone CI run of e02d7d6, bench model at tt | met |
-| jitter | max 1.5 ps | not measured | model | none | pending |
-| ref_spur | max -40 dBc | -65.61 dBc | schematic | clean-clone CI run of e02d7d6, bench pump at ss | met |
-| iq_error | max 4 deg | 3.644 deg | schematic | clean-clone CI run of e02d7d6, bench iq at tt sample 19 | met |
-| iq_error_corners | max 4 deg | 0.1068 deg | schematic | clean-clone CI run of e02d7d6, bench iq at ss | met |
-| power | max 45 mW | 24.72 mW | schematic | clean-clone CI run of e02d7d6, bench loop at tt | met |
-| lock_tt | min 1  | 1 | schematic | clean-clone CI run of e02d7d6, bench loop at tt | met |
-| lock_corners | min 1  | 1 | schematic | clean-clone CI run of e02d7d6, bench loop at tt | met |
-| agree_settle | max 20 % | 11.11 % | model and schematic | clean-clone CI run of e02d7d6, bench loop at ff | met |
-| agree_peak | max 20 % | 81.01 % | model and schematic | clean-clone CI run of e02d7d6, bench loop at ss | pending |
-| logic_bench | max 0  | 0 | RTL | clean-clone CI run of e02d7d6, bench logic at tt | met |
-| logic_reset | max 0  | 0 | RTL | clean-clone CI run of e02d7d6, bench logic at tt | met |
-| flow_routed | max 0  | 0 | flow | clean-clone CI run of e02d7d6, bench flow at tt | met |
-| flow_setup | min 0 ns | 0.48 ns | flow | clean-clone CI run of e02d7d6, bench flow at tt | met |
-| flow_hold | min 0 ns | 0.11 ns | flow | clean-clone CI run of e02d7d6, bench flow at tt | met |
+| lock_tt | min 1  | 1 | schematic | clean-clone CI run of 80c0070, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | clean-clone CI run of 80c0070, bench loop at tt | met |
+| agree_settle | max 20 % | 47.37 % | model and schematic | clean-clone CI run of 80c0070, bench loop at ss | pending |
+| agree_peak | max 20 % | 30.47 % | model and schematic | clean-clone CI run of 80c0070, bench loop at ss | pending |
+| power | max 45 mW | 24.87 mW | schematic | clean-clone CI run of 80c0070, bench loop at tt | met |
+| lock_cold | max 20 us | 12.98 us | model on the schematic | clean-clone CI run of 80c0070, bench model at ss | met |
+| lock_relock | max 2 us | 0.808 us | model on the schematic | clean-clone CI run of 80c0070, bench model at ff | met |
+| bandwidth | min 2.4 max 3.6 MHz | 2.76 MHz | model on the schematic | clean-clone CI run of 80c0070, bench model at ff | met |
+| temp_hold | min 1  | 1 | model on the schematic | clean-clone CI run of 80c0070, bench model at tt | met |
 | pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
-| phase_margin | min 55 deg | 57.86 deg | model | clean-clone CI run of e02d7d6, bench model at ss | stretch, met |
+| phase_margin | min 55 deg | 55.24 deg | model on the schematic | clean-clone CI run of 80c0070, bench model at ss | stretch, met |
+| band_low | max 3.9 GHz | 3.626 GHz | schematic | clean-clone CI run of 80c0070, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.248 GHz | schematic | clean-clone CI run of 80c0070, bench osc at ss | met |
+| band_overlap | min 30 % | 251.7 % | schematic | clean-clone CI run of 80c0070, bench osc at ss | met |
+| iq_error | max 4 deg | 3.616 deg | schematic | clean-clone CI run of 80c0070, bench iq at tt sample 19 | met |
+| iq_error_corners | max 4 deg | 0.09456 deg | schematic | clean-clone CI run of 80c0070, bench iq at ss | met |
+| jitter | max 1.5 ps | not measured | model | none | pending |
+| ref_spur | max -40 dBc | -66.69 dBc | schematic | clean-clone CI run of 80c0070, bench pump at ss | met |
+| logic_bench | max 0  | 0 | RTL | clean-clone CI run of 80c0070, bench logic at tt | met |
+| logic_reset | max 0  | 0 | RTL | clean-clone CI run of 80c0070, bench logic at tt | met |
+| flow_routed | max 0  | 0 | flow | clean-clone CI run of 80c0070, bench flow at tt | met |
+| flow_setup | min 0 ns | 0.48 ns | flow | clean-clone CI run of 80c0070, bench flow at tt | met |
+| flow_hold | min 0 ns | 0.11 ns | flow | clean-clone CI run of 80c0070, bench flow at tt | met |
 
-Verdict of that run: SIGNOFF OPEN.
+Verdict of that run: SIGNOFF FAIL.
 <!-- results: end -->
 
 The table holds the specification's rows only. The project rows (block decks, relock_range_ends, envelope_hold, the tracking DAC and window comparators) are in the same report, and the benches' own figures are given below.
@@ -360,21 +360,18 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit e02d7d6 (8 cores, up to eight runs at once), from the first to the last file of each run folder. Each ngspice run has one thread, so the time of a run is close to its CPU time. Benches osc, iq, pump, loop and model give their own CPU figures, and benches logic and flow their wall time.
+Time of each bench a corner in the clean-clone CI run of commit 80c0070 (8 cores, both configurations side by side). Benches osc, iq, pump, loop and model give their own CPU figures (ngspice's own count), the decks the wall time of their run folders, and benches logic and flow their wall time. The plan's budget is beside each.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| osc (CPU) | 501 s | 489 s | 526 s |
-| loop (characterisation, then the whole loop or the settling and in-lock runs, CPU) | 339 s, 1754 s | 328 s, 408 and 572 s | 381 s, 424 and 670 s |
-| model (characterisation, cocotb CPU) | 673 s, 61 s | 666 s, 59 s | 731 s, 64 s |
-| pump (CPU) | 245 s | 318 s | 276 s |
-| iq (CPU), and the 20 mismatch samples at tt (CPU in all, wall from the first to the last) | 36 s; 809 s, 5.5 min | 45 s | 60 s |
-| logic, flow (no corner, wall) | 41 s, 365 s | | |
-| bias, divider, restart, buffer | 3, 58, 10, 15 s | 3, 56, 10, 14 s | 3, 60, 12, 14 s |
-| cp, pfd, pumpdir | 2, 69, 33 s | 2, 70, 35 s | 3, 68, 35 s |
-| hold, balance, filter | 186, 58, 0.3 s | 176, 50, 0.3 s | 189, 50, 0.3 s |
-| tdac, tdac_start, vwin | 21, 4, 86 s | 21, 4, 83 s | 23, 4, 85 s |
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| loop (characterisation, whole CPU) | 377 s, 2829 s | 352 s, 1909 s | 408 s, 2105 s | 35 CPU-min at tt, 10 at ss and ff |
+| model (characterisation, cocotb CPU) | 741 s, 86 s | 724 s, 76 s | 802 s, 71 s | 7 CPU-min a corner |
+| osc (CPU) | 841 s | 770 s | 636 s | 4 CPU-min a corner |
+| pump (CPU) | 270 s | 1225 s | 334 s | 3 CPU-min a corner |
+| iq (CPU), and the 20 mismatch samples at tt (wall) | 51 s; 8 min | 56 s | 80 s | 1 CPU-min a corner, 10 for the samples |
+| core (qvco_core.toml, extracted core, CPU) | 575 s | 442 s | 562 s | 3 CPU-min a corner |
+| hold, pfd, balance, slew (wall) | 195, 73, 49, 38 s | 169, 66, 55, 30 s | 196, 74, 59, 38 s | 3 CPU-min a corner for every short deck |
 
-Bench model is 12.2 to 13.3 CPU-minutes a corner against its 10, the whole loop at tt 34.8 CPU-minutes against its 25, and deck hold 176 to 189 s a corner against 3 CPU-minutes (signoff/pending). Every other short deck is within its budget.
+The bench core figures are those of its signoff sim runs at af1e3d9 (doc/failures.rst, Layout). Benches loop, model, osc, pump and core and deck hold are over their budgets (signoff/pending).
 
-The whole `.ci/run` of that commit took 51.1 minutes of wall time on 8 cores (219.6 CPU-minutes of user time), the suite and the planted faults included, against its 45-minute budget and its aim of 30 minutes and 150 CPU-minutes, and ended SIGNOFF OPEN with exit 0. Bench loop at tt sets the wall time: signoff starts the runs in the order of the locked rows, so it started 11.1 minutes into the sign-off run, after osc, model, pump and the iq samples, and ended 35.4 minutes later. Its transient took 1754 CPU-s, against 1973 CPU-s in the CI run of 0f1fdaf, which stepped at edge 120 and ended at edge 215. Every time-out is at least three times its bench's wall time in that run and in the clean-clone CI run of 4a2167c, where the whole loop at tt took 36.4 minutes and bench model 12.1 to 13.1 minutes a corner, and none is past the 110 minutes that CI's 120 can hold (loop 110 minutes, model 60, osc 60, pump 50, flow 35, iq 20, decks 30).
+The whole `.ci/run` of that commit took 58.3 minutes of wall time on 8 cores and 324.6 CPU-minutes of user time, the suite, the drawn core's configuration and the planted faults included, against its 45-minute budget, its aim of 30 minutes and 180 CPU-minutes. The whole loop at tt set the wall time with 52.1 minutes. Every time-out is at least three times its bench's wall time in that run except bench loop's, which is held at the 110 minutes that CI's 120 can hold (loop 110 minutes, model 60, osc 60, pump 65, flow 35, core 30, iq 20, decks 30).
