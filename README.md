@@ -369,9 +369,9 @@ Time of each bench a corner in the clean-clone CI run of commit 80c0070 (8 cores
 | osc (CPU) | 841 s | 770 s | 636 s | 4 CPU-min a corner |
 | pump (CPU) | 270 s | 1225 s | 334 s | 3 CPU-min a corner |
 | iq (CPU), and the 20 mismatch samples at tt (wall) | 51 s; 8 min | 56 s | 80 s | 1 CPU-min a corner, 10 for the samples |
-| core (qvco_core.toml, extracted core, CPU) | 575 s | 442 s | 562 s | 3 CPU-min a corner |
+| core (qvco_core.toml, extracted core, CPU) | 913 s | 798 s | 932 s | 3 CPU-min a corner |
 | hold, pfd, balance, slew (wall) | 195, 73, 49, 38 s | 169, 66, 55, 30 s | 196, 74, 59, 38 s | 3 CPU-min a corner for every short deck |
 
-The bench core figures are those of its signoff sim runs at af1e3d9 (doc/failures.rst, Layout). Benches loop, model, osc, pump and core and deck hold are over their budgets (signoff/pending).
+Benches loop, model, osc, pump and core and deck hold are over their budgets (signoff/pending).
 
-The whole `.ci/run` of that commit took 58.3 minutes of wall time on 8 cores and 324.6 CPU-minutes of user time, the suite, the drawn core's configuration and the planted faults included, against its 45-minute budget, its aim of 30 minutes and 180 CPU-minutes. The whole loop at tt set the wall time with 52.1 minutes. Every time-out is at least three times its bench's wall time in that run except bench loop's, which is held at the 110 minutes that CI's 120 can hold (loop 110 minutes, model 60, osc 60, pump 65, flow 35, core 30, iq 20, decks 30).
+The whole `.ci/run` of that commit took 58.3 minutes of wall time on 8 cores and 324.6 CPU-minutes of user time, the suite, the drawn core's configuration and the planted faults included, against its 45-minute budget, its aim of 30 minutes and 180 CPU-minutes. The whole loop at tt set the wall time with 52.1 minutes. Every time-out is at least three times its bench's wall time in that run except bench loop's, which is held at the 110 minutes that CI's 120 can hold (loop 110 minutes, model 60, osc 60, pump 65, core 50, flow 35, iq 20, decks 30).
