@@ -304,11 +304,11 @@ signoff/qvco_core.toml signs off the core alone: DRC in the kit's KLayout deck a
 
 | Figure | Value | Run |
 |---|---|---|
-| size | 165 x 951 um (157,220 um2) | `signoff run signoff/qvco_core.toml --only drc,lvs,pex` |
-| DRC, LVS | clean, matched (224 devices, 14 ports) | same |
-| wiring capacitance in all, on each tank node | 5.48 pF, about 325 fF | same |
-| top and bottom of the range at tt, ss, ff (GHz) | 3.580 and 3.122, 3.528 and 3.027, 3.615 and 3.195 | bench edges, extracted layout |
-| I/Q error from rest at tt, ss, ff (deg) | 0.777, 1.832, 0.351 (at code 0, near 3.5 GHz) | bench core, extracted layout |
+| size | 165 x 951 um (157,219 um2) | clean-clone CI run of 80c0070, qvco_core.toml |
+| DRC, LVS | clean, matched (224 devices, 14 ports) | same run |
+| wiring capacitance in all, on each tank node | 5.48 pF, about 325 fF | same run (the tank node's share read from its extracted netlist) |
+| top and bottom of the range at tt, ss, ff (GHz) | 3.580 and 3.122, 3.528 and 3.027, 3.615 and 3.195 | bench edges in signoff sim runs at ff58b66, extracted layout |
+| I/Q error from rest at tt, ss, ff (deg) | 0.775, 1.819, 0.349 (at code 0, near 3.5 GHz) | bench core in the clean-clone CI run of 80c0070, extracted layout |
 
 The drawn core does not reach 4.0 GHz yet. The half tank is 317 um tall, and its node tracks run its height beside the capacitor columns, so the wiring adds about 400 fF to each tank node against about 970 fF of devices at the top of the range (doc/failures.rst, Layout). The tank must be drawn compactly, with short node straps on the top metals, before the fixed capacitance is retrimmed on the new extraction. Until then the benches of laitra.toml run on the schematic, with estimated wires from the core's ports to the coils and the loop in circuits/qvco.sp, and the extracted core stays in its own configuration (qvco_core_in_loop and extracted_range in signoff/pending).
 
