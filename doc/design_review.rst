@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it at the worst corner and reported only faults that they could show. A second reading of the plan later added cases S1 to S3, and a reading of the finished corners added L20 to L31. Each case stays in this table with the run or test that covers it, or the part that it waits for.
+The plan was read by reviewers who had no part in it and got only the requirements and the plan. They worked concrete cases through it at the worst corner and reported only faults that they could show. A second reading of the plan later added cases S1 to S3, a reading of the finished corners L20 to L31, and a run of the dividers at the crossings L32. Each case stays in this table with the run or test that covers it, or the part that it waits for.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +257,8 @@ The loop with its logic, model and tracking path was read at the CI run of 9af6d
      - The range's top is thinnest at ff, 125 C and 1.89 V, and the layout adds capacitance.
      - The drawn core adds about 400 fF a tank node, half on the tank nets and half on the MIM bottom plates, and its range tops out at 3.49 to 3.67 GHz over the corners and crossings run (bench ``edges``, extracted layout). The tank must be redrawn compactly before the fixed capacitance is retrimmed.
      - Bench ``edges`` of qvco_core.toml and doc/crossings.rst (extracted_range, pending).
+   * - L32
+     - high
+     - Fed by the bias cell at ss, -40 C and 1.71 V, the dividers gave no feedback edge.
+     - div2_cml sets its tails from a replica of its load.
+     - Deck ``div_bias``: divider_bias_ratio_low and _high at both supply and temperature ends.

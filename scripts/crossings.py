@@ -27,16 +27,25 @@ class Crossing:
 
 # The kit pairs its passive corners with typical transistors only. signoff swaps a corner's res and cap into the
 # process section that it loads, so the two passive crossings are corners of their own in a generated config.
-CROSSINGS = [
-    Crossing("slow_cold", "ss", (("temp", -40), ("vdd", 1.71))),
-    Crossing("fast_hot_low", "ff", (("temp", 125), ("vdd", 1.71))),
-    Crossing("ss_passives_low", "ss_rc_low", ()),
-    Crossing("ff_passives_high", "ff_rc_high", ()),
-]
 PASSIVE_CORNERS = {
     "ss_rc_low": {"process": "ss", "vdd": 1.71, "temp": 125, "res": "low", "cap": "low"},
     "ff_rc_high": {"process": "ff", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 }
+
+
+def passive(name, corner):
+    """A passive crossing, its temperature and supply also given with --at, since a row's own at would run its
+    every combination at the corner."""
+    entry = PASSIVE_CORNERS[corner]
+    return Crossing(name, corner, (("temp", entry["temp"]), ("vdd", entry["vdd"])))
+
+
+CROSSINGS = [
+    Crossing("slow_cold", "ss", (("temp", -40), ("vdd", 1.71))),
+    Crossing("fast_hot_low", "ff", (("temp", 125), ("vdd", 1.71))),
+    passive("ss_passives_low", "ss_rc_low"),
+    passive("ff_passives_high", "ff_rc_high"),
+]
 
 
 def passive_config():

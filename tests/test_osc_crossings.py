@@ -65,3 +65,10 @@ def test_command_names_the_crossing():
     slow = crossings.CROSSINGS[0]
     assert crossings.command("signoff/laitra.toml", slow, "osc", None) == [
         "signoff", "sim", "signoff/laitra.toml", "osc", "--corner", "ss", "--at", "temp=-40", "--at", "vdd=1.71"]
+
+
+def test_passive_crossings_give_their_own_temperature_and_supply():
+    words = {crossing.name: crossings.command("c.toml", crossing, "divider_bias", None)
+             for crossing in crossings.CROSSINGS}
+    assert words["ss_passives_low"][-6:] == ["--corner", "ss_rc_low", "--at", "temp=125", "--at", "vdd=1.71"]
+    assert words["ff_passives_high"][-6:] == ["--corner", "ff_rc_high", "--at", "temp=-40", "--at", "vdd=1.89"]

@@ -47,8 +47,9 @@ xff fb vdd vdd 0 0 vdd vdd pfdq sky130_fd_sc_hd__dfrtp_1
 set num_threads=1
 
 * OSCILLATOR'S RANGE
-* Code 0 at 0.4 V to code 31 at vdd - 0.4 V spans 3.49 to 4.76 GHz over the corners and crossings.
-compose flist values 3.4e9 3.8e9 4.2e9 4.6e9 4.9e9
+* Code 31 at vdd - 0.4 V to code 0 at 0.4 V spans 3.49 to 4.76 GHz over the corners and crossings,
+* so both ends and the lock frequency.
+compose flist values 3.4e9 4.0e9 4.8e9
 let nf = length(flist)
 let ratio_min = 1000
 let ratio_max = 0

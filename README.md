@@ -22,7 +22,7 @@ logic (62.5 MHz, rtl/): en --> osc_en, band[4:0], trim[3:0], dac[6:0], preset, c
 |---|---|---|
 | qvco_core | circuits/qvco_core.sp | Both tanks' active parts: complementary cross-coupled pairs, NMOS coupling pairs, switched tails with their squaring inverters, sliced varactors on vctrl and tracking varactors on vtrack, 5-bit MIM banks |
 | coil | circuits/models/coil.sp | Pi model of one coil, Q = 10 at 4 GHz, outside the drawn core |
-| div2_cml | circuits/div2_cml.sp | CML divide-by-2 clocked by I, with a matched dummy input on Q |
+| div2_cml | circuits/div2_cml.sp | CML divide-by-2 clocked by I, with a matched dummy input on Q, its tails set by an amplifier so that a replica of its load drops a quarter of vdd |
 | div16_tspc | circuits/div16_tspc.sp | CML-to-CMOS input stage and four TSPC divide-by-2 stages, with restart |
 | cml2cmos | circuits/cml2cmos.sp | Differential amplifier and inverter chain, one for I and one for Q |
 | pfd | circuits/pfd.sp | Tri-state PFD of kit flip-flops with reset delay, lock-window discriminator, missing-reference hold and clear |
@@ -355,7 +355,7 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 | core | command, cell qvco_core (qvco_core.toml) | I/Q error of the extracted core with its coils, started from rest at the band nearest 4.0 GHz and mid-rail vctrl |
 | edges | command, cell qvco_core (qvco_core.toml) | top and bottom of the extracted core's range, code 0 at vctrl 0.4 V and code 31 at vdd - 0.4 V; no row uses it |
 | loop_behavioural | command, cell lpf | the loop on behavioural stand-ins around the real filter, used only while closing the first loop; its model values are the first plan's, and no row uses it |
-| bias, divider, restart, buffer, cp, pfd, pumpdir, hold, balance, tdac, tdac_start, vwin | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, the static offset that the detector and pump need at zero error at every trim of the table and four vctrl levels, the tracking DAC's transfer and settling, its recovery from the core's start and its output noise, and the window comparators' offsets |
+| bias, divider, divider_bias, restart, buffer, cp, pfd, pumpdir, hold, balance, tdac, tdac_start, vwin | decks in benches/decks/ | bias current and start-up, divide ratio at 3.6, 4.0 and 4.4 GHz from an ideal bias current, divide ratio fed by the bias cell at 3.4, 4.0 and 4.8 GHz at both ends of the supply and temperature ranges, restart latency, buffer duty cycle, pump current and mismatch, PFD overlap and lock window, the pump's direction with the reference leading by 1 ns, the settled vctrl shift with the reference stopped, the static offset that the detector and pump need at zero error at every trim of the table and four vctrl levels, the tracking DAC's transfer and settling, its recovery from the core's start and its output noise, and the window comparators' offsets |
 | slew | deck benches/decks/cp_slew.sp | the charge of four successive 300 ps pulses each way with vctrl free on the filter, and the first dn pulse's charge against the first up pulse's |
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
