@@ -29,22 +29,22 @@ The specification's three corners pair slow transistors with heat, high passives
      - low
      - 125 C
      - 1.71 V
-     - ``--corner ss_rc_low``
+     - ``--corner ss_rc_low --at temp=125 --at vdd=1.71``
    * - ff_passives_high
      - ff
      - high
      - -40 C
      - 1.89 V
-     - ``--corner ff_rc_high``
+     - ``--corner ff_rc_high --at temp=-40 --at vdd=1.89``
 
-signoff takes the passives from a corner's ``res`` and ``cap`` keys, which move together on this kit. Since the kit pairs its passive corners with typical transistors only, signoff swaps the named ``res_*`` and ``cap_*`` sections into the process section that it loads. ``--at`` sets only the supply, the temperature and deck parameters, so the two passive crossings are corners of their own. The script writes build/crossings/crossings.toml, which includes signoff/laitra.toml and adds ss_rc_low and ff_rc_high at the temperature and supply of the specification's ss and ff corners.
+signoff takes the passives from a corner's ``res`` and ``cap`` keys, which move together on this kit. Since the kit pairs its passive corners with typical transistors only, signoff swaps the named ``res_*`` and ``cap_*`` sections into the process section that it loads. ``--at`` sets only the supply, the temperature and deck parameters, so the two passive crossings are corners of their own. The script writes build/crossings/crossings.toml, which includes signoff/laitra.toml and adds ss_rc_low and ff_rc_high at the temperature and supply of the specification's ss and ff corners. It also gives those two their temperature and supply with ``--at``, so that a row with an ``at`` of its own (deck div_bias) runs once at the crossing.
 
 The benches are ``osc`` and every deck bench of signoff/laitra.toml, a list that the script reads from laitra.toml. ``make crossings`` runs two ``signoff sim`` runs at a time, each with ``-j 1``, so it starts at most two ngspice processes; ``--crossing`` and ``--bench`` narrow it.
 
 Results
 -------
 
-A bench is met when every row of laitra.toml that it feeds holds at the crossing. The table holds runs of three trees. The osc run at ff_passives_high and the bias run are on the final core, commit 4eb006d, whose circuits are those of commit cc01e28 (stacked rail, tail floor and the wider div16_tspc input stage), made by ``scripts/crossings.py --parallel 1 --crossing ff_passives_high --bench osc`` and ``scripts/crossings.py --parallel 1 --bench bias --bench divider --bench restart``. The divider and restart runs are on the circuits of commit 1370c32, where div16_tspc leaves restart two counts in, made by ``scripts/crossings.py --parallel 1 --bench restart --bench divider`` and, for restart against its restated row, ``scripts/crossings.py --parallel 1 --bench restart``. The other rows come from the earlier run of commit c9b423e. The buffer, cp, pfd, pumpdir, hold and balance decks hold neither qvco_core nor div16_tspc, and none of their cells has changed since, so their rows stand. The osc rows at slow_cold, fast_hot_low and ss_passives_low are those of the core before the stacked rail and the floor and were not rerun. CPU times are those of each ``signoff sim`` run with its ngspice (wait4), on a machine shared with other jobs.
+A bench is met when every row of laitra.toml that it feeds holds at the crossing. The table holds runs of three trees. The osc run at ff_passives_high and the bias run are on the final core, commit 4eb006d, whose circuits are those of commit cc01e28 (stacked rail, tail floor and the wider div16_tspc input stage), made by ``scripts/crossings.py --parallel 1 --crossing ff_passives_high --bench osc`` and ``scripts/crossings.py --parallel 1 --bench bias --bench divider --bench restart``. The divider, divider_bias and restart runs are on the circuits of commit 9c0875d, where div2_cml sets its tails from a replica of its load, made by ``scripts/crossings.py --parallel 2 --bench divider --bench divider_bias --bench restart`` on a machine running five other simulations. The other rows come from the earlier run of commit c9b423e. The buffer, cp, pfd, pumpdir, hold and balance decks hold neither qvco_core nor div16_tspc, and none of their cells has changed since, so their rows stand. The osc rows at slow_cold, fast_hot_low and ss_passives_low are those of the core before the stacked rail and the floor and were not rerun. CPU times are those of each ``signoff sim`` run with its ngspice (wait4), on a machine shared with other jobs.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +72,19 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 19
+     - 51
      - ``signoff sim signoff/laitra.toml divider --corner ss --at temp=-40 --at vdd=1.71``
+   * - slow_cold
+     - divider_bias
+     - divider_bias_ratio_low 32; divider_bias_ratio_high 32 (bias cell 34.3 uA, swing 519 mV)
+     - met
+     - 36
+     - ``signoff sim signoff/laitra.toml divider_bias --corner ss --at temp=-40 --at vdd=1.71``
    * - slow_cold
      - restart
      - restart_latency 7.971 ns
      - met
-     - 9
+     - 15
      - ``signoff sim signoff/laitra.toml restart --corner ss --at temp=-40 --at vdd=1.71``
    * - slow_cold
      - buffer
@@ -132,13 +138,19 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 45
+     - 87
      - ``signoff sim signoff/laitra.toml divider --corner ff --at temp=125 --at vdd=1.71``
+   * - fast_hot_low
+     - divider_bias
+     - divider_bias_ratio_low 32; divider_bias_ratio_high 32 (bias cell 77.5 uA, swing 398 mV)
+     - met
+     - 27
+     - ``signoff sim signoff/laitra.toml divider_bias --corner ff --at temp=125 --at vdd=1.71``
    * - fast_hot_low
      - restart
      - restart_latency 7.389 ns
      - met
-     - 10
+     - 17
      - ``signoff sim signoff/laitra.toml restart --corner ff --at temp=125 --at vdd=1.71``
    * - fast_hot_low
      - buffer
@@ -192,14 +204,20 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 36
-     - ``signoff sim build/crossings/crossings.toml divider --corner ss_rc_low``
+     - 84
+     - ``signoff sim build/crossings/crossings.toml divider --corner ss_rc_low --at temp=125 --at vdd=1.71``
+   * - ss_passives_low
+     - divider_bias
+     - divider_bias_ratio_low 32; divider_bias_ratio_high 32 (bias cell 81.8 uA, swing 389 mV)
+     - met
+     - 29
+     - ``signoff sim build/crossings/crossings.toml divider_bias --corner ss_rc_low --at temp=125 --at vdd=1.71``
    * - ss_passives_low
      - restart
      - restart_latency 7.759 ns
      - met
-     - 9
-     - ``signoff sim build/crossings/crossings.toml restart --corner ss_rc_low``
+     - 17
+     - ``signoff sim build/crossings/crossings.toml restart --corner ss_rc_low --at temp=125 --at vdd=1.71``
    * - ss_passives_low
      - buffer
      - buffer_duty 51.49 %
@@ -252,14 +270,20 @@ A bench is met when every row of laitra.toml that it feeds holds at the crossing
      - divider
      - divider_ratio 32; divider_ratio_low 32; divider_ratio_high 32
      - met
-     - 53
-     - ``signoff sim build/crossings/crossings.toml divider --corner ff_rc_high``
+     - 83
+     - ``signoff sim build/crossings/crossings.toml divider --corner ff_rc_high --at temp=-40 --at vdd=1.89``
+   * - ff_passives_high
+     - divider_bias
+     - divider_bias_ratio_low 32; divider_bias_ratio_high 32 (bias cell 34.1 uA, swing 526 mV)
+     - met
+     - 29
+     - ``signoff sim build/crossings/crossings.toml divider_bias --corner ff_rc_high --at temp=-40 --at vdd=1.89``
    * - ff_passives_high
      - restart
      - restart_latency 7.345 ns
      - met
-     - 10
-     - ``signoff sim build/crossings/crossings.toml restart --corner ff_rc_high``
+     - 16
+     - ``signoff sim build/crossings/crossings.toml restart --corner ff_rc_high --at temp=-40 --at vdd=1.89``
    * - ff_passives_high
      - buffer
      - buffer_duty 47.72 %
@@ -362,9 +386,11 @@ What stops working
 - hold_shift_trim15 reads 26.1 mV at ss_passives_low (at most 25), where the pump runs at 83/50 of its current.
 - The loop's bandwidth and phase margin move with the pump's current, because the trim table is indexed by the band code, which tells the passives but not the transistors or the temperature. Bench model has not been run at the crossings.
 
-The core's rail mirror and tail floor, div2_cml and the buffers take the same share, and their rows hold at every crossing that was run. A bias current with less spread, for example a beta multiplier whose resistor has a positive temperature coefficient, is the candidate fix.
+The core's rail mirror and tail floor and the buffers take the same share, and their rows hold at every crossing that was run. div2_cml does not (Dividers fed by the bias cell, below). A bias current with less spread, for example a beta multiplier whose resistor has a positive temperature coefficient, is the candidate fix.
 
 **Fixed since the earlier run.** div16_tspc now divides at slow_cold, where its self-biased input inverter swung 0.38 V. Its input inverters are twice as wide, and the divider and restart decks meet their rows at every crossing. The divider deck now runs 120 input cycles and takes the ratio from the feedback period, so the third edge no longer falls after the end of the run at ss_passives_low. Bench osc accepts code 0 at ff_passives_high with the tail floor in the core (next section).
+
+**Dividers fed by the bias cell.** Deck div_bias feeds div2_cml from the bias cell, as the top wires them, with the tanks' sines at 3.4, 4.0 and 4.8 GHz, the oscillator's range at every corner and crossing run (3.49 to 4.76 GHz). Its rows hold at -40 and 125 C and 1.71 and 1.89 V at every corner, so signoff runs it at four points a corner. div2_cml sets its tails with an amplifier so that a replica of its load at an eighth of a latch's current drops 0.25 vdd, and its swing does not follow the bias current. The ratio is 32 at all 20 combinations of tt, ss, ff, ss_rc_low and ff_rc_high with those temperatures and supplies, and the swing at 3.4 GHz reads 389 to 564 mV peak to peak, lowest at ss with low R and C, 125 C and 1.71 V and highest at ss, -40 C and 1.89 V (``signoff sim`` of div_bias on signoff/laitra.toml and build/crossings/crossings.toml at commit 9c0875d, schematic). The divider deck's highest frequency is 5.2 GHz at slow_cold and 7.2 GHz at the other crossings, and 4.8 GHz at ss with low R and C, -40 C and 1.71 V (``signoff sim build/crossings/crossings.toml divider --corner ss_rc_low --at temp=-40 --at vdd=1.71``), a combination not run for the oscillator.
 
 Oscillator envelope
 -------------------
