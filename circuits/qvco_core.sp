@@ -19,7 +19,9 @@ xcq2 qn cip sq vss sky130_fd_pr__nfet_01v8_lvt w=12.8 l=0.15 nf=4 ad=1.86 as=1.8
 
 * COUPLING LAG
 * Each coupling gate is fed through 1 kohm, about 30 degrees of lag with its own gate, so that only the
-* rotation with Q lagging I is stable. Without it a start in the other rotation stays there.
+* rotation with Q lagging I is stable at tt, ss and ff. At ff, 1.89 V and 125 C the other rotation, once
+* forced, holds, and a start from rest picks the wanted one. Without the lag a start in the other rotation
+* stays there.
 xlqp qp cqp vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 xlqn qn cqn vss sky130_fd_pr__res_high_po w=0.35 l=1.1
 xlin in cin vss sky130_fd_pr__res_high_po w=0.35 l=1.1

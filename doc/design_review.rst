@@ -60,7 +60,7 @@ The plan was read by reviewers who had no part in it and got only the requiremen
    * - S1
      - high
      - Both rotations of the coupled tanks satisfy the tank equations. If start-up picks Q leading I, every row can still pass while Q is 180 degrees wrong.
-     - A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable. Without it a start in the wrong rotation stayed at -90 degrees at tt. With it the core returned from -140 to +90 degrees within 3 ns at tt, and within about 9 ns at ss, in hand runs with an initial condition.
+     - A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable at tt, ss and ff. At ff, 1.89 V and 125 C the other rotation, once forced, holds, and a start from rest picks the wanted one. Without it a start in the wrong rotation stayed at -90 degrees at tt. With it the core returned from -140 to +90 degrees within 3 ns at tt, and within about 9 ns at ss, in hand runs with an initial condition.
      - Bench ``osc`` prints ``iq_lag_deg`` after a start from rest (+90 at tt, ss and ff). The start in the unwanted mode as a bench case waits for bench ``iq`` (pending).
    * - S2
      - medium

@@ -10,7 +10,7 @@ Oscillator
 - **Oscillation died and restarted every 8 to 20 ns.** When the tails weakened, the tank's common mode rose, and the AC coupling passed that rise to the squaring inverters, which turned the tails further off. The inverter pull-downs now return to the tank's common-source node, so the inverter follows the tail's own source.
 - **Tank stalled after the kick at the real bias current.** A small rail diode put the inverter rail at 1.49 V. A wider diode holds it near 1.15 V.
 - **A dying ring was read as a frequency.** The band table once measured a decaying tank. The bench now refuses any window in which the differential amplitude falls below 0.2 V.
-- **The core could run in the wrong rotation.** Started with Q leading I at tt, it stayed there at -90 degrees (3.41 GHz), because both rotations satisfy the tank equations. A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable. From -140 degrees the core returns to +90 within 3 ns at tt.
+- **The core could run in the wrong rotation.** Started with Q leading I at tt, it stayed there at -90 degrees (3.41 GHz), because both rotations satisfy the tank equations. A 1 kOhm resistor on each coupling gate adds about 30 degrees of lag, so only the rotation with Q lagging I is stable at tt, ss and ff. From -140 degrees the core returns to +90 within 3 ns at tt. At ff, 1.89 V and 125 C the other rotation, once forced, holds, and a start from rest picks the wanted one.
 - **Kvco changed sign at the low end of vctrl.** With source, drain and body on vctrl, a varactor gate that swings above its well enters accumulation, and the capacitance rises again. Shorter slices, lower ladder taps and a smaller gate swing reduced it. At ff it is still +12.9 MHz/V at 0.4 V in the first cut.
 - **Squaring inverters did not square.** In the first cut the tail gates swung only between about 1.0 and 1.6 V at 4 GHz, so the tails were modulated rather than switched. Two causes stacked up. The inverter pull-downs returned to the common-source node, which held every tail gate at 1.0 V or more, and the x10 rail (500 uA) could not supply the inverters' switching charge, so the core settled at 0.65 V of differential swing with half-on tails. The pull-downs now return to vss, the rail is a x40 mirror (about 2 mA) into a wider diode, and the inverters and their 200 fF input coupling are larger. The tail gates now swing from below 0.15 V to about 1.37 V at every corner, on for 55 to 66 % of the cycle.
 - **Core dead at rest.** A standard-threshold inverter biased at 0.45 of the rail had its input above its trip point, so the tail gates sat at 0.54 to 0.8 V and the core never started. The pull-ups are lvt devices, and the trip bias comes from a quarter-size shorted replica of the inverters, divided to 0.85 of its trip point, so it tracks the inverters over corners.
