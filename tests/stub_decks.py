@@ -1,4 +1,4 @@
-"""The tracking DAC's decks on stand-in kit devices and a DAC stub, for the tests of their readings."""
+"""Decks on stand-in kit devices and block stubs, for the tests of their readings."""
 
 import re
 import subprocess
@@ -20,4 +20,13 @@ def run(tmp_path, deck, stub, dac, units):
     (tmp_path / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     found = re.findall(rf"(?m)^(\w+_(?:{'|'.join(units)})) = ([-+\d.eE]+)$", done.stdout)
+    return {name: float(value) for name, value in found}
+
+
+def run_with_stub(tmp_path, text, stub, figures):
+    """Deck TEXT with STUB included before its first .param, as {figure: value} for the FIGURES it printed."""
+    (tmp_path / "stub.sp").write_text(stub)
+    (tmp_path / "deck.sp").write_text(text.replace(".param vdd", ".include stub.sp\n.param vdd", 1))
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.findall(rf"(?m)^({'|'.join(figures)}) = ([-+\d.eE]+)$", done.stdout)
     return {name: float(value) for name, value in found}

@@ -1,8 +1,8 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import stub_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/decks/div_bias.sp"
@@ -15,7 +15,7 @@ FIGURES = ("ratio_min", "ratio_max")
 
 
 def run_deck(tmp_path, low, mid, high, stub=True):
-    """The deck on a stand-in divider that divides by LOW, MID and HIGH at 3.4, 4.0 and 4.9 GHz."""
+    """The deck on a stand-in divider that divides by LOW, MID and HIGH at 3.4, 4.0 and 4.8 GHz."""
     text = DECK.read_text()
     for line in INCLUDES:
         assert line in text
@@ -23,11 +23,7 @@ def run_deck(tmp_path, low, mid, high, stub=True):
     cells = STUB.read_text()
     for name, value in {"RATIO_LOW": low, "RATIO_MID": mid, "RATIO_HIGH": high}.items():
         cells = cells.replace(name, str(value))
-    (tmp_path / "stub.sp").write_text(cells if stub else "")
-    (tmp_path / "deck.sp").write_text(text.replace(".param vdd", ".include stub.sp\n.param vdd", 1))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(rf"(?m)^({'|'.join(FIGURES)}) = ([-+\d.eE]+)$", done.stdout)
-    return {name: float(value) for name, value in found}
+    return stub_decks.run_with_stub(tmp_path, text, cells if stub else "", FIGURES)
 
 
 def test_divide_by_32_everywhere(tmp_path):

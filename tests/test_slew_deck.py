@@ -1,8 +1,9 @@
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import stub_decks
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/decks/cp_slew.sp"
@@ -25,11 +26,7 @@ def run_deck(tmp_path, up, dn, zero=5.0, stub=True):
     cells = STUB.read_text()
     for name, value in charges.items():
         cells = re.sub(rf"\b{name}\b", f"{value:g}", cells)
-    (tmp_path / "stub.sp").write_text(cells if stub else "")
-    (tmp_path / "deck.sp").write_text(text.replace(".param vdd", ".include stub.sp\n.param vdd", 1))
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    found = re.findall(rf"(?m)^({'|'.join(FIGURES)}) = ([-+\d.eE]+)$", done.stdout)
-    return {name: float(value) for name, value in found}
+    return stub_decks.run_with_stub(tmp_path, text, cells if stub else "", FIGURES)
 
 
 def test_growth_and_sign_from_known_charges(tmp_path):
