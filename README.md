@@ -155,57 +155,59 @@ The registered trim leaves the outputs' path shorter than before. In the clean-c
 
 ## Results
 
-Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of this tree (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (the drawn core is signed off alone in qvco_core.toml, section Drawn core), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending. That run ended SIGNOFF FAIL because signoff/pending still named settled_before_step, which the run met, and not agree_settle, which it missed at ss. Both rows have been corrected since, and no simulation changed with them.
+Only SIGNOFF PASS is signed off. The table below is written by `scripts/results.py` (`make results`) from the report of the last whole `signoff run signoff/laitra.toml`, here the one that `.ci/run` made in a clean clone of commit 72172ab (named under the table), and says only what that run showed. Figures of benches osc, loop and the block decks come from schematic netlists (the drawn core is signed off alone in qvco_core.toml, section Drawn core), those of bench model from the sampled model and event plant fed by the schematic characterisation of the same corner, and the agreement rows from both. Rows not met are listed with their reasons and best figures in signoff/pending. The commits after 72172ab change documents, a comment in the core's netlist and the tests' shared deck runner, and no circuit, bench or row.
 
 <!-- results: begin -->
 | Row | Limit | Figure | From | Run | Status |
 |---|---|---|---|---|---|
-| lock_tt | min 1  | 1 | schematic | clean-clone CI run of 80c0070, bench loop at tt | met |
-| lock_corners | min 1  | 1 | schematic | clean-clone CI run of 80c0070, bench loop at tt | met |
-| agree_settle | max 20 % | 47.37 % | model and schematic | clean-clone CI run of 80c0070, bench loop at ss | pending |
-| agree_peak | max 20 % | 30.47 % | model and schematic | clean-clone CI run of 80c0070, bench loop at ss | pending |
-| power | max 45 mW | 24.87 mW | schematic | clean-clone CI run of 80c0070, bench loop at tt | met |
-| lock_cold | max 20 us | 12.98 us | model on the schematic | clean-clone CI run of 80c0070, bench model at ss | met |
-| lock_relock | max 2 us | 0.808 us | model on the schematic | clean-clone CI run of 80c0070, bench model at ff | met |
-| bandwidth | min 2.4 max 3.6 MHz | 2.76 MHz | model on the schematic | clean-clone CI run of 80c0070, bench model at ff | met |
-| temp_hold | min 1  | 1 | model on the schematic | clean-clone CI run of 80c0070, bench model at tt | met |
+| lock_tt | min 1  | 1 | schematic | clean-clone CI run of 72172ab, bench loop at tt | met |
+| lock_corners | min 1  | 1 | schematic | clean-clone CI run of 72172ab, bench loop at tt | met |
+| agree_settle | max 20 % | 47.37 % | model and schematic | clean-clone CI run of 72172ab, bench loop at ss | pending |
+| agree_peak | max 20 % | 30.46 % | model and schematic | clean-clone CI run of 72172ab, bench loop at ss | pending |
+| power | max 45 mW | 25.97 mW | schematic | clean-clone CI run of 72172ab, bench loop at tt | met |
+| lock_cold | max 20 us | 12.98 us | model on the schematic | clean-clone CI run of 72172ab, bench model at ss | met |
+| lock_relock | max 2 us | 0.808 us | model on the schematic | clean-clone CI run of 72172ab, bench model at ff | met |
+| bandwidth | min 2.4 max 3.6 MHz | 2.758 MHz | model on the schematic | clean-clone CI run of 72172ab, bench model at ff | met |
+| temp_hold | min 1  | 1 | model on the schematic | clean-clone CI run of 72172ab, bench model at tt | met |
 | pn_tail_gain | min 3 dB | not measured | model estimate | none | stretch, not measured |
-| phase_margin | min 55 deg | 55.24 deg | model on the schematic | clean-clone CI run of 80c0070, bench model at ss | stretch, met |
-| band_low | max 3.9 GHz | 3.626 GHz | schematic | clean-clone CI run of 80c0070, bench osc at ff | met |
-| band_high | min 4.1 GHz | 4.248 GHz | schematic | clean-clone CI run of 80c0070, bench osc at ss | met |
-| band_overlap | min 30 % | 251.7 % | schematic | clean-clone CI run of 80c0070, bench osc at ss | met |
-| iq_error | max 4 deg | 3.616 deg | schematic | clean-clone CI run of 80c0070, bench iq at tt sample 19 | met |
-| iq_error_corners | max 4 deg | 0.09456 deg | schematic | clean-clone CI run of 80c0070, bench iq at ss | met |
+| phase_margin | min 55 deg | 55.24 deg | model on the schematic | clean-clone CI run of 72172ab, bench model at ss | stretch, met |
+| band_low | max 3.9 GHz | 3.625 GHz | schematic | clean-clone CI run of 72172ab, bench osc at ff | met |
+| band_high | min 4.1 GHz | 4.248 GHz | schematic | clean-clone CI run of 72172ab, bench osc at ss | met |
+| band_overlap | min 30 % | 251.9 % | schematic | clean-clone CI run of 72172ab, bench osc at ss | met |
+| iq_error | max 4 deg | 3.616 deg | schematic | clean-clone CI run of 72172ab, bench iq at tt sample 19 | met |
+| iq_error_corners | max 4 deg | 0.09456 deg | schematic | clean-clone CI run of 72172ab, bench iq at ss | met |
 | jitter | max 1.5 ps | not measured | model | none | pending |
-| ref_spur | max -40 dBc | -66.69 dBc | schematic | clean-clone CI run of 80c0070, bench pump at ss | met |
-| logic_bench | max 0  | 0 | RTL | clean-clone CI run of 80c0070, bench logic at tt | met |
-| logic_reset | max 0  | 0 | RTL | clean-clone CI run of 80c0070, bench logic at tt | met |
-| flow_routed | max 0  | 0 | flow | clean-clone CI run of 80c0070, bench flow at tt | met |
-| flow_setup | min 0 ns | 0.48 ns | flow | clean-clone CI run of 80c0070, bench flow at tt | met |
-| flow_hold | min 0 ns | 0.11 ns | flow | clean-clone CI run of 80c0070, bench flow at tt | met |
+| ref_spur | max -40 dBc | -66.68 dBc | schematic | clean-clone CI run of 72172ab, bench pump at ss | met |
+| logic_bench | max 0  | 0 | RTL | clean-clone CI run of 72172ab, bench logic at tt | met |
+| logic_reset | max 0  | 0 | RTL | clean-clone CI run of 72172ab, bench logic at tt | met |
+| flow_routed | max 0  | 0 | flow | clean-clone CI run of 72172ab, bench flow at tt | met |
+| flow_setup | min 0 ns | 0.48 ns | flow | clean-clone CI run of 72172ab, bench flow at tt | met |
+| flow_hold | min 0 ns | 0.11 ns | flow | clean-clone CI run of 72172ab, bench flow at tt | met |
 
-Verdict of that run: SIGNOFF FAIL.
+Verdict of that run: SIGNOFF OPEN.
 <!-- results: end -->
 
 The table holds the specification's rows only. The project rows (block decks, relock_range_ends, envelope_hold, the tracking DAC and window comparators) are in the same report, and the benches' own figures are given below.
 
 ## Oscillator and pump
 
-Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the clean-clone CI run of e02d7d6, schematic netlists:
+Bench `osc` runs the core with its coils and buffers alone, and bench `pump` runs the detector, pump and filter on transistors in lock, with the oscillator replaced by the corner's measured Kvco, at trim 15. Figures from the CI run of 72172ab in a clean clone, schematic netlists, with the pump's sense low-pass and the dividers' swing control:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band table, code 31 to code 0 (GHz) | 3.515 to 4.328 | 3.399 to 4.254 | 3.627 to 4.392 |
-| band nearest 4.0 GHz at mid-rail, its frequency (GHz) | 10, 3.992 | 6, 4.007 | 14, 3.990 |
-| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -112.4, 16.1 | -156.0, 27.4 | -93.7, 5.4 |
-| start-up from rest (ns), differential amplitude (V) | 48.1, 1.41 | 67.1, 1.22 | 34.0, 1.49 |
-| I/Q lag of the tanks (deg) | 90.00 | 89.90 | 90.10 |
-| core current (mA) | 7.33 | 6.07 | 8.21 |
+| band table, code 31 to code 0 (GHz) | 3.512 to 4.322 | 3.397 to 4.248 | 3.625 to 4.386 |
+| band nearest 4.0 GHz at mid-rail, its frequency (GHz) | 10, 3.988 | 6, 4.003 | 13, 4.009 |
+| Kvco at mid-rail (MHz/V), spread over 0.4 V to vdd - 0.4 V (%) | -111.6, 15.9 | -155.0, 27.0 | -94.4, 5.4 |
+| start-up from rest (ns), differential amplitude (V) | 48.1, 1.43 | 67.2, 1.23 | 34.1, 1.51 |
+| I/Q lag of the tanks (deg) | 90.00 | 90.02 | 90.05 |
+| core current (mA) | 7.41 | 6.12 | 8.30 |
 | lowest envelope after a vctrl step and a supply step, of its settled value | 0.96 | 0.95 | 0.98 |
-| supply pushing at the lock point (MHz/V) | -190 | -213 | -150 |
-| reference spur (dBc) | -78.3 | -65.6 | -76.8 |
-| pump mismatch in lock (%), static offset (ps) | -0.06, 15.9 | -0.31, 20.1 | 0.36, 13.0 |
-| vctrl shift at a lost reference (mV) | 15.8 | 19.4 | 13.6 |
+| supply pushing at the lock point (MHz/V) | -193 | -220 | -145 |
+| reference spur (dBc) | -73.8 | -66.7 | -72.8 |
+| pump mismatch in lock (%), static offset (ps) | -0.04, 11.1 | -0.37, 11.9 | 0.37, 5.4 |
+| vctrl shift at a lost reference (mV) | 15.8 | 16.7 | 13.3 |
+
+The static offset is the mean of the feedback edge's time less the reference edge's in bench pump's lock, so it is positive with the feedback late. The whole loop's own offset at tt is given in section Loop on transistors.
 
 The core's tails have a fixed floor of 0.75 mA a tank beside the switched pair, which damps the amplitude loop through the squaring inverters, so the envelope settles after a kick at every corner and at -40 C. The squaring inverters' rail sits on two stacked lvt diodes, which lowered the locking band's drift from -40 to 125 C from 270 to 174 MHz at tt (bench model before and after the change, schematic). Each tank's six tracking slices are 22 um wide, so that the tracking DAC's reach covers that drift at every corner. Their capacitance moved the bands down, so the locking band is three or four codes lower than with 18 um slices, and the Kvco spread at tt rose from 7.8 to 16.1 % (bench osc at tt before and after the change, schematic).
 
@@ -217,65 +219,65 @@ Bench `loop` instantiates the top (circuits/laitra.sp) with the serializer's clo
 
 The whole loop runs at tt, where lock_tt needs it. At ss and ff the bench takes the two runs of the plan in its place, fixed in signoff/laitra.toml (`--two-runs ss,ff`), never chosen from a measured time. The settling run replaces the oscillator and dividers by one behavioural block fitted to the corner's band curve and divider delay (benches/behavioural/settling.sp), keeps the PFD, pump, filter, bias and window comparators on transistors with the logic in the deck, and steps at the 160th edge, because at ss the release's own tail outlasted the 120th edge with the earlier restart state. The reference steps back 0.5 ns later at the 265th edge and the run ends at the 370th, so that each step keeps 105 cycles. Both steps are read under the same names, each against its own sign, so every agreement row takes the worse of the two. Two in-lock runs of the whole top on transistors then start 10 reference cycles from the lock point with the feedback 100 ps late in one and early in the other. The late run is placed from the characterised restart latency. Every run is the same up to its first feedback edge, so the early run is placed from the late run's own time from the release to that edge, and the late run is made again from it if it did not start late. Each run must start on its own side of zero by at least half its aim, and both first errors are printed. At ss and ff, lock_corners takes the settling run's lock at both steps with the in-lock runs' cycle count, sides and correction sign, and the agreement rows and settled_before_step take the settling run.
 
-Figures of the settling runs at ss and ff from the clean-clone CI run of e02d7d6 (schematic netlists, model where marked):
+Figures of the settling runs at ss and ff from the CI run of 72172ab in a clean clone (schematic netlists, model where marked), each pair for the step and the step back:
 
 | Figure | ss, settling run | ff, settling run |
 |---|---|---|
 | locked (lock definition on the last 32 cycles), the logic's own `lock` | 1, 1 | 1, 1 |
-| first error after the release (ps) | 587 | 148 |
-| offset before the step, at the end (ps) | -6.7, -10.5 | 5.7, -3.5 |
-| error before the step less its final value (ps) | 3.9 | 9.2 |
-| settling, transistors / model (us) | 0.552 / 0.496 | 0.576 / 0.512 |
-| peak from the final value, transistors / model (ps) | 45.5 / 82.3 | 74.7 / 74.0 |
-| agree_settle, agree_peak (%) | 10.1, 81.0 | 11.1, 1.0 |
-| band code, trim, vctrl at 4.0 GHz (V) | 6, 3, 0.737 | 13, 15, 0.923 |
-| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -119.2, 323, 33.8, -59.3 | -89.7, 634, 32.7, -56.8 |
-| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 14.42, 31.7, 2.11 | 10.00, 25.0, 1.66 |
-| overlap, divider delay (ps) | 570, 813 | 311, 369 |
-| model bandwidth (MHz), sampled phase margin (deg) | 2.49, 55.5 | 2.73, 60.1 |
-| CPU of the characterisation, of the settling run (s) | 328, 408 | 381, 424 |
-| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -23.4, 20.4 | 10 and 10, -23.7, 28.8 |
-| CPU of the two in-lock runs (s) | 572 | 670 |
+| first error after the release (ps) | 588 | 159 |
+| offset before the step, at the end (ps) | -2.7, 13.2 | -3.4, 4.4 |
+| error before each step less its final value (ps) | 4.4, -19.1 | 2.0, -8.4 |
+| settling, transistors / model (us) | 0.344 / 0.472, 0.304 / 0.448 | 0.528 / 0.504, 0.480 / 0.528 |
+| peak from the final value, transistors / model (ps) | 94.4 / 72.5, 84.9 / 59.0 | 90.9 / 77.8, 101.4 / 87.1 |
+| agree_settle, agree_peak (%) | 37.2 and 47.4, 23.2 and 30.5 | 4.5 and 10.0, 14.4 and 14.1 |
+| band code, trim, vctrl at 4.0 GHz (V) | 5, 3, 0.947 | 13, 15, 0.876 |
+| Kvco at lock (MHz/V), Icp (uA), mismatch of the pulses' charge (%), zero-error charge (fC) | -120.3, 407, 4.0, -7.0 | -89.1, 671, 16.5, -34.0 |
+| R1 (kOhm), C1 (pF), C2 with the feeds (pF) | 14.33, 31.9, 2.09 | 9.94, 25.1, 1.64 |
+| overlap, divider delay (ps) | 570, 814 | 311, 380 |
+| model bandwidth (MHz), sampled phase margin (deg) | 2.82, 57.6 | 2.86, 59.8 |
+| CPU of the characterisation, of the settling run (s) | 624, 1465 | 715, 1447 |
+| in-lock runs: feedback edges a run, correction of vctrl from late to early (mV), power (mW) | 10 and 10, -22.6, 20.9 | 10 and 10, -32.2, 31.0 |
+| CPU of the in-lock runs (s) | 1355 | 2352 |
 
-The in-lock runs place the first feedback edge from the characterised restart latency, and start 88.4 and -111.4 ps from their reference edges at ss and 212.9 and 12.8 ps at ff, where 100 and -100 ps were aimed at. At ff both runs therefore start with the feedback late. The count and the sign of the correction, which lock_corners reads, come from the difference of the two runs, which is 200 ps at both corners.
+The in-lock runs started 252.3 and -99.9 ps from their reference edges at ss and 100.3 and -100.0 ps at ff, where 100 and -100 ps were aimed at. At ff the late run was made again from the early run's first edge, so three runs were made there. The count and the sign of the correction, which lock_corners reads, come from the difference of the two runs. The CPU times of this run are about 1.7 times those of the same benches in the clean-clone CI run of 80c0070 on the same kind of machine, for the extracted core's bench core as well, which holds none of the blocks changed since.
 
-The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 9 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 24.7 mW. The first error after the release was 237 ps, the offset over the 16 cycles before the step -26.9 ps and over the last 32 cycles -23.5 ps, so the error before the step was 3.4 ps from its final value (settled_before_step). After the step the error settled in 0.512 us against the model's 0.456 us (agree_settle 10.9 %) and peaked 60.7 ps from its final value against the model's 71.2 ps (agree_peak 17.4 %). The model read 2.82 MHz of bandwidth and 59.0 degrees of sampled phase margin on that run's characterisation.
+The whole loop at tt in the same CI run (schematic netlists, model where marked) locked on band 9 at trim 9, with the logic's own `lock` and the lock definition over the last 32 cycles, and drew 26.0 mW. The first error after the release was 232 ps. The offset, the feedback edge's time less the reference edge's, was -30.5 ps over the 16 cycles before the step and -26.1 ps over the last 32 cycles, so the feedback ran ahead of the reference and the error before the step was -4.4 ps from its final value (settled_before_step). After the step the error settled in 0.48 us against the model's 0.48 us (agree_settle 0.0 %) and peaked 99.3 ps from its final value against the model's 83.9 ps (agree_peak 15.6 %). The model read 2.90 MHz of bandwidth and 58.0 degrees of sampled phase margin on that run's characterisation. The transient took 3953 CPU-s and the whole bench 4404 CPU-s. The shift after the release was 308 ps, and the first feedback edge still came 7.773 ns after restart fell against the characterised 7.533 ns, about one oscillator period late, so the first error was 232 ps where 0 was aimed at. In hand runs of the dividers fed by the bias cell at tt, with the former and the present div2_cml, the latency differs by 6 ps between them, so the swing control does not account for it, and its cause is not traced.
 
 With the whole loop started near lock and the settling runs stepped back, `signoff sim signoff/laitra.toml loop --corner CORNER` at 998cfd4 (schematic, pump of main, a shared machine) read the following. At tt the shift of 336 ps left a first error of -99.4 ps, the error before the step at edge 92 was 7.7 ps from its final value, the loop settled in 0.504 us against the model's 0.448 us (agree_settle 11.1 %) and peaked 56.7 ps against 68.2 ps (agree_peak 20.4 %), with lock, the logic's `lock` and 24.7 mW. The transient took 2167 CPU-s and the whole bench 2515 CPU-s. At ss agree_settle read 10.3 and 6.9 % and agree_peak 81.9 and 181.7 % on the step and the step back, settled_before_step 4.2 and -26.5 ps, and the in-lock runs started 88.4 and -99.8 ps from their reference edges, in 1835 CPU-s in all. At ff the settling run read agree_settle 11.3 and 7.0 %, agree_peak 1.0 and 12.3 % and settled_before_step 9.5 and -14.0 ps, and the in-lock runs started 212.9 and -100.0 ps from their reference edges, in 2124 CPU-s in all.
 
-At ss the transistor loop corrects faster than the model in the first cycles after the step and peaks 45.5 ps from its final value against the model's 82.3 ps, while the two settle within 10 %, so agree_peak misses there and stands on the pending list. The cause is in the pump. Its current match holds the replica's middle node at vctrl, and while vctrl slews the match's Miller capacitor draws about 15 % of the replica's current through the replica's sink, which the main sink copies twelve times. In short pump runs at ss with the fitted filter four 300 ps up pulses in a row put 89, 124, 160 and 190 fC into vctrl, against 108 fC each with vctrl held (hand runs on the netlists of the clean-clone CI run of e02d7d6, schematic). A low-pass of about 370 ns on the match's vctrl input met agree_peak and agree_settle at every corner in bench loop runs and met pump_balance_trim15, but it slowed bench pump's lock run at ss about five times, so it is not in the pump yet (doc/failures.rst, Detector, pump, filter and bias).
+At ss the transistor loop corrects faster than the model after both steps. It settles in 0.344 and 0.304 us against the model's 0.472 and 0.448 us and peaks 94.4 and 84.9 ps from its final value against 72.5 and 59.0 ps, so agree_settle and agree_peak miss there and stand on the pending list. The pump's current match holds the replica's middle node at vctrl through a low-pass of about 370 ns (1.9 MOhm into the pair's gates), because while vctrl slews a direct sense lets the match's Miller capacitor draw about 15 % of the replica's current, which the main sink copies twelve times. With the direct sense ss read agree_peak 81.9 and 181.7 % (the runs at 998cfd4 above). In the same CI run deck cp_slew reads the first dn pulse's charge 13.7, 20.1 and 29.1 % larger than the first up pulse's at ss, tt and ff (pump_gain_sign, pending), and the cause of the faster settling at ss is not traced (doc/failures.rst, Detector, pump, filter and bias).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The plot, made by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="clean-clone CI run of e02d7d6"` from the files of that run's bench loop at tt (schematic), shows the phase error at each reference edge and vctrl: the release with its 237 ps first error, which grows to about 420 ps before the loop turns it, the undershoot to about -75 ps and its tail, and the 0.5 ns step. div16_tspc leaves restart two counts into its cycle, so its first edge comes two input cycles earlier than a full count, so the release's first error is about a fifth and its undershoot less than half of those with the earlier restart state (1.19 ns and -180 ps in the CI run of 0f1fdaf).
+The plot, made in that clone by `make plots LOOP_TT=build/signoff/laitra/spec/loop/tt LOOP_RUN="CI run of 72172ab in a clean clone"` from the files of that run's bench loop at tt (schematic), shows the phase error at each reference edge and vctrl: the release with its 232 ps first error, the undershoot to about -88 ps and its tail to about -28 ps, and the 0.5 ns step, after which the error peaks at 473 ps and undershoots to about -125 ps. div16_tspc leaves restart two counts into its cycle, so its first edge comes two input cycles earlier than a full count, and the release's first error is about a fifth of that with the earlier restart state (1.19 ns in the CI run of 0f1fdaf).
 
 ## Model
 
 Bench `model` is the same script stopping before the transistor deck. It characterises the corner on its netlists (the locking band and its neighbours against vctrl at -40, 27 and 125 C, codes 0 and 31, the pump by trim with its zero-error charge, R1, C1 and C2 seen from vctrl, the PFD's overlap, late window and hold delay, the dividers' restart latency, the preset and the start-up), writes the parameters as JSON and runs the RTL in Icarus around an event model of the loop (laitra/plant.py) under cocotb. The plant takes the sampled model's exact filter update between events, the band's frequency curve, preset, clear, restart, the PFD's hold and the latched `late`.
 
-| Figure (model, from the schematic characterisation of the clean-clone CI run of e02d7d6) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the clean-clone CI run of 72172ab) | tt | ss | ff |
 |---|---|---|---|
-| cold lock from `en`, search included (us) | 12.55 | 12.96 | 12.66 |
-| relock with the code kept, worst of eight 1 us stops (us) | 0.85 | 0.74 | 0.82 |
-| band and trim that the logic picked, vctrl at lock (V) | 9, 9, 0.907 | 6, 3, 0.736 | 13, 15, 0.923 |
-| Kvco at lock (MHz/V), pump current at lock (uA) | -100.0, 521 | -119.2, 323 | -89.7, 634 |
-| bandwidth (MHz), sampled phase margin (deg) | 2.78, 59.7 | 2.40, 57.9 | 2.65, 61.5 |
+| cold lock from `en`, search included (us) | 12.60 | 12.98 | 12.68 |
+| relock with the code kept, worst of eight 1 us stops (us) | 0.77 | 0.62 | 0.81 |
+| band and trim that the logic picked, vctrl at lock (V) | 9, 9, 0.855 | 6, 3, 0.695 | 13, 15, 0.876 |
+| Kvco at lock (MHz/V), pump current at lock (uA) | -97.4, 544 | -117.9, 407 | -89.1, 671 |
+| bandwidth (MHz), sampled phase margin (deg) | 2.82, 59.8 | 2.88, 55.2 | 2.76, 61.6 |
 | temp_hold | 1 | 1 | 1 |
-| vctrl over both sweeps (V) | 0.58 to 1.25 | 0.55 to 1.19 | 0.61 to 1.32 |
-| bandwidth at the sweeps' ends, least and greatest (MHz) | 2.58, 2.89 | 2.40, 2.62 | 2.42, 2.74 |
-| drift of the locking band from -40 to 125 C at mid-rail (MHz) | 185.7 | 203.1 | 185.3 |
-| tracking reach down, up (MHz); margin over the drift (MHz) | 204.9, 213.6; 19.2 | 218.2, 232.0; 15.0 | 205.9, 190.8; 5.5 |
-| largest DAC step (MHz) | 3.89 | 4.10 | 3.85 |
-| DAC codes reached in the sweeps from -40 C and from 125 C | 24 to 64, 64 to 109 | 22 to 64, 64 to 107 | 23 to 64, 64 to 109 |
-| CPU of characterisation, of the cocotb runs (s) | 673, 61 | 666, 59 | 731, 64 |
+| vctrl over both sweeps (V) | 0.58 to 1.23 | 0.55 to 1.16 | 0.61 to 1.30 |
+| bandwidth at the sweeps' ends, least and greatest (MHz) | 2.69, 2.82 | 2.79, 3.14 | 2.60, 2.85 |
+| drift of the locking band from -40 to 125 C at mid-rail (MHz) | 184.6 | 207.6 | 183.2 |
+| tracking reach down, up (MHz); margin over the drift (MHz) | 202.4, 211.9; 17.9 | 220.0, 235.0; 12.5 | 203.9, 190.1; 6.9 |
+| largest DAC step (MHz) | 3.83 | 4.11 | 3.79 |
+| DAC codes reached in the sweeps from -40 C and from 125 C | 23 to 64, 64 to 108 | 21 to 64, 64 to 106 | 22 to 64, 64 to 109 |
+| CPU of characterisation, of the cocotb runs (s) | 1188, 95 | 1153, 91 | 1240, 96 |
 
 Lock time is taken when the logic's `lock` is high and the lock definition holds: over the last 32 reference cycles every phase error is within 50 ps and the mean feedback period within 100 ppm of the reference's. The phase margin is that of the sampled loop, with each comparison's charge landing at the feedback edge and the divider's delay.
 
-The loop's bandwidth at the trim that the logic picks is 2.78, 2.40 and 2.65 MHz at tt, ss and ff, with 59.7, 57.9 and 61.5 degrees of phase margin (bench model on the schematic, clean-clone CI run of e02d7d6). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 3, 9, 15, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 3 at trim 15, the table's top, so R1 carries the corner. At ss the bandwidth sits 3 kHz inside its row, because the 22 um slices moved the lock point from 0.848 to 0.736 V, where the pump's current at trim 3 is lower; trim 4 there is the next step (about 8 % more current).
+The loop's bandwidth at the trim that the logic picks is 2.82, 2.88 and 2.76 MHz at tt, ss and ff, with 59.8, 55.2 and 61.6 degrees of phase margin (bench model on the schematic, clean-clone CI run of 72172ab). R1 is 12 kOhm, the filter's own C2 0.6 pF and the trim table 2, 3, 9, 15, 15, 15, 15, 15 by band[4:2], set from the final core's measured gain. At ff the band falls in group 3 at trim 15, the table's top, so R1 carries the corner. At ss the logic picks band 6 at trim 3 with its lock point at 0.695 V, and the sampled phase margin there, 55.2 degrees, is the least of the three.
 
-temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 228 to 244 us each way (4 us for each of the 57 to 61 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is 5.5 to 19.2 MHz more than the drift (row track_reach). The pump's current at a fixed trim moves by about half from -40 to 125 C, and with the trim following the DAC the bandwidth at the sweeps' start, turn and end runs from 2.40 to 2.89 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, section Logic).
+temp_hold is met at every corner. The sweep runs from -40 to 125 C and back from 125 C, 232 to 240 us each way (4 us for each of the 58 to 60 DAC steps that the drift needs), and the tracking path carries the drift. Every sweep holds with vctrl inside the measured curve (rail to rail) and the pump's compliance at the sweep's temperature, and the DAC never reaches an end. The reach towards the weaker end is 6.9 to 17.9 MHz more than the drift (row track_reach). The pump's current at a fixed trim moves by about half from -40 to 125 C, and with the trim following the DAC the bandwidth at the sweeps' start, turn and end runs from 2.60 to 3.14 MHz (rows sweep_bandwidth_low and sweep_bandwidth_high, section Logic).
 
-The bench took 12.2 to 13.3 CPU-minutes a corner in the clean-clone CI run of e02d7d6 against its 10-minute budget (signoff/pending), almost all of it the characterisation (666 to 731 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
+The bench took 21.4 to 22.3 CPU-minutes a corner in the clean-clone CI run of 72172ab, about 1.7 times its cost on the same kind of machine in that of 80c0070, against its 10-minute budget (signoff/pending), almost all of it the characterisation (1153 to 1240 CPU-s): the PFD and the pump by trim at three temperatures, the dividers, the band curves and the tracking table.
 
 ### Relock at the ends of the control range
 
@@ -283,16 +285,16 @@ The relock is also run with the lock point forced to each end of the control ran
 
 Each stop comes 1.5 us after the logic's own lock, not after the lock definition holds. After 2 us in lock with vctrl outside the window, the tracker would step the DAC and carry the lock point back towards mid-rail, and a lock point that never meets the lock definition would never be stopped. A relock of 10 us means that the lock definition did not hold within the window from the return to the next stop.
 
-| Figure (model, from the schematic characterisation of the clean-clone CI run of e02d7d6) | tt | ss | ff |
+| Figure (model, from the schematic characterisation of the clean-clone CI run of 72172ab) | tt | ss | ff |
 |---|---|---|---|
-| relock at the low end, at the high end (us) | 0.79, 0.80 | 0.64, 0.67 | 0.84, 0.87 |
-| the logic's own relock, worse end (us) | 0.65 | 0.59 | 0.69 |
-| lock point, low and high end (V) | 0.402, 1.401 | 0.399, 1.315 | 0.397, 1.487 |
-| Kvco there (MHz/V) | -91.5, -98.1 | -108.1, -108.4 | -83.0, -90.3 |
-| static phase offset there (ps) | -4.7, -2.1 | -6.2, -27.4 | 1.1, 11.1 |
+| relock at the low end, at the high end (us) | 0.78, 0.79 | 0.58, 0.59 | 0.83, 0.85 |
+| the logic's own relock, worse end (us) | 0.65 | 0.59 | 0.68 |
+| lock point, low and high end (V) | 0.402, 1.402 | 0.402, 1.317 | 0.401, 1.491 |
+| Kvco there (MHz/V) | -90.1, -97.8 | -106.9, -107.3 | -80.6, -89.5 |
+| static phase offset there (ps) | -9.7, -13.2 | -11.0, -38.2 | 0.2, -0.6 |
 | DAC steps during the runs | 0 | 0 | 0 |
 
-Row relock_range_ends is met at every corner. The model takes the detector and pump's charge at zero error as a table measured at 0.4 V, 0.15 V either side of the lock point and vdd - 0.4 V at the main trim, straight between the points, where it took a line through the lock point before and read 57.5 ps at the high end at ff. At tt and ff the offsets at the ends lie within 11.1 ps of zero, near deck cp_balance's figures at the trims picked. At ss the high end reads -27.4 ps against cp_balance's -2.7 ps at trim 3, because the table's shape comes from the main trim and the change from the lock point grows with the trim (doc/failures.rst).
+Row relock_range_ends is met at every corner. The model takes the detector and pump's charge at zero error as a table measured at 0.4 V, 0.15 V either side of the lock point and vdd - 0.4 V at the main trim, straight between the points, where it took a line through the lock point before and read 57.5 ps at the high end at ff. At tt and ff the offsets at the ends lie within 13.2 ps of zero, near deck cp_balance's -6.9 and -10.5 ps at trim 9 at tt and -4.8 and -5.8 ps at trim 15 at ff in the same run. At ss the high end reads -38.2 ps against cp_balance's -15.3 ps at trim 3, because the table's shape comes from the main trim and the change from the lock point grows with the trim (doc/failures.rst).
 
 Bench `logic` runs 60 cases of the RTL around the same plant (tests/logic/, parameter sets in tests/cases/), and printed no failed check and no unknown output after reset in that run, in 41 s of wall time (110 CPU-seconds in the simulators, four at a time). Its cases cover the search rule, the tie at ss in both orders, `cal_fail` from counts and from a dead oscillator, the reference stopped for 0.1, 1 and 10 us in each window, between windows, in acquisition and in lock, steps and loss of lock, `en` dropped, the registers and the register mode.
 
@@ -324,7 +326,7 @@ The drawn core does not reach 4.0 GHz yet. The half tank is 317 um tall, and its
 - The filter's own C2 is a 0.6 pF MIM capacitor on vctrl. The varactor feeds add about 1.2 pF behind their resistors, which counts in C1/C2 but not against a pump pulse.
 - The pump is 12 times its trim DAC (375 to 940 uA), so the project row pump_current, at trim 8 and mid-rail, moved to 607 to 741 uA, 10 % either side of the typical figure. It was 360 to 440 uA for the first pump.
 - `cal_fail` from the counts allows one count of the counter's error: code 0 fails below 255 and code 31 above 257.
-- div16_tspc leaves restart with its second stage low, two counts into its cycle, so the first feedback edge comes one reference period less two input cycles, and the dividers' delay, after restart falls (restart_latency 7.33 to 7.97 ns over the corners and crossings). The logic's clock-to-output of 0.75 ns then lands the first edge near its reference edge: the first error after a release is 237 ps at tt in the whole loop and 587 and 148 ps at ss and ff in the settling runs (clean-clone CI run of e02d7d6, schematic), against 1.19, 1.59 and 1.12 ns with a full count.
+- div16_tspc leaves restart with its second stage low, two counts into its cycle, so the first feedback edge comes one reference period less two input cycles, and the dividers' delay, after restart falls (restart_latency 7.33 to 7.97 ns over the corners and crossings). The logic's clock-to-output of 0.75 ns then lands the first edge near its reference edge: the first error after a release is 232 ps at tt in the whole loop and 588 and 159 ps at ss and ff in the settling runs (clean-clone CI run of 72172ab, schematic), against 1.19, 1.59 and 1.12 ns with a full count.
 
 ## Running it
 
@@ -360,18 +362,19 @@ CI runs `bash .ci/run`, which installs the system packages and calls `make test`
 
 Each block deck carries project rows in signoff/laitra.toml. Bench `model` and bench `loop` are one script (benches/loop.py): `--model` stops before the transistor deck.
 
-Time of each bench a corner in the clean-clone CI run of commit 80c0070 (8 cores, both configurations side by side). Benches osc, iq, pump, loop and model give their own CPU figures (ngspice's own count), the decks the wall time of their run folders, and benches logic and flow their wall time. The plan's budget is beside each.
+Time of each bench a corner in the clean-clone CI run of commit 72172ab (8 cores, both configurations side by side). Benches osc, iq, pump, loop and model give their own CPU figures (ngspice's own count), the decks the wall time of their run folders, and benches logic and flow their wall time. The plan's budget is beside each. Every bench took about 1.7 times its CPU in the clean-clone CI run of 80c0070 on the same kind of machine, the extracted core's bench core as well, whose blocks have not changed since.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop (characterisation, whole CPU) | 377 s, 2829 s | 352 s, 1909 s | 408 s, 2105 s | 35 CPU-min at tt, 10 at ss and ff |
-| model (characterisation, cocotb CPU) | 741 s, 86 s | 724 s, 76 s | 802 s, 71 s | 7 CPU-min a corner |
-| osc (CPU) | 841 s | 770 s | 636 s | 4 CPU-min a corner |
-| pump (CPU) | 270 s | 1225 s | 334 s | 3 CPU-min a corner |
-| iq (CPU), and the 20 mismatch samples at tt (wall) | 51 s; 8 min | 56 s | 80 s | 1 CPU-min a corner, 10 for the samples |
-| core (qvco_core.toml, extracted core, CPU) | 913 s | 798 s | 932 s | 3 CPU-min a corner |
-| hold, pfd, balance, slew (wall) | 195, 73, 49, 38 s | 169, 66, 55, 30 s | 196, 74, 59, 38 s | 3 CPU-min a corner for every short deck |
+| loop (characterisation, whole CPU) | 656 s, 4404 s | 624 s, 3221 s | 715 s, 4341 s | 35 CPU-min at tt, 10 at ss and ff |
+| model (characterisation, cocotb CPU) | 1188 s, 95 s | 1153 s, 91 s | 1240 s, 96 s | 7 CPU-min a corner |
+| osc (CPU) | 1417 s | 1316 s | 912 s | 4 CPU-min a corner |
+| pump (CPU) | 494 s | 2108 s | 509 s | 3 CPU-min a corner |
+| iq (CPU), and the 20 mismatch samples at tt (wall) | 81 s; 11 min | 94 s | 106 s | 1 CPU-min a corner, 10 for the samples |
+| core (qvco_core.toml, extracted core, CPU) | 1554 s | 1470 s | 1577 s | 3 CPU-min a corner |
+| hold, pfd, balance, slew (wall) | 268, 80, 87, 45 s | 239, 75, 70, 59 s | 270, 84, 82, 57 s | 3 CPU-min a corner for every short deck |
+| divider_bias, four runs (wall) | 30 to 36 s each | 25 to 35 s each | 28 to 36 s each | the same |
 
-Benches loop, model, osc, pump and core and deck hold are over their budgets (signoff/pending).
+Benches loop, model, osc, pump, iq and core and decks hold and divider_bias are over their budgets (signoff/pending).
 
-The whole `.ci/run` of that commit took 58.3 minutes of wall time on 8 cores and 324.6 CPU-minutes of user time, the suite, the drawn core's configuration and the planted faults included, against its 45-minute budget, its aim of 30 minutes and 180 CPU-minutes. The whole loop at tt set the wall time with 52.1 minutes. Every time-out is at least three times its bench's wall time in that run except bench loop's, which is held at the 110 minutes that CI's 120 can hold (loop 110 minutes, model 60, osc 60, pump 65, core 50, flow 35, iq 20, decks 30).
+The whole `.ci/run` of that commit took 88.5 minutes of wall time on 8 cores and 522.7 CPU-minutes of user time, the suite, the drawn core's configuration and the planted faults included, against its 45-minute budget, its aim of 30 minutes and 180 CPU-minutes. The whole loop at tt set the wall time with about 82 minutes. Every time-out is at least three times its bench's wall time in that run except bench loop's, which is held at the 110 minutes that CI's 120 can hold (loop 110 minutes, model 95, osc 75, pump 110, core 85, flow 35, iq 20, decks 30).
