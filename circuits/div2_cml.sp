@@ -3,7 +3,7 @@
 * BIAS CURRENT
 * The ibias pin feeds only the amplifier's tail and holds its source off while the bias cell is disabled.
 xrsh ibias nd vss sky130_fd_pr__res_high_po w=0.35 l=5.1 $ 6 kohm, lifts ibias to about 1 V for xoff
-xdia nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdia nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference of the amplifier's tail, the tails' own unit
 
 * SWING CONTROL
 * The bias current spreads from 34 to 83 uA over the supply and temperature crossings, so the tails are not
@@ -41,7 +41,7 @@ xrbp ckp cb vss sky130_fd_pr__res_high_po w=0.35 l=19.2 $ 20 kohm, corner near 1
 xrbn ckn cb vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 
 * MASTER LATCH
-xtm tm nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ 0.4 mA
+xtm tm nt vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=32.6 ps=32.6 $ eight units, 0.49 mA at tt and 4 GHz from the swing control
 xmck ms ckp tm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmhd ml ckn tm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdp mn on ms vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slave fed back inverted

@@ -40,6 +40,7 @@ Dividers and buffers
 - **Edge count ran to 47.** A failed measure kept its old value, and the count went on from it. Each measured vector is now preset to a value that stops the count.
 - **div16_tspc saw no edge at ss, -40 C and 1.71 V.** Its self-biased input inverter swung 0.38 V. Input inverters of 2 and 1 um (the dn dummy alike) divide there up to 4.4 GHz. Inverters of 1.5 and 0.75 um did not divide.
 - **Dividers fed by the bias cell stopped at ss, -40 C and 1.71 V.** The beta multiplier gives 34.3 uA there against 51 to 53 uA at tt, ss and ff, and div2_cml's tails copied it, so its outputs swung 0.32 V peak to peak and div16_tspc's self-biased input clocked nothing (no feedback edge from 3.4 to 4.9 GHz). The divider deck fed div2_cml from an ideal 50 uA and met its rows there. The same tails failed the other way at ss with low R and C, 125 C and 1.71 V, where 82 uA squeezed the latch stack until the outputs stopped toggling (51 mV). Deck div_bias now feeds the dividers from the bias cell at both ends of the supply and temperature ranges. div2_cml sets its tails with an amplifier so that a replica at an eighth of a latch's current, through eight loads in series, drops 0.25 vdd, and biases its clock gates one resistor drop above the tails' diode. Five cuts failed on the way. A 4/0.5 PMOS source gave only 28 uA at ss and -40 C. A replica clock device biased at the ibias pin left the replica tail 0.09 V, so the amplifier sat at its rail. Mirror loads of 1/1 drove the pair into triode at ff and 125 C, and the outputs stopped toggling (39 mV). A replica clock device of 0.5 um, an eighth of one clock device fully on, starved the replica tail against the real ones (0.14 against 0.21 V), so the tails ran at 1.5 times the replica's share and the latch stopped at ss with low R and C and 125 C. With a quarter of the bias current in the amplifier's tail, its 0.5 pF slewed so slowly that the swing settled 178 ns after enable at ss and -40 C. At 1 um, an eighth of the pair at its crossing, and with half the bias current in the amplifier, div2_cml swings 0.39 to 0.56 V peak to peak at 3.4 GHz over tt, ss, ff and both passive corners at both ends of supply and temperature, settles within 79 ns of enable (hand runs at ss, -40 C and 1.71 V, at tt, ss, ff and ss with low R and C at 125 C and 1.71 V, and at ff, -40 C and 1.89 V), and draws 1.90 mA at tt against 1.28 mA. The dummy on Q went from 9.4 to 9.5 um to keep the inputs within 0.1 % at 4 GHz (signoff sim of decks div_bias and divider and a hand run of the inputs at tt, schematic).
+- **Crossings script refused the passive crossings.** With deck div_bias's rows carrying their own temperatures and supplies, ``signoff sim`` at ss_rc_low and ff_rc_high ran all four combinations, and scripts/crossings.py, which takes one figure line a run, reported the runs as failed. The script now gives the passive crossings their own temperature and supply with ``--at`` as well.
 - **Divider deck read 31 at ss.** With the wider input inverters the second feedback edge fell 0.4 ps before an input crossing, and the deck's count of crossings after it missed that crossing, although the feedback period was 8.000 ns at 4 GHz. The deck now takes the feedback period over the input period, rounded, and runs 120 input cycles so that the third edge lies inside the run at every crossing.
 - **Buffer tail below its comment.** The tail comment gave 0.4 mA, while a single 2/0.15 diode into a 16/0.15 tail read 0.300 mA at tt, 0.339 mA at ss and 0.267 mA at ff in hand runs of bench iq's deck. The mirror is now a 6/1 diode and a tail of eight such fingers, which reads 0.388, 0.384 and 0.399 mA at tt, ss and ff (operating point of bench iq's band deck, schematic), and the comment gives that range.
 
